@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# corner.tcl  Corner names, kit files and slew factor
+# ------------------------------------------------------------------------------
+
+namespace eval omniarc::corner {
+    variable processes {tt ss ff}
+
+    # Corners whose shipped tables the kit provides, with the shipped file.
+    variable kit_corners {
+        tt_1p20V_25C   sg13g2_stdcell_typ_1p20V_25C.lib
+        tt_1p50V_25C   sg13g2_stdcell_typ_1p50V_25C.lib
+        ss_1p08V_125C  sg13g2_stdcell_slow_1p08V_125C.lib
+        ff_1p32V_m40C  sg13g2_stdcell_fast_1p32V_m40C.lib
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Names
+# ------------------------------------------------------------------------------
+
+proc omniarc::corner::parse {name} {
+    variable processes
+    if {![regexp {^(tt|ss|ff)_(\d)p(\d\d)V_(m?)(\d+)C$} $name -> process units hundredths minus degrees]} {
+        error "OMNIARC-401 corner $name: not of the form tt_1p20V_25C"
+    }
+    set vdd  [expr {$units + [scan $hundredths %d] / 100.0}]
+    set temp [expr {$minus eq "m" ? -$degrees : [scan $degrees %d]}]
+    if {$vdd <= 0.0} {
+        error "OMNIARC-402 corner $name: supply must be positive"
+    }
+    return [dict create name $name process $process vdd $vdd temp $temp]
+}
+
+proc omniarc::corner::name {process vdd temp} {
+    set millivolts [expr {round($vdd * 100.0)}]
+    set volts      [expr {$millivolts / 100}]
+    set fraction   [format %02d [expr {$millivolts % 100}]]
+    set degrees    [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    return "${process}_${volts}p${fraction}V_${degrees}C"
+}
+
+# ------------------------------------------------------------------------------
+# Kit files
+# ------------------------------------------------------------------------------
+
+proc omniarc::corner::kit_root {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "OMNIARC-403 PDK_ROOT is not set"
+    }
+    set root [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $root]} {
+        error "OMNIARC-404 kit ihp-sg13g2 not found below $::env(PDK_ROOT)"
+    }
+    return $root
+}
+
+proc omniarc::corner::kit_file {what} {
+    set root [kit_root]
+    set cells [file join $root libs.ref sg13g2_stdcell]
+    switch -- $what {
+        spice     {set path [file join $cells spice sg13g2_stdcell.spice]}
+        lef       {set path [file join $cells lef sg13g2_stdcell.lef]}
+        typical   {set path [file join $cells lib sg13g2_stdcell_typ_1p20V_25C.lib]}
+        models    {set path [file join $root libs.tech ngspice models]}
+        spiceinit {set path [file join $root libs.tech ngspice .spiceinit]}
+        default   {error "OMNIARC-405 unknown kit file $what"}
+    }
+    if {![file exists $path]} {
+        error "OMNIARC-406 kit file missing: $path"
+    }
+    return $path
+}
+
+proc omniarc::corner::is_kit_corner {name} {
+    variable kit_corners
+    return [dict exists $kit_corners $name]
+}
+
+# ------------------------------------------------------------------------------
+# Slew factor
+# ------------------------------------------------------------------------------
+
+# The factor is 1 at the kit's corners. Every other corner needs the measured
+# transition ratio against tt_1p20V_25C, which arrives with the supply grid, so
+# it is refused here rather than given a guessed factor.
+proc omniarc::corner::slew_factor {corner} {
+    set name [dict get $corner name]
+    if {[is_kit_corner $name]} {
+        return 1.0
+    }
+    error "OMNIARC-407 corner $name: slew factor below 1.20 V is not built yet"
+}

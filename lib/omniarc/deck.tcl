@@ -1,0 +1,129 @@
+# ------------------------------------------------------------------------------
+# deck.tcl  Decks filled from the SPICE templates
+# ------------------------------------------------------------------------------
+
+namespace eval omniarc::deck {
+    variable template_dir [file join [file dirname [file dirname [file dirname \
+        [file normalize [info script]]]]] templates]
+}
+
+# ------------------------------------------------------------------------------
+# Templates
+# ------------------------------------------------------------------------------
+
+# Fragments carry a ruled banner for the reader of the template; it is dropped
+# so that a deck does not repeat it at every point.
+proc omniarc::deck::template {name} {
+    variable template_dir
+    set path [file join $template_dir $name]
+    if {![file isfile $path]} {
+        error "OMNIARC-601 template missing: $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[string match "\\* ---*" $text]} {
+        set text [join [lrange [split $text \n] 3 end] \n]
+    }
+    return $text
+}
+
+# Placeholders are upper-case words. Longer names are mapped first so that a
+# name never replaces part of a longer one, and any placeholder left after
+# filling is an error.
+proc omniarc::deck::fill {text values} {
+    set pairs {}
+    foreach name [lsort -command {apply {{a b} {
+        expr {[string length $b] - [string length $a]}
+    }}} [dict keys $values]] {
+        lappend pairs $name [dict get $values $name]
+    }
+    set filled [string map $pairs $text]
+    foreach name [dict keys $values] {
+        if {[regexp "\\m${name}\\M" $filled]} {
+            error "OMNIARC-602 placeholder $name left after filling"
+        }
+    }
+    return $filled
+}
+
+proc omniarc::deck::number {value} {
+    return [format %.6g $value]
+}
+
+# ------------------------------------------------------------------------------
+# Circuit around the cell
+# ------------------------------------------------------------------------------
+
+proc omniarc::deck::circuit {title cell_name corner netlist info loads} {
+    set sources {}
+    foreach pin [dict get $info inputs] {
+        lappend sources [format "vin_%-6s %-6s 0  pwl(0 0 1 0)" $pin $pin]
+    }
+    set load_lines {}
+    foreach pin [dict get $info outputs] {
+        lappend load_lines [format "cload_%-4s %-6s 0  %s" $pin $pin [number [dict get $loads $pin]]]
+    }
+    return [dict create \
+        TITLE     $title \
+        CELL      $cell_name \
+        CORNER    [dict get $corner name] \
+        PROCESS   [dict get $corner process] \
+        NETLIST   $netlist \
+        TEMP      [number [dict get $corner temp]] \
+        VDD_VALUE [number [dict get $corner vdd]] \
+        SOURCES   [join $sources \n] \
+        PORTS     [join [dict get $info ports] " "] \
+        LOADS     [join $load_lines \n]]
+}
+
+# ------------------------------------------------------------------------------
+# One point
+# ------------------------------------------------------------------------------
+
+# A point drives INPUT up and then down at one 20 % to 80 % slew, with the
+# side inputs held, and prints both output edges. The full ramp is slew / 0.6.
+proc omniarc::deck::point {key corner input output side sense slew load settle tries} {
+    set vdd  [dict get $corner vdd]
+    set ramp [expr {$slew / 0.6}]
+    set sides {}
+    foreach {pin value} $side {
+        set level [expr {$value ? $vdd : 0.0}]
+        lappend sides "alter @vin_${pin}\[pwl\] = \[ 0 [number $level] 1 [number $level] \]"
+    }
+    if {$sense eq "positive_unate"} {
+        set first  rise
+        set second fall
+    } else {
+        set first  fall
+        set second rise
+    }
+    set rails [dict create rise $vdd fall 0.0]
+    set from  [dict create rise [expr {0.2 * $vdd}] fall [expr {0.8 * $vdd}]]
+    set to    [dict create rise [expr {0.8 * $vdd}] fall [expr {0.2 * $vdd}]]
+    return [fill [template point.sp] [dict create \
+        KEY         $key \
+        SIDES       [join $sides \n] \
+        OUTPUT      $output \
+        INPUT       $input \
+        LOAD        [number $load] \
+        TRIES       $tries \
+        START       [number [expr {2.0 * $ramp}]] \
+        RAMP        [number $ramp] \
+        VDD_VALUE   [number $vdd] \
+        HALF        [number [expr {0.5 * $vdd}]] \
+        SETTLE      [number [expr {$settle * $vdd}]] \
+        FIRST_RAIL  [number [dict get $rails $first]] \
+        SECOND_RAIL [number [dict get $rails $second]] \
+        FIRST_EDGE  $first \
+        SECOND_EDGE $second \
+        FIRST_FROM  [number [dict get $from $first]] \
+        FIRST_TO    [number [dict get $to $first]] \
+        SECOND_FROM [number [dict get $from $second]] \
+        SECOND_TO   [number [dict get $to $second]]]]
+}
+
+proc omniarc::deck::deck {circuit points} {
+    dict set circuit POINTS [join $points \n]
+    return [fill [template tables.sp] $circuit]
+}

@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------------------
+# ngspice.tcl  Run folders, cache keys and printed lines
+# ------------------------------------------------------------------------------
+
+namespace eval omniarc::ngspice {
+    variable file_hashes [dict create]
+    variable version     ""
+}
+
+# ------------------------------------------------------------------------------
+# Hashes
+# ------------------------------------------------------------------------------
+
+proc omniarc::ngspice::file_hash {path} {
+    variable file_hashes
+    set path [file normalize $path]
+    if {![dict exists $file_hashes $path]} {
+        if {![file isfile $path]} {
+            error "OMNIARC-501 file to hash is missing: $path"
+        }
+        dict set file_hashes $path [lindex [exec sha256sum $path] 0]
+    }
+    return [dict get $file_hashes $path]
+}
+
+proc omniarc::ngspice::text_hash {text} {
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+proc omniarc::ngspice::version {} {
+    variable version
+    if {$version eq ""} {
+        set output [exec ngspice -v 2>@1]
+        if {![regexp {ngspice-\S+[^\n]*} $output version]} {
+            error "OMNIARC-502 ngspice printed no version line"
+        }
+    }
+    return $version
+}
+
+# Model files a corner section reads, found by following .lib and .include
+# lines from cornerMOSlv.lib, so that an edited parameter file misses the cache.
+proc omniarc::ngspice::model_files {models_dir {name cornerMOSlv.lib}} {
+    set pending [list $name]
+    set seen    {}
+    while {[llength $pending] > 0} {
+        set pending [lassign $pending current]
+        set path [file join $models_dir $current]
+        if {$path in $seen} {
+            continue
+        }
+        if {![file isfile $path]} {
+            error "OMNIARC-503 model file missing: $path"
+        }
+        lappend seen $path
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach {-> included} [regexp -all -inline -line -nocase \
+                {^\s*\.(?:include|inc|lib)\s+['\"]?([^\s'\"]+\.lib)} $text] {
+            lappend pending $included
+        }
+    }
+    return $seen
+}
+
+proc omniarc::ngspice::osdi_files {spiceinit} {
+    set handle [open $spiceinit]
+    set text [read $handle]
+    close $handle
+    set files {}
+    foreach {-> path} [regexp -all -inline -line {^\s*osdi\s+'([^']+)'} $text] {
+        set path [string map [list \$PDK_ROOT $::env(PDK_ROOT) \$PDK ihp-sg13g2] $path]
+        lappend files $path
+    }
+    if {[llength $files] == 0} {
+        error "OMNIARC-504 $spiceinit loads no OSDI model"
+    }
+    return $files
+}
+
+# The key covers the deck and everything that it reads, so a changed model,
+# netlist, .spiceinit, OSDI binary or simulator misses the cache.
+proc omniarc::ngspice::cache_key {deck_text inputs spiceinit} {
+    set parts [list [text_hash $deck_text] [version]]
+    foreach path [concat $inputs [list $spiceinit] [osdi_files $spiceinit]] {
+        lappend parts [file tail $path] [file_hash $path]
+    }
+    return [text_hash [join $parts \n]]
+}
+
+# ------------------------------------------------------------------------------
+# Cache
+# ------------------------------------------------------------------------------
+
+proc omniarc::ngspice::cache_path {cache_dir key} {
+    return [file join $cache_dir [string range $key 0 1] $key.out]
+}
+
+proc omniarc::ngspice::cache_get {cache_dir key} {
+    set path [cache_path $cache_dir $key]
+    if {![file isfile $path]} {
+        return {}
+    }
+    set handle [open $path]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    return [list 1 $lines]
+}
+
+# Only the printed result lines and error lines are kept, never waveforms.
+proc omniarc::ngspice::cache_put {cache_dir key lines} {
+    set path [cache_path $cache_dir $key]
+    file mkdir [file dirname $path]
+    set temporary $path.[pid]
+    set handle [open $temporary w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $temporary $path
+}
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+
+proc omniarc::ngspice::prepare {run_dir deck_text spiceinit} {
+    file mkdir $run_dir
+    file copy -force $spiceinit [file join $run_dir .spiceinit]
+    set deck [file join $run_dir deck.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $deck_text
+    close $handle
+    return $deck
+}
+
+proc omniarc::ngspice::environment {} {
+    return [list PDK ihp-sg13g2 OMP_NUM_THREADS 1]
+}
+
+# ------------------------------------------------------------------------------
+# Printed lines
+# ------------------------------------------------------------------------------
+
+# Keep the omniarc lines and every line that reports a failure. A failed
+# measure prints "failed" and leaves its value out of the echo, so both are
+# kept for the parser to refuse.
+proc omniarc::ngspice::relevant {output} {
+    set kept {}
+    foreach line [split $output \n] {
+        if {[string match "omniarc *" $line]
+                || [regexp -nocase {error|failed|abort|singular|timestep too small} $line]} {
+            lappend kept [string trimright $line]
+        }
+    }
+    return $kept
+}
+
+# Split the kept lines into points. A point holds its result line and every
+# failure line printed between its begin and end lines.
+proc omniarc::ngspice::points {lines} {
+    set points  [dict create]
+    set current ""
+    set orphans {}
+    foreach line $lines {
+        if {[regexp {^omniarc begin (\S+)$} $line -> key]} {
+            set current $key
+            dict set points $key [dict create values {} failures {} ended 0]
+            continue
+        }
+        if {[regexp {^omniarc end (\S+)$} $line -> key]} {
+            if {$key ne $current} {
+                error "OMNIARC-505 end of point $key without its begin"
+            }
+            dict set points $key ended 1
+            set current ""
+            continue
+        }
+        if {[regexp {^omniarc point (\S+) (.*)$} $line -> key rest]} {
+            if {$key ne $current} {
+                error "OMNIARC-506 result of point $key outside its block"
+            }
+            dict set points $key values [regexp -all -inline {\S+} $rest]
+            continue
+        }
+        if {$current eq ""} {
+            lappend orphans $line
+        } else {
+            dict with points $current {lappend failures $line}
+        }
+    }
+    return [list $points $orphans]
+}

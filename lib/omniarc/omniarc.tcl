@@ -1,0 +1,21 @@
+# ------------------------------------------------------------------------------
+# omniarc.tcl  Loads every step of the characteriser
+# ------------------------------------------------------------------------------
+
+namespace eval omniarc {
+    variable library_dir [file dirname [file normalize [info script]]]
+    variable top_dir     [file dirname [file dirname $library_dir]]
+}
+
+foreach step {
+    spice ccc switch boolean arcs corner deck ngspice jobs measure
+    liberty_read liberty_write lef build
+} {
+    set path [file join $omniarc::library_dir $step.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset step path
+
+package provide omniarc 0.1

@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* point.sp  Both edges of one arc vector at one slew and load
+* ------------------------------------------------------------------------------
+echo omniarc begin KEY
+SIDES
+alter cload_OUTPUT = LOAD
+let tries = 0
+let settled = 0
+while tries lt TRIES
+  let t1    = START
+  let t2    = t1 + RAMP
+  let t3    = t2 + window
+  let t4    = t3 + RAMP
+  let tstop = t4 + window
+  let tend  = tstop - 0.001 * window
+  let tmax  = (RAMP + window) / 50
+  alter @vin_INPUT[pwl] = [ 0 0 $&t1 0 $&t2 VDD_VALUE $&t3 VDD_VALUE $&t4 0 ]
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran level_start find v(OUTPUT) at=$&t1
+  meas tran level_first find v(OUTPUT) at=$&t3
+  meas tran level_end   find v(OUTPUT) at=$&tend
+  let settled = (abs(level_first - FIRST_RAIL) lt SETTLE) and (abs(level_end - SECOND_RAIL) lt SETTLE)
+  if settled
+    break
+  end
+  let window = 2 * window
+  let tries  = tries + 1
+end
+meas tran delay_first  trig v(INPUT) val=HALF rise=1 targ v(OUTPUT) val=HALF FIRST_EDGE=1
+meas tran delay_second trig v(INPUT) val=HALF fall=1 targ v(OUTPUT) val=HALF SECOND_EDGE=1
+meas tran slew_first   trig v(OUTPUT) val=FIRST_FROM FIRST_EDGE=1 targ v(OUTPUT) val=FIRST_TO FIRST_EDGE=1
+meas tran slew_second  trig v(OUTPUT) val=SECOND_FROM SECOND_EDGE=1 targ v(OUTPUT) val=SECOND_TO SECOND_EDGE=1
+meas tran charge_first  integ i(vin_INPUT) from=$&t1 to=$&t3
+meas tran charge_second integ i(vin_INPUT) from=$&t3 to=$&tstop
+echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_first $&level_end $&delay_first $&delay_second $&slew_first $&slew_second $&charge_first $&charge_second
+let first  = delay_first  * (delay_first  gt 0) + slew_first
+let second = delay_second * (delay_second gt 0) + slew_second
+let window   = 4 * (first * (first ge second) + second * (second gt first))
+echo omniarc end KEY

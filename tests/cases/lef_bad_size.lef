@@ -1,0 +1,7 @@
+VERSION 5.8 ;
+MACRO lef_small_a
+  CLASS CORE ;
+  SIZE 0.96 3.78 ;
+END lef_small_a
+
+END LIBRARY
