@@ -323,8 +323,17 @@ proc omniarc::build::liberty_cell {name cell points corner axes header area} {
 # Library
 # ------------------------------------------------------------------------------
 
+proc omniarc::build::session_seconds {results} {
+    set total 0.0
+    dict for {id result} $results {
+        set total [expr {$total + [dict get $result seconds]}]
+    }
+    return $total
+}
+
 proc omniarc::build::library {corner_name cells build_dir {workers 0} {command ""}} {
     variable timings
+    set timings [dict create]
     set started [clock milliseconds]
     set corner  [omniarc::corner::parse $corner_name]
     set typical [omniarc::corner::kit_file typical]
@@ -352,6 +361,7 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
     set confirm_started [clock milliseconds]
     set results [omniarc::jobs::run $jobs $cache $workers]
     dict set timings confirm [expr {[clock milliseconds] - $confirm_started}]
+    dict set timings sessions [session_seconds $results]
     lassign [confirm $prepared $corner $axes_of $results] windows failures
 
     # At the kit's corners a failed confirmation can only be a fault of the
@@ -378,6 +388,7 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
     set tables_started [clock milliseconds]
     set results [omniarc::jobs::run $jobs $cache $workers]
     dict set timings tables [expr {[clock milliseconds] - $tables_started}]
+    dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
 
     # Liberty
     set liberty_cells {}

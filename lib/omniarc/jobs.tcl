@@ -18,8 +18,9 @@ proc omniarc::jobs::cores {} {
 # ------------------------------------------------------------------------------
 
 # Each job is a dict {id run_dir deck inputs spiceinit}. The result of each
-# id is a dict {lines cached status}, where lines are the kept printed lines
-# and status is ok or the reason that ngspice failed.
+# id is a dict {lines cached status seconds}, where lines are the kept printed
+# lines, status is ok or the reason that ngspice failed, and seconds is the
+# wall time of the session.
 proc omniarc::jobs::run {jobs cache_dir {workers 0}} {
     variable state
     if {$workers <= 0} {
@@ -35,7 +36,7 @@ proc omniarc::jobs::run {jobs cache_dir {workers 0}} {
         set hit [omniarc::ngspice::cache_get $cache_dir $key]
         if {[llength $hit] > 0} {
             dict set state results [dict get $job id] \
-                [dict create lines [lindex $hit 1] cached 1 status ok]
+                [dict create lines [lindex $hit 1] cached 1 status ok seconds 0.0]
         } else {
             dict lappend state queue $job
         }
@@ -70,6 +71,7 @@ proc omniarc::jobs::start_next {cache_dir} {
     set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0 -buffering full
     dict set job output ""
+    dict set job started [clock milliseconds]
     dict incr state running
     fileevent $channel readable [list omniarc::jobs::collect $channel $job $cache_dir]
 }
@@ -97,7 +99,9 @@ proc omniarc::jobs::collect {channel job cache_dir} {
     if {$status eq "ok"} {
         omniarc::ngspice::cache_put $cache_dir [dict get $job key] $lines
     }
-    dict set state results [dict get $job id] [dict create lines $lines cached 0 status $status]
+    set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
+    dict set state results [dict get $job id] \
+        [dict create lines $lines cached 0 status $status seconds $seconds]
     dict incr state running -1
     dict incr state done
     start_next $cache_dir

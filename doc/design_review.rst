@@ -1,0 +1,122 @@
+Design review table
+===================
+
+1 Purpose
+---------
+
+This table follows each finding of the design review of the architecture, and each case of the second review of the plan, to the part of omniarc-scan that answers it. A finding whose part is not built yet says so, and its case stands in signoff/pending under the key given in the last column.
+
+2 Findings of the design review
+-------------------------------
+
+The first review listed fourteen findings, R1 to R14. The table gives the failing case in short, its severity, the fix, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test, run or pending key
+   * - R1
+     - high
+     - Scaled libraries for all eight cells at three off-grid points need about 30 grid corners, far beyond the CI budget.
+     - Scaling gets its own configuration with sg13g2_nand2_1 at two points. Not built yet.
+     - spec:config:omniarc-scaled
+   * - R2
+     - high
+     - One slew axis for every corner would need about 26 points to cover 850 us transitions at 0.22 V.
+     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. The factor of other corners is not built yet and omniarc::corner::slew_factor refuses them.
+     - tests/corner.test (factor 1 at the kit's corners, refusal elsewhere), spec:step:slew-factor
+   * - R3
+     - high
+     - Logarithmic interpolation met negative delays, and a stop time was taken from a negative delay.
+     - The window of the next point counts a negative delay as zero (templates/point.sp). Interpolation is not built yet.
+     - spec:step:scale
+   * - R4
+     - high
+     - A quadratic in temperature missed 75 C at 0.30 V by 8 %.
+     - Monotone cubic in 1/T and a 75 C row at 0.45 V and below. Not built yet.
+     - spec:step:scale
+   * - R5
+     - medium
+     - A relative-window bisection put the lowest supply near 0.38 V where cells work to 0.22 V.
+     - Steps of 50 mV with windows from the last passing step, then bisection. Not built yet.
+     - spec:step:vmin
+   * - R6
+     - high
+     - sg13g2_ebufn_2 came out non_unate with a "when A" enable group and no TE_B capacitance.
+     - The arc finder gives one three_state_enable and one three_state_disable group from TE_B, and an enable counts as sensitising. Measurement of the cell is not built yet.
+     - tests/arcs.test (arcs-3.2), spec:cells:sg13g2_ebufn_2
+   * - R7
+     - high
+     - A doubled B1 PMOS length planted in the reader never reached ngspice.
+     - The reader writes build/netlists/CORNER/CELL.sp, decks include it, and the cache key hashes it.
+     - tests/spice.test (written netlist equals the kit's), fault a21oi_b1_length in signoff/omniarc.toml
+   * - R8
+     - high
+     - A flipped xnor2 sense was dropped as a pending cell, so CI passed without catching it.
+     - At a kit corner a failed confirmation stops the build (omniarc::build::library). The xnor2 fault and the dropped-list check come with sg13g2_xnor2_1.
+     - tests/build.test (confirmation refusals), spec:fault:xnor2-sense, spec:check:dropped-list
+   * - R9
+     - high
+     - A 1 MOhm pull on Z set the enabled ebufn_2 level to 0.80 VDD at 0.45 V and -40 C.
+     - Z is precharged by .ic with no pull for an enable arc. Not built yet.
+     - spec:cells:sg13g2_ebufn_2
+   * - R10
+     - medium
+     - The iso chain was to be simulated on unshifted netlists.
+     - The chain deck uses the library's own netlists. Not built yet.
+     - spec:check:chain
+   * - R11
+     - medium
+     - OpenSTA keeps default arcs beside conditional ones.
+     - The chain script sets sta_cond_default_arcs_enabled to 0. Not built yet.
+     - spec:check:chain
+   * - R12
+     - low
+     - A 0 V series source moved a delay in the sixth digit between two decks.
+     - Both instances in one deck. Not built yet.
+     - spec:step:iso
+   * - R13
+     - low
+     - The cache key left out the .spiceinit and the OSDI binaries.
+     - Both are hashed into the key (omniarc::ngspice::cache_key).
+     - tests/ngspice.test (a changed .spiceinit misses the cache)
+   * - R14
+     - low
+     - The rise and fall gap of sg13g2_buf_8 is 7.2 % at the middle point and 1.3 % elsewhere, so a swap is caught only where the checked point has a gap.
+     - The fault names the check that fails on a measured value.
+     - fault buf8_rise_fall_swap in signoff/omniarc.toml
+
+3 Cases of the second review
+----------------------------
+
+The second review of the plan gave four cases, found by reading. Each is entered here with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - rule now in force
+     - state
+   * - 1
+     - Taking cell_rise of a three_state_disable group from the data value that drives 1 writes the 1-to-Z delay where Liberty expects 0 to Z.
+     - For three_state_disable, cell_rise and rise_transition come from the data value that drives 0, and cell_fall and fall_transition from the value that drives 1. The enable group keeps the rule of the architecture.
+     - Fixed in the arc finder (omniarc::arcs::find) and held by tests/arcs.test (arcs-3.2). The measurement of the disable arc comes with sg13g2_ebufn_2.
+   * - 2
+     - A lowest supply found with ideal input levels can pass cells that fail when driven by the degraded levels of other cells.
+     - The DC test of the lowest-supply search drives inputs with the worst high and low output levels of the library at that supply, repeated until the levels converge, and every output must stay within 10 % of its rail.
+     - Not built yet, listed as spec:review2:input-levels.
+   * - 3
+     - No single pull resistor times the disable arc from 1.20 V down to 0.20 V.
+     - The pull is sized for each corner and data value from the driver's measured on-current, the driven output must be within 1 % of its rail before the disable edge, and the pull used is recorded.
+     - Not built yet, listed as spec:review2:disable-pull.
+   * - 4
+     - Scaled delays near zero cannot meet 5 % or 2 ps when half the ramp is far larger than the delay.
+     - `scale` simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others under the same bound.
+     - Not built yet, listed as spec:review2:scale-small-delays.

@@ -1,0 +1,247 @@
+# ------------------------------------------------------------------------------
+# build.test  Axes, confirmation and the looping table session
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set corner  [omniarc::corner::parse tt_1p20V_25C]
+set scratch [file join /tmp omniarc_build_test_[pid]]
+file delete -force $scratch
+
+# Printed values in field order: tries, settled, window, three levels, two
+# delays, two transitions and two charges.
+set falling {0 1 1E-09 1.2 0.0 1.2 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15}
+set rising  {0 1 1E-09 0.0 1.2 0.0 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15}
+
+proc points_of {key values} {
+    dict create $key [dict create values $values failures {} ended 1]
+}
+
+proc rounded {values} {
+    lmap value $values {format %.6g $value}
+}
+
+# ------------------------------------------------------------------------------
+# Axes
+# ------------------------------------------------------------------------------
+
+test build-1.1 {refine keeps every point and adds midpoints} -body {
+    rounded [omniarc::build::refine {0.1 0.2 0.4 1.0}]
+} -result {0.1 0.15 0.2 0.3 0.4 0.7 1}
+
+test build-1.2 {refine cuts the first interval in quarters when asked} -body {
+    rounded [omniarc::build::refine {0.1 0.2 0.4 1.0} 4]
+} -result {0.1 0.125 0.15 0.175 0.2 0.3 0.4 0.7 1}
+
+test build-1.3 {refine of one point is that point} -body {
+    omniarc::build::refine {0.5}
+} -result 0.5
+
+set header [dict create templates [dict create TIMING_DELAY_7x7ds1 \
+                [dict create index_1 {0.1 0.2 0.4} index_2 {0.01 0.02 0.04}]]]
+
+test build-1.4 {axes scale the loads to the rated maximum of the output} -body {
+    set axes [omniarc::build::axes $header $corner {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y]
+    list [rounded [dict get $axes slews]] [rounded [dict get $axes loads]]
+} -result {{0.1 0.15 0.2 0.3 0.4} {0.02 0.025 0.03 0.035 0.04 0.06 0.08}}
+
+test build-1.5 {axes of a smaller rated load shrink the loads} -body {
+    rounded [dict get [omniarc::build::axes $header $corner {sg13g2_inv_1 {Y 0.02}} sg13g2_inv_1 Y] loads]
+} -result {0.005 0.00625 0.0075 0.00875 0.01 0.015 0.02}
+
+test build-1.6 {kit axes of buf_8 keep every shipped slew and end at the rated load} -body {
+    set kit_header [omniarc::liberty_read::header $kit_typlib]
+    set rated      [omniarc::liberty_read::max_capacitance $kit_typlib]
+    set axes       [omniarc::build::axes $kit_header $corner $rated sg13g2_buf_8 X]
+    set shipped    [dict get $kit_header templates TIMING_DELAY_7x7ds1 index_1]
+    list [lsort -unique [lmap value $shipped {expr {$value in [dict get $axes slews]}}]] \
+        [llength [dict get $axes slews]] [llength [dict get $axes loads]] \
+        [expr {abs([lindex [dict get $axes loads] end] - [dict get $rated sg13g2_buf_8 X]) < 1e-12}]
+} -result {1 13 15 1}
+
+test build-1.7 {an output without a rated load fails} -body {
+    omniarc::build::axes $header $corner {sg13g2_inv_1 {}} sg13g2_inv_1 Y
+} -returnCodes error -result {OMNIARC-801 sg13g2_inv_1: no rated max_capacitance for pin Y}
+
+test build-1.8 {axes at a corner without a slew factor fail} -body {
+    omniarc::build::axes $header [omniarc::corner::parse tt_0p45V_m40C] {sg13g2_inv_1 {Y 0.08}} \
+        sg13g2_inv_1 Y
+} -returnCodes error -match glob -result {OMNIARC-407 *}
+
+# ------------------------------------------------------------------------------
+# Confirmation of one vector
+# ------------------------------------------------------------------------------
+
+# The band is 10 % of 1.2 V, so 0.119 V off a rail passes and 0.121 V fails,
+# on either side of the rail.
+proc verdicts {values sense} {
+    set result {}
+    foreach {field index} {level_start 3 level_first 4 level_end 5} {
+        set rail [lindex $values $index]
+        set row {}
+        foreach offset {-0.121 -0.119 0.119 0.121} {
+            set points [points_of k [lreplace $values $index $index [expr {$rail + $offset}]]]
+            if {[catch {omniarc::build::confirm_vector $points k $::corner $sense} message]} {
+                lappend row [lindex $message 0]
+            } else {
+                lappend row pass
+            }
+        }
+        lappend result $field $row
+    }
+    return $result
+}
+
+test build-2.1 {negative arc: levels inside the band pass, just past it fail} -body {
+    verdicts $falling negative_unate
+} -result {level_start {OMNIARC-804 pass pass OMNIARC-804} level_first {OMNIARC-804 pass pass OMNIARC-804}\
+           level_end {OMNIARC-804 pass pass OMNIARC-804}}
+
+test build-2.2 {positive arc: levels inside the band pass, just past it fail} -body {
+    verdicts $rising positive_unate
+} -result {level_start {OMNIARC-804 pass pass OMNIARC-804} level_first {OMNIARC-804 pass pass OMNIARC-804}\
+           level_end {OMNIARC-804 pass pass OMNIARC-804}}
+
+test build-2.3 {a falling output judged as positive fails at its start} -body {
+    omniarc::build::confirm_vector [points_of k $falling] k $corner positive_unate
+} -returnCodes error -result {OMNIARC-804 1.2 V at level_start, 0 V expected}
+
+test build-2.4 {a rising output judged as negative fails at its start} -body {
+    omniarc::build::confirm_vector [points_of k $rising] k $corner negative_unate
+} -returnCodes error -result {OMNIARC-804 0 V at level_start, 1.2 V expected}
+
+test build-2.5 {an output that did not settle fails} -body {
+    omniarc::build::confirm_vector [points_of k [lreplace $falling 0 1 24 0]] k $corner negative_unate
+} -returnCodes error -result {OMNIARC-706 point k: output did not settle after 24 doublings}
+
+test build-2.6 {a confirmed vector returns its point} -body {
+    dict get [omniarc::build::confirm_vector [points_of k $falling] k $corner negative_unate] delay_second
+} -result 4.4E-11
+
+# ------------------------------------------------------------------------------
+# Failure text and session lines
+# ------------------------------------------------------------------------------
+
+test build-3.1 {failure text names the cell, pins, sense and side vector} -body {
+    omniarc::build::failure_text [list sg13g2_a21oi_1 {B1 Y {A1 0 A2 1} negative_unate} \
+        {OMNIARC-804 1.2 V at level_start, 0 V expected}]
+} -result {sg13g2_a21oi_1 B1 to Y (negative_unate) with A1=0 A2=1:\
+            OMNIARC-804 1.2 V at level_start, 0 V expected}
+
+test build-3.2 {failure text of a vector without side inputs} -body {
+    omniarc::build::failure_text [list sg13g2_inv_1 {A Y {} negative_unate} message]
+} -result {sg13g2_inv_1 A to Y (negative_unate) with no side inputs: message}
+
+test build-3.3 {failure text of a whole session} -body {
+    omniarc::build::failure_text [list sg13g2_nand2_1 "" {OMNIARC-802 sg13g2_nand2_1/confirm: exited}]
+} -result {sg13g2_nand2_1: OMNIARC-802 sg13g2_nand2_1/confirm: exited}
+
+test build-3.4 {vector keys number the vectors of a cell} -body {
+    set vectors {{A Y {B 1} negative_unate} {B Y {A 1} negative_unate}}
+    lmap record $vectors {omniarc::build::vector_key $vectors $record}
+} -result {A.Y.v0 B.Y.v1}
+
+test build-3.5 {a session that ngspice failed fails} -body {
+    omniarc::build::session_points {lines {} cached 0 status {ngspice exited with an error: x}} c/tables
+} -returnCodes error -result {OMNIARC-802 c/tables: ngspice exited with an error: x}
+
+test build-3.6 {an orphan line fails the session} -body {
+    omniarc::build::session_points [dict create status ok cached 0 \
+        lines {{Error: no such vector v(y)} {omniarc begin k} {omniarc end k}}] c/tables
+} -returnCodes error -result {OMNIARC-803 c/tables: Error: no such vector v(y)}
+
+# ------------------------------------------------------------------------------
+# Sessions in ngspice
+# ------------------------------------------------------------------------------
+
+# One inverter table session over three slews and two loads, and one
+# confirmation session of nand2_1, run one after the other.
+set prepared  [omniarc::build::prepare_cells $corner {sg13g2_inv_1 sg13g2_nand2_1} $scratch]
+set inverter  [dict get $prepared sg13g2_inv_1]
+set nand2     [dict get $prepared sg13g2_nand2_1]
+set loop_axes [dict create Y [dict create slews {0.05 0.2 0.8} loads {0.005 0.05}]]
+set kit_axes  [dict create Y [omniarc::build::axes [omniarc::liberty_read::header $kit_typlib] \
+                   $corner [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_nand2_1 Y]]
+set jobs [list \
+    [omniarc::build::job inv/tables [file join $scratch runs inv] \
+         [omniarc::build::table_deck sg13g2_inv_1 $inverter $corner $loop_axes {A.Y.v0 1e-9}] \
+         [dict get $inverter netlist]] \
+    [omniarc::build::job sg13g2_nand2_1/confirm [file join $scratch runs nand2] \
+         [omniarc::build::confirm_deck sg13g2_nand2_1 $nand2 $corner $kit_axes] \
+         [dict get $nand2 netlist]]]
+set results [omniarc::jobs::run $jobs [file join $scratch cache] 1]
+
+proc loop_tables {} {
+    set points [omniarc::build::session_points [dict get $::results inv/tables] inv/tables]
+    omniarc::measure::vector_tables A.Y.v0 negative_unate 3 2 $points
+}
+
+proc column {matrix index} {
+    lmap row $matrix {lindex $row $index}
+}
+
+test build-4.1 {the table deck of six points runs in one session} -body {
+    set result [dict get $results inv/tables]
+    set handle [open [file join $scratch runs inv ngspice.log]]
+    set log [read $handle]
+    close $handle
+    list [dict get $result status] [dict get $result cached] \
+        [regexp -all -line {^omniarc point } $log] \
+        [file isfile [file join $scratch runs inv .spiceinit]]
+} -result {ok 0 6 1}
+
+# A loop that leaves the input source unchanged gives one delay at every slew.
+test build-4.2 {loop: delays at a fixed load differ at every slew} -body {
+    set tables [loop_tables]
+    set result {}
+    foreach edge {rise fall} {
+        foreach load {0 1} {
+            lappend result [llength [lsort -unique -real [column [dict get $tables $edge delay] $load]]]
+        }
+    }
+    set result
+} -result {3 3 3 3}
+
+test build-4.3 {loop: delays rise with load at every slew} -body {
+    set tables [loop_tables]
+    set result {}
+    foreach edge {rise fall} {
+        foreach row [dict get $tables $edge delay] {
+            lappend result [expr {[lindex $row 1] > [lindex $row 0]}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test build-4.4 {loop: transitions rise with load and every entry is positive} -body {
+    set tables [loop_tables]
+    set result {}
+    foreach edge {rise fall} {
+        foreach row [dict get $tables $edge transition] {
+            lappend result [expr {[lindex $row 1] > [lindex $row 0] && [lindex $row 0] > 0}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test build-4.5 {a second run of the same deck is served by the cache} -body {
+    set again [omniarc::jobs::run [lrange $jobs 0 0] [file join $scratch cache] 1]
+    list [dict get $again inv/tables cached] \
+        [expr {[dict get $again inv/tables lines] eq [dict get $results inv/tables lines]}]
+} -result {1 1}
+
+test build-4.6 {nand2_1: both vectors confirm and get a window} -body {
+    lassign [omniarc::build::confirm [dict create sg13g2_nand2_1 $nand2] $corner \
+                 [dict create sg13g2_nand2_1 $kit_axes] $results] windows failures
+    set window_list [dict get $windows sg13g2_nand2_1]
+    list $failures [dict keys $window_list] \
+        [lsort -unique [lmap {key value} $window_list {expr {$value > 0 && $value < 1e-8}}]]
+} -result {{} {A.Y.v0 B.Y.v1} 1}
+
+test build-4.7 {nand2_1: a simulated vector judged with the sense flipped fails} -body {
+    set points [omniarc::build::session_points [dict get $results sg13g2_nand2_1/confirm] confirm]
+    omniarc::build::confirm_vector $points B.Y.v1 $corner positive_unate
+} -returnCodes error -match glob -result {OMNIARC-804 * V at level_start, 0 V expected}
+
+file delete -force $scratch
+cleanupTests

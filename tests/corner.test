@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# corner.test  Corner names and slew factor
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc brief {name} {
+    set corner [omniarc::corner::parse $name]
+    list [dict get $corner process] [format %.2f [dict get $corner vdd]] [dict get $corner temp]
+}
+
+# ------------------------------------------------------------------------------
+# Names
+# ------------------------------------------------------------------------------
+
+test corner-1.1 {typical corner: supply and temperature} -body {
+    brief tt_1p20V_25C
+} -result {tt 1.20 25}
+
+test corner-1.2 {fast corner: negative temperature} -body {
+    brief ff_1p32V_m40C
+} -result {ff 1.32 -40}
+
+test corner-1.3 {slow corner: hundredths below ten} -body {
+    brief ss_1p08V_125C
+} -result {ss 1.08 125}
+
+test corner-1.4 {parse keeps the name} -body {
+    dict get [omniarc::corner::parse ss_1p08V_125C] name
+} -result ss_1p08V_125C
+
+test corner-1.5 {name gives back every parsed name} -body {
+    lmap name {tt_1p20V_25C ff_1p32V_m40C ss_1p08V_125C tt_1p50V_25C tt_0p45V_m40C tt_0p27V_75C} {
+        set corner [omniarc::corner::parse $name]
+        expr {[omniarc::corner::name [dict get $corner process] [dict get $corner vdd] \
+                   [dict get $corner temp]] eq $name}
+    }
+} -result {1 1 1 1 1 1}
+
+test corner-1.6 {name from numbers} -body {
+    list [omniarc::corner::name tt 0.45 -40] [omniarc::corner::name ss 1.08 125]
+} -result {tt_0p45V_m40C ss_1p08V_125C}
+
+test corner-1.7 {garbled name fails} -body {
+    omniarc::corner::parse tt_1p2V_25C
+} -returnCodes error -match glob -result {OMNIARC-401 corner tt_1p2V_25C:*}
+
+test corner-1.8 {name without temperature unit fails} -body {
+    omniarc::corner::parse tt_1p20V_25
+} -returnCodes error -match glob -result {OMNIARC-401 *}
+
+test corner-1.9 {name of a wrong kit fails} -body {
+    omniarc::corner::parse nokit_1p20V_25C
+} -returnCodes error -match glob -result {OMNIARC-401 corner nokit_1p20V_25C:*}
+
+test corner-1.10 {zero supply fails} -body {
+    omniarc::corner::parse tt_0p00V_25C
+} -returnCodes error -match glob -result {OMNIARC-402 *}
+
+test corner-1.11 {empty name fails} -body {
+    omniarc::corner::parse ""
+} -returnCodes error -match glob -result {OMNIARC-401 *}
+
+# Tcl reads 08 as a bad octal number, so the digits are read as decimal on
+# both sides of zero.
+test corner-1.12 {a leading zero reads as decimal below and above zero} -body {
+    list [dict get [omniarc::corner::parse tt_1p20V_08C] temp] \
+        [dict get [omniarc::corner::parse tt_1p20V_m08C] temp]
+} -result {8 -8}
+
+# ------------------------------------------------------------------------------
+# Slew factor
+# ------------------------------------------------------------------------------
+
+test corner-2.1 {slew factor is 1 at every kit corner} -body {
+    lmap name {tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C} {
+        omniarc::corner::slew_factor [omniarc::corner::parse $name]
+    }
+} -result {1.0 1.0 1.0 1.0}
+
+test corner-2.2 {slew factor refused at a grid corner} -body {
+    omniarc::corner::slew_factor [omniarc::corner::parse tt_0p45V_m40C]
+} -returnCodes error -match glob -result {OMNIARC-407 corner tt_0p45V_m40C:*}
+
+test corner-2.3 {slew factor refused one step off a kit corner} -body {
+    omniarc::corner::slew_factor [omniarc::corner::parse tt_1p20V_24C]
+} -returnCodes error -match glob -result {OMNIARC-407 *}
+
+test corner-2.4 {kit corner list} -body {
+    lmap name {tt_1p20V_25C ss_1p08V_125C tt_1p20V_m40C nokit_1p20V_25C} {
+        omniarc::corner::is_kit_corner $name
+    }
+} -result {1 1 0 0}
+
+cleanupTests

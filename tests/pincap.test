@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------------------
+# pincap.test  Pin capacitance against a constant-current charge
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set corner  [omniarc::corner::parse tt_1p20V_25C]
+set vdd     [dict get $corner vdd]
+set current 1e-6
+set scratch [file join /tmp omniarc_pincap_test_[pid]]
+file delete -force $scratch
+
+# ------------------------------------------------------------------------------
+# Project measurement
+# ------------------------------------------------------------------------------
+
+# The table point at the first slew and load, as liberty_cell uses it.
+set prepared [omniarc::build::prepare_cells $corner {sg13g2_inv_1} $scratch]
+set inverter [dict get $prepared sg13g2_inv_1]
+set axes     [omniarc::build::axes [omniarc::liberty_read::header $kit_typlib] $corner \
+                  [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_inv_1 Y]
+set slew     [lindex [dict get $axes slews] 0]
+set load     [lindex [dict get $axes loads] 0]
+set first    [dict create Y [dict create slews [list $slew] loads [list $load]]]
+set table    [omniarc::build::table_deck sg13g2_inv_1 $inverter $corner $first {A.Y.v0 1e-9}]
+
+# ------------------------------------------------------------------------------
+# Constant-current charge
+# ------------------------------------------------------------------------------
+
+# With 1 uA and about 4 fF the input takes about 5 ns to cross the supply.
+set handle [open [file join $cases_dir sim_pincap_current.sp]]
+set template [read $handle]
+close $handle
+set charge [omniarc::deck::fill $template [dict create \
+    NETLIST   [dict get $inverter netlist] \
+    VDD_VALUE [omniarc::deck::number $vdd] \
+    CURRENT   [omniarc::deck::number $current] \
+    LOAD      [omniarc::deck::number [expr {$load * 1e-12}]] \
+    STOP      20n]]
+
+# ------------------------------------------------------------------------------
+# Sessions
+# ------------------------------------------------------------------------------
+
+set jobs [list \
+    [omniarc::build::job table [file join $scratch runs table] $table [dict get $inverter netlist]] \
+    [omniarc::build::job charge [file join $scratch runs charge] $charge [dict get $inverter netlist]]]
+set results [omniarc::jobs::run $jobs [file join $scratch cache] 1]
+
+proc project {} {
+    set points [omniarc::build::session_points [dict get $::results table] table]
+    omniarc::measure::capacitance $points {A.Y.v0.s0.l0} $::vdd
+}
+
+# C = I t / VDD for each edge, in pF.
+proc by_current {} {
+    set lines [dict get $::results charge lines]
+    set found [lsearch -inline -glob $lines "omniarc pincap *"]
+    if {[llength $lines] != 1 || [llength $found] != 4} {
+        error "charge session printed [join $lines { | }]"
+    }
+    lassign $found -> -> time_up time_down
+    return [dict create \
+        rise [expr {$::current * $time_up / $::vdd * 1e12}] \
+        fall [expr {$::current * $time_down / $::vdd * 1e12}]]
+}
+
+proc within {measured reference fraction} {
+    expr {abs($measured - $reference) <= $fraction * abs($reference)}
+}
+
+test pincap-1.1 {inverter ports are in the order the charge deck places them} -body {
+    dict get $inverter info ports
+} -result {Y A VDD VSS}
+
+test pincap-1.2 {both sessions ran} -body {
+    list [dict get $results table status] [dict get $results charge status]
+} -result {ok ok}
+
+test pincap-1.3 {inv_1 A rise capacitance agrees with the constant-current charge within 25 %} -body {
+    set measured  [dict get [project] rise_capacitance]
+    set reference [dict get [by_current] rise]
+    puts [format "pincap-1.3 sg13g2_inv_1 A rise: table point %.5f pF, constant current %.5f pF" \
+              $measured $reference]
+    within $measured $reference 0.25
+} -result 1
+
+test pincap-1.4 {inv_1 A fall capacitance agrees with the constant-current discharge within 25 %} -body {
+    set measured  [dict get [project] fall_capacitance]
+    set reference [dict get [by_current] fall]
+    puts [format "pincap-1.4 sg13g2_inv_1 A fall: table point %.5f pF, constant current %.5f pF" \
+              $measured $reference]
+    within $measured $reference 0.25
+} -result 1
+
+test pincap-1.5 {inv_1 A capacitance agrees with the mean of both charges within 25 %} -body {
+    set measured  [dict get [project] capacitance]
+    set charges   [by_current]
+    set reference [expr {([dict get $charges rise] + [dict get $charges fall]) / 2.0}]
+    puts [format "pincap-1.5 sg13g2_inv_1 A: table point %.5f pF, constant current %.5f pF" \
+              $measured $reference]
+    within $measured $reference 0.25
+} -result 1
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,58 @@
+# omniarc-scan method
+
+## 1 Scope
+
+omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes the library of the corner tt_1p20V_25C (process tt, 1.20 V, 25 C) for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. Functions and arcs are found for sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 as well, but those cells are not yet measured. Every part of the specification that is not built yet stands in signoff/pending.
+
+## 2 Netlist reader
+
+The reader takes each cell's subcircuit from libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice with its devices, parameters and port order. It refuses a cell that uses a model other than sg13_lv_nmos or sg13_lv_pmos, has a gate net that nothing drives, or has a signal port that no device touches. Devices that meet at a source or drain net other than VDD and VSS form one channel-connected component, and a loop between components refuses the cell as sequential.
+
+Each output's function comes from switch-level evaluation of every input vector, with the net values 0, 1, X and Z. A net is 1 when devices that surely conduct connect it to VDD and no device that conducts or may conduct connects it to VSS, and 0 for the converse. A net that reaches neither rail is Z, and every other net is X. An output that is X in any vector refuses the cell. An output that is Z in some vectors gets a three_state condition, and its function is minimised over the driven vectors only.
+
+The reader writes each subcircuit to build/netlists/CORNER/CELL.sp, and every deck includes that file. A test holds the written netlist equal to the kit's, device by device, for all eight cells.
+
+## 3 Arc finder
+
+An input sensitises an output in a side vector of the other inputs when the output is driven at both values of the input and the two values differ. The arc is positive_unate when the output follows the input. The groups written for each pair of pins are given in the following table.
+
+| found | written |
+|---|---|
+| one sense in one vector | one group without when |
+| one sense in several vectors | one group with when and sdf_cond for each vector, and a default group |
+| both senses | one group for each sense with the minimised when and sdf_cond of its vectors, and a default non_unate group |
+| an enable that moves the output between driven and Z | one three_state_enable and one three_state_disable group |
+
+The default group holds, entry by entry, the delay of the slowest of its vectors, and the transition of that same vector. when and sdf_cond come from one cube set, so they cannot disagree.
+
+## 4 Simulation
+
+One ngspice session serves one cell at one corner and one purpose, confirmation or tables. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by twelve fields.
+
+An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so the full swing takes s / 0.6. Each point drives the related input up and then down, with the side inputs held, and measures both output edges. Delay runs from 50 % of the input to 50 % of the output, and transition from 20 % to 80 % of the output, as the shipped header gives with a slew derate of 1.
+
+The window after each input ramp is four times the previous point's delay plus transition, taking a negative delay as zero. The first window of a vector comes from its confirmation transient. A point whose output is not within 2 % of the supply of its rail at the end of each window is run again with the window doubled, at most six times.
+
+The PSP devices leave the time step to the truncation error of the linear capacitors, and with ngspice's default chgtol of 1e-14 C a 1 fF load switched in three steps. The decks therefore set `.option chgtol=1e-20 trtol=1` and a maximum step of one fiftieth of the ramp plus window. tests/step.test compares one point of sg13g2_nand3b_1 B to Y with a run at a 0.2 ps maximum step and holds delay and transition within 1 %.
+
+A point fails when it prints an error or a failed measure inside its block, leaves out a field, prints a value that is not a number, or does not settle. A failed point stops the build with its key, and is never given a default.
+
+## 5 Cache
+
+Session results are kept in build/cache/ under the SHA-256 of the deck text, the ngspice version line, the written netlist, every model file that cornerMOSlv.lib reads, the .spiceinit and the OSDI binaries that it loads. Only the printed result and error lines are kept. A change of any of these inputs misses the cache.
+
+## 6 Confirmation
+
+Each vector is replayed once at the middle point of its table before any table is measured. The output must start within 10 % of the supply of one rail, and settle within 10 % of the rail that the predicted sense gives after the input rises and again after it falls. The window starts at ten full ramps and may double up to 24 times. At a kit corner a failed confirmation stops the build with a non-zero exit and prints the cell, pins, sense and side vector.
+
+## 7 Table axes
+
+The slew axis is the index_1 of the shipped template TIMING_DELAY_7x7ds1 times the corner's slew factor, which is 1 at the kit's corners. The load axis of an output is the template's index_2 scaled so that its last point is the rated max_capacitance of that pin in the shipped typical library. Both axes keep every shipped point. The first `signoff` run on the shipped 7-point axes found entries between points 9 % to 11 % off at small loads and 38 % off in the slowest slew interval of sg13g2_buf_8. Every interval therefore gains its midpoint, and the first load interval is cut in quarters, because there delay bends most while the output still switches during the input ramp. The axes hold 13 slews and 15 loads, and a template whose axes differ from the shipped one gets a new name.
+
+## 8 Pin capacitance
+
+The pin capacitance is the charge that the input source delivers over each edge, from the start of the ramp to the end of its window, divided by the supply. It is measured at the first slew and first load of every sensitising side state of the pin, for the rising and the falling edge. rise_capacitance and fall_capacitance are the means over the side states, capacitance is their mean, and the ranges hold the extremes. Charge taken over the ramp alone read 26 % low on sg13g2_nand3b_1 A_N and sg13g2_buf_8 A in the first `signoff` run, because the internal node keeps pulling charge through the gate after a 31 ps ramp. tests/pincap.test compares the pin capacitance of sg13g2_inv_1 A with a constant-current charge of the same pin.
+
+## 9 Liberty
+
+The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition. Leakage and internal power are not written in this release.
