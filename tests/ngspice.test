@@ -194,9 +194,9 @@ test ngspice-5.1 {prepare writes the deck beside a copy of the kit .spiceinit} -
     set handle [open $deck]
     set text [read $handle]
     close $handle
-    set copied [omniarc::ngspice::file_hash [file join $run .spiceinit]]
+    set copied [omniarc::ngspice::file_hashes [list [file join $run .spiceinit]]]
     list [file tail $deck] [expr {$text eq $deck_text}] \
-        [expr {$copied eq [omniarc::ngspice::file_hash $spiceinit]}]
+        [expr {$copied eq [omniarc::ngspice::file_hashes [list $spiceinit]]}]
 } -result {deck.sp 1 1}
 
 test ngspice-5.2 {sessions run with the kit name and one thread} -body {

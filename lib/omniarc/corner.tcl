@@ -24,7 +24,10 @@ proc omniarc::corner::parse {name} {
         error "OMNIARC-401 corner $name: not of the form tt_1p20V_25C"
     }
     set vdd  [expr {$units + [scan $hundredths %d] / 100.0}]
-    set temp [expr {$minus eq "m" ? -$degrees : [scan $degrees %d]}]
+    set temp [scan $degrees %d]
+    if {$minus eq "m"} {
+        set temp [expr {-$temp}]
+    }
     if {$vdd <= 0.0} {
         error "OMNIARC-402 corner $name: supply must be positive"
     }

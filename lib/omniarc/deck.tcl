@@ -28,10 +28,21 @@ proc omniarc::deck::template {name} {
     return $text
 }
 
-# Placeholders are upper-case words. Longer names are mapped first so that a
-# name never replaces part of a longer one, and any placeholder left after
-# filling is an error.
+# Placeholders are upper-case words outside comment lines; VDD and VSS are the
+# kit's supply ports and stay. Longer names are mapped first so that a name
+# never replaces part of a longer one, and a placeholder without a value is an
+# error.
 proc omniarc::deck::fill {text values} {
+    foreach line [split $text \n] {
+        if {[string match "\\**" [string trimleft $line]]} {
+            continue
+        }
+        foreach word [regexp -all -inline {\m[A-Z][A-Z0-9_]+\M} $line] {
+            if {$word ni {VDD VSS} && ![dict exists $values $word]} {
+                error "OMNIARC-602 placeholder $word has no value"
+            }
+        }
+    }
     set pairs {}
     foreach name [lsort -command {apply {{a b} {
         expr {[string length $b] - [string length $a]}

@@ -3,24 +3,26 @@
 # ------------------------------------------------------------------------------
 
 namespace eval omniarc::ngspice {
-    variable file_hashes [dict create]
-    variable version     ""
+    variable version ""
 }
 
 # ------------------------------------------------------------------------------
 # Hashes
 # ------------------------------------------------------------------------------
 
-proc omniarc::ngspice::file_hash {path} {
-    variable file_hashes
-    set path [file normalize $path]
-    if {![dict exists $file_hashes $path]} {
+# Files are hashed afresh for every key, because a netlist or .spiceinit may
+# be rewritten at the same path within one process.
+proc omniarc::ngspice::file_hashes {paths} {
+    foreach path $paths {
         if {![file isfile $path]} {
             error "OMNIARC-501 file to hash is missing: $path"
         }
-        dict set file_hashes $path [lindex [exec sha256sum $path] 0]
     }
-    return [dict get $file_hashes $path]
+    set hashes {}
+    foreach line [split [string trim [exec sha256sum {*}$paths]] \n] {
+        lappend hashes [lindex $line 0]
+    }
+    return $hashes
 }
 
 proc omniarc::ngspice::text_hash {text} {
@@ -83,8 +85,9 @@ proc omniarc::ngspice::osdi_files {spiceinit} {
 # netlist, .spiceinit, OSDI binary or simulator misses the cache.
 proc omniarc::ngspice::cache_key {deck_text inputs spiceinit} {
     set parts [list [text_hash $deck_text] [version]]
-    foreach path [concat $inputs [list $spiceinit] [osdi_files $spiceinit]] {
-        lappend parts [file tail $path] [file_hash $path]
+    set paths [concat $inputs [list $spiceinit] [osdi_files $spiceinit]]
+    foreach path $paths hash [file_hashes $paths] {
+        lappend parts [file tail $path] $hash
     }
     return [text_hash [join $parts \n]]
 }
