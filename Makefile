@@ -7,7 +7,7 @@ JOBS    ?= 0
 CORNERS := tt_1p20V_25C
 LIBS    := $(foreach corner,$(CORNERS),build/lib/$(corner)/omniarc_sg13g2_$(corner).lib)
 
-.PHONY: libs test unit signoff pending clean
+.PHONY: libs dropped test unit signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Libraries
@@ -22,6 +22,25 @@ libs:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+dropped:
+	@for corner in $(CORNERS); do \
+	    $(TCLSH) bin/omniarc-scan dropped --corner $$corner || exit 1; \
+	done
+
+# Every library is mapped, and the target fails after the last one when
+# any of them failed or when there is none.
+.PHONY: mapping
+mapping:
+	@libraries="$(wildcard build/lib/*/omniarc_sg13g2_*.lib)"; \
+	if [ -z "$$libraries" ]; then \
+	    echo "mapping: no library build/lib/*/omniarc_sg13g2_*.lib" >&2; exit 1; \
+	fi; \
+	status=0; \
+	for library in $$libraries; do \
+	    $(TCLSH) bin/omniarc-scan map --lib $$library || status=1; \
+	done; \
+	exit $$status
+
 unit:
 	$(TCLSH) tests/all.tcl
 
@@ -34,6 +53,8 @@ pending:
 
 test: libs
 	$(MAKE) pending
+	$(MAKE) dropped
+	$(MAKE) mapping
 	signoff run signoff/omniarc.toml
 	$(TCLSH) tests/all.tcl
 

@@ -10,6 +10,8 @@ set cells {
     sg13g2_buf_8
     sg13g2_inv_1
     sg13g2_nand2_1
+    sg13g2_xnor2_1
+    sg13g2_mux2_1
 }
 
 set corners {

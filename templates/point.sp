@@ -13,7 +13,7 @@ while tries lt TRIES
   let t4    = t3 + RAMP
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = (RAMP + window) / 50
+  let tmax  = (RAMP + window) / 20
   alter @vin_INPUT[pwl] = [ 0 0 $&t1 0 $&t2 VDD_VALUE $&t3 VDD_VALUE $&t4 0 ]
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1

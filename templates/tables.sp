@@ -5,8 +5,8 @@
 .option  seed=1
 
 * The PSP devices leave the step to the charge of the linear capacitors, and
-* the default chgtol of 1e-14 C lets a 1 fF load switch in three steps. These
-* values put the step under truncation-error control at every load.
+* a 1 fF load holds less than the default chgtol of 1e-14 C. These values put
+* the step under truncation-error control at every load.
 .option  chgtol=1e-20 trtol=1
 
 vvdd  VDD  0  VDD_VALUE
@@ -14,6 +14,7 @@ vvss  VSS  0  0
 SOURCES
 xdut  PORTS  CELL
 LOADS
+EXTRA
 
 .control
 set num_threads=1

@@ -186,41 +186,41 @@ proc brief {capacitance} {
 }
 
 test measure-5.1 {capacitance: means of rise and fall and their mean, in pF} -body {
-    brief [omniarc::measure::capacitance $states {k1 k2} 1.2]
+    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {k1 k2}] 1.2]
 } -result {capacitance 0.00375 rise_capacitance 0.0035 fall_capacitance 0.004\
            rise_capacitance_range {0.003 0.004} fall_capacitance_range {0.003 0.005}}
 
 test measure-5.2 {capacitance: the same ranges with the states in the other order} -body {
-    brief [omniarc::measure::capacitance $states {k2 k1} 1.2]
+    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {k2 k1}] 1.2]
 } -result {capacitance 0.00375 rise_capacitance 0.0035 fall_capacitance 0.004\
            rise_capacitance_range {0.003 0.004} fall_capacitance_range {0.003 0.005}}
 
 test measure-5.3 {capacitance of one state has a range of one value} -body {
-    brief [omniarc::measure::capacitance $states {k1} 1.2]
+    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {k1}] 1.2]
 } -result {capacitance 0.0035 rise_capacitance 0.004 fall_capacitance 0.003\
            rise_capacitance_range {0.004 0.004} fall_capacitance_range {0.003 0.003}}
 
 test measure-5.4 {a rise charge of the wrong sign fails} -body {
     set points [points_of k [with $good charge_first 4.8E-15]]
-    omniarc::measure::capacitance $points {k} 1.2
+    omniarc::measure::capacitance $points [omniarc::measure::data_samples {k}] 1.2
 } -returnCodes error -match glob -result {OMNIARC-710 pin capacitance not positive (-0.004 pF) at k}
 
 test measure-5.5 {a fall charge of zero fails} -body {
     set points [points_of k [with $good charge_second 0.0]]
-    omniarc::measure::capacitance $points {k} 1.2
+    omniarc::measure::capacitance $points [omniarc::measure::data_samples {k}] 1.2
 } -returnCodes error -match glob -result {OMNIARC-710 pin capacitance not positive (0.0 pF) at k}
 
 test measure-5.6 {a fall charge just above zero passes} -body {
     set points [points_of k [with $good charge_second 1.2E-24]]
-    format %.3g [dict get [omniarc::measure::capacitance $points {k} 1.2] fall_capacitance]
+    format %.3g [dict get [omniarc::measure::capacitance $points [omniarc::measure::data_samples {k}] 1.2] fall_capacitance]
 } -result 1e-12
 
 test measure-5.7 {capacitance from no state fails} -body {
-    omniarc::measure::capacitance $states {} 1.2
+    omniarc::measure::capacitance $states [omniarc::measure::data_samples {}] 1.2
 } -returnCodes error -result {OMNIARC-709 pin capacitance from no sensitising state}
 
 test measure-5.8 {capacitance of a state that printed nothing fails} -body {
-    omniarc::measure::capacitance $states {k1 k3} 1.2
+    omniarc::measure::capacitance $states [omniarc::measure::data_samples {k1 k3}] 1.2
 } -returnCodes error -result {OMNIARC-701 point k3: no result printed}
 
 cleanupTests

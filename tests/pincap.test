@@ -50,7 +50,7 @@ set results [omniarc::jobs::run $jobs [file join $scratch cache] 1]
 
 proc project {} {
     set points [omniarc::build::session_points [dict get $::results table] table]
-    omniarc::measure::capacitance $points {A.Y.v0.s0.l0} $::vdd
+    omniarc::measure::capacitance $points [omniarc::measure::data_samples {A.Y.v0.s0.l0}] $::vdd
 }
 
 # C = I t / VDD for each edge, in pF.

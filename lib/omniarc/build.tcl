@@ -36,8 +36,7 @@ proc omniarc::build::prepare_cells {corner cells build_dir} {
         set vectors {}
         foreach group $groups {
             foreach vector [dict get $group vectors] {
-                set record [list [dict get $group related_pin] [dict get $group pin] \
-                                [dict get $vector side] [dict get $vector sense]]
+                set record [record $group $vector]
                 if {$record ni $vectors} {
                     lappend vectors $record
                 }
@@ -46,6 +45,105 @@ proc omniarc::build::prepare_cells {corner cells build_dir} {
         dict set prepared $name [dict create info $info groups $groups netlist $path vectors $vectors]
     }
     return $prepared
+}
+
+# A record is one vector to simulate: {INPUT OUTPUT SIDE SENSE KIND EDGES},
+# where KIND is data, enable or disable. A record of four elements is data.
+proc omniarc::build::record {group vector} {
+    set kind [dict get {
+        combinational       data
+        three_state_enable  enable
+        three_state_disable disable
+    } [dict get $group timing_type]]
+    return [list [dict get $group related_pin] [dict get $group pin] \
+                [dict get $vector side] [dict get $vector sense] $kind [dict get $vector edges]]
+}
+
+proc omniarc::build::same_vector {first second} {
+    return [expr {[lrange $first 0 3] eq [lrange $second 0 3]
+                  && [record_kind $first] eq [record_kind $second]}]
+}
+
+proc omniarc::build::record_kind {record} {
+    set kind [lindex $record 4]
+    return [expr {$kind eq "" ? "data" : $kind}]
+}
+
+# Units are what one point block simulates. A data or disable unit holds one
+# record; an enable unit holds the record whose data drives 1 and the one
+# whose data drives 0, timed in one transient.
+proc omniarc::build::units {cell} {
+    set vectors [dict get $cell vectors]
+    set units {}
+    set enables [dict create]
+    foreach record $vectors {
+        lassign $record input output side sense kind edges
+        set kind [record_kind $record]
+        set key [vector_key $vectors $record]
+        switch -- $kind {
+            data {
+                lappend units [dict create kind data key $key input $input output $output \
+                                   record $record]
+            }
+            disable {
+                if {[llength $edges] != 1} {
+                    error "OMNIARC-810 $input to $output disable vector with edges '$edges'"
+                }
+                lappend units [dict create kind disable key $key input $input output $output \
+                                   record $record edge $edges \
+                                   active [expr {$sense eq "negative_unate"}]]
+            }
+            enable {
+                if {[llength $edges] != 1} {
+                    error "OMNIARC-810 $input to $output enable vector with edges '$edges'"
+                }
+                dict set enables $input.$output $edges $record
+                dict set enables $input.$output active [expr {$sense eq "positive_unate"}]
+            }
+        }
+    }
+    dict for {pair found} $enables {
+        if {![dict exists $found rise] || ![dict exists $found fall]} {
+            error "OMNIARC-811 $pair: enable arc needs a rising and a falling data vector"
+        }
+        lassign [split $pair .] input output
+        lappend units [dict create kind enable key $pair.enable input $input output $output \
+                           rise [dict get $found rise] fall [dict get $found fall] \
+                           active [dict get $found active]]
+    }
+    return $units
+}
+
+proc omniarc::build::unit_block {unit key corner slew load settle tries} {
+    set input  [dict get $unit input]
+    set output [dict get $unit output]
+    switch -- [dict get $unit kind] {
+        data {
+            lassign [dict get $unit record] - - side sense
+            return [omniarc::deck::point $key $corner $input $output $side $sense \
+                        $slew $load $settle $tries]
+        }
+        enable {
+            return [omniarc::deck::enable_point $key $corner $input [dict get $unit active] \
+                        $output [lindex [dict get $unit rise] 2] [lindex [dict get $unit fall] 2] \
+                        $slew $load $settle $tries]
+        }
+        disable {
+            return [omniarc::deck::disable_point $key $corner $input [dict get $unit active] \
+                        $output [lindex [dict get $unit record] 2] [dict get $unit edge] \
+                        $slew $load $settle $tries]
+        }
+    }
+}
+
+proc omniarc::build::three_state_outputs {info} {
+    set outputs {}
+    dict for {pin function} [dict get $info functions] {
+        if {[dict get $function three_state] ne ""} {
+            lappend outputs $pin
+        }
+    }
+    return $outputs
 }
 
 proc omniarc::build::vector_key {vectors record} {
@@ -115,50 +213,85 @@ proc omniarc::build::first_loads {info axes} {
     return $loads
 }
 
+proc omniarc::build::cell_circuit {title name cell corner axes} {
+    set info [dict get $cell info]
+    return [omniarc::deck::circuit $title $name $corner [dict get $cell netlist] \
+                $info [first_loads $info $axes] \
+                [omniarc::deck::three_state_elements [three_state_outputs $info]]]
+}
+
 proc omniarc::build::confirm_deck {name cell corner axes} {
     variable confirm_tries
     variable confirm_settle
-    set info [dict get $cell info]
-    set circuit [omniarc::deck::circuit confirm $name $corner [dict get $cell netlist] \
-                     $info [first_loads $info $axes]]
     set blocks {}
-    foreach record [dict get $cell vectors] {
-        lassign $record input output side sense
+    foreach unit [units $cell] {
+        set output [dict get $unit output]
         set slews [dict get $axes $output slews]
         set loads [dict get $axes $output loads]
         set slew  [expr {[lindex $slews [expr {[llength $slews] / 2}]] * 1e-9}]
         set load  [expr {[lindex $loads [expr {[llength $loads] / 2}]] * 1e-12}]
         lappend blocks "let window = [omniarc::deck::number [expr {10.0 * $slew / 0.6}]]"
-        lappend blocks [omniarc::deck::point [vector_key [dict get $cell vectors] $record] \
-            $corner $input $output $side $sense $slew $load $confirm_settle $confirm_tries]
+        lappend blocks [unit_block $unit [dict get $unit key] $corner $slew $load \
+                            $confirm_settle $confirm_tries]
     }
-    return [omniarc::deck::deck $circuit $blocks]
+    return [omniarc::deck::deck [cell_circuit confirm $name $cell $corner $axes] $blocks]
 }
 
-proc omniarc::build::table_deck {name cell corner axes windows} {
+proc omniarc::build::table_deck {name cell corner axes windows {only ""}} {
     variable table_tries
     variable table_settle
-    set info [dict get $cell info]
-    set circuit [omniarc::deck::circuit tables $name $corner [dict get $cell netlist] \
-                     $info [first_loads $info $axes]]
     set blocks {}
-    foreach record [dict get $cell vectors] {
-        lassign $record input output side sense
-        set prefix [vector_key [dict get $cell vectors] $record]
+    foreach unit [units $cell] {
+        if {$only ne "" && [dict get $unit input] ne $only} {
+            continue
+        }
+        set output [dict get $unit output]
+        set prefix [dict get $unit key]
         lappend blocks "let window = [omniarc::deck::number [dict get $windows $prefix]]"
         set j 0
         foreach load [dict get $axes $output loads] {
             set i 0
             foreach slew [dict get $axes $output slews] {
-                lappend blocks [omniarc::deck::point $prefix.s$i.l$j $corner $input $output \
-                    $side $sense [expr {$slew * 1e-9}] [expr {$load * 1e-12}] \
-                    $table_settle $table_tries]
+                lappend blocks [unit_block $unit $prefix.s$i.l$j $corner \
+                    [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $table_settle $table_tries]
                 incr i
             }
             incr j
         }
     }
-    return [omniarc::deck::deck $circuit $blocks]
+    return [omniarc::deck::deck [cell_circuit tables $name $cell $corner $axes] $blocks]
+}
+
+# Each three-state output is driven from a source with its enable off, in
+# every side state that leaves it at Z, at the first slew.
+proc omniarc::build::zcap_samples {cell} {
+    set info [dict get $cell info]
+    set samples {}
+    foreach output [three_state_outputs $info] {
+        set table [dict get $info functions $output table]
+        set inputs [dict get $info inputs]
+        for {set index 0} {$index < [llength $table]} {incr index} {
+            if {[lindex $table $index] eq "Z"} {
+                lappend samples [list $output.zcap.v$index $output \
+                                     [omniarc::cell::vector $inputs $index]]
+            }
+        }
+    }
+    return $samples
+}
+
+proc omniarc::build::zcap_deck {name cell corner axes} {
+    set blocks {}
+    set outputs {}
+    foreach sample [zcap_samples $cell] {
+        lassign $sample key output side
+        set slew [expr {[lindex [dict get $axes $output slews] 0] * 1e-9}]
+        lappend blocks [omniarc::deck::zcap_point $key $corner $output $side $slew]
+        lappend outputs $output
+    }
+    set circuit [cell_circuit zcap $name $cell $corner $axes]
+    dict set circuit OUTPUT [lindex $outputs 0]
+    return [omniarc::deck::deck $circuit $blocks zcap.sp]
 }
 
 proc omniarc::build::job {id run_dir deck netlist} {
@@ -201,6 +334,50 @@ proc omniarc::build::confirm_vector {points key corner sense} {
     return $point
 }
 
+# A three-state unit is confirmed when it settled inside the band, and a
+# disable unit also when its driven output stayed within 1 % of its rail
+# under the pull before the edge.
+proc omniarc::build::confirm_unit {points unit corner} {
+    variable confirm_settle
+    set key [dict get $unit key]
+    switch -- [dict get $unit kind] {
+        data {
+            set point [confirm_vector $points $key $corner [lindex [dict get $unit record] 3]]
+            set first  [expr {max([dict get $point delay_first], 0.0) + [dict get $point slew_first]}]
+            set second [expr {max([dict get $point delay_second], 0.0) + [dict get $point slew_second]}]
+            return [expr {4.0 * max($first, $second)}]
+        }
+        enable {
+            set point [omniarc::measure::point $key $points]
+            set first  [expr {max([dict get $point delay_first], 0.0) + [dict get $point slew_first]}]
+            set second [expr {max([dict get $point delay_second], 0.0) + [dict get $point slew_second]}]
+            return [expr {4.0 * max($first, $second)}]
+        }
+        disable {
+            set point [driven_point $key $points $unit $corner]
+            return [expr {4.0 * (max([dict get $point delay], 0.0) + [dict get $point slew])}]
+        }
+    }
+}
+
+proc omniarc::build::driven_point {key points unit corner} {
+    set point [omniarc::measure::point $key $points $omniarc::measure::disable_fields]
+    set vdd   [dict get $corner vdd]
+    set rail  [expr {[dict get $unit edge] eq "rise" ? 0.0 : $vdd}]
+    if {abs([dict get $point level_start] - $rail) > 0.01 * $vdd} {
+        error "OMNIARC-812 point $key: driven output at [format %.4g [dict get $point level_start]] V\
+               under the pull, more than 1 % from [format %.4g $rail] V"
+    }
+    return $point
+}
+
+proc omniarc::build::unit_records {unit} {
+    if {[dict get $unit kind] eq "enable"} {
+        return [list [dict get $unit rise] [dict get $unit fall]]
+    }
+    return [list [dict get $unit record]]
+}
+
 proc omniarc::build::confirm {prepared corner axes_of results} {
     set failures {}
     set windows  [dict create]
@@ -210,19 +387,67 @@ proc omniarc::build::confirm {prepared corner axes_of results} {
             lappend failures [list $name "" $points]
             continue
         }
-        foreach record [dict get $cell vectors] {
-            lassign $record input output side sense
-            set key [vector_key [dict get $cell vectors] $record]
-            if {[catch {confirm_vector $points $key $corner $sense} point]} {
-                lappend failures [list $name $record $point]
+        foreach unit [units $cell] {
+            if {[catch {confirm_unit $points $unit $corner} window]} {
+                foreach record [unit_records $unit] {
+                    lappend failures [list $name $record $window]
+                }
                 continue
             }
-            set first  [expr {max([dict get $point delay_first], 0.0) + [dict get $point slew_first]}]
-            set second [expr {max([dict get $point delay_second], 0.0) + [dict get $point slew_second]}]
-            dict set windows $name $key [expr {4.0 * max($first, $second)}]
+            dict set windows $name [dict get $unit key] $window
         }
     }
     return [list $windows $failures]
+}
+
+proc omniarc::build::dropped_key {corner_name failure} {
+    lassign $failure name record
+    if {$record eq ""} {
+        return "dropped:$corner_name:$name"
+    }
+    lassign $record input output side
+    set parts {}
+    foreach {pin value} $side {
+        lappend parts $pin=$value
+    }
+    return "dropped:$corner_name:$name:$input-$output@[join $parts ,]"
+}
+
+# A failed vector drops every group that holds it, and a failed session drops
+# its whole cell.
+proc omniarc::build::drop_failed {prepared failures} {
+    foreach failure $failures {
+        lassign $failure name record
+        if {![dict exists $prepared $name]} {
+            continue
+        }
+        if {$record eq ""} {
+            dict unset prepared $name
+            continue
+        }
+        set kept {}
+        foreach group [dict get $prepared $name groups] {
+            set hit 0
+            foreach vector [dict get $group vectors] {
+                if {[same_vector [record $group $vector] $record]} {
+                    set hit 1
+                }
+            }
+            if {!$hit} {
+                lappend kept $group
+            }
+        }
+        dict set prepared $name groups $kept
+
+        # An enable unit times both of its records, so both go together.
+        dict set prepared $name vectors [lmap other [dict get $prepared $name vectors] {
+            if {[same_vector $other $record]} continue
+            if {[record_kind $record] eq "enable" && [record_kind $other] eq "enable"
+                    && [lrange $other 0 1] eq [lrange $record 0 1]} continue
+            set other
+        }]
+    }
+    return $prepared
 }
 
 proc omniarc::build::failure_text {failure} {
@@ -231,7 +456,55 @@ proc omniarc::build::failure_text {failure} {
         return "$name: $message"
     }
     lassign $record input output side sense
-    return "$name $input to $output ($sense) with [side_text $side]: $message"
+    set kind [record_kind $record]
+    set what [expr {$kind eq "data" ? "" : " $kind"}]
+    return "$name $input to $output$what ($sense) with [side_text $side]: $message"
+}
+
+# ------------------------------------------------------------------------------
+# Dropped-list check
+# ------------------------------------------------------------------------------
+
+# The tool never edits signoff/pending, so the dropped list of a corner must
+# equal the committed rows whose key starts with dropped:CORNER.
+proc omniarc::build::check_dropped {corner_name dropped_path pending_path} {
+    foreach path [list $dropped_path $pending_path] {
+        if {![file isfile $path]} {
+            error "OMNIARC-807 file missing: $path"
+        }
+    }
+    set built {}
+    set handle [open $dropped_path]
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp "^(dropped:$corner_name:\\S+)\\s+\\S" $line -> key]} {
+            error "OMNIARC-808 $dropped_path: unparsed line: $line"
+        }
+        lappend built $key
+    }
+    close $handle
+    set listed {}
+    set handle [open $pending_path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp "^(dropped:$corner_name:\\S+)" $line -> key]} {
+            lappend listed $key
+        }
+    }
+    close $handle
+    set differences {}
+    foreach key [lsort -unique $built] {
+        if {$key ni $listed} {
+            lappend differences "dropped but not listed: $key"
+        }
+    }
+    foreach key [lsort -unique $listed] {
+        if {$key ni $built} {
+            lappend differences "listed but not dropped: $key"
+        }
+    }
+    return $differences
 }
 
 # ------------------------------------------------------------------------------
@@ -259,9 +532,7 @@ proc omniarc::build::timing_group {group cell_tables axes header} {
             if {$edge ni [dict get $vector edges]} {
                 continue
             }
-            set record [list [dict get $group related_pin] $output \
-                            [dict get $vector side] [dict get $vector sense]]
-            lappend candidates [dict get $cell_tables $record $edge]
+            lappend candidates [dict get $cell_tables [record $group $vector] $edge]
         }
         if {[llength $candidates] == 0} {
             continue
@@ -273,33 +544,80 @@ proc omniarc::build::timing_group {group cell_tables axes header} {
     return $timing
 }
 
-proc omniarc::build::liberty_cell {name cell points corner axes header area} {
-    set info    [dict get $cell info]
-    set vectors [dict get $cell vectors]
+proc omniarc::build::unit_tables {unit points corner axes} {
+    set output_axes [dict get $axes [dict get $unit output]]
+    set slew_count  [llength [dict get $output_axes slews]]
+    set load_count  [llength [dict get $output_axes loads]]
+    set key         [dict get $unit key]
+    switch -- [dict get $unit kind] {
+        data {
+            set record [dict get $unit record]
+            return [dict create $record [omniarc::measure::vector_tables $key \
+                [lindex $record 3] $slew_count $load_count $points]]
+        }
+        enable {
+            set tables [omniarc::measure::vector_tables $key positive_unate \
+                            $slew_count $load_count $points]
+            return [dict create \
+                [dict get $unit rise] [dict create rise [dict get $tables rise]] \
+                [dict get $unit fall] [dict create fall [dict get $tables fall]]]
+        }
+        disable {
+            set edge [dict get $unit edge]
+            set reader [list apply {{unit corner key points sense} {
+                omniarc::build::driven_point $key $points $unit $corner
+                omniarc::measure::disable_edges [dict get $unit edge] $key $points $sense
+            }} $unit $corner]
+            return [dict create [dict get $unit record] [omniarc::measure::vector_tables $key \
+                "" $slew_count $load_count $points $reader]]
+        }
+    }
+}
 
-    # tables of every vector
+# Capacitance samples of an input: every data point at the first slew and
+# load, and for an enable pin both enabling edges of the enable point and the
+# disabling edge of each disable point.
+proc omniarc::build::pin_samples {units pin} {
+    set samples {}
+    foreach unit $units {
+        if {[dict get $unit input] ne $pin} {
+            continue
+        }
+        set key [dict get $unit key].s0.l0
+        switch -- [dict get $unit kind] {
+            data {
+                lappend samples {*}[omniarc::measure::data_samples [list $key]]
+            }
+            enable {
+                set edge [expr {[dict get $unit active] ? "rise" : "fall"}]
+                lappend samples [list $key charge_first $edge] [list $key charge_second $edge]
+            }
+            disable {
+                set edge [expr {[dict get $unit active] ? "fall" : "rise"}]
+                lappend samples [list $key charge $edge $omniarc::measure::disable_fields]
+            }
+        }
+    }
+    return $samples
+}
+
+proc omniarc::build::liberty_cell {name cell points corner axes header area} {
+    set info  [dict get $cell info]
+    set units [units $cell]
+    set vdd   [dict get $corner vdd]
+
+    # tables of every record
     set cell_tables [dict create]
-    foreach record $vectors {
-        lassign $record input output side sense
-        set output_axes [dict get $axes $output]
-        dict set cell_tables $record [omniarc::measure::vector_tables \
-            [vector_key $vectors $record] $sense \
-            [llength [dict get $output_axes slews]] [llength [dict get $output_axes loads]] \
-            $points]
+    foreach unit $units {
+        set cell_tables [dict merge $cell_tables [unit_tables $unit $points $corner $axes]]
     }
 
     # pins
     set pins {}
     foreach pin [dict get $info inputs] {
-        set keys {}
-        foreach record $vectors {
-            if {[lindex $record 0] eq $pin} {
-                lappend keys [vector_key $vectors $record].s0.l0
-            }
-        }
         set entry [dict create name $pin direction input]
-        set entry [dict merge $entry [omniarc::measure::capacitance $points $keys \
-                                          [dict get $corner vdd]]]
+        set entry [dict merge $entry [omniarc::measure::capacitance $points \
+                                          [pin_samples $units $pin] $vdd]]
         lappend pins $entry
     }
     foreach pin [dict get $info outputs] {
@@ -310,11 +628,26 @@ proc omniarc::build::liberty_cell {name cell points corner axes header area} {
                 lappend timing [timing_group $group $cell_tables $axes $header]
             }
         }
-        lappend pins [dict create name $pin direction output \
+        set entry [dict create name $pin direction output \
             function [dict get $function function] \
             three_state [dict get $function three_state] \
             max_capacitance [lindex [dict get $axes $pin loads] end] \
             timing $timing]
+
+        # A three-state output carries its own capacitance, taken with the
+        # driver off.
+        if {[dict get $function three_state] ne ""} {
+            set samples {}
+            foreach sample [zcap_samples $cell] {
+                lassign $sample key output
+                if {$output eq $pin} {
+                    lappend samples [list $key charge_first rise $omniarc::measure::zcap_fields] \
+                                    [list $key charge_second fall $omniarc::measure::zcap_fields]
+                }
+            }
+            set entry [dict merge $entry [omniarc::measure::capacitance $points $samples $vdd]]
+        }
+        lappend pins $entry
     }
     return [dict create name $name area $area pins $pins]
 }
@@ -369,21 +702,32 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
     set dropped {}
     foreach failure $failures {
         puts stderr "omniarc-scan: confirmation failed: [failure_text $failure]"
-        lappend dropped [failure_text $failure]
+        lappend dropped "[dropped_key $corner_name $failure]  [failure_text $failure]"
     }
     if {[llength $failures] > 0 && [omniarc::corner::is_kit_corner $corner_name]} {
         error "OMNIARC-805 $corner_name: [llength $failures] vectors failed confirmation at a kit corner"
     }
-    if {[llength $failures] > 0} {
-        error "OMNIARC-806 $corner_name: dropping arcs is not built yet"
-    }
+    set prepared [drop_failed $prepared $failures]
 
-    # tables
+    # One tables session for each related pin. A session of sg13g2_mux2_1
+    # holding all six vectors ran 8 minutes alone, while loading the models
+    # costs 0.3 s a session, so sessions split by pin to share the cores.
     set jobs {}
+    set sessions [dict create]
     dict for {name cell} $prepared {
-        lappend jobs [job $name/tables [file join $run_root $name tables] \
-            [table_deck $name $cell $corner [dict get $axes_of $name] [dict get $windows $name]] \
-            [dict get $cell netlist]]
+        set pins [lsort -unique [lmap unit [units $cell] {dict get $unit input}]]
+        foreach pin $pins {
+            dict lappend sessions $name $name/tables/$pin
+            lappend jobs [job $name/tables/$pin [file join $run_root $name tables_$pin] \
+                [table_deck $name $cell $corner [dict get $axes_of $name] \
+                     [dict get $windows $name] $pin] \
+                [dict get $cell netlist]]
+        }
+        if {[llength [zcap_samples $cell]] > 0} {
+            dict lappend sessions $name $name/zcap
+            lappend jobs [job $name/zcap [file join $run_root $name zcap] \
+                [zcap_deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist]]
+        }
     }
     set tables_started [clock milliseconds]
     set results [omniarc::jobs::run $jobs $cache $workers]
@@ -393,7 +737,13 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
     # Liberty
     set liberty_cells {}
     dict for {name cell} $prepared {
-        set points [session_points [dict get $results $name/tables] $name/tables]
+        if {![dict exists $sessions $name]} {
+            continue
+        }
+        set points [dict create]
+        foreach id [dict get $sessions $name] {
+            set points [dict merge $points [session_points [dict get $results $id] $id]]
+        }
         lappend liberty_cells [liberty_cell $name $cell $points $corner \
             [dict get $axes_of $name] $header [dict get $areas $name]]
     }

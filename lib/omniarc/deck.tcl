@@ -66,7 +66,7 @@ proc omniarc::deck::number {value} {
 # Circuit around the cell
 # ------------------------------------------------------------------------------
 
-proc omniarc::deck::circuit {title cell_name corner netlist info loads} {
+proc omniarc::deck::circuit {title cell_name corner netlist info loads {extra {}}} {
     set sources {}
     foreach pin [dict get $info inputs] {
         lappend sources [format "vin_%-6s %-6s 0  pwl(0 0 1 0)" $pin $pin]
@@ -85,7 +85,21 @@ proc omniarc::deck::circuit {title cell_name corner netlist info loads} {
         VDD_VALUE [number [dict get $corner vdd]] \
         SOURCES   [join $sources \n] \
         PORTS     [join [dict get $info ports] " "] \
-        LOADS     [join $load_lines \n]]
+        LOADS     [join $load_lines \n] \
+        EXTRA     [join $extra \n]]
+}
+
+# A session that times three-state arcs holds a pull on each such output, off
+# until a disable point sizes it, and starts the output low for the enable
+# point's first edge.
+proc omniarc::deck::three_state_elements {outputs} {
+    set lines {}
+    foreach pin $outputs {
+        lappend lines [format "rpull_%-4s %-6s pull_%s  1e15" $pin $pin $pin]
+        lappend lines [format "vpull_%-4s pull_%-4s 0  pwl(0 0 1 0)" $pin $pin]
+        lappend lines ".ic v($pin)=0"
+    }
+    return $lines
 }
 
 # ------------------------------------------------------------------------------
@@ -134,7 +148,110 @@ proc omniarc::deck::point {key corner input output side sense slew load settle t
         SECOND_TO   [number [dict get $to $second]]]]
 }
 
-proc omniarc::deck::deck {circuit points} {
+# ------------------------------------------------------------------------------
+# Three-state points
+# ------------------------------------------------------------------------------
+
+proc omniarc::deck::levels {corner enable_pin active} {
+    set vdd [dict get $corner vdd]
+    if {$active} {
+        return [dict create ACTIVE [number $vdd] INACTIVE 0 \
+                    ACTIVE_EDGE rise INACTIVE_EDGE fall]
+    }
+    return [dict create ACTIVE 0 INACTIVE [number $vdd] \
+                ACTIVE_EDGE fall INACTIVE_EDGE rise]
+}
+
+# The enable point starts with the output held low by .ic and the driver
+# off, enables with the data that drives 1, disables, changes the data while
+# the output floats high, and enables again with the data that drives 0.
+proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries} {
+    set vdd  [dict get $corner vdd]
+    set ramp [expr {$slew / 0.6}]
+    set sides {}
+    foreach {pin value} $rise_side {
+        set first  [number [expr {$value ? $vdd : 0.0}]]
+        set second [number [expr {[dict get $fall_side $pin] ? $vdd : 0.0}]]
+        lappend sides "  alter @vin_${pin}\[pwl\] = \[ 0 $first \$&t5 $first \$&t6 $second \]"
+    }
+    return [fill [template enable.sp] [dict merge [levels $corner $enable_pin $active] [dict create \
+        KEY       $key \
+        SIDES     [join $sides \n] \
+        OUTPUT    $output \
+        ENABLE    $enable_pin \
+        LOAD      [number $load] \
+        TRIES     $tries \
+        START     [number [expr {2.0 * $ramp}]] \
+        RAMP      [number $ramp] \
+        VDD_VALUE [number $vdd] \
+        HALF      [number [expr {0.5 * $vdd}]] \
+        LOW       [number [expr {0.2 * $vdd}]] \
+        HIGH      [number [expr {0.8 * $vdd}]] \
+        SETTLE    [number [expr {$settle * $vdd}]]]]]
+}
+
+# The disable point times the output from the enable's edge until it has
+# moved 10 % of the swing towards the pull's rail. edge is the Liberty edge:
+# rise for 0 to Z, timed with the data that drives 0 and a pull to VDD.
+proc omniarc::deck::disable_point {key corner enable_pin active output side edge slew load settle tries} {
+    set vdd  [dict get $corner vdd]
+    set ramp [expr {$slew / 0.6}]
+    set sides {}
+    foreach {pin value} $side {
+        set level [number [expr {$value ? $vdd : 0.0}]]
+        lappend sides "alter @vin_${pin}\[pwl\] = \[ 0 $level 1 $level \]"
+    }
+    if {$edge eq "rise"} {
+        set rail  $vdd
+        set moved [expr {0.1 * $vdd}]
+        set from  [expr {0.2 * $vdd}]
+        set to    [expr {0.8 * $vdd}]
+    } else {
+        set rail  0.0
+        set moved [expr {0.9 * $vdd}]
+        set from  [expr {0.8 * $vdd}]
+        set to    [expr {0.2 * $vdd}]
+    }
+    return [fill [template disable.sp] [dict merge [levels $corner $enable_pin $active] [dict create \
+        KEY       $key \
+        SIDES     [join $sides \n] \
+        OUTPUT    $output \
+        ENABLE    $enable_pin \
+        LOAD      [number $load] \
+        TRIES     $tries \
+        START     [number [expr {2.0 * $ramp}]] \
+        RAMP      [number $ramp] \
+        VDD_VALUE [number $vdd] \
+        HALF      [number [expr {0.5 * $vdd}]] \
+        PULL_RAIL [number $rail] \
+        MOVED     [number $moved] \
+        FROM      [number $from] \
+        TO        [number $to] \
+        EDGE      $edge \
+        SETTLE    [number [expr {$settle * $vdd}]]]]]
+}
+
+# The output is driven straight from a source with the enable holding the
+# driver off, so its charge over each edge is the pin's own.
+proc omniarc::deck::zcap_point {key corner output side slew} {
+    set vdd  [dict get $corner vdd]
+    set ramp [expr {$slew / 0.6}]
+    set sides {}
+    foreach {pin value} $side {
+        set level [number [expr {$value ? $vdd : 0.0}]]
+        lappend sides "alter @vin_${pin}\[pwl\] = \[ 0 $level 1 $level \]"
+    }
+    return [fill [template zcap_point.sp] [dict create \
+        KEY       $key \
+        SIDES     [join $sides \n] \
+        OUTPUT    $output \
+        START     [number [expr {2.0 * $ramp}]] \
+        RAMP      [number $ramp] \
+        WINDOW    [number [expr {20.0 * $ramp}]] \
+        VDD_VALUE [number $vdd]]]
+}
+
+proc omniarc::deck::deck {circuit points {template_name tables.sp}} {
     dict set circuit POINTS [join $points \n]
-    return [fill [template tables.sp] $circuit]
+    return [fill [template $template_name] $circuit]
 }

@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------
 
 namespace eval omniarc::jobs {
-    variable state [dict create]
+    variable state   [dict create]
+    variable running [dict create]
+    variable output
+    array set output {}
 }
 
 proc omniarc::jobs::cores {} {
@@ -70,19 +73,30 @@ proc omniarc::jobs::start_next {cache_dir} {
     lappend command ngspice -b [file tail $deck]
     set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0 -buffering full
-    dict set job output ""
+
+    # The job and its output are kept by channel, so that the handler script
+    # stays short however much ngspice prints.
+    variable running
+    variable output
     dict set job started [clock milliseconds]
+    dict set running $channel $job
+    set output($channel) ""
     dict incr state running
-    fileevent $channel readable [list omniarc::jobs::collect $channel $job $cache_dir]
+    fileevent $channel readable [list omniarc::jobs::collect $channel $cache_dir]
 }
 
-proc omniarc::jobs::collect {channel job cache_dir} {
+proc omniarc::jobs::collect {channel cache_dir} {
     variable state
-    dict append job output [read $channel]
+    variable running
+    variable output
+    append output($channel) [read $channel]
     if {![eof $channel]} {
-        fileevent $channel readable [list omniarc::jobs::collect $channel $job $cache_dir]
         return
     }
+    set job [dict get $running $channel]
+    dict unset running $channel
+    dict set job output $output($channel)
+    unset output($channel)
 
     # finished session
     fconfigure $channel -blocking 1

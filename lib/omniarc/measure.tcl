@@ -8,6 +8,12 @@ namespace eval omniarc::measure {
         delay_first delay_second slew_first slew_second
         charge_first charge_second
     }
+    variable disable_fields {
+        tries settled window level_start level_end delay slew charge pull
+    }
+    variable zcap_fields {
+        charge_first charge_second
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -17,8 +23,11 @@ namespace eval omniarc::measure {
 # A point is accepted only when it printed every field as a number, settled,
 # and printed no failure line inside its block. Anything else is an error that
 # names the point, so that no point is ever given a default.
-proc omniarc::measure::point {key points} {
+proc omniarc::measure::point {key points {names ""}} {
     variable fields
+    if {$names eq ""} {
+        set names $fields
+    }
     if {![dict exists $points $key]} {
         error "OMNIARC-701 point $key: no result printed"
     }
@@ -30,17 +39,17 @@ proc omniarc::measure::point {key points} {
         error "OMNIARC-703 point $key: block did not end"
     }
     set values [dict get $point values]
-    if {[llength $values] != [llength $fields]} {
-        error "OMNIARC-704 point $key: [llength $values] values printed, [llength $fields] expected"
+    if {[llength $values] != [llength $names]} {
+        error "OMNIARC-704 point $key: [llength $values] values printed, [llength $names] expected"
     }
     set result [dict create]
-    foreach name $fields value $values {
+    foreach name $names value $values {
         if {![string is double -strict $value]} {
             error "OMNIARC-705 point $key: $name is not a number ($value)"
         }
         dict set result $name $value
     }
-    if {[dict get $result settled] != 1} {
+    if {[dict exists $result settled] && [dict get $result settled] != 1} {
         error "OMNIARC-706 point $key: output did not settle after [dict get $result tries] doublings"
     }
     return $result
@@ -68,7 +77,12 @@ proc omniarc::measure::edges {point sense} {
 
 # Tables of one vector: a dict EDGE -> {delay MATRIX transition MATRIX}, rows
 # by slew and columns by load, in ns.
-proc omniarc::measure::vector_tables {prefix sense slew_count load_count points} {
+proc omniarc::measure::vector_tables {prefix sense slew_count load_count points {reader ""}} {
+    if {$reader eq ""} {
+        set reader [list apply {{key points sense} {
+            omniarc::measure::edges [omniarc::measure::point $key $points] $sense
+        }}]
+    }
     set tables [dict create]
     foreach edge {rise fall} {
         foreach kind {delay transition} {
@@ -78,8 +92,8 @@ proc omniarc::measure::vector_tables {prefix sense slew_count load_count points}
     for {set i 0} {$i < $slew_count} {incr i} {
         set rows [dict create]
         for {set j 0} {$j < $load_count} {incr j} {
-            set edges [edges [point $prefix.s$i.l$j $points] $sense]
-            foreach edge {rise fall} {
+            set edges [{*}$reader $prefix.s$i.l$j $points $sense]
+            foreach edge [dict keys $edges] {
                 foreach kind {delay transition} {
                     dict lappend rows $edge.$kind [expr {[dict get $edges $edge $kind] * 1e9}]
                 }
@@ -87,11 +101,27 @@ proc omniarc::measure::vector_tables {prefix sense slew_count load_count points}
         }
         foreach edge {rise fall} {
             foreach kind {delay transition} {
-                dict with tables $edge {lappend $kind [dict get $rows $edge.$kind]}
+                if {[dict exists $rows $edge.$kind]} {
+                    dict with tables $edge {lappend $kind [dict get $rows $edge.$kind]}
+                }
             }
         }
     }
+    foreach edge {rise fall} {
+        if {[llength [dict get $tables $edge delay]] == 0} {
+            dict unset tables $edge
+        }
+    }
     return $tables
+}
+
+# A disable point times one Liberty edge, the one named by its vector.
+proc omniarc::measure::disable_edges {edge key points sense} {
+    variable disable_fields
+    set point [point $key $points $disable_fields]
+    return [dict create $edge [dict create \
+        delay      [dict get $point delay] \
+        transition [dict get $point slew]]]
 }
 
 # The slowest of several vectors, entry by entry. The transition is taken
@@ -133,22 +163,37 @@ proc omniarc::measure::slowest {vector_tables} {
 # Pin capacitance
 # ------------------------------------------------------------------------------
 
-# Charge delivered by the input source over its full swing, divided by the
-# swing. The source current is negative while the source charges the pin.
-proc omniarc::measure::capacitance {points keys vdd} {
-    if {[llength $keys] == 0} {
+# Charge delivered by the source over its full swing, divided by the swing.
+# Each sample is {KEY FIELD EDGE}: the point, its charge field and the edge
+# of the source. The source current is negative while it charges the pin.
+proc omniarc::measure::capacitance {points samples vdd {names ""}} {
+    if {[llength $samples] == 0} {
         error "OMNIARC-709 pin capacitance from no sensitising state"
     }
     set rise {}
     set fall {}
-    foreach key $keys {
-        set point [point $key $points]
-        lappend rise [expr {-[dict get $point charge_first] / $vdd * 1e12}]
-        lappend fall [expr {[dict get $point charge_second] / $vdd * 1e12}]
+    foreach sample $samples {
+        lassign $sample key field edge sample_names
+        if {$sample_names eq ""} {
+            set sample_names $names
+        }
+        set point [point $key $points $sample_names]
+        if {![dict exists $point $field]} {
+            error "OMNIARC-711 point $key has no field $field"
+        }
+        set charge [dict get $point $field]
+        if {$edge eq "rise"} {
+            lappend rise [expr {-$charge / $vdd * 1e12}]
+        } else {
+            lappend fall [expr {$charge / $vdd * 1e12}]
+        }
+    }
+    if {[llength $rise] == 0 || [llength $fall] == 0} {
+        error "OMNIARC-712 pin capacitance needs both edges"
     }
     foreach value [concat $rise $fall] {
         if {$value <= 0.0} {
-            error "OMNIARC-710 pin capacitance not positive ($value pF) at [join $keys {, }]"
+            error "OMNIARC-710 pin capacitance not positive ($value pF) at [join [lsort -unique [lmap sample $samples {lindex $sample 0}]] {, }]"
         }
     }
     set rise_mean [mean $rise]
@@ -159,6 +204,15 @@ proc omniarc::measure::capacitance {points keys vdd} {
         fall_capacitance       $fall_mean \
         rise_capacitance_range [list [tcl::mathfunc::min {*}$rise] [tcl::mathfunc::max {*}$rise]] \
         fall_capacitance_range [list [tcl::mathfunc::min {*}$fall] [tcl::mathfunc::max {*}$fall]]]
+}
+
+# Samples of a data point, whose input rises first.
+proc omniarc::measure::data_samples {keys} {
+    set samples {}
+    foreach key $keys {
+        lappend samples [list $key charge_first rise] [list $key charge_second fall]
+    }
+    return $samples
 }
 
 proc omniarc::measure::mean {values} {

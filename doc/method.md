@@ -2,7 +2,7 @@
 
 ## 1 Scope
 
-omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes the library of the corner tt_1p20V_25C (process tt, 1.20 V, 25 C) for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1 and sg13g2_nand2_1. Functions and arcs are found for sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 as well, but those cells are not yet measured. Every part of the specification that is not built yet stands in signoff/pending.
+omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes the library of the corner tt_1p20V_25C (process tt, 1.20 V, 25 C) for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1 and sg13g2_mux2_1. Functions and arcs are found for sg13g2_ebufn_2 as well, but that cell is not yet measured. Every part of the specification that is not built yet stands in signoff/pending.
 
 ## 2 Netlist reader
 
@@ -23,17 +23,19 @@ An input sensitises an output in a side vector of the other inputs when the outp
 | both senses | one group for each sense with the minimised when and sdf_cond of its vectors, and a default non_unate group |
 | an enable that moves the output between driven and Z | one three_state_enable and one three_state_disable group |
 
-The default group holds, entry by entry, the delay of the slowest of its vectors, and the transition of that same vector. when and sdf_cond come from one cube set, so they cannot disagree.
+The default group holds, entry by entry, the delay of the slowest of its vectors, and the transition of that same vector. when and sdf_cond come from one cube set, so they cannot disagree. For sg13g2_xnor2_1 A to Y this gives a negative_unate group when "!B", a positive_unate group when "B" and a default non_unate group.
+
+After discovery, `omniarc-scan compare` opens the shipped typical library and compares each function by truth table and each timing group by related pin, pin, timing type, sense and when as a set of vectors. reports/discovery.md lists every difference. Its only findings are four when groups of sg13g2_mux2_1 A0 and A1 to X, which the kit ships as one group without when.
 
 ## 4 Simulation
 
-One ngspice session serves one cell at one corner and one purpose, confirmation or tables. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by twelve fields.
+One ngspice session serves one cell at one corner for confirmation, and one related pin of one cell for tables. A tables session holding all six vectors of sg13g2_mux2_1 set the length of the whole build, while loading the models costs about 0.3 s a session, so the tables are split by pin to share the cores. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by twelve fields.
 
 An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so the full swing takes s / 0.6. Each point drives the related input up and then down, with the side inputs held, and measures both output edges. Delay runs from 50 % of the input to 50 % of the output, and transition from 20 % to 80 % of the output, as the shipped header gives with a slew derate of 1.
 
 The window after each input ramp is four times the previous point's delay plus transition, taking a negative delay as zero. The first window of a vector comes from its confirmation transient. A point whose output is not within 2 % of the supply of its rail at the end of each window is run again with the window doubled, at most six times.
 
-The PSP devices leave the time step to the truncation error of the linear capacitors, and with ngspice's default chgtol of 1e-14 C a 1 fF load switched in three steps. The decks therefore set `.option chgtol=1e-20 trtol=1` and a maximum step of one fiftieth of the ramp plus window. tests/step.test compares one point of sg13g2_nand3b_1 B to Y with a run at a 0.2 ps maximum step and holds delay and transition within 1 %.
+The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so the step grows across a fast output edge. The decks therefore set `.option chgtol=1e-20 trtol=1` and a maximum step of one twentieth of the ramp plus window. tests/step.test compares one point of sg13g2_nand3b_1 B to Y with a run at a 0.2 ps maximum step and holds delay and transition within 1 %.
 
 A point fails when it prints an error or a failed measure inside its block, leaves out a field, prints a value that is not a number, or does not settle. A failed point stops the build with its key, and is never given a default.
 
@@ -44,6 +46,8 @@ Session results are kept in build/cache/ under the SHA-256 of the deck text, the
 ## 6 Confirmation
 
 Each vector is replayed once at the middle point of its table before any table is measured. The output must start within 10 % of the supply of one rail, and settle within 10 % of the rail that the predicted sense gives after the input rises and again after it falls. The window starts at ten full ramps and may double up to 24 times. At a kit corner a failed confirmation stops the build with a non-zero exit and prints the cell, pins, sense and side vector.
+
+At a corner that is not the kit's, a vector that fails confirmation drops every group that holds it, and build/lib/CORNER/dropped.txt lists it under a key dropped:CORNER:CELL:PIN-OUTPUT@SIDE. The tool never edits signoff/pending. `omniarc-scan dropped --corner CORNER`, run by `make test`, fails when the dropped list of a corner differs from the rows of signoff/pending that start with that corner's key.
 
 ## 7 Table axes
 
