@@ -12,6 +12,7 @@ set cells {
     sg13g2_nand2_1
     sg13g2_xnor2_1
     sg13g2_mux2_1
+    sg13g2_ebufn_2
 }
 
 set corners {

@@ -48,8 +48,8 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R6
      - high
      - sg13g2_ebufn_2 came out non_unate with a "when A" enable group and no TE_B capacitance.
-     - The arc finder gives one three_state_enable and one three_state_disable group from TE_B, and an enable counts as sensitising. Measurement of the cell is not built yet.
-     - tests/arcs.test (arcs-3.2), spec:cells:sg13g2_ebufn_2
+     - The arc finder gives one three_state_enable and one three_state_disable group from TE_B, and an enable counts as sensitising. A disable point confirms by a move towards the opposite rail.
+     - tests/arcs.test (arcs-3.2), tests/three_state.test, `signoff` liberty and arcs on sg13g2_ebufn_2 in signoff/omniarc.toml
    * - R7
      - high
      - A doubled B1 PMOS length planted in the reader never reached ngspice.
@@ -63,8 +63,8 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R9
      - high
      - A 1 MOhm pull on Z set the enabled ebufn_2 level to 0.80 VDD at 0.45 V and -40 C.
-     - Z is precharged by .ic with no pull for an enable arc. Not built yet.
-     - spec:cells:sg13g2_ebufn_2
+     - Z is precharged with the driver off and no pull for an enable arc. The precharge is an ideal switch that opens before the edge, because .ic sets one level for a whole session and the enable point needs both.
+     - tests/three_state.test (enabled DC level within 1 % at tt_1p20V_25C and tt_0p45V_m40C)
    * - R10
      - medium
      - The iso chain was to be simulated on unshifted netlists.
@@ -107,7 +107,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 1
      - Taking cell_rise of a three_state_disable group from the data value that drives 1 writes the 1-to-Z delay where Liberty expects 0 to Z.
      - For three_state_disable, cell_rise and rise_transition come from the data value that drives 0, and cell_fall and fall_transition from the value that drives 1. The enable group keeps the rule of the architecture.
-     - Fixed in the arc finder (omniarc::arcs::find) and held by tests/arcs.test (arcs-3.2). The measurement of the disable arc comes with sg13g2_ebufn_2.
+     - Fixed in the arc finder (omniarc::arcs::find) and held by tests/arcs.test (arcs-3.2) and tests/three_state.test.
    * - 2
      - A lowest supply found with ideal input levels can pass cells that fail when driven by the degraded levels of other cells.
      - The DC test of the lowest-supply search drives inputs with the worst high and low output levels of the library at that supply, repeated until the levels converge, and every output must stay within 10 % of its rail.
@@ -115,7 +115,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 3
      - No single pull resistor times the disable arc from 1.20 V down to 0.20 V.
      - The pull is sized for each corner and data value from the driver's measured on-current, the driven output must be within 1 % of its rail before the disable edge, and the pull used is recorded.
-     - Not built yet, listed as spec:review2:disable-pull.
+     - Fixed in templates/disable.sp, which sizes the pull at 100 times the supply over the driver's short-circuit current. The pulls are written into each library's header comment, and tests/three_state.test compares one disable point with an independent deck.
    * - 4
      - Scaled delays near zero cannot meet 5 % or 2 ps when half the ramp is far larger than the delay.
      - `scale` simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others under the same bound.

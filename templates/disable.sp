@@ -39,4 +39,5 @@ meas tran slew   trig v(OUTPUT) val=FROM EDGE=1 targ v(OUTPUT) val=TO EDGE=1
 meas tran charge integ i(vin_ENABLE) from=$&t1 to=$&tstop
 echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_end $&delay $&slew $&charge $&pull
 let window = 4 * (delay * (delay gt 0) + slew)
+alter rpull_OUTPUT = 1e15
 echo omniarc end KEY

@@ -13,13 +13,18 @@ while tries lt TRIES
   let t3    = t2 + window
   let t4    = t3 + RAMP
   let t5    = t4 + RAMP
-  let t6    = t5 + RAMP
+  let t6    = t5 + window
   let t7    = t6 + RAMP
   let t8    = t7 + RAMP
   let tstop = t8 + window
   let tend  = tstop - 0.001 * window
   let tmax  = (RAMP + window) / 20
+  let open  = t1 - RAMP
+  let close = t5 + 0.1 * RAMP
+  let t9    = t6 + 0.1 * RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE $&t7 INACTIVE $&t8 ACTIVE ]
+  alter @vprecharge_OUTPUT[pwl] = [ 0 0 $&t3 0 $&t4 VDD_VALUE ]
+  alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 $&t5 0 $&close 1 $&t6 1 $&t9 0 ]
 SIDES
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1
@@ -33,6 +38,7 @@ SIDES
   let window = 2 * window
   let tries  = tries + 1
 end
+alter @vswitch_OUTPUT[pwl] = [ 0 0 1 0 ]
 meas tran delay_first  trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF rise=1
 meas tran delay_second trig v(ENABLE) val=HALF ACTIVE_EDGE=2 targ v(OUTPUT) val=HALF fall=1
 meas tran slew_first   trig v(OUTPUT) val=LOW rise=1 targ v(OUTPUT) val=HIGH rise=1

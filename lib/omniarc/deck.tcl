@@ -89,15 +89,24 @@ proc omniarc::deck::circuit {title cell_name corner netlist info loads {extra {}
         EXTRA     [join $extra \n]]
 }
 
-# A session that times three-state arcs holds a pull on each such output, off
-# until a disable point sizes it, and starts the output low for the enable
-# point's first edge.
+# A session that times three-state arcs holds, on each such output, a pull
+# that a disable point sizes, and a switch to a precharge source that an
+# enable point closes while the driver is off. Both are off otherwise. The
+# switch stands in for .ic, which can set only one level for a whole session,
+# while the enable point needs the output low for one edge and high for the
+# other.
 proc omniarc::deck::three_state_elements {outputs} {
     set lines {}
     foreach pin $outputs {
         lappend lines [format "rpull_%-4s %-6s pull_%s  1e15" $pin $pin $pin]
         lappend lines [format "vpull_%-4s pull_%-4s 0  pwl(0 0 1 0)" $pin $pin]
-        lappend lines ".ic v($pin)=0"
+        lappend lines [format "sprecharge_%-4s %-6s precharge_%s  switch_%s 0  precharge_switch" \
+                           $pin $pin $pin $pin]
+        lappend lines [format "vprecharge_%-4s precharge_%-4s 0  pwl(0 0 1 0)" $pin $pin]
+        lappend lines [format "vswitch_%-4s switch_%-4s 0  pwl(0 0 1 0)" $pin $pin]
+    }
+    if {[llength $outputs] > 0} {
+        lappend lines ".model precharge_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15"
     }
     return $lines
 }
@@ -162,9 +171,10 @@ proc omniarc::deck::levels {corner enable_pin active} {
                 ACTIVE_EDGE fall INACTIVE_EDGE rise]
 }
 
-# The enable point starts with the output held low by .ic and the driver
-# off, enables with the data that drives 1, disables, changes the data while
-# the output floats high, and enables again with the data that drives 0.
+# The enable point starts with the output precharged low and the driver off,
+# enables with the data that drives 1, disables, changes the data, precharges
+# the output high again while the inner nodes settle, and enables with the
+# data that drives 0.
 proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries} {
     set vdd  [dict get $corner vdd]
     set ramp [expr {$slew / 0.6}]
@@ -172,7 +182,7 @@ proc omniarc::deck::enable_point {key corner enable_pin active output rise_side 
     foreach {pin value} $rise_side {
         set first  [number [expr {$value ? $vdd : 0.0}]]
         set second [number [expr {[dict get $fall_side $pin] ? $vdd : 0.0}]]
-        lappend sides "  alter @vin_${pin}\[pwl\] = \[ 0 $first \$&t5 $first \$&t6 $second \]"
+        lappend sides "  alter @vin_${pin}\[pwl\] = \[ 0 $first \$&t4 $first \$&t5 $second \]"
     }
     return [fill [template enable.sp] [dict merge [levels $corner $enable_pin $active] [dict create \
         KEY       $key \

@@ -2,7 +2,7 @@
 
 ## 1 Scope
 
-omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes the library of the corner tt_1p20V_25C (process tt, 1.20 V, 25 C) for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1 and sg13g2_mux2_1. Functions and arcs are found for sg13g2_ebufn_2 as well, but that cell is not yet measured. Every part of the specification that is not built yet stands in signoff/pending.
+omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes the library of the corner tt_1p20V_25C (process tt, 1.20 V, 25 C) for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2. Every part of the specification that is not built yet stands in signoff/pending.
 
 ## 2 Netlist reader
 
@@ -22,6 +22,8 @@ An input sensitises an output in a side vector of the other inputs when the outp
 | one sense in several vectors | one group with when and sdf_cond for each vector, and a default group |
 | both senses | one group for each sense with the minimised when and sdf_cond of its vectors, and a default non_unate group |
 | an enable that moves the output between driven and Z | one three_state_enable and one three_state_disable group |
+
+The sense of the enable group follows the enable's polarity in three_state, so TE_B of sg13g2_ebufn_2 gives a negative_unate enable group and a positive_unate disable group, with no when on the data input. The enable group takes cell_rise and rise_transition from the data value that drives 1 and cell_fall and fall_transition from the value that drives 0. Liberty defines cell_rise of a three_state_disable group as 0 to Z, so the disable group takes cell_rise from the data value that drives 0 and cell_fall from the value that drives 1. An enable pin sensitises wherever it moves the output between driven and Z, and gets a capacitance like any other input.
 
 The default group holds, entry by entry, the delay of the slowest of its vectors, and the transition of that same vector. when and sdf_cond come from one cube set, so they cannot disagree. For sg13g2_xnor2_1 A to Y this gives a negative_unate group when "!B", a positive_unate group when "B" and a default non_unate group.
 
@@ -57,6 +59,18 @@ The slew axis is the index_1 of the shipped template TIMING_DELAY_7x7ds1 times t
 
 The pin capacitance is the charge that the input source delivers over each edge, from the start of the ramp to the end of its window, divided by the supply. It is measured at the first slew and first load of every sensitising side state of the pin, for the rising and the falling edge. rise_capacitance and fall_capacitance are the means over the side states, capacitance is their mean, and the ranges hold the extremes. Charge taken over the ramp alone read 26 % low on sg13g2_nand3b_1 A_N and sg13g2_buf_8 A in the first `signoff` run, because the internal node keeps pulling charge through the gate after a 31 ps ramp. tests/pincap.test compares the pin capacitance of sg13g2_inv_1 A with a constant-current charge of the same pin.
 
-## 9 Liberty
+## 9 Three-state outputs
+
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times both enable edges in one transient. The output starts precharged to 0 V through the switch with the driver off, the switch opens, and the enable edge with the data that drives 1 is timed to 50 % of the output. The enable then turns off, the data changes, the switch precharges the output to the supply for one window while the inner nodes of the driver settle, and the enable edge with the data that drives 0 is timed the same way. No resistive pull is on during an enable point. The switch stands in for .ic, which sets one level for a whole session, and has an off resistance of 1e15 Ohm.
+
+The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
+
+The capacitance of a three-state output is taken with the output driven straight from a ramp source and the enable holding the driver off, in every data state, as charge over swing. It is written on the output pin.
+
+## 10 Liberty
 
 The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition. Leakage and internal power are not written in this release.
+
+## 11 Mapping
+
+`omniarc-scan map --lib FILE` maps designs/counter_cmp.v, a 4-bit counter with an equality comparator, onto a written library with Yosys and ABC. Flip-flops stay Yosys's own cells, every other cell of the result must be a library cell, and the mapped netlist is proved equal to the RTL with equiv_induct, with the cells read from the same Liberty file. `make test` runs it on every library in build/lib/.
