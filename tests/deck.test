@@ -146,12 +146,13 @@ test deck-3.3 {deck drives every input, loads every output and places the cell} 
 } -result {{vin_A      A      0  pwl(0 0 1 0)} {vin_B      B      0  pwl(0 0 1 0)}\
            {cload_Y    Y      0  1e-15} {xdut  Y A B VDD VSS  sg13g2_nand2_1}}
 
-test deck-3.4 {points sit inside the control block after one thread is set} -body {
+test deck-3.4 {points sit inside the control block after one thread is set and the vectors are made} -body {
     set lines [lmap line [split $whole \n] {string trim $line}]
     set control [lsearch -exact $lines .control]
-    list [lindex $lines [expr {$control + 1}]] [lindex $lines [expr {$control + 2}]] \
+    list [lindex $lines [expr {$control + 1}]] \
+        [expr {[lsearch -exact $lines "let window = 1e-09"] > [lsearch -exact $lines "let close = 0"]}] \
         [expr {[lsearch -exact $lines "echo omniarc end A.Y.v0.s1.l2"] < [lsearch -exact $lines .endc]}]
-} -result {{set num_threads=1} {let window = 1e-09} 1}
+} -result {{set num_threads=1} 1 1}
 
 test deck-3.5 {circuit without a load for an output fails} -body {
     omniarc::deck::circuit tables sg13g2_nand2_1 $corner /tmp/n.sp $nand2 {}
