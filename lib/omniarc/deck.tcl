@@ -115,16 +115,37 @@ proc omniarc::deck::three_state_elements {outputs} {
 # One point
 # ------------------------------------------------------------------------------
 
+proc omniarc::deck::held_sides {corner side} {
+    set vdd [dict get $corner vdd]
+    set sides {}
+    foreach {pin value} $side {
+        set level [number [expr {$value ? $vdd : 0.0}]]
+        lappend sides "alter @vin_${pin}\[pwl\] = \[ 0 $level 1 $level \]"
+    }
+    return [join $sides \n]
+}
+
+# Placeholders that every timed point shares.
+proc omniarc::deck::point_values {key corner output slew load settle tries sides} {
+    set vdd  [dict get $corner vdd]
+    set ramp [expr {$slew / 0.6}]
+    return [dict create \
+        KEY       $key \
+        SIDES     $sides \
+        OUTPUT    $output \
+        LOAD      [number $load] \
+        TRIES     $tries \
+        START     [number [expr {2.0 * $ramp}]] \
+        RAMP      [number $ramp] \
+        VDD_VALUE [number $vdd] \
+        HALF      [number [expr {0.5 * $vdd}]] \
+        SETTLE    [number [expr {$settle * $vdd}]]]
+}
+
 # A point drives INPUT up and then down at one 20 % to 80 % slew, with the
 # side inputs held, and prints both output edges. The full ramp is slew / 0.6.
 proc omniarc::deck::point {key corner input output side sense slew load settle tries} {
-    set vdd  [dict get $corner vdd]
-    set ramp [expr {$slew / 0.6}]
-    set sides {}
-    foreach {pin value} $side {
-        set level [expr {$value ? $vdd : 0.0}]
-        lappend sides "alter @vin_${pin}\[pwl\] = \[ 0 [number $level] 1 [number $level] \]"
-    }
+    set vdd [dict get $corner vdd]
     if {$sense eq "positive_unate"} {
         set first  rise
         set second fall
@@ -135,18 +156,10 @@ proc omniarc::deck::point {key corner input output side sense slew load settle t
     set rails [dict create rise $vdd fall 0.0]
     set from  [dict create rise [expr {0.2 * $vdd}] fall [expr {0.8 * $vdd}]]
     set to    [dict create rise [expr {0.8 * $vdd}] fall [expr {0.2 * $vdd}]]
-    return [fill [template point.sp] [dict create \
-        KEY         $key \
-        SIDES       [join $sides \n] \
-        OUTPUT      $output \
+    set values [point_values $key $corner $output $slew $load $settle $tries \
+                    [held_sides $corner $side]]
+    return [fill [template point.sp] [dict merge $values [dict create \
         INPUT       $input \
-        LOAD        [number $load] \
-        TRIES       $tries \
-        START       [number [expr {2.0 * $ramp}]] \
-        RAMP        [number $ramp] \
-        VDD_VALUE   [number $vdd] \
-        HALF        [number [expr {0.5 * $vdd}]] \
-        SETTLE      [number [expr {$settle * $vdd}]] \
         FIRST_RAIL  [number [dict get $rails $first]] \
         SECOND_RAIL [number [dict get $rails $second]] \
         FIRST_EDGE  $first \
@@ -154,7 +167,7 @@ proc omniarc::deck::point {key corner input output side sense slew load settle t
         FIRST_FROM  [number [dict get $from $first]] \
         FIRST_TO    [number [dict get $to $first]] \
         SECOND_FROM [number [dict get $from $second]] \
-        SECOND_TO   [number [dict get $to $second]]]]
+        SECOND_TO   [number [dict get $to $second]]]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -176,41 +189,26 @@ proc omniarc::deck::levels {corner enable_pin active} {
 # the output high again while the inner nodes settle, and enables with the
 # data that drives 0.
 proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries} {
-    set vdd  [dict get $corner vdd]
-    set ramp [expr {$slew / 0.6}]
+    set vdd [dict get $corner vdd]
     set sides {}
     foreach {pin value} $rise_side {
         set first  [number [expr {$value ? $vdd : 0.0}]]
         set second [number [expr {[dict get $fall_side $pin] ? $vdd : 0.0}]]
         lappend sides "  alter @vin_${pin}\[pwl\] = \[ 0 $first \$&t4 $first \$&t5 $second \]"
     }
-    return [fill [template enable.sp] [dict merge [levels $corner $enable_pin $active] [dict create \
-        KEY       $key \
-        SIDES     [join $sides \n] \
-        OUTPUT    $output \
-        ENABLE    $enable_pin \
-        LOAD      [number $load] \
-        TRIES     $tries \
-        START     [number [expr {2.0 * $ramp}]] \
-        RAMP      [number $ramp] \
-        VDD_VALUE [number $vdd] \
-        HALF      [number [expr {0.5 * $vdd}]] \
-        LOW       [number [expr {0.2 * $vdd}]] \
-        HIGH      [number [expr {0.8 * $vdd}]] \
-        SETTLE    [number [expr {$settle * $vdd}]]]]]
+    set values [point_values $key $corner $output $slew $load $settle $tries [join $sides \n]]
+    return [fill [template enable.sp] [dict merge $values [levels $corner $enable_pin $active] \
+        [dict create \
+            ENABLE $enable_pin \
+            LOW    [number [expr {0.2 * $vdd}]] \
+            HIGH   [number [expr {0.8 * $vdd}]]]]]
 }
 
 # The disable point times the output from the enable's edge until it has
 # moved 10 % of the swing towards the pull's rail. edge is the Liberty edge:
 # rise for 0 to Z, timed with the data that drives 0 and a pull to VDD.
 proc omniarc::deck::disable_point {key corner enable_pin active output side edge slew load settle tries} {
-    set vdd  [dict get $corner vdd]
-    set ramp [expr {$slew / 0.6}]
-    set sides {}
-    foreach {pin value} $side {
-        set level [number [expr {$value ? $vdd : 0.0}]]
-        lappend sides "alter @vin_${pin}\[pwl\] = \[ 0 $level 1 $level \]"
-    }
+    set vdd [dict get $corner vdd]
     if {$edge eq "rise"} {
         set rail  $vdd
         set moved [expr {0.1 * $vdd}]
@@ -222,23 +220,16 @@ proc omniarc::deck::disable_point {key corner enable_pin active output side edge
         set from  [expr {0.8 * $vdd}]
         set to    [expr {0.2 * $vdd}]
     }
-    return [fill [template disable.sp] [dict merge [levels $corner $enable_pin $active] [dict create \
-        KEY       $key \
-        SIDES     [join $sides \n] \
-        OUTPUT    $output \
-        ENABLE    $enable_pin \
-        LOAD      [number $load] \
-        TRIES     $tries \
-        START     [number [expr {2.0 * $ramp}]] \
-        RAMP      [number $ramp] \
-        VDD_VALUE [number $vdd] \
-        HALF      [number [expr {0.5 * $vdd}]] \
-        PULL_RAIL [number $rail] \
-        MOVED     [number $moved] \
-        FROM      [number $from] \
-        TO        [number $to] \
-        EDGE      $edge \
-        SETTLE    [number [expr {$settle * $vdd}]]]]]
+    set values [point_values $key $corner $output $slew $load $settle $tries \
+                    [held_sides $corner $side]]
+    return [fill [template disable.sp] [dict merge $values [levels $corner $enable_pin $active] \
+        [dict create \
+            ENABLE    $enable_pin \
+            PULL_RAIL [number $rail] \
+            MOVED     [number $moved] \
+            FROM      [number $from] \
+            TO        [number $to] \
+            EDGE      $edge]]]
 }
 
 # The output is driven straight from a source with the enable holding the
@@ -246,14 +237,9 @@ proc omniarc::deck::disable_point {key corner enable_pin active output side edge
 proc omniarc::deck::zcap_point {key corner output side slew} {
     set vdd  [dict get $corner vdd]
     set ramp [expr {$slew / 0.6}]
-    set sides {}
-    foreach {pin value} $side {
-        set level [number [expr {$value ? $vdd : 0.0}]]
-        lappend sides "alter @vin_${pin}\[pwl\] = \[ 0 $level 1 $level \]"
-    }
     return [fill [template zcap_point.sp] [dict create \
         KEY       $key \
-        SIDES     [join $sides \n] \
+        SIDES     [held_sides $corner $side] \
         OUTPUT    $output \
         START     [number [expr {2.0 * $ramp}]] \
         RAMP      [number $ramp] \
