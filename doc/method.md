@@ -74,3 +74,11 @@ The writer copies units, thresholds and the slew derate from the shipped typical
 ## 11 Mapping
 
 `omniarc-scan map --lib FILE` maps designs/counter_cmp.v, a 4-bit counter with an equality comparator, onto a written library with Yosys and ABC. Flip-flops stay Yosys's own cells, every other cell of the result must be a library cell, and the mapped netlist is proved equal to the RTL with equiv_induct, with the cells read from the same Liberty file. `make test` runs it on every library in build/lib/.
+
+## 12 Rules for parts not built yet
+
+Two cases of the second review concern parts that are not built yet, and their rules are fixed here so that those parts start from them. Both stand in signoff/pending until they are built.
+
+The lowest-supply search judges each supply with degraded input levels. Its DC test drives every input with the worst high and the worst low output level found across the library at that supply, repeats until those levels stop changing, and requires every output to stay within 10 % of its rail. Ideal input levels can pass a supply at which connected cells fail.
+
+Scaling to a point off the grid simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others. The bound of 5 % or 2 ps stays as it is for every entry.
