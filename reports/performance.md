@@ -30,7 +30,11 @@ The sessions of each cell took the times in the following table, read from the s
 | sg13g2_mux2_1 | 111 | 1176 |
 | sg13g2_ebufn_2 | 116 | 1191 |
 
-## 3 Against the budget
+## 3 Memory
+
+The largest session, the TE_B tables of sg13g2_ebufn_2, peaked at 136 MB resident when its deck from the same build was run again under `/usr/bin/time -v`. The architecture allows 500 MB a session.
+
+## 4 Against the budget
 
 The architecture budgets at most 4 core-minutes for one 8-cell library at one corner. This run took 7.2 core-minutes, so the budget is missed by 3.2 core-minutes. The cause is the table size: every table holds 195 points where the shipped template holds 49, because `signoff` found the shipped axes 6 % to 38 % off between points (doc/method.md, section 7). The miss stands in signoff/pending as spec:budget:library-core-minutes.
 
