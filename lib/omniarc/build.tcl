@@ -97,6 +97,10 @@ proc omniarc::build::units {cell} {
                 if {[llength $edges] != 1} {
                     error "OMNIARC-810 $input to $output enable vector with edges '$edges'"
                 }
+                if {[dict exists $enables $input.$output $edges]} {
+                    error "OMNIARC-813 $input to $output: more than one enable vector drives\
+                           the $edges edge, which one enable point cannot time"
+                }
                 dict set enables $input.$output $edges $record
                 dict set enables $input.$output active [expr {$sense eq "positive_unate"}]
             }
@@ -288,6 +292,10 @@ proc omniarc::build::zcap_deck {name cell corner axes} {
         set slew [expr {[lindex [dict get $axes $output slews] 0] * 1e-9}]
         lappend blocks [omniarc::deck::zcap_point $key $corner $output $side $slew]
         lappend outputs $output
+    }
+    if {[llength [lsort -unique $outputs]] != 1} {
+        error "OMNIARC-814 $name: the Z capacitance deck drives one three-state output,\
+               this cell has [llength [lsort -unique $outputs]]"
     }
     set circuit [cell_circuit zcap $name $cell $corner $axes]
     dict set circuit OUTPUT [lindex $outputs 0]
