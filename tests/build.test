@@ -243,5 +243,49 @@ test build-4.7 {nand2_1: a simulated vector judged with the sense flipped fails}
     omniarc::build::confirm_vector $points B.Y.v1 $corner positive_unate
 } -returnCodes error -match glob -result {OMNIARC-804 * V at level_start, 0 V expected}
 
+# ------------------------------------------------------------------------------
+# Three-state units
+# ------------------------------------------------------------------------------
+
+# Disable fields: tries settled window level_start level_end delay slew charge pull
+proc disable_point_at {level} {
+    points_of d [list 0 1 1E-07 $level 1.19 4.8E-09 5.9E-08 -7.4E-15 390700]
+}
+
+test build-6.1 {a driven level just inside 1 % of its rail passes the disable point} -body {
+    set unit [dict create kind disable edge rise]
+    dict get [omniarc::build::driven_point d [disable_point_at 0.0119] $unit $corner] pull
+} -result 390700
+
+test build-6.2 {a driven level just past 1 % of its rail fails the disable point} -body {
+    set unit [dict create kind disable edge rise]
+    omniarc::build::driven_point d [disable_point_at 0.0121] $unit $corner
+} -returnCodes error -match glob -result {OMNIARC-812 point d: driven output at 0.0121 V*}
+
+test build-6.3 {a falling disable starts from the supply, not from ground} -body {
+    set unit [dict create kind disable edge fall]
+    omniarc::build::driven_point d [disable_point_at 1.1881] $unit $corner
+    omniarc::build::driven_point d [disable_point_at 1.1879] $unit $corner
+} -returnCodes error -match glob -result {OMNIARC-812 point d: driven output at 1.188 V*}
+
+test build-6.4 {an enable arc without a falling data vector is refused} -body {
+    set record [list TE_B Z {A 1} negative_unate enable rise]
+    omniarc::build::units [dict create vectors [list $record]]
+} -returnCodes error -match glob -result {OMNIARC-811 TE_B.Z: *}
+
+test build-6.5 {two enable vectors for one edge are refused} -body {
+    set first  [list EN Z {A 1 B 0} positive_unate enable rise]
+    set second [list EN Z {A 1 B 1} positive_unate enable rise]
+    omniarc::build::units [dict create vectors [list $first $second]]
+} -returnCodes error -match glob -result {OMNIARC-813 EN to Z: *}
+
+test build-6.6 {an enable unit pairs the rising and falling data vectors} -body {
+    set rise [list TE_B Z {A 1} negative_unate enable rise]
+    set fall [list TE_B Z {A 0} negative_unate enable fall]
+    set unit [lindex [omniarc::build::units [dict create vectors [list $fall $rise]]] 0]
+    list [dict get $unit kind] [dict get $unit key] [lindex [dict get $unit rise] 2] \
+        [lindex [dict get $unit fall] 2] [dict get $unit active]
+} -result {enable TE_B.Z.enable {A 1} {A 0} 0}
+
 file delete -force $scratch
 cleanupTests
