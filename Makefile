@@ -27,6 +27,13 @@ dropped:
 	    $(TCLSH) bin/omniarc-scan dropped --corner $$corner || exit 1; \
 	done
 
+# Direct runs between table points of every corner against interpolation.
+.PHONY: between
+between:
+	@for corner in $(CORNERS); do \
+	    $(TCLSH) bin/omniarc-scan between --corner $$corner || exit 1; \
+	done
+
 # Every library is mapped, and the target fails after the last one when
 # any of them failed or when there is none.
 .PHONY: mapping
@@ -54,6 +61,7 @@ pending:
 test: libs
 	$(MAKE) pending
 	$(MAKE) dropped
+	$(MAKE) between
 	$(MAKE) mapping
 	signoff run signoff/omniarc.toml
 	$(TCLSH) tests/all.tcl

@@ -135,12 +135,12 @@ test measure-4.2 {slowest picks the larger delay entry by entry, B first} -body 
     omniarc::measure::slowest [list $table_b $table_a]
 } -result {delay {{2.0 5.0} {3.0 6.0}} transition {{20.0 50.0} {30.0 60.0}}}
 
-test measure-4.3 {transition follows the winning delay, not the larger transition} -body {
+test measure-4.3 {delay and transition each take their own largest, in both orders} -body {
     set slow_small {delay {{2.0}} transition {{1.0}}}
     set fast_large {delay {{1.0}} transition {{9.0}}}
     list [omniarc::measure::slowest [list $slow_small $fast_large]] \
         [omniarc::measure::slowest [list $fast_large $slow_small]]
-} -result {{delay 2.0 transition 1.0} {delay 2.0 transition 1.0}}
+} -result {{delay 2.0 transition 9.0} {delay 2.0 transition 9.0}}
 
 test measure-4.4 {a third vector wins where it alone is slowest} -body {
     set table_c {delay {{7.0 0.5} {0.5 0.5}} transition {{70.0 0.1} {0.1 0.1}}}

@@ -472,7 +472,7 @@ test three_state-8.3 {timing groups: disable cell_rise from A=0 and cell_fall fr
         if {[dict get $group related_pin] ne "TE_B"} {
             continue
         }
-        set timing [omniarc::build::timing_group $group $cell_tables $axes $header]
+        set timing [omniarc::build::timing_group $group $cell_tables $axes]
         set type   [dict get $group timing_type]
         lassign [dict get $expected $type] rise fall
         lappend result $type \

@@ -185,22 +185,52 @@ proc omniarc::build::axes {header corner max_capacitance cell output} {
 
     # Delay bends most below the first shipped load, where the output still
     # switches during the input ramp; halves there left 6 % between points on
-    # sg13g2_a21oi_1 B1, so that interval is cut in quarters.
-    return [dict create slews [refine $slews] loads [refine $loads 4]]
+    # sg13g2_a21oi_1 B1, so that interval is cut in quarters. An enable arc
+    # bends harder still: at the slowest slews the enable delay of
+    # sg13g2_ebufn_2 crosses zero there, and quarters left points between them
+    # far outside the allowed 2 ps, so enable arcs cut it in 32 parts.
+    # The same zero crossing bends the enable delay along the slew axis, where
+    # halves of the two slowest intervals left 2.4 ps at 2.2 ns, so an enable
+    # arc cuts those two intervals in quarters.
+    return [dict create slews [refine $slews] loads [refine $loads 4] \
+                enable_slews [refine $slews 2 4] enable_loads [refine $loads 32]]
+}
+
+proc omniarc::build::unit_slews {axes unit} {
+    set output_axes [dict get $axes [dict get $unit output]]
+    if {[dict get $unit kind] eq "enable" && [dict exists $output_axes enable_slews]} {
+        return [dict get $output_axes enable_slews]
+    }
+    return [dict get $output_axes slews]
+}
+
+proc omniarc::build::unit_loads {axes unit} {
+    set output_axes [dict get $axes [dict get $unit output]]
+    if {[dict get $unit kind] eq "enable" && [dict exists $output_axes enable_loads]} {
+        return [dict get $output_axes enable_loads]
+    }
+    return [dict get $output_axes loads]
 }
 
 # The shipped 7-point axes leave up to 11 % between points at small loads and
 # 38 % in the slowest slew interval of sg13g2_buf_8, so every interval gains
 # its midpoint. Every shipped point is kept.
-proc omniarc::build::refine {axis {first_parts 2}} {
+proc omniarc::build::refine {axis {first_parts 2} {last_parts 2}} {
     set refined [list [lindex $axis 0]]
-    set parts $first_parts
-    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+    set count [expr {[llength $axis] - 1}]
+    for {set index 0} {$index < $count} {incr index} {
+        set low  [lindex $axis $index]
+        set high [lindex $axis [expr {$index + 1}]]
+        set parts 2
+        if {$index == 0} {
+            set parts $first_parts
+        } elseif {$index >= $count - 2} {
+            set parts $last_parts
+        }
         for {set part 1} {$part < $parts} {incr part} {
             lappend refined [expr {$low + ($high - $low) * $part / double($parts)}]
         }
         lappend refined $high
-        set parts 2
     }
     return $refined
 }
@@ -246,16 +276,16 @@ proc omniarc::build::table_deck {name cell corner axes windows {only ""}} {
     variable table_settle
     set blocks {}
     foreach unit [units $cell] {
-        if {$only ne "" && [dict get $unit input] ne $only} {
+        if {$only ne "" && [dict get $unit input] ne $only && [dict get $unit key] ne $only} {
             continue
         }
         set output [dict get $unit output]
         set prefix [dict get $unit key]
         lappend blocks "let window = [omniarc::deck::number [dict get $windows $prefix]]"
         set j 0
-        foreach load [dict get $axes $output loads] {
+        foreach load [unit_loads $axes $unit] {
             set i 0
-            foreach slew [dict get $axes $output slews] {
+            foreach slew [unit_slews $axes $unit] {
                 lappend blocks [unit_block $unit $prefix.s$i.l$j $corner \
                     [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $table_settle $table_tries]
                 incr i
@@ -519,19 +549,17 @@ proc omniarc::build::check_dropped {corner_name dropped_path pending_path} {
 # Liberty cells
 # ------------------------------------------------------------------------------
 
-proc omniarc::build::timing_group {group cell_tables axes header} {
-    variable delay_template
+proc omniarc::build::timing_group {group cell_tables axes} {
     set output [dict get $group pin]
-    set slews  [dict get $axes $output slews]
-    set loads  [dict get $axes $output loads]
+    set kind   [expr {[dict get $group timing_type] eq "three_state_enable" ? "enable" : "data"}]
+    set slews  [unit_slews $axes [dict create output $output kind $kind]]
+    set loads  [unit_loads $axes [dict create output $output kind $kind]]
     set timing [dict create \
         related_pin  [dict get $group related_pin] \
         timing_sense [dict get $group timing_sense] \
         timing_type  [dict get $group timing_type] \
         when         [dict get $group when] \
         sdf_cond     [dict get $group sdf_cond] \
-        template     [omniarc::liberty_write::template_name $delay_template $slews $loads \
-                          [dict get $header templates]] \
         index_1      $slews \
         index_2      $loads]
     foreach edge {rise fall} {
@@ -554,8 +582,8 @@ proc omniarc::build::timing_group {group cell_tables axes header} {
 
 proc omniarc::build::unit_tables {unit points corner axes} {
     set output_axes [dict get $axes [dict get $unit output]]
-    set slew_count  [llength [dict get $output_axes slews]]
-    set load_count  [llength [dict get $output_axes loads]]
+    set slew_count  [llength [unit_slews $axes $unit]]
+    set load_count  [llength [unit_loads $axes $unit]]
     set key         [dict get $unit key]
     switch -- [dict get $unit kind] {
         data {
@@ -626,7 +654,7 @@ proc omniarc::build::pull_lines {name cell points} {
     return $lines
 }
 
-proc omniarc::build::liberty_cell {name cell points corner axes header area} {
+proc omniarc::build::liberty_cell {name cell points corner axes area} {
     set info  [dict get $cell info]
     set units [units $cell]
     set vdd   [dict get $corner vdd]
@@ -650,7 +678,7 @@ proc omniarc::build::liberty_cell {name cell points corner axes header area} {
         set timing {}
         foreach group [dict get $cell groups] {
             if {[dict get $group pin] eq $pin} {
-                lappend timing [timing_group $group $cell_tables $axes $header]
+                lappend timing [timing_group $group $cell_tables $axes]
             }
         }
         set entry [dict create name $pin direction output \
@@ -693,6 +721,9 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
     variable timings
     set timings [dict create]
     set started [clock milliseconds]
+
+    # Decks include the written netlists by path from their own run folders.
+    set build_dir [file normalize $build_dir]
     set corner  [omniarc::corner::parse $corner_name]
     set typical [omniarc::corner::kit_file typical]
     set header  [omniarc::liberty_read::header $typical]
@@ -734,26 +765,34 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
     }
     set prepared [drop_failed $prepared $failures]
 
-    # One tables session for each related pin. A session of sg13g2_mux2_1
-    # holding all six vectors ran 8 minutes alone, while loading the models
-    # costs 0.3 s a session, so sessions split by pin to share the cores.
+    # One tables session for each unit. A session of sg13g2_mux2_1 holding all
+    # six vectors set the length of the whole build, while loading the models
+    # costs about 0.3 s a session. Three-state units go first, because their
+    # points run longest.
     set jobs {}
+    set later {}
     set sessions [dict create]
     dict for {name cell} $prepared {
-        set pins [lsort -unique [lmap unit [units $cell] {dict get $unit input}]]
-        foreach pin $pins {
-            dict lappend sessions $name $name/tables/$pin
-            lappend jobs [job $name/tables/$pin [file join $run_root $name tables_$pin] \
+        foreach unit [units $cell] {
+            set key [dict get $unit key]
+            dict lappend sessions $name $name/tables/$key
+            set session [job $name/tables/$key [file join $run_root $name tables_$key] \
                 [table_deck $name $cell $corner [dict get $axes_of $name] \
-                     [dict get $windows $name] $pin] \
+                     [dict get $windows $name] $key] \
                 [dict get $cell netlist]]
+            if {[dict get $unit kind] eq "data"} {
+                lappend later $session
+            } else {
+                lappend jobs $session
+            }
         }
         if {[llength [zcap_samples $cell]] > 0} {
             dict lappend sessions $name $name/zcap
-            lappend jobs [job $name/zcap [file join $run_root $name zcap] \
+            lappend later [job $name/zcap [file join $run_root $name zcap] \
                 [zcap_deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist]]
         }
     }
+    set jobs [concat $jobs $later]
     set tables_started [clock milliseconds]
     set results [omniarc::jobs::run $jobs $cache $workers]
     dict set timings tables [expr {[clock milliseconds] - $tables_started}]
@@ -771,25 +810,42 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
             set points [dict merge $points [session_points [dict get $results $id] $id]]
         }
         lappend liberty_cells [liberty_cell $name $cell $points $corner \
-            [dict get $axes_of $name] $header [dict get $areas $name]]
+            [dict get $axes_of $name] [dict get $areas $name]]
         lappend pulls {*}[pull_lines $name $cell $points]
     }
+    # Each distinct pair of axes gets its own template, named from the shipped
+    # one that it refines.
+    variable delay_template
+    set known     [dict get $header templates]
     set templates [dict create]
+    set named     {}
     foreach liberty_cell $liberty_cells {
+        set pins {}
         foreach pin [dict get $liberty_cell pins] {
-            if {![dict exists $pin timing]} {
-                continue
+            if {[dict exists $pin timing]} {
+                set groups {}
+                foreach timing [dict get $pin timing] {
+                    set name [omniarc::liberty_write::template_name $delay_template \
+                                  [dict get $timing index_1] [dict get $timing index_2] $known]
+                    set template [dict create \
+                        kind       lu_table_template \
+                        variable_1 input_net_transition \
+                        variable_2 total_output_net_capacitance \
+                        index_1    [dict get $timing index_1] \
+                        index_2    [dict get $timing index_2]]
+                    dict set known $name $template
+                    dict set templates $name $template
+                    dict set timing template $name
+                    lappend groups $timing
+                }
+                dict set pin timing $groups
             }
-            foreach timing [dict get $pin timing] {
-                dict set templates [dict get $timing template] [dict create \
-                    kind lu_table_template \
-                    variable_1 input_net_transition \
-                    variable_2 total_output_net_capacitance \
-                    index_1 [dict get $timing index_1] \
-                    index_2 [dict get $timing index_2]]
-            }
+            lappend pins $pin
         }
+        dict set liberty_cell pins $pins
+        lappend named $liberty_cell
     }
+    set liberty_cells $named
     set library_name omniarc_sg13g2_$corner_name
     set lib_dir [file join $build_dir lib $corner_name]
     file mkdir $lib_dir

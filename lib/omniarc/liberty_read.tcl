@@ -36,8 +36,9 @@ namespace eval omniarc::liberty_read {
 #   {a KEY VALUE}            simple attribute
 #   {c KEY ARGS}             complex attribute
 #   {g TYPE ARGS ITEMS}      group
-proc omniarc::liberty_read::parse {path} {
+proc omniarc::liberty_read::parse {path {keep {}}} {
     variable token_re
+    variable dropped
     if {![file readable $path]} {
         error "OMNIARC-300 [file tail $path]: file not found or not readable"
     }
@@ -49,7 +50,8 @@ proc omniarc::liberty_read::parse {path} {
     set tokens [regexp -all -inline -- $token_re $text]
     set tokens [lsearch -all -inline -not -regexp $tokens {^(/\*|\\)}]
 
-    set state [dict create path $path text $text tokens $tokens]
+    set state [dict create path $path text $text tokens $tokens \
+                   dropped [lmap name $dropped {if {$name in $keep} continue; set name}]]
     set position 0
     set count [llength $tokens]
     set items [ParseItems $state position 0]
@@ -60,7 +62,7 @@ proc omniarc::liberty_read::parse {path} {
 }
 
 proc omniarc::liberty_read::ParseItems {state positionVar depth} {
-    variable dropped
+    set dropped [dict get $state dropped]
     upvar 1 $positionVar position
     set tokens [dict get $state tokens]
     set count  [llength $tokens]
@@ -180,8 +182,8 @@ proc omniarc::liberty_read::Fail {state position number message} {
 # Tree access
 # ------------------------------------------------------------------------------
 
-proc omniarc::liberty_read::library {path} {
-    foreach item [parse $path] {
+proc omniarc::liberty_read::library {path {keep {}}} {
+    foreach item [parse $path $keep] {
         if {[lindex $item 0] eq "g" && [lindex $item 1] eq "library"} {
             return $item
         }

@@ -124,37 +124,26 @@ proc omniarc::measure::disable_edges {edge key points sense} {
         transition [dict get $point slew]]]
 }
 
-# The slowest of several vectors, entry by entry. The transition is taken
-# from the vector whose delay is the slowest at that entry, so that each entry
-# describes one real side state.
+# The slowest of several vectors, entry by entry: the largest delay and the
+# largest transition, each taken on its own. Taking the transition of the
+# vector whose delay wins made the tables of sg13g2_xnor2_1 jump where that
+# vector changes, which no interpolation between points can follow.
 proc omniarc::measure::slowest {vector_tables} {
     if {[llength $vector_tables] == 0} {
         error "OMNIARC-707 slowest of no vectors"
     }
     set result [lindex $vector_tables 0]
     foreach candidate [lrange $vector_tables 1 end] {
-        set delays      {}
-        set transitions {}
-        foreach row_a [dict get $result delay] row_b [dict get $candidate delay] \
-                trow_a [dict get $result transition] trow_b [dict get $candidate transition] {
-            if {[llength $row_a] != [llength $row_b]} {
-                error "OMNIARC-708 tables of unequal size"
-            }
-            set delay_row {}
-            set transition_row {}
-            foreach a $row_a b $row_b ta $trow_a tb $trow_b {
-                if {$b > $a} {
-                    lappend delay_row $b
-                    lappend transition_row $tb
-                } else {
-                    lappend delay_row $a
-                    lappend transition_row $ta
+        foreach kind {delay transition} {
+            set rows {}
+            foreach row_a [dict get $result $kind] row_b [dict get $candidate $kind] {
+                if {[llength $row_a] != [llength $row_b]} {
+                    error "OMNIARC-708 tables of unequal size"
                 }
+                lappend rows [lmap a $row_a b $row_b {expr {max($a, $b)}}]
             }
-            lappend delays $delay_row
-            lappend transitions $transition_row
+            dict set result $kind $rows
         }
-        set result [dict create delay $delays transition $transitions]
     }
     return $result
 }

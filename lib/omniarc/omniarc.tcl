@@ -9,7 +9,7 @@ namespace eval omniarc {
 
 foreach step {
     spice ccc switch boolean arcs corner deck ngspice jobs measure
-    liberty_read liberty_write lef build compare mapping
+    liberty_read liberty_write lef build compare mapping between
 } {
     set path [file join $omniarc::library_dir $step.tcl]
     if {[file exists $path]} {

@@ -25,13 +25,13 @@ An input sensitises an output in a side vector of the other inputs when the outp
 
 The sense of the enable group follows the enable's polarity in three_state, so TE_B of sg13g2_ebufn_2 gives a negative_unate enable group and a positive_unate disable group, with no when on the data input. The enable group takes cell_rise and rise_transition from the data value that drives 1 and cell_fall and fall_transition from the value that drives 0. Liberty defines cell_rise of a three_state_disable group as 0 to Z, so the disable group takes cell_rise from the data value that drives 0 and cell_fall from the value that drives 1. An enable pin sensitises wherever it moves the output between driven and Z, and gets a capacitance like any other input.
 
-The default group holds, entry by entry, the delay of the slowest of its vectors, and the transition of that same vector. when and sdf_cond come from one cube set, so they cannot disagree. For sg13g2_xnor2_1 A to Y this gives a negative_unate group when "!B", a positive_unate group when "B" and a default non_unate group.
+The default group holds, entry by entry, the largest delay and the largest transition of its vectors. when and sdf_cond come from one cube set, so they cannot disagree. For sg13g2_xnor2_1 A to Y this gives a negative_unate group when "!B", a positive_unate group when "B" and a default non_unate group.
 
 After discovery, `omniarc-scan compare` opens the shipped typical library and compares each function by truth table and each timing group by related pin, pin, timing type, sense and when as a set of vectors. reports/discovery.md lists every difference. Its only findings are four when groups of sg13g2_mux2_1 A0 and A1 to X, which the kit ships as one group without when.
 
 ## 4 Simulation
 
-One ngspice session serves one cell at one corner for confirmation, and one related pin of one cell for tables. A tables session holding all six vectors of sg13g2_mux2_1 set the length of the whole build, while loading the models costs about 0.3 s a session, so the tables are split by pin to share the cores. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by twelve fields.
+One ngspice session serves one cell at one corner for confirmation, and one unit of one cell for tables, where a unit is one vector, or the pair of data vectors that an enable point times together. A tables session holding all six vectors of sg13g2_mux2_1 set the length of the whole build, while loading the models costs about 0.3 s a session, so the tables are split to share the cores, three-state units first. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by twelve fields.
 
 An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so the full swing takes s / 0.6. Each point drives the related input up and then down, with the side inputs held, and measures both output edges. Delay runs from 50 % of the input to 50 % of the output, and transition from 20 % to 80 % of the output, as the shipped header gives with a slew derate of 1.
 
@@ -53,7 +53,9 @@ At a corner that is not the kit's, a vector that fails confirmation drops every 
 
 ## 7 Table axes
 
-The slew axis is the index_1 of the shipped template TIMING_DELAY_7x7ds1 times the corner's slew factor, which is 1 at the kit's corners. The load axis of an output is the template's index_2 scaled so that its last point is the rated max_capacitance of that pin in the shipped typical library. Both axes keep every shipped point. The first `signoff` run on the shipped 7-point axes found entries between points 9 % to 11 % off at small loads and 38 % off in the slowest slew interval of sg13g2_buf_8. Every interval therefore gains its midpoint, and the first load interval is cut in quarters, because there delay bends most while the output still switches during the input ramp. The axes hold 13 slews and 15 loads, and a template whose axes differ from the shipped one gets a new name.
+The slew axis is the index_1 of the shipped template TIMING_DELAY_7x7ds1 times the corner's slew factor, which is 1 at the kit's corners. The load axis of an output is the template's index_2 scaled so that its last point is the rated max_capacitance of that pin in the shipped typical library. Both axes keep every shipped point. The first `signoff` run on the shipped 7-point axes found entries between points 9 % to 11 % off at small loads and 38 % off in the slowest slew interval of sg13g2_buf_8. Every interval therefore gains its midpoint, and the first load interval is cut in quarters, because there delay bends most while the output still switches during the input ramp. The axes hold 13 slews and 15 loads. An enable arc bends harder still at small loads. At the slowest slews the enable delay of sg13g2_ebufn_2 crosses zero within the first shipped load interval, where quarter points left direct runs halfway between them far outside the allowed 2 ps. The load axis of an enable arc therefore cuts that interval in 32 parts, and its slew axis cuts the two slowest intervals in quarters, so that an enable table holds 17 slews and 43 loads. `omniarc-scan between` (section 12) holds such places to the bound. Each distinct pair of axes gets its own template, named from the shipped one that it refines.
+
+The default group of several vectors holds the largest delay and the largest transition of its vectors, each taken on its own. Taking the transition of the vector whose delay wins made the tables of sg13g2_xnor2_1 jump where that vector changes, so that no interpolation could follow them.
 
 ## 8 Pin capacitance
 
@@ -75,7 +77,11 @@ The writer copies units, thresholds and the slew derate from the shipped typical
 
 `omniarc-scan map --lib FILE` maps designs/counter_cmp.v, a 4-bit counter with an equality comparator, onto a written library with Yosys and ABC. Flip-flops stay Yosys's own cells, every other cell of the result must be a library cell, and the mapped netlist is proved equal to the RTL with equiv_induct, with the cells read from the same Liberty file. `make test` runs it on every library in build/lib/.
 
-## 12 Rules for parts not built yet
+## 12 Between points
+
+`signoff` compares each table at one point between grid points, so the project holds a fixed list of further places to the same bound of 5 % or 2 ps. config/between.tcl lists them, each halfway between the present axis points in both axes, where a table was once found to bend. `omniarc-scan between --corner CORNER` simulates each directly with the decks of section 4, takes the group's value as the library does, and compares it with the bilinear interpolation of the written table. A probe that misses the bound, lies on a grid point or outside the grid, or whose group is missing fails the command, and `make test` runs it for every corner. It reads only libraries whose header names omniarc-scan as their generator, never a shipped one.
+
+## 13 Rules for parts not built yet
 
 Two cases of the second review concern parts that are not built yet, and their rules are fixed here so that those parts start from them. Both stand in signoff/pending until they are built.
 
