@@ -5,9 +5,8 @@
 TCLSH   ?= tclsh
 JOBS    ?= 0
 CORNERS := tt_1p20V_25C
-LIBS    := $(foreach corner,$(CORNERS),build/lib/$(corner)/omniarc_sg13g2_$(corner).lib)
 
-.PHONY: libs dropped test unit signoff pending clean
+.PHONY: libs dropped between mapping test unit signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Libraries
@@ -27,8 +26,6 @@ dropped:
 	    $(TCLSH) bin/omniarc-scan dropped --corner $$corner || exit 1; \
 	done
 
-# Direct runs between table points of every corner against interpolation.
-.PHONY: between
 between:
 	@for corner in $(CORNERS); do \
 	    $(TCLSH) bin/omniarc-scan between --corner $$corner || exit 1; \
@@ -36,7 +33,6 @@ between:
 
 # Every library is mapped, and the target fails after the last one when
 # any of them failed or when there is none.
-.PHONY: mapping
 mapping:
 	@libraries="$(wildcard build/lib/*/omniarc_sg13g2_*.lib)"; \
 	if [ -z "$$libraries" ]; then \

@@ -25,7 +25,7 @@ On a fresh machine two commands serve.
 | `make libs` | writes the default libraries into build/lib/CORNER/ |
 | `make test` | builds the libraries, prints signoff/pending, runs `signoff run signoff/omniarc.toml` and the unit tests |
 
-The unit tests alone run with `tclsh tests/all.tcl`, which prints 'N passed, N failed'. `make test` also checks each corner's dropped arcs against signoff/pending and maps designs/counter_cmp.v onto every written library.
+The unit tests alone run with `tclsh tests/all.tcl`, which prints 'N passed, N failed'. `make test` also checks each corner's dropped arcs against signoff/pending, simulates the probes of config/between.tcl between table points, and maps designs/counter_cmp.v onto every written library.
 
 The command line is bin/omniarc-scan. Its subcommands are given in the following table.
 
@@ -36,6 +36,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `lib --corner CORNER` | characterises the default cells and writes build/lib/CORNER/omniarc_sg13g2_CORNER.lib |
 | `compare --report FILE` | compares the discovered functions and arcs with the shipped typical library |
 | `dropped --corner CORNER` | fails when the corner's dropped arcs differ from signoff/pending |
+| `between --corner CORNER` | simulates the probes of config/between.tcl and compares them with the written tables |
 | `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC and proves it equal to the RTL |
 
 ## 3 Documents
