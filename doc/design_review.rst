@@ -23,7 +23,7 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R1
      - high
      - Scaled libraries for all eight cells at three off-grid points need about 30 grid corners, far beyond the CI budget.
-     - Scaling gets its own configuration with sg13g2_nand2_1 at two points. Not built yet. CI at one corner took 20.2 minutes on two cores (reports/performance.md, run C).
+     - Scaling gets its own configuration with sg13g2_nand2_1 at two points. Not built yet. CI at one corner took 23.7 minutes on two cores (reports/performance.md, run B).
      - spec:config:omniarc-scaled
    * - R2
      - high
