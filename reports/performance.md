@@ -18,7 +18,7 @@ The tool printed the following totals. Run B ran two sessions at a time, so its 
 | A | 4.0 | 519.6 | 529.5 | 522.8 | 98.7 % |
 | B | 2.2 | 291.1 | 299.2 | 583.8 | |
 
-The characteriser spends more than 98 % of its time inside ngspice sessions, against the 90 % that the architecture requires. A session's time includes loading the models, about 0.3 s a session. Earlier runs of the same decks on this machine differed by more than a factor of 1.6, so one run is no measure of a change smaller than that.
+The characteriser spends more than 98 % of its time inside ngspice sessions, against the 90 % that the architecture requires. A session's time includes loading the models, about 0.3 s a session. Runs of equal decks at the earlier commit c7fc644 took between 316 s and 518 s of session time on this machine, so one run is no measure of a change smaller than a factor of 1.6.
 
 The sessions of each cell in run A took the times in the following table, read from the start and end of each run folder, to the second. Transients are the tran runs that the logs record, window doublings included.
 
@@ -37,7 +37,7 @@ sg13g2_ebufn_2 costs most, because its enable tables hold 17 slews and 43 loads 
 
 ## 3 Memory
 
-The largest session of commit c7fc644, the TE_B tables of sg13g2_ebufn_2, peaked at 136 MB resident when its deck was run again under `/usr/bin/time -v`. Sessions have since been split by unit, so none is larger. The architecture allows 500 MB a session.
+The largest session, the enable tables of sg13g2_ebufn_2 with 731 points, peaked at 248 MB resident when its deck from run A's commit was run again under `/usr/bin/time -v`. ngspice keeps the plot of every transient of a session, so a session's memory grows with its points. The architecture allows 500 MB a session.
 
 ## 4 Continuous integration
 
