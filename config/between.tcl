@@ -44,7 +44,7 @@ set probes {
         kind        cell_fall
         slew        0.4072
         load        0.0038
-        reason      "the shipped 7-point grid left 6 % here"
+        reason      "halved shipped axes left 6 % here"
     }
     {
         cell        sg13g2_buf_8

@@ -380,22 +380,25 @@ proc omniarc::build::confirm_unit {points unit corner} {
     set key [dict get $unit key]
     switch -- [dict get $unit kind] {
         data {
-            set point [confirm_vector $points $key $corner [lindex [dict get $unit record] 3]]
-            set first  [expr {max([dict get $point delay_first], 0.0) + [dict get $point slew_first]}]
-            set second [expr {max([dict get $point delay_second], 0.0) + [dict get $point slew_second]}]
-            return [expr {4.0 * max($first, $second)}]
+            return [pair_window [confirm_vector $points $key $corner \
+                                     [lindex [dict get $unit record] 3]]]
         }
         enable {
-            set point [omniarc::measure::point $key $points]
-            set first  [expr {max([dict get $point delay_first], 0.0) + [dict get $point slew_first]}]
-            set second [expr {max([dict get $point delay_second], 0.0) + [dict get $point slew_second]}]
-            return [expr {4.0 * max($first, $second)}]
+            return [pair_window [omniarc::measure::point $key $points]]
         }
         disable {
             set point [driven_point $key $points $unit $corner]
             return [expr {4.0 * (max([dict get $point delay], 0.0) + [dict get $point slew])}]
         }
     }
+}
+
+# Four times the slower edge's delay plus transition, a negative delay
+# counting as zero, as the decks size their own windows.
+proc omniarc::build::pair_window {point} {
+    set first  [expr {max([dict get $point delay_first], 0.0) + [dict get $point slew_first]}]
+    set second [expr {max([dict get $point delay_second], 0.0) + [dict get $point slew_second]}]
+    return [expr {4.0 * max($first, $second)}]
 }
 
 proc omniarc::build::driven_point {key points unit corner} {

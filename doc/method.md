@@ -53,13 +53,13 @@ At a corner that is not the kit's, a vector that fails confirmation drops every 
 
 ## 7 Table axes
 
-The slew axis is the index_1 of the shipped template TIMING_DELAY_7x7ds1 times the corner's slew factor, which is 1 at the kit's corners. The load axis of an output is the template's index_2 scaled so that its last point is the rated max_capacitance of that pin in the shipped typical library. Both axes keep every shipped point. The first `signoff` run on the shipped 7-point axes found entries between points 9 % to 11 % off at small loads and 38 % off in the slowest slew interval of sg13g2_buf_8. Every interval therefore gains its midpoint, and the first load interval is cut in quarters, because there delay bends most while the output still switches during the input ramp. The axes hold 13 slews and 15 loads. An enable arc bends harder still at small loads. At the slowest slews the enable delay of sg13g2_ebufn_2 crosses zero within the first shipped load interval, where quarter points left direct runs halfway between them far outside the allowed 2 ps. The load axis of an enable arc therefore cuts that interval in 32 parts, and its slew axis cuts the two slowest intervals in quarters, so that an enable table holds 17 slews and 43 loads. `omniarc-scan between` (section 12) holds such places to the bound. Each distinct pair of axes gets its own template, named from the shipped one that it refines.
+The slew axis is the index_1 of the shipped template TIMING_DELAY_7x7ds1 times the corner's slew factor, which is 1 at the kit's corners. The load axis of an output is the template's index_2 scaled so that its last point is the rated max_capacitance of that pin in the shipped typical library. Both axes keep every shipped point. A `signoff run signoff/omniarc.toml` on a library with the shipped 7-point axes, made before the project's first commit, found entries between points 9 % to 11 % off at small loads and 38 % off in the slowest slew interval of sg13g2_buf_8. Every interval therefore gains its midpoint, and the first load interval is cut in quarters, because there delay bends most while the output still switches during the input ramp. The axes hold 13 slews and 15 loads. An enable arc bends harder still at small loads. At the slowest slews the enable delay of sg13g2_ebufn_2 crosses zero within the first shipped load interval, where quarter points left direct runs halfway between them far outside the allowed 2 ps. The load axis of an enable arc therefore cuts that interval in 32 parts, and its slew axis cuts the two slowest intervals in quarters, so that an enable table holds 17 slews and 43 loads. `omniarc-scan between` (section 12) holds such places to the bound. Each distinct pair of axes gets its own template, named from the shipped one that it refines.
 
 The default group of several vectors holds the largest delay and the largest transition of its vectors, each taken on its own. Taking the transition of the vector whose delay wins made the tables of sg13g2_xnor2_1 jump where that vector changes, so that no interpolation could follow them.
 
 ## 8 Pin capacitance
 
-The pin capacitance is the charge that the input source delivers over each edge, from the start of the ramp to the end of its window, divided by the supply. It is measured at the first slew and first load of every sensitising side state of the pin, for the rising and the falling edge. rise_capacitance and fall_capacitance are the means over the side states, capacitance is their mean, and the ranges hold the extremes. Charge taken over the ramp alone read 26 % low on sg13g2_nand3b_1 A_N and sg13g2_buf_8 A in the first `signoff` run, because the internal node keeps pulling charge through the gate after a 31 ps ramp. tests/pincap.test compares the pin capacitance of sg13g2_inv_1 A with a constant-current charge of the same pin.
+The pin capacitance is the charge that the input source delivers over each edge, from the start of the ramp to the end of its window, divided by the supply. It is measured at the first slew and first load of every sensitising side state of the pin, for the rising and the falling edge. rise_capacitance and fall_capacitance are the means over the side states, capacitance is their mean, and the ranges hold the extremes. Charge taken over the ramp alone read 26 % low on sg13g2_nand3b_1 A_N and sg13g2_buf_8 A in that same run, because the internal node keeps pulling charge through the gate after a 31 ps ramp. tests/pincap.test compares the pin capacitance of sg13g2_inv_1 A with a constant-current charge of the same pin.
 
 ## 9 Three-state outputs
 
