@@ -26,33 +26,33 @@ proc rounded {values} {
 # ------------------------------------------------------------------------------
 
 test build-1.1 {refine keeps every point and adds midpoints} -body {
-    rounded [omniarc::build::refine {0.1 0.2 0.4 1.0}]
+    rounded [omniarc::axes::refine {0.1 0.2 0.4 1.0}]
 } -result {0.1 0.15 0.2 0.3 0.4 0.7 1}
 
 test build-1.2 {refine cuts the first interval in quarters when asked} -body {
-    rounded [omniarc::build::refine {0.1 0.2 0.4 1.0} 4]
+    rounded [omniarc::axes::refine {0.1 0.2 0.4 1.0} 4]
 } -result {0.1 0.125 0.15 0.175 0.2 0.3 0.4 0.7 1}
 
 test build-1.3 {refine of one point is that point} -body {
-    omniarc::build::refine {0.5}
+    omniarc::axes::refine {0.5}
 } -result 0.5
 
 set header [dict create templates [dict create TIMING_DELAY_7x7ds1 \
                 [dict create index_1 {0.1 0.2 0.4} index_2 {0.01 0.02 0.04}]]]
 
 test build-1.4 {axes scale the loads to the rated maximum of the output} -body {
-    set axes [omniarc::build::axes $header $corner {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y]
+    set axes [omniarc::axes::output_axes $header $corner {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y]
     list [rounded [dict get $axes slews]] [rounded [dict get $axes loads]]
 } -result {{0.1 0.15 0.2 0.3 0.4} {0.02 0.025 0.03 0.035 0.04 0.06 0.08}}
 
 test build-1.5 {axes of a smaller rated load shrink the loads} -body {
-    rounded [dict get [omniarc::build::axes $header $corner {sg13g2_inv_1 {Y 0.02}} sg13g2_inv_1 Y] loads]
+    rounded [dict get [omniarc::axes::output_axes $header $corner {sg13g2_inv_1 {Y 0.02}} sg13g2_inv_1 Y] loads]
 } -result {0.005 0.00625 0.0075 0.00875 0.01 0.015 0.02}
 
 test build-1.6 {kit axes of buf_8 keep every shipped slew and end at the rated load} -body {
     set kit_header [omniarc::liberty_read::header $kit_typlib]
     set rated      [omniarc::liberty_read::max_capacitance $kit_typlib]
-    set axes       [omniarc::build::axes $kit_header $corner $rated sg13g2_buf_8 X]
+    set axes       [omniarc::axes::output_axes $kit_header $corner $rated sg13g2_buf_8 X]
     set shipped    [dict get $kit_header templates TIMING_DELAY_7x7ds1 index_1]
     list [lsort -unique [lmap value $shipped {expr {$value in [dict get $axes slews]}}]] \
         [llength [dict get $axes slews]] [llength [dict get $axes loads]] \
@@ -60,11 +60,11 @@ test build-1.6 {kit axes of buf_8 keep every shipped slew and end at the rated l
 } -result {1 13 15 1}
 
 test build-1.7 {an output without a rated load fails} -body {
-    omniarc::build::axes $header $corner {sg13g2_inv_1 {}} sg13g2_inv_1 Y
+    omniarc::axes::output_axes $header $corner {sg13g2_inv_1 {}} sg13g2_inv_1 Y
 } -returnCodes error -result {OMNIARC-801 sg13g2_inv_1: no rated max_capacitance for pin Y}
 
 test build-1.8 {axes at a corner without a slew factor fail} -body {
-    omniarc::build::axes $header [omniarc::corner::parse tt_0p45V_m40C] {sg13g2_inv_1 {Y 0.08}} \
+    omniarc::axes::output_axes $header [omniarc::corner::parse tt_0p45V_m40C] {sg13g2_inv_1 {Y 0.08}} \
         sg13g2_inv_1 Y
 } -returnCodes error -match glob -result {OMNIARC-407 *}
 
@@ -81,7 +81,7 @@ proc verdicts {values sense} {
         set row {}
         foreach offset {-0.121 -0.119 0.119 0.121} {
             set points [points_of k [lreplace $values $index $index [expr {$rail + $offset}]]]
-            if {[catch {omniarc::build::confirm_vector $points k $::corner $sense} message]} {
+            if {[catch {omniarc::confirm::vector $points k $::corner $sense} message]} {
                 lappend row [lindex $message 0]
             } else {
                 lappend row pass
@@ -103,19 +103,19 @@ test build-2.2 {positive arc: levels inside the band pass, just past it fail} -b
            level_end {OMNIARC-804 pass pass OMNIARC-804}}
 
 test build-2.3 {a falling output judged as positive fails at its start} -body {
-    omniarc::build::confirm_vector [points_of k $falling] k $corner positive_unate
+    omniarc::confirm::vector [points_of k $falling] k $corner positive_unate
 } -returnCodes error -result {OMNIARC-804 1.2 V at level_start, 0 V expected}
 
 test build-2.4 {a rising output judged as negative fails at its start} -body {
-    omniarc::build::confirm_vector [points_of k $rising] k $corner negative_unate
+    omniarc::confirm::vector [points_of k $rising] k $corner negative_unate
 } -returnCodes error -result {OMNIARC-804 0 V at level_start, 1.2 V expected}
 
 test build-2.5 {an output that did not settle fails} -body {
-    omniarc::build::confirm_vector [points_of k [lreplace $falling 0 1 24 0]] k $corner negative_unate
+    omniarc::confirm::vector [points_of k [lreplace $falling 0 1 24 0]] k $corner negative_unate
 } -returnCodes error -result {OMNIARC-706 point k: output did not settle after 24 doublings}
 
 test build-2.6 {a confirmed vector returns its point} -body {
-    dict get [omniarc::build::confirm_vector [points_of k $falling] k $corner negative_unate] delay_second
+    dict get [omniarc::confirm::vector [points_of k $falling] k $corner negative_unate] delay_second
 } -result 4.4E-11
 
 # ------------------------------------------------------------------------------
@@ -123,22 +123,22 @@ test build-2.6 {a confirmed vector returns its point} -body {
 # ------------------------------------------------------------------------------
 
 test build-3.1 {failure text names the cell, pins, sense and side vector} -body {
-    omniarc::build::failure_text [list sg13g2_a21oi_1 {B1 Y {A1 0 A2 1} negative_unate} \
+    omniarc::confirm::failure_text [list sg13g2_a21oi_1 {B1 Y {A1 0 A2 1} negative_unate} \
         {OMNIARC-804 1.2 V at level_start, 0 V expected}]
 } -result {sg13g2_a21oi_1 B1 to Y (negative_unate) with A1=0 A2=1:\
             OMNIARC-804 1.2 V at level_start, 0 V expected}
 
 test build-3.2 {failure text of a vector without side inputs} -body {
-    omniarc::build::failure_text [list sg13g2_inv_1 {A Y {} negative_unate} message]
+    omniarc::confirm::failure_text [list sg13g2_inv_1 {A Y {} negative_unate} message]
 } -result {sg13g2_inv_1 A to Y (negative_unate) with no side inputs: message}
 
 test build-3.3 {failure text of a whole session} -body {
-    omniarc::build::failure_text [list sg13g2_nand2_1 "" {OMNIARC-802 sg13g2_nand2_1/confirm: exited}]
+    omniarc::confirm::failure_text [list sg13g2_nand2_1 "" {OMNIARC-802 sg13g2_nand2_1/confirm: exited}]
 } -result {sg13g2_nand2_1: OMNIARC-802 sg13g2_nand2_1/confirm: exited}
 
 test build-3.4 {vector keys number the vectors of a cell} -body {
     set vectors {{A Y {B 1} negative_unate} {B Y {A 1} negative_unate}}
-    lmap record $vectors {omniarc::build::vector_key $vectors $record}
+    lmap record $vectors {omniarc::deck::vector_key $vectors $record}
 } -result {A.Y.v0 B.Y.v1}
 
 test build-3.5 {a session that ngspice failed fails} -body {
@@ -160,14 +160,14 @@ set prepared  [omniarc::build::prepare_cells $corner {sg13g2_inv_1 sg13g2_nand2_
 set inverter  [dict get $prepared sg13g2_inv_1]
 set nand2     [dict get $prepared sg13g2_nand2_1]
 set loop_axes [dict create Y [dict create slews {0.05 0.2 0.8} loads {0.005 0.05}]]
-set kit_axes  [dict create Y [omniarc::build::axes [omniarc::liberty_read::header $kit_typlib] \
+set kit_axes  [dict create Y [omniarc::axes::output_axes [omniarc::liberty_read::header $kit_typlib] \
                    $corner [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_nand2_1 Y]]
 set jobs [list \
     [omniarc::build::job inv/tables [file join $scratch runs inv] \
-         [omniarc::build::table_deck sg13g2_inv_1 $inverter $corner $loop_axes {A.Y.v0 1e-9}] \
+         [omniarc::deck::table_deck sg13g2_inv_1 $inverter $corner $loop_axes {A.Y.v0 1e-9}] \
          [dict get $inverter netlist]] \
     [omniarc::build::job sg13g2_nand2_1/confirm [file join $scratch runs nand2] \
-         [omniarc::build::confirm_deck sg13g2_nand2_1 $nand2 $corner $kit_axes] \
+         [omniarc::confirm::deck sg13g2_nand2_1 $nand2 $corner $kit_axes] \
          [dict get $nand2 netlist]]]
 set results [omniarc::jobs::run $jobs [file join $scratch cache] 1]
 
@@ -231,7 +231,7 @@ test build-4.5 {a second run of the same deck is served by the cache} -body {
 } -result {1 1}
 
 test build-4.6 {nand2_1: both vectors confirm and get a window} -body {
-    lassign [omniarc::build::confirm [dict create sg13g2_nand2_1 $nand2] $corner \
+    lassign [omniarc::confirm::run [dict create sg13g2_nand2_1 $nand2] $corner \
                  [dict create sg13g2_nand2_1 $kit_axes] $results] windows failures
     set window_list [dict get $windows sg13g2_nand2_1]
     list $failures [dict keys $window_list] \
@@ -240,7 +240,7 @@ test build-4.6 {nand2_1: both vectors confirm and get a window} -body {
 
 test build-4.7 {nand2_1: a simulated vector judged with the sense flipped fails} -body {
     set points [omniarc::build::session_points [dict get $results sg13g2_nand2_1/confirm] confirm]
-    omniarc::build::confirm_vector $points B.Y.v1 $corner positive_unate
+    omniarc::confirm::vector $points B.Y.v1 $corner positive_unate
 } -returnCodes error -match glob -result {OMNIARC-804 * V at level_start, 0 V expected}
 
 # ------------------------------------------------------------------------------
@@ -254,35 +254,35 @@ proc disable_point_at {level} {
 
 test build-6.1 {a driven level just inside 1 % of its rail passes the disable point} -body {
     set unit [dict create kind disable edge rise]
-    dict get [omniarc::build::driven_point d [disable_point_at 0.0119] $unit $corner] pull
+    dict get [omniarc::confirm::driven_point d [disable_point_at 0.0119] $unit $corner] pull
 } -result 390700
 
 test build-6.2 {a driven level just past 1 % of its rail fails the disable point} -body {
     set unit [dict create kind disable edge rise]
-    omniarc::build::driven_point d [disable_point_at 0.0121] $unit $corner
+    omniarc::confirm::driven_point d [disable_point_at 0.0121] $unit $corner
 } -returnCodes error -match glob -result {OMNIARC-812 point d: driven output at 0.0121 V*}
 
 test build-6.3 {a falling disable starts from the supply, not from ground} -body {
     set unit [dict create kind disable edge fall]
-    omniarc::build::driven_point d [disable_point_at 1.1881] $unit $corner
-    omniarc::build::driven_point d [disable_point_at 1.1879] $unit $corner
+    omniarc::confirm::driven_point d [disable_point_at 1.1881] $unit $corner
+    omniarc::confirm::driven_point d [disable_point_at 1.1879] $unit $corner
 } -returnCodes error -match glob -result {OMNIARC-812 point d: driven output at 1.188 V*}
 
 test build-6.4 {an enable arc without a falling data vector is refused} -body {
     set record [list TE_B Z {A 1} negative_unate enable rise]
-    omniarc::build::units [dict create vectors [list $record]]
+    omniarc::deck::units [dict create vectors [list $record]]
 } -returnCodes error -match glob -result {OMNIARC-811 TE_B.Z: *}
 
 test build-6.5 {two enable vectors for one edge are refused} -body {
     set first  [list EN Z {A 1 B 0} positive_unate enable rise]
     set second [list EN Z {A 1 B 1} positive_unate enable rise]
-    omniarc::build::units [dict create vectors [list $first $second]]
+    omniarc::deck::units [dict create vectors [list $first $second]]
 } -returnCodes error -match glob -result {OMNIARC-813 EN to Z: *}
 
 test build-6.6 {an enable unit pairs the rising and falling data vectors} -body {
     set rise [list TE_B Z {A 1} negative_unate enable rise]
     set fall [list TE_B Z {A 0} negative_unate enable fall]
-    set unit [lindex [omniarc::build::units [dict create vectors [list $fall $rise]]] 0]
+    set unit [lindex [omniarc::deck::units [dict create vectors [list $fall $rise]]] 0]
     list [dict get $unit kind] [dict get $unit key] [lindex [dict get $unit rise] 2] \
         [lindex [dict get $unit fall] 2] [dict get $unit active]
 } -result {enable TE_B.Z.enable {A 1} {A 0} 0}

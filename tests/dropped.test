@@ -25,35 +25,35 @@ set key_b "dropped:tt_0p45V_m40C:sg13g2_nand2_1:A-Y@B=1"
 test dropped-1.1 {equal lists pass} -body {
     set built   [write_file built.txt "$key_a  output stayed at 0.41 V\n"]
     set pending [write_file pending "$key_a   measured: output stayed at 0.41 V\nother:row  reason\n"]
-    omniarc::build::check_dropped tt_0p45V_m40C $built $pending
+    omniarc::confirm::check_dropped tt_0p45V_m40C $built $pending
 } -result {}
 
 test dropped-1.2 {a dropped arc missing from the list fails} -body {
     set built   [write_file built.txt "$key_a  reason\n$key_b  reason\n"]
     set pending [write_file pending "$key_a   reason\n"]
-    omniarc::build::check_dropped tt_0p45V_m40C $built $pending
+    omniarc::confirm::check_dropped tt_0p45V_m40C $built $pending
 } -result [list "dropped but not listed: $key_b"]
 
 test dropped-1.3 {a listed arc that was not dropped fails} -body {
     set built   [write_file built.txt ""]
     set pending [write_file pending "$key_b   reason\n"]
-    omniarc::build::check_dropped tt_0p45V_m40C $built $pending
+    omniarc::confirm::check_dropped tt_0p45V_m40C $built $pending
 } -result [list "listed but not dropped: $key_b"]
 
 test dropped-1.4 {rows of another corner are not compared} -body {
     set built   [write_file built.txt ""]
     set pending [write_file pending "dropped:tt_0p50V_m40C:sg13g2_inv_1:A-Y@  reason\n"]
-    omniarc::build::check_dropped tt_0p45V_m40C $built $pending
+    omniarc::confirm::check_dropped tt_0p45V_m40C $built $pending
 } -result {}
 
 test dropped-1.5 {a missing dropped list fails} -body {
-    omniarc::build::check_dropped tt_0p45V_m40C [file join $scratch none.txt] \
+    omniarc::confirm::check_dropped tt_0p45V_m40C [file join $scratch none.txt] \
         [write_file pending ""]
 } -returnCodes error -match glob -result {OMNIARC-807 *}
 
 test dropped-1.6 {a garbled line fails} -body {
     set built [write_file built.txt "sg13g2_inv_1 dropped somewhere\n"]
-    omniarc::build::check_dropped tt_0p45V_m40C $built [write_file pending ""]
+    omniarc::confirm::check_dropped tt_0p45V_m40C $built [write_file pending ""]
 } -returnCodes error -match glob -result {OMNIARC-808 *}
 
 # ------------------------------------------------------------------------------
@@ -80,7 +80,7 @@ proc prepared_a21oi {} {
 test dropped-2.1 {a failed B1 vector drops its when group and the default} -body {
     set prepared [prepared_a21oi]
     set failure [list sg13g2_a21oi_1 {B1 Y {A1 0 A2 0} negative_unate} "stayed"]
-    set kept [omniarc::build::drop_failed $prepared [list $failure]]
+    set kept [omniarc::confirm::drop_failed $prepared [list $failure]]
     list [llength [dict get $prepared sg13g2_a21oi_1 groups]] \
          [llength [dict get $kept sg13g2_a21oi_1 groups]] \
          [llength [dict get $kept sg13g2_a21oi_1 vectors]] \
@@ -88,12 +88,12 @@ test dropped-2.1 {a failed B1 vector drops its when group and the default} -body
 } -result {6 4 4 {{} {} !A1&A2 A1&!A2}}
 
 test dropped-2.2 {a failed session drops the cell} -body {
-    set kept [omniarc::build::drop_failed [prepared_a21oi] [list [list sg13g2_a21oi_1 "" "crash"]]]
+    set kept [omniarc::confirm::drop_failed [prepared_a21oi] [list [list sg13g2_a21oi_1 "" "crash"]]]
     dict size $kept
 } -result 0
 
 test dropped-2.3 {the key names corner, cell, pins and side vector} -body {
-    omniarc::build::dropped_key tt_0p45V_m40C \
+    omniarc::confirm::dropped_key tt_0p45V_m40C \
         [list sg13g2_a21oi_1 {B1 Y {A1 0 A2 0} negative_unate} "stayed"]
 } -result $key_a
 

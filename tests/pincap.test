@@ -17,12 +17,12 @@ file delete -force $scratch
 # The table point at the first slew and load, as liberty_cell uses it.
 set prepared [omniarc::build::prepare_cells $corner {sg13g2_inv_1} $scratch]
 set inverter [dict get $prepared sg13g2_inv_1]
-set axes     [omniarc::build::axes [omniarc::liberty_read::header $kit_typlib] $corner \
+set axes     [omniarc::axes::output_axes [omniarc::liberty_read::header $kit_typlib] $corner \
                   [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_inv_1 Y]
 set slew     [lindex [dict get $axes slews] 0]
 set load     [lindex [dict get $axes loads] 0]
 set first    [dict create Y [dict create slews [list $slew] loads [list $load]]]
-set table    [omniarc::build::table_deck sg13g2_inv_1 $inverter $corner $first {A.Y.v0 1e-9}]
+set table    [omniarc::deck::table_deck sg13g2_inv_1 $inverter $corner $first {A.Y.v0 1e-9}]
 
 # ------------------------------------------------------------------------------
 # Constant-current charge

@@ -27,7 +27,7 @@ proc project_point {work_dir} {
     set record [list B Y {A_N 0 C 1} negative_unate]
     set prepared [dict create info $info netlist $path vectors [list $record]]
     set axes [dict create Y [dict create slews {0.3294} loads {0.001}]]
-    set deck [omniarc::build::table_deck sg13g2_nand3b_1 $prepared $corner $axes \
+    set deck [omniarc::deck::table_deck sg13g2_nand3b_1 $prepared $corner $axes \
                   [dict create B.Y.v0 1e-9]]
     set job [omniarc::build::job step [file join $work_dir project] $deck $path]
     set results [omniarc::jobs::run [list $job] [file join $work_dir cache] 1]

@@ -96,7 +96,7 @@ proc case_text {name} {
 }
 
 proc unit_of {kind {edge ""}} {
-    foreach unit [omniarc::build::units $::cell] {
+    foreach unit [omniarc::deck::units $::cell] {
         if {[dict get $unit kind] eq $kind && ($edge eq "" || [dict get $unit edge] eq $edge)} {
             return $unit
         }
@@ -116,19 +116,19 @@ proc levels {corner_name} {
 }
 
 proc windows {} {
-    set deck   [omniarc::build::confirm_deck $::cell_name $::cell $::corner $::axes]
+    set deck   [omniarc::confirm::deck $::cell_name $::cell $::corner $::axes]
     set result [session confirm $deck]
-    lassign [omniarc::build::confirm [dict create $::cell_name $::cell] $::corner \
+    lassign [omniarc::confirm::run [dict create $::cell_name $::cell] $::corner \
                  [dict create $::cell_name $::axes] \
                  [dict create $::cell_name/confirm $result]] windows failures
     if {[llength $failures] > 0} {
-        error [omniarc::build::failure_text [lindex $failures 0]]
+        error [omniarc::confirm::failure_text [lindex $failures 0]]
     }
     return [dict get $windows $::cell_name]
 }
 
 proc table_points {} {
-    set deck [omniarc::build::table_deck $::cell_name $::cell $::corner $::axes [windows] TE_B]
+    set deck [omniarc::deck::table_deck $::cell_name $::cell $::corner $::axes [windows] TE_B]
     return [omniarc::build::session_points [session tables $deck] tables]
 }
 
@@ -137,7 +137,7 @@ proc table_points {} {
 proc project_disable {edge} {
     set unit   [unit_of disable $edge]
     set points [table_points]
-    set tables [omniarc::build::unit_tables $unit $points $::corner $::axes]
+    set tables [omniarc::measure::unit_tables $unit $points $::corner $::axes]
     set table  [dict get $tables [dict get $unit record] $edge]
     set point  [omniarc::measure::point [dict get $unit key].s0.l0 $points \
                     $omniarc::measure::disable_fields]
@@ -149,10 +149,10 @@ proc project_disable {edge} {
 
 # Z capacitance in pF from the zcap session, with the samples of liberty_cell
 proc project_zcap {} {
-    set deck   [omniarc::build::zcap_deck $::cell_name $::cell $::corner $::axes]
+    set deck   [omniarc::deck::zcap_deck $::cell_name $::cell $::corner $::axes]
     set points [omniarc::build::session_points [session zcap $deck] zcap]
     set samples {}
-    foreach sample [omniarc::build::zcap_samples $::cell] {
+    foreach sample [omniarc::deck::zcap_samples $::cell] {
         set key [lindex $sample 0]
         lappend samples [list $key charge_first rise $omniarc::measure::zcap_fields] \
                         [list $key charge_second fall $omniarc::measure::zcap_fields]
@@ -331,10 +331,10 @@ test three_state-3.5 {TE_B on the PMOS side only: the enable units are refused} 
     set vectors {}
     foreach group [omniarc::arcs::find $info] {
         foreach vector [dict get $group vectors] {
-            lappend vectors [omniarc::build::record $group $vector]
+            lappend vectors [omniarc::deck::record $group $vector]
         }
     }
-    omniarc::build::units [dict create info $info vectors $vectors]
+    omniarc::deck::units [dict create info $info vectors $vectors]
 } -returnCodes error -match glob -result {OMNIARC-811 *: enable arc needs a rising and a falling data vector}
 
 # ------------------------------------------------------------------------------
@@ -356,7 +356,7 @@ test three_state-4.2 {disable units: rise (0 to Z) from A=0, fall (1 to Z) from 
 
 test three_state-4.3 {disable blocks: rise pulls Z to VDD with A low, fall to 0 V with A high} -body {
     lmap edge {rise fall} {
-        set block [omniarc::build::unit_block [unit_of disable $edge] k $corner 1e-10 1e-14 0.02 7]
+        set block [omniarc::deck::unit_block [unit_of disable $edge] k $corner 1e-10 1e-14 0.02 7]
         regexp {alter @vin_A\[pwl\][^\n]*} $block data
         regexp {alter @vpull_Z\[pwl\][^\n]*} $block pull
         list $data $pull
@@ -455,10 +455,10 @@ test three_state-8.3 {timing groups: disable cell_rise from A=0 and cell_fall fr
                     [dict create index_1 [list $slew] index_2 [list $load]]]]
     set points [table_points]
     set cell_tables [dict create]
-    foreach unit [omniarc::build::units $cell] {
+    foreach unit [omniarc::deck::units $cell] {
         if {[dict get $unit input] eq "TE_B"} {
             set cell_tables [dict merge $cell_tables \
-                                 [omniarc::build::unit_tables $unit $points $corner $axes]]
+                                 [omniarc::measure::unit_tables $unit $points $corner $axes]]
         }
     }
     set enable [omniarc::measure::point TE_B.Z.enable.s0.l0 $points]
@@ -472,7 +472,7 @@ test three_state-8.3 {timing groups: disable cell_rise from A=0 and cell_fall fr
         if {[dict get $group related_pin] ne "TE_B"} {
             continue
         }
-        set timing [omniarc::build::timing_group $group $cell_tables $axes]
+        set timing [omniarc::measure::timing_group $group $cell_tables $axes]
         set type   [dict get $group timing_type]
         lassign [dict get $expected $type] rise fall
         lappend result $type \

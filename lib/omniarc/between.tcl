@@ -349,18 +349,18 @@ proc omniarc::between::simulate {corner_name probes build_dir {workers 0}} {
     set jobs {}
     dict for {name cell} $prepared {
         foreach pin [dict get $cell info outputs] {
-            dict set axes_of $name $pin [omniarc::build::axes $header $corner $rated $name $pin]
+            dict set axes_of $name $pin [omniarc::axes::output_axes $header $corner $rated $name $pin]
         }
         lappend jobs [omniarc::build::job $name/confirm [file join $run_root $name confirm] \
-            [omniarc::build::confirm_deck $name $cell $corner [dict get $axes_of $name]] \
+            [omniarc::confirm::deck $name $cell $corner [dict get $axes_of $name]] \
             [dict get $cell netlist]]
     }
     set results [omniarc::jobs::run $jobs $cache $workers]
-    lassign [omniarc::build::confirm $prepared $corner $axes_of $results] windows failures
+    lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
     set stopped [dict create]
     foreach failure $failures {
         dict lappend stopped [lindex $failure 0] \
-            "confirmation failed: [omniarc::build::failure_text $failure]"
+            "confirmation failed: [omniarc::confirm::failure_text $failure]"
     }
 
     # One session a cell holds the units of the probes' related pins, or of
@@ -377,7 +377,7 @@ proc omniarc::between::simulate {corner_name probes build_dir {workers 0}} {
         set only [expr {[llength $pins] == 1 ? [lindex $pins 0] : ""}]
         dict set only_of $name $only
         lappend jobs [omniarc::build::job $name/between [file join $run_root $name between] \
-            [omniarc::build::table_deck $name $cell $corner \
+            [omniarc::deck::table_deck $name $cell $corner \
                  [probe_axes [dict get $cell info] $cell_probes] [dict get $windows $name] $only] \
             [dict get $cell netlist]]
     }
@@ -408,7 +408,7 @@ proc omniarc::between::simulate {corner_name probes build_dir {workers 0}} {
             }
             set probe [dict get $probes $index]
             set kind  [dict get $probe kind]
-            set timing [omniarc::build::timing_group [dict get $groups $index] $tables $axes]
+            set timing [omniarc::measure::timing_group [dict get $groups $index] $tables $axes]
             if {![dict exists $timing $kind]} {
                 dict set outcome $index [list error "OMNIARC-213 $name [group_text $probe]:\
                                                      no $kind was simulated"]
@@ -427,11 +427,11 @@ proc omniarc::between::simulate {corner_name probes build_dir {workers 0}} {
 proc omniarc::between::cell_values {name cell corner axes only result} {
     set points [omniarc::build::session_points $result $name/between]
     set tables [dict create]
-    foreach unit [omniarc::build::units $cell] {
+    foreach unit [omniarc::deck::units $cell] {
         if {$only ne "" && [dict get $unit input] ne $only} {
             continue
         }
-        set tables [dict merge $tables [omniarc::build::unit_tables $unit $points $corner $axes]]
+        set tables [dict merge $tables [omniarc::measure::unit_tables $unit $points $corner $axes]]
     }
     return $tables
 }

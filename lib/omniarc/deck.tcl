@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 namespace eval omniarc::deck {
+    variable table_tries  7
+    variable table_settle 0.02
     variable template_dir [file join [file dirname [file dirname [file dirname \
         [file normalize [info script]]]]] templates]
 }
@@ -250,4 +252,207 @@ proc omniarc::deck::zcap_point {key corner output side slew} {
 proc omniarc::deck::deck {circuit points {template_name tables.sp}} {
     dict set circuit POINTS [join $points \n]
     return [fill [template $template_name] $circuit]
+}
+
+# ------------------------------------------------------------------------------
+# Records and units
+# ------------------------------------------------------------------------------
+
+# A record is one vector to simulate: {INPUT OUTPUT SIDE SENSE KIND EDGES},
+# where KIND is data, enable or disable. A record of four elements is data.
+proc omniarc::deck::record {group vector} {
+    set kind [dict get {
+        combinational       data
+        three_state_enable  enable
+        three_state_disable disable
+    } [dict get $group timing_type]]
+    return [list [dict get $group related_pin] [dict get $group pin] \
+                [dict get $vector side] [dict get $vector sense] $kind [dict get $vector edges]]
+}
+
+proc omniarc::deck::same_vector {first second} {
+    return [expr {[lrange $first 0 3] eq [lrange $second 0 3]
+                  && [record_kind $first] eq [record_kind $second]}]
+}
+
+proc omniarc::deck::record_kind {record} {
+    set kind [lindex $record 4]
+    return [expr {$kind eq "" ? "data" : $kind}]
+}
+
+# Units are what one point block simulates. A data or disable unit holds one
+# record; an enable unit holds the record whose data drives 1 and the one
+# whose data drives 0, timed in one transient.
+proc omniarc::deck::units {cell} {
+    set vectors [dict get $cell vectors]
+    set units {}
+    set enables [dict create]
+    foreach record $vectors {
+        lassign $record input output side sense kind edges
+        set kind [record_kind $record]
+        set key [vector_key $vectors $record]
+        switch -- $kind {
+            data {
+                lappend units [dict create kind data key $key input $input output $output \
+                                   record $record]
+            }
+            disable {
+                if {[llength $edges] != 1} {
+                    error "OMNIARC-810 $input to $output disable vector with edges '$edges'"
+                }
+                lappend units [dict create kind disable key $key input $input output $output \
+                                   record $record edge $edges \
+                                   active [expr {$sense eq "negative_unate"}]]
+            }
+            enable {
+                if {[llength $edges] != 1} {
+                    error "OMNIARC-810 $input to $output enable vector with edges '$edges'"
+                }
+                if {[dict exists $enables $input.$output $edges]} {
+                    error "OMNIARC-813 $input to $output: more than one enable vector drives\
+                           the $edges edge, which one enable point cannot time"
+                }
+                dict set enables $input.$output $edges $record
+                dict set enables $input.$output active [expr {$sense eq "positive_unate"}]
+            }
+        }
+    }
+    dict for {pair found} $enables {
+        if {![dict exists $found rise] || ![dict exists $found fall]} {
+            error "OMNIARC-811 $pair: enable arc needs a rising and a falling data vector"
+        }
+        lassign [split $pair .] input output
+        lappend units [dict create kind enable key $pair.enable input $input output $output \
+                           rise [dict get $found rise] fall [dict get $found fall] \
+                           active [dict get $found active]]
+    }
+    return $units
+}
+
+proc omniarc::deck::unit_block {unit key corner slew load settle tries} {
+    set input  [dict get $unit input]
+    set output [dict get $unit output]
+    switch -- [dict get $unit kind] {
+        data {
+            lassign [dict get $unit record] - - side sense
+            return [point $key $corner $input $output $side $sense \
+                        $slew $load $settle $tries]
+        }
+        enable {
+            return [enable_point $key $corner $input [dict get $unit active] \
+                        $output [lindex [dict get $unit rise] 2] [lindex [dict get $unit fall] 2] \
+                        $slew $load $settle $tries]
+        }
+        disable {
+            return [disable_point $key $corner $input [dict get $unit active] \
+                        $output [lindex [dict get $unit record] 2] [dict get $unit edge] \
+                        $slew $load $settle $tries]
+        }
+    }
+}
+
+proc omniarc::deck::three_state_outputs {info} {
+    set outputs {}
+    dict for {pin function} [dict get $info functions] {
+        if {[dict get $function three_state] ne ""} {
+            lappend outputs $pin
+        }
+    }
+    return $outputs
+}
+
+proc omniarc::deck::vector_key {vectors record} {
+    lassign $record input output
+    return "$input.$output.v[lsearch -exact $vectors $record]"
+}
+
+proc omniarc::deck::side_text {side} {
+    set parts {}
+    foreach {pin value} $side {
+        lappend parts $pin=$value
+    }
+    if {[llength $parts] == 0} {
+        return "no side inputs"
+    }
+    return [join $parts " "]
+}
+
+# ------------------------------------------------------------------------------
+# Cell decks
+# ------------------------------------------------------------------------------
+
+proc omniarc::deck::first_loads {info axes} {
+    set loads [dict create]
+    foreach pin [dict get $info outputs] {
+        dict set loads $pin [expr {[lindex [dict get $axes $pin loads] 0] * 1e-12}]
+    }
+    return $loads
+}
+
+proc omniarc::deck::cell_circuit {title name cell corner axes} {
+    set info [dict get $cell info]
+    return [circuit $title $name $corner [dict get $cell netlist] \
+                $info [first_loads $info $axes] \
+                [three_state_elements [three_state_outputs $info]]]
+}
+
+proc omniarc::deck::table_deck {name cell corner axes windows {only ""}} {
+    variable table_tries
+    variable table_settle
+    set blocks {}
+    foreach unit [units $cell] {
+        if {$only ne "" && [dict get $unit input] ne $only && [dict get $unit key] ne $only} {
+            continue
+        }
+        set output [dict get $unit output]
+        set prefix [dict get $unit key]
+        lappend blocks "let window = [number [dict get $windows $prefix]]"
+        set j 0
+        foreach load [omniarc::axes::unit_loads $axes $unit] {
+            set i 0
+            foreach slew [omniarc::axes::unit_slews $axes $unit] {
+                lappend blocks [unit_block $unit $prefix.s$i.l$j $corner \
+                    [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $table_settle $table_tries]
+                incr i
+            }
+            incr j
+        }
+    }
+    return [deck [cell_circuit tables $name $cell $corner $axes] $blocks]
+}
+
+# Each three-state output is driven from a source with its enable off, in
+# every side state that leaves it at Z, at the first slew.
+proc omniarc::deck::zcap_samples {cell} {
+    set info [dict get $cell info]
+    set samples {}
+    foreach output [three_state_outputs $info] {
+        set table [dict get $info functions $output table]
+        set inputs [dict get $info inputs]
+        for {set index 0} {$index < [llength $table]} {incr index} {
+            if {[lindex $table $index] eq "Z"} {
+                lappend samples [list $output.zcap.v$index $output \
+                                     [omniarc::cell::vector $inputs $index]]
+            }
+        }
+    }
+    return $samples
+}
+
+proc omniarc::deck::zcap_deck {name cell corner axes} {
+    set blocks {}
+    set outputs {}
+    foreach sample [zcap_samples $cell] {
+        lassign $sample key output side
+        set slew [expr {[lindex [dict get $axes $output slews] 0] * 1e-9}]
+        lappend blocks [zcap_point $key $corner $output $side $slew]
+        lappend outputs $output
+    }
+    if {[llength [lsort -unique $outputs]] != 1} {
+        error "OMNIARC-814 $name: the Z capacitance deck drives one three-state output,\
+               this cell has [llength [lsort -unique $outputs]]"
+    }
+    set circuit [cell_circuit zcap $name $cell $corner $axes]
+    dict set circuit OUTPUT [lindex $outputs 0]
+    return [deck $circuit $blocks zcap.sp]
 }

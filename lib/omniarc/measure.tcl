@@ -207,3 +207,163 @@ proc omniarc::measure::data_samples {keys} {
 proc omniarc::measure::mean {values} {
     return [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
 }
+
+# ------------------------------------------------------------------------------
+# Tables and pins of a cell
+# ------------------------------------------------------------------------------
+
+proc omniarc::measure::timing_group {group cell_tables axes} {
+    set output [dict get $group pin]
+    set kind   [expr {[dict get $group timing_type] eq "three_state_enable" ? "enable" : "data"}]
+    set slews  [omniarc::axes::unit_slews $axes [dict create output $output kind $kind]]
+    set loads  [omniarc::axes::unit_loads $axes [dict create output $output kind $kind]]
+    set timing [dict create \
+        related_pin  [dict get $group related_pin] \
+        timing_sense [dict get $group timing_sense] \
+        timing_type  [dict get $group timing_type] \
+        when         [dict get $group when] \
+        sdf_cond     [dict get $group sdf_cond] \
+        index_1      $slews \
+        index_2      $loads]
+    foreach edge {rise fall} {
+        set candidates {}
+        foreach vector [dict get $group vectors] {
+            if {$edge ni [dict get $vector edges]} {
+                continue
+            }
+            lappend candidates [dict get $cell_tables [omniarc::deck::record $group $vector] $edge]
+        }
+        if {[llength $candidates] == 0} {
+            continue
+        }
+        set table [slowest $candidates]
+        dict set timing cell_$edge [dict get $table delay]
+        dict set timing ${edge}_transition [dict get $table transition]
+    }
+    return $timing
+}
+
+proc omniarc::measure::unit_tables {unit points corner axes} {
+    set output_axes [dict get $axes [dict get $unit output]]
+    set slew_count  [llength [omniarc::axes::unit_slews $axes $unit]]
+    set load_count  [llength [omniarc::axes::unit_loads $axes $unit]]
+    set key         [dict get $unit key]
+    switch -- [dict get $unit kind] {
+        data {
+            set record [dict get $unit record]
+            return [dict create $record [vector_tables $key \
+                [lindex $record 3] $slew_count $load_count $points]]
+        }
+        enable {
+            set tables [vector_tables $key positive_unate \
+                            $slew_count $load_count $points]
+            return [dict create \
+                [dict get $unit rise] [dict create rise [dict get $tables rise]] \
+                [dict get $unit fall] [dict create fall [dict get $tables fall]]]
+        }
+        disable {
+            set edge [dict get $unit edge]
+            set reader [list apply {{unit corner key points sense} {
+                omniarc::confirm::driven_point $key $points $unit $corner
+                omniarc::measure::disable_edges [dict get $unit edge] $key $points $sense
+            }} $unit $corner]
+            return [dict create [dict get $unit record] [vector_tables $key \
+                "" $slew_count $load_count $points $reader]]
+        }
+    }
+}
+
+# Capacitance samples of an input: every data point at the first slew and
+# load, and for an enable pin both enabling edges of the enable point and the
+# disabling edge of each disable point.
+proc omniarc::measure::pin_samples {units pin} {
+    set samples {}
+    foreach unit $units {
+        if {[dict get $unit input] ne $pin} {
+            continue
+        }
+        set key [dict get $unit key].s0.l0
+        switch -- [dict get $unit kind] {
+            data {
+                lappend samples {*}[data_samples [list $key]]
+            }
+            enable {
+                set edge [expr {[dict get $unit active] ? "rise" : "fall"}]
+                lappend samples [list $key charge_first $edge] [list $key charge_second $edge]
+            }
+            disable {
+                set edge [expr {[dict get $unit active] ? "fall" : "rise"}]
+                lappend samples [list $key charge $edge $omniarc::measure::disable_fields]
+            }
+        }
+    }
+    return $samples
+}
+
+# The pull of every disable unit, as sized at the first slew and load, for
+# the library's header comment.
+proc omniarc::measure::pull_lines {name cell points} {
+    set lines {}
+    foreach unit [omniarc::deck::units $cell] {
+        if {[dict get $unit kind] ne "disable"} {
+            continue
+        }
+        set point [point [dict get $unit key].s0.l0 $points \
+                       $omniarc::measure::disable_fields]
+        lappend lines [format "Disable pull of %s %s to %s %s: %.1f kOhm" $name \
+            [dict get $unit input] [dict get $unit output] [dict get $unit edge] \
+            [expr {[dict get $point pull] / 1000.0}]]
+    }
+    return $lines
+}
+
+proc omniarc::measure::liberty_cell {name cell points corner axes area} {
+    set info  [dict get $cell info]
+    set units [omniarc::deck::units $cell]
+    set vdd   [dict get $corner vdd]
+
+    # tables of every record
+    set cell_tables [dict create]
+    foreach unit $units {
+        set cell_tables [dict merge $cell_tables [unit_tables $unit $points $corner $axes]]
+    }
+
+    # pins
+    set pins {}
+    foreach pin [dict get $info inputs] {
+        set entry [dict create name $pin direction input]
+        set entry [dict merge $entry [capacitance $points \
+                                          [pin_samples $units $pin] $vdd]]
+        lappend pins $entry
+    }
+    foreach pin [dict get $info outputs] {
+        set function [dict get $info functions $pin]
+        set timing {}
+        foreach group [dict get $cell groups] {
+            if {[dict get $group pin] eq $pin} {
+                lappend timing [timing_group $group $cell_tables $axes]
+            }
+        }
+        set entry [dict create name $pin direction output \
+            function [dict get $function function] \
+            three_state [dict get $function three_state] \
+            max_capacitance [lindex [dict get $axes $pin loads] end] \
+            timing $timing]
+
+        # A three-state output carries its own capacitance, taken with the
+        # driver off.
+        if {[dict get $function three_state] ne ""} {
+            set samples {}
+            foreach sample [omniarc::deck::zcap_samples $cell] {
+                lassign $sample key output
+                if {$output eq $pin} {
+                    lappend samples [list $key charge_first rise $omniarc::measure::zcap_fields] \
+                                    [list $key charge_second fall $omniarc::measure::zcap_fields]
+                }
+            }
+            set entry [dict merge $entry [capacitance $points $samples $vdd]]
+        }
+        lappend pins $entry
+    }
+    return [dict create name $name area $area pins $pins]
+}

@@ -8,7 +8,7 @@ namespace eval omniarc {
 }
 
 foreach step {
-    spice ccc switch boolean arcs corner deck ngspice jobs measure
+    spice ccc switch boolean arcs corner axes deck ngspice jobs measure confirm
     liberty_read liberty_write lef build compare mapping between
 } {
     set path [file join $omniarc::library_dir $step.tcl]

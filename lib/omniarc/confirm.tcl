@@ -1,0 +1,224 @@
+# ------------------------------------------------------------------------------
+# confirm.tcl  Confirmation of every vector and the dropped list
+# ------------------------------------------------------------------------------
+
+namespace eval omniarc::confirm {
+    variable tries  24
+    variable settle 0.10
+}
+
+# ------------------------------------------------------------------------------
+# Confirmation
+# ------------------------------------------------------------------------------
+
+proc omniarc::confirm::deck {name cell corner axes} {
+    variable tries
+    variable settle
+    set blocks {}
+    foreach unit [omniarc::deck::units $cell] {
+        set output [dict get $unit output]
+        set slews [dict get $axes $output slews]
+        set loads [dict get $axes $output loads]
+        set slew  [expr {[lindex $slews [expr {[llength $slews] / 2}]] * 1e-9}]
+        set load  [expr {[lindex $loads [expr {[llength $loads] / 2}]] * 1e-12}]
+        lappend blocks "let window = [omniarc::deck::number [expr {10.0 * $slew / 0.6}]]"
+        lappend blocks [omniarc::deck::unit_block $unit [dict get $unit key] $corner $slew $load \
+                            $settle $tries]
+    }
+    return [omniarc::deck::deck [omniarc::deck::cell_circuit confirm $name $cell $corner $axes] $blocks]
+}
+
+# A vector is confirmed when the output starts within the settle band of one
+# rail, and after each input edge settles within the band of the rail that
+# the predicted sense gives.
+proc omniarc::confirm::vector {points key corner sense} {
+    variable settle
+    set vdd  [dict get $corner vdd]
+    set band [expr {$settle * $vdd}]
+    set point [omniarc::measure::point $key $points]
+    set start [expr {$sense eq "positive_unate" ? 0.0 : $vdd}]
+    set first [expr {$vdd - $start}]
+    foreach {name rail} [list level_start $start level_first $first level_end $start] {
+        if {abs([dict get $point $name] - $rail) > $band} {
+            error "OMNIARC-804 [format %.4g [dict get $point $name]] V at $name, [format %.4g $rail] V expected"
+        }
+    }
+    return $point
+}
+
+# A three-state unit is confirmed when it settled inside the band, and a
+# disable unit also when its driven output stayed within 1 % of its rail
+# under the pull before the edge.
+proc omniarc::confirm::unit {points unit corner} {
+    variable settle
+    set key [dict get $unit key]
+    switch -- [dict get $unit kind] {
+        data {
+            return [pair_window [vector $points $key $corner \
+                                     [lindex [dict get $unit record] 3]]]
+        }
+        enable {
+            return [pair_window [omniarc::measure::point $key $points]]
+        }
+        disable {
+            set point [driven_point $key $points $unit $corner]
+            return [expr {4.0 * (max([dict get $point delay], 0.0) + [dict get $point slew])}]
+        }
+    }
+}
+
+# Four times the slower edge's delay plus transition, a negative delay
+# counting as zero, as the decks size their own windows.
+proc omniarc::confirm::pair_window {point} {
+    set first  [expr {max([dict get $point delay_first], 0.0) + [dict get $point slew_first]}]
+    set second [expr {max([dict get $point delay_second], 0.0) + [dict get $point slew_second]}]
+    return [expr {4.0 * max($first, $second)}]
+}
+
+proc omniarc::confirm::driven_point {key points unit corner} {
+    set point [omniarc::measure::point $key $points $omniarc::measure::disable_fields]
+    set vdd   [dict get $corner vdd]
+    set rail  [expr {[dict get $unit edge] eq "rise" ? 0.0 : $vdd}]
+    if {abs([dict get $point level_start] - $rail) > 0.01 * $vdd} {
+        error "OMNIARC-812 point $key: driven output at [format %.4g [dict get $point level_start]] V\
+               under the pull, more than 1 % from [format %.4g $rail] V"
+    }
+    return $point
+}
+
+proc omniarc::confirm::unit_records {unit} {
+    if {[dict get $unit kind] eq "enable"} {
+        return [list [dict get $unit rise] [dict get $unit fall]]
+    }
+    return [list [dict get $unit record]]
+}
+
+proc omniarc::confirm::run {prepared corner axes_of results} {
+    set failures {}
+    set windows  [dict create]
+    dict for {name cell} $prepared {
+        set id $name/confirm
+        if {[catch {omniarc::build::session_points [dict get $results $id] $id} points]} {
+            lappend failures [list $name "" $points]
+            continue
+        }
+        foreach unit [omniarc::deck::units $cell] {
+            if {[catch {unit $points $unit $corner} window]} {
+                foreach record [unit_records $unit] {
+                    lappend failures [list $name $record $window]
+                }
+                continue
+            }
+            dict set windows $name [dict get $unit key] $window
+        }
+    }
+    return [list $windows $failures]
+}
+
+proc omniarc::confirm::dropped_key {corner_name failure} {
+    lassign $failure name record
+    if {$record eq ""} {
+        return "dropped:$corner_name:$name"
+    }
+    lassign $record input output side
+    set parts {}
+    foreach {pin value} $side {
+        lappend parts $pin=$value
+    }
+    return "dropped:$corner_name:$name:$input-$output@[join $parts ,]"
+}
+
+# A failed vector drops every group that holds it, and a failed session drops
+# its whole cell.
+proc omniarc::confirm::drop_failed {prepared failures} {
+    foreach failure $failures {
+        lassign $failure name record
+        if {![dict exists $prepared $name]} {
+            continue
+        }
+        if {$record eq ""} {
+            dict unset prepared $name
+            continue
+        }
+        set kept {}
+        foreach group [dict get $prepared $name groups] {
+            set hit 0
+            foreach vector [dict get $group vectors] {
+                if {[omniarc::deck::same_vector [omniarc::deck::record $group $vector] $record]} {
+                    set hit 1
+                }
+            }
+            if {!$hit} {
+                lappend kept $group
+            }
+        }
+        dict set prepared $name groups $kept
+
+        # An enable unit times both of its records, so both go together.
+        dict set prepared $name vectors [lmap other [dict get $prepared $name vectors] {
+            if {[omniarc::deck::same_vector $other $record]} continue
+            if {[omniarc::deck::record_kind $record] eq "enable" && [omniarc::deck::record_kind $other] eq "enable"
+                    && [lrange $other 0 1] eq [lrange $record 0 1]} continue
+            set other
+        }]
+    }
+    return $prepared
+}
+
+proc omniarc::confirm::failure_text {failure} {
+    lassign $failure name record message
+    if {$record eq ""} {
+        return "$name: $message"
+    }
+    lassign $record input output side sense
+    set kind [omniarc::deck::record_kind $record]
+    set what [expr {$kind eq "data" ? "" : " $kind"}]
+    return "$name $input to $output$what ($sense) with [omniarc::deck::side_text $side]: $message"
+}
+
+# ------------------------------------------------------------------------------
+# Dropped-list check
+# ------------------------------------------------------------------------------
+
+
+# The tool never edits signoff/pending, so the dropped list of a corner must
+# equal the committed rows whose key starts with dropped:CORNER.
+proc omniarc::confirm::check_dropped {corner_name dropped_path pending_path} {
+    foreach path [list $dropped_path $pending_path] {
+        if {![file isfile $path]} {
+            error "OMNIARC-807 file missing: $path"
+        }
+    }
+    set built {}
+    set handle [open $dropped_path]
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp "^(dropped:$corner_name:\\S+)\\s+\\S" $line -> key]} {
+            error "OMNIARC-808 $dropped_path: unparsed line: $line"
+        }
+        lappend built $key
+    }
+    close $handle
+    set listed {}
+    set handle [open $pending_path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp "^(dropped:$corner_name:\\S+)" $line -> key]} {
+            lappend listed $key
+        }
+    }
+    close $handle
+    set differences {}
+    foreach key [lsort -unique $built] {
+        if {$key ni $listed} {
+            lappend differences "dropped but not listed: $key"
+        }
+    }
+    foreach key [lsort -unique $listed] {
+        if {$key ni $built} {
+            lappend differences "listed but not dropped: $key"
+        }
+    }
+    return $differences
+}
