@@ -36,8 +36,8 @@ while tries lt TRIES
 end
 meas tran delay  trig v(ENABLE) val=HALF INACTIVE_EDGE=1 targ v(OUTPUT) val=MOVED EDGE=1
 meas tran slew   trig v(OUTPUT) val=FROM EDGE=1 targ v(OUTPUT) val=TO EDGE=1
-meas tran charge integ i(vin_ENABLE) from=$&t1 to=$&tstop
-echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_end $&delay $&slew $&charge $&pull
+echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_end $&delay $&slew $&pull
 let window = 4 * (delay * (delay gt 0) + slew)
 alter rpull_OUTPUT = 1e15
+destroy all
 echo omniarc end KEY

@@ -1,10 +1,16 @@
 * ------------------------------------------------------------------------------
-* enable.sp  Enable arc of a three-state output, both data values
+* enable.sp  Enable arc of a three-state output from settled Z
 * ------------------------------------------------------------------------------
 echo omniarc begin KEY
 alter cload_OUTPUT = LOAD
 alter rpull_OUTPUT = 1e15
 alter @vpull_OUTPUT[pwl] = [ 0 0 1 0 ]
+
+* Each edge has its own transient, whose operating point is solved with the
+* precharge switch closed and the driver off, so that every inner node of
+* the driver starts settled. The switch opens in the ramp before the edge.
+FIRST_SIDES
+alter @vprecharge_OUTPUT[pwl] = [ 0 0 1 0 ]
 let tries = 0
 let settled = 0
 while tries lt TRIES
@@ -12,26 +18,53 @@ while tries lt TRIES
   let t2    = t1 + RAMP
   let t3    = t2 + window
   let t4    = t3 + RAMP
-  let t5    = t4 + RAMP
-  let t6    = t5 + window
-  let t7    = t6 + RAMP
-  let t8    = t7 + RAMP
-  let tstop = t8 + window
-  let tend  = tstop - 0.001 * window
+  let tstop = t4 + window
   let tmax  = (RAMP + window) / 20
   let open  = t1 - RAMP
-  let close = t5 + 0.1 * RAMP
-  let t9    = t6 + 0.1 * RAMP
-  alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE $&t7 INACTIVE $&t8 ACTIVE ]
-  alter @vprecharge_OUTPUT[pwl] = [ 0 0 $&t3 0 $&t4 VDD_VALUE ]
-  alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 $&t5 0 $&close 1 $&t6 1 $&t9 0 ]
-SIDES
+  alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
+  alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 ]
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1
   meas tran level_first find v(OUTPUT) at=$&t3
-  meas tran level_held  find v(OUTPUT) at=$&t7
-  meas tran level_end   find v(OUTPUT) at=$&tend
-  let settled = (abs(level_start) lt SETTLE) and (abs(level_first - VDD_VALUE) lt SETTLE) and (abs(level_held - VDD_VALUE) lt SETTLE) and (abs(level_end) lt SETTLE)
+  let settled = (abs(level_start) lt SETTLE) and (abs(level_first - VDD_VALUE) lt SETTLE)
+  if settled
+    break
+  end
+  let window = 2 * window
+  let tries  = tries + 1
+end
+meas tran delay_first trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF rise=1
+meas tran slew_first  trig v(OUTPUT) val=LOW rise=1 targ v(OUTPUT) val=HIGH rise=1
+meas tran on_first    integ i(vin_ENABLE) from=$&t1 to=$&t3
+meas tran off_first   integ i(vin_ENABLE) from=$&t3 to=$&tstop
+let kept_tries   = tries
+let kept_settled = settled
+let kept_start   = level_start
+let kept_level   = level_first
+let kept_delay   = delay_first
+let kept_slew    = slew_first
+let kept_on      = on_first
+let kept_off     = off_first
+destroy all
+
+SECOND_SIDES
+alter @vprecharge_OUTPUT[pwl] = [ 0 VDD_VALUE 1 VDD_VALUE ]
+let tries = 0
+let settled = 0
+while tries lt TRIES
+  let t1    = START
+  let t2    = t1 + RAMP
+  let t3    = t2 + window
+  let t4    = t3 + RAMP
+  let tstop = t4 + window
+  let tmax  = (RAMP + window) / 20
+  let open  = t1 - RAMP
+  alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
+  alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 ]
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran level_start  find v(OUTPUT) at=$&t1
+  meas tran level_second find v(OUTPUT) at=$&t3
+  let settled = (abs(level_start - VDD_VALUE) lt SETTLE) and (abs(level_second) lt SETTLE)
   if settled
     break
   end
@@ -39,14 +72,15 @@ SIDES
   let tries  = tries + 1
 end
 alter @vswitch_OUTPUT[pwl] = [ 0 0 1 0 ]
-meas tran delay_first  trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF rise=1
-meas tran delay_second trig v(ENABLE) val=HALF ACTIVE_EDGE=2 targ v(OUTPUT) val=HALF fall=1
-meas tran slew_first   trig v(OUTPUT) val=LOW rise=1 targ v(OUTPUT) val=HIGH rise=1
+meas tran delay_second trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF fall=1
 meas tran slew_second  trig v(OUTPUT) val=HIGH fall=1 targ v(OUTPUT) val=LOW fall=1
-meas tran charge_first  integ i(vin_ENABLE) from=$&t1 to=$&t3
-meas tran charge_second integ i(vin_ENABLE) from=$&t7 to=$&tstop
-echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_first $&level_end $&delay_first $&delay_second $&slew_first $&slew_second $&charge_first $&charge_second
-let first  = delay_first  * (delay_first  gt 0) + slew_first
+meas tran on_second    integ i(vin_ENABLE) from=$&t1 to=$&t3
+meas tran off_second   integ i(vin_ENABLE) from=$&t3 to=$&tstop
+let settled = settled and kept_settled
+let tries   = tries + kept_tries
+echo omniarc point KEY $&tries $&settled $&window $&kept_start $&kept_level $&level_start $&level_second $&kept_delay $&delay_second $&kept_slew $&slew_second $&kept_on $&kept_off $&on_second $&off_second
+let first  = kept_delay   * (kept_delay   gt 0) + kept_slew
 let second = delay_second * (delay_second gt 0) + slew_second
 let window = 4 * (first * (first ge second) + second * (second gt first))
+destroy all
 echo omniarc end KEY

@@ -35,5 +35,6 @@ meas tran charge_second integ i(vin_INPUT) from=$&t3 to=$&tstop
 echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_first $&level_end $&delay_first $&delay_second $&slew_first $&slew_second $&charge_first $&charge_second
 let first  = delay_first  * (delay_first  gt 0) + slew_first
 let second = delay_second * (delay_second gt 0) + slew_second
-let window   = 4 * (first * (first ge second) + second * (second gt first))
+let window = 4 * (first * (first ge second) + second * (second gt first))
+destroy all
 echo omniarc end KEY

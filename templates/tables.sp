@@ -18,6 +18,7 @@ EXTRA
 
 .control
 set num_threads=1
+SAVES
 
 * A vector made after the first analysis belongs to that analysis's plot and
 * is gone after the next one, so every vector that a point keeps across tran
@@ -29,18 +30,20 @@ let t1 = 0
 let t2 = 0
 let t3 = 0
 let t4 = 0
-let t5 = 0
-let t6 = 0
-let t7 = 0
-let t8 = 0
-let t9 = 0
 let tstop = 0
 let tend = 0
 let tmax = 0
 let drive = 0
 let pull = 0
 let open = 0
-let close = 0
+let kept_tries = 0
+let kept_settled = 0
+let kept_start = 0
+let kept_level = 0
+let kept_delay = 0
+let kept_slew = 0
+let kept_on = 0
+let kept_off = 0
 POINTS
 .endc
 .end

@@ -7,6 +7,24 @@ set passed   0
 set failed   0
 set skipped  0
 
+# Listed misses: tests that fail and stand in signoff/pending as test:NAME
+# rows, with their measured error. They run and print as usual, and fail the
+# run only when they pass, because then their row must go.
+set listed [dict create]
+set pending [file join [file dirname $test_dir] signoff pending]
+if {![file isfile $pending]} {
+    puts "all.tcl: signoff/pending is missing"
+    exit 1
+}
+set handle [open $pending]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^test:(\S+)\s+\S} $line -> name]} {
+        dict set listed $name 0
+    }
+}
+close $handle
+set misses {}
+
 # files to run
 set files [lsort [glob -nocomplain -directory $test_dir *.test]]
 if {[llength $argv] > 0} {
@@ -30,6 +48,35 @@ foreach path $files {
     incr passed  $file_passed
     incr skipped $file_skipped
     incr failed  $file_failed
+
+    # listed misses of this file
+    foreach {-> test_name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        if {[dict exists $listed $test_name]} {
+            dict set listed $test_name 1
+            lappend misses $test_name
+            incr failed -1
+        }
+    }
+    foreach {-> test_name} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED$} $output] {
+        if {[dict exists $listed $test_name]} {
+            dict set listed $test_name 1
+            puts "$name: $test_name passes, so its row test:$test_name must leave signoff/pending"
+            incr failed
+        }
+    }
+}
+
+# A listed test that no file ran is a failure of a whole run.
+if {[llength $argv] == 0} {
+    dict for {test_name seen} $listed {
+        if {!$seen} {
+            puts "signoff/pending lists test:$test_name, which no test file ran"
+            incr failed
+        }
+    }
+}
+if {[llength $misses] > 0} {
+    puts "listed misses in signoff/pending: [join $misses {, }]"
 }
 
 # summary

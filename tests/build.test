@@ -247,9 +247,9 @@ test build-4.7 {nand2_1: a simulated vector judged with the sense flipped fails}
 # Three-state units
 # ------------------------------------------------------------------------------
 
-# Disable fields: tries settled window level_start level_end delay slew charge pull
+# Disable fields: tries settled window level_start level_end delay slew pull
 proc disable_point_at {level} {
-    points_of d [list 0 1 1E-07 $level 1.19 4.8E-09 5.9E-08 -7.4E-15 390700]
+    points_of d [list 0 1 1E-07 $level 1.19 4.8E-09 5.9E-08 390700]
 }
 
 test build-6.1 {a driven level just inside 1 % of its rail passes the disable point} -body {

@@ -214,6 +214,73 @@ proc reference_disable {} {
                   transition [expr {$slew_fall * 1e9}]]]
 }
 
+# Both enable edges from .ic at the settled operating point, at a fixed 1 ps
+# step, with the table deck's ramp and load.
+proc reference_enable {} {
+    set start 1e-9
+    set ramp  [expr {$::slew * 1e-9 / 0.6}]
+    set deck [omniarc::deck::fill [case_text three_state_settled.sp] [dict create \
+        NETLIST    $::netlist \
+        TEMP       [omniarc::deck::number [dict get $::corner temp]] \
+        VDD_VALUE  [omniarc::deck::number $::vdd] \
+        EDGE_START [omniarc::deck::number $start] \
+        EDGE_END   [omniarc::deck::number [expr {$start + $ramp}]] \
+        LOAD       [omniarc::deck::number [expr {$::load * 1e-12}]] \
+        STEP       1p \
+        STOP       6n \
+        HALF       [omniarc::deck::number [expr {0.5 * $::vdd}]] \
+        LOW        [omniarc::deck::number [expr {0.2 * $::vdd}]] \
+        HIGH       [omniarc::deck::number [expr {0.8 * $::vdd}]]]]
+    lassign [printed [session settled $deck] settled 4] delay_rise delay_fall slew_rise slew_fall
+    return [dict create \
+        rise [dict create delay [expr {$delay_rise * 1e9}] transition [expr {$slew_rise * 1e9}]] \
+        fall [dict create delay [expr {$delay_fall * 1e9}] transition [expr {$slew_fall * 1e9}]]]
+}
+
+# Enable delay and transition in ns from the table deck
+proc project_enable {edge} {
+    set unit   [unit_of enable]
+    set tables [omniarc::measure::unit_tables $unit [table_points] $::corner $::axes]
+    set table  [dict get $tables [dict get $unit $edge] $edge]
+    return [dict create \
+        delay      [lindex [dict get $table delay] 0 0] \
+        transition [lindex [dict get $table transition] 0 0]]
+}
+
+# Z capacitance of each data value and edge from .ic by constant current, in pF
+proc reference_zcap {} {
+    set deck [omniarc::deck::fill [case_text three_state_zcap_ic.sp] [dict create \
+        NETLIST   $::netlist \
+        TEMP      [omniarc::deck::number [dict get $::corner temp]] \
+        VDD_VALUE [omniarc::deck::number $::vdd] \
+        CURRENT   [omniarc::deck::number $::current] \
+        STEP      10p \
+        STOP      20n]]
+    set times [printed [session icharge $deck] icharge 4]
+    set result [dict create]
+    foreach time $times {edge data} {rise 0 rise 1 fall 0 fall 1} {
+        dict set result $data $edge [expr {$::current * $time / $::vdd * 1e12}]
+    }
+    return $result
+}
+
+# Z capacitance of one data value from the zcap session, in pF
+proc project_zcap_of {data} {
+    set deck   [omniarc::deck::zcap_deck $::cell_name $::cell $::corner $::axes]
+    set points [omniarc::build::session_points [session zcap $deck] zcap]
+    foreach sample [omniarc::deck::zcap_samples $::cell] {
+        lassign $sample key output side
+        if {[dict get $side A] == $data} {
+            set samples [list [list $key charge_first rise $omniarc::measure::zcap_fields] \
+                              [list $key charge_second fall $omniarc::measure::zcap_fields]]
+            set result [omniarc::measure::capacitance $points $samples $::vdd]
+            return [dict create rise [dict get $result rise_capacitance] \
+                                fall [dict get $result fall_capacitance]]
+        }
+    }
+    error "no Z capacitance sample with A=$data"
+}
+
 # ------------------------------------------------------------------------------
 # Judging procs on made-up numbers
 # ------------------------------------------------------------------------------
@@ -427,6 +494,39 @@ foreach {number edge} {1 rise 2 fall} {
 }
 
 # ------------------------------------------------------------------------------
+# Settled starts against .ic
+# ------------------------------------------------------------------------------
+
+# An enable edge that started one window after the precharge read the enable
+# fall 2 to 3.8 % fast and the Z fall capacitance with A=0 9.9 % low, so these
+# comparisons hold 1 % and 2 %.
+set number 1
+foreach edge {rise fall} {
+    foreach kind {delay transition} {
+        test three_state-9.$number "enable $edge $kind within 1 % of a run from .ic at the settled state" -body {
+            set ours   [dict get [project_enable $edge] $kind]
+            set theirs [dict get [reference_enable] $edge $kind]
+            puts [format "    enable %s %s: table deck %.5g ns, run from .ic %.5g ns" \
+                      $edge $kind $ours $theirs]
+            within $ours $theirs 0.01
+        } -result 1
+        incr number
+    }
+}
+foreach data {0 1} {
+    foreach edge {rise fall} {
+        test three_state-9.$number "Z $edge capacitance with A=$data within 2 % of a charge from .ic" -body {
+            set ours   [dict get [project_zcap_of $data] $edge]
+            set theirs [dict get [reference_zcap] $data $edge]
+            puts [format "    Z %s capacitance A=%s: zcap session %.5f pF, constant current from .ic %.5f pF" \
+                      $edge $data $ours $theirs]
+            within $ours $theirs 0.02
+        } -result 1
+        incr number
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Data vectors in simulation
 # ------------------------------------------------------------------------------
 
@@ -441,12 +541,14 @@ test three_state-8.1 {disable points: rise starts at 0 V and ends at VDD, fall t
     }
 } -result {{1 1} {1 1}}
 
-test three_state-8.2 {enable point: Z rises with the A=1 edge first and ends low after the A=0 edge} -body {
-    set point [omniarc::measure::point [dict get [unit_of enable] key].s0.l0 [table_points]]
-    list [level_near_rail [dict get $point level_start] 0.0 $vdd] \
-         [level_near_rail [dict get $point level_first] $vdd $vdd] \
-         [level_near_rail [dict get $point level_end] 0.0 $vdd]
-} -result {1 1 1}
+test three_state-8.2 {enable point: Z rises from 0 V with A=1 and falls from VDD with A=0} -body {
+    set point [omniarc::measure::point [dict get [unit_of enable] key].s0.l0 [table_points] \
+                   $omniarc::measure::enable_fields]
+    list [level_near_rail [dict get $point rise_start] 0.0 $vdd] \
+         [level_near_rail [dict get $point rise_level] $vdd $vdd] \
+         [level_near_rail [dict get $point fall_start] $vdd $vdd] \
+         [level_near_rail [dict get $point fall_level] 0.0 $vdd]
+} -result {1 1 1 1}
 
 # The header stands in for the shipped one; it names the base template with
 # the test's own axes, so that no shipped table is read.
@@ -461,7 +563,8 @@ test three_state-8.3 {timing groups: disable cell_rise from A=0 and cell_fall fr
                                  [omniarc::measure::unit_tables $unit $points $corner $axes]]
         }
     }
-    set enable [omniarc::measure::point TE_B.Z.enable.s0.l0 $points]
+    set enable [omniarc::measure::point TE_B.Z.enable.s0.l0 $points \
+                    $omniarc::measure::enable_fields]
     set expected [dict create \
         three_state_disable [list [dict get [project_disable rise] delay] \
                                   [dict get [project_disable fall] delay]] \

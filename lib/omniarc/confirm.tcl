@@ -58,7 +58,8 @@ proc omniarc::confirm::unit {points unit corner} {
                                      [lindex [dict get $unit record] 3]]]
         }
         enable {
-            return [pair_window [omniarc::measure::point $key $points]]
+            return [pair_window [omniarc::measure::point $key $points \
+                                     $omniarc::measure::enable_fields]]
         }
         disable {
             set point [driven_point $key $points $unit $corner]

@@ -88,7 +88,25 @@ proc omniarc::deck::circuit {title cell_name corner netlist info loads {extra {}
         SOURCES   [join $sources \n] \
         PORTS     [join [dict get $info ports] " "] \
         LOADS     [join $load_lines \n] \
-        EXTRA     [join $extra \n]]
+        EXTRA     [join $extra \n] \
+        SAVES     [saves $info]]
+}
+
+# Only the vectors that the measures read are kept, which saves time and
+# memory: every input with its source current, every output, and the
+# current of any source that drives an output.
+proc omniarc::deck::saves {info {sources {}}} {
+    set vectors {}
+    foreach pin [dict get $info inputs] {
+        lappend vectors v($pin) i(vin_$pin)
+    }
+    foreach pin [dict get $info outputs] {
+        lappend vectors v($pin)
+    }
+    foreach source $sources {
+        lappend vectors i($source)
+    }
+    return "save [join $vectors]"
 }
 
 # A session that times three-state arcs holds, on each such output, a pull
@@ -186,24 +204,22 @@ proc omniarc::deck::levels {corner enable_pin active} {
                 ACTIVE_EDGE fall INACTIVE_EDGE rise]
 }
 
-# The enable point starts with the output precharged low and the driver off,
-# enables with the data that drives 1, disables, changes the data, precharges
-# the output high again while the inner nodes settle, and enables with the
-# data that drives 0.
+# The enable point times each enable edge in its own transient: the data
+# that drives 1 with the output precharged to 0 V, then the data that drives
+# 0 with the output precharged to the supply. Each disables again after its
+# window with no pull on the output, so that the enable pin's charge over both
+# of its edges is its own.
 proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries} {
     set vdd [dict get $corner vdd]
-    set sides {}
-    foreach {pin value} $rise_side {
-        set first  [number [expr {$value ? $vdd : 0.0}]]
-        set second [number [expr {[dict get $fall_side $pin] ? $vdd : 0.0}]]
-        lappend sides "  alter @vin_${pin}\[pwl\] = \[ 0 $first \$&t4 $first \$&t5 $second \]"
-    }
-    set values [point_values $key $corner $output $slew $load $settle $tries [join $sides \n]]
+    set values [point_values $key $corner $output $slew $load $settle $tries ""]
+    dict unset values SIDES
     return [fill [template enable.sp] [dict merge $values [levels $corner $enable_pin $active] \
         [dict create \
-            ENABLE $enable_pin \
-            LOW    [number [expr {0.2 * $vdd}]] \
-            HIGH   [number [expr {0.8 * $vdd}]]]]]
+            ENABLE       $enable_pin \
+            FIRST_SIDES  [held_sides $corner $rise_side] \
+            SECOND_SIDES [held_sides $corner $fall_side] \
+            LOW          [number [expr {0.2 * $vdd}]] \
+            HIGH         [number [expr {0.8 * $vdd}]]]]]
 }
 
 # The disable point times the output from the enable's edge until it has
@@ -390,10 +406,12 @@ proc omniarc::deck::first_loads {info axes} {
 }
 
 proc omniarc::deck::cell_circuit {title name cell corner axes} {
-    set info [dict get $cell info]
-    return [circuit $title $name $corner [dict get $cell netlist] \
-                $info [first_loads $info $axes] \
-                [three_state_elements [three_state_outputs $info]]]
+    set info    [dict get $cell info]
+    set outputs [three_state_outputs $info]
+    set circuit [circuit $title $name $corner [dict get $cell netlist] \
+                     $info [first_loads $info $axes] [three_state_elements $outputs]]
+    dict set circuit SAVES [saves $info [lmap pin $outputs {string cat vpull_ $pin}]]
+    return $circuit
 }
 
 proc omniarc::deck::table_deck {name cell corner axes windows {only ""}} {
@@ -452,7 +470,9 @@ proc omniarc::deck::zcap_deck {name cell corner axes} {
         error "OMNIARC-814 $name: the Z capacitance deck drives one three-state output,\
                this cell has [llength [lsort -unique $outputs]]"
     }
+    set output  [lindex $outputs 0]
     set circuit [cell_circuit zcap $name $cell $corner $axes]
-    dict set circuit OUTPUT [lindex $outputs 0]
+    dict set circuit OUTPUT $output
+    dict set circuit SAVES  [saves [dict get $cell info] [list vdrive_$output]]
     return [deck $circuit $blocks zcap.sp]
 }

@@ -8,8 +8,13 @@ namespace eval omniarc::measure {
         delay_first delay_second slew_first slew_second
         charge_first charge_second
     }
+    variable enable_fields {
+        tries settled window rise_start rise_level fall_start fall_level
+        delay_first delay_second slew_first slew_second
+        on_first off_first on_second off_second
+    }
     variable disable_fields {
-        tries settled window level_start level_end delay slew charge pull
+        tries settled window level_start level_end delay slew pull
     }
     variable zcap_fields {
         charge_first charge_second
@@ -255,8 +260,12 @@ proc omniarc::measure::unit_tables {unit points corner axes} {
                 [lindex $record 3] $slew_count $load_count $points]]
         }
         enable {
+            set reader [list apply {{key points sense} {
+                omniarc::measure::edges [omniarc::measure::point $key $points \
+                    $omniarc::measure::enable_fields] $sense
+            }}]
             set tables [vector_tables $key positive_unate \
-                            $slew_count $load_count $points]
+                            $slew_count $load_count $points $reader]
             return [dict create \
                 [dict get $unit rise] [dict create rise [dict get $tables rise]] \
                 [dict get $unit fall] [dict create fall [dict get $tables fall]]]
@@ -274,8 +283,10 @@ proc omniarc::measure::unit_tables {unit points corner axes} {
 }
 
 # Capacitance samples of an input: every data point at the first slew and
-# load, and for an enable pin both enabling edges of the enable point and the
-# disabling edge of each disable point.
+# load, and for an enable pin the enabling and disabling edges of both
+# transients of the enable point. A disable point holds the pull on the
+# output, whose current flows back through the enable pin's Miller charge for
+# as long as the window lasts, so it gives no sample.
 proc omniarc::measure::pin_samples {units pin} {
     set samples {}
     foreach unit $units {
@@ -288,12 +299,12 @@ proc omniarc::measure::pin_samples {units pin} {
                 lappend samples {*}[data_samples [list $key]]
             }
             enable {
-                set edge [expr {[dict get $unit active] ? "rise" : "fall"}]
-                lappend samples [list $key charge_first $edge] [list $key charge_second $edge]
-            }
-            disable {
-                set edge [expr {[dict get $unit active] ? "fall" : "rise"}]
-                lappend samples [list $key charge $edge $omniarc::measure::disable_fields]
+                set on  [expr {[dict get $unit active] ? "rise" : "fall"}]
+                set off [expr {[dict get $unit active] ? "fall" : "rise"}]
+                foreach which {first second} {
+                    lappend samples [list $key on_$which  $on  $omniarc::measure::enable_fields] \
+                                    [list $key off_$which $off $omniarc::measure::enable_fields]
+                }
             }
         }
     }
