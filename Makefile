@@ -2,8 +2,10 @@
 # Makefile  Default libraries, tests and sign-off
 # ------------------------------------------------------------------------------
 
+# JOBS is the number of ngspice sessions side by side; left empty, the
+# tool runs one a core.
 TCLSH   ?= tclsh
-JOBS    ?= 0
+JOBS    ?=
 CORNERS := tt_1p20V_25C
 
 .PHONY: libs dropped between mapping test unit signoff pending clean
@@ -14,7 +16,7 @@ CORNERS := tt_1p20V_25C
 
 libs:
 	@for corner in $(CORNERS); do \
-	    $(TCLSH) bin/omniarc-scan lib --corner $$corner -j $(JOBS) || exit 1; \
+	    $(TCLSH) bin/omniarc-scan lib --corner $$corner $(if $(JOBS),-j $(JOBS)) || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -92,4 +92,69 @@ test corner-2.4 {kit corner list} -body {
     }
 } -result {1 1 0 0}
 
+# ------------------------------------------------------------------------------
+# Defined corners
+# ------------------------------------------------------------------------------
+
+set defined {tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C}
+
+test corner-3.1 {the defined corners are the kit corners and the two locked temperatures} -body {
+    omniarc::corner::defined
+} -result $defined
+
+test corner-3.2 {lookup returns the parsed corner of every defined name} -body {
+    lmap name $defined {expr {[omniarc::corner::lookup $name] eq [omniarc::corner::parse $name]}}
+} -result {1 1 1 1 1 1}
+
+test corner-3.3 {lookup refuses undefined names and lists the defined corners} -body {
+    lmap name {tt_9p99V_25C tt_1p20V_26C ff_1p20V_25C tt_0p45V_m40C} {
+        catch {omniarc::corner::lookup $name} message
+        set message
+    }
+} -result [lmap name {tt_9p99V_25C tt_1p20V_26C ff_1p20V_25C tt_0p45V_m40C} {
+    string cat "OMNIARC-408 corner $name: not a defined corner; the defined corners are " \
+        [join $defined {, }]
+}]
+
+test corner-3.4 {lookup of a garbled name fails as garbled} -body {
+    omniarc::corner::lookup tt_1p2V_25C
+} -returnCodes error -match glob -result {OMNIARC-401 corner tt_1p2V_25C:*}
+
+test corner-3.5 {the two locked temperatures wait for their slew factor} -body {
+    lmap name {tt_1p20V_m40C tt_1p20V_125C} {
+        catch {omniarc::corner::slew_factor [omniarc::corner::lookup $name]} message
+        lindex $message 0
+    }
+} -result {OMNIARC-407 OMNIARC-407}
+
+# ------------------------------------------------------------------------------
+# Refused before anything is written
+# ------------------------------------------------------------------------------
+
+set scratch [file join /tmp omniarc_corner_test_[pid]]
+
+proc written {build corner} {
+    lmap folder [list [file join netlists $corner] [file join lib $corner] [file join runs $corner] lock] {
+        file exists [file join $build $folder]
+    }
+}
+
+test corner-4.1 {a library of an undefined corner is refused and writes nothing} -body {
+    lmap name {tt_9p99V_25C tt_1p20V_26C ff_1p20V_25C} {
+        set build [file join $scratch $name]
+        catch {omniarc::build::library $name {sg13g2_inv_1} $build 1 test} message
+        list [lindex $message 0] {*}[written $build $name] [file exists $build]
+    }
+} -cleanup {
+    file delete -force $scratch
+} -result {{OMNIARC-408 0 0 0 0 0} {OMNIARC-408 0 0 0 0 0} {OMNIARC-408 0 0 0 0 0}}
+
+test corner-4.2 {a library of a locked corner is refused for its slew factor and writes nothing} -body {
+    set build [file join $scratch locked]
+    catch {omniarc::build::library tt_1p20V_125C {sg13g2_inv_1} $build 1 test} message
+    list $message {*}[written $build tt_1p20V_125C] [file exists $build]
+} -cleanup {
+    file delete -force $scratch
+} -result {{OMNIARC-407 corner tt_1p20V_125C: slew factor below 1.20 V is not built yet} 0 0 0 0 0}
+
 cleanupTests

@@ -184,6 +184,34 @@ test ngspice-4.3 {a second put under the same key replaces the lines} -body {
     omniarc::ngspice::cache_get $cache ffee01
 } -result [list 1 [list {omniarc begin A.Y.v0.s0.l0}]]
 
+test ngspice-4.4 {the digest beside an entry is its SHA-256 in the form of sha256sum} -body {
+    set cache [file join $scratch cache]
+    omniarc::ngspice::cache_put $cache 4d1234 $lines
+    set handle [open [omniarc::ngspice::digest_path $cache 4d1234]]
+    set digest [read $handle]
+    close $handle
+    list [file tail [omniarc::ngspice::digest_path $cache 4d1234]] \
+        [expr {$digest eq "[omniarc::ngspice::file_hashes \
+                   [list [omniarc::ngspice::cache_path $cache 4d1234]]]  4d1234.out\n"}] \
+        [exec sh -c "cd [file join $cache 4d] && sha256sum -c 4d1234.sha256"]
+} -result {4d1234.sha256 1 {4d1234.out: OK}}
+
+test ngspice-4.5 {an altered entry is refused and named with its job id} -body {
+    set cache [file join $scratch cache]
+    omniarc::ngspice::cache_put $cache a1b2c3 $lines
+    write_file [omniarc::ngspice::cache_path $cache a1b2c3] \
+        [string map {4.1E-11 4.2E-11} [join $lines \n]]\n
+    omniarc::ngspice::cache_get $cache a1b2c3 sg13g2_inv_1/tables/A.Y.v0
+} -result {} -errorOutput "omniarc-scan: OMNIARC-507 sg13g2_inv_1/tables/A.Y.v0:\
+    cache entry [file join $scratch cache a1 a1b2c3.out] does not match its digest; simulated again\n"
+
+test ngspice-4.6 {an entry without its digest misses} -body {
+    set cache [file join $scratch cache]
+    omniarc::ngspice::cache_put $cache d0d0d0 $lines
+    file delete [omniarc::ngspice::digest_path $cache d0d0d0]
+    omniarc::ngspice::cache_get $cache d0d0d0
+} -result {}
+
 # ------------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------------
@@ -287,6 +315,45 @@ test ngspice-6.9 {lines outside every block are returned as orphans} -body {
     }
 } -result {{k1 {values {} failures {} ended 1}}\
            {{Error: cornerMOSlv.lib: no such file} {Error: no such vector v(y)}}}
+
+# ------------------------------------------------------------------------------
+# Complete sessions
+# ------------------------------------------------------------------------------
+
+test ngspice-7.1 {a session whose every point parsed is complete} -body {
+    omniarc::ngspice::complete $lines
+} -result 1
+
+test ngspice-7.2 {a session with a failure line in a block is not complete} -body {
+    omniarc::ngspice::complete [omniarc::ngspice::relevant $output]
+} -result 0
+
+test ngspice-7.3 {an error line outside every block is not complete} -body {
+    omniarc::ngspice::complete [concat [list {Error: unknown subckt: x1}] $lines]
+} -result 0
+
+test ngspice-7.4 {an error line alone is not complete} -body {
+    omniarc::ngspice::complete {{Error: unknown subckt: x1}}
+} -result 0
+
+test ngspice-7.5 {a block without its result or without its end is not complete} -body {
+    list [omniarc::ngspice::complete {{omniarc begin k1} {omniarc end k1}}] \
+        [omniarc::ngspice::complete {{omniarc begin k1} {omniarc point k1 1 2}}]
+} -result {0 0}
+
+test ngspice-7.6 {a result that is not all numbers is not complete} -body {
+    lmap value {nan 1.2.3 x1 0x10} {
+        omniarc::ngspice::complete [list {omniarc begin k1} "omniarc point k1 1 $value" {omniarc end k1}]
+    }
+} -result {0 0 0 0}
+
+test ngspice-7.7 {numbers as ngspice prints them are complete} -body {
+    omniarc::ngspice::complete {{omniarc begin k1} {omniarc point k1 0 -4.5E-15 +1.2e+00 .5 7.} {omniarc end k1}}
+} -result 1
+
+test ngspice-7.8 {lines that do not parse are not complete} -body {
+    omniarc::ngspice::complete {{omniarc begin k1} {omniarc point k1 1} {omniarc end k2}}
+} -result 0
 
 file delete -force $scratch
 cleanupTests

@@ -46,11 +46,18 @@ proc omniarc::build::prepare_cells {corner cells build_dir} {
 # Sessions
 # ------------------------------------------------------------------------------
 
-proc omniarc::build::job {id run_dir deck netlist} {
+# Each job carries its progress line's fields: the corner, the cell and unit
+# from its id, and the points that its deck begins.
+proc omniarc::build::job {id run_dir deck netlist {corner ""}} {
     set models [omniarc::corner::kit_file models]
-    return [dict create id $id run_dir $run_dir deck $deck \
+    set job [dict create id $id run_dir $run_dir deck $deck \
         inputs [concat [list $netlist] [omniarc::ngspice::model_files $models]] \
         spiceinit [omniarc::corner::kit_file spiceinit]]
+    set progress [omniarc::jobs::progress $job]
+    dict set progress corner $corner
+    dict set progress points [regexp -all {omniarc begin } $deck]
+    dict set job progress $progress
+    return $job
 }
 
 proc omniarc::build::session_points {result id} {
@@ -81,149 +88,159 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
     set timings [dict create]
     set started [clock milliseconds]
 
-    # Decks include the written netlists by path from their own run folders.
+    # An undefined corner, or one without its slew factor, is refused before
+    # anything is written. One build at a time holds the build folder.
+    set corner [omniarc::corner::lookup $corner_name]
+    omniarc::corner::slew_factor $corner
     set build_dir [file normalize $build_dir]
-    set corner  [omniarc::corner::parse $corner_name]
-    set typical [omniarc::corner::kit_file typical]
-    set header  [omniarc::liberty_read::header $typical]
-    set rated   [omniarc::liberty_read::max_capacitance $typical]
-    set areas   [omniarc::lef::areas [omniarc::corner::kit_file lef] $cells]
-    set prepared [prepare_cells $corner $cells $build_dir]
-    set run_root [file join $build_dir runs $corner_name]
-    set cache    [file join $build_dir cache]
+    set lock [omniarc::jobs::hold $build_dir]
+    try {
+        # Decks include the written netlists by path from their own run folders.
+        set typical [omniarc::corner::kit_file typical]
+        set header  [omniarc::liberty_read::header $typical]
+        set rated   [omniarc::liberty_read::max_capacitance $typical]
+        set areas   [omniarc::lef::areas [omniarc::corner::kit_file lef] $cells]
+        set prepared [prepare_cells $corner $cells $build_dir]
+        set run_root [file join $build_dir runs $corner_name]
+        set cache    [file join $build_dir cache]
 
-    # axes of every output
-    set axes_of [dict create]
-    dict for {name cell} $prepared {
-        foreach pin [dict get $cell info outputs] {
-            dict set axes_of $name $pin [omniarc::axes::output_axes $header $corner $rated $name $pin]
-        }
-    }
-
-    # confirmation
-    set jobs {}
-    dict for {name cell} $prepared {
-        lappend jobs [job $name/confirm [file join $run_root $name confirm] \
-            [omniarc::confirm::deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist]]
-    }
-    set confirm_started [clock milliseconds]
-    set results [omniarc::jobs::run $jobs $cache $workers]
-    dict set timings confirm [expr {[clock milliseconds] - $confirm_started}]
-    dict set timings sessions [session_seconds $results]
-    lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
-
-    # At the kit's corners a failed confirmation can only be a fault of the
-    # tool, so the build stops. Elsewhere the arc is dropped and listed.
-    set dropped {}
-    foreach failure $failures {
-        puts stderr "omniarc-scan: confirmation failed: [omniarc::confirm::failure_text $failure]"
-        lappend dropped "[omniarc::confirm::dropped_key $corner_name $failure]  [omniarc::confirm::failure_text $failure]"
-    }
-    if {[llength $failures] > 0 && [omniarc::corner::is_kit_corner $corner_name]} {
-        error "OMNIARC-805 $corner_name: [llength $failures] vectors failed confirmation at a kit corner"
-    }
-    set prepared [omniarc::confirm::drop_failed $prepared $failures]
-
-    # One tables session for each unit. A session of sg13g2_mux2_1 holding all
-    # six vectors set the length of the whole build, while loading the models
-    # costs about 0.3 s a session. Three-state units go first, because their
-    # points run longest.
-    set jobs {}
-    set later {}
-    set sessions [dict create]
-    dict for {name cell} $prepared {
-        foreach unit [omniarc::deck::units $cell] {
-            set key [dict get $unit key]
-            dict lappend sessions $name $name/tables/$key
-            set session [job $name/tables/$key [file join $run_root $name tables_$key] \
-                [omniarc::deck::table_deck $name $cell $corner [dict get $axes_of $name] \
-                     [dict get $windows $name] $key] \
-                [dict get $cell netlist]]
-            if {[dict get $unit kind] eq "data"} {
-                lappend later $session
-            } else {
-                lappend jobs $session
+        # axes of every output
+        set axes_of [dict create]
+        dict for {name cell} $prepared {
+            foreach pin [dict get $cell info outputs] {
+                dict set axes_of $name $pin [omniarc::axes::output_axes $header $corner $rated $name $pin]
             }
         }
-        if {[llength [omniarc::deck::zcap_samples $cell]] > 0} {
-            dict lappend sessions $name $name/zcap
-            lappend later [job $name/zcap [file join $run_root $name zcap] \
-                [omniarc::deck::zcap_deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist]]
-        }
-    }
-    set jobs [concat $jobs $later]
-    set tables_started [clock milliseconds]
-    set results [omniarc::jobs::run $jobs $cache $workers]
-    dict set timings tables [expr {[clock milliseconds] - $tables_started}]
-    dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
 
-    # Liberty
-    set liberty_cells {}
-    set pulls {}
-    dict for {name cell} $prepared {
-        if {![dict exists $sessions $name]} {
-            continue
+        # confirmation
+        set jobs {}
+        dict for {name cell} $prepared {
+            lappend jobs [job $name/confirm [file join $run_root $name confirm] \
+                [omniarc::confirm::deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist] \
+                $corner_name]
         }
-        set points [dict create]
-        foreach id [dict get $sessions $name] {
-            set points [dict merge $points [session_points [dict get $results $id] $id]]
+        set confirm_started [clock milliseconds]
+        set results [omniarc::jobs::run $jobs $cache $workers]
+        dict set timings confirm [expr {[clock milliseconds] - $confirm_started}]
+        dict set timings sessions [session_seconds $results]
+        lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
+
+        # At the kit's corners a failed confirmation can only be a fault of the
+        # tool, so the build stops. Elsewhere the arc is dropped and listed.
+        set dropped {}
+        foreach failure $failures {
+            puts stderr "omniarc-scan: confirmation failed: [omniarc::confirm::failure_text $failure]"
+            lappend dropped "[omniarc::confirm::dropped_key $corner_name $failure]  [omniarc::confirm::failure_text $failure]"
         }
-        lappend liberty_cells [omniarc::measure::liberty_cell $name $cell $points $corner \
-            [dict get $axes_of $name] [dict get $areas $name]]
-        lappend pulls {*}[omniarc::measure::pull_lines $name $cell $points]
-    }
-    # Each distinct pair of axes gets its own template, named from the shipped
-    # one that it refines.
-    set delay_template $omniarc::axes::delay_template
-    set known     [dict get $header templates]
-    set templates [dict create]
-    set named     {}
-    foreach liberty_cell $liberty_cells {
-        set pins {}
-        foreach pin [dict get $liberty_cell pins] {
-            if {[dict exists $pin timing]} {
-                set groups {}
-                foreach timing [dict get $pin timing] {
-                    set name [omniarc::liberty_write::template_name $delay_template \
-                                  [dict get $timing index_1] [dict get $timing index_2] $known]
-                    set template [dict create \
-                        kind       lu_table_template \
-                        variable_1 input_net_transition \
-                        variable_2 total_output_net_capacitance \
-                        index_1    [dict get $timing index_1] \
-                        index_2    [dict get $timing index_2]]
-                    dict set known $name $template
-                    dict set templates $name $template
-                    dict set timing template $name
-                    lappend groups $timing
+        if {[llength $failures] > 0 && [omniarc::corner::is_kit_corner $corner_name]} {
+            error "OMNIARC-805 $corner_name: [llength $failures] vectors failed confirmation at a kit corner"
+        }
+        set prepared [omniarc::confirm::drop_failed $prepared $failures]
+
+        # One tables session for each unit. A session of sg13g2_mux2_1 holding all
+        # six vectors set the length of the whole build, while loading the models
+        # costs about 0.3 s a session. Three-state units go first, because their
+        # points run longest.
+        set jobs {}
+        set later {}
+        set sessions [dict create]
+        dict for {name cell} $prepared {
+            foreach unit [omniarc::deck::units $cell] {
+                set key [dict get $unit key]
+                dict lappend sessions $name $name/tables/$key
+                set session [job $name/tables/$key [file join $run_root $name tables_$key] \
+                    [omniarc::deck::table_deck $name $cell $corner [dict get $axes_of $name] \
+                         [dict get $windows $name] $key] \
+                    [dict get $cell netlist] $corner_name]
+                if {[dict get $unit kind] eq "data"} {
+                    lappend later $session
+                } else {
+                    lappend jobs $session
                 }
-                dict set pin timing $groups
             }
-            lappend pins $pin
+            if {[llength [omniarc::deck::zcap_samples $cell]] > 0} {
+                dict lappend sessions $name $name/zcap
+                lappend later [job $name/zcap [file join $run_root $name zcap] \
+                    [omniarc::deck::zcap_deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist] \
+                    $corner_name]
+            }
         }
-        dict set liberty_cell pins $pins
-        lappend named $liberty_cell
-    }
-    set liberty_cells $named
-    set library_name omniarc_sg13g2_$corner_name
-    set lib_dir [file join $build_dir lib $corner_name]
-    file mkdir $lib_dir
-    set path [file join $lib_dir $library_name.lib]
-    omniarc::liberty_write::write [dict create \
-        name      $library_name \
-        comment   [concat [list "Generated by omniarc-scan from ngspice runs on the ihp-sg13g2 netlists; do not edit." \
-                                "Command: $command"] $pulls] \
-        header    $header \
-        corner    $corner \
-        templates $templates \
-        cells     $liberty_cells] $path
+        set jobs [concat $jobs $later]
+        set tables_started [clock milliseconds]
+        set results [omniarc::jobs::run $jobs $cache $workers]
+        dict set timings tables [expr {[clock milliseconds] - $tables_started}]
+        dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
 
-    # dropped arcs
-    set handle [open [file join $lib_dir dropped.txt] w]
-    foreach line $dropped {
-        puts $handle $line
+        # Liberty
+        set liberty_cells {}
+        set pulls {}
+        dict for {name cell} $prepared {
+            if {![dict exists $sessions $name]} {
+                continue
+            }
+            set points [dict create]
+            foreach id [dict get $sessions $name] {
+                set points [dict merge $points [session_points [dict get $results $id] $id]]
+            }
+            lappend liberty_cells [omniarc::measure::liberty_cell $name $cell $points $corner \
+                [dict get $axes_of $name] [dict get $areas $name]]
+            lappend pulls {*}[omniarc::measure::pull_lines $name $cell $points]
+        }
+        # Each distinct pair of axes gets its own template, named from the shipped
+        # one that it refines.
+        set delay_template $omniarc::axes::delay_template
+        set known     [dict get $header templates]
+        set templates [dict create]
+        set named     {}
+        foreach liberty_cell $liberty_cells {
+            set pins {}
+            foreach pin [dict get $liberty_cell pins] {
+                if {[dict exists $pin timing]} {
+                    set groups {}
+                    foreach timing [dict get $pin timing] {
+                        set name [omniarc::liberty_write::template_name $delay_template \
+                                      [dict get $timing index_1] [dict get $timing index_2] $known]
+                        set template [dict create \
+                            kind       lu_table_template \
+                            variable_1 input_net_transition \
+                            variable_2 total_output_net_capacitance \
+                            index_1    [dict get $timing index_1] \
+                            index_2    [dict get $timing index_2]]
+                        dict set known $name $template
+                        dict set templates $name $template
+                        dict set timing template $name
+                        lappend groups $timing
+                    }
+                    dict set pin timing $groups
+                }
+                lappend pins $pin
+            }
+            dict set liberty_cell pins $pins
+            lappend named $liberty_cell
+        }
+        set liberty_cells $named
+        set library_name omniarc_sg13g2_$corner_name
+        set lib_dir [file join $build_dir lib $corner_name]
+        file mkdir $lib_dir
+        set path [file join $lib_dir $library_name.lib]
+        omniarc::liberty_write::write [dict create \
+            name      $library_name \
+            comment   [concat [list "Generated by omniarc-scan from ngspice runs on the ihp-sg13g2 netlists; do not edit." \
+                                    "Command: $command" "Cells: [join $cells]"] $pulls] \
+            header    $header \
+            corner    $corner \
+            templates $templates \
+            cells     $liberty_cells] $path
+
+        # dropped arcs
+        set handle [open [file join $lib_dir dropped.txt] w]
+        foreach line $dropped {
+            puts $handle $line
+        }
+        close $handle
+        dict set timings total [expr {[clock milliseconds] - $started}]
+        return $path
+    } finally {
+        omniarc::jobs::release $lock
     }
-    close $handle
-    dict set timings total [expr {[clock milliseconds] - $started}]
-    return $path
 }

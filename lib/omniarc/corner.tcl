@@ -12,6 +12,10 @@ namespace eval omniarc::corner {
         ss_1p08V_125C  sg13g2_stdcell_slow_1p08V_125C.lib
         ff_1p32V_m40C  sg13g2_stdcell_fast_1p32V_m40C.lib
     }
+
+    # Corners besides the kit's that the sign-off locks in
+    # signoff/omniarc.limits.toml. Their slew factor is not built yet.
+    variable locked_corners {tt_1p20V_m40C tt_1p20V_125C}
 }
 
 # ------------------------------------------------------------------------------
@@ -32,6 +36,23 @@ proc omniarc::corner::parse {name} {
         error "OMNIARC-402 corner $name: supply must be positive"
     }
     return [dict create name $name process $process vdd $vdd temp $temp]
+}
+
+# The corners that a library may be built for.
+proc omniarc::corner::defined {} {
+    variable kit_corners
+    variable locked_corners
+    return [concat [dict keys $kit_corners] $locked_corners]
+}
+
+# The parsed corner of a defined name. parse alone also reads grid names.
+proc omniarc::corner::lookup {name} {
+    set corner [parse $name]
+    if {$name ni [defined]} {
+        error "OMNIARC-408 corner $name: not a defined corner; the defined corners are\
+               [join [defined] {, }]"
+    }
+    return $corner
 }
 
 proc omniarc::corner::name {process vdd temp} {

@@ -20,26 +20,30 @@ proc omniarc::jobs::cores {} {
 # Pool
 # ------------------------------------------------------------------------------
 
-# Each job is a dict {id run_dir deck inputs spiceinit}. The result of each
-# id is a dict {lines cached status seconds}, where lines are the kept printed
-# lines, status is ok or the reason that ngspice failed, and seconds is the
-# wall time of the session.
+# Each job is a dict {id run_dir deck inputs spiceinit}, with an optional
+# progress {corner cell unit points} for its line on stderr. The result of
+# each id is a dict {lines cached status seconds}, where lines are the kept
+# printed lines, status is ok or the reason that ngspice failed, and seconds
+# is the wall time of the session.
 proc omniarc::jobs::run {jobs cache_dir {workers 0}} {
     variable state
     if {$workers <= 0} {
         set workers [cores]
     }
-    set state [dict create queue {} running 0 results {} done 0]
+    set state [dict create queue {} running 0 results {} done 0 total [llength $jobs]]
 
     # cache look-up
     foreach job $jobs {
         set key [omniarc::ngspice::cache_key [dict get $job deck] \
                      [dict get $job inputs] [dict get $job spiceinit]]
         dict set job key $key
-        set hit [omniarc::ngspice::cache_get $cache_dir $key]
+        set hit [omniarc::ngspice::cache_get $cache_dir $key [dict get $job id]]
         if {[llength $hit] > 0} {
-            dict set state results [dict get $job id] \
-                [dict create lines [lindex $hit 1] cached 1 status ok seconds 0.0]
+            set result [dict create lines [lindex $hit 1] cached 1 status ok seconds 0.0]
+            dict set state results [dict get $job id] $result
+            dict incr state done
+            puts stderr [progress_line [progress $job] [dict get $state done] \
+                             [dict get $state total] $result]
         } else {
             dict lappend state queue $job
         }
@@ -110,13 +114,82 @@ proc omniarc::jobs::collect {channel cache_dir} {
     close $handle
 
     set lines [omniarc::ngspice::relevant [dict get $job output]]
-    if {$status eq "ok"} {
+    if {$status eq "ok" && [omniarc::ngspice::complete $lines]} {
         omniarc::ngspice::cache_put $cache_dir [dict get $job key] $lines
     }
     set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
-    dict set state results [dict get $job id] \
-        [dict create lines $lines cached 0 status $status seconds $seconds]
+    set result [dict create lines $lines cached 0 status $status seconds $seconds]
+    dict set state results [dict get $job id] $result
     dict incr state running -1
     dict incr state done
+    puts stderr [progress_line [progress $job] [dict get $state done] [dict get $state total] $result]
     start_next $cache_dir
+}
+
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+# A job without progress gets what its id tells: ids look like CELL/confirm,
+# CELL/tables/UNIT and CELL/zcap.
+proc omniarc::jobs::progress {job} {
+    if {[dict exists $job progress]} {
+        return [dict get $job progress]
+    }
+    set parts [split [dict get $job id] /]
+    set unit  [expr {[llength $parts] > 1 ? [lindex $parts end] : ""}]
+    return [dict create corner "" cell [lindex $parts 0] unit $unit points ""]
+}
+
+# One line a session, in columns: corner, cell, unit, sessions done of all,
+# points and seconds, or cached for a session that the cache served.
+proc omniarc::jobs::progress_line {progress done total result} {
+    set points [dict get $progress points]
+    set width  [expr {2 * [string length $total] + 1}]
+    set time   [expr {[dict get $result cached] ? "cached"
+                      : [format "%.1f s" [dict get $result seconds]]}]
+    return [format "omniarc-scan: %-12s  %-16s %-14s %*s sessions %11s %8s" \
+                [dict get $progress corner] [dict get $progress cell] [dict get $progress unit] \
+                $width $done/$total [expr {$points eq "" ? "" : "$points points"}] $time]
+}
+
+# ------------------------------------------------------------------------------
+# Hold on the build folder
+# ------------------------------------------------------------------------------
+
+# The lock is created only when it does not exist, and holds the pid of the
+# build. A lock whose process no longer runs is taken over.
+proc omniarc::jobs::hold {folder} {
+    file mkdir $folder
+    set path [file join $folder lock]
+    for {set try 0} {$try < 3} {incr try} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} handle]} {
+            puts $handle [pid]
+            close $handle
+            return $path
+        }
+        set owner [lock_owner $path]
+        if {$owner ne "" && [file isdirectory /proc/$owner]} {
+            error "OMNIARC-508 build folder $folder is held by process $owner, which still\
+                   runs (lock $path)"
+        }
+        file delete $path
+    }
+    error "OMNIARC-509 build folder $folder: lock $path not created: $handle"
+}
+
+# A lock is released only by the process that it names.
+proc omniarc::jobs::release {path} {
+    if {[lock_owner $path] eq [pid]} {
+        file delete $path
+    }
+}
+
+proc omniarc::jobs::lock_owner {path} {
+    if {[catch {open $path} handle]} {
+        return ""
+    }
+    set owner [string trim [read $handle]]
+    close $handle
+    return [expr {[regexp {^[0-9]+$} $owner] ? $owner : ""}]
 }

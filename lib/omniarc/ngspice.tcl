@@ -100,9 +100,25 @@ proc omniarc::ngspice::cache_path {cache_dir key} {
     return [file join $cache_dir [string range $key 0 1] $key.out]
 }
 
-proc omniarc::ngspice::cache_get {cache_dir key} {
-    set path [cache_path $cache_dir $key]
-    if {![file isfile $path]} {
+proc omniarc::ngspice::digest_path {cache_dir key} {
+    return [file join $cache_dir [string range $key 0 1] $key.sha256]
+}
+
+# An entry is used only when its digest file holds the SHA-256 of its
+# content. An entry without a digest, left by an interrupted put, is a miss;
+# one whose digest differs was altered, and is named on stderr for the job id.
+proc omniarc::ngspice::cache_get {cache_dir key {id ""}} {
+    set path   [cache_path $cache_dir $key]
+    set digest [digest_path $cache_dir $key]
+    if {![file isfile $path] || ![file isfile $digest]} {
+        return {}
+    }
+    set handle [open $digest]
+    set stored [string range [read $handle] 0 63]
+    close $handle
+    if {$stored ne [lindex [file_hashes [list $path]] 0]} {
+        puts stderr "omniarc-scan: OMNIARC-507 $id: cache entry $path does not match\
+                     its digest; simulated again"
         return {}
     }
     set handle [open $path]
@@ -112,6 +128,7 @@ proc omniarc::ngspice::cache_get {cache_dir key} {
 }
 
 # Only the printed result lines and error lines are kept, never waveforms.
+# The digest is written after the entry, in the form that sha256sum -c reads.
 proc omniarc::ngspice::cache_put {cache_dir key lines} {
     set path [cache_path $cache_dir $key]
     file mkdir [file dirname $path]
@@ -119,7 +136,39 @@ proc omniarc::ngspice::cache_put {cache_dir key lines} {
     set handle [open $temporary w]
     puts $handle [join $lines \n]
     close $handle
+    set hash [lindex [file_hashes [list $temporary]] 0]
     file rename -force $temporary $path
+
+    set digest [digest_path $cache_dir $key]
+    set handle [open $digest.[pid] w]
+    puts $handle "$hash  [file tail $path]"
+    close $handle
+    file rename -force $digest.[pid] $digest
+}
+
+# A session is cached only when every point parsed: no orphan or failure
+# line, and every block has its end and a result of numbers only. A session
+# that printed an error and exited 0 is therefore simulated again next time.
+proc omniarc::ngspice::complete {lines} {
+    if {[catch {points $lines} parsed]} {
+        return 0
+    }
+    lassign $parsed points orphans
+    if {[llength $orphans] > 0 || [dict size $points] == 0} {
+        return 0
+    }
+    dict for {key point} $points {
+        if {![dict get $point ended] || [llength [dict get $point failures]] > 0
+                || [llength [dict get $point values]] == 0} {
+            return 0
+        }
+        foreach value [dict get $point values] {
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 # ------------------------------------------------------------------------------

@@ -165,6 +165,9 @@ proc omniarc::cell::analyse {cell} {
         set values [omniarc::switch::evaluate $cell $vector $components]
         foreach output $outputs {
             set value [dict get $values $output]
+            if {$value eq "X" && $count == 0} {
+                error "OMNIARC-121 $where: output $output is X with no inputs"
+            }
             if {$value eq "X"} {
                 error "OMNIARC-121 $where: output $output is X at\
                        [join [lmap {k v} $vector {string cat $k = $v}]]"
