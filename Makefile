@@ -8,7 +8,7 @@ TCLSH   ?= tclsh
 JOBS    ?=
 CORNERS := tt_1p20V_25C
 
-.PHONY: libs dropped between mapping test unit signoff pending clean
+.PHONY: libs axes dropped mapping test unit signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Libraries
@@ -26,11 +26,6 @@ libs:
 dropped:
 	@for corner in $(CORNERS); do \
 	    $(TCLSH) bin/omniarc-scan dropped --corner $$corner || exit 1; \
-	done
-
-between:
-	@for corner in $(CORNERS); do \
-	    $(TCLSH) bin/omniarc-scan between --corner $$corner || exit 1; \
 	done
 
 # Every library is mapped, and the target fails after the last one when
@@ -59,7 +54,6 @@ pending:
 test: libs
 	$(MAKE) pending
 	$(MAKE) dropped
-	$(MAKE) between
 	$(MAKE) mapping
 	signoff run signoff/omniarc.toml
 	$(TCLSH) tests/all.tcl

@@ -4,36 +4,42 @@
 
 namespace eval omniarc::axes {
     variable delay_template TIMING_DELAY_7x7ds1
+    variable study_corner   tt_1p20V_25C
+    variable chunk_loads    8
+    variable decks          {tables.sp point.sp enable.sp disable.sp}
+    variable watched {
+        {sg13g2_inv_1 A Y combinational "" cell_rise 0.407 0.0038}
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Axes of an output
 # ------------------------------------------------------------------------------
 
-proc omniarc::axes::output_axes {header corner max_capacitance cell output} {
-    variable delay_template
-    set template [dict get $header templates $delay_template]
-    set factor   [omniarc::corner::slew_factor $corner]
-    set slews    [lmap value [dict get $template index_1] {expr {$value * $factor}}]
-    set loads    [dict get $template index_2]
+# Axes of one output: the studied slews times the corner's slew factor, and
+# the studied load fractions times the pin's rated maximum load.
+proc omniarc::axes::output_axes {kinds corner max_capacitance cell output} {
     if {![dict exists $max_capacitance $cell $output]} {
         error "OMNIARC-801 $cell: no rated max_capacitance for pin $output"
     }
-    set rated [dict get $max_capacitance $cell $output]
-    set scale [expr {$rated / [lindex $loads end]}]
-    set loads [lmap value $loads {expr {$value * $scale}}]
+    return [scaled $kinds [omniarc::corner::slew_factor $corner] \
+                [dict get $max_capacitance $cell $output]]
+}
 
-    # Delay bends most below the first shipped load, where the output still
-    # switches during the input ramp; halves there left 6 % between points on
-    # sg13g2_a21oi_1 B1, so that interval is cut in quarters. An enable arc
-    # bends harder still: at the slowest slews the enable delay of
-    # sg13g2_ebufn_2 crosses zero there, and quarters left points between them
-    # far outside the allowed 2 ps, so enable arcs cut it in 32 parts.
-    # The same zero crossing bends the enable delay along the slew axis, where
-    # halves of the two slowest intervals left 2.4 ps at 2.2 ns, so an enable
-    # arc cuts those two intervals in quarters.
-    return [dict create slews [refine $slews] loads [refine $loads 4] \
-                enable_slews [refine $slews 2 4] enable_loads [refine $loads 32]]
+# Axes of one output from two template kinds, each {slews LIST loads LIST}
+# with loads as fractions, scaled by the slew factor and the rated load.
+proc omniarc::axes::scaled {kinds factor rated} {
+    set axes [dict create]
+    foreach {kind slews_key loads_key} {combinational slews loads enable enable_slews enable_loads} {
+        dict set axes $slews_key [lmap value [dict get $kinds $kind slews] {expr {$value * $factor}}]
+        dict set axes $loads_key [lmap value [dict get $kinds $kind loads] {expr {$value * $rated}}]
+    }
+    return $axes
+}
+
+proc omniarc::axes::config_cells {} {
+    set path [file join $omniarc::top_dir config cells.tcl]
+    return [apply {{path} {source $path; return $cells}} $path]
 }
 
 proc omniarc::axes::unit_slews {axes unit} {
@@ -52,9 +58,9 @@ proc omniarc::axes::unit_loads {axes unit} {
     return [dict get $output_axes loads]
 }
 
-# The shipped 7-point axes leave up to 11 % between points at small loads and
-# 38 % in the slowest slew interval of sg13g2_buf_8, so every interval gains
-# its midpoint. Every shipped point is kept.
+# Every interval gains its midpoint, and the first and last two intervals may
+# be cut finer. The first release refined the shipped axes this way, and the
+# study's dense grid refines them once more.
 proc omniarc::axes::refine {axis {first_parts 2} {last_parts 2}} {
     set refined [list [lindex $axis 0]]
     set count [expr {[llength $axis] - 1}]
@@ -74,3 +80,1067 @@ proc omniarc::axes::refine {axis {first_parts 2} {last_parts 2}} {
     }
     return $refined
 }
+
+# ------------------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------------------
+
+proc omniarc::axes::check_table {index_1 index_2 values {what table}} {
+    foreach name {index_1 index_2} {
+        set axis [set $name]
+        if {[llength $axis] < 2} {
+            error "OMNIARC-220 $what: $name holds [llength $axis] points, at least 2 needed"
+        }
+        set previous ""
+        foreach value $axis {
+            if {![string is double -strict $value]} {
+                error "OMNIARC-220 $what: $name value '$value' is not a number"
+            }
+            if {$previous ne "" && $value <= $previous} {
+                error "OMNIARC-220 $what: $name is not increasing"
+            }
+            set previous $value
+        }
+    }
+    if {[llength $values] != [llength $index_1]} {
+        error "OMNIARC-220 $what: [llength $values] rows for [llength $index_1] points of index_1"
+    }
+    foreach row $values {
+        if {[llength $row] != [llength $index_2]} {
+            error "OMNIARC-220 $what: a row of [llength $row] entries for [llength $index_2] points of index_2"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "OMNIARC-220 $what: entry '$value' is not a number"
+            }
+        }
+    }
+}
+
+# Index of the interval that holds value; the last interval holds the last
+# point. A value off the axis is refused, never extrapolated.
+proc omniarc::axes::interval {axis value name} {
+    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        error "OMNIARC-221 $name [format %g $value] lies outside [lindex $axis 0] to [lindex $axis end]"
+    }
+    for {set i 0} {$i < [llength $axis] - 2} {incr i} {
+        if {$value <= [lindex $axis [expr {$i + 1}]]} {
+            break
+        }
+    }
+    return $i
+}
+
+proc omniarc::axes::bilinear {index_1 index_2 values x y} {
+    check_table $index_1 $index_2 $values
+    set i [interval $index_1 $x index_1]
+    set j [interval $index_2 $y index_2]
+    lassign [lrange $index_1 $i [expr {$i + 1}]] x0 x1
+    lassign [lrange $index_2 $j [expr {$j + 1}]] y0 y1
+    set u [expr {($x - $x0) / double($x1 - $x0)}]
+    set v [expr {($y - $y0) / double($y1 - $y0)}]
+    set low_low   [lindex $values $i $j]
+    set low_high  [lindex $values $i [expr {$j + 1}]]
+    set high_low  [lindex $values [expr {$i + 1}] $j]
+    set high_high [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
+    return [expr {(1.0 - $u) * (1.0 - $v) * $low_low + (1.0 - $u) * $v * $low_high
+                  + $u * (1.0 - $v) * $high_low + $u * $v * $high_high}]
+}
+
+# ------------------------------------------------------------------------------
+# Point selection
+# ------------------------------------------------------------------------------
+
+# The bound at a dense point is 5 % of the simulated value's magnitude or
+# 2 ps, whichever is larger. The study keeps every ratio to the bound at 0.8
+# or below, which leaves 0.2 of the bound to simulation noise, and an axis
+# holds at most 20 points. Ratios or sums that agree to 1e-12 count as equal,
+# so that rounding never decides a tie.
+namespace eval omniarc::axes {
+    variable relative    0.05
+    variable absolute    0.002
+    variable target      0.8
+    variable cap         20
+    variable table_kinds {cell_rise cell_fall rise_transition fall_transition}
+    variable tolerance   1e-9
+    variable tie         1e-12
+    variable number      {[-+]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable largest     1.7976931348623157e308
+}
+
+proc omniarc::axes::ratio {interpolated simulated} {
+    variable relative
+    variable absolute
+    return [expr {abs($interpolated - $simulated) / max($relative * abs($simulated), $absolute)}]
+}
+
+# Tcl also reads nan, inf, hex, octal (010 is 8) and padded text as doubles,
+# and 1e999 as infinite; a simulation writes none of them.
+proc omniarc::axes::plain {value} {
+    variable number
+    variable largest
+    return [expr {[regexp "^$number\$" $value] && abs($value) <= $largest}]
+}
+
+proc omniarc::axes::check_axis {kind name axis} {
+    if {[catch {llength $axis} count]} {
+        error "OMNIARC-222 $kind: $name is not a list"
+    }
+    if {$count < 2} {
+        error "OMNIARC-222 $kind: $name holds $count points, at least 2 needed"
+    }
+    set previous ""
+    foreach value $axis {
+        if {![plain $value]} {
+            error "OMNIARC-222 $kind: $name value '$value' is not a plain decimal number"
+        }
+        if {$previous ne "" && $value <= $previous} {
+            error "OMNIARC-222 $kind: $name is not increasing"
+        }
+        set previous $value
+    }
+}
+
+# Indexes of the points of axis in the dense axis. The axis must span the
+# dense axis, so that no dense point is extrapolated.
+proc omniarc::axes::positions {kind name dense axis} {
+    variable tolerance
+    check_axis $kind $name $axis
+    set result {}
+    foreach value $axis {
+        set found -1
+        set index 0
+        foreach point $dense {
+            if {abs($value - $point) <= $tolerance * max(abs($point), 1e-12)} {
+                set found $index
+                break
+            }
+            incr index
+        }
+        if {$found < 0} {
+            error "OMNIARC-223 $kind: $name point $value is not on the dense axis"
+        }
+        if {[llength $result] > 0 && $found <= [lindex $result end]} {
+            error "OMNIARC-223 $kind: $name points meet at dense point [lindex $dense $found]"
+        }
+        lappend result $found
+    }
+    if {[lindex $result 0] != 0 || [lindex $result end] != [llength $dense] - 1} {
+        error "OMNIARC-223 $kind: $name runs from [lindex $axis 0] to [lindex $axis end],\
+               not over the dense axis from [lindex $dense 0] to [lindex $dense end]"
+    }
+    return $result
+}
+
+# A row is checked whole: its entries joined by single spaces must be plain
+# numbers and as many as the row's entries, so that no entry holds a space.
+proc omniarc::axes::check_matrix {what matrix rows columns} {
+    variable number
+    variable largest
+    if {[catch {llength $matrix} count]} {
+        error "OMNIARC-225 $what: not a list"
+    }
+    if {$count != $rows} {
+        error "OMNIARC-225 $what: $count rows for $rows dense slews"
+    }
+    foreach row $matrix {
+        if {[catch {llength $row} count]} {
+            error "OMNIARC-225 $what: a row is not a list"
+        }
+        if {$count != $columns} {
+            error "OMNIARC-225 $what: a row of $count entries for $columns dense loads"
+        }
+        set text [join $row " "]
+        if {![regexp "^(?:$number )*$number\$" $text] || [llength $text] != $count} {
+            foreach value $row {
+                if {![plain $value]} {
+                    error "OMNIARC-225 $what: entry '$value' is not a plain decimal number"
+                }
+            }
+        }
+        set sorted [lsort -real $row]
+        foreach value [list [lindex $sorted 0] [lindex $sorted end]] {
+            if {abs($value) > $largest} {
+                error "OMNIARC-225 $what: entry '$value' is not a plain decimal number"
+            }
+        }
+    }
+}
+
+# Tables of the groups, each {GROUP KIND MATRIX}, in group order and then in
+# the order of table_kinds.
+proc omniarc::axes::tables_of {kind groups rows columns} {
+    variable table_kinds
+    if {[catch {llength $groups} count] || $count == 0} {
+        error "OMNIARC-224 $kind: no group given"
+    }
+    set result {}
+    foreach group $groups {
+        if {[catch {dict get $group name} name] || [catch {dict get $group tables} tables]
+                || [catch {dict size $tables} size]} {
+            error "OMNIARC-224 $kind: group '[string range $group 0 79]' is not a dict of name and tables"
+        }
+        if {$size == 0} {
+            error "OMNIARC-224 $kind $name: no table"
+        }
+        foreach table_kind [dict keys $tables] {
+            if {$table_kind ni $table_kinds} {
+                error "OMNIARC-224 $kind $name: table '$table_kind' is not one of $table_kinds"
+            }
+        }
+        foreach table_kind $table_kinds {
+            if {[dict exists $tables $table_kind]} {
+                set matrix [dict get $tables $table_kind]
+                check_matrix "$kind $name $table_kind" $matrix $rows $columns
+                lappend result [list $name $table_kind $matrix]
+            }
+        }
+    }
+    return $result
+}
+
+# A table is interpolated along the chosen loads first, giving one row a dense
+# slew (along), and then along the chosen slews. Every ratio, whether of a
+# candidate or of the kept state, is computed in that order by the same
+# arithmetic, so that a candidate's worst ratio is the one the study keeps.
+
+# How every dense point of an axis is interpolated from the chosen points:
+# the chosen point below, the one above and the weight of the one above. A
+# chosen point takes weight 0, so that it keeps its own value exactly.
+proc omniarc::axes::weights {dense chosen} {
+    set low    {}
+    set high   {}
+    set weight {}
+    foreach a [lrange $chosen 0 end-1] b [lrange $chosen 1 end] {
+        set base [lindex $dense $a]
+        set span [expr {[lindex $dense $b] - $base}]
+        for {set k $a} {$k < $b} {incr k} {
+            lappend low $a
+            lappend high $b
+            lappend weight [expr {$k == $a ? 0.0 : ([lindex $dense $k] - $base) / $span}]
+        }
+    }
+    set last [lindex $chosen end]
+    return [list [lappend low $last] [lappend high $last] [lappend weight 0.0]]
+}
+
+# The dense rows or columns that change when index joins the chosen points.
+proc omniarc::axes::between_chosen {chosen index} {
+    set position [lsearch -exact -integer $chosen $index]
+    return [list [expr {[lindex $chosen [expr {$position - 1}]] + 1}] \
+                 [expr {[lindex $chosen [expr {$position + 1}]] - 1}]]
+}
+
+proc omniarc::axes::along {row low high weight} {
+    return [lmap l $low h $high w $weight {
+        expr {(1.0 - $w) * [lindex $row $l] + $w * [lindex $row $h]}
+    }]
+}
+
+# Ratios of the dense rows first to last.
+proc omniarc::axes::ratio_rows {along_loads matrix bounds low high weight first last} {
+    set rows {}
+    for {set i $first} {$i <= $last} {incr i} {
+        set u [lindex $weight $i]
+        set rest [expr {1.0 - $u}]
+        lappend rows [lmap a [lindex $along_loads [lindex $low $i]] b [lindex $along_loads [lindex $high $i]] \
+                          m [lindex $matrix $i] d [lindex $bounds $i] {
+            expr {abs($rest * $a + $u * $b - $m) / $d}
+        }]
+    }
+    return $rows
+}
+
+# Dense column j interpolated along the chosen loads (low, high, weight v)
+# at every dense slew, and its ratios.
+proc omniarc::axes::ratio_column {columns bounds j low high v slew_weights} {
+    lassign $slew_weights slew_low slew_high slew_weight
+    set rest [expr {1.0 - $v}]
+    set along_loads [lmap a [lindex $columns $low] b [lindex $columns $high] {
+        expr {$rest * $a + $v * $b}
+    }]
+    set ratios [lmap l $slew_low h $slew_high u $slew_weight m [lindex $columns $j] d [lindex $bounds $j] {
+        expr {abs((1.0 - $u) * [lindex $along_loads $l] + $u * [lindex $along_loads $h] - $m) / $d}
+    }]
+    return [list $along_loads $ratios]
+}
+
+proc omniarc::axes::greatest {values} {
+    return [lindex [lsort -real $values] end]
+}
+
+proc omniarc::axes::excess {ratios} {
+    variable target
+    set sum 0.0
+    foreach r $ratios {
+        if {$r > $target} {
+            set sum [expr {$sum + ($r - $target)}]
+        }
+    }
+    return $sum
+}
+
+proc omniarc::axes::transpose {matrix} {
+    set result {}
+    for {set j 0} {$j < [llength [lindex $matrix 0]]} {incr j} {
+        lappend result [lmap row $matrix {lindex $row $j}]
+    }
+    return $result
+}
+
+# Everything the study keeps of one pair of axes, after checking the input.
+# Chosen axes (cs, cl) are indexes into the dense axes. Each table, in the
+# order of tables_of, keeps its group and kind, its matrix and bounds by rows
+# and by columns, its rows along the chosen loads, and its ratios by rows and
+# by columns.
+proc omniarc::axes::prepare {kind dense_slews dense_loads slews loads groups {names {slews loads}}} {
+    variable relative
+    variable absolute
+    check_axis $kind dense_slews $dense_slews
+    check_axis $kind dense_loads $dense_loads
+    set chosen_slews [positions $kind [lindex $names 0] $dense_slews $slews]
+    set chosen_loads [positions $kind [lindex $names 1] $dense_loads $loads]
+    set tables [tables_of $kind $groups [llength $dense_slews] [llength $dense_loads]]
+    set slew_weights [weights $dense_slews $chosen_slews]
+    set load_weights [weights $dense_loads $chosen_loads]
+    set last [expr {[llength $dense_slews] - 1}]
+    set keys {names kinds matrices columns bounds column_bounds along ratios ratio_columns}
+    foreach key $keys {
+        set $key {}
+    }
+    foreach table $tables {
+        lassign $table name table_kind matrix
+        set matrix [lmap row $matrix {lmap value $row {expr {double($value)}}}]
+        set bound  [lmap row $matrix {lmap m $row {expr {max($relative * abs($m), $absolute)}}}]
+        set along_loads [lmap row $matrix {along $row {*}$load_weights}]
+        set table_ratios [ratio_rows $along_loads $matrix $bound {*}$slew_weights 0 $last]
+        lappend names $name
+        lappend kinds $table_kind
+        lappend matrices $matrix
+        lappend columns [transpose $matrix]
+        lappend bounds $bound
+        lappend column_bounds [transpose $bound]
+        lappend along $along_loads
+        lappend ratios $table_ratios
+        lappend ratio_columns [transpose $table_ratios]
+    }
+    set state [dict create cs $chosen_slews cl $chosen_loads \
+                   slew_weights $slew_weights load_weights $load_weights]
+    foreach key $keys {
+        dict set state $key [set $key]
+    }
+    return $state
+}
+
+# Greatest ratio and summed excess over ratio - target, by dense row and by
+# dense column over all tables, and the greatest ratio of each table. Excess
+# is summed along the row or down the column in each table, then over the
+# tables in their order, as the candidates sum it.
+proc omniarc::axes::aggregate {state} {
+    variable target
+    set result {}
+    foreach key {ratios ratio_columns} {
+        set count    [llength [lindex [dict get $state $key] 0]]
+        set maxima   [lrepeat $count 0.0]
+        set excesses [lrepeat $count 0.0]
+        set tables   {}
+        foreach table [dict get $state $key] {
+            set table_max 0.0
+            set i 0
+            foreach line $table {
+                set line_max [greatest $line]
+                if {$line_max > [lindex $maxima $i]} {
+                    lset maxima $i $line_max
+                }
+                if {$line_max > $target} {
+                    lset excesses $i [expr {[lindex $excesses $i] + [excess $line]}]
+                }
+                if {$line_max > $table_max} {
+                    set table_max $line_max
+                }
+                incr i
+            }
+            lappend tables $table_max
+        }
+        lappend result $maxima $excesses
+    }
+    return [lappend result $tables]
+}
+
+# The first greatest ratio in the order of the tables, then slews, then loads.
+proc omniarc::axes::worst_place {state dense_slews dense_loads} {
+    set worst -1.0
+    set at {}
+    foreach name [dict get $state names] table_kind [dict get $state kinds] \
+            table [dict get $state ratios] {
+        set i 0
+        foreach row $table {
+            set row_max [greatest $row]
+            if {$row_max > $worst} {
+                set worst $row_max
+                set at [dict create group $name table $table_kind slew [lindex $dense_slews $i] \
+                            load [lindex $dense_loads [lsearch -exact -real $row $row_max]]]
+            }
+            incr i
+        }
+    }
+    return [dict create worst $worst at $at]
+}
+
+proc omniarc::axes::worst_text {found} {
+    set at [dict get $found at]
+    return "worst ratio [format %.3f [dict get $found worst]] left in group [dict get $at group]\
+            [dict get $at table] at slew [dict get $at slew] load [dict get $at load]"
+}
+
+# The worst ratio and its place for given axes, {worst RATIO at {group NAME
+# table KIND slew S load L}}.
+proc omniarc::axes::worst {dense_slews dense_loads slews loads groups} {
+    set state [prepare axes $dense_slews $dense_loads $slews $loads $groups]
+    return [worst_place $state $dense_slews $dense_loads]
+}
+
+# a above b by more than rounding
+proc omniarc::axes::above {a b} {
+    variable tie
+    return [expr {$a > $b && $a - $b > $tie * abs($b)}]
+}
+
+# Order of candidates {WORST EXCESS AXIS INDEX}: the smaller worst ratio, the
+# smaller excess, a slew before a load, the smaller value.
+proc omniarc::axes::better {x y} {
+    lassign $x x_worst x_excess x_axis x_index
+    lassign $y y_worst y_excess y_axis y_index
+    foreach {a b} [list $x_worst $y_worst $x_excess $y_excess] {
+        if {[above $b $a]} {
+            return 1
+        }
+        if {[above $a $b]} {
+            return 0
+        }
+    }
+    if {$x_axis ne $y_axis} {
+        return [expr {$x_axis eq "slew"}]
+    }
+    return [expr {$x_index < $y_index}]
+}
+
+# Worst ratio and summed excess after adding the dense slew of index s, or {}
+# as soon as the worst passes limit. Only the rows between the chosen slews
+# around s change; outside is the greatest ratio of every other row. Tables
+# are tried in order, the worst first, so that a poor candidate stops early.
+proc omniarc::axes::try_slew {state dense_slews s outside row_excess order limit} {
+    set trial [lsort -integer [linsert [dict get $state cs] 0 $s]]
+    lassign [weights $dense_slews $trial] low high weight
+    lassign [between_chosen $trial $s] first last
+    set matrices [dict get $state matrices]
+    set bounds   [dict get $state bounds]
+    set along    [dict get $state along]
+    set worst    $outside
+    set changed  [dict create]
+    foreach t $order {
+        set rows [ratio_rows [lindex $along $t] [lindex $matrices $t] [lindex $bounds $t] \
+                      $low $high $weight $first $last]
+        foreach row $rows {
+            set row_max [greatest $row]
+            if {$row_max > $worst} {
+                set worst $row_max
+            }
+        }
+        if {[above $worst $limit]} {
+            return {}
+        }
+        dict set changed $t $rows
+    }
+    set new_excess [lrepeat [expr {$last - $first + 1}] 0.0]
+    foreach t [lsort -integer [dict keys $changed]] {
+        set new_excess [lmap sum $new_excess row [dict get $changed $t] {expr {$sum + [excess $row]}}]
+    }
+    set row_excess [lreplace $row_excess $first $last {*}$new_excess]
+    return [list $worst [tcl::mathop::+ 0.0 {*}$row_excess]]
+}
+
+# The same for the dense load of index e, column by column.
+proc omniarc::axes::try_load {state dense_loads e outside column_excess order limit} {
+    set trial [lsort -integer [linsert [dict get $state cl] 0 $e]]
+    lassign [weights $dense_loads $trial] low high weight
+    lassign [between_chosen $trial $e] first last
+    set slew_weights  [dict get $state slew_weights]
+    set columns       [dict get $state columns]
+    set column_bounds [dict get $state column_bounds]
+    set worst   $outside
+    set changed [dict create]
+    foreach t $order {
+        set table_columns [lindex $columns $t]
+        set bounds [lindex $column_bounds $t]
+        set ratios {}
+        for {set j $first} {$j <= $last} {incr j} {
+            set column [lindex [ratio_column $table_columns $bounds $j [lindex $low $j] \
+                                    [lindex $high $j] [lindex $weight $j] $slew_weights] 1]
+            set column_max [greatest $column]
+            if {$column_max > $worst} {
+                set worst $column_max
+            }
+            lappend ratios $column
+        }
+        if {[above $worst $limit]} {
+            return {}
+        }
+        dict set changed $t $ratios
+    }
+    set new_excess [lrepeat [expr {$last - $first + 1}] 0.0]
+    foreach t [lsort -integer [dict keys $changed]] {
+        set new_excess [lmap sum $new_excess column [dict get $changed $t] {expr {$sum + [excess $column]}}]
+    }
+    set column_excess [lreplace $column_excess $first $last {*}$new_excess]
+    return [list $worst [tcl::mathop::+ 0.0 {*}$column_excess]]
+}
+
+# The state with the dense slew or load of index added.
+proc omniarc::axes::add_point {state axis index dense_slews dense_loads} {
+    set ratios        {}
+    set ratio_columns {}
+    if {$axis eq "slew"} {
+        set chosen [lsort -integer [linsert [dict get $state cs] 0 $index]]
+        set slew_weights [weights $dense_slews $chosen]
+        lassign [between_chosen $chosen $index] first last
+        foreach table [dict get $state ratios] table_columns [dict get $state ratio_columns] \
+                along_loads [dict get $state along] matrix [dict get $state matrices] \
+                bound [dict get $state bounds] {
+            set rows [ratio_rows $along_loads $matrix $bound {*}$slew_weights $first $last]
+            lappend ratios [lreplace $table $first $last {*}$rows]
+            set j 0
+            lappend ratio_columns [lmap column $table_columns {
+                set part [lmap row $rows {lindex $row $j}]
+                incr j
+                lreplace $column $first $last {*}$part
+            }]
+        }
+        dict set state cs $chosen
+        dict set state slew_weights $slew_weights
+    } else {
+        set chosen [lsort -integer [linsert [dict get $state cl] 0 $index]]
+        lassign [weights $dense_loads $chosen] low high weight
+        lassign [between_chosen $chosen $index] first last
+        set slew_weights [dict get $state slew_weights]
+        set along {}
+        foreach table [dict get $state ratios] table_columns [dict get $state ratio_columns] \
+                along_loads [dict get $state along] columns [dict get $state columns] \
+                bounds [dict get $state column_bounds] {
+            set new_along  {}
+            set new_ratios {}
+            for {set j $first} {$j <= $last} {incr j} {
+                lassign [ratio_column $columns $bounds $j [lindex $low $j] [lindex $high $j] \
+                             [lindex $weight $j] $slew_weights] column_along column_ratios
+                lappend new_along $column_along
+                lappend new_ratios $column_ratios
+            }
+            lappend ratio_columns [lreplace $table_columns $first $last {*}$new_ratios]
+            set i 0
+            lappend ratios [lmap row $table {
+                set part [lmap column $new_ratios {lindex $column $i}]
+                incr i
+                lreplace $row $first $last {*}$part
+            }]
+            set i 0
+            lappend along [lmap row $along_loads {
+                set part [lmap column $new_along {lindex $column $i}]
+                incr i
+                lreplace $row $first $last {*}$part
+            }]
+        }
+        dict set state cl $chosen
+        dict set state load_weights [list $low $high $weight]
+        dict set state along $along
+    }
+    dict set state ratios $ratios
+    dict set state ratio_columns $ratio_columns
+    return $state
+}
+
+# Greedy choice of the slew and load axes of one template kind; see better
+# for the order of candidates. Candidates are tried in the order of the
+# greatest ratio outside the rows (or columns) they change, and the search
+# stops at the first whose outside alone is worse than the best found.
+proc omniarc::axes::choose {kind dense_slews dense_loads start_slews start_loads groups} {
+    variable target
+    variable cap
+    set state [prepare $kind $dense_slews $dense_loads $start_slews $start_loads $groups \
+                   {start_slews start_loads}]
+    foreach name {start_slews start_loads} {
+        if {[llength [set $name]] > $cap} {
+            error "OMNIARC-223 $kind: $name holds [llength [set $name]] points, more than the cap of $cap"
+        }
+    }
+    lassign [aggregate $state] row_max row_excess column_max column_excess table_max
+    set worst [greatest $row_max]
+    set steps {}
+    while {$worst > $target} {
+        # candidates {OUTSIDE AXIS INDEX}
+        set candidates {}
+        foreach axis {slew load} key {cs cl} maxima [list $row_max $column_max] {
+            set chosen [dict get $state $key]
+            foreach a [lrange $chosen 0 end-1] b [lrange $chosen 1 end] {
+                if {$b - $a < 2} {
+                    continue
+                }
+                set outside [greatest [list 0.0 {*}[lrange $maxima 0 $a] {*}[lrange $maxima $b end]]]
+                for {set k [expr {$a + 1}]} {$k < $b} {incr k} {
+                    lappend candidates [list $outside $axis $k]
+                }
+            }
+        }
+        if {[llength $candidates] == 0} {
+            error "OMNIARC-231 $kind: both axes hold every dense point,\
+                   [worst_text [worst_place $state $dense_slews $dense_loads]]"
+        }
+
+        # best candidate
+        set order [lsort -indices -real -decreasing $table_max]
+        set best  {}
+        foreach candidate [lsort -real -index 0 $candidates] {
+            lassign $candidate outside axis k
+            set limit [expr {$best eq "" ? "Inf" : [lindex $best 0]}]
+            if {[above $outside $limit]} {
+                break
+            }
+            if {$axis eq "slew"} {
+                set result [try_slew $state $dense_slews $k $outside $row_excess $order $limit]
+            } else {
+                set result [try_load $state $dense_loads $k $outside $column_excess $order $limit]
+            }
+            if {$result eq ""} {
+                continue
+            }
+            lappend result $axis $k
+            if {$best eq "" || [better $result $best]} {
+                set best $result
+            }
+        }
+
+        # cap
+        lassign $best - - axis k
+        if {[llength [dict get $state [expr {$axis eq "slew" ? "cs" : "cl"}]]] >= $cap} {
+            error "OMNIARC-230 $kind: the $axis axis reached its cap of $cap points,\
+                   [worst_text [worst_place $state $dense_slews $dense_loads]]"
+        }
+        set state [add_point $state $axis $k $dense_slews $dense_loads]
+        lassign [aggregate $state] row_max row_excess column_max column_excess table_max
+        set worst [greatest $row_max]
+        set dense [expr {$axis eq "slew" ? $dense_slews : $dense_loads}]
+        lappend steps [dict create axis $axis value [lindex $dense $k] worst $worst]
+    }
+    set found [worst_place $state $dense_slews $dense_loads]
+    return [dict create \
+        slews [lmap i [dict get $state cs] {lindex $dense_slews $i}] \
+        loads [lmap i [dict get $state cl] {lindex $dense_loads $i}] \
+        worst [dict get $found worst] at [dict get $found at] steps $steps]
+}
+
+# ------------------------------------------------------------------------------
+# Dense grid and its sessions
+# ------------------------------------------------------------------------------
+
+# Dense candidates of each template kind: every shipped point, the refined
+# points of the first release and the midpoint of every interval between
+# them. Slews are in ns at a slew factor of 1, loads are fractions of the
+# pin's rated maximum load.
+proc omniarc::axes::dense {header} {
+    variable delay_template
+    set template  [dict get $header templates $delay_template]
+    set slews     [dict get $template index_1]
+    set loads     [dict get $template index_2]
+    set fractions [lmap value $loads {expr {$value / double([lindex $loads end])}}]
+    return [dict create \
+        combinational [dict create start_slews $slews start_loads $fractions \
+            slews [refine [refine $slews]] loads [refine [refine $fractions 4]]] \
+        enable [dict create start_slews $slews start_loads $fractions \
+            slews [refine [refine $slews 2 4]] loads [refine [refine $fractions 32]]]]
+}
+
+proc omniarc::axes::group_kind {group} {
+    return [expr {[dict get $group timing_type] eq "three_state_enable" ? "enable" : "combinational"}]
+}
+
+
+# ------------------------------------------------------------------------------
+# Digest of the decks and cells
+# ------------------------------------------------------------------------------
+
+proc omniarc::axes::digest {cells} {
+    variable decks
+    set parts [list [join $cells " "]]
+    foreach name $decks {
+        lappend parts $name [omniarc::ngspice::text_hash [omniarc::deck::template $name]]
+    }
+    return [omniarc::ngspice::text_hash [join $parts \n]]
+}
+
+# The studied axes of config/axes.tcl, refused when they were made with other
+# decks or another cell list than the present ones.
+proc omniarc::axes::studied {path cells} {
+    if {![file isfile $path]} {
+        error "OMNIARC-241 studied axes missing: $path; run omniarc-scan axes"
+    }
+    if {[catch {apply {{path} {source $path; list $digest $kinds}} $path} loaded]} {
+        error "OMNIARC-242 $path: $loaded"
+    }
+    lassign $loaded recorded kinds
+    set present [digest $cells]
+    if {$recorded ne $present} {
+        error "OMNIARC-243 $path was made with other decks or cells (digest $recorded,\
+               present $present); run omniarc-scan axes again"
+    }
+    foreach kind {combinational enable} {
+        foreach key {slews loads} {
+            if {![dict exists $kinds $kind $key]} {
+                error "OMNIARC-242 $path: no $key of $kind"
+            }
+            set previous ""
+            foreach value [dict get $kinds $kind $key] {
+                if {![string is double -strict $value] || $value <= 0.0
+                        || ($previous ne "" && $value <= $previous)} {
+                    error "OMNIARC-242 $path: $key of $kind are not increasing positive numbers"
+                }
+                set previous $value
+            }
+        }
+    }
+    return $kinds
+}
+
+# ------------------------------------------------------------------------------
+# Dense sessions
+# ------------------------------------------------------------------------------
+
+# Each unit's dense table is cut into sessions of a few load columns, so that
+# the cores share the large enable table. Every session starts from the
+# window of the unit's confirmation.
+proc omniarc::axes::chunks {axes unit} {
+    variable chunk_loads
+    set loads [unit_loads $axes $unit]
+    set key   [expr {[dict get $unit kind] eq "enable" ? "enable_loads" : "loads"}]
+    set output [dict get $unit output]
+    set result {}
+    for {set first 0} {$first < [llength $loads]} {incr first $chunk_loads} {
+        set part [lrange $loads $first [expr {$first + $chunk_loads - 1}]]
+        lappend result [dict set axes $output $key $part]
+    }
+    return $result
+}
+
+# Columns of several chunk tables side by side: record -> edge -> kind.
+proc omniarc::axes::join_columns {parts} {
+    set joined [lindex $parts 0]
+    foreach part [lrange $parts 1 end] {
+        dict for {record edges} $part {
+            dict for {edge kinds} $edges {
+                dict for {kind matrix} $kinds {
+                    set rows [dict get $joined $record $edge $kind]
+                    if {[llength $rows] != [llength $matrix]} {
+                        error "OMNIARC-244 chunks of $record $edge $kind differ in slews"
+                    }
+                    dict set joined $record $edge $kind [lmap row $rows more $matrix {
+                        concat $row $more
+                    }]
+                }
+            }
+        }
+    }
+    return $joined
+}
+
+proc omniarc::axes::group_name {cell group} {
+    set name "$cell [dict get $group related_pin]->[dict get $group pin] [dict get $group timing_type]"
+    if {[dict get $group when] ne ""} {
+        append name " when [dict get $group when]"
+    }
+    return $name
+}
+
+# Dense tables of every timing group of every cell, by template kind, as
+# choose takes them.
+proc omniarc::axes::simulate {corner_name cells build_dir workers} {
+    set build_dir [file normalize $build_dir]
+    set corner    [omniarc::corner::lookup $corner_name]
+    set typical   [omniarc::corner::kit_file typical]
+    set header    [omniarc::liberty_read::header $typical]
+    set rated     [omniarc::liberty_read::max_capacitance $typical]
+    set dense     [dense $header]
+    set scratch   [file join $build_dir study $corner_name]
+    set run_root  [file join $scratch runs]
+    set cache     [file join $build_dir cache]
+    set prepared  [omniarc::build::prepare_cells $corner $cells $scratch]
+    set factor    [omniarc::corner::slew_factor $corner]
+
+    # dense axes of every output
+    set axes_of [dict create]
+    dict for {name cell} $prepared {
+        foreach pin [dict get $cell info outputs] {
+            if {![dict exists $rated $name $pin]} {
+                error "OMNIARC-801 $name: no rated max_capacitance for pin $pin"
+            }
+            dict set axes_of $name $pin [scaled $dense $factor [dict get $rated $name $pin]]
+        }
+    }
+
+    # confirmation
+    set jobs {}
+    dict for {name cell} $prepared {
+        lappend jobs [omniarc::build::job $name/confirm [file join $run_root $name confirm] \
+            [omniarc::confirm::deck $name $cell $corner [dict get $axes_of $name]] \
+            [dict get $cell netlist] $corner_name]
+    }
+    set results [omniarc::jobs::run $jobs $cache $workers]
+    lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
+    if {[llength $failures] > 0} {
+        error "OMNIARC-805 $corner_name: confirmation failed:\
+               [omniarc::confirm::failure_text [lindex $failures 0]]"
+    }
+
+    # dense sessions
+    set jobs {}
+    set sessions [dict create]
+    dict for {name cell} $prepared {
+        foreach unit [omniarc::deck::units $cell] {
+            set key [dict get $unit key]
+            set index 0
+            foreach chunk [chunks [dict get $axes_of $name] $unit] {
+                set id $name/study/$key.c$index
+                dict lappend sessions $name [list $id $unit $chunk]
+                lappend jobs [omniarc::build::job $id [file join $run_root $name study_${key}_c$index] \
+                    [omniarc::deck::table_deck $name $cell $corner $chunk [dict get $windows $name] $key] \
+                    [dict get $cell netlist] $corner_name]
+                incr index
+            }
+        }
+    }
+    set results [omniarc::jobs::run $jobs $cache $workers]
+
+    # group tables
+    set groups [dict create combinational {} enable {}]
+    dict for {name cell} $prepared {
+        set parts [dict create]
+        foreach session [dict get $sessions $name] {
+            lassign $session id unit chunk
+            set points [omniarc::build::session_points [dict get $results $id] $id]
+            dict lappend parts [dict get $unit key] \
+                [omniarc::measure::unit_tables $unit $points $corner $chunk]
+        }
+        set cell_tables [dict create]
+        dict for {key tables} $parts {
+            set cell_tables [dict merge $cell_tables [join_columns $tables]]
+        }
+        foreach group [dict get $cell groups] {
+            set timing [omniarc::measure::timing_group $group $cell_tables [dict get $axes_of $name]]
+            set tables [dict create]
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                if {[dict exists $timing $kind]} {
+                    dict set tables $kind [dict get $timing $kind]
+                }
+            }
+            dict lappend groups [group_kind $group] [dict create name [group_name $name $group] \
+                cell $name group $group tables $tables]
+        }
+    }
+    return [dict create dense $dense groups $groups rated $rated \
+                seconds [omniarc::build::session_seconds $results]]
+}
+
+# ------------------------------------------------------------------------------
+# Study and its files
+# ------------------------------------------------------------------------------
+
+# The study of every template kind, or an error naming the group that an
+# axis cannot serve within its cap.
+proc omniarc::axes::study {corner_name cells build_dir workers} {
+    set simulated [simulate $corner_name $cells $build_dir $workers]
+    set chosen [dict create]
+    foreach kind {combinational enable} {
+        set dense  [dict get $simulated dense $kind]
+        set groups [lmap entry [dict get $simulated groups $kind] {
+            dict create name [dict get $entry name] tables [dict get $entry tables]
+        }]
+        dict set chosen $kind [choose $kind [dict get $dense slews] [dict get $dense loads] \
+            [dict get $dense start_slews] [dict get $dense start_loads] $groups]
+        dict set chosen $kind groups [group_worst $dense $groups [dict get $chosen $kind]]
+    }
+    return [dict merge $simulated [dict create chosen $chosen]]
+}
+
+# Worst ratio of each group on the chosen axes.
+proc omniarc::axes::group_worst {dense groups chosen} {
+    set result {}
+    foreach group $groups {
+        lappend result [dict get $group name] [worst [dict get $dense slews] [dict get $dense loads] \
+            [dict get $chosen slews] [dict get $chosen loads] [list $group]]
+    }
+    return $result
+}
+
+proc omniarc::axes::numbers {values} {
+    return [join [lmap value $values {format %.6g $value}] " "]
+}
+
+proc omniarc::axes::config_text {study cells command} {
+    set rule "# [string repeat - 78]"
+    set lines [list $rule "# axes.tcl  Studied slew and load axes of each template kind" $rule ""]
+    lappend lines "# Generated by `$command` from ngspice runs; reports/axes.md gives" \
+        "# the study. Slews are in ns at a slew factor of 1, loads are fractions of" \
+        "# each pin's rated maximum load. Do not edit." ""
+    lappend lines "set digest [digest $cells]" "" "set kinds \{"
+    foreach kind {combinational enable} {
+        set chosen [dict get $study chosen $kind]
+        lappend lines "    $kind \{"
+        lappend lines "        slews \{[numbers [dict get $chosen slews]]\}"
+        lappend lines "        loads \{[numbers [dict get $chosen loads]]\}"
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc omniarc::axes::place_text {place} {
+    return [format "%s %s at slew %.4g ns, load fraction %.4g" [dict get $place group] \
+                [dict get $place table] [dict get $place slew] [dict get $place load]]
+}
+
+proc omniarc::axes::report_text {study cells command commit} {
+    variable watched
+    set lines [list "# Axis study" "" "## 1 Run" ""]
+    set sessions [dict get $study seconds]
+    lappend lines "This report and config/axes.tcl are written by `$command` at commit $commit.\
+        The run simulated every timing group of the [llength $cells] cells of config/cells.tcl\
+        on a dense grid at tt_1p20V_25C, in ngspice sessions that took [format %.0f $sessions] s\
+        summed over the sessions, not counting sessions served by the cache." ""
+    lappend lines "## 2 Method" ""
+    lappend lines "The dense grid of each template kind holds every shipped point of TIMING_DELAY_7x7ds1,\
+        the refined points of the first release and the midpoint of every interval between them.\
+        Loads are fractions of each pin's rated max_capacitance. Starting from the shipped 7 points,\
+        the study adds the dense point that most lowers the worst error until bilinear interpolation\
+        of every table of every group lies within 0.8 of the bound at every dense point.\
+        The bound is 5 % of the simulated value or 2 ps, whichever is larger. An axis may hold\
+        at most 20 points." ""
+    lappend lines "## 3 Chosen axes" ""
+    lappend lines "The following table gives the points of each template kind and the worst ratio\
+        of error to bound that the chosen axes leave on the dense grid." ""
+    lappend lines "| kind | dense grid | chosen | slews (ns) | loads (fraction of rated load) | worst ratio |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach kind {combinational enable} {
+        set dense  [dict get $study dense $kind]
+        set chosen [dict get $study chosen $kind]
+        lappend lines [format "| %s | %d x %d | %d x %d | %s | %s | %.3f |" $kind \
+            [llength [dict get $dense slews]] [llength [dict get $dense loads]] \
+            [llength [dict get $chosen slews]] [llength [dict get $chosen loads]] \
+            [numbers [dict get $chosen slews]] [numbers [dict get $chosen loads]] \
+            [dict get $chosen worst]]
+    }
+    lappend lines ""
+    foreach kind {combinational enable} {
+        lappend lines "The worst place of the $kind kind is [place_text [dict get $study chosen $kind at]]."
+    }
+    lappend lines "" "## 4 Steps" ""
+    lappend lines "The following table gives the points in the order that the study added them,\
+        with the worst ratio left after each." ""
+    lappend lines "| kind | step | axis | point | worst ratio after |" "|---|---|---|---|---|"
+    foreach kind {combinational enable} {
+        set number 1
+        foreach step [dict get $study chosen $kind steps] {
+            lappend lines [format "| %s | %d | %s | %.6g | %.3f |" $kind $number \
+                [dict get $step axis] [dict get $step value] [dict get $step worst]]
+            incr number
+        }
+    }
+    lappend lines "" "## 5 Groups" ""
+    lappend lines "The following table gives the worst ratio of each timing group on the chosen axes." ""
+    lappend lines "| kind | group | worst ratio | place |" "|---|---|---|---|"
+    foreach kind {combinational enable} {
+        foreach {name found} [dict get $study chosen $kind groups] {
+            lappend lines [format "| %s | %s | %.3f | %s |" $kind $name [dict get $found worst] \
+                [place_text [dict get $found at]]]
+        }
+    }
+    lappend lines "" "## 6 Watched places" ""
+    lappend lines "The first release's uniform axes were found 1.07 times the bound off at the place below.\
+        The table gives its ratio on the chosen axes, at the dense point nearest to it." ""
+    lappend lines "| group | table | slew (ns) | load (pF) | dense slew (ns) | dense load (pF) | ratio |" \
+        "|---|---|---|---|---|---|---|"
+    foreach place $watched {
+        lassign $place cell related pin type when table slew load
+        lappend lines [watched_line $study $cell $related $pin $type $when $table $slew $load]
+    }
+    return [join $lines \n]\n
+}
+
+proc omniarc::axes::nearest {axis value} {
+    set best 0
+    for {set index 1} {$index < [llength $axis]} {incr index} {
+        if {abs([lindex $axis $index] - $value) < abs([lindex $axis $best] - $value)} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+proc omniarc::axes::watched_line {study cell related pin type when table slew load} {
+    set kind [expr {$type eq "three_state_enable" ? "enable" : "combinational"}]
+    set found ""
+    foreach entry [dict get $study groups $kind] {
+        set group [dict get $entry group]
+        if {[dict get $entry cell] eq $cell && [dict get $group related_pin] eq $related
+                && [dict get $group pin] eq $pin && [dict get $group timing_type] eq $type
+                && [dict get $group when] eq $when} {
+            set found $entry
+        }
+    }
+    if {$found eq ""} {
+        error "OMNIARC-245 watched group $cell $related->$pin $type is not in the study"
+    }
+    set dense  [dict get $study dense $kind]
+    set chosen [dict get $study chosen $kind]
+    set rated  [dict get $study rated $cell $pin]
+    set i [nearest [dict get $dense slews] $slew]
+    set j [nearest [dict get $dense loads] [expr {$load / $rated}]]
+    set dense_slew [lindex [dict get $dense slews] $i]
+    set dense_load [lindex [dict get $dense loads] $j]
+    set single [dict create name [dict get $found name] \
+                    tables [dict create $table [dict get $found tables $table]]]
+    set ratio [point_ratio [dict get $dense slews] [dict get $dense loads] \
+                   [dict get $chosen slews] [dict get $chosen loads] $single $table $i $j]
+    return [format "| %s %s->%s | %s | %.4g | %.4g | %.5g | %.5g | %.3f |" $cell $related $pin \
+                $table $slew $load $dense_slew [expr {$dense_load * $rated}] $ratio]
+}
+
+# Ratio of one table at one dense point on the chosen axes.
+proc omniarc::axes::point_ratio {dense_slews dense_loads slews loads group table i j} {
+    set matrix [dict get $group tables $table]
+    set rows {}
+    foreach slew $slews {
+        set row_index [nearest $dense_slews $slew]
+        lappend rows [lmap load $loads {lindex $matrix $row_index [nearest $dense_loads $load]}]
+    }
+    set interpolated [bilinear $slews $loads $rows [lindex $dense_slews $i] [lindex $dense_loads $j]]
+    return [ratio $interpolated [lindex $matrix $i $j]]
+}
+
+# The commit of a checkout, marked when the tree holds changes, so that a
+# report names the run that made it.
+proc omniarc::axes::commit {top_dir} {
+    if {[catch {exec git -C $top_dir rev-parse --short HEAD} commit]} {
+        error "OMNIARC-246 no git commit to name in the report: $commit"
+    }
+    if {[exec git -C $top_dir status --porcelain --untracked-files=no] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
+proc omniarc::axes::write_file {path text} {
+    set temporary $path.[pid]
+    set handle [open $temporary w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $temporary $path
+}
+
+

@@ -92,6 +92,8 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
     # anything is written. One build at a time holds the build folder.
     set corner [omniarc::corner::lookup $corner_name]
     omniarc::corner::slew_factor $corner
+    set kinds  [omniarc::axes::studied [file join $omniarc::top_dir config axes.tcl] \
+                    [omniarc::axes::config_cells]]
     set build_dir [file normalize $build_dir]
     set lock [omniarc::jobs::hold $build_dir]
     try {
@@ -108,7 +110,7 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
         set axes_of [dict create]
         dict for {name cell} $prepared {
             foreach pin [dict get $cell info outputs] {
-                dict set axes_of $name $pin [omniarc::axes::output_axes $header $corner $rated $name $pin]
+                dict set axes_of $name $pin [omniarc::axes::output_axes $kinds $corner $rated $name $pin]
             }
         }
 

@@ -9,7 +9,7 @@ namespace eval omniarc {
 
 foreach step {
     spice ccc switch boolean arcs corner axes deck ngspice jobs measure confirm
-    liberty_read liberty_write lef build compare mapping between
+    liberty_read liberty_write lef build compare mapping
 } {
     set path [file join $omniarc::library_dir $step.tcl]
     if {[file exists $path]} {

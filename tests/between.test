@@ -1,289 +1,0 @@
-# ------------------------------------------------------------------------------
-# between.test  Direct runs between table points against interpolation
-# ------------------------------------------------------------------------------
-
-source [file join [file dirname [file normalize [info script]]] common.tcl]
-
-set scratch [file join /tmp omniarc-between-[pid]]
-file mkdir $scratch
-
-set small_lib [file join $cases_dir between_small.lib]
-
-proc probe {args} {
-    return [dict merge [dict create \
-        cell        sg13g2_a21oi_1 \
-        related_pin B1 \
-        timing_type combinational \
-        when        "" \
-        kind        cell_fall \
-        slew        0.2 \
-        load        0.003 \
-        reason      test] $args]
-}
-
-proc near {value expected} {
-    return [expr {abs($value - $expected) < 1e-12}]
-}
-
-# ------------------------------------------------------------------------------
-# Interpolation
-# ------------------------------------------------------------------------------
-
-set index_1 {0.1 0.3 0.7}
-set index_2 {0.001 0.002 0.004}
-set values  {{1 2 4} {3 5 9} {7 11 19}}
-
-test between-1.1 {a slew above the grid is refused} -body {
-    omniarc::between::bilinear $index_1 $index_2 $values 0.71 0.002
-} -returnCodes error -match glob -result {OMNIARC-206 index_1 *}
-
-test between-1.2 {a load below the grid is refused} -body {
-    omniarc::between::bilinear $index_1 $index_2 $values 0.2 0.0009
-} -returnCodes error -match glob -result {OMNIARC-206 index_2 *}
-
-test between-1.3 {a point off the grid in both axes is refused} -body {
-    omniarc::between::bilinear $index_1 $index_2 $values 0.05 0.005
-} -returnCodes error -match glob -result {OMNIARC-206 *}
-
-test between-1.4 {the last interval of both axes} -body {
-    # u = 0.25 between 0.3 and 0.7, v = 0.5 between 0.002 and 0.004
-    near [omniarc::between::bilinear $index_1 $index_2 $values 0.4 0.003] \
-        [expr {0.75 * 0.5 * 5 + 0.75 * 0.5 * 9 + 0.25 * 0.5 * 11 + 0.25 * 0.5 * 19}]
-} -result 1
-
-test between-1.5 {four corners that all differ} -body {
-    # u = 0.25, v = 0.75 in the first cell: 1, 2, 3, 5
-    near [omniarc::between::bilinear $index_1 $index_2 $values 0.15 0.00175] \
-        [expr {0.75 * 0.25 * 1 + 0.75 * 0.75 * 2 + 0.25 * 0.25 * 3 + 0.25 * 0.75 * 5}]
-} -result 1
-
-test between-1.6 {a grid point gives its entry} -body {
-    list [omniarc::between::bilinear $index_1 $index_2 $values 0.3 0.002] \
-         [omniarc::between::bilinear $index_1 $index_2 $values 0.7 0.004]
-} -result {5.0 19.0}
-
-test between-1.7 {rows unequal to index_1 fail} -body {
-    omniarc::between::bilinear $index_1 $index_2 [lrange $values 0 1] 0.2 0.003
-} -returnCodes error -match glob -result {OMNIARC-205 *2 rows for 3 points*}
-
-test between-1.8 {a row unequal to index_2 fails} -body {
-    omniarc::between::bilinear $index_1 {0.001 0.002} $values 0.2 0.0015
-} -returnCodes error -match glob -result {OMNIARC-205 *a row of 3 entries for 2 points*}
-
-test between-1.9 {a garbled entry fails} -body {
-    omniarc::between::bilinear $index_1 $index_2 {{1 2 4} {3 x 9} {7 11 19}} 0.2 0.003
-} -returnCodes error -match glob -result {OMNIARC-205 *'x' is not a number}
-
-test between-1.10 {a falling axis fails} -body {
-    omniarc::between::bilinear {0.3 0.1 0.7} $index_2 $values 0.2 0.003
-} -returnCodes error -match glob -result {OMNIARC-205 *index_1 is not increasing}
-
-test between-1.11 {a probe on a grid point of either axis is refused} -body {
-    list [catch {omniarc::between::strictly_between $index_1 $index_2 0.3 0.003} first] $first \
-         [catch {omniarc::between::strictly_between $index_1 $index_2 0.2 0.004} second] $second \
-         [omniarc::between::strictly_between $index_1 $index_2 0.2 0.003]
-} -match glob -result {1 {OMNIARC-207 index_1 *} 1 {OMNIARC-207 index_2 *} {}}
-
-# ------------------------------------------------------------------------------
-# Reader
-# ------------------------------------------------------------------------------
-
-test between-2.1 {a written library keeps its values} -body {
-    set groups [omniarc::between::read_groups $small_lib sg13g2_a21oi_1]
-    set group [lindex $groups 0]
-    list [llength $groups] [dict get $group pin] [dict get $group related_pin] \
-         [dict get $group when] [dict get $group timing_sense] \
-         [dict get $group cell_fall index_2] [dict get $group cell_fall values] \
-         [dict exists $group cell_rise]
-} -result {2 Y B1 !A1&!A2 negative_unate {0.001 0.002 0.004} {{0.01 0.02 0.04} {0.03 0.05 0.09}} 0}
-
-test between-2.2 {the shared parser drops values again afterwards} -body {
-    omniarc::between::read_groups $small_lib sg13g2_a21oi_1
-    expr {"values" in $omniarc::liberty_read::dropped}
-} -result 1
-
-test between-2.3 {a kit library is refused} -body {
-    omniarc::between::read_groups $kit_typlib sg13g2_a21oi_1
-} -returnCodes error -match glob -result {OMNIARC-202 *lacks "Generated by omniarc-scan"*}
-
-test between-2.4 {a file without a header comment is refused} -body {
-    omniarc::between::read_groups [file join $cases_dir between_no_header.lib] sg13g2_a21oi_1
-} -returnCodes error -match glob -result {OMNIARC-202 *no header comment*}
-
-test between-2.5 {a garbled table fails} -body {
-    omniarc::between::read_groups [file join $cases_dir between_garbled.lib] sg13g2_a21oi_1
-} -returnCodes error -match glob -result {OMNIARC-205 *a row of 2 entries for 3 points*}
-
-test between-2.6 {a missing file fails} -body {
-    omniarc::between::read_groups [file join $scratch none.lib] sg13g2_a21oi_1
-} -returnCodes error -match glob -result {OMNIARC-201 *}
-
-test between-2.7 {the marker in a later comment is refused} -body {
-    set path [file join $scratch later.lib]
-    set handle [open $path w]
-    puts $handle "/* Copyright notice */\n/*\n  Generated by omniarc-scan\n*/\nlibrary (x) \{\n\}"
-    close $handle
-    omniarc::between::read_groups $path sg13g2_a21oi_1
-} -returnCodes error -match glob -result {OMNIARC-202 *lacks*}
-
-test between-2.8 {a missing cell fails} -body {
-    omniarc::between::read_groups $small_lib sg13g2_inv_1
-} -returnCodes error -match glob -result {OMNIARC-204 *sg13g2_inv_1 found 0 times}
-
-# ------------------------------------------------------------------------------
-# Judge
-# ------------------------------------------------------------------------------
-
-# At 0.2 ns the 5 % part, 10 ps, is the larger; at 0.01 ns the 2 ps part is.
-test between-3.1 {just inside 5 % passes, above and below} -body {
-    list [dict get [omniarc::between::judge 0.20999 0.2] pass] \
-         [dict get [omniarc::between::judge 0.19001 0.2] pass]
-} -result {1 1}
-
-test between-3.2 {just past 5 % fails, above and below} -body {
-    list [dict get [omniarc::between::judge 0.21001 0.2] pass] \
-         [dict get [omniarc::between::judge 0.18999 0.2] pass]
-} -result {0 0}
-
-test between-3.3 {just inside 2 ps passes, above and below} -body {
-    list [dict get [omniarc::between::judge 0.01199 0.01] pass] \
-         [dict get [omniarc::between::judge 0.00801 0.01] pass]
-} -result {1 1}
-
-test between-3.4 {just past 2 ps fails, above and below} -body {
-    list [dict get [omniarc::between::judge 0.01201 0.01] pass] \
-         [dict get [omniarc::between::judge 0.00799 0.01] pass]
-} -result {0 0}
-
-test between-3.5 {a negative simulated delay takes 5 % of its size} -body {
-    set judged [omniarc::between::judge -0.1049 -0.1]
-    list [dict get $judged pass] [format %.4f [dict get $judged allowance]] \
-         [dict get [omniarc::between::judge -0.0951 -0.1] pass] \
-         [dict get [omniarc::between::judge -0.1051 -0.1] pass]
-} -result {1 0.0050 1 0}
-
-# ------------------------------------------------------------------------------
-# Probes
-# ------------------------------------------------------------------------------
-
-test between-4.1 {the release probes load and are well formed} -body {
-    set probes [omniarc::between::load_probes [file join $top_dir config between.tcl]]
-    foreach probe $probes {
-        omniarc::between::check_probe $probe
-    }
-    llength $probes
-} -result 5
-
-test between-4.2 {an empty probe list fails} -body {
-    set path [file join $scratch empty.tcl]
-    set handle [open $path w]
-    puts $handle "set probes {}"
-    close $handle
-    omniarc::between::load_probes $path
-} -returnCodes error -match glob -result {OMNIARC-209 *}
-
-test between-4.3 {an empty probe list fails the check} -body {
-    omniarc::between::check tt_1p20V_25C $small_lib {} $scratch
-} -returnCodes error -match glob -result {OMNIARC-209 *}
-
-test between-4.4 {a probe without a field fails} -body {
-    omniarc::between::check_probe [dict remove [probe] load]
-} -returnCodes error -match glob -result {OMNIARC-208 *has no load}
-
-test between-4.5 {a probe of an unknown kind fails} -body {
-    omniarc::between::check_probe [probe kind cell_delay]
-} -returnCodes error -match glob -result {OMNIARC-208 *}
-
-# The library side fails these probes before any simulation.
-test between-4.6 {a probe whose group is missing fails} -body {
-    set result [lindex [omniarc::between::check tt_1p20V_25C $small_lib \
-                            [list [probe when "A1&!A2"]] $scratch] 0]
-    list [dict get $result status] [dict get $result message]
-} -match glob -result {fail {OMNIARC-210 *group missing*}}
-
-test between-4.7 {a probe whose table is missing fails} -body {
-    set result [lindex [omniarc::between::check tt_1p20V_25C $small_lib \
-                            [list [probe kind cell_rise]] $scratch] 0]
-    list [dict get $result status] [dict get $result message]
-} -match glob -result {fail {OMNIARC-211 *no cell_rise table*}}
-
-test between-4.8 {probes on or off the grid fail} -body {
-    set results [omniarc::between::check tt_1p20V_25C $small_lib \
-                     [list [probe load 0.002] [probe slew 0.35]] $scratch]
-    lmap result $results {list [dict get $result status] [dict get $result message]}
-} -match glob -result {{fail {OMNIARC-207 *}} {fail {OMNIARC-206 *}}}
-
-test between-4.9 {a failed probe prints its message} -body {
-    set result [lindex [omniarc::between::check tt_1p20V_25C $small_lib \
-                            [list [probe when "A1&!A2"]] $scratch] 0]
-    omniarc::between::line $result
-} -match glob -result {sg13g2_a21oi_1 *B1 combinational when "A1&!A2"*fail: OMNIARC-210 *}
-
-# The slew factor of this corner is refused before any session starts.
-test between-4.10 {a simulation that cannot run fails its probes} -body {
-    set result [lindex [omniarc::between::check tt_0p45V_m40C $small_lib [list [probe]] $scratch] 0]
-    list [dict get $result status] [dict get $result message]
-} -match glob -result {fail {OMNIARC-407 *}}
-
-# ------------------------------------------------------------------------------
-# End to end
-# ------------------------------------------------------------------------------
-
-# sg13g2_buf_8 A to X fall_transition in the slowest slew interval, where the
-# shipped grid left 38 %. The four grid corners are simulated first and
-# written as a small library, and the check then runs the probe between them.
-proc write_small_library {path slews loads rows} {
-    set quoted [lmap row $rows {format "\"%s\"" [join [lmap value $row {format %.6g $value}] ", "]}]
-    set handle [open $path w]
-    puts $handle "/*\n  Generated by omniarc-scan in between.test; do not edit.\n*/\n"
-    puts $handle "library (between_buf_8) \{"
-    puts $handle "  time_unit : \"1ns\";\n  capacitive_load_unit (1,pf);"
-    puts $handle "  cell (sg13g2_buf_8) \{\n    pin (X) \{\n      timing () \{"
-    puts $handle "        related_pin : \"A\";\n        timing_sense : positive_unate;"
-    puts $handle "        timing_type : combinational;"
-    puts $handle "        fall_transition (T2x2) \{"
-    puts $handle "          index_1 (\"[join $slews {, }]\");"
-    puts $handle "          index_2 (\"[join $loads {, }]\");"
-    puts $handle "          values ([join $quoted {, }]);"
-    puts $handle "        \}\n      \}\n    \}\n  \}\n\}"
-    close $handle
-}
-
-test between-5.1 {a real probe of sg13g2_buf_8 passes end to end} -body {
-    set slews {1.8852 2.5074}
-    set loads {0.1872 0.2496}
-    set corners [dict create]
-    set index 0
-    foreach slew $slews {
-        foreach load $loads {
-            dict set corners $index [probe cell sg13g2_buf_8 related_pin A kind fall_transition \
-                                         slew $slew load $load]
-            incr index
-        }
-    }
-    set outcome [omniarc::between::simulate tt_1p20V_25C $corners $scratch]
-    set rows {}
-    foreach first {0 2} {
-        set row {}
-        foreach index [list $first [expr {$first + 1}]] {
-            lassign [dict get $outcome $index] what value
-            if {$what ne "value"} {
-                error "grid corner $index: $value"
-            }
-            lappend row $value
-        }
-        lappend rows $row
-    }
-    set path [file join $scratch between_buf_8.lib]
-    write_small_library $path $slews $loads $rows
-
-    set probe  [probe cell sg13g2_buf_8 related_pin A kind fall_transition slew 2.1963 load 0.2184]
-    set result [lindex [omniarc::between::check tt_1p20V_25C $path [list $probe] $scratch] 0]
-    puts [omniarc::between::line $result]
-    list [dict get $result status] [dict get $result pin] \
-         [expr {[dict get $result simulated] > [lindex $rows 0 0]
-                && [dict get $result simulated] < [lindex $rows 1 1]}]
-} -result {pass X 1}
-
-file delete -force $scratch
-cleanupTests
