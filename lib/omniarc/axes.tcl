@@ -858,6 +858,41 @@ proc omniarc::axes::group_name {cell group} {
     return $name
 }
 
+# Dense tables of every timing group, by template kind. sessions holds, for
+# each cell, {ID UNIT CHUNK_AXES} of every session, whose result must parse
+# in full: a missing or garbled point fails the study.
+proc omniarc::axes::group_tables {prepared sessions results corner axes_of} {
+    set groups [dict create combinational {} enable {}]
+    dict for {name cell} $prepared {
+        set parts [dict create]
+        foreach session [dict get $sessions $name] {
+            lassign $session id unit chunk
+            if {![dict exists $results $id]} {
+                error "OMNIARC-247 $name: no result of session $id"
+            }
+            set points [omniarc::build::session_points [dict get $results $id] $id]
+            dict lappend parts [dict get $unit key] \
+                [omniarc::measure::unit_tables $unit $points $corner $chunk]
+        }
+        set cell_tables [dict create]
+        dict for {key tables} $parts {
+            set cell_tables [dict merge $cell_tables [join_columns $tables]]
+        }
+        foreach group [dict get $cell groups] {
+            set timing [omniarc::measure::timing_group $group $cell_tables [dict get $axes_of $name]]
+            set tables [dict create]
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                if {[dict exists $timing $kind]} {
+                    dict set tables $kind [dict get $timing $kind]
+                }
+            }
+            dict lappend groups [group_kind $group] [dict create name [group_name $name $group] \
+                cell $name group $group tables $tables]
+        }
+    }
+    return $groups
+}
+
 # Dense tables of every timing group of every cell, by template kind, as
 # choose takes them.
 proc omniarc::axes::simulate {corner_name cells build_dir workers} {
@@ -917,32 +952,7 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
     }
     set results [omniarc::jobs::run $jobs $cache $workers]
 
-    # group tables
-    set groups [dict create combinational {} enable {}]
-    dict for {name cell} $prepared {
-        set parts [dict create]
-        foreach session [dict get $sessions $name] {
-            lassign $session id unit chunk
-            set points [omniarc::build::session_points [dict get $results $id] $id]
-            dict lappend parts [dict get $unit key] \
-                [omniarc::measure::unit_tables $unit $points $corner $chunk]
-        }
-        set cell_tables [dict create]
-        dict for {key tables} $parts {
-            set cell_tables [dict merge $cell_tables [join_columns $tables]]
-        }
-        foreach group [dict get $cell groups] {
-            set timing [omniarc::measure::timing_group $group $cell_tables [dict get $axes_of $name]]
-            set tables [dict create]
-            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                if {[dict exists $timing $kind]} {
-                    dict set tables $kind [dict get $timing $kind]
-                }
-            }
-            dict lappend groups [group_kind $group] [dict create name [group_name $name $group] \
-                cell $name group $group tables $tables]
-        }
-    }
+    set groups [group_tables $prepared $sessions $results $corner $axes_of]
     return [dict create dense $dense groups $groups rated $rated \
                 seconds [omniarc::build::session_seconds $results]]
 }
@@ -1000,9 +1010,13 @@ proc omniarc::axes::config_text {study cells command} {
     return [join $lines \n]\n
 }
 
-proc omniarc::axes::place_text {place} {
-    return [format "%s %s at slew %.4g ns, load fraction %.4g" [dict get $place group] \
-                [dict get $place table] [dict get $place slew] [dict get $place load]]
+proc omniarc::axes::place_text {place {named 1}} {
+    set text [format "%s at slew %.4g ns, load fraction %.4g" \
+                  [dict get $place table] [dict get $place slew] [dict get $place load]]
+    if {$named} {
+        set text "[dict get $place group] $text"
+    }
+    return $text
 }
 
 proc omniarc::axes::report_text {study cells command commit} {
@@ -1057,7 +1071,7 @@ proc omniarc::axes::report_text {study cells command commit} {
     foreach kind {combinational enable} {
         foreach {name found} [dict get $study chosen $kind groups] {
             lappend lines [format "| %s | %s | %.3f | %s |" $kind $name [dict get $found worst] \
-                [place_text [dict get $found at]]]
+                [place_text [dict get $found at] 0]]
         }
     }
     lappend lines "" "## 6 Watched places" ""
