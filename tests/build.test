@@ -37,34 +37,42 @@ test build-1.3 {refine of one point is that point} -body {
     omniarc::axes::refine {0.5}
 } -result 0.5
 
-set header [dict create templates [dict create TIMING_DELAY_7x7ds1 \
-                [dict create index_1 {0.1 0.2 0.4} index_2 {0.01 0.02 0.04}]]]
+set kinds [dict create \
+    combinational [dict create slews {0.1 0.2 0.4} loads {0.25 0.5 1}] \
+    enable        [dict create slews {0.1 0.4}     loads {0.125 1}]]
 
-test build-1.4 {axes scale the loads to the rated maximum of the output} -body {
-    set axes [omniarc::axes::output_axes $header $corner {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y]
-    list [rounded [dict get $axes slews]] [rounded [dict get $axes loads]]
-} -result {{0.1 0.15 0.2 0.3 0.4} {0.02 0.025 0.03 0.035 0.04 0.06 0.08}}
+test build-1.4 {axes scale the load fractions to the rated maximum of the output} -body {
+    set axes [omniarc::axes::output_axes $kinds $corner {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y]
+    list [rounded [dict get $axes slews]] [rounded [dict get $axes loads]] \
+         [rounded [dict get $axes enable_slews]] [rounded [dict get $axes enable_loads]]
+} -result {{0.1 0.2 0.4} {0.02 0.04 0.08} {0.1 0.4} {0.01 0.08}}
 
 test build-1.5 {axes of a smaller rated load shrink the loads} -body {
-    rounded [dict get [omniarc::axes::output_axes $header $corner {sg13g2_inv_1 {Y 0.02}} sg13g2_inv_1 Y] loads]
-} -result {0.005 0.00625 0.0075 0.00875 0.01 0.015 0.02}
+    rounded [dict get [omniarc::axes::output_axes $kinds $corner {sg13g2_inv_1 {Y 0.02}} sg13g2_inv_1 Y] loads]
+} -result {0.005 0.01 0.02}
 
-test build-1.6 {kit axes of buf_8 keep every shipped slew and end at the rated load} -body {
+test build-1.6 {studied axes of buf_8 keep every shipped slew and end at the rated load} -body {
     set kit_header [omniarc::liberty_read::header $kit_typlib]
     set rated      [omniarc::liberty_read::max_capacitance $kit_typlib]
-    set axes       [omniarc::axes::output_axes $kit_header $corner $rated sg13g2_buf_8 X]
+    set studied    [omniarc::axes::studied [file join $top_dir config axes.tcl] [omniarc::axes::config_cells]]
+    set axes       [omniarc::axes::output_axes $studied $corner $rated sg13g2_buf_8 X]
     set shipped    [dict get $kit_header templates TIMING_DELAY_7x7ds1 index_1]
-    list [lsort -unique [lmap value $shipped {expr {$value in [dict get $axes slews]}}]] \
-        [llength [dict get $axes slews]] [llength [dict get $axes loads]] \
+    set kept {}
+    foreach key {slews enable_slews} {
+        foreach value $shipped {
+            lappend kept [expr {[lsearch -real [dict get $axes $key] $value] >= 0}]
+        }
+    }
+    list [lsort -unique $kept] \
         [expr {abs([lindex [dict get $axes loads] end] - [dict get $rated sg13g2_buf_8 X]) < 1e-12}]
-} -result {1 13 15 1}
+} -result {1 1}
 
 test build-1.7 {an output without a rated load fails} -body {
-    omniarc::axes::output_axes $header $corner {sg13g2_inv_1 {}} sg13g2_inv_1 Y
+    omniarc::axes::output_axes $kinds $corner {sg13g2_inv_1 {}} sg13g2_inv_1 Y
 } -returnCodes error -result {OMNIARC-801 sg13g2_inv_1: no rated max_capacitance for pin Y}
 
 test build-1.8 {axes at a corner without a slew factor fail} -body {
-    omniarc::axes::output_axes $header [omniarc::corner::parse tt_0p45V_m40C] {sg13g2_inv_1 {Y 0.08}} \
+    omniarc::axes::output_axes $kinds [omniarc::corner::parse tt_0p45V_m40C] {sg13g2_inv_1 {Y 0.08}} \
         sg13g2_inv_1 Y
 } -returnCodes error -match glob -result {OMNIARC-407 *}
 
@@ -160,7 +168,8 @@ set prepared  [omniarc::build::prepare_cells $corner {sg13g2_inv_1 sg13g2_nand2_
 set inverter  [dict get $prepared sg13g2_inv_1]
 set nand2     [dict get $prepared sg13g2_nand2_1]
 set loop_axes [dict create Y [dict create slews {0.05 0.2 0.8} loads {0.005 0.05}]]
-set kit_axes  [dict create Y [omniarc::axes::output_axes [omniarc::liberty_read::header $kit_typlib] \
+set kit_axes  [dict create Y [omniarc::axes::output_axes \
+                   [omniarc::axes::studied [file join $top_dir config axes.tcl] [omniarc::axes::config_cells]] \
                    $corner [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_nand2_1 Y]]
 set jobs [list \
     [omniarc::build::job inv/tables [file join $scratch runs inv] \

@@ -17,7 +17,8 @@ file delete -force $scratch
 # The table point at the first slew and load, as liberty_cell uses it.
 set prepared [omniarc::build::prepare_cells $corner {sg13g2_inv_1} $scratch]
 set inverter [dict get $prepared sg13g2_inv_1]
-set axes     [omniarc::axes::output_axes [omniarc::liberty_read::header $kit_typlib] $corner \
+set studied  [omniarc::axes::studied [file join $top_dir config axes.tcl] [omniarc::axes::config_cells]]
+set axes     [omniarc::axes::output_axes $studied $corner \
                   [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_inv_1 Y]
 set slew     [lindex [dict get $axes slews] 0]
 set load     [lindex [dict get $axes loads] 0]
