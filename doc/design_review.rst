@@ -4,7 +4,7 @@ Design review table
 1 Purpose
 ---------
 
-This table follows each finding of the design review of the architecture, and each case of the second review of the plan, to the part of omniarc-scan that answers it. A finding whose part is not built yet says so, and its case stands in signoff/pending under the key given in the last column.
+This table follows each finding of the design review of the architecture, each case of the second review of the plan, and each finding of the second round of the design review, to the part of omniarc-scan that answers it. A finding whose part is not built yet says so, and its case stands in signoff/pending under the key given in the last column.
 
 2 Findings of the design review
 -------------------------------
@@ -111,7 +111,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 2
      - A lowest supply found with ideal input levels can pass cells that fail when driven by the degraded levels of other cells.
      - The DC test of the lowest-supply search drives inputs with the worst high and low output levels of the library at that supply, repeated until the levels converge, and every output must stay within 10 % of its rail.
-     - Not built yet. The rule stands in doc/method.md, section 13, and the case is listed as spec:review2:input-levels.
+     - Not built yet. The rule stands in the omniarc-scan method, section 12, and the case is listed as spec:review2:input-levels.
    * - 3
      - No single pull resistor times the disable arc from 1.20 V down to 0.20 V.
      - The pull is sized for each corner and data value from the driver's measured on-current, the driven output must be within 1 % of its rail before the disable edge, and the pull used is recorded.
@@ -119,4 +119,49 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 4
      - Scaled delays near zero cannot meet 5 % or 2 ps when half the ramp is far larger than the delay.
      - `scale` simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others under the same bound.
-     - Not built yet. The rule stands in doc/method.md, section 13, and the case is listed as spec:review2:scale-small-delays.
+     - Not built yet. The rule stands in the omniarc-scan method, section 12, and the case is listed as spec:review2:scale-small-delays.
+
+4 Findings of the second round
+------------------------------
+
+The second round of the design review, after the first release, gave six findings, R15 to R20. The table gives each with what was built, and the test, run or pending key that covers it. A finding whose part is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test, run or pending key
+   * - R15
+     - high
+     - Axes studied at tt_1p20V_25C alone can miss at the grid's bottom, where the 2 ps floor vanishes and delays cross zero inside a slew interval, and points added at every corner alike had no limit.
+     - The study at tt_1p20V_25C is built with the cap of 20 points an axis, and a study that needs more fails and names the group. The study at tt_0p40V_m40C and at each temperature's bottom comes with the grid and is not built yet.
+     - tests/axes.test (the cap on either axis), reports/axes.md, spec:review:R15
+   * - R16
+     - high
+     - A scaled configuration of sg13g2_nand2_1 alone has no inverter for the mapping, and a slew factor from a one-cell library gives other axes than the release.
+     - The scaled configuration is to list sg13g2_inv_1 and sg13g2_nand2_1, with factors fixed in config/grid.tcl. Not built yet.
+     - spec:config:omniarc-scaled
+   * - R17
+     - wrong
+     - The reviewer costed studied axes at 0.73 of the first release's points.
+     - No change. The studied axes hold 9 x 10 combinational and 12 x 14 enable points against 13 x 15 and 17 x 43, and the cost of one library is measured.
+     - reports/axes.md, reports/performance.md
+   * - R18
+     - medium
+     - In the 1-to-Z disable of sg13g2_ebufn_2 the supply feeds the pull through the driver, and that energy would be charged to TE_B.
+     - The pull sits on its own source, vpull, in every tables deck. Internal power, which is to leave its energy out, is not built yet.
+     - spec:step:power
+   * - R19
+     - medium
+     - At 0.22 V and 125 C the two static states around an edge leak very differently, so one leakage figure over the window can exceed the internal energy.
+     - The static current is to be measured before the edge and after the output settles and subtracted on each side of the 50 % crossing. Not built yet.
+     - spec:step:power
+   * - R20
+     - medium
+     - The project's own probes compared tables with direct runs between grid points, which `signoff` arcs judges.
+     - The probes and `omniarc-scan between` are gone, and the axis study places the points.
+     - reports/axes.md, `signoff` arcs in signoff/omniarc.toml

@@ -552,12 +552,7 @@ proc omniarc::axes::try_slew {state dense_slews s outside row_excess order limit
         }
         dict set changed $t $rows
     }
-    set new_excess [lrepeat [expr {$last - $first + 1}] 0.0]
-    foreach t [lsort -integer [dict keys $changed]] {
-        set new_excess [lmap sum $new_excess row [dict get $changed $t] {expr {$sum + [excess $row]}}]
-    }
-    set row_excess [lreplace $row_excess $first $last {*}$new_excess]
-    return [list $worst [tcl::mathop::+ 0.0 {*}$row_excess]]
+    return [list $worst [summed_excess $row_excess $first $last $changed]]
 }
 
 # The same for the dense load of index e, column by column.
@@ -588,12 +583,17 @@ proc omniarc::axes::try_load {state dense_loads e outside column_excess order li
         }
         dict set changed $t $ratios
     }
+    return [list $worst [summed_excess $column_excess $first $last $changed]]
+}
+
+# Summed excess over every row or column, with those from first to last
+# taken from the changed ratios of every table.
+proc omniarc::axes::summed_excess {previous first last changed} {
     set new_excess [lrepeat [expr {$last - $first + 1}] 0.0]
     foreach t [lsort -integer [dict keys $changed]] {
-        set new_excess [lmap sum $new_excess column [dict get $changed $t] {expr {$sum + [excess $column]}}]
+        set new_excess [lmap sum $new_excess line [dict get $changed $t] {expr {$sum + [excess $line]}}]
     }
-    set column_excess [lreplace $column_excess $first $last {*}$new_excess]
-    return [list $worst [tcl::mathop::+ 0.0 {*}$column_excess]]
+    return [tcl::mathop::+ 0.0 {*}[lreplace $previous $first $last {*}$new_excess]]
 }
 
 # The state with the dense slew or load of index added.

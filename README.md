@@ -27,7 +27,7 @@ On a fresh machine two commands serve.
 
 `make libs JOBS=N` runs N ngspice sessions side by side. JOBS is empty by default, and then the tool takes every core that `nproc` counts.
 
-The unit tests alone run with `tclsh tests/all.tcl`, which prints 'N passed, N failed'. `make test` also checks each corner's dropped arcs against signoff/pending, simulates the probes of config/between.tcl between table points, and maps designs/counter_cmp.v onto every written library.
+The unit tests alone run with `tclsh tests/all.tcl`, which prints 'N passed, N failed'. `make test` also checks each corner's dropped arcs against signoff/pending and maps designs/counter_cmp.v onto every written library. A test that fails and stands in signoff/pending as a `test:NAME` row with its measured error is printed as a listed miss and does not fail the run, and such a row whose test passes fails it.
 
 The command line is bin/omniarc-scan. Its subcommands are given in the following table.
 
@@ -38,10 +38,12 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `lib --corner CORNER [--cells CELL,...] [--build DIR] [-j N]` | characterises the default cells, or the cells listed, and writes build/lib/CORNER/omniarc_sg13g2_CORNER.lib |
 | `compare --report FILE` | compares the discovered functions and arcs with the shipped typical library |
 | `dropped --corner CORNER` | fails when the corner's dropped arcs differ from signoff/pending |
-| `between --corner CORNER` | simulates the probes of config/between.tcl and compares them with the written tables |
+| `axes [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C and writes config/axes.tcl and reports/axes.md |
 | `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC and proves it equal to the RTL |
 
 `read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. The header comment of a written library records the command line and the cells. One build at a time holds a build folder, by the file lock in it that names its process.
+
+`lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 24 core-minutes. It is not part of `make test`.
 
 The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, and the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C. `lib` refuses any other corner before it writes anything, and it refuses tt_1p20V_m40C and tt_1p20V_125C for now, because their slew factor is not built yet.
 

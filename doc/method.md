@@ -31,7 +31,9 @@ After discovery, `omniarc-scan compare` opens the shipped typical library and co
 
 ## 4 Simulation
 
-One ngspice session serves one cell at one corner for confirmation, and one unit of one cell for tables, where a unit is one vector, or the pair of data vectors that an enable point times together. A tables session holding all six vectors of sg13g2_mux2_1 set the length of the whole build, while loading the models costs about 0.3 s a session, so the tables are split to share the cores, three-state units first. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by twelve fields.
+One ngspice session serves one cell at one corner for confirmation, and one unit of one cell for tables, where a unit is one vector, or the pair of data vectors that an enable point times. A tables session holding all six vectors of sg13g2_mux2_1 set the length of the whole build, while loading the models costs about 0.3 s a session, so the tables are split to share the cores, three-state units first. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by twelve fields.
+
+A deck saves only the vectors that its measures read, which are every input with its source current, every output, and the current of a source that drives or pulls an output. Each point destroys its plots after its line is printed, so a session's memory no longer grows with its points. The first release's tables deck of sg13g2_mux2_1 A0 to X, 195 points, was run under `/usr/bin/time` as it was, with the save line, and with the plots destroyed as well. The three runs took 21.6 s, 19.1 s and 19.1 s, peaked at 56 MB, 24 MB and 21 MB, and printed the same values.
 
 An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so the full swing takes s / 0.6. Each point drives the related input up and then down, with the side inputs held, and measures both output edges. Delay runs from 50 % of the input to 50 % of the output, and transition from 20 % to 80 % of the output, as the shipped header gives with a slew derate of 1.
 
@@ -39,11 +41,11 @@ The window after each input ramp is four times the previous point's delay plus t
 
 The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so the step grows across a fast output edge. The decks therefore set `.option chgtol=1e-20 trtol=1` and a maximum step of one twentieth of the ramp plus window. tests/step.test compares one point of sg13g2_nand3b_1 B to Y with a run at a 0.2 ps maximum step and holds delay and transition within 1 %.
 
-A point fails when it prints an error or a failed measure inside its block, leaves out a field, prints a value that is not a number, or does not settle. A failed point stops the build with its key, and is never given a default.
+A point fails when it prints an error or a failed measure inside its block, leaves out a field, prints a value that is not a number, or does not settle. A failed point stops the build with its key, and is never given a default. A build prints one line to standard error as each session ends, with the corner, cell, unit, sessions done of all, points and seconds.
 
 ## 5 Cache
 
-Session results are kept in build/cache/ under the SHA-256 of the deck text, the ngspice version line, the written netlist, every model file that cornerMOSlv.lib reads, the .spiceinit and the OSDI binaries that it loads. Only the printed result and error lines are kept. A change of any of these inputs misses the cache.
+Session results are kept in build/cache/ under the SHA-256 of the deck text, the ngspice version line, the written netlist, every model file that cornerMOSlv.lib reads, the .spiceinit and the OSDI binaries that it loads. Only the printed result and error lines are kept. A change of any of these inputs misses the cache. A session is cached only when ngspice exited without an error and every point block parsed, with its result line of numbers and its end line, and no error line stood in the output. Each entry has the SHA-256 digest of its content beside it. An entry that does not match its digest, or has none, is named on standard error and simulated again, never used.
 
 ## 6 Confirmation
 
@@ -53,21 +55,27 @@ At a corner that is not the kit's, a vector that fails confirmation drops every 
 
 ## 7 Table axes
 
-The slew axis is the index_1 of the shipped template TIMING_DELAY_7x7ds1 times the corner's slew factor, which is 1 at the kit's corners. The load axis of an output is the template's index_2 scaled so that its last point is the rated max_capacitance of that pin in the shipped typical library. Both axes keep every shipped point. A `signoff run signoff/omniarc.toml` on a library with the shipped 7-point axes, made before the project's first commit, found entries between points 9 % to 11 % off at small loads and 38 % off in the slowest slew interval of sg13g2_buf_8. Every interval therefore gains its midpoint, and the first load interval is cut in quarters, because there delay bends most while the output still switches during the input ramp. The axes hold 13 slews and 15 loads. An enable arc bends harder still at small loads. At the slowest slews the enable delay of sg13g2_ebufn_2 crosses zero within the first shipped load interval, where quarter points left direct runs halfway between them far outside the allowed 2 ps. The load axis of an enable arc therefore cuts that interval in 32 parts, and its slew axis cuts the two slowest intervals in quarters, so that an enable table holds 17 slews and 43 loads. `omniarc-scan between` (section 12) holds such places to the bound. Each distinct pair of axes gets its own template, named from the shipped one that it refines.
+Each template kind has one slew axis and one load axis, chosen by the axis study `omniarc-scan axes` and committed in config/axes.tcl. The kinds are the combinational kind, which serves combinational and three_state_disable groups, and the enable kind, which serves three_state_enable groups. The slew axis of a corner is the studied axis times the corner's slew factor, which is 1 at the kit's corners. The load axis of an output is the studied fractions times the rated max_capacitance of that pin in the shipped typical library. Each distinct pair of axes gets its own template, named from the shipped TIMING_DELAY_7x7ds1 that it refines.
+
+The study simulates every timing group of the eight cells at tt_1p20V_25C on a dense grid. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. An axis holds at most 20 points, and a study that needs more fails and names the group. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 9 slews and 10 loads with a worst ratio of 0.799, and the enable axes 12 slews and 14 loads with a worst ratio of 0.795. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.360 of it.
+
+config/axes.tcl records the SHA-256 digest of the deck templates and the default cell list that the study used. `lib` refuses axes whose digest differs from the present one, so a change of the decks or the cells calls for a new study. The study replaces the fixed list of probes between grid points of the first release, because judging entries between points against direct runs is what `signoff` arcs does. tests/study.test holds the ratio that the study computes at one dense point of sg13g2_inv_1 to a hand calculation from the four simulated corners around it.
 
 The default group of several vectors holds the largest delay and the largest transition of its vectors, each taken on its own. Taking the transition of the vector whose delay wins made the tables of sg13g2_xnor2_1 jump where that vector changes, so that no interpolation could follow them.
 
 ## 8 Pin capacitance
 
-The pin capacitance is the charge that the input source delivers over each edge, from the start of the ramp to the end of its window, divided by the supply. It is measured at the first slew and first load of every sensitising side state of the pin, for the rising and the falling edge. rise_capacitance and fall_capacitance are the means over the side states, capacitance is their mean, and the ranges hold the extremes. Charge taken over the ramp alone read 26 % low on sg13g2_nand3b_1 A_N and sg13g2_buf_8 A in that same run, because the internal node keeps pulling charge through the gate after a 31 ps ramp. tests/pincap.test compares the pin capacitance of sg13g2_inv_1 A with a constant-current charge of the same pin.
+The pin capacitance is the charge that the input source delivers over each edge, divided by the supply. The charge is taken from the start of the ramp to the end of the window that follows it, which is the point's window of section 4, four times the previous point's delay plus transition. It is measured at the first slew and first load of every sensitising side state of the pin, for the rising and the falling edge, with no pull on any output. rise_capacitance and fall_capacitance are the means over the side states, capacitance is their mean, and the ranges hold the extremes. Charge taken over the ramp alone read 26 % low on sg13g2_nand3b_1 A_N and sg13g2_buf_8 A in a `signoff` run before the project's first commit, because the internal node keeps pulling charge through the gate after a 31 ps ramp. tests/pincap.test compares the pin capacitance of sg13g2_inv_1 A with a constant-current charge of the same pin.
+
+The enable pin of a three-state cell takes its samples from the enable point of section 9, whose two transients each enable and then disable the driver with only the load on the output. A disable point gives no sample, because its pull keeps moving the output through the window, and the Miller charge that follows made the top of the TE_B rise_capacitance range of the first release grow with the window.
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times both enable edges in one transient. The output starts precharged to 0 V through the switch with the driver off, the switch opens, and the enable edge with the data that drives 1 is timed to 50 % of the output. The enable then turns off, the data changes, the switch precharges the output to the supply for one window while the inner nodes of the driver settle, and the enable edge with the data that drives 0 is timed the same way. No resistive pull is on during an enable point. The switch stands in for .ic, which sets one level for a whole session, and has an off resistance of 1e15 Ohm.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens during the ramp before the edge, and the output is then held only by its load. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %.
 
 The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
 
-The capacitance of a three-state output is taken with the output driven straight from a ramp source and the enable holding the driver off, in every data state, as charge over swing. It is written on the output pin.
+The capacitance of a three-state output is taken with the output driven straight from a ramp source at the first slew and the enable holding the driver off, in every data state, as charge over swing. Each edge has its own transient from the operating point at its starting rail, and the charge is taken from the start of the ramp to 20 ramps after its end. It is written on the output pin. tests/three_state.test compares each data state and edge with a constant-current charge that starts from `.ic` at the same settled state, at 2 %. Two of the four cases miss and stand in signoff/pending as listed test misses. In each, an inner node of the off driver is joined to the output through a device that is on, and it keeps drawing charge after the output has reached its rail. The window of 20 ramps counts that charge, and the constant-current run, which stops at the rail, does not.
 
 ## 10 Liberty
 
@@ -77,11 +85,7 @@ The writer copies units, thresholds and the slew derate from the shipped typical
 
 `omniarc-scan map --lib FILE` maps designs/counter_cmp.v, a 4-bit counter with an equality comparator, onto a written library with Yosys and ABC. Flip-flops stay Yosys's own cells, every other cell of the result must be a library cell, and the mapped netlist is proved equal to the RTL with equiv_induct, with the cells read from the same Liberty file. `make test` runs it on every library in build/lib/.
 
-## 12 Between points
-
-`signoff` compares each table at one point between grid points, so the project holds a fixed list of further places to the same bound of 5 % or 2 ps. config/between.tcl lists them, each halfway between the present axis points in both axes, where a table was once found to bend. `omniarc-scan between --corner CORNER` simulates each directly with the decks of section 4, takes the group's value as the library does, and compares it with the bilinear interpolation of the written table. A probe that misses the bound, lies on a grid point or outside the grid, or whose group is missing fails the command, and `make test` runs it for every corner. It reads only libraries whose header names omniarc-scan as their generator, never a shipped one.
-
-## 13 Rules for parts not built yet
+## 12 Rules for parts not built yet
 
 Two cases of the second review concern parts that are not built yet, and their rules are fixed here so that those parts start from them. Both stand in signoff/pending until they are built.
 
