@@ -43,7 +43,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 
 `read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. The header comment of a written library records the command line and the cells. One build at a time holds a build folder, by the file lock in it that names its process.
 
-`lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 24 core-minutes. It is not part of `make test`.
+`lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 20 core-minutes, as reports/axes.md gives for the run that made the committed axes. It is not part of `make test`.
 
 The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, and the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C. `lib` refuses any other corner before it writes anything, and it refuses tt_1p20V_m40C and tt_1p20V_125C for now, because their slew factor is not built yet.
 
