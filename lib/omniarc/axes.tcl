@@ -1149,12 +1149,4 @@ proc omniarc::axes::commit {top_dir} {
     return $commit
 }
 
-proc omniarc::axes::write_file {path text} {
-    set temporary $path.[pid]
-    set handle [open $temporary w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $temporary $path
-}
-
 

@@ -36,7 +36,7 @@ namespace eval omniarc::liberty_read {
 #   {a KEY VALUE}            simple attribute
 #   {c KEY ARGS}             complex attribute
 #   {g TYPE ARGS ITEMS}      group
-proc omniarc::liberty_read::parse {path {keep {}}} {
+proc omniarc::liberty_read::parse {path} {
     variable token_re
     variable dropped
     if {![file readable $path]} {
@@ -50,8 +50,7 @@ proc omniarc::liberty_read::parse {path {keep {}}} {
     set tokens [regexp -all -inline -- $token_re $text]
     set tokens [lsearch -all -inline -not -regexp $tokens {^(/\*|\\)}]
 
-    set state [dict create path $path text $text tokens $tokens \
-                   dropped [lmap name $dropped {if {$name in $keep} continue; set name}]]
+    set state [dict create path $path text $text tokens $tokens dropped $dropped]
     set position 0
     set count [llength $tokens]
     set items [ParseItems $state position 0]
@@ -182,8 +181,8 @@ proc omniarc::liberty_read::Fail {state position number message} {
 # Tree access
 # ------------------------------------------------------------------------------
 
-proc omniarc::liberty_read::library {path {keep {}}} {
-    foreach item [parse $path $keep] {
+proc omniarc::liberty_read::library {path} {
+    foreach item [parse $path] {
         if {[lindex $item 0] eq "g" && [lindex $item 1] eq "library"} {
             return $item
         }

@@ -326,15 +326,7 @@ proc omniarc::liberty_write::text {library} {
     return [join $lines \n]\n
 }
 
-# The text goes to a temporary file beside the library and is renamed into
-# place, so that a reader never sees half a library.
 proc omniarc::liberty_write::write {library path} {
-    set content [text $library]
-    file mkdir [file dirname $path]
-    set temporary $path.[pid]
-    set channel [open $temporary w]
-    puts -nonewline $channel $content
-    close $channel
-    file rename -force $temporary $path
+    omniarc::write_file $path [text $library]
     return $path
 }

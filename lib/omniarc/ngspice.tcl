@@ -131,19 +131,9 @@ proc omniarc::ngspice::cache_get {cache_dir key {id ""}} {
 # The digest is written after the entry, in the form that sha256sum -c reads.
 proc omniarc::ngspice::cache_put {cache_dir key lines} {
     set path [cache_path $cache_dir $key]
-    file mkdir [file dirname $path]
-    set temporary $path.[pid]
-    set handle [open $temporary w]
-    puts $handle [join $lines \n]
-    close $handle
-    set hash [lindex [file_hashes [list $temporary]] 0]
-    file rename -force $temporary $path
-
-    set digest [digest_path $cache_dir $key]
-    set handle [open $digest.[pid] w]
-    puts $handle "$hash  [file tail $path]"
-    close $handle
-    file rename -force $digest.[pid] $digest
+    omniarc::write_file $path [join $lines \n]\n
+    set hash [lindex [file_hashes [list $path]] 0]
+    omniarc::write_file [digest_path $cache_dir $key] "$hash  [file tail $path]\n"
 }
 
 # A session is cached only when every point parsed: no orphan or failure

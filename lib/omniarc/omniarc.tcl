@@ -7,6 +7,17 @@ namespace eval omniarc {
     variable top_dir     [file dirname [file dirname $library_dir]]
 }
 
+# A file is written beside its place and renamed into it, so that a reader
+# never sees half of it.
+proc omniarc::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid]
+    set handle [open $temporary w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $temporary $path
+}
+
 foreach step {
     spice ccc switch boolean arcs corner axes deck ngspice jobs measure confirm
     liberty_read liberty_write lef build compare mapping
