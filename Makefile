@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------------------
 
 # JOBS is the number of ngspice sessions side by side; left empty, the
-# tool runs one a core.
+# tool runs one a core. tt_1p20V_25C comes first, because the slew factor
+# of the corners off the kit is measured against its library.
 TCLSH   ?= tclsh
 JOBS    ?=
-CORNERS := tt_1p20V_25C
+CORNERS := tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C
 
 .PHONY: libs axes dropped mapping test unit signoff pending clean
 

@@ -28,8 +28,8 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R2
      - high
      - One slew axis for every corner would need about 26 points to cover 850 us transitions at 0.22 V.
-     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. The factor of other corners is not built yet and omniarc::corner::slew_factor refuses them.
-     - tests/corner.test (factor 1 at the kit's corners, refusal elsewhere), spec:step:slew-factor
+     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. At other corners the build measures it against the library of tt_1p20V_25C (the omniarc-scan method, section 11). The check at the grid's bottom comes with the grid.
+     - tests/factor.test (factor and hand calculation at tt_1p20V_m40C and tt_1p20V_125C), tests/corner.test, spec:step:slew-factor-test
    * - R3
      - high
      - Logarithmic interpolation met negative delays, and a stop time was taken from a negative delay.
@@ -111,7 +111,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 2
      - A lowest supply found with ideal input levels can pass cells that fail when driven by the degraded levels of other cells.
      - The DC test of the lowest-supply search drives inputs with the worst high and low output levels of the library at that supply, repeated until the levels converge, and every output must stay within 10 % of its rail.
-     - Not built yet. The rule stands in the omniarc-scan method, section 12, and the case is listed as spec:review2:input-levels.
+     - Not built yet. The rule stands in the omniarc-scan method, section 14, and the case is listed as spec:review2:input-levels.
    * - 3
      - No single pull resistor times the disable arc from 1.20 V down to 0.20 V.
      - The pull is sized for each corner and data value from the driver's measured on-current, the driven output must be within 1 % of its rail before the disable edge, and the pull used is recorded.
@@ -119,7 +119,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 4
      - Scaled delays near zero cannot meet 5 % or 2 ps when half the ramp is far larger than the delay.
      - `scale` simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others under the same bound.
-     - Not built yet. The rule stands in the omniarc-scan method, section 12, and the case is listed as spec:review2:scale-small-delays.
+     - Not built yet. The rule stands in the omniarc-scan method, section 14, and the case is listed as spec:review2:scale-small-delays.
 
 4 Findings of the second round
 ------------------------------
@@ -153,13 +153,13 @@ The second round of the design review, after the first release, gave six finding
    * - R18
      - medium
      - In the 1-to-Z disable of sg13g2_ebufn_2 the supply feeds the pull through the driver, and that energy would be charged to TE_B.
-     - The pull sits on its own source, vpull, in every tables deck. Internal power, which is to leave its energy out, is not built yet.
-     - spec:step:power
+     - The pull sits on its own source, vpull, in every tables deck. The disabling energy of TE_B comes from the enable points, which have no pull, and the disable points give no energy (the omniarc-scan method, section 10).
+     - tests/power.test (the TE_B disabling energy of sg13g2_ebufn_2 against a separate deck)
    * - R19
      - medium
      - At 0.22 V and 125 C the two static states around an edge leak very differently, so one leakage figure over the window can exceed the internal energy.
-     - The static current is to be measured before the edge and after the output settles and subtracted on each side of the 50 % crossing. Not built yet.
-     - spec:step:power
+     - The static currents of the states before and after the edge are subtracted each on its own side of the output's 50 % crossing (the omniarc-scan method, section 10). They are the DC currents of the two states, because the current at the end of a window still carries the edge's tail. The test at the grid's bottom comes with the grid.
+     - tests/energy.test (unequal static currents in both orders), tests/power.test, spec:step:grid
    * - R20
      - medium
      - The project's own probes compared tables with direct runs between grid points, which `signoff` arcs judges.

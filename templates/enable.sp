@@ -19,6 +19,7 @@ while tries lt TRIES
   let t3    = t2 + window
   let t4    = t3 + RAMP
   let tstop = t4 + window
+  let tend  = tstop - 0.001 * window
   let tmax  = (RAMP + window) / 20
   let open  = t1 - RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
@@ -37,6 +38,12 @@ meas tran delay_first trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=H
 meas tran slew_first  trig v(OUTPUT) val=LOW rise=1 targ v(OUTPUT) val=HIGH rise=1
 meas tran on_first    integ i(vin_ENABLE) from=$&t1 to=$&t3
 meas tran off_first   integ i(vin_ENABLE) from=$&t3 to=$&tstop
+meas tran supply_on_first  integ i(vvdd) from=$&t1 to=$&t3
+meas tran supply_off_first integ i(vvdd) from=$&t3 to=$&tstop
+meas tran load_on_first    integ @cload_OUTPUT[i] from=$&t1 to=$&t3
+meas tran static_first     find i(vvdd) at=$&t1
+meas tran held_first       find i(vvdd) at=$&tend
+meas tran cross_first      when v(OUTPUT)=HALF rise=1
 let kept_tries   = tries
 let kept_settled = settled
 let kept_start   = level_start
@@ -45,6 +52,14 @@ let kept_delay   = delay_first
 let kept_slew    = slew_first
 let kept_on      = on_first
 let kept_off     = off_first
+let kept_supply_on  = supply_on_first
+let kept_supply_off = supply_off_first
+let kept_load_on    = load_on_first
+let kept_static     = static_first
+let kept_held       = held_first
+let kept_cross      = cross_first
+let kept_t3         = t3
+let kept_tstop      = tstop
 destroy all
 
 SECOND_SIDES
@@ -57,6 +72,7 @@ while tries lt TRIES
   let t3    = t2 + window
   let t4    = t3 + RAMP
   let tstop = t4 + window
+  let tend  = tstop - 0.001 * window
   let tmax  = (RAMP + window) / 20
   let open  = t1 - RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
@@ -76,9 +92,15 @@ meas tran delay_second trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=
 meas tran slew_second  trig v(OUTPUT) val=HIGH fall=1 targ v(OUTPUT) val=LOW fall=1
 meas tran on_second    integ i(vin_ENABLE) from=$&t1 to=$&t3
 meas tran off_second   integ i(vin_ENABLE) from=$&t3 to=$&tstop
+meas tran supply_on_second  integ i(vvdd) from=$&t1 to=$&t3
+meas tran supply_off_second integ i(vvdd) from=$&t3 to=$&tstop
+meas tran load_on_second    integ @cload_OUTPUT[i] from=$&t1 to=$&t3
+meas tran static_second     find i(vvdd) at=$&t1
+meas tran held_second       find i(vvdd) at=$&tend
+meas tran cross_second      when v(OUTPUT)=HALF fall=1
 let settled = settled and kept_settled
 let tries   = tries + kept_tries
-echo omniarc point KEY $&tries $&settled $&window $&kept_start $&kept_level $&level_start $&level_second $&kept_delay $&delay_second $&kept_slew $&slew_second $&kept_on $&kept_off $&on_second $&off_second
+echo omniarc point KEY $&tries $&settled $&window $&kept_start $&kept_level $&level_start $&level_second $&kept_delay $&delay_second $&kept_slew $&slew_second $&kept_on $&kept_off $&on_second $&off_second $&t1 $&kept_supply_on $&kept_supply_off $&kept_load_on $&kept_static $&kept_held $&kept_cross $&kept_t3 $&kept_tstop $&supply_on_second $&supply_off_second $&load_on_second $&static_second $&held_second $&cross_second $&t3 $&tstop
 let first  = kept_delay   * (kept_delay   gt 0) + kept_slew
 let second = delay_second * (delay_second gt 0) + slew_second
 let window = 4 * (first * (first ge second) + second * (second gt first))

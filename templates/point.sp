@@ -32,7 +32,13 @@ meas tran slew_first   trig v(OUTPUT) val=FIRST_FROM FIRST_EDGE=1 targ v(OUTPUT)
 meas tran slew_second  trig v(OUTPUT) val=SECOND_FROM SECOND_EDGE=1 targ v(OUTPUT) val=SECOND_TO SECOND_EDGE=1
 meas tran charge_first  integ i(vin_INPUT) from=$&t1 to=$&t3
 meas tran charge_second integ i(vin_INPUT) from=$&t3 to=$&tstop
-echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_first $&level_end $&delay_first $&delay_second $&slew_first $&slew_second $&charge_first $&charge_second
+meas tran supply_first  integ i(vvdd) from=$&t1 to=$&t3
+meas tran supply_second integ i(vvdd) from=$&t3 to=$&tstop
+meas tran load_first    integ @cload_OUTPUT[i] from=$&t1 to=$&t3
+meas tran load_second   integ @cload_OUTPUT[i] from=$&t3 to=$&tstop
+meas tran cross_first   when v(OUTPUT)=HALF FIRST_EDGE=1
+meas tran cross_second  when v(OUTPUT)=HALF SECOND_EDGE=1
+echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_first $&level_end $&delay_first $&delay_second $&slew_first $&slew_second $&charge_first $&charge_second $&supply_first $&supply_second $&load_first $&load_second $&cross_first $&cross_second $&t1 $&t3 $&tstop
 let first  = delay_first  * (delay_first  gt 0) + slew_first
 let second = delay_second * (delay_second gt 0) + slew_second
 let window = 4 * (first * (first ge second) + second * (second gt first))

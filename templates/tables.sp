@@ -44,6 +44,14 @@ let kept_delay = 0
 let kept_slew = 0
 let kept_on = 0
 let kept_off = 0
+let kept_supply_on = 0
+let kept_supply_off = 0
+let kept_load_on = 0
+let kept_static = 0
+let kept_held = 0
+let kept_cross = 0
+let kept_t3 = 0
+let kept_tstop = 0
 POINTS
 .endc
 .end

@@ -10,8 +10,9 @@ file delete -force $scratch
 
 # Printed values in field order: tries, settled, window, three levels, two
 # delays, two transitions and two charges.
-set falling {0 1 1E-09 1.2 0.0 1.2 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15}
-set rising  {0 1 1E-09 0.0 1.2 0.0 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15}
+set energy  {-2.1E-15 -3.9E-14 0 3.4E-14 1.4E-10 1.2E-09 1.0E-10 1.1E-09 2.1E-09}
+set falling [concat {0 1 1E-09 1.2 0.0 1.2 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15} $energy]
+set rising  [concat {0 1 1E-09 0.0 1.2 0.0 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15} $energy]
 
 proc points_of {key values} {
     dict create $key [dict create values $values failures {} ended 1]
@@ -42,20 +43,20 @@ set kinds [dict create \
     enable        [dict create slews {0.1 0.4}     loads {0.125 1}]]
 
 test build-1.4 {axes scale the load fractions to the rated maximum of the output} -body {
-    set axes [omniarc::axes::output_axes $kinds $corner {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y]
+    set axes [omniarc::axes::output_axes $kinds 1.0 {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y]
     list [rounded [dict get $axes slews]] [rounded [dict get $axes loads]] \
          [rounded [dict get $axes enable_slews]] [rounded [dict get $axes enable_loads]]
 } -result {{0.1 0.2 0.4} {0.02 0.04 0.08} {0.1 0.4} {0.01 0.08}}
 
 test build-1.5 {axes of a smaller rated load shrink the loads} -body {
-    rounded [dict get [omniarc::axes::output_axes $kinds $corner {sg13g2_inv_1 {Y 0.02}} sg13g2_inv_1 Y] loads]
+    rounded [dict get [omniarc::axes::output_axes $kinds 1.0 {sg13g2_inv_1 {Y 0.02}} sg13g2_inv_1 Y] loads]
 } -result {0.005 0.01 0.02}
 
 test build-1.6 {studied axes of buf_8 keep every shipped slew and end at the rated load} -body {
     set kit_header [omniarc::liberty_read::header $kit_typlib]
     set rated      [omniarc::liberty_read::max_capacitance $kit_typlib]
     set studied    [omniarc::axes::studied [file join $top_dir config axes.tcl] [omniarc::axes::config_cells]]
-    set axes       [omniarc::axes::output_axes $studied $corner $rated sg13g2_buf_8 X]
+    set axes       [omniarc::axes::output_axes $studied 1.0 $rated sg13g2_buf_8 X]
     set shipped    [dict get $kit_header templates TIMING_DELAY_7x7ds1 index_1]
     set kept {}
     foreach key {slews enable_slews} {
@@ -68,13 +69,21 @@ test build-1.6 {studied axes of buf_8 keep every shipped slew and end at the rat
 } -result {1 1}
 
 test build-1.7 {an output without a rated load fails} -body {
-    omniarc::axes::output_axes $kinds $corner {sg13g2_inv_1 {}} sg13g2_inv_1 Y
+    omniarc::axes::output_axes $kinds 1.0 {sg13g2_inv_1 {}} sg13g2_inv_1 Y
 } -returnCodes error -result {OMNIARC-801 sg13g2_inv_1: no rated max_capacitance for pin Y}
 
-test build-1.8 {axes at a corner without a slew factor fail} -body {
-    omniarc::axes::output_axes $kinds [omniarc::corner::parse tt_0p45V_m40C] {sg13g2_inv_1 {Y 0.08}} \
-        sg13g2_inv_1 Y
-} -returnCodes error -match glob -result {OMNIARC-407 *}
+test build-1.8 {a slew factor that is not a positive number fails} -body {
+    lmap factor {0 -1.5 abc {}} {
+        catch {omniarc::axes::output_axes $kinds $factor {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y} message
+        lindex $message 0
+    }
+} -result {OMNIARC-816 OMNIARC-816 OMNIARC-816 OMNIARC-816}
+
+test build-1.9 {the slew factor scales only the slews} -body {
+    set axes [omniarc::axes::output_axes $kinds 1.5 {sg13g2_inv_1 {Y 0.08}} sg13g2_inv_1 Y]
+    list [rounded [dict get $axes slews]] [rounded [dict get $axes loads]] \
+         [rounded [dict get $axes enable_slews]]
+} -result {{0.15 0.3 0.6} {0.02 0.04 0.08} {0.15 0.6}}
 
 # ------------------------------------------------------------------------------
 # Confirmation of one vector
@@ -170,7 +179,7 @@ set nand2     [dict get $prepared sg13g2_nand2_1]
 set loop_axes [dict create Y [dict create slews {0.05 0.2 0.8} loads {0.005 0.05}]]
 set kit_axes  [dict create Y [omniarc::axes::output_axes \
                    [omniarc::axes::studied [file join $top_dir config axes.tcl] [omniarc::axes::config_cells]] \
-                   $corner [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_nand2_1 Y]]
+                   1.0 [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_nand2_1 Y]]
 set jobs [list \
     [omniarc::build::job inv/tables [file join $scratch runs inv] \
          [omniarc::deck::table_deck sg13g2_inv_1 $inverter $corner $loop_axes {A.Y.v0 1e-9}] \

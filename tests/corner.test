@@ -120,7 +120,7 @@ test corner-3.4 {lookup of a garbled name fails as garbled} -body {
     omniarc::corner::lookup tt_1p2V_25C
 } -returnCodes error -match glob -result {OMNIARC-401 corner tt_1p2V_25C:*}
 
-test corner-3.5 {the two locked temperatures wait for their slew factor} -body {
+test corner-3.5 {the two locked temperatures take a measured slew factor, not the kit's} -body {
     lmap name {tt_1p20V_m40C tt_1p20V_125C} {
         catch {omniarc::corner::slew_factor [omniarc::corner::lookup $name]} message
         lindex $message 0
@@ -149,12 +149,12 @@ test corner-4.1 {a library of an undefined corner is refused and writes nothing}
     file delete -force $scratch
 } -result {{OMNIARC-408 0 0 0 0 0} {OMNIARC-408 0 0 0 0 0} {OMNIARC-408 0 0 0 0 0}}
 
-test corner-4.2 {a library of a locked corner is refused for its slew factor and writes nothing} -body {
+test corner-4.2 {a library off the kit without the reference library is refused and writes nothing} -body {
     set build [file join $scratch locked]
     catch {omniarc::build::library tt_1p20V_125C {sg13g2_inv_1} $build 1 test} message
-    list $message {*}[written $build tt_1p20V_125C] [file exists $build]
+    list [string map [list $build BUILD] $message] {*}[written $build tt_1p20V_125C] [file exists $build]
 } -cleanup {
     file delete -force $scratch
-} -result {{OMNIARC-407 corner tt_1p20V_125C: slew factor below 1.20 V is not built yet} 0 0 0 0 0}
+} -result {{OMNIARC-411 reference library missing: BUILD/lib/tt_1p20V_25C/omniarc_sg13g2_tt_1p20V_25C.lib; build tt_1p20V_25C first} 0 0 0 0 0}
 
 cleanupTests

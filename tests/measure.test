@@ -5,8 +5,10 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Printed values in field order: tries, settled, window, three levels, two
-# delays, two transitions and two charges.
-set good {0 1 1E-09 1.2 5.6E-08 1.2 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15}
+# delays, two transitions, two input charges, two supply charges, two load
+# charges, two output crossings and the window's three times.
+set good {0 1 1E-09 1.2 5.6E-08 1.2 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15
+          -2.1E-15 -3.9E-14 0 3.4E-14 1.4E-10 1.2E-09 1.0E-10 1.1E-09 2.1E-09}
 
 proc points_of {args} {
     set points [dict create]
@@ -34,7 +36,8 @@ test measure-1.1 {well-formed point is accepted field by field} -body {
     set point [omniarc::measure::point k [points_of k $good]]
     list [dict keys $point] [dict get $point delay_second] [dict get $point charge_first]
 } -result {{tries settled window level_start level_first level_end delay_first delay_second\
-            slew_first slew_second charge_first charge_second} 4.4E-11 -4.8E-15}
+            slew_first slew_second charge_first charge_second supply_first supply_second\
+            load_first load_second cross_first cross_second t1 t3 tstop} 4.4E-11 -4.8E-15}
 
 test measure-1.2 {a failure line in the block fails the point} -body {
     set points [points_of k $good]
@@ -48,13 +51,13 @@ test measure-1.3 {a block that did not end fails} -body {
     omniarc::measure::point k $points
 } -returnCodes error -result {OMNIARC-703 point k: block did not end}
 
-test measure-1.4 {11 values instead of 12 fail} -body {
+test measure-1.4 {20 values instead of 21 fail} -body {
     omniarc::measure::point k [points_of k [lrange $good 0 end-1]]
-} -returnCodes error -result {OMNIARC-704 point k: 11 values printed, 12 expected}
+} -returnCodes error -result {OMNIARC-704 point k: 20 values printed, 21 expected}
 
-test measure-1.5 {13 values instead of 12 fail} -body {
+test measure-1.5 {22 values instead of 21 fail} -body {
     omniarc::measure::point k [points_of k [concat $good 0]]
-} -returnCodes error -result {OMNIARC-704 point k: 13 values printed, 12 expected}
+} -returnCodes error -result {OMNIARC-704 point k: 22 values printed, 21 expected}
 
 test measure-1.6 {a value that is not a number fails and names its field} -body {
     omniarc::measure::point k [points_of k [with $good slew_second {$&slew_second}]]

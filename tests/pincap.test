@@ -18,7 +18,7 @@ file delete -force $scratch
 set prepared [omniarc::build::prepare_cells $corner {sg13g2_inv_1} $scratch]
 set inverter [dict get $prepared sg13g2_inv_1]
 set studied  [omniarc::axes::studied [file join $top_dir config axes.tcl] [omniarc::axes::config_cells]]
-set axes     [omniarc::axes::output_axes $studied $corner \
+set axes     [omniarc::axes::output_axes $studied 1.0 \
                   [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_inv_1 Y]
 set slew     [lindex [dict get $axes slews] 0]
 set load     [lindex [dict get $axes loads] 0]

@@ -18,12 +18,14 @@ namespace eval omniarc::axes {
 
 # Axes of one output: the studied slews times the corner's slew factor, and
 # the studied load fractions times the pin's rated maximum load.
-proc omniarc::axes::output_axes {kinds corner max_capacitance cell output} {
+proc omniarc::axes::output_axes {kinds factor max_capacitance cell output} {
     if {![dict exists $max_capacitance $cell $output]} {
         error "OMNIARC-801 $cell: no rated max_capacitance for pin $output"
     }
-    return [scaled $kinds [omniarc::corner::slew_factor $corner] \
-                [dict get $max_capacitance $cell $output]]
+    if {![string is double -strict $factor] || !($factor > 0.0)} {
+        error "OMNIARC-816 slew factor '$factor' is not a positive number"
+    }
+    return [scaled $kinds $factor [dict get $max_capacitance $cell $output]]
 }
 
 # Axes of one output from two template kinds, each {slews LIST loads LIST}

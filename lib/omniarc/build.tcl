@@ -4,6 +4,17 @@
 
 namespace eval omniarc::build {
     variable timings [dict create]
+
+    # Template of each group kind, named from the shipped one it refines
+    variable group_templates {
+        timing         TIMING_DELAY_7x7ds1 lu_table_template
+        internal_power POWER_7x7ds1        power_lut_template
+    }
+    variable passive_template {passive_POWER_7x1ds1 power_lut_template}
+    variable template_variables {
+        lu_table_template  {variable_1 input_net_transition}
+        power_lut_template {variable_1 input_transition_time}
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -72,6 +83,46 @@ proc omniarc::build::session_points {result id} {
 }
 
 # ------------------------------------------------------------------------------
+# Slew factor
+# ------------------------------------------------------------------------------
+
+# The corner's slowest transition at the first slew and the largest load, on
+# the studied axes unscaled, against the same figure of the reference
+# library. Returns the factor and its header line.
+proc omniarc::build::measured_factor {corner prepared kinds rated reference run_root cache workers} {
+    variable timings
+    set corner_name [dict get $corner name]
+    set slowest_reference [omniarc::factor::slowest \
+        [omniarc::factor::transitions $reference [dict keys $prepared]]]
+    set window [expr {8.0 * [dict get $slowest_reference figure] * 1e-9}]
+
+    set jobs {}
+    set axes_of [dict create]
+    dict for {name cell} $prepared {
+        foreach pin [dict get $cell info outputs] {
+            dict set axes_of $name $pin [omniarc::axes::output_axes $kinds 1.0 $rated $name $pin]
+        }
+        lappend jobs [job $name/factor [file join $run_root $name factor] \
+            [omniarc::factor::deck $name $cell $corner [dict get $axes_of $name] $window] \
+            [dict get $cell netlist] $corner_name]
+    }
+    set results [omniarc::jobs::run $jobs $cache $workers]
+    dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
+
+    set candidates {}
+    dict for {name cell} $prepared {
+        set points [session_points [dict get $results $name/factor] $name/factor]
+        lappend candidates {*}[omniarc::factor::figures $name $cell $points $corner \
+                                   [dict get $axes_of $name]]
+    }
+    set slowest_here [omniarc::factor::slowest $candidates]
+    set factor [omniarc::factor::factor [dict get $slowest_here figure] \
+                    [dict get $slowest_reference figure]]
+    return [list $factor [omniarc::factor::header_line $factor $slowest_here $slowest_reference \
+                              $omniarc::factor::reference_corner]]
+}
+
+# ------------------------------------------------------------------------------
 # Library
 # ------------------------------------------------------------------------------
 
@@ -85,16 +136,22 @@ proc omniarc::build::session_seconds {results} {
 
 proc omniarc::build::library {corner_name cells build_dir {workers 0} {command ""}} {
     variable timings
-    set timings [dict create]
+    variable group_templates
+    variable passive_template
+    variable template_variables
+    set timings [dict create sessions 0.0]
     set started [clock milliseconds]
 
-    # An undefined corner, or one without its slew factor, is refused before
-    # anything is written. One build at a time holds the build folder.
+    # An undefined corner, or one off the kit without the reference library
+    # for its slew factor, is refused before anything is written. One build
+    # at a time holds the build folder.
     set corner [omniarc::corner::lookup $corner_name]
-    omniarc::corner::slew_factor $corner
+    set build_dir [file normalize $build_dir]
+    if {![omniarc::corner::is_kit_corner $corner_name]} {
+        set reference [omniarc::factor::reference_library $build_dir]
+    }
     set kinds  [omniarc::axes::studied [file join $omniarc::top_dir config axes.tcl] \
                     [omniarc::axes::config_cells]]
-    set build_dir [file normalize $build_dir]
     set lock [omniarc::jobs::hold $build_dir]
     try {
         # Decks include the written netlists by path from their own run folders.
@@ -106,11 +163,21 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
         set run_root [file join $build_dir runs $corner_name]
         set cache    [file join $build_dir cache]
 
+        # slew factor
+        if {[omniarc::corner::is_kit_corner $corner_name]} {
+            set factor 1.0
+            set factor_line "Slew factor: 1 (a kit corner, held to the kit's own tables)"
+        } else {
+            lassign [measured_factor $corner $prepared $kinds $rated $reference $run_root \
+                         $cache $workers] factor factor_line
+        }
+        puts stderr "omniarc-scan: $corner_name: $factor_line"
+
         # axes of every output
         set axes_of [dict create]
         dict for {name cell} $prepared {
             foreach pin [dict get $cell info outputs] {
-                dict set axes_of $name $pin [omniarc::axes::output_axes $kinds $corner $rated $name $pin]
+                dict set axes_of $name $pin [omniarc::axes::output_axes $kinds $factor $rated $name $pin]
             }
         }
 
@@ -124,7 +191,7 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
         set confirm_started [clock milliseconds]
         set results [omniarc::jobs::run $jobs $cache $workers]
         dict set timings confirm [expr {[clock milliseconds] - $confirm_started}]
-        dict set timings sessions [session_seconds $results]
+        dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
         lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
 
         # At the kit's corners a failed confirmation can only be a fault of the
@@ -160,6 +227,11 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
                     lappend jobs $session
                 }
             }
+            set window [tcl::mathfunc::max {*}[dict values [dict get $windows $name]]]
+            dict lappend sessions $name $name/power
+            lappend later [job $name/power [file join $run_root $name power] \
+                [omniarc::deck::power_deck $name $cell $corner [dict get $axes_of $name] $window] \
+                [dict get $cell netlist] $corner_name]
             if {[llength [omniarc::deck::zcap_samples $cell]] > 0} {
                 dict lappend sessions $name $name/zcap
                 lappend later [job $name/zcap [file join $run_root $name zcap] \
@@ -190,30 +262,38 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
         }
         # Each distinct pair of axes gets its own template, named from the shipped
         # one that it refines.
-        set delay_template $omniarc::axes::delay_template
         set known     [dict get $header templates]
         set templates [dict create]
         set named     {}
         foreach liberty_cell $liberty_cells {
             set pins {}
             foreach pin [dict get $liberty_cell pins] {
-                if {[dict exists $pin timing]} {
+                foreach {key base kind} $group_templates {
+                    if {![dict exists $pin $key]} {
+                        continue
+                    }
                     set groups {}
-                    foreach timing [dict get $pin timing] {
-                        set name [omniarc::liberty_write::template_name $delay_template \
-                                      [dict get $timing index_1] [dict get $timing index_2] $known]
-                        set template [dict create \
-                            kind       lu_table_template \
-                            variable_1 input_net_transition \
-                            variable_2 total_output_net_capacitance \
-                            index_1    [dict get $timing index_1] \
-                            index_2    [dict get $timing index_2]]
+                    foreach group [dict get $pin $key] {
+                        lassign [list $base $kind] group_base group_kind
+                        if {$key eq "internal_power" && ![dict exists $group index_2]} {
+                            lassign $passive_template group_base group_kind
+                        }
+                        set index_2 [expr {[dict exists $group index_2] ? [dict get $group index_2] : {}}]
+                        set name [omniarc::liberty_write::template_name $group_base \
+                                      [dict get $group index_1] $index_2 $known]
+                        set template [dict create kind $group_kind \
+                            variable_1 [dict get $template_variables $group_kind variable_1] \
+                            index_1    [dict get $group index_1]]
+                        if {[llength $index_2] > 0} {
+                            dict set template variable_2 total_output_net_capacitance
+                            dict set template index_2 $index_2
+                        }
                         dict set known $name $template
                         dict set templates $name $template
-                        dict set timing template $name
-                        lappend groups $timing
+                        dict set group template $name
+                        lappend groups $group
                     }
-                    dict set pin timing $groups
+                    dict set pin $key $groups
                 }
                 lappend pins $pin
             }
@@ -228,7 +308,7 @@ proc omniarc::build::library {corner_name cells build_dir {workers 0} {command "
         omniarc::liberty_write::write [dict create \
             name      $library_name \
             comment   [concat [list "Generated by omniarc-scan from ngspice runs on the ihp-sg13g2 netlists; do not edit." \
-                                    "Command: $command" "Cells: [join $cells]"] $pulls] \
+                                    "Command: $command" "Cells: [join $cells]" $factor_line] $pulls] \
             header    $header \
             corner    $corner \
             templates $templates \

@@ -14,7 +14,8 @@ namespace eval omniarc::corner {
     }
 
     # Corners besides the kit's that the sign-off locks in
-    # signoff/omniarc.limits.toml. Their slew factor is not built yet.
+    # signoff/omniarc.limits.toml. Their slew factor is measured against the
+    # library of tt_1p20V_25C.
     variable locked_corners {tt_1p20V_m40C tt_1p20V_125C}
 }
 
@@ -104,13 +105,13 @@ proc omniarc::corner::is_kit_corner {name} {
 # Slew factor
 # ------------------------------------------------------------------------------
 
-# The factor is 1 at the kit's corners. Every other corner needs the measured
-# transition ratio against tt_1p20V_25C, which arrives with the supply grid, so
-# it is refused here rather than given a guessed factor.
+# The factor is 1 at the kit's corners. Every other corner's factor is a
+# measurement of the build (omniarc::build::measured_factor), so it is
+# refused here rather than given a guessed value.
 proc omniarc::corner::slew_factor {corner} {
     set name [dict get $corner name]
     if {[is_kit_corner $name]} {
         return 1.0
     }
-    error "OMNIARC-407 corner $name: slew factor below 1.20 V is not built yet"
+    error "OMNIARC-407 corner $name: not a kit corner, so its slew factor is measured by a build"
 }

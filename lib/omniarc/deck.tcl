@@ -93,15 +93,16 @@ proc omniarc::deck::circuit {title cell_name corner netlist info loads {extra {}
 }
 
 # Only the vectors that the measures read are kept, which saves time and
-# memory: every input with its source current, every output, and the
-# current of any source that drives an output.
+# memory: the supply current, every input with its source current, every
+# output with its load's current, and the current of any source that drives
+# an output.
 proc omniarc::deck::saves {info {sources {}}} {
-    set vectors {}
+    set vectors {i(vvdd)}
     foreach pin [dict get $info inputs] {
         lappend vectors v($pin) i(vin_$pin)
     }
     foreach pin [dict get $info outputs] {
-        lappend vectors v($pin)
+        lappend vectors v($pin) @cload_$pin\[i\]
     }
     foreach source $sources {
         lappend vectors i($source)
@@ -263,6 +264,112 @@ proc omniarc::deck::zcap_point {key corner output side slew} {
         RAMP      [number $ramp] \
         WINDOW    [number [expr {20.0 * $ramp}]] \
         VDD_VALUE [number $vdd]]]
+}
+
+# ------------------------------------------------------------------------------
+# Power points
+# ------------------------------------------------------------------------------
+
+# The Liberty when of a whole input state, first input first.
+proc omniarc::deck::state_when {state} {
+    set terms {}
+    foreach {pin value} $state {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+proc omniarc::deck::leakage_point {key corner state} {
+    return [fill [template leakage.sp] [dict create \
+        KEY   $key \
+        SIDES [held_sides $corner $state]]]
+}
+
+# Every input state of the cell, as {KEY STATE}, index 0 with all inputs low.
+proc omniarc::deck::leakage_states {cell} {
+    set inputs [dict get $cell info inputs]
+    set states {}
+    for {set index 0} {$index < (1 << [llength $inputs])} {incr index} {
+        lappend states [list leakage.v$index [omniarc::cell::vector $inputs $index]]
+    }
+    return $states
+}
+
+# Side states in which an edge of the input moves no output: every output
+# has the same truth-table value, a level or Z, with the input low and high.
+# Each is {KEY INPUT SIDE LEVELS}, LEVELS being the output values.
+proc omniarc::deck::passive_samples {cell} {
+    set info   [dict get $cell info]
+    set inputs [dict get $info inputs]
+    set count  [llength $inputs]
+    set samples {}
+    foreach input $inputs {
+        set bit [expr {1 << ($count - 1 - [lsearch -exact $inputs $input])}]
+        for {set low 0} {$low < (1 << $count)} {incr low} {
+            if {$low & $bit} {
+                continue
+            }
+            set high [expr {$low | $bit}]
+            set levels {}
+            foreach output [dict get $info outputs] {
+                set table [dict get $info functions $output table]
+                if {[lindex $table $low] ne [lindex $table $high]} {
+                    set levels ""
+                    break
+                }
+                lappend levels $output [lindex $table $low]
+            }
+            if {$levels eq ""} {
+                continue
+            }
+            set side [omniarc::cell::vector $inputs $low]
+            dict unset side $input
+            lappend samples [list $input.passive.v$low $input $side $levels]
+        }
+    }
+    return $samples
+}
+
+proc omniarc::deck::passive_point {key corner input output side slew window} {
+    set ramp [expr {$slew / 0.6}]
+    return [fill [template passive.sp] [dict create \
+        KEY       $key \
+        SIDES     [held_sides $corner $side] \
+        INPUT     $input \
+        OUTPUT    $output \
+        START     [number [expr {2.0 * $ramp}]] \
+        RAMP      [number $ramp] \
+        WINDOW    [number $window] \
+        VDD_VALUE [number [dict get $corner vdd]]]]
+}
+
+# The power session of a cell holds the DC current of every input state and
+# the input edges that move no output, each at every slew of the output's
+# combinational axis and the first load. The window after each edge is the
+# largest of the cell's confirmation windows, since no output edge sizes it.
+proc omniarc::deck::power_deck {name cell corner axes window} {
+    set blocks {}
+    foreach state [leakage_states $cell] {
+        lassign $state key side
+        lappend blocks [leakage_point $key $corner $side]
+    }
+    set outputs [dict get $cell info outputs]
+    set samples [passive_samples $cell]
+    if {[llength $samples] > 0 && [llength $outputs] != 1} {
+        error "OMNIARC-815 $name: the power deck times edges that move no output on a cell\
+               of one output, this cell has [llength $outputs]"
+    }
+    foreach sample $samples {
+        lassign $sample key input side
+        set output [lindex $outputs 0]
+        set i 0
+        foreach slew [omniarc::axes::unit_slews $axes [dict create output $output kind data]] {
+            lappend blocks [passive_point $key.s$i $corner $input $output $side \
+                                [expr {$slew * 1e-9}] $window]
+            incr i
+        }
+    }
+    return [deck [cell_circuit power $name $cell $corner $axes] $blocks]
 }
 
 proc omniarc::deck::deck {circuit points {template_name tables.sp}} {

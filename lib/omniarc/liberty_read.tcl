@@ -36,7 +36,9 @@ namespace eval omniarc::liberty_read {
 #   {a KEY VALUE}            simple attribute
 #   {c KEY ARGS}             complex attribute
 #   {g TYPE ARGS ITEMS}      group
-proc omniarc::liberty_read::parse {path} {
+# keep names dropped attributes that one caller reads from the project's own
+# libraries.
+proc omniarc::liberty_read::parse {path {keep {}}} {
     variable token_re
     variable dropped
     if {![file readable $path]} {
@@ -50,7 +52,8 @@ proc omniarc::liberty_read::parse {path} {
     set tokens [regexp -all -inline -- $token_re $text]
     set tokens [lsearch -all -inline -not -regexp $tokens {^(/\*|\\)}]
 
-    set state [dict create path $path text $text tokens $tokens dropped $dropped]
+    set state [dict create path $path text $text tokens $tokens \
+                   dropped [lmap name $dropped {expr {$name in $keep ? [continue] : $name}}]]
     set position 0
     set count [llength $tokens]
     set items [ParseItems $state position 0]
@@ -181,8 +184,8 @@ proc omniarc::liberty_read::Fail {state position number message} {
 # Tree access
 # ------------------------------------------------------------------------------
 
-proc omniarc::liberty_read::library {path} {
-    foreach item [parse $path] {
+proc omniarc::liberty_read::library {path {keep {}}} {
+    foreach item [parse $path $keep] {
         if {[lindex $item 0] eq "g" && [lindex $item 1] eq "library"} {
             return $item
         }

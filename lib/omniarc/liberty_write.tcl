@@ -80,7 +80,7 @@ proc omniarc::liberty_write::template_name {base index_1 index_2 known_templates
     }
 
     # prefix
-    set counts [llength $index_1]x[llength $index_2]
+    set counts [llength $index_1]x[expr {[llength $index_2] > 0 ? [llength $index_2] : 1}]
     if {![regsub {[0-9]+x[0-9]+.*$} $base $counts prefix]} {
         set prefix ${base}_$counts
     }
@@ -107,6 +107,8 @@ proc omniarc::liberty_write::template_name {base index_1 index_2 known_templates
 # Groups
 # ------------------------------------------------------------------------------
 
+# A template of one variable makes a table of one row, such as the passive
+# energy of an input over its slew.
 proc omniarc::liberty_write::Table {linesVar indent kind table templates what} {
     upvar 1 $linesVar lines
     set name [get $table template]
@@ -116,6 +118,17 @@ proc omniarc::liberty_write::Table {linesVar indent kind table templates what} {
     set template [dict get $templates $name]
     set index_1 [get $table index_1 [get $template index_1]]
     set index_2 [get $table index_2 [get $template index_2]]
+    if {[dict exists $template index_2]} {
+        set row_count [llength $index_1]
+        set rows_of   "[llength $index_1] slews"
+        set columns   [llength $index_2]
+        set column_of "[llength $index_2] loads"
+    } else {
+        set row_count 1
+        set rows_of   "a table of one variable"
+        set columns   [llength $index_1]
+        set column_of "[llength $index_1] slews"
+    }
     if {[llength $index_1] != [llength [get $template index_1]]
             || [llength $index_2] != [llength [get $template index_2]]} {
         error "OMNIARC-366 $what: index sizes differ from template $name"
@@ -124,19 +137,21 @@ proc omniarc::liberty_write::Table {linesVar indent kind table templates what} {
     # rows
     set rows {}
     set row_list [dict get $table $kind]
-    if {[llength $row_list] != [llength $index_1]} {
-        error "OMNIARC-367 $what $kind: [llength $row_list] rows for [llength $index_1] slews"
+    if {[llength $row_list] != $row_count} {
+        error "OMNIARC-367 $what $kind: [llength $row_list] rows for $rows_of"
     }
     foreach row $row_list {
-        if {[llength $row] != [llength $index_2]} {
-            error "OMNIARC-367 $what $kind: a row of [llength $row] entries for [llength $index_2] loads"
+        if {[llength $row] != $columns} {
+            error "OMNIARC-367 $what $kind: a row of [llength $row] entries for $column_of"
         }
         lappend rows "\"[join [lmap value $row {number $value "$what $kind"}] {, }]\""
     }
 
     lappend lines "$indent$kind ($name) \{"
     lappend lines "$indent  index_1 [index $index_1 "$what index_1"];"
-    lappend lines "$indent  index_2 [index $index_2 "$what index_2"];"
+    if {[dict exists $template index_2]} {
+        lappend lines "$indent  index_2 [index $index_2 "$what index_2"];"
+    }
     lappend lines "$indent  values ( \\"
     lappend lines "$indent    [join $rows ", \\\n$indent    "] \\"
     lappend lines "$indent  );"

@@ -6,18 +6,29 @@ namespace eval omniarc::measure {
     variable fields {
         tries settled window level_start level_first level_end
         delay_first delay_second slew_first slew_second
-        charge_first charge_second
+        charge_first charge_second supply_first supply_second
+        load_first load_second cross_first cross_second t1 t3 tstop
     }
     variable enable_fields {
         tries settled window rise_start rise_level fall_start fall_level
         delay_first delay_second slew_first slew_second
-        on_first off_first on_second off_second
+        on_first off_first on_second off_second t1
+        supply_on_first supply_off_first load_on_first static_first held_first cross_first
+        t3_first tstop_first
+        supply_on_second supply_off_second load_on_second static_second held_second cross_second
+        t3_second tstop_second
     }
     variable disable_fields {
         tries settled window level_start level_end delay slew pull
     }
     variable zcap_fields {
         charge_first charge_second
+    }
+    variable leakage_fields {
+        supply
+    }
+    variable passive_fields {
+        level_start level_first level_end supply_first supply_second t1 t3 tstop
     }
 }
 
@@ -339,12 +350,19 @@ proc omniarc::measure::liberty_cell {name cell points corner axes area} {
         set cell_tables [dict merge $cell_tables [unit_tables $unit $points $corner $axes]]
     }
 
+    # leakage and energy
+    set currents [static_currents $cell $points]
+    set power    [power_groups $cell $points $corner $axes $currents]
+
     # pins
     set pins {}
     foreach pin [dict get $info inputs] {
         set entry [dict create name $pin direction input]
         set entry [dict merge $entry [capacitance $points \
                                           [pin_samples $units $pin] $vdd]]
+        if {[dict exists $power passive $pin]} {
+            dict set entry internal_power [list [dict get $power passive $pin]]
+        }
         lappend pins $entry
     }
     foreach pin [dict get $info outputs] {
@@ -360,6 +378,9 @@ proc omniarc::measure::liberty_cell {name cell points corner axes area} {
             three_state [dict get $function three_state] \
             max_capacitance [lindex [dict get $axes $pin loads] end] \
             timing $timing]
+        if {[dict exists $power internal $pin]} {
+            dict set entry internal_power [dict get $power internal $pin]
+        }
 
         # A three-state output carries its own capacitance, taken with the
         # driver off.
@@ -376,5 +397,349 @@ proc omniarc::measure::liberty_cell {name cell points corner axes area} {
         }
         lappend pins $entry
     }
-    return [dict create name $name area $area pins $pins]
+    return [dict merge [dict create name $name area $area pins $pins] \
+                [leakage $cell $currents $vdd]]
+}
+
+# ------------------------------------------------------------------------------
+# Leakage and internal energy
+# ------------------------------------------------------------------------------
+
+# DC supply current of every input state, in A drawn from VDD, keyed by the
+# state's index.
+proc omniarc::measure::static_currents {cell points} {
+    variable leakage_fields
+    set currents [dict create]
+    foreach state [omniarc::deck::leakage_states $cell] {
+        lassign $state key
+        set point [point $key $points $leakage_fields]
+        dict set currents [string range $key [string length leakage.v] end] \
+            [expr {-[dict get $point supply]}]
+    }
+    return $currents
+}
+
+proc omniarc::measure::leakage {cell currents vdd} {
+    set states {}
+    set values {}
+    foreach state [omniarc::deck::leakage_states $cell] {
+        lassign $state key side
+        set index [string range $key [string length leakage.v] end]
+        set value [expr {[dict get $currents $index] * $vdd * 1e12}]
+        lappend states [dict create when [omniarc::deck::state_when $side] value $value]
+        lappend values $value
+    }
+    return [dict create leakage $states cell_leakage_power [mean $values]]
+}
+
+# Static current of the state that a side and one input's level make.
+proc omniarc::measure::state_current {currents inputs side pin level} {
+    set index 0
+    foreach input $inputs {
+        set index [expr {$index << 1}]
+        if {$input eq $pin} {
+            set value $level
+        } elseif {[dict exists $side $input]} {
+            set value [dict get $side $input]
+        } else {
+            error "OMNIARC-716 state of $pin=$level leaves input $input unset"
+        }
+        set index [expr {$index | ($value ? 1 : 0)}]
+    }
+    if {![dict exists $currents $index]} {
+        error "OMNIARC-716 no static current of state $index"
+    }
+    return [dict get $currents $index]
+}
+
+# Energy of one edge in pJ: the supply's charge over the window times the
+# supply, less the static current before the split on the time before it and
+# the static current after on the time after it, less the charge that went
+# into the load over the window on a rising output. supply is ngspice's
+# integral of the VDD source current, negative while the source delivers.
+# The load's charge is integrated on the same time points as the supply's,
+# so that the error of integration cancels. Subtracting C V^2 instead left
+# steps of 10 % in the internal energy at large loads, where the load takes
+# 99 % of the supply's charge.
+proc omniarc::measure::edge_energy {vdd supply start split end before after {load_charge 0.0}} {
+    foreach {name value} [list vdd $vdd supply $supply start $start split $split end $end \
+                              before $before after $after load_charge $load_charge] {
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            error "OMNIARC-717 energy: $name '$value' is not a number"
+        }
+    }
+    if {!($start <= $split && $split <= $end)} {
+        error "OMNIARC-718 energy: split at $split s outside the window $start s to $end s"
+    }
+    set charge [expr {-$supply - $before * ($split - $start) - $after * ($end - $split) - $load_charge}]
+    return [expr {$vdd * $charge * 1e12}]
+}
+
+# Energies of both output edges of a data point, as {rise E fall E}. The
+# input rises first, so a negative arc's output falls first.
+proc omniarc::measure::data_energies {point sense vdd before_first after_first} {
+    if {$sense eq "positive_unate"} {
+        set order {rise fall}
+    } else {
+        set order {fall rise}
+    }
+    set t1    [dict get $point t1]
+    set t3    [dict get $point t3]
+    set tstop [dict get $point tstop]
+    set windows [list \
+        [list first  $t1 $t3    $before_first $after_first] \
+        [list second $t3 $tstop $after_first  $before_first]]
+    set result [dict create]
+    foreach edge $order window $windows {
+        lassign $window which start end before after
+        set load [expr {$edge eq "rise" ? [dict get $point load_$which] : 0.0}]
+        dict set result $edge [edge_energy $vdd [dict get $point supply_$which] $start \
+            [dict get $point cross_$which] $end $before $after $load]
+    }
+    return $result
+}
+
+# Energies of an enable point: the enabling edge of each transient, the
+# output rising in the first and falling in the second, and the disabling
+# edge that follows each, which moves no output. The static current before
+# an enabling edge is the transient's own at its start, with the output held
+# at the opposite rail, and after it the DC current of the driven state.
+proc omniarc::measure::enable_energies {point vdd ramp driven_rise driven_fall} {
+    set t1 [dict get $point t1]
+    set result [dict create]
+    foreach which {first second} edge {rise fall} driven [list $driven_rise $driven_fall] {
+        set t3    [dict get $point t3_$which]
+        set tstop [dict get $point tstop_$which]
+        set load  [expr {$edge eq "rise" ? [dict get $point load_on_$which] : 0.0}]
+        dict set result $edge [edge_energy $vdd [dict get $point supply_on_$which] $t1 \
+            [dict get $point cross_$which] $t3 [expr {-[dict get $point static_$which]}] $driven \
+            $load]
+        dict set result off_$which [edge_energy $vdd [dict get $point supply_off_$which] $t3 \
+            [expr {$t3 + $ramp / 2.0}] $tstop $driven [expr {-[dict get $point held_$which]}]]
+    }
+    return $result
+}
+
+# Energies of both edges of an input that moves no output, split at the
+# input's own 50 % point.
+proc omniarc::measure::passive_energies {point vdd ramp low high} {
+    set t1    [dict get $point t1]
+    set t3    [dict get $point t3]
+    set tstop [dict get $point tstop]
+    return [dict create \
+        rise [edge_energy $vdd [dict get $point supply_first] $t1 [expr {$t1 + $ramp / 2.0}] \
+                  $t3 $low $high] \
+        fall [edge_energy $vdd [dict get $point supply_second] $t3 [expr {$t3 + $ramp / 2.0}] \
+                  $tstop $high $low]]
+}
+
+# Entry-by-entry mean of equal-sized tables, each a list of rows.
+proc omniarc::measure::mean_table {tables} {
+    if {[llength $tables] == 0} {
+        error "OMNIARC-719 mean of no tables"
+    }
+    set first [lindex $tables 0]
+    set result {}
+    for {set i 0} {$i < [llength $first]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength [lindex $first $i]]} {incr j} {
+            set values {}
+            foreach table $tables {
+                if {[llength $table] != [llength $first]
+                        || [llength [lindex $table $i]] != [llength [lindex $first $i]]} {
+                    error "OMNIARC-708 tables of unequal size"
+                }
+                lappend values [lindex $table $i $j]
+            }
+            lappend row [mean $values]
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Power groups of a cell
+# ------------------------------------------------------------------------------
+
+# Energy tables of one unit, {EDGE MATRIX ...} in pJ, rows by slew and
+# columns by load. An enable unit also gives the energy of its disabling
+# edges at the first load, as {off LIST}, one entry a slew.
+proc omniarc::measure::unit_energies {unit points corner axes currents inputs} {
+    variable enable_fields
+    set vdd   [dict get $corner vdd]
+    set key   [dict get $unit key]
+    set input [dict get $unit input]
+    set slews [omniarc::axes::unit_slews $axes $unit]
+    set loads [omniarc::axes::unit_loads $axes $unit]
+    switch -- [dict get $unit kind] {
+        data {
+            lassign [dict get $unit record] - - side sense
+            set before [state_current $currents $inputs $side $input 0]
+            set after  [state_current $currents $inputs $side $input 1]
+        }
+        enable {
+            set active [expr {[dict get $unit active] ? 1 : 0}]
+            set driven_rise [state_current $currents $inputs \
+                                 [lindex [dict get $unit rise] 2] $input $active]
+            set driven_fall [state_current $currents $inputs \
+                                 [lindex [dict get $unit fall] 2] $input $active]
+        }
+        default {
+            return {}
+        }
+    }
+    set tables [dict create rise {} fall {}]
+    set off {}
+    set i 0
+    foreach slew $slews {
+        set rows [dict create rise {} fall {}]
+        set j 0
+        foreach load $loads {
+            set point_key $key.s$i.l$j
+            if {[dict get $unit kind] eq "data"} {
+                set energies [data_energies [point $point_key $points] $sense $vdd $before $after]
+            } else {
+                set energies [enable_energies [point $point_key $points $enable_fields] $vdd \
+                                  [expr {$slew * 1e-9 / 0.6}] $driven_rise $driven_fall]
+                if {$j == 0} {
+                    lappend off [mean [list [dict get $energies off_first] \
+                                           [dict get $energies off_second]]]
+                }
+            }
+            foreach edge {rise fall} {
+                dict lappend rows $edge [dict get $energies $edge]
+            }
+            incr j
+        }
+        foreach edge {rise fall} {
+            dict lappend tables $edge [dict get $rows $edge]
+        }
+        incr i
+    }
+    if {[dict get $unit kind] eq "enable"} {
+        dict set tables off $off
+    }
+    return $tables
+}
+
+# Energy of one input's edges that move no output, {rise LIST fall LIST}
+# over the slews, the mean of its side states entry by entry. An output that
+# holds a level must stay within the tables' settle band of its rail.
+proc omniarc::measure::passive_pin {cell points corner axes currents pin} {
+    variable passive_fields
+    set vdd    [dict get $corner vdd]
+    set info   [dict get $cell info]
+    set inputs [dict get $info inputs]
+    set band   [expr {$omniarc::deck::table_settle * $vdd}]
+    set rises  {}
+    set falls  {}
+    foreach sample [omniarc::deck::passive_samples $cell] {
+        lassign $sample key input side levels
+        if {$input ne $pin} {
+            continue
+        }
+        set low  [state_current $currents $inputs $side $input 0]
+        set high [state_current $currents $inputs $side $input 1]
+        set output [lindex $levels 0]
+        set level  [lindex $levels 1]
+        set rise {}
+        set fall {}
+        set i 0
+        foreach slew [omniarc::axes::unit_slews $axes [dict create output $output kind data]] {
+            set point [point $key.s$i $points $passive_fields]
+            if {$level ne "Z"} {
+                set rail [expr {$level ? $vdd : 0.0}]
+                foreach field {level_start level_first level_end} {
+                    if {abs([dict get $point $field] - $rail) > $band} {
+                        error "OMNIARC-720 point $key.s$i: $output at\
+                               [format %.4g [dict get $point $field]] V at $field moved from its\
+                               [format %.4g $rail] V rail"
+                    }
+                }
+            }
+            set energies [passive_energies $point $vdd [expr {$slew * 1e-9 / 0.6}] $low $high]
+            lappend rise [dict get $energies rise]
+            lappend fall [dict get $energies fall]
+            incr i
+        }
+        lappend rises [list $rise]
+        lappend falls [list $fall]
+    }
+    if {[llength $rises] == 0} {
+        return {}
+    }
+    return [dict create rise [lindex [mean_table $rises] 0] fall [lindex [mean_table $falls] 0]]
+}
+
+# internal_power groups of every output, one a related pin, and the passive
+# groups of the inputs: {internal {PIN GROUPS} passive {PIN GROUP}}.
+proc omniarc::measure::power_groups {cell points corner axes currents} {
+    set info   [dict get $cell info]
+    set inputs [dict get $info inputs]
+    set units  [omniarc::deck::units $cell]
+
+    # energies of every unit
+    set by_pair [dict create]
+    set off_edges [dict create]
+    foreach unit $units {
+        if {[dict get $unit kind] eq "disable"} {
+            continue
+        }
+        set energies [unit_energies $unit $points $corner $axes $currents $inputs]
+        set pair [list [dict get $unit output] [dict get $unit input]]
+        dict lappend by_pair $pair [list [dict get $unit kind] $energies]
+        if {[dict get $unit kind] eq "enable"} {
+            set edge [expr {[dict get $unit active] ? "fall" : "rise"}]
+            dict set off_edges [dict get $unit input] [dict create unit $unit edge $edge \
+                off [dict get $energies off]]
+        }
+    }
+
+    # output groups
+    set internal [dict create]
+    dict for {pair entries} $by_pair {
+        lassign $pair output related
+        set kinds [lsort -unique [lmap entry $entries {lindex $entry 0}]]
+        if {[llength $kinds] != 1} {
+            error "OMNIARC-721 $related to $output: data and enable energies on one related pin"
+        }
+        set unit [dict create output $output kind [lindex $kinds 0]]
+        set group [dict create related_pin $related \
+            index_1 [omniarc::axes::unit_slews $axes $unit] \
+            index_2 [omniarc::axes::unit_loads $axes $unit]]
+        foreach edge {rise fall} {
+            dict set group ${edge}_power [mean_table \
+                [lmap entry $entries {dict get [lindex $entry 1] $edge}]]
+        }
+        dict lappend internal $output $group
+    }
+
+    # input groups
+    set passive [dict create]
+    foreach pin $inputs {
+        set energies [passive_pin $cell $points $corner $axes $currents $pin]
+        set output [lindex [dict get $info outputs] 0]
+        set slews [omniarc::axes::unit_slews $axes [dict create output $output kind data]]
+        if {[dict exists $off_edges $pin]} {
+            if {$energies ne ""} {
+                error "OMNIARC-721 $pin: edges that move no output both as data and as enable"
+            }
+            set off [dict get $off_edges $pin]
+            set unit [dict get $off unit]
+            set slews [omniarc::axes::unit_slews $axes $unit]
+            set energies [dict create [dict get $off edge] [dict get $off off]]
+        }
+        if {$energies eq ""} {
+            continue
+        }
+        set group [dict create index_1 $slews]
+        foreach edge {rise fall} {
+            if {[dict exists $energies $edge]} {
+                dict set group ${edge}_power [list [dict get $energies $edge]]
+            }
+        }
+        dict set passive $pin $group
+    }
+    return [dict create internal $internal passive $passive]
 }

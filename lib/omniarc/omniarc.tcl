@@ -19,7 +19,7 @@ proc omniarc::write_file {path text} {
 }
 
 foreach step {
-    spice ccc switch boolean arcs corner axes deck ngspice jobs measure confirm
+    spice ccc switch boolean arcs corner factor axes deck ngspice jobs measure confirm
     liberty_read liberty_write lef build compare mapping
 } {
     set path [file join $omniarc::library_dir $step.tcl]

@@ -22,7 +22,7 @@ On a fresh machine two commands serve.
 
 | command | what it does |
 |---|---|
-| `make libs` | writes the default libraries into build/lib/CORNER/ |
+| `make libs` | writes the libraries of the six default corners into build/lib/CORNER/ |
 | `make test` | builds the libraries, prints signoff/pending, runs `signoff run signoff/omniarc.toml` and the unit tests |
 
 `make libs JOBS=N` runs N ngspice sessions side by side. JOBS is empty by default, and then the tool takes every core that `nproc` counts.
@@ -41,11 +41,11 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `axes [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C and writes config/axes.tcl and reports/axes.md |
 | `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC and proves it equal to the RTL |
 
-`read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. The header comment of a written library records the command line and the cells. One build at a time holds a build folder, by the file lock in it that names its process.
+`read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. The header comment of a written library records the command line, the cells, the slew factor and the disable pulls. One build at a time holds a build folder, by the file lock in it that names its process.
 
 `lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 20 core-minutes, as reports/axes.md gives for the run that made the committed axes. It is not part of `make test`.
 
-The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, and the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C. `lib` refuses any other corner before it writes anything, and it refuses tt_1p20V_m40C and tt_1p20V_125C for now, because their slew factor is not built yet.
+The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, and the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C. `make libs` builds all six, tt_1p20V_25C first. `lib` refuses any other corner before it writes anything. The slew axis of tt_1p20V_m40C and tt_1p20V_125C is scaled by a slew factor that the build measures against the library of tt_1p20V_25C in the same build folder, so `lib` refuses them before it writes anything when that library is missing.
 
 build/cache keeps the printed lines of each ngspice session whose every point parsed, beside the SHA-256 digest of the entry. An entry that does not match its digest is named on stderr and simulated again.
 

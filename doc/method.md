@@ -2,7 +2,16 @@
 
 ## 1 Scope
 
-omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes the library of the corner tt_1p20V_25C (process tt, 1.20 V, 25 C) for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2. Every part of the specification that is not built yet stands in signoff/pending.
+omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes libraries for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 at the six corners that the sign-off locks, given in the following table. Every part of the specification that is not built yet stands in signoff/pending.
+
+| corner | process | supply | temperature | held to the kit's tables |
+|---|---|---|---|---|
+| tt_1p20V_25C | tt | 1.20 V | 25 C | typical |
+| tt_1p50V_25C | tt | 1.50 V | 25 C | typical |
+| ss_1p08V_125C | ss | 1.08 V | 125 C | slow |
+| ff_1p32V_m40C | ff | 1.32 V | -40 C | fast |
+| tt_1p20V_m40C | tt | 1.20 V | -40 C | none shipped |
+| tt_1p20V_125C | tt | 1.20 V | 125 C | none shipped |
 
 ## 2 Netlist reader
 
@@ -31,9 +40,9 @@ After discovery, `omniarc-scan compare` opens the shipped typical library and co
 
 ## 4 Simulation
 
-One ngspice session serves one cell at one corner for confirmation, and one unit of one cell for tables, where a unit is one vector, or the pair of data vectors that an enable point times. A tables session holding all six vectors of sg13g2_mux2_1 set the length of the whole build, while loading the models costs about 0.3 s a session, so the tables are split to share the cores, three-state units first. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by twelve fields.
+One ngspice session serves one cell at one corner for confirmation, and one unit of one cell for tables, where a unit is one vector, or the pair of data vectors that an enable point times. A tables session holding all six vectors of sg13g2_mux2_1 set the length of the whole build, while loading the models costs about 0.3 s a session, so the tables are split to share the cores, three-state units first. A session runs in build/runs/CORNER/CELL/confirm or tables, beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2, OMP_NUM_THREADS=1, `set num_threads=1` and `.option seed=1`. The deck includes `.lib cornerMOSlv.lib mos_<process>`, the written netlist, `.temp` and the supply. Every point of a session is one block of the .control section, filled from templates/point.sp, which changes the sources with `alter @vin_PIN[pwl]` and the load with `alter`, runs `tran`, and prints one line `omniarc point KEY` followed by its fields.
 
-A deck saves only the vectors that its measures read, which are every input with its source current, every output, and the current of a source that drives or pulls an output. Each point destroys its plots after its line is printed, so a session's memory no longer grows with its points. The first release's tables deck of sg13g2_mux2_1 A0 to X, 195 points, was run under `/usr/bin/time` as it was, with the save line, and with the plots destroyed as well. The three runs took 21.6 s, 19.1 s and 19.1 s, peaked at 56 MB, 24 MB and 21 MB, and printed the same values.
+A deck saves only the vectors that its measures read, which are the supply current, every input with its source current, every output with the current of its load capacitor, and the current of a source that drives or pulls an output. Each point destroys its plots after its line is printed, so a session's memory no longer grows with its points. The first release's tables deck of sg13g2_mux2_1 A0 to X, 195 points, was run under `/usr/bin/time` as it was, with the save line, and with the plots destroyed as well. The three runs took 21.6 s, 19.1 s and 19.1 s, peaked at 56 MB, 24 MB and 21 MB, and printed the same values.
 
 An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so the full swing takes s / 0.6. Each point drives the related input up and then down, with the side inputs held, and measures both output edges. Delay runs from 50 % of the input to 50 % of the output, and transition from 20 % to 80 % of the output, as the shipped header gives with a slew derate of 1.
 
@@ -55,7 +64,7 @@ At a corner that is not the kit's, a vector that fails confirmation drops every 
 
 ## 7 Table axes
 
-Each template kind has one slew axis and one load axis, chosen by the axis study `omniarc-scan axes` and committed in config/axes.tcl. The kinds are the combinational kind, which serves combinational and three_state_disable groups, and the enable kind, which serves three_state_enable groups. The slew axis of a corner is the studied axis times the corner's slew factor, which is 1 at the kit's corners. The load axis of an output is the studied fractions times the rated max_capacitance of that pin in the shipped typical library. Each distinct pair of axes gets its own template, named from the shipped TIMING_DELAY_7x7ds1 that it refines.
+Each template kind has one slew axis and one load axis, chosen by the axis study `omniarc-scan axes` and committed in config/axes.tcl. The kinds are the combinational kind, which serves combinational and three_state_disable groups, and the enable kind, which serves three_state_enable groups. The slew axis of a corner is the studied axis times the corner's slew factor of section 11. The load axis of an output is the studied fractions times the rated max_capacitance of that pin in the shipped typical library. Each distinct pair of axes gets its own template, named from the shipped TIMING_DELAY_7x7ds1 that it refines.
 
 The study simulates every timing group of the eight cells at tt_1p20V_25C on a dense grid. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. An axis holds at most 20 points, and a study that needs more fails and names the group. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 9 slews and 10 loads with a worst ratio of 0.799, and the enable axes 12 slews and 14 loads with a worst ratio of 0.795. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.360 of it.
 
@@ -77,15 +86,48 @@ The disable point starts with the output driven and a pull to the opposite rail.
 
 The capacitance of a three-state output is taken with the output driven straight from a ramp source at the first slew and the enable holding the driver off, in every data state, as charge over swing. Each edge has its own transient from the operating point at its starting rail, and the charge is taken from the start of the ramp to 20 ramps after its end. It is written on the output pin. tests/three_state.test compares each data state and edge with a constant-current charge that starts from `.ic` at the same settled state, at 2 %. Two of the four cases miss and stand in signoff/pending as listed test misses. In each, an inner node of the off driver is joined to the output through a device that is on, and it keeps drawing charge after the output has reached its rail. The window of 20 ramps counts that charge, and the constant-current run, which stops at the rail, does not.
 
-## 10 Liberty
+## 10 Leakage and internal power
 
-The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition. Leakage and internal power are not written in this release.
+Leakage is the DC current into VDD times the supply, found by an operating point for every input state of the cell, with only the load capacitor on each output. A three-state output in a Z state therefore floats where the leakages of the off driver balance. Each state is written as a leakage_power group with the state as its when, in pW, and cell_leakage_power is the mean of the states. The operating points run in a power session of each cell, one a cell, beside the tables sessions.
 
-## 11 Mapping
+Internal energy comes from the transients that measure the delay tables, at no extra run. Each output edge has a window from the start of its input ramp to the end of the settled window that follows, and its energy is
+
+    E = VDD (Q_VDD - I_before (t_50 - t_start) - I_after (t_end - t_50) - Q_load)
+
+where Q_VDD is the charge drawn from VDD over the window, t_50 is the output's 50 % crossing, I_before and I_after are the static currents of the states before and after the edge, and Q_load is the charge that went into the load capacitor over the window on a rising output and zero on a falling one. Each static current is thus subtracted only on its own side of the crossing, which matters at a low supply and 125 C, where the two states leak very differently (design review R19). The static currents are the DC currents of the two input states from the leakage operating points, not values read at the ends of the window. At the end of a window the output has settled only to the tables' 2 % band, and the supply current still carries the tail of the edge, often a thousand times the leakage. For an enabling edge of a three-state output, I_before is the transient's own current at the start of the ramp, because the output then sits at the precharged rail and not where the Z state's operating point leaves it.
+
+The load's charge is integrated from the load capacitor's current on the same time points as the supply's charge, so that the error of integration cancels. Subtracting C V^2 instead, at the largest loads where the load takes 99 % of the supply's charge, left steps of up to 10 % from one load to the next in the internal energy of sg13g2_inv_1.
+
+The energies are written as rise_power and fall_power of an internal_power group on the output, one group for each related pin, on the timing axes of that pin's groups. rise_power is the energy of a rising output. A related pin with several vectors gets their mean, entry by entry. Each distinct pair of axes gets a power_lut_template named from the shipped POWER_7x7ds1.
+
+The energy of an input edge that moves no output is written on the input pin, in an internal_power group without related pin, under a template of one variable named from the shipped passive_POWER_7x1ds1. For a data input it is measured in the power session, at every slew of the combinational axis and the first load, in every side state in which the input moves no output, and the states are averaged. The window after each edge is the largest confirmation window of the cell. The split point is the input's own 50 % point, and an output that holds a level must stay within the 2 % band of its rail or the point fails. For the enable pin of sg13g2_ebufn_2 it is the disabling edge that ends each enable transient, with the output left on its load alone, averaged over the two transients at the first load, so TE_B has a rise_power and no fall_power. The disable points, whose pull on its own source keeps moving the output, give no energy, so no pull energy is charged to TE_B (design review R18).
+
+Negative entries occur only on rising input edges. In the library of tt_1p20V_25C they are every passive rise_power entry of the data inputs of sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_nand2_1 and sg13g2_mux2_1, 9 of the 12 disabling entries of sg13g2_ebufn_2 TE_B, and between 12 and 73 of the 90 fall_power entries of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1, at small slews. A rising input pushes charge through the gate capacitance of the PMOS devices, whose sources sit on VDD, back into the supply, and at a small slew that charge is larger than the short-circuit charge that the edge draws. The falling edge of the same input draws that charge again, so the sum of the two edges stays positive.
+
+`signoff` holds three leakage states and each pin's rise plus fall energy within a factor of 1.35, and does not simulate the energies of TE_B. tests/power.test therefore holds, against decks written apart from the project's templates, both leakage states of sg13g2_inv_1 within 1 %, its rise_power and fall_power at slew 0.174 ns and load 0.0234 pF within 3 %, and for sg13g2_ebufn_2 the enable rise_power and fall_power at slew 0.6408 ns and load 0.0195 pF and the TE_B disabling energy at the first load within 3 %. The same file shows that twice each value and rise and fall swapped fail those bounds. tests/energy.test checks the arithmetic by hand calculations.
+
+## 11 Slew factor
+
+The slew axis of a corner is the studied axis times the corner's slew factor k. k is 1 at the kit's corners. At any other corner the build first measures the slowest output transition of the library's cells at the first slew and largest load, over every data and enable vector, on the studied axes with k = 1, in one short session of each cell. k is that figure over the same figure of the library of tt_1p20V_25C, read from its tables, and 1 where the corner is at least as fast. The first slew is close to a step, so the figure hardly depends on the slew axis that k then sets. k is rounded to four significant digits and printed in the library's header comment with the two transitions that set it. A corner off the kit is refused before anything is written when the library of tt_1p20V_25C is missing, so `make libs` builds that corner first.
+
+The slew factors measured by the `make libs` run of the six corners described in reports/performance.md are given in the following table.
+
+| corner | slowest transition | at tt_1p20V_25C | k |
+|---|---|---|---|
+| tt_1p20V_m40C | 2.383 ns, sg13g2_nand3b_1 Y from A_N, fall | 2.448 ns, sg13g2_a21oi_1 Y from A1, rise | 1 |
+| tt_1p20V_125C | 2.716 ns, sg13g2_nand3b_1 Y from A_N, fall | 2.448 ns, sg13g2_a21oi_1 Y from A1, rise | 1.11 |
+
+tests/factor.test holds the printed k of both corners to a hand calculation from the two libraries' tables within 1 %.
+
+## 12 Liberty
+
+The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, cell_leakage_power and the leakage_power groups, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition, and each internal_power group rise_power and fall_power. Loads of every corner are fractions of the rated max_capacitance of the shipped typical library.
+
+## 13 Mapping
 
 `omniarc-scan map --lib FILE` maps designs/counter_cmp.v, a 4-bit counter with an equality comparator, onto a written library with Yosys and ABC. Flip-flops stay Yosys's own cells, every other cell of the result must be a library cell, and the mapped netlist is proved equal to the RTL with equiv_induct, with the cells read from the same Liberty file. `make test` runs it on every library in build/lib/.
 
-## 12 Rules for parts not built yet
+## 14 Rules for parts not built yet
 
 Two cases of the second review concern parts that are not built yet, and their rules are fixed here so that those parts start from them. Both stand in signoff/pending until they are built.
 
