@@ -6,7 +6,7 @@
 # the study. Slews are in ns at a slew factor of 1, loads are fractions of
 # each pin's rated maximum load. Do not edit.
 
-set digest a4a14e74cad3cca306c146d1d1f4d9be3c60cd7ccc9afbf03ef462b04563bb3f
+set digest 6d1190afd681d70104110970d565296f17ac30b7cfa618d5701b698dae5a70a6
 
 set kinds {
     combinational {

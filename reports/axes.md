@@ -2,7 +2,7 @@
 
 ## 1 Run
 
-This report and config/axes.tcl are written by `omniarc-scan axes` at commit ed3f45e. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_1p20V_25C, in ngspice sessions that took 1194 s summed over the sessions, not counting sessions served by the cache.
+This report and config/axes.tcl are written by `omniarc-scan axes` at commit 7d9f72e. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_1p20V_25C, in ngspice sessions that took 1588 s summed over the sessions, not counting sessions served by the cache.
 
 ## 2 Method
 
