@@ -108,10 +108,20 @@ test command-3.1 {the header records the command line as given and the cells} -b
 } -result [list 0 [list "  Command: omniarc-scan lib --corner tt_1p20V_25C --cells sg13g2_inv_1\
                          --build $scratch -j 2" "  Cells: sg13g2_inv_1"]]
 
+# The tables and power sessions run side by side, so their lines come in
+# either order.
 test command-3.2 {each session prints its progress line} -body {
-    lsearch -all -inline -regexp [split [lindex $built 1] \n] { [0-9]+/[0-9]+ sessions }
-} -match regexp -result {^\{omniarc-scan: tt_1p20V_25C  sg13g2_inv_1     confirm        1/1 sessions    1 points +[0-9.]+ s\}\
-                         \{omniarc-scan: tt_1p20V_25C  sg13g2_inv_1     A.Y.v0         1/1 sessions +[0-9]+ points +[0-9.]+ s\}$}
+    set sessions {}
+    set done {}
+    foreach line [split [lindex $built 1] \n] {
+        if {[regexp {^omniarc-scan: tt_1p20V_25C  sg13g2_inv_1 +(\S+) +(\d+)/(\d+) sessions +(\d+) points +[0-9.]+ s$} \
+                 $line -> unit count total points]} {
+            lappend sessions [list $unit $total $points]
+            lappend done $count
+        }
+    }
+    list [lsort $sessions] [lsort $done]
+} -result {{{A.Y.v0 2 90} {confirm 1 1} {power 2 2}} {1 1 2}}
 
 test command-3.3 {the build leaves no lock and no temporary file} -body {
     list [glob -nocomplain -tails -directory $scratch *] [lsort [glob -nocomplain -tails -directory $lib_dir *]]
@@ -120,7 +130,7 @@ test command-3.3 {the build leaves no lock and no temporary file} -body {
 test command-3.4 {a second build is served by the cache and says so} -body {
     lassign [scan lib --corner tt_1p20V_25C --cells sg13g2_inv_1 --build $scratch] status output
     list $status [llength [lsearch -all -regexp [split $output \n] { [0-9]+/[0-9]+ sessions .* cached$}]]
-} -result {0 2}
+} -result {0 3}
 
 file delete -force $scratch
 cleanupTests

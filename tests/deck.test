@@ -100,7 +100,7 @@ test deck-2.4 {side input held by an alter line at its level} -body {
 } -result {{{alter @vin_B[pwl] = [ 0 1.2 1 1.2 ]}} {{alter @vin_B[pwl] = [ 0 0 1 0 ]}}}
 
 test deck-2.5 {load altered on the output} -body {
-    lines_with $block "*cload*"
+    lines_with $block "alter cload*"
 } -result {{alter cload_Y = 5e-15}}
 
 test deck-2.6 {negative arc: output falls first, thresholds at 20 and 80 %} -body {

@@ -28,11 +28,13 @@ proc axes_file {digest kinds} {
 }
 
 # Fields of a data point: tries, settled, window, three levels, two delays,
-# two transitions and two charges.
+# two transitions, two input charges, two supply charges, two load charges,
+# two crossings and three times.
 proc fake_lines {keys {garbled ""}} {
     set lines {}
     foreach key $keys {
-        set values {0 1 1E-09 1.2 0.0 1.2 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15}
+        set values {0 1 1E-09 1.2 0.0 1.2 4.1E-11 4.4E-11 2.3E-11 3.0E-11 -4.8E-15 3.6E-15
+                    -2.1E-15 -3.9E-14 0 3.4E-14 1.4E-10 1.2E-09 1.0E-10 1.1E-09 2.1E-09}
         if {$key eq $garbled} {
             set values [lreplace $values 6 6 x]
         }
