@@ -222,16 +222,21 @@ proc omniarc::factor::corner_axes {axes} {
     return $result
 }
 
-# Every data and enable unit of the cell at its first slew and largest load.
-# The window starts at a multiple of the reference's slowest transition and
+# Data and enable units, whose transition is the cell's own. A disable
+# unit's transition is that of its pull.
+proc omniarc::factor::timed_units {cell} {
+    lmap unit [omniarc::deck::units $cell] {
+        expr {[dict get $unit kind] eq "disable" ? [continue] : $unit}
+    }
+}
+
+# Every timed unit of the cell at its first slew and largest load. The
+# window starts at a multiple of the reference's slowest transition and
 # doubles as the tables' windows do.
 proc omniarc::factor::deck {name cell corner axes window} {
     set point_axes [corner_axes $axes]
     set blocks {}
-    foreach unit [omniarc::deck::units $cell] {
-        if {[dict get $unit kind] eq "disable"} {
-            continue
-        }
+    foreach unit [timed_units $cell] {
         set slew [lindex [omniarc::axes::unit_slews $point_axes $unit] 0]
         set load [lindex [omniarc::axes::unit_loads $point_axes $unit] 0]
         lappend blocks "let window = [omniarc::deck::number $window]"
@@ -247,10 +252,7 @@ proc omniarc::factor::deck {name cell corner axes window} {
 proc omniarc::factor::figures {name cell points corner axes} {
     set point_axes [corner_axes $axes]
     set candidates {}
-    foreach unit [omniarc::deck::units $cell] {
-        if {[dict get $unit kind] eq "disable"} {
-            continue
-        }
+    foreach unit [timed_units $cell] {
         set tables [omniarc::measure::unit_tables $unit $points $corner $point_axes]
         dict for {record edges} $tables {
             dict for {edge table} $edges {
