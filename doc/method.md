@@ -80,7 +80,7 @@ The enable pin of a three-state cell takes its samples from the enable point of 
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens during the ramp before the edge, and the output is then held only by its load. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens during the ramp before the edge, and the output is then held only by its load. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moves its reading outside the bound at one point each, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast). A run held in the same way reproduces the first within 0.2 ps. Both stand in signoff/pending as rows of the tool, and tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state.
 
 The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
 
@@ -102,7 +102,7 @@ The energies are written as rise_power and fall_power of an internal_power group
 
 The energy of an input edge that moves no output is written on the input pin, in an internal_power group without related pin, under a template of one variable named from the shipped passive_POWER_7x1ds1. For a data input it is measured in the power session, at every slew of the combinational axis and the first load, in every side state in which the input moves no output, and the states are averaged. The window after each edge is the largest confirmation window of the cell. The split point is the input's own 50 % point, and an output that holds a level must stay within the 2 % band of its rail or the point fails. For the enable pin of sg13g2_ebufn_2 it is the disabling edge that ends each enable transient, with the output left on its load alone, averaged over the two transients at the first load, so TE_B has a rise_power and no fall_power. The disable points, whose pull on its own source keeps moving the output, give no energy, so no pull energy is charged to TE_B (design review R18).
 
-Negative entries occur only on rising input edges. In the library of tt_1p20V_25C they are every passive rise_power entry of the data inputs of sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_nand2_1 and sg13g2_mux2_1, 9 of the 12 disabling entries of sg13g2_ebufn_2 TE_B, and between 12 and 73 of the 90 fall_power entries of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1, at small slews. A rising input pushes charge through the gate capacitance of the PMOS devices, whose sources sit on VDD, back into the supply, and at a small slew that charge is larger than the short-circuit charge that the edge draws. The falling edge of the same input draws that charge again, so the sum of the two edges stays positive.
+Negative entries occur only on rising input edges. In the library of tt_1p20V_25C from run B of reports/performance.md, they are every passive rise_power entry of sg13g2_a21oi_1, sg13g2_nand2_1, sg13g2_nand3b_1 B and C and sg13g2_mux2_1 A0 and A1, 6 of the 9 of sg13g2_mux2_1 S, 9 of the 12 disabling entries of sg13g2_ebufn_2 TE_B, and between 12 and 73 of the 90 fall_power entries of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1, at small slews. A rising input pushes charge through the gate capacitance of the PMOS devices, whose sources sit on VDD, back into the supply, and at a small slew that charge is larger than the short-circuit charge that the edge draws. The falling edge of the same input draws that charge again. The rise and fall energies of every output arc therefore sum to at least 0.0028 pJ, and the two edges of an input that moves no output sum to almost nothing, at worst 0.000005 pJ below zero.
 
 `signoff` holds three leakage states and each pin's rise plus fall energy within a factor of 1.35, and does not simulate the energies of TE_B. tests/power.test therefore holds, against decks written apart from the project's templates, both leakage states of sg13g2_inv_1 within 1 %, its rise_power and fall_power at slew 0.174 ns and load 0.0234 pF within 3 %, and for sg13g2_ebufn_2 the enable rise_power and fall_power at slew 0.6408 ns and load 0.0195 pF and the TE_B disabling energy at the first load within 3 %. The same file shows that twice each value and rise and fall swapped fail those bounds. tests/energy.test checks the arithmetic by hand calculations.
 
@@ -110,7 +110,7 @@ Negative entries occur only on rising input edges. In the library of tt_1p20V_25
 
 The slew axis of a corner is the studied axis times the corner's slew factor k. k is 1 at the kit's corners. At any other corner the build first measures the slowest output transition of the library's cells at the first slew and largest load, over every data and enable vector, on the studied axes with k = 1, in one short session of each cell. k is that figure over the same figure of the library of tt_1p20V_25C, read from its tables, and 1 where the corner is at least as fast. The first slew is close to a step, so the figure hardly depends on the slew axis that k then sets. k is rounded to four significant digits and printed in the library's header comment with the two transitions that set it. A corner off the kit is refused before anything is written when the library of tt_1p20V_25C is missing, so `make libs` builds that corner first.
 
-The slew factors measured by the `make libs` run of the six corners described in reports/performance.md are given in the following table.
+The slew factors measured in run B of reports/performance.md, the CI run at commit 748a1cc, are given in the following table.
 
 | corner | slowest transition | at tt_1p20V_25C | k |
 |---|---|---|---|
@@ -118,6 +118,15 @@ The slew factors measured by the `make libs` run of the six corners described in
 | tt_1p20V_125C | 2.716 ns, sg13g2_nand3b_1 Y from A_N, fall | 2.448 ns, sg13g2_a21oi_1 Y from A1, rise | 1.11 |
 
 tests/factor.test holds the printed k of both corners to a hand calculation from the two libraries' tables within 1 %.
+
+In the same run, `signoff` measured the median error of delays and transitions against the kit's tables given in the following table, against its bound of 25 % for plain netlists. The kit ships no tables at tt_1p20V_m40C and tt_1p20V_125C.
+
+| corner | kit tables | median error |
+|---|---|---|
+| tt_1p20V_25C | typical | 2.13 % |
+| tt_1p50V_25C | typical | 2.26 % |
+| ss_1p08V_125C | slow | 1.79 % |
+| ff_1p32V_m40C | fast | 2.43 % |
 
 ## 12 Liberty
 

@@ -1,48 +1,55 @@
-# Performance of one library
+# Performance of the libraries
 
 ## 1 Runs
 
-The figures below come from two runs at commit ed3f45e on this project's 8-core virtual machine, whose decks and axes are those of the present commit. The library holds the eight cells of config/cells.tcl at tt_1p20V_25C on the studied axes of config/axes.tcl. Each build started from an empty cache, and each ran on cores of its own, held by `taskset`, beside other work on the remaining cores.
+The figures below come from three runs on this project's 8-core virtual machine. The libraries hold the eight cells of config/cells.tcl on the studied axes of config/axes.tcl, with leakage and internal power. Each build started from an empty cache, and each ran on cores of its own, held by `taskset`, beside other work on the remaining cores. Runs A and B ran at commit 748a1cc and run C at commit 714af87, whose decks, axes and measurements are those of the present commit.
 
 | run | command | cores |
 |---|---|---|
 | A | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build /tmp/perfA -j 1` | 1 |
+| C | `tclsh bin/omniarc-scan lib --corner tt_1p20V_125C --build /tmp/perfA -j 1`, after run A in the same folder | 1 |
 | B | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true | 2 |
 
-## 2 Time of the library
+## 2 Time of one library
 
-The tool printed the following totals. Run B ran two sessions at a time, so its build time is shorter than its session time.
+The tool printed the following totals. Run B ran two sessions at a time, so its build time is shorter than its session time. Run C includes the eight short sessions that measure the slew factor, 2.6 s in all.
 
-| run | confirmation (s) | tables and Z capacitance (s) | whole build (s) | ngspice sessions, summed (s) | share in ngspice |
-|---|---|---|---|---|---|
-| A | 2.3 | 123.7 | 128.4 | 125.6 | 97.8 % |
-| B | 1.6 | 67.8 | 71.9 | 136.2 | |
+| run | corner | confirmation (s) | tables, power and Z capacitance (s) | whole build (s) | ngspice sessions, summed (s) | share in ngspice |
+|---|---|---|---|---|---|---|
+| A | tt_1p20V_25C | 3.4 | 195.5 | 202.8 | 198.4 | 97.8 % |
+| C | tt_1p20V_125C | 6.6 | 188.1 | 201.2 | 196.5 | 97.7 % |
+| B | tt_1p20V_25C | 2.0 | 94.5 | 100.5 | 186.5 | |
+| B | tt_1p50V_25C | 2.0 | 112.4 | 118.4 | 219.4 | |
+| B | ss_1p08V_125C | 2.3 | 96.3 | 102.6 | 190.3 | |
+| B | ff_1p32V_m40C | 3.0 | 96.4 | 103.7 | 193.4 | |
+| B | tt_1p20V_m40C | 1.7 | 79.4 | 85.8 | 159.2 | |
+| B | tt_1p20V_125C | 1.7 | 98.7 | 105.6 | 197.9 | |
 
-One library costs 2.1 core-minutes in run A and 2.3 core-minutes in run B, against the budget of 4 core-minutes that the architecture sets. The first release took 8.7 to 9.7 core-minutes on its uniform 13 x 15 and 17 x 43 axes. Run A wrote the same library as the committed sample, apart from the command line in its header.
+One library costs 3.4 core-minutes in runs A and C, and between 2.7 and 3.7 core-minutes in run B, against the budget of 4 core-minutes that the architecture sets. The release before power measured 2.1 core-minutes for run A's command at commit ed3f45e. The power sessions of run A, which hold the leakage operating points and the input edges that move no output, took 12.7 s of its 198.4 s. The rest of the rise comes from the tables sessions, which now save and integrate the supply and load currents. A rerun of one tables deck of sg13g2_mux2_1 with and without those saves and measures varied by more than their difference from one run to the next on the loaded machine, so this report gives no share for them.
 
 The sessions of each cell in run A took the times in the following table, summed from the progress lines that the build printed.
 
 | cell | seconds | points |
 |---|---|---|
-| sg13g2_a21oi_1 | 13.9 | 455 |
-| sg13g2_nand3b_1 | 12.4 | 273 |
-| sg13g2_buf_8 | 2.4 | 91 |
-| sg13g2_inv_1 | 1.1 | 91 |
-| sg13g2_nand2_1 | 3.7 | 182 |
-| sg13g2_xnor2_1 | 21.1 | 364 |
-| sg13g2_mux2_1 | 42.9 | 546 |
-| sg13g2_ebufn_2 | 27.7 | 444 |
+| sg13g2_a21oi_1 | 20.5 | 526 |
+| sg13g2_nand3b_1 | 21.6 | 362 |
+| sg13g2_buf_8 | 3.7 | 93 |
+| sg13g2_inv_1 | 1.8 | 93 |
+| sg13g2_nand2_1 | 7.6 | 204 |
+| sg13g2_xnor2_1 | 28.0 | 368 |
+| sg13g2_mux2_1 | 70.9 | 608 |
+| sg13g2_ebufn_2 | 44.5 | 457 |
 
-The points of each cell include its confirmation points. sg13g2_ebufn_2 costs most for its points, because every enable point runs two transients and its disable points wait out the pull's time constant.
+The points of each cell include its confirmation points and its power session, whose leakage points are operating points. sg13g2_ebufn_2 costs most for its points, because every enable point runs two transients and its disable points wait out the pull's time constant.
 
 ## 3 Memory
 
-The largest session, the enable tables of sg13g2_ebufn_2 with 168 points, peaked at 23.6 MB resident when its deck from the present commit was run again under `/usr/bin/time -v`. A deck saves only the vectors that its measures read and destroys each point's plots after its line, so a session's memory no longer grows with its points. The architecture allows 500 MB a session.
+The largest session, the enable tables of sg13g2_ebufn_2 with 168 points, peaked at 23.6 MB resident when its deck at commit ed3f45e was run again under `/usr/bin/time -v`. A deck saves only the vectors that its measures read and destroys each point's plots after its line, so a session's memory does not grow with its points. The decks of this commit save two vectors more, the supply current and the load's current. The architecture allows 500 MB a session.
 
 ## 4 Continuous integration
 
-Run B passed in 381 s, or 6.3 minutes, on two cores. Of that, `signoff` took its four faults through in 265 s, each rebuilding only tt_1p20V_25C from the copied cache. The first release's CI took 23.7 minutes on two cores. The budget of CI is 60 minutes on two cores.
+Run B passed in 1110 s, or 18.5 minutes, on two cores, against the budget of 60 minutes. The six libraries took 617 s of it, summed from the totals above. `signoff` took its four faults through in 363 s, each rebuilding only tt_1p20V_25C from the copied cache, and its other checks of the six corners took 110 s by their own lines. The run before power and the five new corners, at commit ed3f45e with one corner, passed in 381 s.
 
 ## 5 Axis study
 
-The axis study is not part of CI. Its run at commit ed3f45e took 1194 s of ngspice sessions, or about 20 core-minutes, as reports/axes.md gives.
+The axis study is not part of CI. Its run at commit 7d9f72e took 1588 s of ngspice sessions, or about 26 core-minutes, as reports/axes.md gives. Its run at commit ed3f45e, on the decks before power, took 1194 s and chose the same axes.
