@@ -9,7 +9,7 @@ TCLSH   ?= tclsh
 JOBS    ?=
 CORNERS := tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C
 
-.PHONY: libs axes dropped mapping test unit signoff pending clean
+.PHONY: libs axes dropped mapping chain histograms test unit signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Libraries
@@ -42,6 +42,26 @@ mapping:
 	done; \
 	exit $$status
 
+# The timed chain runs at every corner that has a library, and the target
+# fails after the last one when any of them failed or when there is none.
+chain:
+	@libraries="$(wildcard build/lib/*/omniarc_sg13g2_*.lib)"; \
+	if [ -z "$$libraries" ]; then \
+	    echo "chain: no library build/lib/*/omniarc_sg13g2_*.lib" >&2; exit 1; \
+	fi; \
+	status=0; \
+	for library in $$libraries; do \
+	    corner=$$(basename $$(dirname $$library)); \
+	    $(TCLSH) bin/omniarc-scan chain --corner $$corner $(if $(JOBS),-j $(JOBS)) || status=1; \
+	done; \
+	exit $$status
+
+# The committed reports/kit-histograms.md names the run that made it, so
+# CI writes its own copy into build/ to show that the generator runs.
+histograms:
+	$(TCLSH) bin/omniarc-scan histograms --run "the signoff run of this make test" \
+	    --out build/kit-histograms.md
+
 unit:
 	$(TCLSH) tests/all.tcl
 
@@ -56,7 +76,9 @@ test: libs
 	$(MAKE) pending
 	$(MAKE) dropped
 	$(MAKE) mapping
+	$(MAKE) chain
 	signoff run signoff/omniarc.toml
+	$(MAKE) histograms
 	$(TCLSH) tests/all.tcl
 
 clean:

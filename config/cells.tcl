@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# cells.tcl  Cells and corners of the default libraries
+# cells.tcl  Cells of the default libraries
 # ------------------------------------------------------------------------------
 
 # Every library also holds sg13g2_inv_1 and sg13g2_nand2_1, because Yosys
@@ -13,8 +13,4 @@ set cells {
     sg13g2_xnor2_1
     sg13g2_mux2_1
     sg13g2_ebufn_2
-}
-
-set corners {
-    tt_1p20V_25C
 }

@@ -111,7 +111,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 2
      - A lowest supply found with ideal input levels can pass cells that fail when driven by the degraded levels of other cells.
      - The DC test of the lowest-supply search drives inputs with the worst high and low output levels of the library at that supply, repeated until the levels converge, and every output must stay within 10 % of its rail.
-     - Not built yet. The rule stands in the omniarc-scan method, section 14, and the case is listed as spec:review2:input-levels.
+     - Not built yet. The rule stands in the omniarc-scan method, section 16, and the case is listed as spec:review2:input-levels.
    * - 3
      - No single pull resistor times the disable arc from 1.20 V down to 0.20 V.
      - The pull is sized for each corner and data value from the driver's measured on-current, the driven output must be within 1 % of its rail before the disable edge, and the pull used is recorded.
@@ -119,7 +119,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 4
      - Scaled delays near zero cannot meet 5 % or 2 ps when half the ramp is far larger than the delay.
      - `scale` simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others under the same bound.
-     - Not built yet. The rule stands in the omniarc-scan method, section 14, and the case is listed as spec:review2:scale-small-delays.
+     - Not built yet. The rule stands in the omniarc-scan method, section 16, and the case is listed as spec:review2:scale-small-delays.
 
 4 Findings of the second round
 ------------------------------

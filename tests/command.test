@@ -57,9 +57,11 @@ test command-1.4 {a cell without inputs whose output is X says so and is refused
 
 test command-1.5 {the usage names the defined corners} -body {
     lassign [scan] status output
-    lrange [split $output \n] 7 8
+    set lines [split $output \n]
+    set index [lsearch -glob $lines "corners:*"]
+    lrange $lines $index [expr {$index + 1}]
 } -result {{corners: tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C (kit)}\
-           {         tt_1p20V_m40C tt_1p20V_125C (slew factor not built yet)}}
+           {         tt_1p20V_m40C tt_1p20V_125C (measured slew factor)}}
 
 # ------------------------------------------------------------------------------
 # Options of lib

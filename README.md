@@ -23,11 +23,11 @@ On a fresh machine two commands serve.
 | command | what it does |
 |---|---|
 | `make libs` | writes the libraries of the six default corners into build/lib/CORNER/ |
-| `make test` | builds the libraries, prints signoff/pending, runs `signoff run signoff/omniarc.toml` and the unit tests |
+| `make test` | builds the libraries, prints signoff/pending, times the chain at every corner, runs `signoff run signoff/omniarc.toml` and the unit tests |
 
 `make libs JOBS=N` runs N ngspice sessions side by side. JOBS is empty by default, and then the tool takes every core that `nproc` counts.
 
-The unit tests alone run with `tclsh tests/all.tcl`, which prints 'N passed, N failed'. `make test` also checks each corner's dropped arcs against signoff/pending and maps designs/counter_cmp.v onto every written library. A test that fails and stands in signoff/pending as a `test:NAME` row with its measured error is printed as a listed miss and does not fail the run, and such a row whose test passes fails it.
+The unit tests alone run with `tclsh tests/all.tcl`, which prints 'N passed, N failed'. Some of them read what `make libs` and `make chain` leave in build/. `make test` also checks each corner's dropped arcs against signoff/pending, maps designs/counter_cmp.v onto every written library, times designs/chain6.v in OpenSTA against ngspice at every corner, and writes its own copy of the kit histograms into build/. A test that fails and stands in signoff/pending as a `test:NAME` row with its measured error is printed as a listed miss and does not fail the run, and such a row whose test passes fails it.
 
 The command line is bin/omniarc-scan. Its subcommands are given in the following table.
 
@@ -40,6 +40,9 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `dropped --corner CORNER` | fails when the corner's dropped arcs differ from signoff/pending |
 | `axes [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C and writes config/axes.tcl and reports/axes.md |
 | `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC and proves it equal to the RTL |
+| `chain --corner CORNER [--build DIR] [-j N]` | times designs/chain6.v with its SPEF in OpenSTA and in ngspice, fails beyond 10 %, and writes and reads back its SDF |
+| `spef [--out FILE]` | writes designs/chain6.spef from the kit's LEF and the routes of config/chain.tcl |
+| `histograms --run TEXT [--signoff DIR] [--out FILE]` | writes reports/kit-histograms.md from the files of a `signoff` run, which TEXT names |
 
 `read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. The header comment of a written library records the command line, the cells, the slew factor and the disable pulls. One build at a time holds a build folder, by the file lock in it that names its process.
 
