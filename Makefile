@@ -59,7 +59,7 @@ chain:
 # The committed reports/kit-histograms.md names the run that made it, so
 # CI writes its own copy into build/ to show that the generator runs.
 histograms:
-	$(TCLSH) bin/omniarc-scan histograms --run "the signoff run of this make test" \
+	$(TCLSH) bin/omniarc-scan histograms --run "signoff run of this make test" \
 	    --out build/kit-histograms.md
 
 unit:

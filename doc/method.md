@@ -128,6 +128,8 @@ In the same run, `signoff` measured the median error of delays and transitions a
 | ss_1p08V_125C | slow | 1.79 % |
 | ff_1p32V_m40C | fast | 2.43 % |
 
+reports/kit-histograms.md, written by `omniarc-scan histograms` from the files of a `signoff` run, gives these errors by table kind and timing type with their 90th percentile, worst and histogram, and the error of the entries that `signoff` arcs simulated directly. The kit's tables come from another tool and another extraction, so they are a reference and not the truth. The project's own accuracy is held to direct ngspice runs by `signoff` arcs.
+
 ## 12 Liberty
 
 The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, cell_leakage_power and the leakage_power groups, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition, and each internal_power group rise_power and fall_power. Loads of every corner are fractions of the rated max_capacitance of the shipped typical library.
@@ -136,7 +138,73 @@ The writer copies units, thresholds and the slew derate from the shipped typical
 
 `omniarc-scan map --lib FILE` maps designs/counter_cmp.v, a 4-bit counter with an equality comparator, onto a written library with Yosys and ABC. Flip-flops stay Yosys's own cells, every other cell of the result must be a library cell, and the mapped netlist is proved equal to the RTL with equiv_induct, with the cells read from the same Liberty file. `make test` runs it on every library in build/lib/.
 
-## 14 Rules for parts not built yet
+## 14 Timed chain
+
+designs/chain6.v passes one edge through sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand3b_1, sg13g2_ebufn_2 and sg13g2_buf_8. Every other input is a port held at the value that config/chain.tcl gives. The stages and their side values are given in the following table. The path uses a when group of each of the three cells that have them.
+
+| stage | arc | side inputs | group |
+|---|---|---|---|
+| u1 sg13g2_a21oi_1 | B1 to Y | A1=0, A2=0 | when "!A1&!A2" |
+| u2 sg13g2_mux2_1 | A0 to X | A1=0, S=0 | when "!A1&!S" |
+| u3 sg13g2_xnor2_1 | A to Y | B=0 | when "!B", negative_unate |
+| u4 sg13g2_nand3b_1 | B to Y | A_N=0, C=1 | without when |
+| u5 sg13g2_ebufn_2 | A to Z | TE_B=0 | combinational, without when |
+| u6 sg13g2_buf_8 | A to X | none | without when |
+
+`omniarc-scan chain --corner CORNER` times the chain in OpenSTA with sta/chain.tcl and in ngspice with templates/chain.sp, and fails when OpenSTA's delay of either edge lies more than 10 % off the ngspice delay. `make test` runs it at every corner that has a library. OpenSTA reads the corner's library, the netlist and designs/chain6.spef, sets sta_cond_default_arcs_enabled to 0 and the side inputs by set_case_analysis, drives port in with a straight ramp of 0.1 ns from 20 % to 80 %, and loads port out with 0.02 pF. It reports the path for a rising and a falling input edge and writes build/chain/CORNER/chain6.sdf with write_sdf.
+
+OpenSTA keeps the slew of an arc that a constant disables. The three_state_disable transition of sg13g2_ebufn_2 is that of the disable pull, 10 to 22 ns at this load, so the held enable gave u5/Z a slew of 15 ns and made u6 1 ns slow. sta/chain.tcl therefore also cuts the arcs of every held input with set_disable_timing. In a design whose enable is timed, the same slew reaches the output of the buffer, and section 9 gives why the pull sets it.
+
+ngspice times the same chain in one run for each corner, on the written netlists of the library, with the resistors and capacitors of the SPEF, the same ramp and the same load. Both edges run in one transient. The window after each edge starts at four times OpenSTA's delay and doubles, at most seven times, until the output settles within 2 % of its rail. The maximum time step is one two-hundredth of the ramp plus the window. Delay runs from 50 % of the input to 50 % of the output. The command prints OpenSTA's arrival and slew at each pin of the path beside the ngspice 50 % crossing of the same node, so that a miss shows the stage where the two part.
+
+The delays of the `make test` run at commit 9cb82dc, on eight cores, are given in the following table. OpenSTA is slower than ngspice at every corner and on both edges. The stage lines show where. At tt_1p20V_25C the sg13g2_ebufn_2 stage, A to Z, takes 10 ps more in OpenSTA than in ngspice on the rising input edge and 17 ps more on the falling one, of path differences of 15 ps and 28 ps.
+
+| corner | rising input: OpenSTA | ngspice | error | falling input: OpenSTA | ngspice | error |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.6321 ns | 0.6171 ns | +2.4 % | 0.5670 ns | 0.5390 ns | +5.2 % |
+| tt_1p50V_25C | 0.4239 ns | 0.4094 ns | +3.5 % | 0.3893 ns | 0.3670 ns | +6.1 % |
+| ss_1p08V_125C | 0.9848 ns | 0.9632 ns | +2.2 % | 0.8724 ns | 0.8334 ns | +4.7 % |
+| ff_1p32V_m40C | 0.4286 ns | 0.4154 ns | +3.2 % | 0.3853 ns | 0.3658 ns | +5.3 % |
+| tt_1p20V_m40C | 0.6263 ns | 0.6137 ns | +2.0 % | 0.5573 ns | 0.5322 ns | +4.7 % |
+| tt_1p20V_125C | 0.6492 ns | 0.6275 ns | +3.5 % | 0.5802 ns | 0.5513 ns | +5.2 % |
+
+After timing, OpenSTA reads the corner's Liberty file, the SPEF and the SDF again with sta/read.tcl, and any warning or error fails the command. OpenSTA's and Yosys's reading of the Liberty files on their own is the liberty check of `signoff`. tests/sdf.test holds the rising IOPATH of u6 in the SDF of tt_1p20V_25C to the cell_rise table of sg13g2_buf_8, interpolated by hand at the slew and the effective load of OpenSTA's delay calculation, within the six decimals of the SDF. tests/chain.test holds the 10 % judgement just inside and just past the bound in both directions, and a missing or garbled report of either tool, a SPEF pin that the netlist lacks and a garbled SDF, each of which fails.
+
+## 15 Parasitics of the timed chain
+
+designs/chain6.spef gives each of the seven nets of the timed path a small RC network. The nets are in, n1, n2, n3, n4, n5 and out. `omniarc-scan spef` writes the file from the kit's libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, the routes of config/chain.tcl and the pins of designs/chain6.v, and tests/spef.test holds the committed file equal to what the command writes. The UNITS block of the LEF declares only DATABASE MICRONS, so its figures are in the fixed LEF units of ohm, picofarad and micron. The figures read from the LEF are given in the following table.
+
+| layer | WIDTH | RPERSQ | CPERSQDIST | EDGECAPACITANCE | RESISTANCE of a cut |
+|---|---|---|---|---|---|
+| Metal2 | 0.20 um | 0.103 ohm | 1.81e-5 pF/um2 | 4.47e-5 pF/um | |
+| Metal3 | 0.20 um | 0.103 ohm | 1.20e-5 pF/um2 | 4.48e-5 pF/um | |
+| Via1 | | | | | 20 ohm |
+| Via2 | | | | | 20 ohm |
+
+A wire of length L at the layer's minimum width W has
+
+    R = RPERSQ L / W
+    C = CPERSQDIST L W + 2 EDGECAPACITANCE L
+
+This gives 0.515 ohm/um on both metals, 0.09302 fF/um on Metal2 and 0.0920 fF/um on Metal3. The edge term makes up more than 96 % of C. A via of n cuts side by side has the RESISTANCE of one cut divided by n and no capacitance.
+
+Each route gives a Metal2 length, a Metal3 length and a count of Via1 and Via2 cuts. Half of each count stands at the driver's end and half at the load's end. A net with Metal3 runs from the driver pin up through its Via1 cut, half of its Metal2 and its Via2 cut, along all of its Metal3, and back down through Via2, the other half of Metal2 and Via1 to the load pin. A net without Metal3 has its Metal2 in one run between its two Via1 cuts. The routes and the resulting totals from the driver pin to the load pin are given in the following table.
+
+| net | driver | load | Metal2 | Metal3 | Via1 cuts | Via2 cuts | R | C |
+|---|---|---|---|---|---|---|---|---|
+| in | port in | u1:B1 | 20 um | 0 um | 2 | 0 | 50.3 ohm | 1.8604 fF |
+| n1 | u1:Y | u2:A0 | 8 um | 15 um | 2 | 2 | 91.845 ohm | 2.12416 fF |
+| n2 | u2:X | u3:A | 12 um | 30 um | 2 | 2 | 101.63 ohm | 3.87624 fF |
+| n3 | u3:Y | u4:B | 6 um | 10 um | 2 | 2 | 88.24 ohm | 1.47812 fF |
+| n4 | u4:Y | u5:A | 15 um | 45 um | 2 | 2 | 110.9 ohm | 5.5353 fF |
+| n5 | u5:Z | u6:A | 10 um | 25 um | 2 | 2 | 98.025 ohm | 3.2302 fF |
+| out | u6:X | port out | 25 um | 60 um | 2 | 2 | 123.775 ohm | 7.8455 fF |
+
+The vias carry 40 ohm of net in and 80 ohm of every other net, more than the wire of any net.
+
+Each via is one resistor. Each metal run is split into two pi sections. A section has half the run's R in series and a quarter of the run's C at either end, so the run puts C/4 on each end node and C/2 on its middle node. A net with Metal3 thus has nine inner nodes, net:1 to net:9, and ten resistors. Net in has three inner nodes and four resistors. The end nodes are the pins of designs/chain6.v, written as u1:Y, and the ports in and out. The generator takes the driver of each net to be the pin of the cell that loads the net before it. Every capacitance is to ground and leaves out the pin capacitances, as the file's *DESIGN_FLOW "PIN_CAP NONE" states. The file is IEEE 1481 SPEF in fF, ohm and ns, and its *DATE is fixed text, so that the file is reproducible.
+
+## 16 Rules for parts not built yet
 
 Two cases of the second review concern parts that are not built yet, and their rules are fixed here so that those parts start from them. Both stand in signoff/pending until they are built.
 
