@@ -68,13 +68,13 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R10
      - medium
      - The iso chain was to be simulated on unshifted netlists.
-     - The chain deck uses the library's own netlists. Not built yet.
-     - spec:check:chain
+     - The chain deck includes the written netlists of the corner, from which its library was built. The iso chain comes with the iso library.
+     - `omniarc-scan chain` in `make test`, spec:step:iso
    * - R11
      - medium
      - OpenSTA keeps default arcs beside conditional ones.
-     - The chain script sets sta_cond_default_arcs_enabled to 0. Not built yet.
-     - spec:check:chain
+     - sta/chain.tcl sets sta_cond_default_arcs_enabled to 0 and holds the side inputs by set_case_analysis, so the path is timed through the when groups that its side values allow.
+     - `omniarc-scan chain` in `make test` (the omniarc-scan method, section 14)
    * - R12
      - low
      - A 0 V series source moved a delay in the sixth digit between two decks.
