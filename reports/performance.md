@@ -9,6 +9,7 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | A | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build /tmp/perfA -j 1` | 1 |
 | C | `tclsh bin/omniarc-scan lib --corner tt_1p20V_125C --build /tmp/perfA -j 1`, after run A in the same folder | 1 |
 | B | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true | 2 |
+| D | `bash .ci/run` as run B, at commit 2a7362a, with the timed chain and the kit histograms | 2 |
 
 ## 2 Time of one library
 
@@ -49,6 +50,8 @@ The largest session, the enable tables of sg13g2_ebufn_2 with 168 points, peaked
 ## 4 Continuous integration
 
 Run B passed in 1110 s, or 18.5 minutes, on two cores, against the budget of 60 minutes. The six libraries took 617 s of it, summed from the totals above. `signoff` took its four faults through in 363 s, each rebuilding only tt_1p20V_25C from the copied cache, and its other checks of the six corners took 110 s by their own lines. The run before power and the five new corners, at commit ed3f45e with one corner, passed in 381 s.
+
+Run D added the timed chain at every corner, the reading of its files and the kit histograms. It passed in 986 s, or 16.4 minutes, on two cores, the six libraries taking 535 s by their totals and the four faults 336 s. It ran faster than run B although it did more, so the two runs differ by the load that the rest of the machine carried, and neither is a bound on the other.
 
 ## 5 Axis study
 
