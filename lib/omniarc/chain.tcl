@@ -88,7 +88,7 @@ proc omniarc::chain::sta_paths {text} {
             }
             foreach key {arrival slew} {
                 set value [dict get $point $key]
-                if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+                if {![regexp $omniarc::decimal_re $value]} {
                     error "OMNIARC-1113 OpenSTA $edge path: $key '$value' is not a number"
                 }
             }
@@ -130,33 +130,36 @@ proc omniarc::chain::stage_arcs {spef} {
     return $arcs
 }
 
-proc omniarc::chain::run_sta {liberty netlist spef sdf sides slew load arcs} {
-    set script [file join $omniarc::top_dir sta chain.tcl]
-    set env_names {
-        OMNIARC_LIBERTY OMNIARC_NETLIST OMNIARC_SPEF OMNIARC_SDF OMNIARC_SIDES
-        OMNIARC_SLEW OMNIARC_LOAD OMNIARC_ARCS
-    }
+# One OpenSTA script under sta/, with its inputs as OMNIARC_ variables of
+# the environment, which are restored after it. Returns the exit code and
+# the output.
+proc omniarc::chain::sta_script {name values} {
     set saved [dict create]
-    foreach name $env_names {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
+    dict for {key value} $values {
+        if {[info exists ::env(OMNIARC_$key)]} {
+            dict set saved $key $::env(OMNIARC_$key)
         }
+        set ::env(OMNIARC_$key) $value
     }
     try {
-        foreach name $env_names value [list $liberty $netlist $spef $sdf $sides $slew $load $arcs] {
-            set ::env($name) $value
-        }
-        if {[catch {exec sta -no_init -exit $script 2>@1} output]} {
-            error "OMNIARC-1114 OpenSTA failed: [string range $output 0 400]"
-        }
+        set code [catch {exec sta -no_init -exit [file join $omniarc::top_dir sta $name] 2>@1} output]
     } finally {
-        foreach name $env_names {
-            if {[dict exists $saved $name]} {
-                set ::env($name) [dict get $saved $name]
+        dict for {key value} $values {
+            if {[dict exists $saved $key]} {
+                set ::env(OMNIARC_$key) [dict get $saved $key]
             } else {
-                unset -nocomplain ::env($name)
+                unset -nocomplain ::env(OMNIARC_$key)
             }
         }
+    }
+    return [list $code $output]
+}
+
+proc omniarc::chain::run_sta {liberty netlist spef sdf sides slew load arcs} {
+    lassign [sta_script chain.tcl [dict create LIBERTY $liberty NETLIST $netlist SPEF $spef \
+        SDF $sdf SIDES $sides SLEW $slew LOAD $load ARCS $arcs]] code output
+    if {$code} {
+        error "OMNIARC-1114 OpenSTA failed: [string range $output 0 400]"
     }
     return $output
 }
@@ -356,15 +359,8 @@ proc omniarc::chain::stage_lines {edge sta spice} {
 # OpenSTA reads the corner's Liberty, the SPEF and the SDF just written. A
 # warning, an error or a missing end line fails.
 proc omniarc::chain::read_files {liberty netlist spef sdf} {
-    set script [file join $omniarc::top_dir sta read.tcl]
-    foreach {name value} [list OMNIARC_LIBERTY $liberty OMNIARC_NETLIST $netlist \
-                              OMNIARC_SPEF $spef OMNIARC_SDF $sdf] {
-        set ::env($name) $value
-    }
-    set code [catch {exec sta -no_init -exit $script 2>@1} output]
-    foreach name {OMNIARC_LIBERTY OMNIARC_NETLIST OMNIARC_SPEF OMNIARC_SDF} {
-        unset -nocomplain ::env($name)
-    }
+    lassign [sta_script read.tcl [dict create LIBERTY $liberty NETLIST $netlist SPEF $spef \
+        SDF $sdf]] code output
     set found [complaints $output]
     if {$code || [llength $found] > 0 || ![regexp -line {^omniarc read done$} $output]} {
         error "OMNIARC-1115 OpenSTA reading [file tail $liberty], [file tail $spef] and\

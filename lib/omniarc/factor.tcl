@@ -6,10 +6,6 @@ namespace eval omniarc::factor {
     variable reference_corner tt_1p20V_25C
     variable edges            {rise fall}
     variable left_out         three_state_disable
-
-    # A printed figure is a plain decimal. Tcl also reads nan, inf and
-    # hexadecimal as doubles.
-    variable decimal_re {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
 # ------------------------------------------------------------------------------
@@ -48,7 +44,7 @@ proc omniarc::factor::ReadOwn {path} {
 
 # Row 0 of a table is its first slew and the last column its largest load.
 proc omniarc::factor::LastLoadAtFirstSlew {table what} {
-    variable decimal_re
+    upvar #0 omniarc::decimal_re decimal_re
     set values [omniarc::liberty_read::attributes $table]
     if {![dict exists $values values]} {
         error "OMNIARC-413 $what: no values"
@@ -131,7 +127,7 @@ proc omniarc::factor::transitions {path cells} {
 
 # The first of equal figures is kept.
 proc omniarc::factor::slowest {candidates} {
-    variable decimal_re
+    upvar #0 omniarc::decimal_re decimal_re
     if {[llength $candidates] == 0} {
         error "OMNIARC-414 no transition to compare"
     }
@@ -152,7 +148,7 @@ proc omniarc::factor::slowest {candidates} {
 # ------------------------------------------------------------------------------
 
 proc omniarc::factor::factor {figure reference} {
-    variable decimal_re
+    upvar #0 omniarc::decimal_re decimal_re
     foreach {name value} [list figure $figure reference $reference] {
         if {![regexp $decimal_re $value] || ![string is double -strict $value]} {
             error "OMNIARC-415 slew factor: $name '$value' is not a number"
@@ -184,7 +180,7 @@ proc omniarc::factor::header_line {k corner_candidate reference_candidate refere
 
 # Only the comment that leads the file is searched.
 proc omniarc::factor::read_header {path} {
-    variable decimal_re
+    upvar #0 omniarc::decimal_re decimal_re
     if {![file isfile $path]} {
         error "OMNIARC-411 library missing: $path"
     }

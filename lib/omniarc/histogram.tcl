@@ -10,9 +10,6 @@ namespace eval omniarc::histogram {
 
     # Bin edges in percent. A value on an edge falls in the bin above it.
     variable edges  {1 2 5 10 20 50}
-
-    # Tcl takes nan, inf and hexadecimal as doubles; none is a printed figure.
-    variable number_re {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
 # ------------------------------------------------------------------------------
@@ -112,7 +109,7 @@ proc omniarc::histogram::relative_error {value reference} {
 # name the field and never its value, because kit_ps is the kit's.
 proc omniarc::histogram::read_reference {path} {
     variable header
-    variable number_re
+    upvar #0 omniarc::decimal_re number_re
     set name [file tail $path]
     if {![file isfile $path] || ![file readable $path]} {
         error "OMNIARC-1001 $name: reference table not found or not readable"
@@ -259,7 +256,7 @@ proc omniarc::histogram::read_report {path} {
 # the first value is kept as well. An item with a zero ngspice value is
 # counted under zero, as a zero kit value is.
 proc omniarc::histogram::direct_errors {report} {
-    variable number_re
+    upvar #0 omniarc::decimal_re number_re
     if {[catch {dict get $report checks arcs items} items] || [catch {llength $items}]} {
         error "OMNIARC-1009 signoff report: no items of the arcs check"
     }

@@ -464,7 +464,7 @@ proc omniarc::measure::state_current {currents inputs side pin level} {
 proc omniarc::measure::edge_energy {vdd supply start split end before after {load_charge 0.0}} {
     foreach {name value} [list vdd $vdd supply $supply start $start split $split end $end \
                               before $before after $after load_charge $load_charge] {
-        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+        if {![regexp $omniarc::decimal_re $value]} {
             error "OMNIARC-717 energy: $name '$value' is not a number"
         }
     }

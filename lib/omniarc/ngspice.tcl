@@ -153,7 +153,7 @@ proc omniarc::ngspice::complete {lines} {
             return 0
         }
         foreach value [dict get $point values] {
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            if {![regexp $omniarc::decimal_re $value]} {
                 return 0
             }
         }

@@ -5,6 +5,10 @@
 namespace eval omniarc {
     variable library_dir [file dirname [file normalize [info script]]]
     variable top_dir     [file dirname [file dirname $library_dir]]
+
+    # A printed figure is a plain decimal. Tcl also reads nan, inf and
+    # hexadecimal as doubles, so string is double does not serve.
+    variable decimal_re {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
 # A file is written beside its place and renamed into it, so that a reader
