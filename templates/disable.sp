@@ -15,6 +15,14 @@ let drive = abs(vpull_OUTPUT#branch)
 let pull  = 100 * VDD_VALUE / drive
 alter rpull_OUTPUT = $&pull
 
+* The released output settles where the pull meets the leakage of the off
+* driver, several per cent from the rail at 0.22 V, so the window waits for
+* that level. An output released short of the transition's far threshold
+* fails its slew measure, and the arc is dropped.
+alter @vin_ENABLE[pwl] = [ 0 INACTIVE 1 INACTIVE ]
+op
+let released = v(OUTPUT)
+
 let tries = 0
 let settled = 0
 while tries lt TRIES
@@ -27,7 +35,7 @@ while tries lt TRIES
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1
   meas tran level_end   find v(OUTPUT) at=$&tend
-  let settled = (abs(level_end - PULL_RAIL) lt SETTLE)
+  let settled = (abs(level_end - released) lt SETTLE)
   if settled
     break
   end

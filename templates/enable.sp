@@ -8,7 +8,10 @@ alter @vpull_OUTPUT[pwl] = [ 0 0 1 0 ]
 
 * Each edge has its own transient, whose operating point is solved with the
 * precharge switch closed and the driver off, so that every inner node of
-* the driver starts settled. The switch opens in the ramp before the edge.
+* the driver starts settled. The switch opens in the last fiftieth of a ramp
+* before the edge, because at 0.22 V and -40 C the floating output drifted
+* by more than the band over a whole ramp. The driven level is the output's
+* DC level where that lies off the rail.
 FIRST_SIDES
 alter @vprecharge_OUTPUT[pwl] = [ 0 0 1 0 ]
 let tries = 0
@@ -21,13 +24,13 @@ while tries lt TRIES
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
   let tmax  = (RAMP + window) / 20
-  let open  = t1 - RAMP
+  let open  = t1 - 0.02 * RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
   alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 ]
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1
   meas tran level_first find v(OUTPUT) at=$&t3
-  let settled = (abs(level_start) lt SETTLE) and (abs(level_first - VDD_VALUE) lt SETTLE)
+  let settled = (abs(level_start) lt SETTLE) and (abs(level_first - HIGH_TARGET) lt SETTLE)
   if settled
     break
   end
@@ -74,13 +77,13 @@ while tries lt TRIES
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
   let tmax  = (RAMP + window) / 20
-  let open  = t1 - RAMP
+  let open  = t1 - 0.02 * RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
   alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 ]
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start  find v(OUTPUT) at=$&t1
   meas tran level_second find v(OUTPUT) at=$&t3
-  let settled = (abs(level_start - VDD_VALUE) lt SETTLE) and (abs(level_second) lt SETTLE)
+  let settled = (abs(level_start - VDD_VALUE) lt SETTLE) and (abs(level_second - LOW_TARGET) lt SETTLE)
   if settled
     break
   end

@@ -35,6 +35,7 @@ let tend = 0
 let tmax = 0
 let drive = 0
 let pull = 0
+let released = 0
 let open = 0
 let kept_tries = 0
 let kept_settled = 0

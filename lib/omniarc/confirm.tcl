@@ -23,9 +23,20 @@ proc omniarc::confirm::deck {name cell corner axes} {
         set load  [expr {[lindex $loads [expr {[llength $loads] / 2}]] * 1e-12}]
         lappend blocks "let window = [omniarc::deck::number [expr {10.0 * $slew / 0.6}]]"
         lappend blocks [omniarc::deck::unit_block $unit [dict get $unit key] $corner $slew $load \
-                            $settle $tries]
+                            [unit_settle $unit] $tries]
     }
     return [omniarc::deck::deck [omniarc::deck::cell_circuit confirm $name $cell $corner $axes] $blocks]
+}
+
+# A disable unit must reach the band of the tables, because its tables stop
+# there. At a low supply and 125 C the leakage of the off driver can hold
+# the released output outside that band, and the arc is then dropped.
+proc omniarc::confirm::unit_settle {unit} {
+    variable settle
+    if {[dict get $unit kind] eq "disable"} {
+        return $omniarc::deck::table_settle
+    }
+    return $settle
 }
 
 # A vector is confirmed when the output starts within the settle band of one

@@ -163,9 +163,23 @@ proc omniarc::deck::point_values {key corner output slew load settle tries sides
         SETTLE    [number [expr {$settle * $vdd}]]]
 }
 
+# An output settles towards its DC level, which at a low supply and 125 C
+# lies several per cent of the swing from the rail. TARGETS holds the DC
+# level of the output with the input at 1 and at 0, and a level replaces its
+# rail where it lies more than a quarter of the tables' band from it. Nearer
+# levels keep the rail, so that decks of the upper supplies stay as they
+# were.
+proc omniarc::deck::settle_target {rail level vdd} {
+    variable table_settle
+    if {$level ne "" && abs($level - $rail) > 0.25 * $table_settle * $vdd} {
+        return [format %.4g $level]
+    }
+    return [number $rail]
+}
+
 # A point drives INPUT up and then down at one 20 % to 80 % slew, with the
 # side inputs held, and prints both output edges. The full ramp is slew / 0.6.
-proc omniarc::deck::point {key corner input output side sense slew load settle tries} {
+proc omniarc::deck::point {key corner input output side sense slew load settle tries {targets {}}} {
     set vdd [dict get $corner vdd]
     if {$sense eq "positive_unate"} {
         set first  rise
@@ -177,12 +191,16 @@ proc omniarc::deck::point {key corner input output side sense slew load settle t
     set rails [dict create rise $vdd fall 0.0]
     set from  [dict create rise [expr {0.2 * $vdd}] fall [expr {0.8 * $vdd}]]
     set to    [dict create rise [expr {0.8 * $vdd}] fall [expr {0.2 * $vdd}]]
+    set levels [dict create 1 "" 0 ""]
+    if {[dict size $targets] > 0} {
+        set levels $targets
+    }
     set values [point_values $key $corner $output $slew $load $settle $tries \
                     [held_sides $corner $side]]
     return [fill [template point.sp] [dict merge $values [dict create \
         INPUT       $input \
-        FIRST_RAIL  [number [dict get $rails $first]] \
-        SECOND_RAIL [number [dict get $rails $second]] \
+        FIRST_RAIL  [settle_target [dict get $rails $first] [dict get $levels 1] $vdd] \
+        SECOND_RAIL [settle_target [dict get $rails $second] [dict get $levels 0] $vdd] \
         FIRST_EDGE  $first \
         SECOND_EDGE $second \
         FIRST_FROM  [number [dict get $from $first]] \
@@ -210,12 +228,18 @@ proc omniarc::deck::levels {corner enable_pin active} {
 # 0 with the output precharged to the supply. Each disables again after its
 # window with no pull on the output, so that the enable pin's charge over both
 # of its edges is its own.
-proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries} {
+proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries {targets {}}} {
     set vdd [dict get $corner vdd]
+    set levels [dict create 1 "" 0 ""]
+    if {[dict size $targets] > 0} {
+        set levels $targets
+    }
     set values [point_values $key $corner $output $slew $load $settle $tries ""]
     dict unset values SIDES
     return [fill [template enable.sp] [dict merge $values [levels $corner $enable_pin $active] \
         [dict create \
+            HIGH_TARGET  [settle_target $vdd [dict get $levels 1] $vdd] \
+            LOW_TARGET   [settle_target 0.0 [dict get $levels 0] $vdd] \
             ENABLE       $enable_pin \
             FIRST_SIDES  [held_sides $corner $rise_side] \
             SECOND_SIDES [held_sides $corner $fall_side] \
@@ -416,8 +440,11 @@ proc omniarc::deck::units {cell} {
         set key [vector_key $vectors $record]
         switch -- $kind {
             data {
-                lappend units [dict create kind data key $key input $input output $output \
-                                   record $record]
+                set unit [dict create kind data key $key input $input output $output record $record]
+                if {[dict exists $cell dc_levels]} {
+                    dict set unit targets [data_targets $cell $input $output $side]
+                }
+                lappend units $unit
             }
             disable {
                 if {[llength $edges] != 1} {
@@ -445,11 +472,44 @@ proc omniarc::deck::units {cell} {
             error "OMNIARC-811 $pair: enable arc needs a rising and a falling data vector"
         }
         lassign [split $pair .] input output
-        lappend units [dict create kind enable key $pair.enable input $input output $output \
-                           rise [dict get $found rise] fall [dict get $found fall] \
-                           active [dict get $found active]]
+        set unit [dict create kind enable key $pair.enable input $input output $output \
+                      rise [dict get $found rise] fall [dict get $found fall] \
+                      active [dict get $found active]]
+        if {[dict exists $cell dc_levels]} {
+            dict set unit targets [dict create \
+                1 [state_level $cell $output [dict merge [lindex [dict get $found rise] 2] \
+                                                  [list $input [dict get $found active]]]] \
+                0 [state_level $cell $output [dict merge [lindex [dict get $found fall] 2] \
+                                                  [list $input [dict get $found active]]]]]
+        }
+        lappend units $unit
     }
     return $units
+}
+
+# DC level of an output in one state of every input, from the cell's
+# dc_levels, which are keyed by vector index and output.
+proc omniarc::deck::state_level {cell output state} {
+    set index 0
+    foreach pin [dict get $cell info inputs] {
+        if {![dict exists $state $pin]} {
+            error "OMNIARC-615 no value of $pin for the DC level of $output"
+        }
+        set index [expr {2 * $index + [dict get $state $pin]}]
+    }
+    if {![dict exists $cell dc_levels $index $output]} {
+        error "OMNIARC-615 no DC level of $output at vector $index"
+    }
+    return [dict get $cell dc_levels $index $output]
+}
+
+# DC levels of a data unit's output with its input at 1 and at 0.
+proc omniarc::deck::data_targets {cell input output side} {
+    set targets [dict create]
+    foreach value {1 0} {
+        dict set targets $value [state_level $cell $output [dict merge $side [list $input $value]]]
+    }
+    return $targets
 }
 
 proc omniarc::deck::unit_block {unit key corner slew load settle tries} {
@@ -458,13 +518,15 @@ proc omniarc::deck::unit_block {unit key corner slew load settle tries} {
     switch -- [dict get $unit kind] {
         data {
             lassign [dict get $unit record] - - side sense
+            set targets [expr {[dict exists $unit targets] ? [dict get $unit targets] : {}}]
             return [point $key $corner $input $output $side $sense \
-                        $slew $load $settle $tries]
+                        $slew $load $settle $tries $targets]
         }
         enable {
+            set targets [expr {[dict exists $unit targets] ? [dict get $unit targets] : {}}]
             return [enable_point $key $corner $input [dict get $unit active] \
                         $output [lindex [dict get $unit rise] 2] [lindex [dict get $unit fall] 2] \
-                        $slew $load $settle $tries]
+                        $slew $load $settle $tries $targets]
         }
         disable {
             return [disable_point $key $corner $input [dict get $unit active] \
