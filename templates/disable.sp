@@ -30,7 +30,7 @@ while tries lt TRIES
   let t2    = t1 + RAMP
   let tstop = t2 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = (RAMP + window) / 20
+  let tmax  = min((RAMP + window) / 20, window / 50)
   alter @vin_ENABLE[pwl] = [ 0 ACTIVE $&t1 ACTIVE $&t2 INACTIVE ]
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1

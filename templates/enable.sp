@@ -8,10 +8,10 @@ alter @vpull_OUTPUT[pwl] = [ 0 0 1 0 ]
 
 * Each edge has its own transient, whose operating point is solved with the
 * precharge switch closed and the driver off, so that every inner node of
-* the driver starts settled. The switch opens in the last fiftieth of a ramp
-* before the edge, because at 0.22 V and -40 C the floating output drifted
-* by more than the band over a whole ramp. The driven level is the output's
-* DC level where that lies off the rail.
+* the driver starts settled. The switch opens just before the ramp starts,
+* because at 0.22 V the floating output drifted by more than the band over a
+* whole ramp at -40 C and over a fiftieth of one at 25 C. The driven level is
+* the output's DC level where that lies off the rail.
 FIRST_SIDES
 alter @vprecharge_OUTPUT[pwl] = [ 0 0 1 0 ]
 let tries = 0
@@ -23,8 +23,8 @@ while tries lt TRIES
   let t4    = t3 + RAMP
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = (RAMP + window) / 20
-  let open  = t1 - 0.02 * RAMP
+  let tmax  = min((RAMP + window) / 20, window / 50)
+  let open  = t1 - 0.001 * RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
   alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 ]
   tran $&tmax $&tstop 0 $&tmax
@@ -76,8 +76,8 @@ while tries lt TRIES
   let t4    = t3 + RAMP
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = (RAMP + window) / 20
-  let open  = t1 - 0.02 * RAMP
+  let tmax  = min((RAMP + window) / 20, window / 50)
+  let open  = t1 - 0.001 * RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
   alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 ]
   tran $&tmax $&tstop 0 $&tmax

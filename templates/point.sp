@@ -4,6 +4,11 @@
 echo omniarc begin KEY
 SIDES
 alter cload_OUTPUT = LOAD
+
+* The step is also held to a fiftieth of the window. At a low supply the
+* output edge under a slow ramp is a gentle curve that the step control
+* crossed in one or two steps, and the measures interpolate linearly between
+* steps: at 0.22 V and -40 C that read a transition 19 % long.
 let tries = 0
 let settled = 0
 while tries lt TRIES
@@ -13,7 +18,7 @@ while tries lt TRIES
   let t4    = t3 + RAMP
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = (RAMP + window) / 20
+  let tmax  = min((RAMP + window) / 20, window / 50)
   alter @vin_INPUT[pwl] = [ 0 0 $&t1 0 $&t2 VDD_VALUE $&t3 VDD_VALUE $&t4 0 ]
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1
