@@ -3,13 +3,15 @@
 # ------------------------------------------------------------------------------
 
 # JOBS is the number of ngspice sessions side by side; left empty, the
-# tool runs one a core. tt_1p20V_25C comes first, because the slew factor
-# of the corners off the kit is measured against its library.
+# tool runs one a core. tt_1p20V_25C comes first, because the lowest-supply
+# search measures its slew factors against that library. tt_0p22V_m40C is
+# the grid's bottom at -40 C, as config/grid.tcl records it.
 TCLSH   ?= tclsh
 JOBS    ?=
-CORNERS := tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C
+CORNERS := tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C \
+           tt_0p22V_m40C
 
-.PHONY: libs axes dropped mapping chain histograms test unit signoff pending clean
+.PHONY: libs grid release axes vmin dropped mapping chain histograms test unit signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Libraries
@@ -20,9 +22,30 @@ libs:
 	    $(TCLSH) bin/omniarc-scan lib --corner $$corner $(if $(JOBS),-j $(JOBS)) || exit 1; \
 	done
 
+# Every cell at every grid corner of config/grid.tcl is one job, run through
+# mk/jobs.mk, and each grid library is then written from the cache.
+GRID_LIST := build/grid/jobs.txt
+
+grid:
+	$(TCLSH) bin/omniarc-scan jobs --grid --out $(GRID_LIST)
+	$(MAKE) -f mk/jobs.mk LIST=$(GRID_LIST) -j $(or $(JOBS),$(shell nproc))
+	@for corner in $$(awk '{print $$5}' $(GRID_LIST) | uniq); do \
+	    $(TCLSH) bin/omniarc-scan lib --corner $$corner $(if $(JOBS),-j $(JOBS)) || exit 1; \
+	    $(TCLSH) bin/omniarc-scan dropped --corner $$corner || exit 1; \
+	done
+
+# The release's sign-off judges the grid and the kit's corners.
+release: libs grid
+	signoff run signoff/omniarc-grid.toml
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
+
+# The search runs again at -40 C and fails when it finds another bottom
+# than config/grid.tcl records.
+vmin:
+	$(TCLSH) bin/omniarc-scan vmin --temp -40 --check $(if $(JOBS),-j $(JOBS))
 
 dropped:
 	@for corner in $(CORNERS); do \
@@ -74,6 +97,7 @@ pending:
 
 test: libs
 	$(MAKE) pending
+	$(MAKE) vmin
 	$(MAKE) dropped
 	$(MAKE) mapping
 	$(MAKE) chain

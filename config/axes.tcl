@@ -6,11 +6,11 @@
 # the study. Slews are in ns at a slew factor of 1, loads are fractions of
 # each pin's rated maximum load. Do not edit.
 
-set digest 6d1190afd681d70104110970d565296f17ac30b7cfa618d5701b698dae5a70a6
+set digest ad905a2abcb1260e7240aa4602045b9df6f42ea02cb433229382dcd1bd0ac354
 
 set kinds {
     combinational {
-        slews {0.0186 0.0381 0.0576 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+        slews {0.0186 0.0576 0.0966 0.174 0.3294 0.6408 1.263 1.8852 2.5074}
         loads {0.00333333 0.0126667 0.022 0.0406667 0.078 0.13 0.216 0.36 0.6 1}
     }
     enable {

@@ -28,8 +28,8 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R2
      - high
      - One slew axis for every corner would need about 26 points to cover 850 us transitions at 0.22 V.
-     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. At other corners the build measures it against the library of tt_1p20V_25C (the omniarc-scan method, section 11). The check at the grid's bottom comes with the grid.
-     - tests/factor.test (factor and hand calculation at tt_1p20V_m40C and tt_1p20V_125C), tests/corner.test, spec:step:slew-factor-test
+     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. At other corners `omniarc-scan vmin` measures it against the library of tt_1p20V_25C and records it in config/grid.tcl (the omniarc-scan method, section 11). The grid's bottom at -40 C, tt_0p22V_m40C with a factor of 591800, is a corner of signoff/omniarc.toml.
+     - tests/factor.test (factor and hand calculation at tt_1p20V_m40C, tt_1p20V_125C and tt_0p22V_m40C), tests/corner.test, `signoff` arcs at tt_0p22V_m40C
    * - R3
      - high
      - Logarithmic interpolation met negative delays, and a stop time was taken from a negative delay.
@@ -43,8 +43,8 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R5
      - medium
      - A relative-window bisection put the lowest supply near 0.38 V where cells work to 0.22 V.
-     - Steps of 50 mV with windows from the last passing step, then bisection. Not built yet.
-     - spec:step:vmin
+     - Steps of 50 mV with windows grown five times from the last passing step, then bisection to 10 mV (the omniarc-scan method, section 16). The search finds 0.15 V at -40 C, 0.17 V at 25 C and 0.22 V at 125 C.
+     - tests/vmin.test, `make vmin` in CI at -40 C
    * - R6
      - high
      - sg13g2_ebufn_2 came out non_unate with a "when A" enable group and no TE_B capacitance.
@@ -111,7 +111,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 2
      - A lowest supply found with ideal input levels can pass cells that fail when driven by the degraded levels of other cells.
      - The DC test of the lowest-supply search drives inputs with the worst high and low output levels of the library at that supply, repeated until the levels converge, and every output must stay within 10 % of its rail.
-     - Not built yet. The rule stands in the omniarc-scan method, section 16, and the case is listed as spec:review2:input-levels.
+     - Built in `omniarc-scan vmin` (the omniarc-scan method, section 16). The case exists in the kit. At 0.217 V and 125 C sg13g2_a21oi_1 and sg13g2_nand3b_1 pass with ideal levels and fail with the degraded levels of the second round, which tests/vmin.test holds.
    * - 3
      - No single pull resistor times the disable arc from 1.20 V down to 0.20 V.
      - The pull is sized for each corner and data value from the driver's measured on-current, the driven output must be within 1 % of its rail before the disable edge, and the pull used is recorded.
@@ -119,7 +119,7 @@ The second review of the plan gave four cases, found by reading. Each is entered
    * - 4
      - Scaled delays near zero cannot meet 5 % or 2 ps when half the ramp is far larger than the delay.
      - `scale` simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others under the same bound.
-     - Not built yet. The rule stands in the omniarc-scan method, section 16, and the case is listed as spec:review2:scale-small-delays.
+     - Not built yet. The rule stands in the omniarc-scan method, section 18, and the case is listed as spec:review2:scale-small-delays.
 
 4 Findings of the second round
 ------------------------------

@@ -30,7 +30,7 @@ while tries lt TRIES
   let t2    = t1 + RAMP
   let tstop = t2 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = min((RAMP + window) / 20, window / 50)
+  let tmax  = min((RAMP + window) / 20, edge / 6)
   alter @vin_ENABLE[pwl] = [ 0 ACTIVE $&t1 ACTIVE $&t2 INACTIVE ]
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1
@@ -46,6 +46,7 @@ meas tran delay  trig v(ENABLE) val=HALF INACTIVE_EDGE=1 targ v(OUTPUT) val=MOVE
 meas tran slew   trig v(OUTPUT) val=FROM EDGE=1 targ v(OUTPUT) val=TO EDGE=1
 echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_end $&delay $&slew $&pull
 let window = 4 * (delay * (delay gt 0) + slew)
+let edge   = slew
 alter rpull_OUTPUT = 1e15
 destroy all
 echo omniarc end KEY

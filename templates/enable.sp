@@ -23,7 +23,7 @@ while tries lt TRIES
   let t4    = t3 + RAMP
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = min((RAMP + window) / 20, window / 50)
+  let tmax  = min((RAMP + window) / 20, edge / 6)
   let open  = t1 - 0.001 * RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
   alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 ]
@@ -76,7 +76,7 @@ while tries lt TRIES
   let t4    = t3 + RAMP
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = min((RAMP + window) / 20, window / 50)
+  let tmax  = min((RAMP + window) / 20, edge / 6)
   let open  = t1 - 0.001 * RAMP
   alter @vin_ENABLE[pwl] = [ 0 INACTIVE $&t1 INACTIVE $&t2 ACTIVE $&t3 ACTIVE $&t4 INACTIVE ]
   alter @vswitch_OUTPUT[pwl] = [ 0 1 $&open 1 $&t1 0 ]
@@ -107,5 +107,6 @@ echo omniarc point KEY $&tries $&settled $&window $&kept_start $&kept_level $&le
 let first  = kept_delay   * (kept_delay   gt 0) + kept_slew
 let second = delay_second * (delay_second gt 0) + slew_second
 let window = 4 * (first * (first ge second) + second * (second gt first))
+let edge   = kept_slew * (kept_slew le slew_second) + slew_second * (slew_second lt kept_slew)
 destroy all
 echo omniarc end KEY

@@ -5,10 +5,11 @@ echo omniarc begin KEY
 SIDES
 alter cload_OUTPUT = LOAD
 
-* The step is also held to a fiftieth of the window. At a low supply the
-* output edge under a slow ramp is a gentle curve that the step control
-* crossed in one or two steps, and the measures interpolate linearly between
-* steps: at 0.22 V and -40 C that read a transition 19 % long.
+* The step is also held to a sixth of the previous point's faster output
+* transition. At a low supply the output edge under a slow ramp is a gentle
+* curve that the step control crossed in one or two steps, and the measures
+* interpolate linearly between steps: at 0.22 V and -40 C that read a
+* transition 30 % long.
 let tries = 0
 let settled = 0
 while tries lt TRIES
@@ -18,7 +19,7 @@ while tries lt TRIES
   let t4    = t3 + RAMP
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = min((RAMP + window) / 20, window / 50)
+  let tmax  = min((RAMP + window) / 20, edge / 6)
   alter @vin_INPUT[pwl] = [ 0 0 $&t1 0 $&t2 VDD_VALUE $&t3 VDD_VALUE $&t4 0 ]
   tran $&tmax $&tstop 0 $&tmax
   meas tran level_start find v(OUTPUT) at=$&t1
@@ -47,5 +48,6 @@ echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_first $&
 let first  = delay_first  * (delay_first  gt 0) + slew_first
 let second = delay_second * (delay_second gt 0) + slew_second
 let window = 4 * (first * (first ge second) + second * (second gt first))
+let edge   = slew_first * (slew_first le slew_second) + slew_second * (slew_second lt slew_first)
 destroy all
 echo omniarc end KEY

@@ -24,6 +24,7 @@ SAVES
 * is gone after the next one, so every vector that a point keeps across tran
 * is made here, in the const plot.
 let window = 0
+let edge = 0
 let tries = 0
 let settled = 0
 let t1 = 0

@@ -61,7 +61,7 @@ test command-1.5 {the usage names the defined corners} -body {
     set index [lsearch -glob $lines "corners:*"]
     lrange $lines $index [expr {$index + 1}]
 } -result {{corners: tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C (kit)}\
-           {         tt_1p20V_m40C tt_1p20V_125C (measured slew factor)}}
+           {         tt_1p20V_m40C tt_1p20V_125C and the grid of config/grid.tcl (recorded slew factor)}}
 
 # ------------------------------------------------------------------------------
 # Options of lib
@@ -132,7 +132,7 @@ test command-3.3 {the build leaves no lock and no temporary file} -body {
 test command-3.4 {a second build is served by the cache and says so} -body {
     lassign [scan lib --corner tt_1p20V_25C --cells sg13g2_inv_1 --build $scratch] status output
     list $status [llength [lsearch -all -regexp [split $output \n] { [0-9]+/[0-9]+ sessions .* cached$}]]
-} -result {0 3}
+} -result {0 4}
 
 file delete -force $scratch
 cleanupTests

@@ -78,9 +78,9 @@ test corner-2.1 {slew factor is 1 at every kit corner} -body {
     }
 } -result {1.0 1.0 1.0 1.0}
 
-test corner-2.2 {slew factor refused at a grid corner} -body {
-    omniarc::corner::slew_factor [omniarc::corner::parse tt_0p45V_m40C]
-} -returnCodes error -match glob -result {OMNIARC-407 corner tt_0p45V_m40C:*}
+test corner-2.2 {slew factor refused at a corner off the recorded grid} -body {
+    omniarc::corner::slew_factor [omniarc::corner::parse tt_0p47V_m40C]
+} -returnCodes error -match glob -result {OMNIARC-407 corner tt_0p47V_m40C:*}
 
 test corner-2.3 {slew factor refused one step off a kit corner} -body {
     omniarc::corner::slew_factor [omniarc::corner::parse tt_1p20V_24C]
@@ -98,34 +98,60 @@ test corner-2.4 {kit corner list} -body {
 
 set defined {tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C}
 
-test corner-3.1 {the defined corners are the kit corners and the two locked temperatures} -body {
-    omniarc::corner::defined
-} -result $defined
+# grid corners in the order of their rows
+set handle [open [file join $top_dir config grid.tcl]]
+set grid_rows [regexp -all -inline -line {^    (tt_\d+p\d+V_m?\d+C) } [read $handle]]
+close $handle
+set grid_names {}
+foreach {line name} $grid_rows {
+    if {$name ni $defined} {
+        lappend grid_names $name
+    }
+}
+
+test corner-3.1 {the defined corners are the kit corners, the two locked temperatures and the grid} -body {
+    list [lrange [omniarc::corner::defined] 0 5] [lrange [omniarc::corner::defined] 6 end]
+} -result [list $defined $grid_names]
 
 test corner-3.2 {lookup returns the parsed corner of every defined name} -body {
     lmap name $defined {expr {[omniarc::corner::lookup $name] eq [omniarc::corner::parse $name]}}
 } -result {1 1 1 1 1 1}
 
-test corner-3.3 {lookup refuses undefined names and lists the defined corners} -body {
-    lmap name {tt_9p99V_25C tt_1p20V_26C ff_1p20V_25C tt_0p45V_m40C} {
+test corner-3.3 {lookup refuses undefined names and names the defined corners} -body {
+    lmap name {tt_9p99V_25C tt_1p20V_26C ff_1p20V_25C tt_0p47V_m40C} {
         catch {omniarc::corner::lookup $name} message
         set message
     }
-} -result [lmap name {tt_9p99V_25C tt_1p20V_26C ff_1p20V_25C tt_0p45V_m40C} {
+} -result [lmap name {tt_9p99V_25C tt_1p20V_26C ff_1p20V_25C tt_0p47V_m40C} {
     string cat "OMNIARC-408 corner $name: not a defined corner; the defined corners are " \
-        [join $defined {, }]
+        [join $defined {, }] " and the [expr {[llength $grid_rows] / 2}] grid corners of config/grid.tcl"
 }]
 
 test corner-3.4 {lookup of a garbled name fails as garbled} -body {
     omniarc::corner::lookup tt_1p2V_25C
 } -returnCodes error -match glob -result {OMNIARC-401 corner tt_1p2V_25C:*}
 
-test corner-3.5 {the two locked temperatures take a measured slew factor, not the kit's} -body {
+test corner-3.5 {the two locked temperatures take the slew factor that config/grid.tcl records} -body {
+    set handle [open [file join $top_dir config grid.tcl]]
+    set text [read $handle]
+    close $handle
     lmap name {tt_1p20V_m40C tt_1p20V_125C} {
-        catch {omniarc::corner::slew_factor [omniarc::corner::lookup $name]} message
-        lindex $message 0
+        regexp -line "^\\s+$name\\s+(\\S+)\\s" $text -> recorded
+        expr {[omniarc::corner::slew_factor [omniarc::corner::lookup $name]] == $recorded}
     }
-} -result {OMNIARC-407 OMNIARC-407}
+} -result {1 1}
+
+test corner-3.6 {without config/grid.tcl a corner off the kit is undefined and has no slew factor} -setup {
+    set saved [list $omniarc::corner::grid_path $omniarc::corner::grid]
+    set omniarc::corner::grid_path [file join /tmp omniarc_corner_nogrid_[pid] grid.tcl]
+    set omniarc::corner::grid ""
+} -body {
+    list [expr {"tt_0p22V_m40C" in [omniarc::corner::defined]}] \
+         [catch {omniarc::corner::slew_factor [omniarc::corner::parse tt_1p20V_125C]} message] \
+         [lindex $message 0]
+} -cleanup {
+    lassign $saved omniarc::corner::grid_path omniarc::corner::grid
+} -result {0 1 OMNIARC-407}
 
 # ------------------------------------------------------------------------------
 # Refused before anything is written
@@ -149,12 +175,17 @@ test corner-4.1 {a library of an undefined corner is refused and writes nothing}
     file delete -force $scratch
 } -result {{OMNIARC-408 0 0 0 0 0} {OMNIARC-408 0 0 0 0 0} {OMNIARC-408 0 0 0 0 0}}
 
-test corner-4.2 {a library off the kit without the reference library is refused and writes nothing} -body {
+test corner-4.2 {a library off the kit without a recorded slew factor is refused and writes nothing} -setup {
+    set saved [list $omniarc::corner::grid_path $omniarc::corner::grid]
+    set omniarc::corner::grid_path [file join $scratch nogrid grid.tcl]
+    set omniarc::corner::grid ""
+} -body {
     set build [file join $scratch locked]
     catch {omniarc::build::library tt_1p20V_125C {sg13g2_inv_1} $build 1 test} message
-    list [string map [list $build BUILD] $message] {*}[written $build tt_1p20V_125C] [file exists $build]
+    list [lindex $message 0] {*}[written $build tt_1p20V_125C] [file exists $build]
 } -cleanup {
+    lassign $saved omniarc::corner::grid_path omniarc::corner::grid
     file delete -force $scratch
-} -result {{OMNIARC-411 reference library missing: BUILD/lib/tt_1p20V_25C/omniarc_sg13g2_tt_1p20V_25C.lib; build tt_1p20V_25C first} 0 0 0 0 0}
+} -result {OMNIARC-407 0 0 0 0 0}
 
 cleanupTests

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# study.test  Dense sessions, studied axes file and a hand check
+# study.test  Dense sessions, studied corners, axes file and a hand check
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -89,14 +89,23 @@ test study-1.6 {a changed deck template changes the digest} -body {
     expr {$before ne $after}
 } -result 1
 
-test study-1.7 {the written axes file reads back} -body {
-    set study [dict create chosen [dict create \
-        combinational [dict create slews {0.0186 0.0966} loads {0.00333 1}] \
-        enable        [dict create slews {0.0186 2.5074} loads {0.00333 0.5 1}]]]
+test study-1.7 {the written axes file reads back and names the studied corners} -body {
+    set study [dict create corners {tt_1p20V_25C tt_0p40V_m40C tt_0p22V_m40C tt_0p22V_25C tt_0p22V_125C} \
+        chosen [dict create \
+            combinational [dict create slews {0.0186 0.0966} loads {0.00333 1}] \
+            enable        [dict create slews {0.0186 2.5074} loads {0.00333 0.5 1}]]]
     set text [omniarc::axes::config_text $study $cells "omniarc-scan axes"]
     set read [omniarc::axes::studied [write_case written.tcl $text] $cells]
-    list [dict get $read combinational slews] [dict get $read enable loads]
-} -result {{0.0186 0.0966} {0.00333 0.5 1}}
+    set comment [join [lmap line [split $text \n] {
+        expr {[string match "# *" $line] ? [string range $line 2 end] : [continue]}
+    }]]
+    list [dict get $read combinational slews] [dict get $read enable loads] \
+        [string match "*The axes serve the studied corners tt_1p20V_25C, tt_0p40V_m40C, tt_0p22V_m40C,\
+                       tt_0p22V_25C and tt_0p22V_125C, each at its own slew factor.*" $comment] \
+        [tcl::mathfunc::max {*}[lmap line [split $text \n] {
+            expr {[string match "# -*" $line] ? [continue] : [string length $line]}
+        }]]
+} -result {{0.0186 0.0966} {0.00333 0.5 1} 1 77}
 
 # ------------------------------------------------------------------------------
 # Chunks of a dense session
@@ -140,9 +149,9 @@ test study-3.1 {complete results give one combinational group of four tables} -b
     set groups [tables_from [fake_lines $keys]]
     set group  [lindex [dict get $groups combinational] 0]
     list [llength [dict get $groups combinational]] [llength [dict get $groups enable]] \
-         [dict get $group name] [lsort [dict keys [dict get $group tables]]] \
+         [dict get $group name] [dict get $group corner] [lsort [dict keys [dict get $group tables]]] \
          [dict get $group tables cell_fall]
-} -result {1 0 {sg13g2_inv_1 A->Y combinational} {cell_fall cell_rise fall_transition rise_transition}\
+} -result {1 0 {sg13g2_inv_1 A->Y combinational} tt_1p20V_25C {cell_fall cell_rise fall_transition rise_transition}\
            {{0.041 0.041} {0.041 0.041}}}
 
 test study-3.2 {a garbled value fails the study} -body {
@@ -171,9 +180,9 @@ test study-3.5 {a session that ngspice failed fails the study} -body {
 # The four simulated corners of the chosen interval around the place where
 # the first release's axes were 1.07 times the bound off, sg13g2_inv_1 A to Y
 # cell_rise at 0.407 ns and 0.0038 pF, and the dense point inside them, all
-# in one session.
+# in one session that settles towards the DC levels, as the study's do.
 proc hand_check {} {
-    global scratch corner inverter unit cells top_dir kit_typlib
+    global scratch corner inverter cells top_dir kit_typlib
     set header  [omniarc::liberty_read::header $kit_typlib]
     set rated   [dict get [omniarc::liberty_read::max_capacitance $kit_typlib] sg13g2_inv_1 Y]
     set dense   [dict get [omniarc::axes::dense $header] combinational]
@@ -186,8 +195,14 @@ proc hand_check {} {
     set loads [list [lindex [dict get $chosen loads] $j] $load [lindex [dict get $chosen loads] [expr {$j + 1}]]]
     set axes  [dict create Y [dict create slews $slews loads [lmap value $loads {expr {$value * $rated}}]]]
 
-    set deck [omniarc::deck::table_deck sg13g2_inv_1 $inverter $corner $axes {A.Y.v0 1e-9}]
-    set job  [omniarc::build::job hand [file join $scratch runs hand] $deck [dict get $inverter netlist]]
+    # DC levels
+    set levelled [omniarc::vmin::with_levels $corner [dict create sg13g2_inv_1 $inverter] \
+                      [file join $scratch runs] [file join $scratch cache] 1]
+    set cell [dict get $levelled sg13g2_inv_1]
+    set unit [lindex [omniarc::deck::units $cell] 0]
+
+    set deck [omniarc::deck::table_deck sg13g2_inv_1 $cell $corner $axes {A.Y.v0 1e-9}]
+    set job  [omniarc::build::job hand [file join $scratch runs hand] $deck [dict get $cell netlist]]
     set result [dict get [omniarc::jobs::run [list $job] [file join $scratch cache] 1] hand]
     set points [omniarc::build::session_points $result hand]
     set tables [omniarc::measure::unit_tables $unit $points $corner $axes]
@@ -220,6 +235,235 @@ test study-4.1 {the study's error at one dense point equals a hand calculation f
     puts [format "    corners %.5f %.5f %.5f %.5f ns, direct %.5f ns, interpolated %.5f ns, ratio by hand %.4f, by the study %.4f" \
               $f00 $f01 $f10 $f11 $direct $hand $by_hand $study]
     list [expr {abs($by_hand - $study) < 1e-9}] [expr {$study <= $omniarc::axes::target}]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Choice over several corners
+# ------------------------------------------------------------------------------
+
+# Five dense points on each axis, of which the start axes hold three, and
+# groups at two corners. The low corner's tables are in microseconds, where
+# the 2 ps floor plays no part.
+set few [dict create slews {0.1 0.2 0.3 0.4 0.5} loads {0 0.25 0.5 0.75 1} \
+             start_slews {0.1 0.3 0.5} start_loads {0 0.5 1}]
+set high_corner tt_1p20V_25C
+set low_corner  tt_0p22V_125C
+
+proc grid {formula} {
+    return [lmap s [dict get $::few slews] {lmap l [dict get $::few loads] {expr $formula}}]
+}
+
+proc entry {corner cell related pin type table formula} {
+    return [dict create name "$cell $related->$pin $type" corner $corner cell $cell \
+                group [dict create related_pin $related pin $pin timing_type $type when ""] \
+                tables [dict create $table [grid $formula]]]
+}
+
+# A kink at dense slew 0.2, which the start slews 0.1 and 0.3 straddle, of
+# the given ratio to the bound.
+proc bend {size scale} {
+    return "$scale * (1.0 + 0.5 * \$l + $size * max(0.0, 0.2 - \$s))"
+}
+
+proc steps_of {result} {
+    lmap step [dict get $result steps] {
+        list [dict get $step axis] [dict get $step value] [format %.3f [dict get $step worst]]
+    }
+}
+
+test study-5.1 {a slew that only the second corner needs is added for every corner} -body {
+    set high [entry $high_corner sg13g2_inv_1 A Y combinational cell_rise {0.02 + 0.3 * $s + 0.5 * $l}]
+    set low  [entry $low_corner sg13g2_inv_1 A Y combinational cell_rise [bend 1.5 2000.0]]
+    set alone [dict get [omniarc::axes::choose_all [dict create combinational $few] \
+                             [dict create combinational [list $high]]] combinational]
+    set both  [dict get [omniarc::axes::choose_all [dict create combinational $few] \
+                             [dict create combinational [list $high $low]]] combinational]
+    list [dict get $alone slews] [dict get $both slews] [dict get $both loads] [steps_of $both]
+} -result {{0.1 0.3 0.5} {0.1 0.2 0.3 0.5} {0 0.5 1} {{slew 0.2 0.000}}}
+
+# Bends inside the target at both corners, of unequal size in both orders:
+# each corner keeps its own worst ratio, and the worst place names the
+# corner of the larger.
+test study-5.2 {each corner keeps its own worst ratio, in both orders} -body {
+    lmap sizes {{0.4 0.7} {0.7 0.4}} {
+        lassign $sizes high_size low_size
+        set groups [list [entry $high_corner sg13g2_inv_1 A Y combinational cell_rise [bend $high_size 1.0]] \
+                         [entry $low_corner sg13g2_inv_1 A Y combinational cell_rise [bend $low_size 2000.0]]]
+        set result [dict get [omniarc::axes::choose_all [dict create combinational $few] \
+                                  [dict create combinational $groups]] combinational]
+        set corners [dict get $result corners]
+        list [format %.3f [dict get $corners $high_corner worst]] [format %.3f [dict get $corners $low_corner worst]] \
+             [dict get $result at group] \
+             [lmap row [dict get $result groups] {list [dict get $row corner] [format %.3f [dict get $row worst]]}]
+    }
+} -result {{0.400 0.700 {sg13g2_inv_1 A->Y combinational at tt_0p22V_125C} {{tt_1p20V_25C 0.400} {tt_0p22V_125C 0.700}}}\
+           {0.700 0.400 {sg13g2_inv_1 A->Y combinational at tt_1p20V_25C} {{tt_1p20V_25C 0.700} {tt_0p22V_125C 0.400}}}}
+
+test study-5.3 {the worst group of a corner is the greater of two, in either order, and the first of equal} -body {
+    set rows [list [dict create corner $high_corner name one worst 0.3] \
+                   [dict create corner $high_corner name two worst 0.5] \
+                   [dict create corner $low_corner name three worst 0.5] \
+                   [dict create corner $low_corner name four worst 0.5]]
+    lmap order [list $rows [lreverse $rows]] {
+        set found [omniarc::axes::corner_worst $order]
+        list [dict get $found $high_corner name] [dict get $found $low_corner name]
+    }
+} -result {{two three} {two four}}
+
+# A saw that alternates at every one of 30 dense slews at the low corner
+# alone needs more than the cap.
+set saw_axis {}
+set saw {}
+for {set i 0} {$i < 30} {incr i} {
+    lappend saw_axis [format %.1f [expr {0.1 * ($i + 1)}]]
+    lappend saw [expr {$i % 2 ? 2200.0 : 2000.0}]
+}
+
+test study-5.4 {a group that needs more than the cap fails and names its corner} -body {
+    set saw_grid [dict create slews $saw_axis loads {0 1} start_slews {0.1 1.5 3.0} start_loads {0 1}]
+    set flat  [dict create name "sg13g2_ebufn_2 TE_B->Z three_state_enable" corner $high_corner \
+                   tables [dict create cell_rise [lmap value $saw {list 0.1 0.1}]]]
+    set sawed [dict create name "sg13g2_ebufn_2 TE_B->Z three_state_enable" corner $low_corner \
+                   tables [dict create cell_rise [lmap value $saw {list $value $value}]]]
+    omniarc::axes::choose_all [dict create enable $saw_grid] [dict create enable [list $flat $sawed]]
+} -returnCodes error -match glob -result {OMNIARC-230 enable: the slew axis reached its cap of 20 points,\
+    worst ratio * left in group sg13g2_ebufn_2 TE_B->Z three_state_enable at tt_0p22V_125C cell_rise at slew * load *}
+
+test study-5.5 {a group without its corner fails} -body {
+    omniarc::axes::choose_all [dict create combinational $few] \
+        [dict create combinational [list [dict create name g tables [dict create cell_rise [grid 1.0]]]]]
+} -returnCodes error -match glob -result {OMNIARC-224 group * is not a dict of name, corner and tables}
+
+test study-5.6 {a template kind without groups at any corner fails} -body {
+    omniarc::axes::choose_all [dict create combinational $few enable $few] \
+        [dict create combinational [list [entry $high_corner sg13g2_inv_1 A Y combinational cell_rise 1.0]]]
+} -returnCodes error -result {OMNIARC-224 enable: no group given}
+
+# ------------------------------------------------------------------------------
+# Studied corners
+# ------------------------------------------------------------------------------
+
+test study-6.1 {a grid with its bottom at 220 mV gives five corners} -body {
+    omniarc::axes::corners_of_grid [dict create bottom 220 temperatures {-40 25 125}]
+} -result {tt_1p20V_25C tt_0p40V_m40C tt_0p22V_m40C tt_0p22V_25C tt_0p22V_125C}
+
+test study-6.2 {a bottom at 400 mV names tt_0p40V_m40C once} -body {
+    omniarc::axes::corners_of_grid [dict create bottom 400]
+} -result {tt_1p20V_25C tt_0p40V_m40C tt_0p40V_25C tt_0p40V_125C}
+
+test study-6.3 {a grid without a bottom fails} -body {
+    omniarc::axes::corners_of_grid [dict create bottoms {-40 220 25 210 125 220}]
+} -returnCodes error -result {OMNIARC-248 the supply grid records no bottom}
+
+test study-6.4 {a bottom off the 10 mV steps or garbled fails} -body {
+    lmap bottom {225 0.22 0220 -220 0 {} x} {
+        catch {omniarc::axes::corners_of_grid [dict create bottom $bottom]} message
+        lindex $message 0
+    }
+} -result {OMNIARC-248 OMNIARC-248 OMNIARC-248 OMNIARC-248 OMNIARC-248 OMNIARC-248 OMNIARC-248}
+
+test study-6.5 {without config/grid.tcl the studied corners fail} -body {
+    set saved_path $omniarc::corner::grid_path
+    set saved_grid $omniarc::corner::grid
+    set omniarc::corner::grid_path [file join $scratch none grid.tcl]
+    set omniarc::corner::grid ""
+    catch {omniarc::axes::studied_corners} message
+    set omniarc::corner::grid_path $saved_path
+    set omniarc::corner::grid $saved_grid
+    set message
+} -match glob -result {OMNIARC-248 no supply grid recorded in */none/grid.tcl, so the study has no low corners; run omniarc-scan vmin}
+
+test study-6.6 {corners of the kit pass the check} -body {
+    omniarc::axes::check_corners {tt_1p20V_25C tt_1p50V_25C}
+} -result {}
+
+test study-6.7 {an empty, misordered or repeated corner list fails, and so does an undefined corner} -body {
+    lmap corners {{} {tt_1p50V_25C tt_1p20V_25C} {tt_1p20V_25C tt_1p50V_25C tt_1p20V_25C} {tt_1p20V_25C tt_9p90V_25C}} {
+        catch {omniarc::axes::check_corners $corners} message
+        lindex $message 0
+    }
+} -result {OMNIARC-232 OMNIARC-232 OMNIARC-232 OMNIARC-408}
+
+# ------------------------------------------------------------------------------
+# Vectors that fail confirmation
+# ------------------------------------------------------------------------------
+
+set record  [lindex [dict get $inverter vectors] 0]
+set failure [list sg13g2_inv_1 $record "OMNIARC-804 0.5 V at level_end, 1.2 V expected"]
+
+test study-7.1 {a failed vector at a kit corner stops the study} -body {
+    omniarc::axes::drop_unconfirmed tt_1p20V_25C $prepared [list $failure]
+} -returnCodes error -match glob -result {OMNIARC-805 tt_1p20V_25C: confirmation failed: sg13g2_inv_1 A to Y *OMNIARC-804*}
+
+test study-7.2 {a failed vector elsewhere drops its groups and is listed} -body {
+    lassign [omniarc::axes::drop_unconfirmed $low_corner $prepared [list $failure]] kept dropped
+    list [dict get $kept sg13g2_inv_1 groups] [dict get $kept sg13g2_inv_1 vectors] \
+         [lindex $dropped 0 0] [string match "sg13g2_inv_1 A to Y * OMNIARC-804 *" [lindex $dropped 0 1]]
+} -result {{} {} dropped:tt_0p22V_125C:sg13g2_inv_1:A-Y@ 1}
+
+test study-7.3 {a failed session elsewhere drops the cell} -body {
+    lassign [omniarc::axes::drop_unconfirmed $low_corner $prepared \
+                 [list [list sg13g2_inv_1 "" "OMNIARC-802 ngspice exited with an error"]]] kept dropped
+    list [dict keys $kept] $dropped
+} -result {{} {{dropped:tt_0p22V_125C:sg13g2_inv_1 {sg13g2_inv_1: OMNIARC-802 ngspice exited with an error}}}}
+
+test study-7.4 {without failures nothing is dropped, at a kit corner or elsewhere} -body {
+    lmap corner [list tt_1p20V_25C $low_corner] {
+        lassign [omniarc::axes::drop_unconfirmed $corner $prepared {}] kept dropped
+        list [expr {$kept eq $prepared}] $dropped
+    }
+} -result {{1 {}} {1 {}}}
+
+test study-7.5 {a cell whose vectors were dropped gives no group and needs no session} -body {
+    set kept [lindex [omniarc::axes::drop_unconfirmed $low_corner $prepared [list $failure]] 0]
+    omniarc::axes::group_tables $kept [dict create] [dict create] $corner [dict create sg13g2_inv_1 $small_axes]
+} -result {combinational {} enable {}}
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+proc made_study {dropped} {
+    global few high_corner low_corner
+    set groups [dict create \
+        combinational [list \
+            [entry $high_corner sg13g2_inv_1 A Y combinational cell_rise {0.02 + 0.3 * $s + 0.5 * $l}] \
+            [entry $low_corner sg13g2_inv_1 A Y combinational cell_rise [bend 1.5 2000.0]]] \
+        enable [list \
+            [entry $high_corner sg13g2_ebufn_2 TE_B Z three_state_enable cell_rise [bend 0.5 1.0]] \
+            [entry $low_corner sg13g2_ebufn_2 TE_B Z three_state_enable cell_rise [bend 0.6 3000.0]]]]
+    set dense [dict create combinational $few enable $few]
+    return [dict create corners [list $high_corner $low_corner] dense $dense \
+        rated [dict create sg13g2_inv_1 [dict create Y 0.01]] groups $groups \
+        runs [dict create $high_corner [dict create factor 1.0 seconds 12.0 dropped {}] \
+                          $low_corner  [dict create factor 2150.0 seconds 30.0 dropped $dropped]] \
+        chosen [omniarc::axes::choose_all $dense $groups]]
+}
+
+proc has {text lines} {
+    lmap line $lines {expr {[lsearch -exact [split $text \n] $line] >= 0}}
+}
+
+test study-8.1 {the report gives each corner's worst ratios and its dropped vectors} -body {
+    set dropped [list [list dropped:tt_0p22V_125C:sg13g2_nand2_1:A-Y@B=1 \
+                           "sg13g2_nand2_1 A to Y (negative_unate) with B=1: OMNIARC-804 stuck"]]
+    set text [omniarc::axes::report_text [made_study $dropped] {sg13g2_inv_1 sg13g2_ebufn_2} \
+                  "omniarc-scan axes" abc1234]
+    has $text [list \
+        "| tt_0p22V_125C | 2150 | 30 | 1 |" \
+        "| tt_1p20V_25C | enable | sg13g2_ebufn_2 TE_B->Z three_state_enable | 0.500 | cell_rise at slew 0.2 ns, load fraction 0 |" \
+        "| tt_1p20V_25C | enable | 0.500 | sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise at slew 0.2 ns, load fraction 0 |" \
+        "| tt_0p22V_125C | enable | 0.600 | sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise at slew 0.2 ns, load fraction 0 |" \
+        "| combinational | 1 | slew | 0.2 | 0.000 |" \
+        "| tt_0p22V_125C | combinational | sg13g2_inv_1 A->Y combinational | 0.000 | cell_rise at slew 0.1 ns, load fraction 0 |" \
+        "| tt_0p22V_125C | dropped:tt_0p22V_125C:sg13g2_nand2_1:A-Y@B=1 | sg13g2_nand2_1 A to Y (negative_unate) with B=1: OMNIARC-804 stuck |" \
+        "## 8 Watched places"]
+} -result {1 1 1 1 1 1 1 1}
+
+test study-8.2 {the report names its run, and says so when no vector was dropped} -body {
+    set text [omniarc::axes::report_text [made_study {}] {sg13g2_inv_1 sg13g2_ebufn_2} "omniarc-scan axes" abc1234]
+    list [string match "*written by `omniarc-scan axes` at commit abc1234.*on a dense grid at 2 corners*" $text] \
+         [string match "*No vector failed confirmation at any studied corner*" $text]
 } -result {1 1}
 
 file delete -force $scratch

@@ -5,6 +5,7 @@
 namespace eval omniarc::axes {
     variable delay_template TIMING_DELAY_7x7ds1
     variable study_corner   tt_1p20V_25C
+    variable low_corner     tt_0p40V_m40C
     variable chunk_loads    8
     variable decks          {tables.sp point.sp enable.sp disable.sp}
     variable watched {
@@ -862,12 +863,14 @@ proc omniarc::axes::group_name {cell group} {
 
 # Dense tables of every timing group, by template kind. sessions holds, for
 # each cell, {ID UNIT CHUNK_AXES} of every session, whose result must parse
-# in full: a missing or garbled point fails the study.
+# in full: a missing or garbled point fails the study. A cell whose vectors
+# all failed confirmation has no session.
 proc omniarc::axes::group_tables {prepared sessions results corner axes_of} {
     set groups [dict create combinational {} enable {}]
     dict for {name cell} $prepared {
         set parts [dict create]
-        foreach session [dict get $sessions $name] {
+        set cell_sessions [expr {[dict exists $sessions $name] ? [dict get $sessions $name] : {}}]
+        foreach session $cell_sessions {
             lassign $session id unit chunk
             if {![dict exists $results $id]} {
                 error "OMNIARC-247 $name: no result of session $id"
@@ -889,17 +892,36 @@ proc omniarc::axes::group_tables {prepared sessions results corner axes_of} {
                 }
             }
             dict lappend groups [group_kind $group] [dict create name [group_name $name $group] \
-                cell $name group $group tables $tables]
+                corner [dict get $corner name] cell $name group $group tables $tables]
         }
     }
     return $groups
 }
 
-# Dense tables of every timing group of every cell, by template kind, as
-# choose takes them.
+# Vectors that failed confirmation. At the kit's corners a failure can only
+# be a fault of the tool, so the study stops, as the build does. Elsewhere
+# the groups of the vector are left out, and the result lists each vector as
+# {KEY TEXT} with the key of the build's dropped list.
+proc omniarc::axes::drop_unconfirmed {corner_name prepared failures} {
+    if {[llength $failures] > 0 && [omniarc::corner::is_kit_corner $corner_name]} {
+        error "OMNIARC-805 $corner_name: confirmation failed:\
+               [omniarc::confirm::failure_text [lindex $failures 0]]"
+    }
+    set dropped {}
+    foreach failure $failures {
+        puts stderr "omniarc-scan: confirmation failed: [omniarc::confirm::failure_text $failure]"
+        lappend dropped [list [omniarc::confirm::dropped_key $corner_name $failure] \
+                             [omniarc::confirm::failure_text $failure]]
+    }
+    return [list [omniarc::confirm::drop_failed $prepared $failures] $dropped]
+}
+
+# Dense tables of every timing group of every cell at one corner, by
+# template kind, as choose takes them, with the vectors dropped there.
 proc omniarc::axes::simulate {corner_name cells build_dir workers} {
     set build_dir [file normalize $build_dir]
     set corner    [omniarc::corner::lookup $corner_name]
+    set factor    [omniarc::corner::slew_factor $corner]
     set typical   [omniarc::corner::kit_file typical]
     set header    [omniarc::liberty_read::header $typical]
     set rated     [omniarc::liberty_read::max_capacitance $typical]
@@ -907,8 +929,12 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
     set scratch   [file join $build_dir study $corner_name]
     set run_root  [file join $scratch runs]
     set cache     [file join $build_dir cache]
-    set prepared  [omniarc::build::prepare_cells $corner $cells $scratch]
-    set factor    [omniarc::corner::slew_factor $corner]
+
+    # cells and their DC levels
+    set omniarc::vmin::seconds 0.0
+    set prepared [omniarc::build::prepare_cells $corner $cells $scratch]
+    set prepared [omniarc::vmin::with_levels $corner $prepared $run_root $cache $workers]
+    set seconds  $omniarc::vmin::seconds
 
     # dense axes of every output
     set axes_of [dict create]
@@ -929,11 +955,9 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
             [dict get $cell netlist] $corner_name]
     }
     set results [omniarc::jobs::run $jobs $cache $workers]
+    set seconds [expr {$seconds + [omniarc::build::session_seconds $results]}]
     lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
-    if {[llength $failures] > 0} {
-        error "OMNIARC-805 $corner_name: confirmation failed:\
-               [omniarc::confirm::failure_text [lindex $failures 0]]"
-    }
+    lassign [drop_unconfirmed $corner_name $prepared $failures] prepared dropped
 
     # dense sessions
     set jobs {}
@@ -953,39 +977,143 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
         }
     }
     set results [omniarc::jobs::run $jobs $cache $workers]
+    set seconds [expr {$seconds + [omniarc::build::session_seconds $results]}]
 
     set groups [group_tables $prepared $sessions $results $corner $axes_of]
-    return [dict create dense $dense groups $groups rated $rated \
-                seconds [omniarc::build::session_seconds $results]]
+    return [dict create corner $corner_name factor $factor dense $dense groups $groups rated $rated \
+                dropped $dropped seconds $seconds]
+}
+
+# ------------------------------------------------------------------------------
+# Studied corners
+# ------------------------------------------------------------------------------
+
+# The kit's typical corner, tt_0p40V_m40C and the grid's bottom at each
+# temperature of the grid, from a grid as omniarc::corner::recorded_grid
+# gives it. Corner names hold the supply in steps of 10 mV.
+proc omniarc::axes::corners_of_grid {grid} {
+    variable study_corner
+    variable low_corner
+    if {[catch {dict get $grid bottom} bottom]} {
+        error "OMNIARC-248 the supply grid records no bottom"
+    }
+    if {![regexp {^[1-9][0-9]*0$} $bottom]} {
+        error "OMNIARC-248 the supply grid's bottom '$bottom' is not a supply in steps of 10 mV"
+    }
+    set corners [list $study_corner $low_corner]
+    foreach temp $omniarc::vmin::temperatures {
+        set name [omniarc::corner::name tt [expr {$bottom / 1000.0}] $temp]
+        if {$name ni $corners} {
+            lappend corners $name
+        }
+    }
+    return $corners
+}
+
+proc omniarc::axes::studied_corners {} {
+    set grid [omniarc::corner::recorded_grid]
+    if {$grid eq ""} {
+        error "OMNIARC-248 no supply grid recorded in $omniarc::corner::grid_path, so the\
+               study has no low corners; run omniarc-scan vmin"
+    }
+    return [corners_of_grid $grid]
+}
+
+# Every corner and its slew factor are checked before the first session, so
+# that a late corner cannot fail after the runs of the corners before it.
+proc omniarc::axes::check_corners {corners} {
+    variable study_corner
+    if {[catch {llength $corners} count] || $count == 0} {
+        error "OMNIARC-232 no corner to study"
+    }
+    if {[lindex $corners 0] ne $study_corner} {
+        error "OMNIARC-232 the studied corners start with [lindex $corners 0], not $study_corner"
+    }
+    if {[llength [lsort -unique $corners]] != $count} {
+        error "OMNIARC-232 a corner is named twice in $corners"
+    }
+    foreach name $corners {
+        omniarc::corner::slew_factor [omniarc::corner::lookup $name]
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Study and its files
 # ------------------------------------------------------------------------------
 
-# The study of every template kind, or an error naming the group that an
-# axis cannot serve within its cap.
-proc omniarc::axes::study {corner_name cells build_dir workers} {
-    set simulated [simulate $corner_name $cells $build_dir $workers]
-    set chosen [dict create]
-    foreach kind {combinational enable} {
-        set dense  [dict get $simulated dense $kind]
-        set groups [lmap entry [dict get $simulated groups $kind] {
-            dict create name [dict get $entry name] tables [dict get $entry tables]
-        }]
-        dict set chosen $kind [choose $kind [dict get $dense slews] [dict get $dense loads] \
-            [dict get $dense start_slews] [dict get $dense start_loads] $groups]
-        dict set chosen $kind groups [group_worst $dense $groups [dict get $chosen $kind]]
+# The study of every template kind over every corner, or an error naming
+# the group and corner that an axis cannot serve within its cap.
+proc omniarc::axes::study {corners cells build_dir workers} {
+    check_corners $corners
+    set runs   [dict create]
+    set groups [dict create combinational {} enable {}]
+    foreach corner_name $corners {
+        set simulated [simulate $corner_name $cells $build_dir $workers]
+        dict set runs $corner_name [dict create factor [dict get $simulated factor] \
+            seconds [dict get $simulated seconds] dropped [dict get $simulated dropped]]
+        foreach kind {combinational enable} {
+            dict lappend groups $kind {*}[dict get $simulated groups $kind]
+        }
     }
-    return [dict merge $simulated [dict create chosen $chosen]]
+    return [dict create corners $corners dense [dict get $simulated dense] \
+                rated [dict get $simulated rated] runs $runs groups $groups \
+                chosen [choose_all [dict get $simulated dense] $groups]]
 }
 
-# Worst ratio of each group on the chosen axes.
+# A group as choose names it, with its corner.
+proc omniarc::axes::label {entry} {
+    if {[catch {dict get $entry name} name] || [catch {dict get $entry corner} corner]} {
+        error "OMNIARC-224 group '[string range $entry 0 79]' is not a dict of name, corner and tables"
+    }
+    return "$name at $corner"
+}
+
+# One pair of axes for each template kind of dense, judged over the groups
+# of every corner at once, so that the axes of all corners differ only by
+# their slew factor. Each group is named with its corner.
+proc omniarc::axes::choose_all {dense groups} {
+    set chosen [dict create]
+    dict for {kind grid} $dense {
+        set entries [expr {[dict exists $groups $kind] ? [dict get $groups $kind] : {}}]
+        set named [lmap entry $entries {
+            set name [label $entry]
+            if {[catch {dict get $entry tables} tables]} {
+                error "OMNIARC-224 $kind $name: no tables"
+            }
+            dict create name $name tables $tables
+        }]
+        set result [choose $kind [dict get $grid slews] [dict get $grid loads] \
+                        [dict get $grid start_slews] [dict get $grid start_loads] $named]
+        set rows [group_worst $grid $entries $result]
+        dict set result groups  $rows
+        dict set result corners [corner_worst $rows]
+        dict set chosen $kind $result
+    }
+    return $chosen
+}
+
+# Worst ratio and place of each group on the chosen axes, as rows {corner C
+# name N worst W at PLACE}.
 proc omniarc::axes::group_worst {dense groups chosen} {
-    set result {}
-    foreach group $groups {
-        lappend result [dict get $group name] [worst [dict get $dense slews] [dict get $dense loads] \
-            [dict get $chosen slews] [dict get $chosen loads] [list $group]]
+    set rows {}
+    foreach entry $groups {
+        set group [dict create name [label $entry] tables [dict get $entry tables]]
+        set found [worst [dict get $dense slews] [dict get $dense loads] \
+                       [dict get $chosen slews] [dict get $chosen loads] [list $group]]
+        lappend rows [dict create corner [dict get $entry corner] name [dict get $entry name] \
+                          worst [dict get $found worst] at [dict get $found at]]
+    }
+    return $rows
+}
+
+# The worst group of each corner, the first of equal ratios.
+proc omniarc::axes::corner_worst {rows} {
+    set result [dict create]
+    foreach row $rows {
+        set corner [dict get $row corner]
+        if {![dict exists $result $corner] || [dict get $row worst] > [dict get $result $corner worst]} {
+            dict set result $corner $row
+        }
     }
     return $result
 }
@@ -994,12 +1122,35 @@ proc omniarc::axes::numbers {values} {
     return [join [lmap value $values {format %.6g $value}] " "]
 }
 
+# Words of text as comment lines of at most 78 characters.
+proc omniarc::axes::comment_lines {text} {
+    set lines {}
+    set line "#"
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {[string length "$line $word"] > 78 && $line ne "#"} {
+            lappend lines $line
+            set line "#"
+        }
+        append line " $word"
+    }
+    return [lappend lines $line]
+}
+
+proc omniarc::axes::series {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
 proc omniarc::axes::config_text {study cells command} {
     set rule "# [string repeat - 78]"
     set lines [list $rule "# axes.tcl  Studied slew and load axes of each template kind" $rule ""]
     lappend lines "# Generated by `$command` from ngspice runs; reports/axes.md gives" \
         "# the study. Slews are in ns at a slew factor of 1, loads are fractions of" \
-        "# each pin's rated maximum load. Do not edit." ""
+        "# each pin's rated maximum load. Do not edit."
+    lappend lines {*}[comment_lines "The axes serve the studied corners\
+        [series [dict get $study corners]], each at its own slew factor."] ""
     lappend lines "set digest [digest $cells]" "" "set kinds \{"
     foreach kind {combinational enable} {
         set chosen [dict get $study chosen $kind]
@@ -1021,25 +1172,53 @@ proc omniarc::axes::place_text {place {named 1}} {
     return $text
 }
 
+# Text of a table cell, which holds no column bar.
+proc omniarc::axes::cell_text {text} {
+    return [string map {| /} $text]
+}
+
 proc omniarc::axes::report_text {study cells command commit} {
     variable watched
+    set corners [dict get $study corners]
+    set runs    [dict get $study runs]
+    set first   [lindex $corners 0]
+    set total   0.0
+    dict for {corner run} $runs {
+        set total [expr {$total + [dict get $run seconds]}]
+    }
     set lines [list "# Axis study" "" "## 1 Run" ""]
-    set sessions [dict get $study seconds]
     lappend lines "This report and config/axes.tcl are written by `$command` at commit $commit.\
         The run simulated every timing group of the [llength $cells] cells of config/cells.tcl\
-        on a dense grid at tt_1p20V_25C, in ngspice sessions that took [format %.0f $sessions] s\
-        summed over the sessions, not counting sessions served by the cache." ""
-    lappend lines "## 2 Method" ""
+        on a dense grid at [llength $corners] corners, in ngspice sessions that took\
+        [format %.0f $total] s summed over the sessions, not counting sessions served by the cache.\
+        The following table gives each studied corner with its slew factor, the seconds of its\
+        sessions and the number of vectors that failed confirmation there." ""
+    lappend lines "| corner | slew factor | sessions (s) | dropped vectors |" "|---|---|---|---|"
+    foreach corner $corners {
+        set run [dict get $runs $corner]
+        lappend lines [format "| %s | %.4g | %.0f | %d |" $corner [dict get $run factor] \
+            [dict get $run seconds] [llength [dict get $run dropped]]]
+    }
+    lappend lines "" "## 2 Method" ""
     lappend lines "The dense grid of each template kind holds every shipped point of TIMING_DELAY_7x7ds1,\
         the refined points of the first release and the midpoint of every interval between them.\
-        Loads are fractions of each pin's rated max_capacitance. Starting from the shipped 7 points,\
-        the study adds the dense point that most lowers the worst error until bilinear interpolation\
-        of every table of every group lies within 0.8 of the bound at every dense point.\
-        The bound is 5 % of the simulated value or 2 ps, whichever is larger. An axis may hold\
-        at most 20 points." ""
+        Loads are fractions of each pin's rated max_capacitance. At each studied corner the dense\
+        slews are multiplied by the corner's slew factor, and each output settles towards its\
+        DC level at that corner. Slews in this report are given at a slew factor of 1, as\
+        config/axes.tcl holds them." ""
+    lappend lines "Starting from the shipped 7 points, the study adds the dense point that most lowers\
+        the worst error until bilinear interpolation of every table of every group at every\
+        studied corner lies within 0.8 of the bound at every dense point. One pair of axes thus\
+        serves every corner alike. The bound is 5 % of the simulated value or 2 ps, whichever is\
+        larger. Where delays are large against 2 ps, as at the low supplies, every entry must\
+        meet 5 % of its own value. An axis may hold at most 20 points, and a study that needs\
+        more fails and names the group and corner." ""
+    lappend lines "A vector that fails confirmation at a corner outside the kit's is left out of the\
+        study at that corner together with its groups, and section 7 lists it. At a kit corner\
+        such a failure stops the study." ""
     lappend lines "## 3 Chosen axes" ""
     lappend lines "The following table gives the points of each template kind and the worst ratio\
-        of error to bound that the chosen axes leave on the dense grid." ""
+        of error to bound that the chosen axes leave on the dense grid over all studied corners." ""
     lappend lines "| kind | dense grid | chosen | slews (ns) | loads (fraction of rated load) | worst ratio |"
     lappend lines "|---|---|---|---|---|---|"
     foreach kind {combinational enable} {
@@ -1055,9 +1234,25 @@ proc omniarc::axes::report_text {study cells command commit} {
     foreach kind {combinational enable} {
         lappend lines "The worst place of the $kind kind is [place_text [dict get $study chosen $kind at]]."
     }
-    lappend lines "" "## 4 Steps" ""
+    lappend lines "" "## 4 Corners" ""
+    lappend lines "The following table gives the worst ratio of each template kind at each studied\
+        corner on the chosen axes, with the group and place where it lies." ""
+    lappend lines "| corner | kind | worst ratio | group | place |" "|---|---|---|---|---|"
+    foreach corner $corners {
+        foreach kind {combinational enable} {
+            set found [dict get $study chosen $kind corners]
+            if {![dict exists $found $corner]} {
+                lappend lines "| $corner | $kind | no group | | |"
+                continue
+            }
+            set row [dict get $found $corner]
+            lappend lines [format "| %s | %s | %.3f | %s | %s |" $corner $kind [dict get $row worst] \
+                [cell_text [dict get $row name]] [place_text [dict get $row at] 0]]
+        }
+    }
+    lappend lines "" "## 5 Steps" ""
     lappend lines "The following table gives the points in the order that the study added them,\
-        with the worst ratio left after each." ""
+        with the worst ratio over all studied corners left after each." ""
     lappend lines "| kind | step | axis | point | worst ratio after |" "|---|---|---|---|---|"
     foreach kind {combinational enable} {
         set number 1
@@ -1067,18 +1262,43 @@ proc omniarc::axes::report_text {study cells command commit} {
             incr number
         }
     }
-    lappend lines "" "## 5 Groups" ""
-    lappend lines "The following table gives the worst ratio of each timing group on the chosen axes." ""
-    lappend lines "| kind | group | worst ratio | place |" "|---|---|---|---|"
-    foreach kind {combinational enable} {
-        foreach {name found} [dict get $study chosen $kind groups] {
-            lappend lines [format "| %s | %s | %.3f | %s |" $kind $name [dict get $found worst] \
-                [place_text [dict get $found at] 0]]
+    lappend lines "" "## 6 Groups" ""
+    lappend lines "The following table gives the worst ratio of each timing group at each studied\
+        corner on the chosen axes." ""
+    lappend lines "| corner | kind | group | worst ratio | place |" "|---|---|---|---|---|"
+    foreach corner $corners {
+        foreach kind {combinational enable} {
+            foreach row [dict get $study chosen $kind groups] {
+                if {[dict get $row corner] eq $corner} {
+                    lappend lines [format "| %s | %s | %s | %.3f | %s |" $corner $kind \
+                        [cell_text [dict get $row name]] [dict get $row worst] \
+                        [place_text [dict get $row at] 0]]
+                }
+            }
         }
     }
-    lappend lines "" "## 6 Watched places" ""
-    lappend lines "The first release's uniform axes were found 1.07 times the bound off at the place below.\
-        The table gives its ratio on the chosen axes, at the dense point nearest to it." ""
+    lappend lines "" "## 7 Dropped vectors" ""
+    set dropped {}
+    foreach corner $corners {
+        foreach vector [dict get $runs $corner dropped] {
+            lappend dropped [list $corner {*}$vector]
+        }
+    }
+    if {[llength $dropped] == 0} {
+        lappend lines "No vector failed confirmation at any studied corner, so every group of every\
+            corner is in the study."
+    } else {
+        lappend lines "The following table gives the vectors that failed confirmation, by the key of\
+            the build's dropped list. The study left their groups out at that corner." ""
+        lappend lines "| corner | key | failure |" "|---|---|---|"
+        foreach vector $dropped {
+            lassign $vector corner key text
+            lappend lines "| $corner | [cell_text $key] | [cell_text $text] |"
+        }
+    }
+    lappend lines "" "## 8 Watched places" ""
+    lappend lines "At $first the first release's uniform axes were found 1.07 times the bound off at the\
+        place below. The table gives its ratio on the chosen axes, at the dense point nearest to it." ""
     lappend lines "| group | table | slew (ns) | load (pF) | dense slew (ns) | dense load (pF) | ratio |" \
         "|---|---|---|---|---|---|---|"
     foreach place $watched {
@@ -1098,19 +1318,22 @@ proc omniarc::axes::nearest {axis value} {
     return $best
 }
 
+# A watched place lies at the first studied corner.
 proc omniarc::axes::watched_line {study cell related pin type when table slew load} {
-    set kind [expr {$type eq "three_state_enable" ? "enable" : "combinational"}]
-    set found ""
+    set kind   [expr {$type eq "three_state_enable" ? "enable" : "combinational"}]
+    set corner [lindex [dict get $study corners] 0]
+    set found  ""
     foreach entry [dict get $study groups $kind] {
         set group [dict get $entry group]
-        if {[dict get $entry cell] eq $cell && [dict get $group related_pin] eq $related
+        if {[dict get $entry corner] eq $corner && [dict get $entry cell] eq $cell
+                && [dict get $group related_pin] eq $related
                 && [dict get $group pin] eq $pin && [dict get $group timing_type] eq $type
                 && [dict get $group when] eq $when} {
             set found $entry
         }
     }
     if {$found eq ""} {
-        error "OMNIARC-245 watched group $cell $related->$pin $type is not in the study"
+        error "OMNIARC-245 watched group $cell $related->$pin $type is not in the study at $corner"
     }
     set dense  [dict get $study dense $kind]
     set chosen [dict get $study chosen $kind]

@@ -83,47 +83,7 @@ proc omniarc::build::session_points {result id} {
 }
 
 # ------------------------------------------------------------------------------
-# Slew factor
-# ------------------------------------------------------------------------------
-
-# The corner's slowest transition at the first slew and the largest load, on
-# the studied axes unscaled, against the same figure of the reference
-# library. Returns the factor and its header line.
-proc omniarc::build::measured_factor {corner prepared kinds rated reference run_root cache workers} {
-    variable timings
-    set corner_name [dict get $corner name]
-    set slowest_reference [omniarc::factor::slowest \
-        [omniarc::factor::transitions $reference [dict keys $prepared]]]
-    set window [expr {8.0 * [dict get $slowest_reference figure] * 1e-9}]
-
-    set jobs {}
-    set axes_of [dict create]
-    dict for {name cell} $prepared {
-        foreach pin [dict get $cell info outputs] {
-            dict set axes_of $name $pin [omniarc::axes::output_axes $kinds 1.0 $rated $name $pin]
-        }
-        lappend jobs [job $name/factor [file join $run_root $name factor] \
-            [omniarc::factor::deck $name $cell $corner [dict get $axes_of $name] $window] \
-            [dict get $cell netlist] $corner_name]
-    }
-    set results [omniarc::jobs::run $jobs $cache $workers]
-    dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
-
-    set candidates {}
-    dict for {name cell} $prepared {
-        set points [session_points [dict get $results $name/factor] $name/factor]
-        lappend candidates {*}[omniarc::factor::figures $name $cell $points $corner \
-                                   [dict get $axes_of $name]]
-    }
-    set slowest_here [omniarc::factor::slowest $candidates]
-    set factor [omniarc::factor::factor [dict get $slowest_here figure] \
-                    [dict get $slowest_reference figure]]
-    return [list $factor [omniarc::factor::header_line $factor $slowest_here $slowest_reference \
-                              $omniarc::factor::reference_corner]]
-}
-
-# ------------------------------------------------------------------------------
-# Library
+# Sessions of a corner
 # ------------------------------------------------------------------------------
 
 proc omniarc::build::session_seconds {results} {
@@ -134,195 +94,291 @@ proc omniarc::build::session_seconds {results} {
     return $total
 }
 
-proc omniarc::build::library {corner_name cells build_dir {workers 0} {command ""}} {
+# An undefined corner, or one without a recorded slew factor, is refused
+# before anything is written.
+proc omniarc::build::settings {corner_name} {
+    set corner [omniarc::corner::lookup $corner_name]
+    set factor [omniarc::corner::slew_factor $corner]
+    return [dict create \
+        corner      $corner \
+        factor      $factor \
+        factor_line [omniarc::corner::factor_line $corner] \
+        kinds       [omniarc::axes::studied [file join $omniarc::top_dir config axes.tcl] \
+                         [omniarc::axes::config_cells]]]
+}
+
+# The result holds what the writer needs: the cells left after
+# confirmation, the axes of their outputs, their points and the dropped
+# arcs. Every deck is one cell's, so a cell's sessions are the same
+# whichever cells run beside it.
+proc omniarc::build::run_sessions {settings cells build_dir workers} {
     variable timings
+    set timings [dict create sessions 0.0]
+    set corner      [dict get $settings corner]
+    set corner_name [dict get $corner name]
+    set factor      [dict get $settings factor]
+    set kinds       [dict get $settings kinds]
+
+    set rated    [omniarc::liberty_read::max_capacitance [omniarc::corner::kit_file typical]]
+    set run_root [file join $build_dir runs $corner_name]
+    set cache    [file join $build_dir cache]
+
+    # Decks include the written netlists by path from their own run folders.
+    set omniarc::vmin::seconds 0.0
+    set prepared [omniarc::vmin::with_levels $corner [prepare_cells $corner $cells $build_dir] \
+                      $run_root $cache $workers]
+    dict set timings sessions [expr {[dict get $timings sessions] + $omniarc::vmin::seconds}]
+    puts stderr "omniarc-scan: $corner_name: [dict get $settings factor_line]"
+
+    # axes of every output
+    set axes_of [dict create]
+    dict for {name cell} $prepared {
+        foreach pin [dict get $cell info outputs] {
+            dict set axes_of $name $pin [omniarc::axes::output_axes $kinds $factor $rated $name $pin]
+        }
+    }
+
+    # confirmation
+    set jobs {}
+    dict for {name cell} $prepared {
+        lappend jobs [job $name/confirm [file join $run_root $name confirm] \
+            [omniarc::confirm::deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist] \
+            $corner_name]
+    }
+    set confirm_started [clock milliseconds]
+    set results [omniarc::jobs::run $jobs $cache $workers]
+    dict set timings confirm [expr {[clock milliseconds] - $confirm_started}]
+    dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
+    lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
+
+    # At the kit's corners a failed confirmation can only be a fault of the
+    # tool, so the build stops. Elsewhere the arc is dropped and listed.
+    set dropped {}
+    foreach failure $failures {
+        puts stderr "omniarc-scan: confirmation failed: [omniarc::confirm::failure_text $failure]"
+        lappend dropped "[omniarc::confirm::dropped_key $corner_name $failure]  [omniarc::confirm::failure_text $failure]"
+    }
+    if {[llength $failures] > 0 && [omniarc::corner::is_kit_corner $corner_name]} {
+        error "OMNIARC-805 $corner_name: [llength $failures] vectors failed confirmation at a kit corner"
+    }
+    set prepared [omniarc::confirm::drop_failed $prepared $failures]
+
+    # One tables session for each unit. A session of sg13g2_mux2_1 holding all
+    # six vectors set the length of the whole build, while loading the models
+    # costs about 0.3 s a session. Three-state units go first, because their
+    # points run longest.
+    set jobs {}
+    set later {}
+    set sessions [dict create]
+    dict for {name cell} $prepared {
+        foreach unit [omniarc::deck::units $cell] {
+            set key [dict get $unit key]
+            dict lappend sessions $name $name/tables/$key
+            set session [job $name/tables/$key [file join $run_root $name tables_$key] \
+                [omniarc::deck::table_deck $name $cell $corner [dict get $axes_of $name] \
+                     [dict get $windows $name] $key] \
+                [dict get $cell netlist] $corner_name]
+            if {[dict get $unit kind] eq "data"} {
+                lappend later $session
+            } else {
+                lappend jobs $session
+            }
+        }
+        set window [tcl::mathfunc::max {*}[dict values [dict get $windows $name]]]
+        dict lappend sessions $name $name/power
+        lappend later [job $name/power [file join $run_root $name power] \
+            [omniarc::deck::power_deck $name $cell $corner [dict get $axes_of $name] $window] \
+            [dict get $cell netlist] $corner_name]
+        if {[llength [omniarc::deck::zcap_samples $cell]] > 0} {
+            dict lappend sessions $name $name/zcap
+            lappend later [job $name/zcap [file join $run_root $name zcap] \
+                [omniarc::deck::zcap_deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist] \
+                $corner_name]
+        }
+    }
+    set jobs [concat $jobs $later]
+    set tables_started [clock milliseconds]
+    set results [omniarc::jobs::run $jobs $cache $workers]
+    dict set timings tables [expr {[clock milliseconds] - $tables_started}]
+    dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
+
+    # points of each cell
+    set points_of [dict create]
+    dict for {name cell} $prepared {
+        if {![dict exists $sessions $name]} {
+            continue
+        }
+        set points [dict create]
+        foreach id [dict get $sessions $name] {
+            set points [dict merge $points [session_points [dict get $results $id] $id]]
+        }
+        dict set points_of $name $points
+    }
+    return [dict create prepared $prepared axes_of $axes_of points $points_of dropped $dropped]
+}
+
+# ------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------
+
+proc omniarc::build::write_library {settings cells build_dir command run header areas} {
     variable group_templates
     variable passive_template
     variable template_variables
-    set timings [dict create sessions 0.0]
-    set started [clock milliseconds]
+    set corner      [dict get $settings corner]
+    set corner_name [dict get $corner name]
+    set prepared    [dict get $run prepared]
+    set axes_of     [dict get $run axes_of]
 
-    # An undefined corner, or one off the kit without the reference library
-    # for its slew factor, is refused before anything is written. One build
-    # at a time holds the build folder.
-    set corner [omniarc::corner::lookup $corner_name]
-    set build_dir [file normalize $build_dir]
-    if {![omniarc::corner::is_kit_corner $corner_name]} {
-        set reference [omniarc::factor::reference_library $build_dir]
+    # Liberty cells
+    set liberty_cells {}
+    set pulls {}
+    dict for {name points} [dict get $run points] {
+        set cell [dict get $prepared $name]
+        lappend liberty_cells [omniarc::measure::liberty_cell $name $cell $points $corner \
+            [dict get $axes_of $name] [dict get $areas $name]]
+        lappend pulls {*}[omniarc::measure::pull_lines $name $cell $points]
     }
-    set kinds  [omniarc::axes::studied [file join $omniarc::top_dir config axes.tcl] \
-                    [omniarc::axes::config_cells]]
+
+    # Each distinct pair of axes gets its own template, named from the shipped
+    # one that it refines.
+    set known     [dict get $header templates]
+    set templates [dict create]
+    set named     {}
+    foreach liberty_cell $liberty_cells {
+        set pins {}
+        foreach pin [dict get $liberty_cell pins] {
+            foreach {key base kind} $group_templates {
+                if {![dict exists $pin $key]} {
+                    continue
+                }
+                set groups {}
+                foreach group [dict get $pin $key] {
+                    lassign [list $base $kind] group_base group_kind
+                    if {$key eq "internal_power" && ![dict exists $group index_2]} {
+                        lassign $passive_template group_base group_kind
+                    }
+                    set index_2 [expr {[dict exists $group index_2] ? [dict get $group index_2] : {}}]
+                    set name [omniarc::liberty_write::template_name $group_base \
+                                  [dict get $group index_1] $index_2 $known]
+                    set template [dict create kind $group_kind \
+                        variable_1 [dict get $template_variables $group_kind variable_1] \
+                        index_1    [dict get $group index_1]]
+                    if {[llength $index_2] > 0} {
+                        dict set template variable_2 total_output_net_capacitance
+                        dict set template index_2 $index_2
+                    }
+                    dict set known $name $template
+                    dict set templates $name $template
+                    dict set group template $name
+                    lappend groups $group
+                }
+                dict set pin $key $groups
+            }
+            lappend pins $pin
+        }
+        dict set liberty_cell pins $pins
+        lappend named $liberty_cell
+    }
+
+    # library file
+    set library_name omniarc_sg13g2_$corner_name
+    set lib_dir [file join $build_dir lib $corner_name]
+    file mkdir $lib_dir
+    set path [file join $lib_dir $library_name.lib]
+    omniarc::liberty_write::write [dict create \
+        name      $library_name \
+        comment   [concat [list "Generated by omniarc-scan from ngspice runs on the ihp-sg13g2 netlists; do not edit." \
+                                "Command: $command" "Cells: [join $cells]" [dict get $settings factor_line]] $pulls] \
+        header    $header \
+        corner    $corner \
+        templates $templates \
+        cells     $named] $path
+
+    # dropped arcs
+    set handle [open [file join $lib_dir dropped.txt] w]
+    foreach line [dict get $run dropped] {
+        puts $handle $line
+    }
+    close $handle
+    return $path
+}
+
+# One build at a time holds the build folder.
+proc omniarc::build::library {corner_name cells build_dir {workers 0} {command ""}} {
+    variable timings
+    set started   [clock milliseconds]
+    set settings  [settings $corner_name]
+    set build_dir [file normalize $build_dir]
     set lock [omniarc::jobs::hold $build_dir]
     try {
-        # Decks include the written netlists by path from their own run folders.
-        set typical [omniarc::corner::kit_file typical]
-        set header  [omniarc::liberty_read::header $typical]
-        set rated   [omniarc::liberty_read::max_capacitance $typical]
-        set areas   [omniarc::lef::areas [omniarc::corner::kit_file lef] $cells]
-        set prepared [prepare_cells $corner $cells $build_dir]
-        set run_root [file join $build_dir runs $corner_name]
-        set cache    [file join $build_dir cache]
-
-        # slew factor
-        if {[omniarc::corner::is_kit_corner $corner_name]} {
-            set factor 1.0
-            set factor_line "Slew factor: 1 (a kit corner, held to the kit's own tables)"
-        } else {
-            lassign [measured_factor $corner $prepared $kinds $rated $reference $run_root \
-                         $cache $workers] factor factor_line
-        }
-        puts stderr "omniarc-scan: $corner_name: $factor_line"
-
-        # axes of every output
-        set axes_of [dict create]
-        dict for {name cell} $prepared {
-            foreach pin [dict get $cell info outputs] {
-                dict set axes_of $name $pin [omniarc::axes::output_axes $kinds $factor $rated $name $pin]
-            }
-        }
-
-        # confirmation
-        set jobs {}
-        dict for {name cell} $prepared {
-            lappend jobs [job $name/confirm [file join $run_root $name confirm] \
-                [omniarc::confirm::deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist] \
-                $corner_name]
-        }
-        set confirm_started [clock milliseconds]
-        set results [omniarc::jobs::run $jobs $cache $workers]
-        dict set timings confirm [expr {[clock milliseconds] - $confirm_started}]
-        dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
-        lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
-
-        # At the kit's corners a failed confirmation can only be a fault of the
-        # tool, so the build stops. Elsewhere the arc is dropped and listed.
-        set dropped {}
-        foreach failure $failures {
-            puts stderr "omniarc-scan: confirmation failed: [omniarc::confirm::failure_text $failure]"
-            lappend dropped "[omniarc::confirm::dropped_key $corner_name $failure]  [omniarc::confirm::failure_text $failure]"
-        }
-        if {[llength $failures] > 0 && [omniarc::corner::is_kit_corner $corner_name]} {
-            error "OMNIARC-805 $corner_name: [llength $failures] vectors failed confirmation at a kit corner"
-        }
-        set prepared [omniarc::confirm::drop_failed $prepared $failures]
-
-        # One tables session for each unit. A session of sg13g2_mux2_1 holding all
-        # six vectors set the length of the whole build, while loading the models
-        # costs about 0.3 s a session. Three-state units go first, because their
-        # points run longest.
-        set jobs {}
-        set later {}
-        set sessions [dict create]
-        dict for {name cell} $prepared {
-            foreach unit [omniarc::deck::units $cell] {
-                set key [dict get $unit key]
-                dict lappend sessions $name $name/tables/$key
-                set session [job $name/tables/$key [file join $run_root $name tables_$key] \
-                    [omniarc::deck::table_deck $name $cell $corner [dict get $axes_of $name] \
-                         [dict get $windows $name] $key] \
-                    [dict get $cell netlist] $corner_name]
-                if {[dict get $unit kind] eq "data"} {
-                    lappend later $session
-                } else {
-                    lappend jobs $session
-                }
-            }
-            set window [tcl::mathfunc::max {*}[dict values [dict get $windows $name]]]
-            dict lappend sessions $name $name/power
-            lappend later [job $name/power [file join $run_root $name power] \
-                [omniarc::deck::power_deck $name $cell $corner [dict get $axes_of $name] $window] \
-                [dict get $cell netlist] $corner_name]
-            if {[llength [omniarc::deck::zcap_samples $cell]] > 0} {
-                dict lappend sessions $name $name/zcap
-                lappend later [job $name/zcap [file join $run_root $name zcap] \
-                    [omniarc::deck::zcap_deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist] \
-                    $corner_name]
-            }
-        }
-        set jobs [concat $jobs $later]
-        set tables_started [clock milliseconds]
-        set results [omniarc::jobs::run $jobs $cache $workers]
-        dict set timings tables [expr {[clock milliseconds] - $tables_started}]
-        dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
-
-        # Liberty
-        set liberty_cells {}
-        set pulls {}
-        dict for {name cell} $prepared {
-            if {![dict exists $sessions $name]} {
-                continue
-            }
-            set points [dict create]
-            foreach id [dict get $sessions $name] {
-                set points [dict merge $points [session_points [dict get $results $id] $id]]
-            }
-            lappend liberty_cells [omniarc::measure::liberty_cell $name $cell $points $corner \
-                [dict get $axes_of $name] [dict get $areas $name]]
-            lappend pulls {*}[omniarc::measure::pull_lines $name $cell $points]
-        }
-        # Each distinct pair of axes gets its own template, named from the shipped
-        # one that it refines.
-        set known     [dict get $header templates]
-        set templates [dict create]
-        set named     {}
-        foreach liberty_cell $liberty_cells {
-            set pins {}
-            foreach pin [dict get $liberty_cell pins] {
-                foreach {key base kind} $group_templates {
-                    if {![dict exists $pin $key]} {
-                        continue
-                    }
-                    set groups {}
-                    foreach group [dict get $pin $key] {
-                        lassign [list $base $kind] group_base group_kind
-                        if {$key eq "internal_power" && ![dict exists $group index_2]} {
-                            lassign $passive_template group_base group_kind
-                        }
-                        set index_2 [expr {[dict exists $group index_2] ? [dict get $group index_2] : {}}]
-                        set name [omniarc::liberty_write::template_name $group_base \
-                                      [dict get $group index_1] $index_2 $known]
-                        set template [dict create kind $group_kind \
-                            variable_1 [dict get $template_variables $group_kind variable_1] \
-                            index_1    [dict get $group index_1]]
-                        if {[llength $index_2] > 0} {
-                            dict set template variable_2 total_output_net_capacitance
-                            dict set template index_2 $index_2
-                        }
-                        dict set known $name $template
-                        dict set templates $name $template
-                        dict set group template $name
-                        lappend groups $group
-                    }
-                    dict set pin $key $groups
-                }
-                lappend pins $pin
-            }
-            dict set liberty_cell pins $pins
-            lappend named $liberty_cell
-        }
-        set liberty_cells $named
-        set library_name omniarc_sg13g2_$corner_name
-        set lib_dir [file join $build_dir lib $corner_name]
-        file mkdir $lib_dir
-        set path [file join $lib_dir $library_name.lib]
-        omniarc::liberty_write::write [dict create \
-            name      $library_name \
-            comment   [concat [list "Generated by omniarc-scan from ngspice runs on the ihp-sg13g2 netlists; do not edit." \
-                                    "Command: $command" "Cells: [join $cells]" $factor_line] $pulls] \
-            header    $header \
-            corner    $corner \
-            templates $templates \
-            cells     $liberty_cells] $path
-
-        # dropped arcs
-        set handle [open [file join $lib_dir dropped.txt] w]
-        foreach line $dropped {
-            puts $handle $line
-        }
-        close $handle
+        set header [omniarc::liberty_read::header [omniarc::corner::kit_file typical]]
+        set areas  [omniarc::lef::areas [omniarc::corner::kit_file lef] $cells]
+        set run    [run_sessions $settings $cells $build_dir $workers]
+        set path   [write_library $settings $cells $build_dir $command $run $header $areas]
         dict set timings total [expr {[clock milliseconds] - $started}]
         return $path
     } finally {
         omniarc::jobs::release $lock
     }
+}
+
+# ------------------------------------------------------------------------------
+# Jobs for other engines
+# ------------------------------------------------------------------------------
+
+# One cell's sessions at one corner, as a job of `omniarc-scan jobs`. It
+# writes only the cell's netlist, run folders and cache entries, and takes
+# no hold on the build folder, because the jobs of other cells run in it at
+# the same time. A failed confirmation off the kit's corners is left to the
+# later `lib` run, which drops and lists the arc.
+proc omniarc::build::characterise_cell {corner_name cell build_dir {workers 0}} {
+    variable timings
+    set started  [clock milliseconds]
+    set settings [settings $corner_name]
+    set run [run_sessions $settings [list $cell] [file normalize $build_dir] $workers]
+    dict set timings total [expr {[clock milliseconds] - $started}]
+    return $run
+}
+
+# The grid corners in the order of the defined corners.
+proc omniarc::build::grid_job_corners {} {
+    set grid [omniarc::corner::grid_corners]
+    set corners {}
+    foreach name [omniarc::corner::defined] {
+        if {$name in $grid} {
+            lappend corners $name
+        }
+    }
+    if {[llength $corners] == 0} {
+        error "OMNIARC-817 no grid corner: $omniarc::corner::grid_path is missing or records none;\
+               run omniarc-scan vmin"
+    }
+    return $corners
+}
+
+proc omniarc::build::shell_word {word} {
+    if {[regexp {^[A-Za-z0-9_./,=+:-]+$} $word]} {
+        return $word
+    }
+    return '[string map {' '\\''} $word]'
+}
+
+# One shell command a cell and corner, corners outermost. Every corner and
+# cell is checked here, so that no line of the list fails on a name.
+proc omniarc::build::job_lines {corners cells build_dir} {
+    foreach name $corners {
+        settings $name
+    }
+    omniarc::spice::read_file [omniarc::corner::kit_file spice] $cells
+    set script [file join $omniarc::top_dir bin omniarc-scan]
+    set build  [file normalize $build_dir]
+    set lines {}
+    foreach corner $corners {
+        foreach cell $cells {
+            set words [list tclsh $script char --corner $corner --cell $cell --build $build -j 1]
+            lappend lines [join [lmap word $words {shell_word $word}]]
+        }
+    }
+    return $lines
 }

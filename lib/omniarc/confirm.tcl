@@ -21,7 +21,7 @@ proc omniarc::confirm::deck {name cell corner axes} {
         set loads [dict get $axes $output loads]
         set slew  [expr {[lindex $slews [expr {[llength $slews] / 2}]] * 1e-9}]
         set load  [expr {[lindex $loads [expr {[llength $loads] / 2}]] * 1e-12}]
-        lappend blocks "let window = [omniarc::deck::number [expr {10.0 * $slew / 0.6}]]"
+        lappend blocks [omniarc::deck::first_window [expr {10.0 * $slew / 0.6}]]
         lappend blocks [omniarc::deck::unit_block $unit [dict get $unit key] $corner $slew $load \
                             [unit_settle $unit] $tries]
     }

@@ -14,9 +14,11 @@ namespace eval omniarc::corner {
     }
 
     # Corners besides the kit's that the sign-off locks in
-    # signoff/omniarc.limits.toml. Their slew factor is measured against the
-    # library of tt_1p20V_25C.
+    # signoff/omniarc.limits.toml. They lie on the grid, whose slew factors
+    # config/grid.tcl records.
     variable locked_corners {tt_1p20V_m40C tt_1p20V_125C}
+    variable grid_path      [file join $omniarc::top_dir config grid.tcl]
+    variable grid           ""
 }
 
 # ------------------------------------------------------------------------------
@@ -39,19 +41,48 @@ proc omniarc::corner::parse {name} {
     return [dict create name $name process $process vdd $vdd temp $temp]
 }
 
-# The corners that a library may be built for.
+# The corners that a library may be built for: the kit's, the locked ones
+# and those of the recorded grid.
 proc omniarc::corner::defined {} {
     variable kit_corners
     variable locked_corners
-    return [concat [dict keys $kit_corners] $locked_corners]
+    set names [concat [dict keys $kit_corners] $locked_corners]
+    foreach name [grid_corners] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# The recorded grid is read once. Without config/grid.tcl there are no grid
+# corners, and a corner off the kit has no slew factor.
+proc omniarc::corner::recorded_grid {} {
+    variable grid_path
+    variable grid
+    if {$grid eq "" && [file isfile $grid_path]} {
+        set grid [omniarc::vmin::read_config $grid_path]
+    }
+    return $grid
+}
+
+proc omniarc::corner::grid_corners {} {
+    set recorded [recorded_grid]
+    if {$recorded eq ""} {
+        return {}
+    }
+    return [dict keys [dict get $recorded factors]]
 }
 
 # The parsed corner of a defined name. parse alone also reads grid names.
 proc omniarc::corner::lookup {name} {
     set corner [parse $name]
     if {$name ni [defined]} {
+        variable kit_corners
+        variable locked_corners
         error "OMNIARC-408 corner $name: not a defined corner; the defined corners are\
-               [join [defined] {, }]"
+               [join [concat [dict keys $kit_corners] $locked_corners] {, }] and the\
+               [llength [grid_corners]] grid corners of config/grid.tcl"
     }
     return $corner
 }
@@ -105,13 +136,39 @@ proc omniarc::corner::is_kit_corner {name} {
 # Slew factor
 # ------------------------------------------------------------------------------
 
-# The factor is 1 at the kit's corners. Every other corner's factor is a
-# measurement of the build (omniarc::build::measured_factor), so it is
-# refused here rather than given a guessed value.
+# The factor is 1 at the kit's corners. Every other corner takes the factor
+# that `omniarc-scan vmin` measured over the full cell list and recorded,
+# so that a library of fewer cells gets the axes of the release. A factor
+# measured on other axes or decks is refused.
 proc omniarc::corner::slew_factor {corner} {
+    variable grid_path
     set name [dict get $corner name]
     if {[is_kit_corner $name]} {
         return 1.0
     }
-    error "OMNIARC-407 corner $name: not a kit corner, so its slew factor is measured by a build"
+    set recorded [recorded_grid]
+    if {$recorded eq "" || ![dict exists $recorded factors $name]} {
+        error "OMNIARC-407 corner $name: not a kit corner and no slew factor recorded in $grid_path;\
+               run omniarc-scan vmin"
+    }
+    set present [omniarc::vmin::axes_digest]
+    if {[dict get $recorded digest] ne $present} {
+        error "OMNIARC-418 $grid_path was measured on other axes or decks (digest\
+               [dict get $recorded digest], present $present); run omniarc-scan vmin again"
+    }
+    return [dict get $recorded factors $name k]
+}
+
+# The header line of a library's slew factor.
+proc omniarc::corner::factor_line {corner} {
+    set name [dict get $corner name]
+    if {[is_kit_corner $name]} {
+        return "Slew factor: 1 (a kit corner, held to the kit's own tables)"
+    }
+    set k        [slew_factor $corner]
+    set recorded [recorded_grid]
+    return "[omniarc::factor::header_line $k [dict get $recorded factors $name slowest] \
+                 [dict get $recorded reference] $omniarc::factor::reference_corner];\
+            first slew scaled by [format %.4g [dict get $recorded factors $name above]], the factor\
+            of the supply above; recorded in config/grid.tcl"
 }

@@ -64,6 +64,13 @@ proc omniarc::deck::number {value} {
     return [format %.6g $value]
 }
 
+# The first point of a unit starts from WINDOW. Its step bound from the
+# output transition starts at the window too, and each point then sets it
+# from its own transitions.
+proc omniarc::deck::first_window {window} {
+    return "let window = [number $window]\nlet edge = [number $window]"
+}
+
 # ------------------------------------------------------------------------------
 # Circuit around the cell
 # ------------------------------------------------------------------------------
@@ -593,7 +600,7 @@ proc omniarc::deck::table_deck {name cell corner axes windows {only ""}} {
         }
         set output [dict get $unit output]
         set prefix [dict get $unit key]
-        lappend blocks "let window = [number [dict get $windows $prefix]]"
+        lappend blocks [first_window [dict get $windows $prefix]]
         set j 0
         foreach load [omniarc::axes::unit_loads $axes $unit] {
             set i 0

@@ -226,23 +226,6 @@ proc omniarc::factor::timed_units {cell} {
     }
 }
 
-# Every timed unit of the cell at its first slew and largest load. The
-# window starts at a multiple of the reference's slowest transition and
-# doubles as the tables' windows do.
-proc omniarc::factor::deck {name cell corner axes window} {
-    set point_axes [corner_axes $axes]
-    set blocks {}
-    foreach unit [timed_units $cell] {
-        set slew [lindex [omniarc::axes::unit_slews $point_axes $unit] 0]
-        set load [lindex [omniarc::axes::unit_loads $point_axes $unit] 0]
-        lappend blocks "let window = [omniarc::deck::number $window]"
-        lappend blocks [omniarc::deck::unit_block $unit [dict get $unit key].s0.l0 $corner \
-            [expr {$slew * 1e-9}] [expr {$load * 1e-12}] \
-            $omniarc::deck::table_settle $omniarc::deck::table_tries]
-    }
-    return [omniarc::deck::deck [omniarc::deck::cell_circuit factor $name $cell $corner $axes] $blocks]
-}
-
 # Transition candidates of one cell's factor session, in the form of
 # transitions.
 proc omniarc::factor::figures {name cell points corner axes} {

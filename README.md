@@ -22,8 +22,10 @@ On a fresh machine two commands serve.
 
 | command | what it does |
 |---|---|
-| `make libs` | writes the libraries of the six default corners into build/lib/CORNER/ |
-| `make test` | builds the libraries, prints signoff/pending, times the chain at every corner, runs `signoff run signoff/omniarc.toml` and the unit tests |
+| `make libs` | writes the libraries of the seven default corners into build/lib/CORNER/ |
+| `make test` | builds the libraries, prints signoff/pending, runs the lowest-supply search again at -40 C, times the chain at every corner, runs `signoff run signoff/omniarc.toml` and the unit tests |
+
+`make grid` writes the library of every grid corner of config/grid.tcl through the job list of section 3, and `make release` builds the default corners and the grid and runs `signoff run signoff/omniarc-grid.toml`. Neither is part of `make test`.
 
 `make libs JOBS=N` runs N ngspice sessions side by side. JOBS is empty by default, and then the tool takes every core that `nproc` counts.
 
@@ -38,7 +40,9 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `lib --corner CORNER [--cells CELL,...] [--build DIR] [-j N]` | characterises the default cells, or the cells listed, and writes build/lib/CORNER/omniarc_sg13g2_CORNER.lib |
 | `compare --report FILE` | compares the discovered functions and arcs with the shipped typical library |
 | `dropped --corner CORNER` | fails when the corner's dropped arcs differ from signoff/pending |
-| `axes [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C and writes config/axes.tcl and reports/axes.md |
+| `axes [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C, tt_0p40V_m40C and the grid's bottom at each temperature, and writes config/axes.tcl and reports/axes.md |
+| `vmin [--temp T [--check]] [--build DIR] [-j N]` | searches the lowest supply at -40, 25 and 125 C, measures the slew factor of every grid corner and writes config/grid.tcl; with `--temp` it searches one temperature, and with `--check` it fails when the bottom differs from config/grid.tcl |
+| `grid [--toml FILE]` | writes signoff/omniarc-grid.toml from config/grid.tcl |
 | `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC and proves it equal to the RTL |
 | `chain --corner CORNER [--build DIR] [-j N]` | times designs/chain6.v with its SPEF in OpenSTA and in ngspice, fails beyond 10 %, and writes and reads back its SDF |
 | `spef [--out FILE]` | writes designs/chain6.spef from the kit's LEF and the routes of config/chain.tcl |
@@ -48,10 +52,57 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 
 `lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 20 core-minutes, as reports/axes.md gives for the run that made the committed axes. It is not part of `make test`.
 
-The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, and the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C. `make libs` builds all six, tt_1p20V_25C first. `lib` refuses any other corner before it writes anything. The slew axis of tt_1p20V_m40C and tt_1p20V_125C is scaled by a slew factor that the build measures against the library of tt_1p20V_25C in the same build folder, so `lib` refuses them before it writes anything when that library is missing.
+The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C, and the 51 grid corners of config/grid.tcl. `make libs` builds the six and the grid's bottom at -40 C, tt_0p22V_m40C, tt_1p20V_25C first. `lib` refuses any other corner before it writes anything. The slew axis of every corner off the kit is scaled by the slew factor that config/grid.tcl records, and `lib` refuses a corner without one, or a config/grid.tcl measured on other axes or decks, before it writes anything. `omniarc-scan vmin` measures the factors against the library of tt_1p20V_25C in the same build folder, so that library must be built first.
 
 build/cache keeps the printed lines of each ngspice session whose every point parsed, beside the SHA-256 digest of the entry. An entry that does not match its digest is named on stderr and simulated again.
 
-## 3 Documents
+## 3 Job lists for other engines
+
+A grid of corners can be characterised on engines other than one `lib` run. Each cell at each corner is then one job, which reads only the kit, the project's configuration and its own decks, and writes only its netlist, its run folders and its cache entries. Jobs of different cells and corners therefore run side by side in one build folder, and `lib` afterwards writes each corner's library from build/cache without simulating again. The two subcommands are given in the following table.
+
+| subcommand | what it does |
+|---|---|
+| `jobs (--grid \| --corner CORNER) [--cells CELL,...] [--build DIR] [--out FILE]` | writes the job list, one shell command a line, for every grid corner of config/grid.tcl or for one corner |
+| `char --corner CORNER --cell CELL [--build DIR] [-j N]` | runs every session of one cell at one corner and writes no library |
+
+Each line runs `char` with `-j 1` through the absolute paths of bin/omniarc-scan and of the build folder, so it runs from any folder. The lines go corner by corner in the order of the defined corners and cell by cell in the order of config/cells.tcl or of `--cells`. `jobs --grid` fails when config/grid.tcl is missing or records no corner. `char` takes no hold on the build folder. A failed confirmation stops `char` at a kit corner, as it stops `lib`, and at any other corner it is left for `lib` to drop and list.
+
+On one machine mk/jobs.mk runs the list with make. It makes one target for each line, named by its line number, and leaves a stamp in build/jobs.txt.done/ for each line that ended well, so a second make runs only the lines that failed or never ran. Make fails when any line fails.
+
+```
+tclsh bin/omniarc-scan jobs --grid --out build/jobs.txt
+make -j 8 -f mk/jobs.mk LIST=build/jobs.txt
+```
+
+GNU parallel runs one line a job, on this machine or over ssh on the machines of a login file. The project, the kit and the build folder must then lie at the same paths on every machine, with build/cache/ on a shared file system, because each deck names its netlist by path. PDK_ROOT must be set in the remote shells or passed with `--env PDK_ROOT`.
+
+```
+parallel -j 8 < build/jobs.txt
+parallel -j 8 --sshloginfile nodes.txt < build/jobs.txt
+```
+
+A Slurm job array runs one task a line. The script char_line.sh below, submitted from the project's folder, runs line $SLURM_ARRAY_TASK_ID of the list, and the array counts the lines. A list longer than the MaxArraySize of the cluster is submitted in parts.
+
+```
+#!/bin/sh
+#SBATCH --cpus-per-task=1
+sh -c "$(sed -n "${SLURM_ARRAY_TASK_ID}p" build/jobs.txt)"
+```
+
+```
+sbatch --array=1-$(wc -l < build/jobs.txt) char_line.sh
+```
+
+When the last job has ended, `lib` runs once for each corner of the list, with the same build folder and cells, and writes the library from the cache. It must not run beside the jobs, because it writes the netlists again that their sessions read. The corners of a list are the fifth word of its lines.
+
+```
+for corner in $(awk '{print $5}' build/jobs.txt | uniq); do
+    tclsh bin/omniarc-scan lib --corner $corner || break
+done
+```
+
+Only make with mk/jobs.mk has run on this machine. tests/jobs.test runs the list of two cells at tt_1p20V_25C with `make -j 2` and requires that the following `lib` simulates nothing and writes the same library, byte for byte, as `lib` alone. The commands for GNU parallel and Slurm were not run here.
+
+## 4 Documents
 
 The method and its definitions are in doc/method.md. The project's table of the design review is doc/design_review.rst. Measured reports are in reports/, and committed Liberty samples in liberty/.

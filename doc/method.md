@@ -2,7 +2,7 @@
 
 ## 1 Scope
 
-omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes libraries for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 at the six corners that the sign-off locks, given in the following table. Every part of the specification that is not built yet stands in signoff/pending.
+omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes libraries for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 at the six corners that the sign-off locks and at the grid's bottom at -40 C, which CI builds and `signoff` judges, given in the following table. The whole supply grid of section 16 is built for a release by `make grid`. Every part of the specification that is not built yet stands in signoff/pending.
 
 | corner | process | supply | temperature | held to the kit's tables |
 |---|---|---|---|---|
@@ -12,6 +12,7 @@ omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from th
 | ff_1p32V_m40C | ff | 1.32 V | -40 C | fast |
 | tt_1p20V_m40C | tt | 1.20 V | -40 C | none shipped |
 | tt_1p20V_125C | tt | 1.20 V | 125 C | none shipped |
+| tt_0p22V_m40C | tt | 0.22 V | -40 C | none shipped |
 
 ## 2 Netlist reader
 
@@ -46,7 +47,7 @@ A deck saves only the vectors that its measures read, which are the supply curre
 
 An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so the full swing takes s / 0.6. Each point drives the related input up and then down, with the side inputs held, and measures both output edges. Delay runs from 50 % of the input to 50 % of the output, and transition from 20 % to 80 % of the output, as the shipped header gives with a slew derate of 1.
 
-The window after each input ramp is four times the previous point's delay plus transition, taking a negative delay as zero. The first window of a vector comes from its confirmation transient. A point whose output is not within 2 % of the supply of its rail at the end of each window is run again with the window doubled, at most six times.
+The window after each input ramp is four times the previous point's delay plus transition, taking a negative delay as zero. The first window of a vector comes from its confirmation transient. A point whose output is not within 2 % of the supply of its settled level at the end of each window is run again with the window doubled, at most six times. The settled level is the rail, or the output's DC level in that input state where it lies more than 0.5 % of the supply from the rail. At 0.25 V and 125 C the low output of sg13g2_nand3b_1 settles 9.9 mV, 4 % of the supply, above 0 V, and a band around the rail would never be met. Each cell's DC levels come from one operating-point session of its own at the start of every build, from templates/levels.sp, so that its decks do not depend on the other cells of the build. Above about 0.6 V every level lies within 0.5 % of its rail and the decks are those of the rails.
 
 The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so the step grows across a fast output edge. The decks therefore set `.option chgtol=1e-20 trtol=1` and a maximum step of one twentieth of the ramp plus window. tests/step.test compares one point of sg13g2_nand3b_1 B to Y with a run at a 0.2 ps maximum step and holds delay and transition within 1 %.
 
@@ -58,7 +59,7 @@ Session results are kept in build/cache/ under the SHA-256 of the deck text, the
 
 ## 6 Confirmation
 
-Each vector is replayed once at the middle point of its table before any table is measured. The output must start within 10 % of the supply of one rail, and settle within 10 % of the rail that the predicted sense gives after the input rises and again after it falls. The window starts at ten full ramps and may double up to 24 times. At a kit corner a failed confirmation stops the build with a non-zero exit and prints the cell, pins, sense and side vector.
+Each vector is replayed once at the middle point of its table before any table is measured. The output must start within 10 % of the supply of one rail, and settle within 10 % of the rail that the predicted sense gives after the input rises and again after it falls. A disable vector must settle within the tables' 2 % band of its released level (section 9), because its tables stop there. The window starts at ten full ramps and may double up to 24 times. At a kit corner a failed confirmation stops the build with a non-zero exit and prints the cell, pins, sense and side vector.
 
 At a corner that is not the kit's, a vector that fails confirmation drops every group that holds it, and build/lib/CORNER/dropped.txt lists it under a key dropped:CORNER:CELL:PIN-OUTPUT@SIDE. The tool never edits signoff/pending. `omniarc-scan dropped --corner CORNER`, run by `make test`, fails when the dropped list of a corner differs from the rows of signoff/pending that start with that corner's key.
 
@@ -80,9 +81,9 @@ The enable pin of a three-state cell takes its samples from the enable point of 
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens during the ramp before the edge, and the output is then held only by its load. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moves its reading outside the bound at one point each, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast). A run held in the same way reproduces the first within 0.2 ps. Both stand in signoff/pending as rows of the tool, and tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens during the last fiftieth of a ramp before the edge, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moves its reading outside the bound at one point each, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast). A run held in the same way reproduces the first within 0.2 ps. Both stand in signoff/pending as rows of the tool, and tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state.
 
-The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
+The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. A second operating point with the driver off gives the released level, where the pull meets the leakage of the off driver, and the window doubles until the output lies within the tables' band of that level. At tt_0p22V_m40C the released output of sg13g2_ebufn_2 settles 12 mV short of the 0.22 V rail, and at the bottom at 125 C the off driver leaks almost half the on current. Where the released level lies short of the transition's far threshold, the slew measure fails, and at a corner off the kit the arc is dropped and listed. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
 
 The capacitance of a three-state output is taken with the output driven straight from a ramp source at the first slew and the enable holding the driver off, in every data state, as charge over swing. Each edge has its own transient from the operating point at its starting rail, and the charge is taken from the start of the ramp to 20 ramps after its end. It is written on the output pin. tests/three_state.test compares each data state and edge with a constant-current charge that starts from `.ic` at the same settled state, at 2 %. Two of the four cases miss and stand in signoff/pending as listed test misses. In each, an inner node of the off driver is joined to the output through a device that is on, and it keeps drawing charge after the output has reached its rail. The window of 20 ramps counts that charge, and the constant-current run, which stops at the rail, does not.
 
@@ -108,16 +109,20 @@ Negative entries occur only on rising input edges. In the library of tt_1p20V_25
 
 ## 11 Slew factor
 
-The slew axis of a corner is the studied axis times the corner's slew factor k. k is 1 at the kit's corners. At any other corner the build first measures the slowest output transition of the library's cells at the first slew and largest load, over every data and enable vector, on the studied axes with k = 1, in one short session of each cell. k is that figure over the same figure of the library of tt_1p20V_25C, read from its tables, and 1 where the corner is at least as fast. The first slew is close to a step, so the figure hardly depends on the slew axis that k then sets. k is rounded to four significant digits and printed in the library's header comment with the two transitions that set it. A corner off the kit is refused before anything is written when the library of tt_1p20V_25C is missing, so `make libs` builds that corner first.
+The slew axis of a corner is the studied axis times the corner's slew factor k. k is 1 at the kit's corners. Every other corner takes the k that `omniarc-scan vmin` measured over the full cell list and recorded in config/grid.tcl, so that a library of fewer cells, or one cell's job of section 17, gets the axes of the release. A corner without a recorded k is refused before anything is written, and so is a config/grid.tcl whose digest of the studied axes and decks differs from the present one.
 
-The slew factors measured in run B of reports/performance.md, the CI run at commit 748a1cc, are given in the following table.
+k is the slowest output transition of the cells at the first slew and largest load, over every data and enable vector, against the same figure of the library of tt_1p20V_25C read from its tables, and 1 where the corner is at least as fast. It is rounded to four significant digits and printed in the library's header comment with the two transitions that set it. The search measures it in one short session of each cell, walking down each temperature's supplies, and each supply's window grows from the windows of the supply above. The first slew is scaled by the k of the supply above. An unscaled ramp of 31 ps before a window of milliseconds stopped ngspice with a timestep too small at 0.20 V and -40 C, and the transition at the largest load hardly depends on a ramp that is short against it.
 
-| corner | slowest transition | at tt_1p20V_25C | k |
-|---|---|---|---|
-| tt_1p20V_m40C | 2.383 ns, sg13g2_nand3b_1 Y from A_N, fall | 2.448 ns, sg13g2_a21oi_1 Y from A1, rise | 1 |
-| tt_1p20V_125C | 2.716 ns, sg13g2_nand3b_1 Y from A_N, fall | 2.448 ns, sg13g2_a21oi_1 Y from A1, rise | 1.11 |
+The slew factors of the run that wrote config/grid.tcl are given for two temperatures in the following table. config/grid.tcl holds all 51.
 
-tests/factor.test holds the printed k of both corners to a hand calculation from the two libraries' tables within 1 %.
+| supply | k at -40 C | k at 125 C |
+|---|---|---|
+| 1.20 V | 1 | 1.112 |
+| 0.60 V | 22.43 | 8.826 |
+| 0.40 V | 2168 | 81.53 |
+| 0.22 V | 591800 | 3183 |
+
+tests/factor.test holds the printed k of tt_1p20V_125C, tt_1p20V_m40C and tt_0p22V_m40C to a hand calculation from the libraries' tables within 1 % (design review R2).
 
 In the same run, `signoff` measured the median error of delays and transitions against the kit's tables given in the following table, against its bound of 25 % for plain netlists. The kit ships no tables at tt_1p20V_m40C and tt_1p20V_125C.
 
@@ -204,10 +209,33 @@ The vias carry 40 ohm of net in and 80 ohm of every other net, more than the wir
 
 Each via is one resistor. Each metal run is split into two pi sections. A section has half the run's R in series and a quarter of the run's C at either end, so the run puts C/4 on each end node and C/2 on its middle node. A net with Metal3 thus has nine inner nodes, net:1 to net:9, and ten resistors. Net in has three inner nodes and four resistors. The end nodes are the pins of designs/chain6.v, written as u1:Y, and the ports in and out. The generator takes the driver of each net to be the pin of the cell that loads the net before it. Every capacitance is to ground and leaves out the pin capacitances, as the file's *DESIGN_FLOW "PIN_CAP NONE" states. The file is IEEE 1481 SPEF in fF, ohm and ns, and its *DATE is fixed text, so that the file is reproducible.
 
-## 16 Rules for parts not built yet
+## 16 Lowest supply and supply grid
 
-Two cases of the second review concern parts that are not built yet, and their rules are fixed here so that those parts start from them. Both stand in signoff/pending until they are built.
+`omniarc-scan vmin` searches the lowest working supply at -40, 25 and 125 C. A supply passes when two tests pass.
 
-The lowest-supply search judges each supply with degraded input levels. Its DC test drives every input with the worst high and the worst low output level found across the library at that supply, repeats until those levels stop changing, and requires every output to stay within 10 % of its rail. Ideal input levels can pass a supply at which connected cells fail.
+- The DC test drives every input vector of every cell in one deck, each input tied to one of two nets, at the worst high and the worst low output level found across the cells at that supply. The first round drives the rails. Each round takes its levels from the round before, until neither level moves by more than 0.1 mV, and every driven output must lie within 10 % of the supply of its rail. A Z output floats and is not judged. Ideal levels can pass a supply at which connected cells fail (second review, case 2).
+- Every data vector is confirmed at the largest slew and the largest load, on the supply's own slew factor, and must settle within 10 % of its rail. Three-state enable and disable vectors are left out of the search, because they start or end at the Z level, which at a low supply and 125 C moves within one input ramp as the off driver leaks. The build confirms them at every corner and drops and lists those that fail.
+
+The search steps down from 0.60 V by 50 mV to the first failing supply and then bisects on the 10 mV grid between the last pass and that failure. Each window of a supply grows five times from the windows of the last passing supply. The limits are counts, 12 steps, 4 bisections, 12 rounds of the levels and 8 window doublings after the first supply, and a search that reaches one fails and names it. A failed run, an unparsed or missing level or a failed measure fails the search, and is never taken as a failing supply.
+
+The search that wrote config/grid.tcl found the lowest supplies given in the following table. sg13g2_nand3b_1 Y with A_N=0, B=1 and C=1 sets each of them, its low output rising above 10 % of the supply at the first failing supply.
+
+| temperature | lowest supply | first failing supply | Y at the failing supply |
+|---|---|---|---|
+| -40 C | 0.15 V | 0.14 V | 15.0 mV |
+| 25 C | 0.17 V | 0.16 V | 21.7 mV |
+| 125 C | 0.22 V | 0.21 V | 25.7 mV |
+
+The grid's bottom is the highest of the three, 0.22 V. `make test` runs the search again at -40 C and fails when it finds another bottom than config/grid.tcl records. tests/vmin.test holds the Y level of sg13g2_nand3b_1 at 0.22 V and 0.21 V and 125 C, with the search's input levels, to a separate deck within 0.2 mV. The same file shows the case of the second review in the kit. At 0.217 V and 125 C sg13g2_a21oi_1 and sg13g2_nand3b_1 pass with ideal levels, and with the degraded levels of the second round nand3b_1 Y reads 22.1 mV against a band of 21.7 mV.
+
+The grid holds 1.50, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60 V and 50 mV steps down to the bottom, at -40, 25 and 125 C, and 75 C at 0.45 V and below, 51 corners, all at process tt. Corner names follow the kit, for example tt_0p45V_m40C. config/grid.tcl records the bottoms and the slew factor of every grid corner with the run's command, and `omniarc-scan grid` writes signoff/omniarc-grid.toml from it.
+
+## 17 Job lists
+
+Every (cell, corner) pair is an independent job. `omniarc-scan char --corner C --cell X` runs the DC levels, confirmation, tables, power and Z capacitance sessions of one cell at one corner. It writes only the cell's run folders, its written netlist and its cache entries, and takes no hold on the build folder. `omniarc-scan jobs --grid` writes one such command a line for every cell at every grid corner. After the jobs, `omniarc-scan lib --corner C` finds every session in the cache and writes the library. `make grid` runs the list with `make -j` through mk/jobs.mk and then writes each grid library. tests/jobs.test runs the list of two cells at tt_1p20V_25C through `make -j 2` from an empty cache and holds the library that `lib` then writes, with every session served by the cache, to the bytes of the library that `lib` writes alone.
+
+## 18 Rules for parts not built yet
+
+One case of the second review concerns a part that is not built yet, and its rule is fixed here so that the part starts from it. It stands in signoff/pending until it is built.
 
 Scaling to a point off the grid simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others. The bound of 5 % or 2 ps stays as it is for every entry.
