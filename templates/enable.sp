@@ -14,8 +14,9 @@ alter @vpull_OUTPUT[pwl] = [ 0 0 1 0 ]
 * the output's DC level where that lies off the rail.
 FIRST_SIDES
 alter @vprecharge_OUTPUT[pwl] = [ 0 0 1 0 ]
-let tries = 0
+let tries   = 0
 let settled = 0
+let refined = 0
 while tries lt TRIES
   let t1    = START
   let t2    = t1 + RAMP
@@ -32,10 +33,16 @@ while tries lt TRIES
   meas tran level_first find v(OUTPUT) at=$&t3
   let settled = (abs(level_start) lt SETTLE) and (abs(level_first - HIGH_TARGET) lt SETTLE)
   if settled
-    break
+    meas tran slew_first trig v(OUTPUT) val=LOW rise=1 targ v(OUTPUT) val=HIGH rise=1
+    if (tmax le slew_first / 4) or (refined gt 0)
+      break
+    end
+    let edge    = slew_first
+    let refined = 1
+  else
+    let window = 2 * window
+    let tries  = tries + 1
   end
-  let window = 2 * window
-  let tries  = tries + 1
 end
 meas tran delay_first trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF rise=1
 meas tran slew_first  trig v(OUTPUT) val=LOW rise=1 targ v(OUTPUT) val=HIGH rise=1
@@ -67,8 +74,9 @@ destroy all
 
 SECOND_SIDES
 alter @vprecharge_OUTPUT[pwl] = [ 0 VDD_VALUE 1 VDD_VALUE ]
-let tries = 0
+let tries   = 0
 let settled = 0
+let refined = 0
 while tries lt TRIES
   let t1    = START
   let t2    = t1 + RAMP
@@ -85,10 +93,16 @@ while tries lt TRIES
   meas tran level_second find v(OUTPUT) at=$&t3
   let settled = (abs(level_start - VDD_VALUE) lt SETTLE) and (abs(level_second - LOW_TARGET) lt SETTLE)
   if settled
-    break
+    meas tran slew_second trig v(OUTPUT) val=HIGH fall=1 targ v(OUTPUT) val=LOW fall=1
+    if (tmax le slew_second / 4) or (refined gt 0)
+      break
+    end
+    let edge    = slew_second
+    let refined = 1
+  else
+    let window = 2 * window
+    let tries  = tries + 1
   end
-  let window = 2 * window
-  let tries  = tries + 1
 end
 alter @vswitch_OUTPUT[pwl] = [ 0 0 1 0 ]
 meas tran delay_second trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF fall=1

@@ -6,12 +6,14 @@ SIDES
 alter cload_OUTPUT = LOAD
 
 * The step is also held to a sixth of the previous point's faster output
-* transition. At a low supply the output edge under a slow ramp is a gentle
-* curve that the step control crossed in one or two steps, and the measures
-* interpolate linearly between steps: at 0.22 V and -40 C that read a
-* transition 30 % long.
-let tries = 0
+* transition, and a point whose own faster transition is under four steps
+* runs once more at a sixth of it. At a low supply the output edge under a
+* slow ramp is a gentle curve that the step control crossed in one or two
+* steps, and the measures interpolate linearly between steps: at 0.22 V and
+* -40 C that read transitions up to 42 % long.
+let tries   = 0
 let settled = 0
+let refined = 0
 while tries lt TRIES
   let t1    = START
   let t2    = t1 + RAMP
@@ -27,10 +29,18 @@ while tries lt TRIES
   meas tran level_end   find v(OUTPUT) at=$&tend
   let settled = (abs(level_first - FIRST_RAIL) lt SETTLE) and (abs(level_end - SECOND_RAIL) lt SETTLE)
   if settled
-    break
+    meas tran slew_first  trig v(OUTPUT) val=FIRST_FROM FIRST_EDGE=1 targ v(OUTPUT) val=FIRST_TO FIRST_EDGE=1
+    meas tran slew_second trig v(OUTPUT) val=SECOND_FROM SECOND_EDGE=1 targ v(OUTPUT) val=SECOND_TO SECOND_EDGE=1
+    let faster = slew_first * (slew_first le slew_second) + slew_second * (slew_second lt slew_first)
+    if (tmax le faster / 4) or (refined gt 0)
+      break
+    end
+    let edge    = faster
+    let refined = 1
+  else
+    let window = 2 * window
+    let tries  = tries + 1
   end
-  let window = 2 * window
-  let tries  = tries + 1
 end
 meas tran delay_first  trig v(INPUT) val=HALF rise=1 targ v(OUTPUT) val=HALF FIRST_EDGE=1
 meas tran delay_second trig v(INPUT) val=HALF fall=1 targ v(OUTPUT) val=HALF SECOND_EDGE=1

@@ -25,6 +25,8 @@ SAVES
 * is made here, in the const plot.
 let window = 0
 let edge = 0
+let refined = 0
+let faster = 0
 let tries = 0
 let settled = 0
 let t1 = 0
