@@ -8,11 +8,11 @@
 # The axes serve the studied corners tt_1p20V_25C, each at its own slew
 # factor.
 
-set digest f61bba7f46fe5f24c3f74a610e375af67331440ff94b48a28aa1afbbe7fe6998
+set digest 0eb66e112f503affed5354c06d36dab8ade1d02a0f7bd9dacd9589ccbeb5671d
 
 set kinds {
     combinational {
-        slews {0.0186 0.0381 0.0576 0.0966 0.11595 0.174 0.3294 0.6408 0.9519 1.263 1.8852 2.5074}
+        slews {0.0186 0.0381 0.0576 0.0966 0.174 0.3294 0.6408 1.263 1.8852 2.5074}
         loads {0.00333333 0.0126667 0.022 0.0406667 0.078 0.13 0.216 0.36 0.6 1}
     }
     enable {

@@ -11,7 +11,7 @@
 # pin, timing type and edge.
 # Command: omniarc-scan vmin -j 8
 
-set digest 6c2cf9d47a0366af39d9209b70c8c9434d4f6771d6fc26e909b571e6acac4a05
+set digest 8c05069c85791c4f692dd057e9d0dadee318518e45117b93015bf003fbc1194d
 
 set temperatures {-40 25 125}
 set cool         75
@@ -28,59 +28,59 @@ set bottom 220
 set cells {sg13g2_a21oi_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_ebufn_2}
 
 # reference figure at tt_1p20V_25C
-set reference {2.44137 sg13g2_xnor2_1 Y B combinational rise}
+set reference {2.44039 sg13g2_xnor2_1 Y B combinational rise}
 
 # slew factor of every grid corner
 set factors {
-    tt_1p50V_m40C  1.0      1.0      {1.62032 sg13g2_a21oi_1 Y A1 combinational rise}
-    tt_1p20V_m40C  1.0      1.0      {2.37995 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p00V_m40C  1.623    1.0      {3.96342 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p90V_m40C  2.358    1.623    {5.7577 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p80V_m40C  3.885    2.358    {9.48524 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p70V_m40C  7.92     3.885    {19.3364 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p60V_m40C  22.41    7.92     {54.7089 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p55V_m40C  48.2     22.41    {117.676 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_m40C  131.2    48.2     {320.316 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_m40C  479.2    131.2    {1169.88 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p40V_m40C  2134.0   479.2    {5208.84 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p35V_m40C  10060.0  2134.0   {24557.8 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p30V_m40C  47230.0  10060.0  {115294 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p25V_m40C  217500.0 47230.0  {531013 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p22V_m40C  548300.0 217500.0 {1.33855e+06 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p50V_25C   1.0      1.0      {1.75368 sg13g2_a21oi_1 Y B1 combinational rise}
-    tt_1p20V_25C   1.0      1.0      {2.4608 sg13g2_a21oi_1 Y B1 combinational rise}
-    tt_1p00V_25C   1.571    1.0      {3.83549 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p90V_25C   2.178    1.571    {5.31664 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p80V_25C   3.36     2.178    {8.20356 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p70V_25C   6.115    3.36     {14.9282 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p60V_25C   14.62    6.115    {35.6808 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p55V_25C   26.63    14.62    {65.0111 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_25C   56.51    26.63    {137.958 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_25C   144.8    56.51    {353.568 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p40V_25C   441.7    144.8    {1078.36 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p35V_25C   1487.0   441.7    {3630.88 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p30V_25C   5136.0   1487.0   {12538.3 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p25V_25C   17900.0  5136.0   {43692.3 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p22V_25C   39380.0  17900.0  {96144.8 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_75C   70.05    1.0      {171.021 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p40V_75C   173.7    70.05    {424.086 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p35V_75C   474.1    173.7    {1157.38 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p30V_75C   1370.0   474.1    {3343.5 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p25V_75C   4175.0   1370.0   {10192.4 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p22V_75C   8779.0   4175.0   {21433 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p50V_125C  1.0      1.0      {1.90072 sg13g2_xnor2_1 Y A combinational rise}
-    tt_1p20V_125C  1.112    1.0      {2.71396 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p00V_125C  1.63     1.112    {3.97937 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p90V_125C  2.131    1.63     {5.20356 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p80V_125C  3.003    2.131    {7.3309 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p70V_125C  4.722    3.003    {11.5288 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p60V_125C  8.839    4.722    {21.5794 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p55V_125C  13.38    8.839    {32.6548 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p50V_125C  21.95    13.38    {53.5838 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p45V_125C  40.11    21.95    {97.9196 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p40V_125C  82.38    40.11    {201.125 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p35V_125C  187.0    82.38    {456.484 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p30V_125C  471.6    187.0    {1151.46 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p25V_125C  1337.0   471.6    {3263.56 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p22V_125C  3001.0   1337.0   {7326.44 sg13g2_nand3b_1 Y C combinational fall}
+    tt_1p50V_m40C  1.0      1.0      {1.62883 sg13g2_ebufn_2 Z A combinational rise}
+    tt_1p20V_m40C  1.0      1.0      {2.38519 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p00V_m40C  1.625    1.0      {3.96581 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p90V_m40C  2.369    1.625    {5.78126 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p80V_m40C  3.896    2.369    {9.50863 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p70V_m40C  7.901    3.896    {19.2812 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p60V_m40C  22.52    7.901    {54.9572 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p55V_m40C  47.93    22.52    {116.958 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p50V_m40C  133.1    47.93    {324.844 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p45V_m40C  487.6    133.1    {1189.85 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p40V_m40C  2164.0   487.6    {5280.34 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p35V_m40C  10240.0  2164.0   {24989.9 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p30V_m40C  48110.0  10240.0  {117395 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p25V_m40C  222200.0 48110.0  {542295 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p22V_m40C  593500.0 222200.0 {1.44842e+06 sg13g2_nand3b_1 Y C combinational fall}
+    tt_1p50V_25C   1.0      1.0      {1.75459 sg13g2_xnor2_1 Y B combinational rise}
+    tt_1p20V_25C   1.0      1.0      {2.45145 sg13g2_ebufn_2 Z A combinational rise}
+    tt_1p00V_25C   1.572    1.0      {3.83636 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p90V_25C   2.179    1.572    {5.31847 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p80V_25C   3.356    2.179    {8.18901 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p70V_25C   6.106    3.356    {14.9006 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p60V_25C   14.65    6.106    {35.7541 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p55V_25C   26.53    14.65    {64.739 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p50V_25C   56.38    26.53    {137.586 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_25C   144.9    56.38    {353.607 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p40V_25C   446.8    144.9    {1090.42 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_25C   1503.0   446.8    {3667.14 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p30V_25C   5208.0   1503.0   {12708.6 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p25V_25C   18450.0  5208.0   {45020.4 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p22V_25C   41200.0  18450.0  {100532 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p45V_75C   70.03    1.0      {170.899 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p40V_75C   174.9    70.03    {426.742 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p35V_75C   478.3    174.9    {1167.3 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p30V_75C   1388.0   478.3    {3387.58 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p25V_75C   4261.0   1388.0   {10398.4 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p22V_75C   8983.0   4261.0   {21921.2 sg13g2_nand3b_1 Y C combinational fall}
+    tt_1p50V_125C  1.0      1.0      {1.90828 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p20V_125C  1.115    1.0      {2.72179 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p00V_125C  1.635    1.115    {3.99107 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p90V_125C  2.134    1.635    {5.20699 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p80V_125C  3.0      2.134    {7.32137 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p70V_125C  4.728    3.0      {11.5383 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p60V_125C  8.869    4.728    {21.6445 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p55V_125C  13.33    8.869    {32.5243 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p50V_125C  21.99    13.33    {53.6669 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p45V_125C  40.17    21.99    {98.0377 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_125C  81.78    40.17    {199.583 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_125C  189.1    81.78    {461.412 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p30V_125C  476.8    189.1    {1163.62 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p25V_125C  1355.0   476.8    {3306.02 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p22V_125C  3238.0   1355.0   {7901.66 sg13g2_nand3b_1 Y B combinational fall}
 }

@@ -2,11 +2,11 @@
 
 ## 1 Run
 
-This report and config/axes.tcl are written by `omniarc-scan axes --corners tt_1p20V_25C --build /work/main/build -j 8` at commit 3e81986. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at 1 corners, in ngspice sessions that took 2396 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
+This report and config/axes.tcl are written by `omniarc-scan axes --corners tt_1p20V_25C --build /work/main/build -j 8` at commit 0b1b810. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at 1 corners, in ngspice sessions that took 2119 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
 
 | corner | slew factor | sessions (s) | dropped vectors |
 |---|---|---|---|
-| tt_1p20V_25C | 1 | 2396 | 0 |
+| tt_1p20V_25C | 1 | 2119 | 0 |
 
 ## 2 Method
 
@@ -22,10 +22,10 @@ The following table gives the points of each template kind and the worst ratio o
 
 | kind | dense grid | chosen | slews (ns) | loads (fraction of rated load) | worst ratio |
 |---|---|---|---|---|---|
-| combinational | 25 x 29 | 12 x 10 | 0.0186 0.0381 0.0576 0.0966 0.11595 0.174 0.3294 0.6408 0.9519 1.263 1.8852 2.5074 | 0.00333333 0.0126667 0.022 0.0406667 0.078 0.13 0.216 0.36 0.6 1 | 0.758 |
+| combinational | 25 x 29 | 10 x 10 | 0.0186 0.0381 0.0576 0.0966 0.174 0.3294 0.6408 1.263 1.8852 2.5074 | 0.00333333 0.0126667 0.022 0.0406667 0.078 0.13 0.216 0.36 0.6 1 | 0.793 |
 | enable | 33 x 85 | 12 x 15 | 0.0186 0.0381 0.0966 0.174 0.3294 0.6408 0.874125 1.263 1.5741 1.8852 2.1963 2.5074 | 0.00333333 0.00566667 0.008 0.00916667 0.0126667 0.0138333 0.0185 0.0325 0.0371667 0.078 0.13 0.216 0.36 0.6 1 | 0.762 |
 
-The worst place of the combinational kind is sg13g2_xnor2_1 B->Y combinational at tt_1p20V_25C fall_transition at slew 0.2129 ns, load fraction 0.05933.
+The worst place of the combinational kind is sg13g2_xnor2_1 B->Y combinational at tt_1p20V_25C fall_transition at slew 0.1353 ns, load fraction 0.003333.
 The worst place of the enable kind is sg13g2_ebufn_2 TE_B->Z three_state_enable at tt_1p20V_25C cell_rise at slew 1.107 ns, load fraction 0.003333.
 
 ## 4 Corners
@@ -34,7 +34,7 @@ The following table gives the worst ratio of each template kind at each studied 
 
 | corner | kind | worst ratio | group | place |
 |---|---|---|---|---|
-| tt_1p20V_25C | combinational | 0.758 | sg13g2_xnor2_1 B->Y combinational | fall_transition at slew 0.2129 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | 0.793 | sg13g2_xnor2_1 B->Y combinational | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
 | tt_1p20V_25C | enable | 0.762 | sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise at slew 1.107 ns, load fraction 0.003333 |
 
 ## 5 Steps
@@ -43,14 +43,12 @@ The following table gives the points in the order that the study added them, wit
 
 | kind | step | axis | point | worst ratio after |
 |---|---|---|---|---|
-| combinational | 1 | load | 0.022 | 1.791 |
-| combinational | 2 | slew | 0.0576 | 1.237 |
-| combinational | 3 | slew | 1.8852 | 1.207 |
-| combinational | 4 | slew | 0.9519 | 1.193 |
-| combinational | 5 | load | 0.0406667 | 1.134 |
-| combinational | 6 | load | 0.0126667 | 0.820 |
-| combinational | 7 | slew | 0.0381 | 0.818 |
-| combinational | 8 | slew | 0.11595 | 0.758 |
+| combinational | 1 | load | 0.022 | 1.741 |
+| combinational | 2 | slew | 0.0576 | 1.248 |
+| combinational | 3 | slew | 1.8852 | 1.203 |
+| combinational | 4 | load | 0.0406667 | 1.192 |
+| combinational | 5 | load | 0.0126667 | 0.800 |
+| combinational | 6 | slew | 0.0381 | 0.793 |
 | enable | 1 | load | 0.0126667 | 8.066 |
 | enable | 2 | slew | 1.8852 | 7.063 |
 | enable | 3 | load | 0.0325 | 4.977 |
@@ -71,36 +69,36 @@ The following table gives the worst ratio of each timing group at each studied c
 
 | corner | kind | group | worst ratio | place |
 |---|---|---|---|---|
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 A1->Y combinational | 0.443 | cell_fall at slew 0.4851 ns, load fraction 0.05 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 A2->Y combinational | 0.354 | cell_fall at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&!A2 | 0.538 | cell_fall at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&A2 | 0.543 | cell_fall at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when A1&!A2 | 0.535 | cell_fall at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational | 0.535 | cell_fall at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_nand3b_1 A_N->Y combinational | 0.310 | fall_transition at slew 0.0186 ns, load fraction 0.1945 |
-| tt_1p20V_25C | combinational | sg13g2_nand3b_1 B->Y combinational | 0.517 | cell_rise at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_nand3b_1 C->Y combinational | 0.467 | cell_rise at slew 0.4851 ns, load fraction 0.05 |
-| tt_1p20V_25C | combinational | sg13g2_buf_8 A->X combinational | 0.351 | rise_transition at slew 0.0186 ns, load fraction 0.1945 |
-| tt_1p20V_25C | combinational | sg13g2_inv_1 A->Y combinational | 0.575 | cell_rise at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_nand2_1 A->Y combinational | 0.561 | cell_rise at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_nand2_1 B->Y combinational | 0.508 | cell_rise at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when !B | 0.359 | cell_fall at slew 0.4851 ns, load fraction 0.03133 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when B | 0.276 | cell_fall at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational | 0.442 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when !A | 0.449 | cell_rise at slew 0.4851 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when A | 0.267 | cell_fall at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational | 0.758 | fall_transition at slew 0.2129 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 A0->X combinational when !A1&!S | 0.275 | cell_rise at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 A0->X combinational when A1&!S | 0.289 | cell_rise at slew 0.4851 ns, load fraction 0.03133 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 A0->X combinational | 0.275 | cell_rise at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 A1->X combinational when !A0&S | 0.277 | cell_rise at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 A1->X combinational when A0&S | 0.289 | cell_rise at slew 0.4851 ns, load fraction 0.03133 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 A1->X combinational | 0.277 | cell_rise at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational when !A0&A1 | 0.272 | cell_rise at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational when A0&!A1 | 0.197 | cell_rise at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational | 0.197 | cell_rise at slew 0.4851 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_ebufn_2 A->Z combinational | 0.453 | cell_fall at slew 0.0186 ns, load fraction 0.54 |
-| tt_1p20V_25C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 0.245 | cell_fall at slew 1.574 ns, load fraction 0.01267 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 A1->Y combinational | 0.458 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 A2->Y combinational | 0.429 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&!A2 | 0.564 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&A2 | 0.567 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when A1&!A2 | 0.558 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational | 0.558 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_nand3b_1 A_N->Y combinational | 0.285 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_nand3b_1 B->Y combinational | 0.541 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_nand3b_1 C->Y combinational | 0.507 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_buf_8 A->X combinational | 0.330 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_inv_1 A->Y combinational | 0.583 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_nand2_1 A->Y combinational | 0.587 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_nand2_1 B->Y combinational | 0.548 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when !B | 0.433 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when B | 0.292 | cell_fall at slew 0.9519 ns, load fraction 0.003333 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational | 0.429 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when !A | 0.481 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when A | 0.287 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational | 0.793 | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 A0->X combinational when !A1&!S | 0.381 | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 A0->X combinational when A1&!S | 0.335 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 A0->X combinational | 0.381 | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 A1->X combinational when !A0&S | 0.379 | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 A1->X combinational when A0&S | 0.332 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 A1->X combinational | 0.379 | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational when !A0&A1 | 0.294 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational when A0&!A1 | 0.228 | cell_rise at slew 0.9519 ns, load fraction 0.003333 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational | 0.256 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_ebufn_2 A->Z combinational | 0.464 | cell_fall at slew 0.0186 ns, load fraction 0.54 |
+| tt_1p20V_25C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 0.316 | cell_fall at slew 1.107 ns, load fraction 0.003333 |
 | tt_1p20V_25C | enable | sg13g2_ebufn_2 TE_B->Z three_state_enable | 0.762 | cell_rise at slew 1.107 ns, load fraction 0.003333 |
 
 ## 7 Dropped vectors
@@ -113,4 +111,4 @@ At tt_1p20V_25C the first release's uniform axes were found 1.07 times the bound
 
 | group | table | slew (ns) | load (pF) | dense slew (ns) | dense load (pF) | ratio |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 A->Y | cell_rise | 0.407 | 0.0038 | 0.40725 | 0.0038 | 0.272 |
+| sg13g2_inv_1 A->Y | cell_rise | 0.407 | 0.0038 | 0.40725 | 0.0038 | 0.274 |
