@@ -11,7 +11,7 @@
 # pin, timing type and edge.
 # Command: omniarc-scan vmin -j 8
 
-set digest 8c05069c85791c4f692dd057e9d0dadee318518e45117b93015bf003fbc1194d
+set digest da67d616bbab64f50c5cff05aff354434f296670fb1b621a45ec4057302d6b0d
 
 set temperatures {-40 25 125}
 set cool         75
@@ -28,59 +28,59 @@ set bottom 220
 set cells {sg13g2_a21oi_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_ebufn_2}
 
 # reference figure at tt_1p20V_25C
-set reference {2.44039 sg13g2_xnor2_1 Y B combinational rise}
+set reference {2.43949 sg13g2_xnor2_1 Y A combinational rise}
 
 # slew factor of every grid corner
 set factors {
-    tt_1p50V_m40C  1.0      1.0      {1.62883 sg13g2_ebufn_2 Z A combinational rise}
-    tt_1p20V_m40C  1.0      1.0      {2.38519 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p00V_m40C  1.625    1.0      {3.96581 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p90V_m40C  2.369    1.625    {5.78126 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p80V_m40C  3.896    2.369    {9.50863 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p70V_m40C  7.901    3.896    {19.2812 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p60V_m40C  22.52    7.901    {54.9572 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p55V_m40C  47.93    22.52    {116.958 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_m40C  133.1    47.93    {324.844 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p45V_m40C  487.6    133.1    {1189.85 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p40V_m40C  2164.0   487.6    {5280.34 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p35V_m40C  10240.0  2164.0   {24989.9 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p30V_m40C  48110.0  10240.0  {117395 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p25V_m40C  222200.0 48110.0  {542295 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p22V_m40C  593500.0 222200.0 {1.44842e+06 sg13g2_nand3b_1 Y C combinational fall}
-    tt_1p50V_25C   1.0      1.0      {1.75459 sg13g2_xnor2_1 Y B combinational rise}
-    tt_1p20V_25C   1.0      1.0      {2.45145 sg13g2_ebufn_2 Z A combinational rise}
-    tt_1p00V_25C   1.572    1.0      {3.83636 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p90V_25C   2.179    1.572    {5.31847 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p80V_25C   3.356    2.179    {8.18901 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p70V_25C   6.106    3.356    {14.9006 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p60V_25C   14.65    6.106    {35.7541 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p55V_25C   26.53    14.65    {64.739 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_25C   56.38    26.53    {137.586 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_25C   144.9    56.38    {353.607 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p40V_25C   446.8    144.9    {1090.42 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p35V_25C   1503.0   446.8    {3667.14 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p30V_25C   5208.0   1503.0   {12708.6 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p25V_25C   18450.0  5208.0   {45020.4 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p22V_25C   41200.0  18450.0  {100532 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p45V_75C   70.03    1.0      {170.899 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p40V_75C   174.9    70.03    {426.742 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p35V_75C   478.3    174.9    {1167.3 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p30V_75C   1388.0   478.3    {3387.58 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p25V_75C   4261.0   1388.0   {10398.4 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p22V_75C   8983.0   4261.0   {21921.2 sg13g2_nand3b_1 Y C combinational fall}
-    tt_1p50V_125C  1.0      1.0      {1.90828 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p20V_125C  1.115    1.0      {2.72179 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p00V_125C  1.635    1.115    {3.99107 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p90V_125C  2.134    1.635    {5.20699 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p80V_125C  3.0      2.134    {7.32137 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p70V_125C  4.728    3.0      {11.5383 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p60V_125C  8.869    4.728    {21.6445 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p55V_125C  13.33    8.869    {32.5243 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p50V_125C  21.99    13.33    {53.6669 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p45V_125C  40.17    21.99    {98.0377 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p40V_125C  81.78    40.17    {199.583 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p35V_125C  189.1    81.78    {461.412 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p30V_125C  476.8    189.1    {1163.62 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p25V_125C  1355.0   476.8    {3306.02 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p22V_125C  3238.0   1355.0   {7901.66 sg13g2_nand3b_1 Y B combinational fall}
+    tt_1p50V_m40C  1.0      1.0      {1.61585 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p20V_m40C  1.0      1.0      {2.33668 sg13g2_nand3b_1 Y B combinational fall}
+    tt_1p00V_m40C  1.606    1.0      {3.91796 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p90V_m40C  2.337    1.606    {5.70094 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p80V_m40C  3.857    2.337    {9.40912 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p70V_m40C  7.767    3.857    {18.9472 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p60V_m40C  22.26    7.767    {54.302 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p55V_m40C  47.59    22.26    {116.086 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p50V_m40C  130.5    47.59    {318.328 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_m40C  478.2    130.5    {1166.51 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p40V_m40C  2131.0   478.2    {5198.21 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_m40C  10050.0  2131.0   {24511.9 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p30V_m40C  47130.0  10050.0  {114984 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p25V_m40C  217000.0 47130.0  {529276 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p22V_m40C  540600.0 217000.0 {1.31876e+06 sg13g2_nand3b_1 Y B combinational fall}
+    tt_1p50V_25C   1.0      1.0      {1.75179 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p20V_25C   1.0      1.0      {2.44152 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p00V_25C   1.547    1.0      {3.77338 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p90V_25C   2.148    1.547    {5.24076 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p80V_25C   3.321    2.148    {8.10196 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p70V_25C   6.044    3.321    {14.7449 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p60V_25C   14.4     6.044    {35.1403 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p55V_25C   26.15    14.4     {63.7856 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p50V_25C   55.65    26.15    {135.746 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p45V_25C   143.6    55.65    {350.197 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_25C   440.3    143.6    {1074.04 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_25C   1481.0   440.3    {3613.39 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p30V_25C   5108.0   1481.0   {12460.8 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p25V_25C   17780.0  5108.0   {43373 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p22V_25C   38540.0  17780.0  {94022.8 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p45V_75C   70.06    1.0      {170.9 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_75C   171.8    70.06    {419.192 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_75C   469.3    171.8    {1144.96 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p30V_75C   1357.0   469.3    {3310.23 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p25V_75C   4132.0   1357.0   {10079.5 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p22V_75C   8649.0   4132.0   {21099.3 sg13g2_nand3b_1 Y C combinational fall}
+    tt_1p50V_125C  1.0      1.0      {1.89855 sg13g2_xnor2_1 Y B combinational rise}
+    tt_1p20V_125C  1.099    1.0      {2.68157 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p00V_125C  1.607    1.099    {3.9196 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p90V_125C  2.095    1.607    {5.11194 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p80V_125C  2.953    2.095    {7.20344 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p70V_125C  4.66     2.953    {11.367 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p60V_125C  8.739    4.66     {21.3175 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p55V_125C  13.15    8.739    {32.0865 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p50V_125C  21.58    13.15    {52.6353 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p45V_125C  39.33    21.58    {95.9492 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_125C  80.67    39.33    {196.797 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_125C  184.9    80.67    {450.947 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p30V_125C  464.5    184.9    {1133.05 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p25V_125C  1321.0   464.5    {3221.4 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p22V_125C  2940.0   1321.0   {7172.04 sg13g2_nand3b_1 Y B combinational fall}
 }
