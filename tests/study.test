@@ -462,7 +462,7 @@ test study-8.1 {the report gives each corner's worst ratios and its dropped vect
 
 test study-8.2 {the report names its run, and says so when no vector was dropped} -body {
     set text [omniarc::axes::report_text [made_study {}] {sg13g2_inv_1 sg13g2_ebufn_2} "omniarc-scan axes" abc1234]
-    list [string match "*written by `omniarc-scan axes` at commit abc1234.*on a dense grid at 2 corners*" $text] \
+    list [string match "*written by `omniarc-scan axes` at commit abc1234.*on a dense grid at tt_1p20V_25C and tt_0p22V_125C*" $text] \
          [string match "*No vector failed confirmation at any studied corner*" $text]
 } -result {1 1}
 

@@ -253,14 +253,14 @@ test vmin-3.1 {levels are read by key and pin} -body {
 
 test vmin-3.2 {a missing key fails} -body {
     read_lines [lrange [good_lines] 0 2]
-} -returnCodes error -result {OMNIARC-1302 levels of sg13g2_dfrbp_1.v0: no result printed}
+} -returnCodes error -result {OMNIARC-1302 levels of sg13g2_dfrbp_1.v0: OMNIARC-701 point sg13g2_dfrbp_1.v0: no result printed}
 
 test vmin-3.3 {a value that is not a plain number fails} -body {
     lmap value {nan 1.0x inf 0x1A} {
         catch {read_lines [lreplace [good_lines] 1 1 "omniarc point sg13g2_inv_1.v0 $value"]} message
         set message
     }
-} -result {{OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (nan)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (1.0x)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (inf)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (0x1A)}}
+} -result {{OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (nan)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: OMNIARC-705 point sg13g2_inv_1.v0: Y is not a number (1.0x)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (inf)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (0x1A)}}
 
 test vmin-3.4 {one value more or one fewer than the pins fails} -body {
     list \
@@ -268,19 +268,19 @@ test vmin-3.4 {one value more or one fewer than the pins fails} -body {
         $message \
         [catch {read_lines [lreplace [good_lines] 4 4 "omniarc point sg13g2_dfrbp_1.v0 2.5e-05"]} message] \
         $message
-} -result {1 {OMNIARC-1302 levels of sg13g2_inv_1.v0: 2 values printed, 1 expected} 1 {OMNIARC-1302 levels of sg13g2_dfrbp_1.v0: 1 values printed, 2 expected}}
+} -result {1 {OMNIARC-1302 levels of sg13g2_inv_1.v0: OMNIARC-704 point sg13g2_inv_1.v0: 2 values printed, 1 expected} 1 {OMNIARC-1302 levels of sg13g2_dfrbp_1.v0: OMNIARC-704 point sg13g2_dfrbp_1.v0: 1 values printed, 2 expected}}
 
 test vmin-3.5 {a point with a failure line fails} -body {
     read_lines [linsert [good_lines] 4 {Error: no such vector o_c0v0_q}]
-} -returnCodes error -result {OMNIARC-1302 levels of sg13g2_dfrbp_1.v0: Error: no such vector o_c0v0_q}
+} -returnCodes error -result {OMNIARC-1302 levels of sg13g2_dfrbp_1.v0: OMNIARC-702 point sg13g2_dfrbp_1.v0: Error: no such vector o_c0v0_q}
 
 test vmin-3.6 {a block that did not end fails} -body {
     read_lines [lrange [good_lines] 0 4]
-} -returnCodes error -result {OMNIARC-1302 levels of sg13g2_dfrbp_1.v0: block did not end}
+} -returnCodes error -result {OMNIARC-1302 levels of sg13g2_dfrbp_1.v0: OMNIARC-703 point sg13g2_dfrbp_1.v0: block did not end}
 
 test vmin-3.7 {a block without its result line fails} -body {
     read_lines [lreplace [good_lines] 1 1]
-} -returnCodes error -result {OMNIARC-1302 levels of sg13g2_inv_1.v0: 0 values printed, 1 expected}
+} -returnCodes error -result {OMNIARC-1302 levels of sg13g2_inv_1.v0: OMNIARC-704 point sg13g2_inv_1.v0: 0 values printed, 1 expected}
 
 # ------------------------------------------------------------------------------
 # Search

@@ -1189,7 +1189,7 @@ proc omniarc::axes::report_text {study cells command commit} {
     set lines [list "# Axis study" "" "## 1 Run" ""]
     lappend lines "This report and config/axes.tcl are written by `$command` at commit $commit.\
         The run simulated every timing group of the [llength $cells] cells of config/cells.tcl\
-        on a dense grid at [llength $corners] corners, in ngspice sessions that took\
+        on a dense grid at [series $corners], in ngspice sessions that took\
         [format %.0f $total] s summed over the sessions, not counting sessions served by the cache.\
         The following table gives each studied corner with its slew factor, the seconds of its\
         sessions and the number of vectors that failed confirmation there." ""

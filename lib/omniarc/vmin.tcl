@@ -109,21 +109,10 @@ proc omniarc::vmin::levels_read {points records} {
     foreach record $records {
         set key  [dict get $record key]
         set pins [dict keys [dict get $record expected]]
-        if {![dict exists $points $key]} {
-            error "OMNIARC-1302 levels of $key: no result printed"
+        if {[catch {omniarc::measure::point $key $points $pins} values]} {
+            error "OMNIARC-1302 levels of $key: $values"
         }
-        set point [dict get $points $key]
-        if {[llength [dict get $point failures]] > 0} {
-            error "OMNIARC-1302 levels of $key: [lindex [dict get $point failures] 0]"
-        }
-        if {![dict get $point ended]} {
-            error "OMNIARC-1302 levels of $key: block did not end"
-        }
-        set values [dict get $point values]
-        if {[llength $values] != [llength $pins]} {
-            error "OMNIARC-1302 levels of $key: [llength $values] values printed, [llength $pins] expected"
-        }
-        foreach pin $pins value $values {
+        dict for {pin value} $values {
             if {![regexp $decimal_re $value]} {
                 error "OMNIARC-1302 levels of $key: $pin is not a number ($value)"
             }

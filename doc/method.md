@@ -49,7 +49,7 @@ An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so th
 
 The window after each input ramp is four times the previous point's delay plus transition, taking a negative delay as zero. The first window of a vector comes from its confirmation transient. A point whose output is not within 2 % of the supply of its settled level at the end of each window is run again with the window doubled, at most six times. The settled level is the rail, or the output's DC level in that input state where it lies more than 0.5 % of the supply from the rail. At 0.25 V and 125 C the low output of sg13g2_nand3b_1 settles 9.9 mV, 4 % of the supply, above 0 V, and a band around the rail would never be met. Each cell's DC levels come from one operating-point session of its own at the start of every build, from templates/levels.sp, so that its decks do not depend on the other cells of the build. Above about 0.6 V every level lies within 0.5 % of its rail and the decks are those of the rails.
 
-The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so the step grows across a fast output edge. The decks therefore set `.option chgtol=1e-20 trtol=1` and a maximum step of one twentieth of the ramp plus window. tests/step.test compares one point of sg13g2_nand3b_1 B to Y with a run at a 0.2 ps maximum step and holds delay and transition within 1 %.
+The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so the step grows across a fast output edge. The decks therefore set `.option chgtol=1e-20 trtol=1` and a maximum step of one twentieth of the ramp plus window, and of a sixth of the previous point's faster output transition. A point whose own faster transition then spans fewer than four steps runs once more with the step at a sixth of it. At a low supply the output edge under a slow ramp is a gentle curve that the step control crosses in one or two steps, and the measures interpolate linearly between steps. The tables session of sg13g2_a21oi_1 A1 to Y at tt_0p22V_m40C was run with both bounds but without the second run, with the second run, and with a step of a thousandth of the window. Against the last, the first read transitions up to 38 % long and delays up to 15 % off, mostly at the first slew of each load, which follows the largest slew of the load before. The second lay within 2.1 %, except one delay of -6.9 us, 0.5 us off, at the largest slew. tests/step.test compares one point of sg13g2_nand3b_1 B to Y with a run at a 0.2 ps maximum step and holds delay and transition within 1 %.
 
 A point fails when it prints an error or a failed measure inside its block, leaves out a field, prints a value that is not a number, or does not settle. A failed point stops the build with its key, and is never given a default. A build prints one line to standard error as each session ends, with the corner, cell, unit, sessions done of all, points and seconds.
 
@@ -81,7 +81,7 @@ The enable pin of a three-state cell takes its samples from the enable point of 
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens during the last fiftieth of a ramp before the edge, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moves its reading outside the bound at one point each, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast). A run held in the same way reproduces the first within 0.2 ps. Both stand in signoff/pending as rows of the tool, and tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moves its reading outside the bound at one point each, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast). A run held in the same way reproduces the first within 0.2 ps. Both stand in signoff/pending as rows of the tool, and tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state.
 
 The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. A second operating point with the driver off gives the released level, where the pull meets the leakage of the off driver, and the window doubles until the output lies within the tables' band of that level. At tt_0p22V_m40C the released output of sg13g2_ebufn_2 settles 12 mV short of the 0.22 V rail, and at the bottom at 125 C the off driver leaks almost half the on current. Where the released level lies short of the transition's far threshold, the slew measure fails, and at a corner off the kit the arc is dropped and listed. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
 
