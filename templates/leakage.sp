@@ -1,10 +1,11 @@
 * ------------------------------------------------------------------------------
-* leakage.sp  Supply current of one input state in DC
+* leakage.sp  DC supply and input currents of one input state
 * ------------------------------------------------------------------------------
 echo omniarc begin KEY
 SIDES
 op
 let supply = vvdd#branch
-echo omniarc point KEY $&supply
+INPUTS
+echo omniarc point KEY $&supply CURRENTS
 destroy all
 echo omniarc end KEY

@@ -138,10 +138,12 @@ test energy-3.5 {when of a whole state} -body {
     list [omniarc::deck::state_when {A 1 B 0}] [omniarc::deck::state_when {A_N 0 B 1 C 1}]
 } -result {A&!B !A_N&B&C}
 
-# Supply currents as ngspice prints them: negative while VDD delivers.
+# Supply currents as ngspice prints them: negative while VDD delivers. Each
+# point then prints the current of the source of A and of B.
 test energy-3.6 {leakage states in pW and their mean, from unequal currents} -body {
     set cell [dict create info [dict create inputs {A B}]]
-    set points [points_of leakage.v0 {-1e-11} leakage.v1 {-3e-11} leakage.v2 {-2e-11} leakage.v3 {-6e-11}]
+    set points [points_of leakage.v0 {-1e-11 1e-13 2e-13} leakage.v1 {-3e-11 1e-13 -2e-13} \
+                    leakage.v2 {-2e-11 -1e-13 2e-13} leakage.v3 {-6e-11 -1e-13 -2e-13}]
     set currents [omniarc::measure::static_currents $cell $points]
     set result [omniarc::measure::leakage $cell $currents 1.0]
     list [lmap state [dict get $result leakage] {
@@ -149,13 +151,30 @@ test energy-3.6 {leakage states in pW and their mean, from unequal currents} -bo
           }] [format %.4g [dict get $result cell_leakage_power]]
 } -result {{{!A&!B 10} {!A&B 30} {A&!B 20} {A&B 60}} 30}
 
-test energy-3.7 {a missing or garbled leakage point fails} -body {
+test energy-3.7 {a missing, garbled or short leakage point fails} -body {
     set cell [dict create info [dict create inputs {A}]]
-    list [catch {omniarc::measure::static_currents $cell [points_of leakage.v0 {-1e-11}]} message] \
+    list [catch {omniarc::measure::static_currents $cell [points_of leakage.v0 {-1e-11 1e-13}]} message] \
          [lindex $message 0] \
          [catch {omniarc::measure::static_currents $cell \
-                     [points_of leakage.v0 {-1e-11} leakage.v1 {x}]} message] [lindex $message 0]
-} -result {1 OMNIARC-701 1 OMNIARC-705}
+                     [points_of leakage.v0 {-1e-11 1e-13} leakage.v1 {x 1e-13}]} message] [lindex $message 0] \
+         [catch {omniarc::measure::static_currents $cell \
+                     [points_of leakage.v0 {-1e-11 1e-13} leakage.v1 {-2e-11 1e-13x}]} message] \
+         [lindex $message 0] \
+         [catch {omniarc::measure::static_currents $cell \
+                     [points_of leakage.v0 {-1e-11} leakage.v1 {-2e-11}]} message] [lindex $message 0]
+} -result {1 OMNIARC-701 1 OMNIARC-705 1 OMNIARC-705 1 OMNIARC-704}
+
+test energy-3.8 {a leakage point's fields follow the cell: the supply, then each input in order} -body {
+    list [omniarc::measure::leakage_fields {A_N B C}] [omniarc::measure::leakage_fields {A}]
+} -result {{supply input_A_N input_B input_C} {supply input_A}}
+
+test energy-3.9 {a leakage block prints the supply's current and each input source's, in order} -body {
+    set block [omniarc::deck::leakage_point leakage.v3 [omniarc::corner::parse tt_1p20V_25C] \
+                   {A_N 0 B 1 C 1}]
+    list [regexp -all -inline -line {^let .*$} $block] \
+         [regexp -inline -line {^echo omniarc point .*$} $block]
+} -result {{{let supply = vvdd#branch} {let input_A_N = vin_A_N#branch} {let input_B = vin_B#branch}\
+            {let input_C = vin_C#branch}} {{echo omniarc point leakage.v3 $&supply $&input_A_N $&input_B $&input_C}}}
 
 # ------------------------------------------------------------------------------
 # Edges that move no output

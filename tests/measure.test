@@ -178,8 +178,8 @@ test measure-4.9 {tables with unequal row counts fail in both orders} -body {
 # Pin capacitance
 # ------------------------------------------------------------------------------
 
-# At 1.2 V a charge of 4.8 fC is 4 fF. State k1 is larger on the rise, k2 on
-# the fall.
+# At 1.2 V a charge of 4.8 fC is 4 fF, with no static input current. State k1
+# is larger on the rise, k2 on the fall.
 set states [points_of \
     k1 [with [with $good charge_first -4.8E-15] charge_second 3.6E-15] \
     k2 [with [with $good charge_first -3.6E-15] charge_second 6.0E-15]]
@@ -189,33 +189,33 @@ proc brief {capacitance} {
 }
 
 test measure-5.1 {capacitance: means of rise and fall and their mean, in pF} -body {
-    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {k1 k2}] 1.2]
+    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {{k1 0 0} {k2 0 0}}] 1.2]
 } -result {capacitance 0.00375 rise_capacitance 0.0035 fall_capacitance 0.004\
            rise_capacitance_range {0.003 0.004} fall_capacitance_range {0.003 0.005}}
 
 test measure-5.2 {capacitance: the same ranges with the states in the other order} -body {
-    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {k2 k1}] 1.2]
+    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {{k2 0 0} {k1 0 0}}] 1.2]
 } -result {capacitance 0.00375 rise_capacitance 0.0035 fall_capacitance 0.004\
            rise_capacitance_range {0.003 0.004} fall_capacitance_range {0.003 0.005}}
 
 test measure-5.3 {capacitance of one state has a range of one value} -body {
-    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {k1}] 1.2]
+    brief [omniarc::measure::capacitance $states [omniarc::measure::data_samples {{k1 0 0}}] 1.2]
 } -result {capacitance 0.0035 rise_capacitance 0.004 fall_capacitance 0.003\
            rise_capacitance_range {0.004 0.004} fall_capacitance_range {0.003 0.003}}
 
 test measure-5.4 {a rise charge of the wrong sign fails} -body {
     set points [points_of k [with $good charge_first 4.8E-15]]
-    omniarc::measure::capacitance $points [omniarc::measure::data_samples {k}] 1.2
+    omniarc::measure::capacitance $points [omniarc::measure::data_samples {{k 0 0}}] 1.2
 } -returnCodes error -match glob -result {OMNIARC-710 pin capacitance not positive (-0.004 pF) at k}
 
 test measure-5.5 {a fall charge of zero fails} -body {
     set points [points_of k [with $good charge_second 0.0]]
-    omniarc::measure::capacitance $points [omniarc::measure::data_samples {k}] 1.2
+    omniarc::measure::capacitance $points [omniarc::measure::data_samples {{k 0 0}}] 1.2
 } -returnCodes error -match glob -result {OMNIARC-710 pin capacitance not positive (0.0 pF) at k}
 
 test measure-5.6 {a fall charge just above zero passes} -body {
     set points [points_of k [with $good charge_second 1.2E-24]]
-    format %.3g [dict get [omniarc::measure::capacitance $points [omniarc::measure::data_samples {k}] 1.2] fall_capacitance]
+    format %.3g [dict get [omniarc::measure::capacitance $points [omniarc::measure::data_samples {{k 0 0}}] 1.2] fall_capacitance]
 } -result 1e-12
 
 test measure-5.7 {capacitance from no state fails} -body {
@@ -223,7 +223,157 @@ test measure-5.7 {capacitance from no state fails} -body {
 } -returnCodes error -result {OMNIARC-709 pin capacitance from no sensitising state}
 
 test measure-5.8 {capacitance of a state that printed nothing fails} -body {
-    omniarc::measure::capacitance $states [omniarc::measure::data_samples {k1 k3}] 1.2
+    omniarc::measure::capacitance $states [omniarc::measure::data_samples {{k1 0 0} {k3 0 0}}] 1.2
 } -returnCodes error -result {OMNIARC-701 point k3: no result printed}
+
+# ------------------------------------------------------------------------------
+# Static input current in the pin capacitance
+# ------------------------------------------------------------------------------
+
+# A data point at 1 V whose first ramp of 1 ns starts at t1 = 2 ns, so the
+# input crosses 50 % at 2.5 ns and again at 12.5 ns, with t3 = 12 ns and
+# tstop = 22 ns. Each window thus has 0.5 ns before its 50 % point and 9.5 ns
+# after it.
+proc data_point {charge_first charge_second {t3 12e-9}} {
+    points_of k [with [with [with [with [with $::good \
+        charge_first $charge_first] charge_second $charge_second] t1 2e-9] t3 $t3] tstop 22e-9]
+}
+
+# Rise: -5 - 0.2 uA * 0.5 ns + 0.1 uA * 9.5 ns = -4.15 fC. Fall: 4 + 0.1 uA *
+# 0.5 ns - 0.2 uA * 9.5 ns = 2.15 fC. Swapped, the rise is -5 + 0.05 - 1.9 =
+# -6.85 fC and the fall 4 - 0.1 + 0.95 = 4.85 fC.
+test measure-6.1 {data point: the low and high states' currents come off on their own side of the 50 % point} -body {
+    set points [data_point -5e-15 4e-15]
+    lmap currents {{2e-7 -1e-7} {-1e-7 2e-7}} {
+        set result [omniarc::measure::capacitance $points \
+                        [omniarc::measure::data_samples [list [list k {*}$currents]]] 1.0]
+        list [format %.6g [dict get $result rise_capacitance]] \
+             [format %.6g [dict get $result fall_capacitance]]
+    }
+} -result {{0.00415 0.00215} {0.00685 0.00485}}
+
+test measure-6.2 {data samples carry each window's bounds and the currents before and after its edge} -body {
+    omniarc::measure::data_samples {{k 2e-7 -1e-7}}
+} -result {{k charge_first rise {} {t1 t3 2e-7 -1e-7}} {k charge_second fall {} {t3 tstop -1e-7 2e-7}}}
+
+# A rise of -0.951 fC less 0.1 uA * 9.5 ns leaves -1e-18 C, 1e-6 fF. At
+# -0.949 fC it leaves +1e-18 C, a capacitance below zero.
+test measure-6.3 {a rise just inside the subtraction passes, just past it fails with OMNIARC-710} -body {
+    set inside [omniarc::measure::capacitance [data_point -0.951e-15 4e-15] \
+                    [omniarc::measure::data_samples {{k 0 -1e-7}}] 1.0]
+    list [format %.3g [dict get $inside rise_capacitance]] \
+         [catch {omniarc::measure::capacitance [data_point -0.949e-15 4e-15] \
+                     [omniarc::measure::data_samples {{k 0 -1e-7}}] 1.0} message] \
+         [lindex $message 0]
+} -result {1e-06 1 OMNIARC-710}
+
+test measure-6.4 {a missing, garbled or unset static current fails} -body {
+    set points [data_point -5e-15 4e-15]
+    set messages {}
+    foreach currents {{k 2e-7 {}} {k abc -1e-7} {k 2e-7 nan} {k 2e-7 0x10} {k 2e-7 {$&input_A}}} {
+        catch {omniarc::measure::capacitance $points \
+                   [omniarc::measure::data_samples [list $currents]] 1.0} message
+        lappend messages [lindex $message 0]
+    }
+    catch {omniarc::measure::data_samples {{k 2e-7}}} message
+    lappend messages [lindex $message 0]
+    catch {omniarc::measure::capacitance $points {{k charge_first rise {} {t1 t3 2e-7}}} 1.0} message
+    lappend messages [lindex $message 0]
+} -result {OMNIARC-722 OMNIARC-722 OMNIARC-722 OMNIARC-722 OMNIARC-722 OMNIARC-722 OMNIARC-722}
+
+# The 50 % point of the first ramp lies at 2.5 ns.
+test measure-6.5 {a window that ends just past the 50 % point passes, just before it fails} -body {
+    set samples [omniarc::measure::data_samples {{k 0 0}}]
+    list [format %.6g [dict get [omniarc::measure::capacitance [data_point -5e-15 4e-15 2.51e-9] \
+                                     $samples 1.0] rise_capacitance]] \
+         [catch {omniarc::measure::capacitance [data_point -5e-15 4e-15 2.49e-9] $samples 1.0} message] \
+         [lindex $message 0]
+} -result {0.005 1 OMNIARC-723}
+
+test measure-6.6 {a point without its window's time fails} -body {
+    omniarc::measure::capacitance [data_point -5e-15 4e-15] {{k charge_first rise {} {t1 t9 0 0}}} 1.0
+} -returnCodes error -result {OMNIARC-711 point k has no field t9}
+
+# ------------------------------------------------------------------------------
+# Enable pin of a three-state cell
+# ------------------------------------------------------------------------------
+
+# TE_B is active low, so each transient enables on its fall and disables on
+# its rise. The first transient holds A=1, the second A=0. The source current
+# of TE_B differs in all four states: 0.3 uA at A=0 TE_B=0, -0.1 uA at A=0
+# TE_B=1, 0.2 uA at A=1 TE_B=0 and -0.2 uA at A=1 TE_B=1.
+set enable_unit [dict create kind enable key TE_B.Z.enable input TE_B output Z active 0 \
+    rise {TE_B Z {A 1} negative_unate enable rise} fall {TE_B Z {A 0} negative_unate enable fall}]
+set leakage_points [points_of \
+    leakage.v0 {-1e-11 1e-9 3e-7} leakage.v1 {-2e-11 2e-9 -1e-7} \
+    leakage.v2 {-3e-11 3e-9 2e-7} leakage.v3 {-4e-11 4e-9 -2e-7}]
+set buffer [dict create info [dict create inputs {A TE_B}]]
+
+# Windows from t1 = 2 ns to 12 ns and 22 ns in the first transient, to 14 ns
+# and 26 ns in the second, each split 0.5 ns after its start.
+proc enable_points {} {
+    set values [lrepeat [llength $omniarc::measure::enable_fields] 0]
+    foreach {field value} {
+        settled 1 on_first 5e-15 off_first -4e-15 on_second 6e-15 off_second -5e-15 t1 2e-9
+        t3_first 12e-9 tstop_first 22e-9 t3_second 14e-9 tstop_second 26e-9
+    } {
+        lset values [lsearch -exact $omniarc::measure::enable_fields $field] $value
+    }
+    points_of TE_B.Z.enable.s0.l0 $values
+}
+
+test measure-7.1 {input currents of every state, in the cell's input order} -body {
+    omniarc::measure::input_currents $buffer $leakage_points
+} -result {0 {A 1e-9 TE_B 3e-7} 1 {A 2e-9 TE_B -1e-7} 2 {A 3e-9 TE_B 2e-7} 3 {A 4e-9 TE_B -2e-7}}
+
+test measure-7.2 {enable samples: each transient's states, the enabling fall before the disabling rise} -body {
+    set currents [omniarc::measure::input_currents $buffer $leakage_points]
+    lmap sample [omniarc::measure::pin_samples [list $enable_unit] TE_B {A TE_B} $currents] {
+        list {*}[lrange $sample 0 2] [lindex $sample 4]
+    }
+} -result {{TE_B.Z.enable.s0.l0 on_first fall {t1 t3_first -2e-7 2e-7}}\
+           {TE_B.Z.enable.s0.l0 off_first rise {t3_first tstop_first 2e-7 -2e-7}}\
+           {TE_B.Z.enable.s0.l0 on_second fall {t1 t3_second -1e-7 3e-7}}\
+           {TE_B.Z.enable.s0.l0 off_second rise {t3_second tstop_second 3e-7 -1e-7}}}
+
+# Falls 5 + 0.1 - 1.9 = 3.2 fC and 6 + 0.05 - 3.45 = 2.6 fC. Rises -4 - 0.1 +
+# 1.9 = -2.2 fC and -5 - 0.15 + 1.15 = -4.0 fC.
+test measure-7.3 {enable pin capacitance with each state's current on its own side} -body {
+    set currents [omniarc::measure::input_currents $buffer $leakage_points]
+    brief [omniarc::measure::capacitance [enable_points] \
+               [omniarc::measure::pin_samples [list $enable_unit] TE_B {A TE_B} $currents] 1.0]
+} -result {capacitance 0.003 rise_capacitance 0.0031 fall_capacitance 0.0029\
+           rise_capacitance_range {0.0022 0.004} fall_capacitance_range {0.0026 0.0032}}
+
+test measure-7.4 {a data unit takes the currents of its own side state} -body {
+    set unit [dict create kind data key A.Z.v0 input A output Z record {A Z {TE_B 0} positive_unate}]
+    set currents [omniarc::measure::input_currents $buffer $leakage_points]
+    lmap sample [omniarc::measure::pin_samples [list $unit] A {A TE_B} $currents] {lindex $sample 4}
+} -result {{t1 t3 1e-9 3e-9} {t3 tstop 3e-9 1e-9}}
+
+test measure-7.5 {a missing, short, old or garbled leakage point fails} -body {
+    set messages {}
+    foreach {key values} {leakage.v3 {} leakage.v3 {-4e-11 4e-9} leakage.v3 {-4e-11} leakage.v3 {-4e-11 4e-9 -2e-7x}} {
+        set points $leakage_points
+        if {$values eq ""} {
+            dict unset points $key
+        } else {
+            dict set points $key values $values
+        }
+        catch {omniarc::measure::input_currents $buffer $points} message
+        lappend messages [lindex $message 0]
+    }
+    set messages
+} -result {OMNIARC-701 OMNIARC-704 OMNIARC-704 OMNIARC-705}
+
+test measure-7.6 {a state or an input without its current fails} -body {
+    set currents [omniarc::measure::input_currents $buffer $leakage_points]
+    set short [dict remove $currents 3]
+    set bare  [dict set currents 3 {A 4e-9}]
+    list [catch {omniarc::measure::pin_samples [list $enable_unit] TE_B {A TE_B} $short} message] \
+         $message \
+         [catch {omniarc::measure::pin_samples [list $enable_unit] TE_B {A TE_B} $bare} message] \
+         $message
+} -result {1 {OMNIARC-716 no static current of state 3} 1 {OMNIARC-716 no source current of TE_B in the state of TE_B=1}}
 
 cleanupTests

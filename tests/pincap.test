@@ -25,6 +25,14 @@ set load     [lindex [dict get $axes loads] 0]
 set first    [dict create Y [dict create slews [list $slew] loads [list $load]]]
 set table    [omniarc::deck::table_deck sg13g2_inv_1 $inverter $corner $first {A.Y.v0 1e-9}]
 
+# DC currents of both input states, as the power session prints them
+set states   [lmap state [omniarc::deck::leakage_states $inverter] {
+                  lassign $state key side
+                  omniarc::deck::leakage_point $key $corner $side
+              }]
+set leakage  [omniarc::deck::deck [omniarc::deck::cell_circuit power sg13g2_inv_1 $inverter \
+                                       $corner $first] $states]
+
 # ------------------------------------------------------------------------------
 # Constant-current charge
 # ------------------------------------------------------------------------------
@@ -46,12 +54,17 @@ set charge [omniarc::deck::fill $template [dict create \
 
 set jobs [list \
     [omniarc::build::job table [file join $scratch runs table] $table [dict get $inverter netlist]] \
+    [omniarc::build::job leakage [file join $scratch runs leakage] $leakage [dict get $inverter netlist]] \
     [omniarc::build::job charge [file join $scratch runs charge] $charge [dict get $inverter netlist]]]
 set results [omniarc::jobs::run $jobs [file join $scratch cache] 1]
 
 proc project {} {
-    set points [omniarc::build::session_points [dict get $::results table] table]
-    omniarc::measure::capacitance $points [omniarc::measure::data_samples {A.Y.v0.s0.l0}] $::vdd
+    set points [dict merge \
+        [omniarc::build::session_points [dict get $::results table] table] \
+        [omniarc::build::session_points [dict get $::results leakage] leakage]]
+    set currents [omniarc::measure::input_currents $::inverter $points]
+    set samples  [omniarc::measure::pin_samples [omniarc::deck::units $::inverter] A {A} $currents]
+    omniarc::measure::capacitance $points $samples $::vdd
 }
 
 # C = I t / VDD for each edge, in pF.
@@ -75,9 +88,10 @@ test pincap-1.1 {inverter ports are in the order the charge deck places them} -b
     dict get $inverter info ports
 } -result {Y A VDD VSS}
 
-test pincap-1.2 {both sessions ran} -body {
-    list [dict get $results table status] [dict get $results charge status]
-} -result {ok ok}
+test pincap-1.2 {all three sessions ran} -body {
+    list [dict get $results table status] [dict get $results leakage status] \
+         [dict get $results charge status]
+} -result {ok ok ok}
 
 test pincap-1.3 {inv_1 A rise capacitance agrees with the constant-current charge within 25 %} -body {
     set measured  [dict get [project] rise_capacitance]
@@ -103,6 +117,18 @@ test pincap-1.5 {inv_1 A capacitance agrees with the mean of both charges within
               $measured $reference]
     within $measured $reference 0.25
 } -result 1
+
+# At 1.2 V the gate current is far too small to matter, but it is taken off.
+test pincap-1.6 {the static input currents move the capacitance of inv_1 A, by less than 0.01 %} -body {
+    set points [omniarc::build::session_points [dict get $results table] table]
+    set bare [omniarc::measure::capacitance $points \
+                  [omniarc::measure::data_samples {{A.Y.v0.s0.l0 0 0}}] $vdd]
+    set measured [project]
+    puts [format "pincap-1.6 sg13g2_inv_1 A: %.8g pF with the static currents, %.8g pF without" \
+              [dict get $measured capacitance] [dict get $bare capacitance]]
+    list [expr {[dict get $measured capacitance] != [dict get $bare capacitance]}] \
+         [within [dict get $measured capacitance] [dict get $bare capacitance] 1e-4]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -310,10 +310,20 @@ proc omniarc::deck::state_when {state} {
     return [join $terms &]
 }
 
+# The state holds every input in the cell's order, and the point prints the
+# supply's current and then each input source's current in that order.
 proc omniarc::deck::leakage_point {key corner state} {
+    set inputs   {}
+    set currents {}
+    foreach pin [dict keys $state] {
+        lappend inputs   "let input_$pin = vin_$pin#branch"
+        lappend currents "\$&input_$pin"
+    }
     return [fill [template leakage.sp] [dict create \
-        KEY   $key \
-        SIDES [held_sides $corner $state]]]
+        KEY      $key \
+        SIDES    [held_sides $corner $state] \
+        INPUTS   [join $inputs \n] \
+        CURRENTS [join $currents " "]]]
 }
 
 # Every input state of the cell, as {KEY STATE}, index 0 with all inputs low.

@@ -24,9 +24,6 @@ namespace eval omniarc::measure {
     variable zcap_fields {
         charge_first charge_second
     }
-    variable leakage_fields {
-        supply
-    }
     variable passive_fields {
         level_start level_first level_end supply_first supply_second t1 t3 tstop
     }
@@ -169,8 +166,10 @@ proc omniarc::measure::slowest {vector_tables} {
 # ------------------------------------------------------------------------------
 
 # Charge delivered by the source over its full swing, divided by the swing.
-# Each sample is {KEY FIELD EDGE}: the point, its charge field and the edge
-# of the source. The source current is negative while it charges the pin.
+# Each sample is {KEY FIELD EDGE NAMES STATIC}: the point, its charge field,
+# the edge of the source, the point's field names, and for an input pin the
+# static currents to take off, {START END BEFORE AFTER} as static_charge
+# reads them. The source current is negative while it charges the pin.
 proc omniarc::measure::capacitance {points samples vdd {names ""}} {
     if {[llength $samples] == 0} {
         error "OMNIARC-709 pin capacitance from no sensitising state"
@@ -178,7 +177,7 @@ proc omniarc::measure::capacitance {points samples vdd {names ""}} {
     set rise {}
     set fall {}
     foreach sample $samples {
-        lassign $sample key field edge sample_names
+        lassign $sample key field edge sample_names static
         if {$sample_names eq ""} {
             set sample_names $names
         }
@@ -187,6 +186,9 @@ proc omniarc::measure::capacitance {points samples vdd {names ""}} {
             error "OMNIARC-711 point $key has no field $field"
         }
         set charge [dict get $point $field]
+        if {[llength $static] > 0} {
+            set charge [static_charge $key $point $charge $static]
+        }
         if {$edge eq "rise"} {
             lappend rise [expr {-$charge / $vdd * 1e12}]
         } else {
@@ -211,11 +213,51 @@ proc omniarc::measure::capacitance {points samples vdd {names ""}} {
         fall_capacitance_range [list [tcl::mathfunc::min {*}$fall] [tcl::mathfunc::max {*}$fall]]]
 }
 
-# Samples of a data point, whose input rises first.
-proc omniarc::measure::data_samples {keys} {
+# The charge of one edge less the DC current of the input's source, that of
+# the state before the edge from the start of the ramp to the input's 50 %
+# point and that of the state after it over the rest of the window. STATIC
+# holds the fields that bound the window and the two source currents as
+# ngspice counts them. The first ramp starts two ramps in, so the ramp is
+# half of t1. Left in, the gate current of TE_B of sg13g2_ebufn_2 at 0.22 V
+# and -40 C read as 1.5 fF over the long window of a unit's first point.
+proc omniarc::measure::static_charge {key point charge static} {
+    if {[llength $static] != 4} {
+        error "OMNIARC-722 point $key: static currents '$static' are not {START END BEFORE AFTER}"
+    }
+    lassign $static start_field end_field before after
+    foreach {name value} [list before $before after $after] {
+        if {![regexp $omniarc::decimal_re $value]} {
+            error "OMNIARC-722 point $key: input current $name the edge '$value' is not a number"
+        }
+    }
+    foreach field [list t1 $start_field $end_field] {
+        if {![dict exists $point $field]} {
+            error "OMNIARC-711 point $key has no field $field"
+        }
+    }
+    set ramp  [expr {[dict get $point t1] / 2.0}]
+    set start [dict get $point $start_field]
+    set end   [dict get $point $end_field]
+    set split [expr {$start + $ramp / 2.0}]
+    if {!($start < $split && $split <= $end)} {
+        error "OMNIARC-723 point $key: input's 50 % point at $split s outside the window\
+               $start s to $end s"
+    }
+    return [expr {$charge - $before * ($split - $start) - $after * ($end - $split)}]
+}
+
+# Samples of data points, whose input rises first. Each entry is {KEY LOW
+# HIGH}, with the input's source current in the point's state with the input
+# low and high.
+proc omniarc::measure::data_samples {entries} {
     set samples {}
-    foreach key $keys {
-        lappend samples [list $key charge_first rise] [list $key charge_second fall]
+    foreach entry $entries {
+        if {[llength $entry] != 3} {
+            error "OMNIARC-722 data sample '$entry' is not {KEY LOW HIGH}"
+        }
+        lassign $entry key low high
+        lappend samples [list $key charge_first  rise "" [list t1 t3    $low  $high]] \
+                        [list $key charge_second fall "" [list t3 tstop $high $low]]
     }
     return $samples
 }
@@ -297,8 +339,10 @@ proc omniarc::measure::unit_tables {unit points corner axes} {
 # load, and for an enable pin the enabling and disabling edges of both
 # transients of the enable point. A disable point holds the pull on the
 # output, whose current flows back through the enable pin's Miller charge for
-# as long as the window lasts, so it gives no sample.
-proc omniarc::measure::pin_samples {units pin} {
+# as long as the window lasts, so it gives no sample. currents holds the
+# source currents of every input state, as input_currents gives them.
+proc omniarc::measure::pin_samples {units pin inputs currents} {
+    variable enable_fields
     set samples {}
     foreach unit $units {
         if {[dict get $unit input] ne $pin} {
@@ -307,14 +351,27 @@ proc omniarc::measure::pin_samples {units pin} {
         set key [dict get $unit key].s0.l0
         switch -- [dict get $unit kind] {
             data {
-                lappend samples {*}[data_samples [list $key]]
+                set side [lindex [dict get $unit record] 2]
+                set low  [input_current $currents $inputs $side $pin 0]
+                set high [input_current $currents $inputs $side $pin 1]
+                lappend samples {*}[data_samples [list [list $key $low $high]]]
             }
             enable {
-                set on  [expr {[dict get $unit active] ? "rise" : "fall"}]
-                set off [expr {[dict get $unit active] ? "fall" : "rise"}]
-                foreach which {first second} {
-                    lappend samples [list $key on_$which  $on  $omniarc::measure::enable_fields] \
-                                    [list $key off_$which $off $omniarc::measure::enable_fields]
+                set active   [expr {[dict get $unit active] ? 1 : 0}]
+                set inactive [expr {!$active}]
+                set on       [expr {$active ? "rise" : "fall"}]
+                set off      [expr {$active ? "fall" : "rise"}]
+
+                # first transient with the data that drives 1, second with 0
+                foreach which {first second} record [list [dict get $unit rise] [dict get $unit fall]] {
+                    set side     [lindex $record 2]
+                    set disabled [input_current $currents $inputs $side $pin $inactive]
+                    set enabled  [input_current $currents $inputs $side $pin $active]
+                    lappend samples \
+                        [list $key on_$which  $on  $enable_fields \
+                             [list t1 t3_$which $disabled $enabled]] \
+                        [list $key off_$which $off $enable_fields \
+                             [list t3_$which tstop_$which $enabled $disabled]]
                 }
             }
         }
@@ -355,11 +412,13 @@ proc omniarc::measure::liberty_cell {name cell points corner axes area} {
     set power    [power_groups $cell $points $corner $axes $currents]
 
     # pins
+    set inputs  [dict get $info inputs]
+    set sources [input_currents $cell $points]
     set pins {}
-    foreach pin [dict get $info inputs] {
+    foreach pin $inputs {
         set entry [dict create name $pin direction input]
         set entry [dict merge $entry [capacitance $points \
-                                          [pin_samples $units $pin] $vdd]]
+                                          [pin_samples $units $pin $inputs $sources] $vdd]]
         if {[dict exists $power passive $pin]} {
             dict set entry internal_power [list [dict get $power passive $pin]]
         }
@@ -405,16 +464,39 @@ proc omniarc::measure::liberty_cell {name cell points corner axes area} {
 # Leakage and internal energy
 # ------------------------------------------------------------------------------
 
+# Fields of a leakage point: the supply's current and then the current of
+# each input's source, in the cell's input order.
+proc omniarc::measure::leakage_fields {inputs} {
+    return [list supply {*}[lmap pin $inputs {string cat input_ $pin}]]
+}
+
 # DC supply current of every input state, in A drawn from VDD, keyed by the
 # state's index.
 proc omniarc::measure::static_currents {cell points} {
-    variable leakage_fields
+    set names [leakage_fields [dict get $cell info inputs]]
     set currents [dict create]
     foreach state [omniarc::deck::leakage_states $cell] {
         lassign $state key
-        set point [point $key $points $leakage_fields]
+        set point [point $key $points $names]
         dict set currents [string range $key [string length leakage.v] end] \
             [expr {-[dict get $point supply]}]
+    }
+    return $currents
+}
+
+# DC current of every input's source in every input state, as ngspice counts
+# it, negative while the source delivers: {INDEX {PIN CURRENT ...} ...}.
+proc omniarc::measure::input_currents {cell points} {
+    set inputs [dict get $cell info inputs]
+    set names  [leakage_fields $inputs]
+    set currents [dict create]
+    foreach state [omniarc::deck::leakage_states $cell] {
+        lassign $state key
+        set point [point $key $points $names]
+        set index [string range $key [string length leakage.v] end]
+        foreach pin $inputs {
+            dict set currents $index $pin [dict get $point input_$pin]
+        }
     }
     return $currents
 }
@@ -450,6 +532,16 @@ proc omniarc::measure::state_current {currents inputs side pin level} {
         error "OMNIARC-716 no static current of state $index"
     }
     return [dict get $currents $index]
+}
+
+# Source current of one input in the state that a side and its own level
+# make.
+proc omniarc::measure::input_current {currents inputs side pin level} {
+    set state [state_current $currents $inputs $side $pin $level]
+    if {![dict exists $state $pin]} {
+        error "OMNIARC-716 no source current of $pin in the state of $pin=$level"
+    }
+    return [dict get $state $pin]
 }
 
 # Energy of one edge in pJ: the supply's charge over the window times the

@@ -79,6 +79,8 @@ The pin capacitance is the charge that the input source delivers over each edge,
 
 The enable pin of a three-state cell takes its samples from the enable point of section 9, whose two transients each enable and then disable the driver with only the load on the output. A disable point gives no sample, because its pull keeps moving the output through the window, and the Miller charge that follows made the top of the TE_B rise_capacitance range of the first release grow with the window.
 
+The charge of every sample of an input pin, data or enable, is taken less the DC current of its source. The DC current of the input state before the edge is taken off from the start of the ramp to the input's 50 % point, and that of the state after the edge over the rest of the window. Each comes from the leakage operating point of that whole input state (section 10), which prints the current of every input's source after the supply's, and a state without its current fails the build. A DC current is no capacitance, and the first point of a unit inherits its window from confirmation. At tt_0p22V_m40C the TE_B pin of sg13g2_ebufn_2 draws a steady gate current of 0.33 pA once the driver is on. Over the inherited window of 0.985 ms its fall_capacitance read 6.94 fF, where the charge over the point's own window of four times its delay plus transition gives 5.60 fF. With the currents taken off it reads 5.45 fF, and the charge over the point's own window, less the same currents, gives 5.45 fF as well. At 1.2 V the gate current is far too small to matter, and at tt_1p20V_25C the rule lowers the fall_capacitance of TE_B by 0.002 %. tests/measure.test checks the subtraction by hand calculations.
+
 ## 9 Three-state outputs
 
 A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moves its reading outside the bound at one point each, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast). A run held in the same way reproduces the first within 0.2 ps. Both stand in signoff/pending as rows of the tool, and tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state.
