@@ -43,6 +43,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `axes [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C, tt_0p40V_m40C and the grid's bottom at each temperature, and writes config/axes.tcl and reports/axes.md |
 | `vmin [--temp T [--check]] [--build DIR] [-j N]` | searches the lowest supply at -40, 25 and 125 C, measures the slew factor of every grid corner and writes config/grid.tcl; with `--temp` it searches one temperature, and with `--check` it fails when the bottom differs from config/grid.tcl |
 | `grid [--toml FILE]` | writes signoff/omniarc-grid.toml from config/grid.tcl |
+| `gridreport --run TEXT [--signoff DIR] [--build DIR] [--out FILE]` | writes reports/grid.md from the files of a `signoff` run of signoff/omniarc-grid.toml, which TEXT names, and the dropped arcs of each grid library |
 | `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC and proves it equal to the RTL |
 | `chain --corner CORNER [--build DIR] [-j N]` | times designs/chain6.v with its SPEF in OpenSTA and in ngspice, fails beyond 10 %, and writes and reads back its SDF |
 | `spef [--out FILE]` | writes designs/chain6.spef from the kit's LEF and the routes of config/chain.tcl |
