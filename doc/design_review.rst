@@ -138,8 +138,8 @@ The second round of the design review, after the first release, gave six finding
    * - R15
      - high
      - Axes studied at tt_1p20V_25C alone can miss at the grid's bottom, where the 2 ps floor vanishes and delays cross zero inside a slew interval, and points added at every corner alike had no limit.
-     - The study at tt_1p20V_25C is built with the cap of 20 points an axis, and a study that needs more fails and names the group. The study at tt_0p40V_m40C and at each temperature's bottom comes with the grid and is not built yet.
-     - tests/axes.test (the cap on either axis), reports/axes.md, spec:review:R15
+     - The study takes any list of corners, each on its own slew factor, with the cap of 20 points an axis, and a study that needs more fails and names the group and corner. Over tt_0p40V_m40C and the bottoms it fails, at tt_0p22V_125C and, without that corner, at tt_0p22V_m40C (the omniarc-scan method, section 7). Own slew points for such corners are not built, and the libraries keep the axes studied at tt_1p20V_25C.
+     - tests/axes.test and tests/study.test (the cap on either axis, the choice over corners), reports/axes.md, spec:review:R15
    * - R16
      - high
      - A scaled configuration of sg13g2_nand2_1 alone has no inverter for the mapping, and a slew factor from a one-cell library gives other axes than the release.
