@@ -87,5 +87,29 @@ test omitted-2.2 {a missing list, a list that does not source and garbled rows f
     set messages
 } -result {1 OMNIARC-818 1 OMNIARC-819 1 OMNIARC-819 1 OMNIARC-819 1 OMNIARC-819 1 OMNIARC-819}
 
+test omitted-2.3 {grid corners left out: a good row reads, garbled rows fail} -body {
+    set good [omniarc::build::omitted_corners [list_file corners_good \
+        {set arcs {}
+         set corners {{tt_0p22V_125C {12 % off}}}}]]
+    set messages [list $good]
+    foreach {name text} {
+        short  {set corners {{tt_0p22V_125C}}}
+        corner {set corners {{tt_0p22V {off}}}}
+        reason {set corners {{tt_0p22V_125C { }}}}
+    } {
+        lappend messages [catch {omniarc::build::omitted_corners [list_file c_$name $text]} message] \
+            [lindex [split $message] 0]
+    }
+    set messages
+} -result {{{tt_0p22V_125C {12 % off}}} 1 OMNIARC-819 1 OMNIARC-819 1 OMNIARC-819}
+
+test omitted-2.4 {a corner left out of the grid's sign-off file has no corner block there} -body {
+    set grid [dict create factors [dict create tt_0p25V_125C {} tt_0p22V_125C {}]]
+    set text [omniarc::vmin::grid_toml_text $grid {tt_1p20V_25C} {sg13g2_inv_1} "omniarc-scan grid" \
+                  {tt_0p22V_125C}]
+    list [regexp {name    = "tt_0p25V_125C"} $text] [regexp {name    = "tt_0p22V_125C"} $text] \
+         [regexp {Left out after a measured miss: tt_0p22V_125C\.} $text]
+} -result {1 0 1}
+
 file delete -force $scratch
 cleanupTests

@@ -331,6 +331,23 @@ proc omniarc::build::omitted_arcs {path} {
     return $rows
 }
 
+# Grid corners left out of signoff/omniarc-grid.toml, each {corner reason}.
+proc omniarc::build::omitted_corners {path} {
+    if {![file isfile $path]} {
+        error "OMNIARC-818 list of left-out arcs missing: $path"
+    }
+    if {[catch {apply {{path} {source $path; set corners}} $path} rows]} {
+        error "OMNIARC-819 $path: $rows"
+    }
+    foreach row $rows {
+        lassign $row corner reason
+        if {[llength $row] != 2 || [catch {omniarc::corner::parse $corner}] || [string trim $reason] eq ""} {
+            error "OMNIARC-819 $path: row '$row' is not a corner and its reason"
+        }
+    }
+    return $rows
+}
+
 # The prepared cells without the groups that the rows leave out at this
 # corner, and a dropped line for each row. A row that matches no group fails,
 # so that a stale row cannot stand for an arc that is written.
