@@ -63,7 +63,7 @@ Each vector is replayed once at the middle point of its table before any table i
 
 At a corner that is not the kit's, a vector that fails confirmation drops every group that holds it, and build/lib/CORNER/dropped.txt lists it under a key dropped:CORNER:CELL:PIN-OUTPUT@SIDE. The tool never edits signoff/pending. `omniarc-scan dropped --corner CORNER`, run by `make test`, fails when the dropped list of a corner differs from the rows of signoff/pending that start with that corner's key.
 
-An arc whose tables miss `signoff`'s bound at a corner is left out of that corner's library. config/omitted.tcl lists it by corner, cell, related pin, pin and timing type, with the measured miss, and the writer leaves out every group that matches and adds a line dropped:CORNER:CELL:PIN-OUTPUT~TYPE to the dropped list, so that it stands in signoff/pending as well. A row that matches no group fails the build. A grid corner whose model misses is listed there too, and `omniarc-scan grid` leaves it out of signoff/omniarc-grid.toml.
+A grid corner whose model misses `signoff`'s bound is listed in config/omitted.tcl with the measured miss, and `omniarc-scan grid` leaves it out of signoff/omniarc-grid.toml. It stands in signoff/pending as well.
 
 ## 7 Table axes
 
