@@ -206,4 +206,44 @@ test energy-4.3 {mux2_1: data inputs while unselected, the select while both dat
     file delete -force $scratch
 } -result {{A0.passive.v1 A0 {A1 0 S 1}} {A0.passive.v3 A0 {A1 1 S 1}} {A1.passive.v0 A1 {A0 0 S 0}} {A1.passive.v4 A1 {A0 1 S 0}} {S.passive.v0 S {A0 0 A1 0}} {S.passive.v6 S {A0 1 A1 1}}}
 
+# ------------------------------------------------------------------------------
+# Held level of an input edge that moves no output
+# ------------------------------------------------------------------------------
+
+# nand2_1 at 0.22 V: A moves no output while B is 0, and Y holds 1. Its DC
+# level in both states is 0.215 V, more than a quarter of the 2 % band below
+# the rail, so the held level is 0.215 V and the band 4.4 mV around it.
+proc passive_cell {} {
+    dict create \
+        info      [dict create inputs {A B} outputs Y functions [dict create Y [dict create table {1 1 1 0}]]] \
+        dc_levels [dict create 0 {Y 0.215} 1 {Y 0.2199} 2 {Y 0.215} 3 {Y 0.0001}]
+}
+
+proc passive_levels {start first end} {
+    points_of A.passive.v0.s0 [list $start $first $end -1e-16 -1e-16 1e-6 2e-6 3e-6]
+}
+
+test energy-5.1 {a held output is judged against its DC level off the rail, just inside and just past the band} -body {
+    set corner  [dict create name tt_0p22V_125C vdd 0.22]
+    set axes    [dict create Y [dict create slews {0.1} loads {0.001}]]
+    set currents [dict create 0 0.0 1 0.0 2 0.0 3 0.0]
+    list [dict exists [omniarc::measure::passive_pin [passive_cell] [passive_levels 0.2107 0.2193 0.215] \
+                           $corner $axes $currents A] rise] \
+         [catch {omniarc::measure::passive_pin [passive_cell] [passive_levels 0.2107 0.2195 0.215] \
+                     $corner $axes $currents A} message] [lindex $message 0] \
+         [catch {omniarc::measure::passive_pin [passive_cell] [passive_levels 0.2107 0.2193 0.2195] \
+                     $corner $axes $currents A} message] [lindex $message 0]
+} -result {1 1 OMNIARC-720 1 OMNIARC-720}
+
+test energy-5.2 {without DC levels the held output is judged against its rail} -body {
+    set corner  [dict create name tt_0p22V_125C vdd 0.22]
+    set axes    [dict create Y [dict create slews {0.1} loads {0.001}]]
+    set currents [dict create 0 0.0 1 0.0 2 0.0 3 0.0]
+    set cell [dict remove [passive_cell] dc_levels]
+    list [catch {omniarc::measure::passive_pin $cell [passive_levels 0.215 0.215 0.215] \
+                     $corner $axes $currents A} message] [lindex $message 0] \
+         [dict exists [omniarc::measure::passive_pin $cell [passive_levels 0.2157 0.2199 0.22] \
+                           $corner $axes $currents A] rise]
+} -result {1 OMNIARC-720 1}
+
 cleanupTests

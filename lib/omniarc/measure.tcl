@@ -740,13 +740,20 @@ proc omniarc::measure::passive_pin {cell points corner axes currents pin} {
         set i 0
         foreach slew [omniarc::axes::unit_slews $axes [dict create output $output kind data]] {
             set point [point $key.s$i $points $passive_fields]
+            # The held level is the output's DC level where a low supply holds
+            # it off the rail, as the decks settle towards it.
             if {$level ne "Z"} {
                 set rail [expr {$level ? $vdd : 0.0}]
-                foreach field {level_start level_first level_end} {
-                    if {abs([dict get $point $field] - $rail) > $band} {
+                foreach field {level_start level_first level_end} value {0 1 0} {
+                    set held $rail
+                    if {[dict exists $cell dc_levels]} {
+                        set held [omniarc::deck::settle_target $rail [omniarc::deck::state_level $cell \
+                                      $output [dict merge $side [list $input $value]]] $vdd]
+                    }
+                    if {abs([dict get $point $field] - $held) > $band} {
                         error "OMNIARC-720 point $key.s$i: $output at\
                                [format %.4g [dict get $point $field]] V at $field moved from its\
-                               [format %.4g $rail] V rail"
+                               [format %.4g $held] V level"
                     }
                 }
             }
