@@ -87,7 +87,7 @@ The charge of every sample of an input pin, data or enable, is taken less the DC
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moves its reading outside the bound at one point each, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast). A run held in the same way reproduces the first within 0.2 ps. Both stand in signoff/pending as rows of the tool, and tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. At tt_0p22V_m40C, `signoff` lets Z float under a pull of some tens of pS before the edge, so Z starts 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gives 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. tests/settled_enable_bottom.test holds those entries and cell_fall at slew 346.4 us and load 600 fF within 1 % of runs from `.ic` at the settled state, which read 26.932 us, 23.823 us and 691.46 us, and the TE_B fall capacitance within 2 % of the settled charge.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and the one at tt_1p50V_25C stands in signoff/pending as a row of the tool. At tt_0p22V_m40C, `signoff` lets Z float under a pull of some tens of pS before the edge, so Z starts 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gives 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. tests/settled_enable_bottom.test holds those entries and cell_fall at slew 346.4 us and load 600 fF within 1 % of runs from `.ic` at the settled state, which read 26.932 us, 23.823 us and 691.46 us, and the TE_B fall capacitance within 2 % of the settled charge.
 
 The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. A second operating point with the driver off gives the released level, where the pull meets the leakage of the off driver, and the window doubles until the output lies within the tables' band of that level. At tt_0p22V_m40C the released output of sg13g2_ebufn_2 settles 12 mV short of the 0.22 V rail, and at the bottom at 125 C the off driver leaks almost half the on current. Where the released level lies short of the transition's far threshold, the slew measure fails, and at a corner off the kit the arc is dropped and listed. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
 
@@ -235,6 +235,8 @@ The search that wrote config/grid.tcl found the lowest supplies given in the fol
 The grid's bottom is the highest of the three, 0.22 V. `make test` runs the search again at -40 C and fails when it finds another bottom than config/grid.tcl records. tests/vmin.test holds the Y level of sg13g2_nand3b_1 at 0.22 V and 0.21 V and 125 C, with the search's input levels, to a separate deck within 0.2 mV. The same file shows the case of the second review in the kit. At 0.217 V and 125 C sg13g2_a21oi_1 and sg13g2_nand3b_1 pass with ideal levels, and with the degraded levels of the second round nand3b_1 Y reads 22.1 mV against a band of 21.7 mV.
 
 The grid holds 1.50, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60 V and 50 mV steps down to the bottom, at -40, 25 and 125 C, and 75 C at 0.45 V and below, 51 corners, all at process tt. Corner names follow the kit, for example tt_0p45V_m40C. config/grid.tcl records the bottoms and the slew factor of every grid corner with the run's command, and `omniarc-scan grid` writes signoff/omniarc-grid.toml from it.
+
+The whole grid was built from its job list on eight cores at commit f0f6880, in 2578 s of jobs and 331 s of writing the 51 libraries, and `signoff run signoff/omniarc-grid.toml` judged it with the kit's corners on the libraries of commit cb62b0c. Its verdict was SIGNOFF FAIL. The lock, liberty (1484 items), reference (4) and logic (424) checks passed, and arcs passed 16175 of its 16354 items. The misses lie at the corners below 0.6 V at 75 and 125 C, at 0.35 V and below at 25 C and at 0.30 V and below at -40 C, mostly between points of the axes studied at tt_1p20V_25C (design review R15), and in the enable arc of sg13g2_ebufn_2 at several corners. reports/grid.md lists every miss and every dropped arc. The 25 grid corners with a miss are left out of signoff/omniarc-grid.toml through config/omitted.tcl, each with its count of misses and its worst in signoff/pending. The disable arc of sg13g2_ebufn_2 is dropped at ten corners at 0.35 V and below, where its released output ends short of the transition's far threshold.
 
 ## 17 Job lists
 
