@@ -10,6 +10,8 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | C | `tclsh bin/omniarc-scan lib --corner tt_1p20V_125C --build /tmp/perfA -j 1`, after run A in the same folder | 1 |
 | B | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true | 2 |
 | D | `bash .ci/run` as run B, at commit 2a7362a, with the timed chain and the kit histograms | 2 |
+| E | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build /tmp/perfE -j 1`, at commit cb62b0c, on the decks of the grid | 1 |
+| G | the whole grid from its job list, `make -j 8 -f mk/jobs.mk` and `lib` at each grid corner, at commit f0f6880 | 8 |
 
 ## 2 Time of one library
 
@@ -56,3 +58,25 @@ Run D added the timed chain at every corner, the reading of its files and the ki
 ## 5 Axis study
 
 The axis study is not part of CI. Its run at commit 7d9f72e took 1588 s of ngspice sessions, or about 26 core-minutes, as reports/axes.md gives. Its run at commit ed3f45e, on the decks before power, took 1194 s and chose the same axes.
+
+## 6 One library on the decks of the grid
+
+Run E built tt_1p20V_25C on one core, held by `taskset`, while the other seven cores ran an axis study and a `signoff` run. It took 460.7 s, 450.0 s of it in ngspice sessions (97.7 %), or 7.7 core-minutes, against the budget of 4 core-minutes. The budget is missed, and the miss stands in signoff/pending. The sessions of each cell took the times in the following table.
+
+| cell | seconds |
+|---|---|
+| sg13g2_a21oi_1 | 71.4 |
+| sg13g2_nand3b_1 | 56.1 |
+| sg13g2_buf_8 | 7.4 |
+| sg13g2_inv_1 | 3.4 |
+| sg13g2_nand2_1 | 9.1 |
+| sg13g2_xnor2_1 | 48.4 |
+| sg13g2_mux2_1 | 118.1 |
+| sg13g2_ebufn_2 | 136.2 |
+
+Against run A, which took 202.8 s, the decks now bound the step by the output transition and run a point again when its step was coarse, the combinational slew axis holds 10 points where it held 9, and each cell has one DC session for its levels. Run E ran beside other work on the machine, so its seconds are not a bound for a quiet core either.
+
+## 7 Grid
+
+Run G built the 51 grid libraries. `make -j 8` ran the 408 jobs of the list in 2578 s, and `lib` then wrote the 51 libraries from the cache in 331 s, 2909 s or 48.5 minutes in all, against the budget of one hour on eight cores. The jobs' ngspice sessions summed to 19493 s over the 49 corners whose sessions were not already in the cache, since tt_1p20V_25C and tt_0p22V_m40C had been built before, or 6.6 core-minutes a library on average, between 5.0 core-minutes at tt_1p00V_25C and 8.3 core-minutes at tt_0p45V_m40C. The corners at 0.22 V took no longer than those at 1.50 V.
+
