@@ -158,8 +158,8 @@ The second round of the design review, after the first release, gave six finding
    * - R19
      - medium
      - At 0.22 V and 125 C the two static states around an edge leak very differently, so one leakage figure over the window can exceed the internal energy.
-     - The static currents of the states before and after the edge are subtracted each on its own side of the output's 50 % crossing (the omniarc-scan method, section 10). They are the DC currents of the two states, because the current at the end of a window still carries the edge's tail. The test at the grid's bottom comes with the grid.
-     - tests/energy.test (unequal static currents in both orders), tests/power.test, spec:step:grid
+     - The static currents of the states before and after the edge are subtracted each on its own side of the output's 50 % crossing (the omniarc-scan method, section 10). They are the DC currents of the two states, because the current at the end of a window still carries the edge's tail. At tt_0p22V_125C the fall_power of sg13g2_nand2_1 from B, whose two states leak 0.378 nA and 2.680 nA, lies within 0.1 % of a separate deck, and either current over the whole window, or the two swapped, moves it by more than 200 %.
+     - tests/energy.test (unequal static currents in both orders), tests/power.test, tests/energy_bottom.test
    * - R20
      - medium
      - The project's own probes compared tables with direct runs between grid points, which `signoff` arcs judges.
