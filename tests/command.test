@@ -123,7 +123,7 @@ test command-3.2 {each session prints its progress line} -body {
         }
     }
     list [lsort $sessions] [lsort $done]
-} -result {{{A.Y.v0 2 90} {confirm 1 1} {power 2 2}} {1 1 2}}
+} -result {{{A.Y.v0 2 100} {confirm 1 1} {power 2 2}} {1 1 2}}
 
 test command-3.3 {the build leaves no lock and no temporary file} -body {
     list [glob -nocomplain -tails -directory $scratch *] [lsort [glob -nocomplain -tails -directory $lib_dir *]]

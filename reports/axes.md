@@ -2,11 +2,12 @@
 
 ## 1 Run
 
-This report and config/axes.tcl are written by `omniarc-scan axes --corners tt_1p20V_25C --build /work/main/build -j 8` at commit 0b1b810. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at 1 corners, in ngspice sessions that took 2119 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
+This report and config/axes.tcl are written by `omniarc-scan axes --corners tt_1p20V_25C,tt_1p50V_25C --build /work/main/build -j 7` at commit cb62b0c. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_1p20V_25C and tt_1p50V_25C, in ngspice sessions that took 3166 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
 
 | corner | slew factor | sessions (s) | dropped vectors |
 |---|---|---|---|
-| tt_1p20V_25C | 1 | 2119 | 0 |
+| tt_1p20V_25C | 1 | 0 | 0 |
+| tt_1p50V_25C | 1 | 3166 | 0 |
 
 ## 2 Method
 
@@ -22,11 +23,11 @@ The following table gives the points of each template kind and the worst ratio o
 
 | kind | dense grid | chosen | slews (ns) | loads (fraction of rated load) | worst ratio |
 |---|---|---|---|---|---|
-| combinational | 25 x 29 | 10 x 10 | 0.0186 0.0381 0.0576 0.0966 0.174 0.3294 0.6408 1.263 1.8852 2.5074 | 0.00333333 0.0126667 0.022 0.0406667 0.078 0.13 0.216 0.36 0.6 1 | 0.793 |
-| enable | 33 x 85 | 12 x 15 | 0.0186 0.0381 0.0966 0.174 0.3294 0.6408 0.874125 1.263 1.5741 1.8852 2.1963 2.5074 | 0.00333333 0.00566667 0.008 0.00916667 0.0126667 0.0138333 0.0185 0.0325 0.0371667 0.078 0.13 0.216 0.36 0.6 1 | 0.762 |
+| combinational | 25 x 29 | 10 x 11 | 0.0186 0.0381 0.0576 0.0966 0.174 0.3294 0.6408 1.263 1.5741 2.5074 | 0.00333333 0.0126667 0.022 0.0406667 0.05 0.078 0.13 0.216 0.36 0.6 1 | 0.793 |
+| enable | 33 x 85 | 19 x 20 | 0.0186 0.0381 0.0966 0.174 0.3294 0.4851 0.6408 0.718575 0.9519 1.02968 1.263 1.41855 1.5741 1.72965 1.8852 2.04075 2.1963 2.35185 2.5074 | 0.00333333 0.0045 0.00683333 0.008 0.0115 0.0126667 0.0173333 0.0243333 0.0266667 0.0336667 0.0453333 0.0593333 0.0605 0.078 0.091 0.13 0.216 0.36 0.6 1 | 0.793 |
 
 The worst place of the combinational kind is sg13g2_xnor2_1 B->Y combinational at tt_1p20V_25C fall_transition at slew 0.1353 ns, load fraction 0.003333.
-The worst place of the enable kind is sg13g2_ebufn_2 TE_B->Z three_state_enable at tt_1p20V_25C cell_rise at slew 1.107 ns, load fraction 0.003333.
+The worst place of the enable kind is sg13g2_ebufn_2 TE_B->Z three_state_enable at tt_1p50V_25C cell_rise at slew 2.507 ns, load fraction 0.05233.
 
 ## 4 Corners
 
@@ -35,7 +36,9 @@ The following table gives the worst ratio of each template kind at each studied 
 | corner | kind | worst ratio | group | place |
 |---|---|---|---|---|
 | tt_1p20V_25C | combinational | 0.793 | sg13g2_xnor2_1 B->Y combinational | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
-| tt_1p20V_25C | enable | 0.762 | sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise at slew 1.107 ns, load fraction 0.003333 |
+| tt_1p20V_25C | enable | 0.550 | sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise at slew 2.507 ns, load fraction 0.015 |
+| tt_1p50V_25C | combinational | 0.766 | sg13g2_xnor2_1 B->Y combinational | fall_transition at slew 0.1159 ns, load fraction 0.04067 |
+| tt_1p50V_25C | enable | 0.793 | sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise at slew 2.507 ns, load fraction 0.05233 |
 
 ## 5 Steps
 
@@ -43,25 +46,38 @@ The following table gives the points in the order that the study added them, wit
 
 | kind | step | axis | point | worst ratio after |
 |---|---|---|---|---|
-| combinational | 1 | load | 0.022 | 1.741 |
-| combinational | 2 | slew | 0.0576 | 1.248 |
-| combinational | 3 | slew | 1.8852 | 1.203 |
-| combinational | 4 | load | 0.0406667 | 1.192 |
-| combinational | 5 | load | 0.0126667 | 0.800 |
-| combinational | 6 | slew | 0.0381 | 0.793 |
-| enable | 1 | load | 0.0126667 | 8.066 |
-| enable | 2 | slew | 1.8852 | 7.063 |
-| enable | 3 | load | 0.0325 | 4.977 |
-| enable | 4 | load | 0.008 | 3.157 |
-| enable | 5 | load | 0.0185 | 2.359 |
-| enable | 6 | load | 0.00566667 | 1.859 |
-| enable | 7 | slew | 0.874125 | 1.695 |
-| enable | 8 | slew | 2.1963 | 1.612 |
-| enable | 9 | slew | 1.5741 | 1.057 |
-| enable | 10 | load | 0.0371667 | 1.018 |
-| enable | 11 | load | 0.00916667 | 0.923 |
-| enable | 12 | slew | 0.0381 | 0.801 |
-| enable | 13 | load | 0.0138333 | 0.762 |
+| combinational | 1 | load | 0.022 | 1.996 |
+| combinational | 2 | load | 0.0126667 | 1.741 |
+| combinational | 3 | slew | 0.0576 | 1.541 |
+| combinational | 4 | load | 0.0406667 | 0.989 |
+| combinational | 5 | slew | 1.5741 | 0.896 |
+| combinational | 6 | load | 0.05 | 0.800 |
+| combinational | 7 | slew | 0.0381 | 0.793 |
+| enable | 1 | load | 0.0243333 | 16.248 |
+| enable | 2 | slew | 1.8852 | 14.130 |
+| enable | 3 | load | 0.0115 | 13.623 |
+| enable | 4 | load | 0.0453333 | 4.233 |
+| enable | 5 | slew | 2.1963 | 4.044 |
+| enable | 6 | slew | 0.9519 | 3.900 |
+| enable | 7 | slew | 1.5741 | 3.560 |
+| enable | 8 | slew | 2.35185 | 3.457 |
+| enable | 9 | load | 0.0593333 | 3.384 |
+| enable | 10 | load | 0.00683333 | 2.938 |
+| enable | 11 | load | 0.0173333 | 2.870 |
+| enable | 12 | load | 0.0336667 | 1.603 |
+| enable | 13 | slew | 0.4851 | 1.127 |
+| enable | 14 | slew | 0.0381 | 1.092 |
+| enable | 15 | slew | 0.718575 | 1.063 |
+| enable | 16 | slew | 2.04075 | 1.001 |
+| enable | 17 | load | 0.0266667 | 0.975 |
+| enable | 18 | slew | 1.72965 | 0.933 |
+| enable | 19 | slew | 1.02968 | 0.913 |
+| enable | 20 | load | 0.008 | 0.899 |
+| enable | 21 | load | 0.0045 | 0.886 |
+| enable | 22 | load | 0.0126667 | 0.856 |
+| enable | 23 | load | 0.0605 | 0.840 |
+| enable | 24 | slew | 1.41855 | 0.801 |
+| enable | 25 | load | 0.091 | 0.793 |
 
 ## 6 Groups
 
@@ -69,23 +85,23 @@ The following table gives the worst ratio of each timing group at each studied c
 
 | corner | kind | group | worst ratio | place |
 |---|---|---|---|---|
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 A1->Y combinational | 0.458 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 A2->Y combinational | 0.429 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&!A2 | 0.564 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&A2 | 0.567 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when A1&!A2 | 0.558 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational | 0.558 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 A1->Y combinational | 0.435 | fall_transition at slew 0.4073 ns, load fraction 0.1515 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 A2->Y combinational | 0.395 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&!A2 | 0.502 | fall_transition at slew 0.9519 ns, load fraction 0.48 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&A2 | 0.527 | fall_transition at slew 0.9519 ns, load fraction 0.42 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when A1&!A2 | 0.554 | fall_transition at slew 0.9519 ns, load fraction 0.48 |
+| tt_1p20V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational | 0.554 | fall_transition at slew 0.9519 ns, load fraction 0.48 |
 | tt_1p20V_25C | combinational | sg13g2_nand3b_1 A_N->Y combinational | 0.285 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
-| tt_1p20V_25C | combinational | sg13g2_nand3b_1 B->Y combinational | 0.541 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_nand3b_1 C->Y combinational | 0.507 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_nand3b_1 B->Y combinational | 0.486 | cell_rise at slew 0.9519 ns, load fraction 0.173 |
+| tt_1p20V_25C | combinational | sg13g2_nand3b_1 C->Y combinational | 0.472 | cell_rise at slew 0.9519 ns, load fraction 0.173 |
 | tt_1p20V_25C | combinational | sg13g2_buf_8 A->X combinational | 0.330 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
-| tt_1p20V_25C | combinational | sg13g2_inv_1 A->Y combinational | 0.583 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_nand2_1 A->Y combinational | 0.587 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_nand2_1 B->Y combinational | 0.548 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when !B | 0.433 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_inv_1 A->Y combinational | 0.521 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_nand2_1 A->Y combinational | 0.508 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_nand2_1 B->Y combinational | 0.491 | cell_rise at slew 0.9519 ns, load fraction 0.173 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when !B | 0.410 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
 | tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when B | 0.292 | cell_fall at slew 0.9519 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational | 0.429 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
-| tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when !A | 0.481 | cell_fall at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 A->Y combinational | 0.428 | cell_rise at slew 0.0966 ns, load fraction 0.03133 |
+| tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when !A | 0.434 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
 | tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when A | 0.287 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
 | tt_1p20V_25C | combinational | sg13g2_xnor2_1 B->Y combinational | 0.793 | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
 | tt_1p20V_25C | combinational | sg13g2_mux2_1 A0->X combinational when !A1&!S | 0.381 | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
@@ -96,10 +112,41 @@ The following table gives the worst ratio of each timing group at each studied c
 | tt_1p20V_25C | combinational | sg13g2_mux2_1 A1->X combinational | 0.379 | fall_transition at slew 0.1353 ns, load fraction 0.003333 |
 | tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational when !A0&A1 | 0.294 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
 | tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational when A0&!A1 | 0.228 | cell_rise at slew 0.9519 ns, load fraction 0.003333 |
-| tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational | 0.256 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
+| tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational | 0.241 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
 | tt_1p20V_25C | combinational | sg13g2_ebufn_2 A->Z combinational | 0.464 | cell_fall at slew 0.0186 ns, load fraction 0.54 |
 | tt_1p20V_25C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 0.316 | cell_fall at slew 1.107 ns, load fraction 0.003333 |
-| tt_1p20V_25C | enable | sg13g2_ebufn_2 TE_B->Z three_state_enable | 0.762 | cell_rise at slew 1.107 ns, load fraction 0.003333 |
+| tt_1p20V_25C | enable | sg13g2_ebufn_2 TE_B->Z three_state_enable | 0.550 | cell_rise at slew 2.507 ns, load fraction 0.015 |
+| tt_1p50V_25C | combinational | sg13g2_a21oi_1 A1->Y combinational | 0.416 | cell_fall at slew 0.9519 ns, load fraction 0.288 |
+| tt_1p50V_25C | combinational | sg13g2_a21oi_1 A2->Y combinational | 0.375 | cell_fall at slew 0.9519 ns, load fraction 0.104 |
+| tt_1p50V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&!A2 | 0.532 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&A2 | 0.610 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational when A1&!A2 | 0.555 | cell_fall at slew 2.196 ns, load fraction 0.003333 |
+| tt_1p50V_25C | combinational | sg13g2_a21oi_1 B1->Y combinational | 0.555 | cell_fall at slew 2.196 ns, load fraction 0.003333 |
+| tt_1p50V_25C | combinational | sg13g2_nand3b_1 A_N->Y combinational | 0.298 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_nand3b_1 B->Y combinational | 0.477 | cell_rise at slew 0.9519 ns, load fraction 0.288 |
+| tt_1p50V_25C | combinational | sg13g2_nand3b_1 C->Y combinational | 0.462 | cell_rise at slew 0.9519 ns, load fraction 0.288 |
+| tt_1p50V_25C | combinational | sg13g2_buf_8 A->X combinational | 0.323 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_inv_1 A->Y combinational | 0.510 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_nand2_1 A->Y combinational | 0.495 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_nand2_1 B->Y combinational | 0.466 | cell_rise at slew 0.9519 ns, load fraction 0.288 |
+| tt_1p50V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when !B | 0.374 | cell_fall at slew 0.9519 ns, load fraction 0.104 |
+| tt_1p50V_25C | combinational | sg13g2_xnor2_1 A->Y combinational when B | 0.306 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_xnor2_1 A->Y combinational | 0.374 | cell_fall at slew 0.9519 ns, load fraction 0.104 |
+| tt_1p50V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when !A | 0.479 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_xnor2_1 B->Y combinational when A | 0.288 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_xnor2_1 B->Y combinational | 0.766 | fall_transition at slew 0.1159 ns, load fraction 0.04067 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 A0->X combinational when !A1&!S | 0.350 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 A0->X combinational when A1&!S | 0.353 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 A0->X combinational | 0.350 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 A1->X combinational when !A0&S | 0.349 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 A1->X combinational when A0&S | 0.356 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 A1->X combinational | 0.349 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 S->X combinational when !A0&A1 | 0.310 | cell_rise at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 S->X combinational when A0&!A1 | 0.209 | cell_rise at slew 0.9519 ns, load fraction 0.003333 |
+| tt_1p50V_25C | combinational | sg13g2_mux2_1 S->X combinational | 0.241 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_ebufn_2 A->Z combinational | 0.280 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
+| tt_1p50V_25C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 0.251 | cell_fall at slew 0.7964 ns, load fraction 0.003333 |
+| tt_1p50V_25C | enable | sg13g2_ebufn_2 TE_B->Z three_state_enable | 0.793 | cell_rise at slew 2.507 ns, load fraction 0.05233 |
 
 ## 7 Dropped vectors
 
