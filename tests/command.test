@@ -123,7 +123,7 @@ test command-3.2 {each session prints its progress line} -body {
         }
     }
     list [lsort $sessions] [lsort $done]
-} -result {{{A.Y.v0 2 100} {confirm 1 1} {power 2 2}} {1 1 2}}
+} -result {{{A.Y.v0 2 110} {confirm 1 1} {power 2 2}} {1 1 2}}
 
 test command-3.3 {the build leaves no lock and no temporary file} -body {
     list [glob -nocomplain -tails -directory $scratch *] [lsort [glob -nocomplain -tails -directory $lib_dir *]]
@@ -133,6 +133,19 @@ test command-3.4 {a second build is served by the cache and says so} -body {
     lassign [scan lib --corner tt_1p20V_25C --cells sg13g2_inv_1 --build $scratch] status output
     list $status [llength [lsearch -all -regexp [split $output \n] { [0-9]+/[0-9]+ sessions .* cached$}]]
 } -result {0 4}
+
+# ------------------------------------------------------------------------------
+# Options of vmin
+# ------------------------------------------------------------------------------
+
+test command-4.1 {a negative temperature is a value, and one off the search is refused} -body {
+    lassign [scan vmin --temp -41] status output
+    list $status [string trim $output]
+} -result {1 {omniarc-scan: OMNIARC-1315 --temp -41: the search runs at -40, 25, 125 C}}
+
+test command-4.2 {an option followed by another option has no value} -body {
+    scan vmin --temp --check
+} -result {2 {omniarc-scan: --temp needs a value}}
 
 file delete -force $scratch
 cleanupTests

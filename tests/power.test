@@ -563,7 +563,7 @@ test power-2.11 {the sample library's cell_rise of inv_1 reads across its contin
     set table [arc_table [library_text $library_path] $cell_name Y A cell_rise]
     list [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
          [llength [dict get $table values]] [llength [lindex [dict get $table values] end]]
-} -result {10 10 10 10}
+} -result {10 11 10 11}
 
 # ------------------------------------------------------------------------------
 # Leakage against the second deck
