@@ -10,7 +10,7 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | C | `tclsh bin/omniarc-scan lib --corner tt_1p20V_125C --build /tmp/perfA -j 1`, after run A in the same folder | 1 |
 | B | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true | 2 |
 | D | `bash .ci/run` as run B, at commit 2a7362a, with the timed chain and the kit histograms | 2 |
-| E | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build /tmp/perfE -j 1`, at commit cb62b0c, on the decks of the grid | 1 |
+| E | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build /tmp/perfE -j 1`, at commit cb62b0c, on the decks of the grid and the axes studied at tt_1p20V_25C alone | 1 |
 | G | the whole grid from its job list, `make -j 8 -f mk/jobs.mk` and `lib` at each grid corner, at commit f0f6880 | 8 |
 
 ## 2 Time of one library
@@ -74,7 +74,7 @@ Run E built tt_1p20V_25C on one core, held by `taskset`, while the other seven c
 | sg13g2_mux2_1 | 118.1 |
 | sg13g2_ebufn_2 | 136.2 |
 
-Against run A, which took 202.8 s, the decks now bound the step by the output transition and run a point again when its step was coarse, the combinational slew axis holds 10 points where it held 9, and each cell has one DC session for its levels. Run E ran beside other work on the machine, so its seconds are not a bound for a quiet core either.
+Against run A, which took 202.8 s, the decks now bound the step by the output transition and run a point again when its step was coarse, the combinational slew axis holds 10 points where it held 9, and each cell has one DC session for its levels. Run E ran beside other work on the machine, so its seconds are not a bound for a quiet core either. The axes studied afterwards at tt_1p20V_25C and tt_1p50V_25C hold 11 loads where run E had 10 and enable tables of 19 x 20 points where it had 12 x 15, so a library of the present commit costs more than run E.
 
 ## 7 Grid
 
