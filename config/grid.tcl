@@ -11,7 +11,7 @@
 # pin, timing type and edge.
 # Command: omniarc-scan vmin -j 8
 
-set digest da67d616bbab64f50c5cff05aff354434f296670fb1b621a45ec4057302d6b0d
+set digest 07f290a6d50af9f7de4f2b6e5c1acaa38be243f6049f84ed15224ca8a7b21393
 
 set temperatures {-40 25 125}
 set cool         75
@@ -28,59 +28,59 @@ set bottom 220
 set cells {sg13g2_a21oi_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_ebufn_2}
 
 # reference figure at tt_1p20V_25C
-set reference {2.43949 sg13g2_xnor2_1 Y A combinational rise}
+set reference {2.43983 sg13g2_xnor2_1 Y B combinational rise}
 
 # slew factor of every grid corner
 set factors {
-    tt_1p50V_m40C  1.0      1.0      {1.61585 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p50V_m40C  1.0      1.0      {1.61574 sg13g2_xnor2_1 Y A combinational rise}
     tt_1p20V_m40C  1.0      1.0      {2.33668 sg13g2_nand3b_1 Y B combinational fall}
     tt_1p00V_m40C  1.606    1.0      {3.91796 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p90V_m40C  2.337    1.606    {5.70094 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p80V_m40C  3.857    2.337    {9.40912 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p70V_m40C  7.767    3.857    {18.9472 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p60V_m40C  22.26    7.767    {54.302 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p55V_m40C  47.59    22.26    {116.086 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_m40C  130.5    47.59    {318.328 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_m40C  478.2    130.5    {1166.51 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p40V_m40C  2131.0   478.2    {5198.21 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p90V_m40C  2.337    1.606    {5.70076 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p80V_m40C  3.856    2.337    {9.40912 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p70V_m40C  7.766    3.856    {18.9476 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p60V_m40C  22.26    7.766    {54.3017 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p55V_m40C  47.58    22.26    {116.086 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p50V_m40C  130.5    47.58    {318.32 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p45V_m40C  478.1    130.5    {1166.51 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p40V_m40C  2131.0   478.1    {5198.15 sg13g2_nand3b_1 Y B combinational fall}
     tt_0p35V_m40C  10050.0  2131.0   {24511.9 sg13g2_nand3b_1 Y C combinational fall}
     tt_0p30V_m40C  47130.0  10050.0  {114984 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p25V_m40C  217000.0 47130.0  {529276 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p22V_m40C  540600.0 217000.0 {1.31876e+06 sg13g2_nand3b_1 Y B combinational fall}
-    tt_1p50V_25C   1.0      1.0      {1.75179 sg13g2_xnor2_1 Y A combinational rise}
-    tt_1p20V_25C   1.0      1.0      {2.44152 sg13g2_xnor2_1 Y A combinational rise}
-    tt_1p00V_25C   1.547    1.0      {3.77338 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p25V_m40C  216900.0 47130.0  {529276 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p22V_m40C  540500.0 216900.0 {1.31876e+06 sg13g2_nand3b_1 Y B combinational fall}
+    tt_1p50V_25C   1.0      1.0      {1.75315 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p20V_25C   1.0      1.0      {2.43913 sg13g2_xnor2_1 Y B combinational rise}
+    tt_1p00V_25C   1.547    1.0      {3.77345 sg13g2_nand3b_1 Y A_N combinational fall}
     tt_0p90V_25C   2.148    1.547    {5.24076 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p80V_25C   3.321    2.148    {8.10196 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p70V_25C   6.044    3.321    {14.7449 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p60V_25C   14.4     6.044    {35.1403 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p55V_25C   26.15    14.4     {63.7856 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p50V_25C   55.65    26.15    {135.746 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p45V_25C   143.6    55.65    {350.197 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p40V_25C   440.3    143.6    {1074.04 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p35V_25C   1481.0   440.3    {3613.39 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p30V_25C   5108.0   1481.0   {12460.8 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p25V_25C   17780.0  5108.0   {43373 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p80V_25C   3.321    2.148    {8.10154 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p70V_25C   6.043    3.321    {14.7449 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p60V_25C   14.4     6.043    {35.1398 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p55V_25C   26.14    14.4     {63.7856 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p50V_25C   55.64    26.14    {135.744 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_25C   143.5    55.64    {350.193 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p40V_25C   440.2    143.5    {1074.01 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p35V_25C   1481.0   440.2    {3613.38 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p30V_25C   5107.0   1481.0   {12460.8 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p25V_25C   17780.0  5107.0   {43372.9 sg13g2_nand3b_1 Y B combinational fall}
     tt_0p22V_25C   38540.0  17780.0  {94022.8 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p45V_75C   70.06    1.0      {170.9 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p40V_75C   171.8    70.06    {419.192 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_75C   70.05    1.0      {170.899 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p40V_75C   171.8    70.05    {419.192 sg13g2_nand3b_1 Y A_N combinational fall}
     tt_0p35V_75C   469.3    171.8    {1144.96 sg13g2_nand3b_1 Y C combinational fall}
     tt_0p30V_75C   1357.0   469.3    {3310.23 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p25V_75C   4132.0   1357.0   {10079.5 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p22V_75C   8649.0   4132.0   {21099.3 sg13g2_nand3b_1 Y C combinational fall}
-    tt_1p50V_125C  1.0      1.0      {1.89855 sg13g2_xnor2_1 Y B combinational rise}
-    tt_1p20V_125C  1.099    1.0      {2.68157 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p00V_125C  1.607    1.099    {3.9196 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p90V_125C  2.095    1.607    {5.11194 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p80V_125C  2.953    2.095    {7.20344 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p70V_125C  4.66     2.953    {11.367 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p60V_125C  8.739    4.66     {21.3175 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p55V_125C  13.15    8.739    {32.0865 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_125C  21.58    13.15    {52.6353 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p45V_125C  39.33    21.58    {95.9492 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p40V_125C  80.67    39.33    {196.797 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p35V_125C  184.9    80.67    {450.947 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p30V_125C  464.5    184.9    {1133.05 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p25V_125C  1321.0   464.5    {3221.4 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p22V_125C  2940.0   1321.0   {7172.04 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p25V_75C   4131.0   1357.0   {10079.5 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p22V_75C   8648.0   4131.0   {21099.3 sg13g2_nand3b_1 Y C combinational fall}
+    tt_1p50V_125C  1.0      1.0      {1.89676 sg13g2_xnor2_1 Y B combinational rise}
+    tt_1p20V_125C  1.099    1.0      {2.68153 sg13g2_nand3b_1 Y C combinational fall}
+    tt_1p00V_125C  1.606    1.099    {3.91733 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p90V_125C  2.095    1.606    {5.11093 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p80V_125C  2.953    2.095    {7.20438 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p70V_125C  4.659    2.953    {11.3674 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p60V_125C  8.737    4.659    {21.3161 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p55V_125C  13.15    8.737    {32.0865 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p50V_125C  21.57    13.15    {52.6364 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_125C  39.33    21.57    {95.9496 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_125C  80.66    39.33    {196.796 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_125C  184.8    80.66    {450.951 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p30V_125C  464.4    184.8    {1133.05 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p25V_125C  1320.0   464.4    {3221.4 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p22V_125C  2940.0   1320.0   {7172.04 sg13g2_nand3b_1 Y B combinational fall}
 }
