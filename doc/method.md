@@ -71,7 +71,7 @@ Each template kind has one slew axis and one load axis, chosen by the axis study
 
 The study simulates every timing group of the eight cells on a dense grid at each of its corners, tt_1p20V_25C and tt_1p50V_25C in the present axes, each at its own slew factor. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. An axis holds at most 20 points, and a study that needs more fails and names the group and corner. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 10 slews and 11 loads with a worst ratio of 0.793, and the enable axes 19 slews and 20 loads with a worst ratio of 0.793. The study gained tt_1p50V_25C because the grid run of section 16 found sg13g2_a21oi_1 B1 to Y cell_fall there 2.01 ps off between points on the axes of tt_1p20V_25C alone, and the enable tables at that corner took the enable axes from 12 x 15 to 19 x 20 points. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.274 of it.
 
-The study at the low corners of design review R15, tt_0p40V_m40C and the grid's bottom at -40, 25 and 125 C beside tt_1p20V_25C, fails. `omniarc-scan axes` over all five corners, at commit aaf0f0c, reached the cap of 20 points on the combinational load axis with 52.8 times the bound left in sg13g2_a21oi_1 A2 to Y cell_rise at tt_0p22V_125C, at slew 0.6408 and load fraction 0.091 of the normalised axes, where the delay passes close to zero. Without tt_0p22V_125C, at commit e26cd7a, the combinational slew axis reached its cap with 1.856 times the bound left in the three_state_disable cell_rise of sg13g2_ebufn_2 at tt_0p22V_m40C. Such a corner is to get slew points of its own, and that is not built, so every library keeps the axes studied at the corners above 1 V and the finding stands in signoff/pending as spec:review:R15. On those axes, `signoff` found the library of tt_0p22V_m40C at commit bde262f within the bound at every grid point that it judged, apart from the enable arc below, and outside it between points in sg13g2_nand3b_1 B to Y cell_rise (-5.4 %) and sg13g2_inv_1 A to Y rise_transition (+5.5 %). That corner therefore stands in signoff/pending, and its library is left out of signoff/omniarc.toml until it passes.
+The study at the low corners of design review R15, tt_0p40V_m40C and the grid's bottom at -40, 25 and 125 C beside tt_1p20V_25C, fails. `omniarc-scan axes` over all five corners, at commit aaf0f0c, reached the cap of 20 points on the combinational load axis with 52.8 times the bound left in sg13g2_a21oi_1 A2 to Y cell_rise at tt_0p22V_125C, at slew 0.6408 and load fraction 0.091 of the normalised axes, where the delay passes close to zero. Without tt_0p22V_125C, at commit e26cd7a, the combinational slew axis reached its cap with 1.856 times the bound left in the three_state_disable cell_rise of sg13g2_ebufn_2 at tt_0p22V_m40C. Such a corner is to get slew points of its own, and that is not built, so every library keeps the axes studied at the corners above 1 V and the finding stands in signoff/pending as spec:review:R15. On the axes of tt_1p20V_25C alone, `signoff` found the library of tt_0p22V_m40C at commit bde262f within the bound at every grid point that it judged, apart from the enable arc of section 9, and outside it between points in sg13g2_nand3b_1 B to Y cell_rise (-5.4 %) and sg13g2_inv_1 A to Y rise_transition (+5.5 %). On the present axes, at commit 8baa9b6, only the second remains, at +5.3 %. That corner therefore stands in signoff/pending, and its library is left out of signoff/omniarc.toml until it passes.
 
 config/axes.tcl records the SHA-256 digest of the deck templates and the default cell list that the study used. `lib` refuses axes whose digest differs from the present one, so a change of the decks or the cells calls for a new study. The study replaces the fixed list of probes between grid points of the first release, because judging entries between points against direct runs is what `signoff` arcs does. tests/study.test holds the ratio that the study computes at one dense point of sg13g2_inv_1 to a hand calculation from the four simulated corners around it.
 
