@@ -28,7 +28,7 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R2
      - high
      - One slew axis for every corner would need about 26 points to cover 850 us transitions at 0.22 V.
-     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. At other corners `omniarc-scan vmin` measures it against the library of tt_1p20V_25C and records it in config/grid.tcl (the omniarc-scan method, section 11). The grid's bottom at -40 C, tt_0p22V_m40C, is built in CI. Its library is left out of signoff/omniarc.toml, because two data arcs miss the bound between points (spec:review:R15).
+     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. At other corners `omniarc-scan vmin` measures it against the library of tt_1p20V_25C and records it in config/grid.tcl (the omniarc-scan method, section 11). The grid's bottom at -40 C, tt_0p22V_m40C, is built in CI. Its library is left out of signoff/omniarc.toml, because one data arc misses the bound between points (spec:review:R15).
      - tests/factor.test (factor and hand calculation at tt_1p20V_m40C, tt_1p20V_125C and tt_0p22V_m40C), tests/corner.test, spec:step:slew-factor-test
    * - R3
      - high

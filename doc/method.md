@@ -2,7 +2,7 @@
 
 ## 1 Scope
 
-omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes libraries for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 at the six corners that the sign-off locks and at the grid's bottom at -40 C, given in the following table. CI builds all seven. `signoff` judges the six, and the library of the grid's bottom is left out of signoff/omniarc.toml, because two of its data arcs miss the bound between points (section 7). The whole supply grid of section 16 is built for a release by `make grid`. Every part of the specification that is not built yet stands in signoff/pending.
+omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes libraries for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 at the six corners that the sign-off locks and at the grid's bottom at -40 C, given in the following table. CI builds all seven. `signoff` judges the six, and the library of the grid's bottom is left out of signoff/omniarc.toml, because one of its data arcs misses the bound between points (section 7). The whole supply grid of section 16 is built for a release by `make grid`. Every part of the specification that is not built yet stands in signoff/pending.
 
 | corner | process | supply | temperature | held to the kit's tables |
 |---|---|---|---|---|
