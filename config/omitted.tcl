@@ -1,6 +1,15 @@
 # ------------------------------------------------------------------------------
-# omitted.tcl  Grid corners left out after a measured miss
+# omitted.tcl  Arcs and grid corners left out after a measured miss
 # ------------------------------------------------------------------------------
+
+# Each arc row gives the corner, the cell, the related pin, the pin, the
+# timing type and the when of a timing group that the corner's library
+# leaves out, and the miss that `signoff` measured. Each stands in
+# signoff/pending under its dropped key, which `omniarc-scan dropped` checks.
+set arcs {
+    {tt_1p50V_25C sg13g2_a21oi_1 B1 Y combinational !A1&A2
+        {signoff arcs between points at commit 632ce54: cell_fall -5.9 %, 37.71 ps against 40.08 ps at slew 2.041 ns and load 2.4 fF, against 2 ps}}
+}
 
 # Each row gives a grid corner whose model misses and the miss that
 # `signoff` measured. `omniarc-scan grid` leaves these corners out of

@@ -227,8 +227,10 @@ proc omniarc::build::write_library {settings cells build_dir command run header 
     variable template_variables
     set corner      [dict get $settings corner]
     set corner_name [dict get $corner name]
-    set prepared    [dict get $run prepared]
     set axes_of     [dict get $run axes_of]
+    lassign [omit [dict get $run prepared] $corner_name \
+                 [omitted_arcs [file join $omniarc::top_dir config omitted.tcl]]] prepared left_out
+    dict set run dropped [concat [dict get $run dropped] $left_out]
 
     # Liberty cells
     set liberty_cells {}
@@ -306,8 +308,60 @@ proc omniarc::build::write_library {settings cells build_dir command run header 
 
 # One build at a time holds the build folder.
 # ------------------------------------------------------------------------------
-# Grid corners left out
+# Arcs and grid corners left out
 # ------------------------------------------------------------------------------
+
+# Arc rows of config/omitted.tcl, each {corner cell related_pin pin
+# timing_type when reason}, checked for shape. An empty when stands for the
+# group without one.
+proc omniarc::build::omitted_arcs {path} {
+    if {![file isfile $path]} {
+        error "OMNIARC-818 list of left-out arcs and corners missing: $path"
+    }
+    if {[catch {apply {{path} {source $path; set arcs}} $path} rows]} {
+        error "OMNIARC-819 $path: $rows"
+    }
+    foreach row $rows {
+        lassign $row corner cell related pin type when reason
+        if {[llength $row] != 7 || [catch {omniarc::corner::parse $corner}]
+                || $type ni {combinational three_state_enable three_state_disable}
+                || [string trim $reason] eq ""} {
+            error "OMNIARC-819 $path: row '$row' is not corner, cell, related pin, pin, timing type,\
+                   when and reason"
+        }
+    }
+    return $rows
+}
+
+# The prepared cells without the groups that the rows leave out at this
+# corner, and a dropped line for each row. A row that matches no group fails,
+# so that a stale row cannot stand for an arc that is written.
+proc omniarc::build::omit {prepared corner_name rows} {
+    set lines {}
+    foreach row $rows {
+        lassign $row corner name related pin type when reason
+        if {$corner ne $corner_name || ![dict exists $prepared $name]} {
+            continue
+        }
+        set kept  {}
+        set found 0
+        foreach group [dict get $prepared $name groups] {
+            if {[dict get $group related_pin] eq $related && [dict get $group pin] eq $pin
+                    && [dict get $group timing_type] eq $type && [dict get $group when] eq $when} {
+                set found 1
+                continue
+            }
+            lappend kept $group
+        }
+        if {!$found} {
+            error "OMNIARC-820 config/omitted.tcl: $name has no $type group from $related to $pin\
+                   when '$when' at $corner_name"
+        }
+        dict set prepared $name groups $kept
+        lappend lines "dropped:$corner_name:$name:$related-$pin@[string map {{ } {}} $when]~$type  left out: $reason"
+    }
+    return [list $prepared $lines]
+}
 
 # Grid corners left out of signoff/omniarc-grid.toml, each {corner reason}.
 proc omniarc::build::omitted_corners {path} {

@@ -63,7 +63,7 @@ Each vector is replayed once at the middle point of its table before any table i
 
 At a corner that is not the kit's, a vector that fails confirmation drops every group that holds it, and build/lib/CORNER/dropped.txt lists it under a key dropped:CORNER:CELL:PIN-OUTPUT@SIDE. The tool never edits signoff/pending. `omniarc-scan dropped --corner CORNER`, run by `make test`, fails when the dropped list of a corner differs from the rows of signoff/pending that start with that corner's key.
 
-A grid corner whose model misses `signoff`'s bound is listed in config/omitted.tcl with the measured miss, and `omniarc-scan grid` leaves it out of signoff/omniarc-grid.toml. It stands in signoff/pending as well.
+A timing group whose tables miss `signoff`'s bound at a corner is left out of that corner's library. config/omitted.tcl lists it by corner, cell, related pin, pin, timing type and when, with the measured miss, and the writer leaves it out and adds a line dropped:CORNER:CELL:PIN-OUTPUT@WHEN~TYPE to the dropped list, so that it stands in signoff/pending as well. A row that matches no group fails the build. On the present axes this leaves out sg13g2_a21oi_1 B1 to Y when !A1&A2 at tt_1p50V_25C, 2.37 ps off between points. A grid corner whose model misses is listed there too, and `omniarc-scan grid` leaves it out of signoff/omniarc-grid.toml.
 
 ## 7 Table axes
 
@@ -87,7 +87,7 @@ The charge of every sample of an input pin, data or enable, is taken less the DC
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and the one at tt_1p50V_25C stands in signoff/pending as a row of the tool. At tt_0p22V_m40C, `signoff` lets Z float under a pull of some tens of pS before the edge, so Z starts 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gives 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. tests/settled_enable_bottom.test holds those entries and cell_fall at slew 346.4 us and load 600 fF within 1 % of runs from `.ic` at the settled state, which read 26.932 us, 23.823 us and 691.46 us, and the TE_B fall capacitance within 2 % of the settled charge.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. At tt_0p22V_m40C, `signoff` lets Z float under a pull of some tens of pS before the edge, so Z starts 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gives 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. tests/settled_enable_bottom.test holds those entries and cell_fall at slew 346.4 us and load 600 fF within 1 % of runs from `.ic` at the settled state, which read 26.932 us, 23.823 us and 691.46 us, and the TE_B fall capacitance within 2 % of the settled charge.
 
 The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. A second operating point with the driver off gives the released level, where the pull meets the leakage of the off driver, and the window doubles until the output lies within the tables' band of that level. At tt_0p22V_m40C the released output of sg13g2_ebufn_2 settles 12 mV short of the 0.22 V rail, and at the bottom at 125 C the off driver leaks almost half the on current. Where the released level lies short of the transition's far threshold, the slew measure fails, and at a corner off the kit the arc is dropped and listed. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
 
