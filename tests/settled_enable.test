@@ -106,15 +106,22 @@ proc within_bound {table reference} {
 # The two points
 # ------------------------------------------------------------------------------
 
-test settled_enable-1.1 {ff_1p32V_m40C: cell_rise at slew 1.5741 ns and load 0.0195 pF within 1 % of the settled run} -body {
+# The item of the earlier release lay at load 0.0195 pF, which the present
+# enable axes no longer hold, so the grid point of the nearest load is run.
+test settled_enable-1.1 {ff_1p32V_m40C: cell_rise at slew 1.5741 ns and the load nearest 0.0195 pF within 1 % of the settled run} -body {
     lassign [enable_table ff_1p32V_m40C cell_rise] index_1 index_2 values
     set i [lsearch -real $index_1 1.5741]
-    set j [lsearch -real $index_2 0.0195]
-    if {$i < 0 || $j < 0} {
-        error "the point is not on the axes: $index_1 | $index_2"
+    set j 0
+    for {set k 1} {$k < [llength $index_2]} {incr k} {
+        if {abs([lindex $index_2 $k] - 0.0195) < abs([lindex $index_2 $j] - 0.0195)} {
+            set j $k
+        }
+    }
+    if {$i < 0} {
+        error "the slew is not on the axis: $index_1"
     }
     set table     [lindex $values $i $j]
-    set reference [dict get [settled ff_1p32V_m40C 1.5741 0.0195] rise]
+    set reference [dict get [settled ff_1p32V_m40C 1.5741 [lindex $index_2 $j]] rise]
     set error     [expr {abs($table - $reference) / abs($reference)}]
     expr {$error <= 0.01 ? "ok" : "[format %.4g $table] ns against [format %.4g $reference] ns"}
 } -result ok

@@ -24,9 +24,9 @@ set results       [dict create]
 file delete -force $scratch
 
 # slew in ns and load in pF
-set rise_point    {94064.4 0.0048}
-set fall_point    {346416 0.6}
-set charge_point  {10055.2 0.002}
+set rise_point    {94047 0.0048}
+set fall_point    {346352 0.6}
+set charge_point  {10053.3 0.002}
 
 # nodes of the four cells of the deck
 set node_names {}
@@ -532,7 +532,7 @@ test settled_enable_bottom-2.1 {the points lie on the enable axes, and the charg
          [lsearch -real $index_1 [lindex $fall_point 0]] [lsearch -real $index_2 [lindex $fall_point 1]] \
          [lsearch -real $index_1 [lindex $charge_point 0]] [lsearch -real $index_2 [lindex $charge_point 1]] \
          [expr {[lindex $fall_point 1] == [lindex $index_2 end]}]
-} -result {3 2 5 14 0 0 1}
+} -result {3 3 6 19 0 0 1}
 
 # ------------------------------------------------------------------------------
 # Settled runs
