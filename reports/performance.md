@@ -12,6 +12,7 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | D | `bash .ci/run` as run B, at commit 2a7362a, with the timed chain and the kit histograms | 2 |
 | E | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build /tmp/perfE -j 1`, at commit cb62b0c, on the decks of the grid and the axes studied at tt_1p20V_25C alone | 1 |
 | G | the whole grid from its job list, `make -j 8 -f mk/jobs.mk` and `lib` at each grid corner, at commit f0f6880 | 8 |
+| H | `bash .ci/run` as run B, at commit bad23c1, with the grid's bottom at -40 C and the lowest-supply search, beside another CI run on the other six cores | 2 |
 
 ## 2 Time of one library
 
@@ -79,4 +80,8 @@ Against run A, which took 202.8 s, the decks now bound the step by the output tr
 ## 7 Grid
 
 Run G built the 51 grid libraries. `make -j 8` ran the 408 jobs of the list in 2578 s, and `lib` then wrote the 51 libraries from the cache in 331 s, 2909 s or 48.5 minutes in all, against the budget of one hour on eight cores. The jobs' ngspice sessions summed to 19493 s over the 49 corners whose sessions were not already in the cache, since tt_1p20V_25C and tt_0p22V_m40C had been built before, or 6.6 core-minutes a library on average, between 5.0 core-minutes at tt_1p00V_25C and 8.3 core-minutes at tt_0p45V_m40C. The corners at 0.22 V took no longer than those at 1.50 V.
+
+## 8 Continuous integration with the grid's bottom
+
+Run H passed every step of `make test` up to the unit tests in 2495 s, or 41.6 minutes, on two cores, against the budget of 60 minutes. Its seven libraries took 1418 s by their totals, between 151 s and 251 s each, and its search at -40 C found 150 mV as config/grid.tcl records. Two unit tests failed in it, settled_enable-1.1 and settled_enable_bottom-2.1, because their points no longer lay on the enable axes of that commit. Commit 48a4f01 changed only those two test files, so the run's time stands for the present commit. The six-core run beside it took some of the machine's memory bandwidth, so run H is slower than a quiet machine would be.
 
