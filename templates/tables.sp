@@ -38,6 +38,12 @@ let tend = 0
 let tmax = 0
 let drive = 0
 let pull = 0
+let leak = 0
+let usable = 0
+let level_start = 0
+let level_end = 0
+let delay = 0
+let slew = 0
 let released = 0
 let open = 0
 let kept_tries = 0

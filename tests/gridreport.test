@@ -35,21 +35,26 @@ proc arcs_items {items} {
     dict create checks [dict create arcs [dict create status fail seconds 0.1 items $items]]
 }
 
-# made-up grid, bottom 450 mV
+# made-up grid, bottom 450 mV at every temperature
 proc grid_file {} {
     set figure    {figure 0.5 cell sg13g2_inv_1 pin Y related_pin A timing_type combinational edge rise}
     set reference [dict create cells {sg13g2_inv_1 sg13g2_nand2_1} \
                        slowest [dict replace $figure figure 0.25]]
-    set searches  {{temp -40 bottom 400} {temp 25 bottom 420} {temp 125 bottom 450}}
+    set searches  {}
     set factors   [dict create]
+    set cell_searches [dict create]
     foreach temp [omniarc::vmin::grid_temperatures] {
+        lappend searches [dict create temp $temp bottom 450 first_fail 440 \
+                              reason "transient: sg13g2_nand2_1 A.Y.v0: made-up reason"]
+        dict set cell_searches sg13g2_inv_1 $temp [dict create bottom 400]
+        dict set cell_searches sg13g2_nand2_1 $temp [dict create bottom 450]
         foreach millivolts [omniarc::vmin::grid_supplies 450 $temp] {
             set name [omniarc::corner::name tt [expr {$millivolts / 1000.0}] $temp]
             dict set factors $name [dict create k 1.0 above 1.0 slowest $figure]
         }
     }
     write_file [file join $::scratch grid.tcl] \
-        [omniarc::vmin::config_text $searches $factors $reference "omniarc-scan vmin" 0123abcd]
+        [omniarc::vmin::config_text $searches $cell_searches $factors $reference "omniarc-scan vmin" 0123abcd]
 }
 
 # A signoff folder with the made-up report and a build folder with the
@@ -331,15 +336,37 @@ test gridreport-5.5 {the run section gives the verdict and the checks as signoff
         [regexp -line {^- made-up note on the arcs check$} $text]
 } -result {1 1 1 1 1 1}
 
-test gridreport-5.6 {the grid section gives the corners and the bottom} -body {
+test gridreport-5.6 {the grid section gives the corners and the lowest supply of each temperature} -body {
     set text [omniarc::gridreport::report_text [collect_run [run_folder grid]] "made-up run" "omniarc-scan gridreport"]
-    list [regexp {records 31 grid corners at -40, 25, 75 and 125 C\. The grid's bottom is 450 mV,} $text] \
-        [regexp {and every temperature of the grid ends there\.} $text] \
-        [regexp -line {^\| -40 \| 1.50 1.20 1.00 0.90 0.80 0.70 0.60 0.55 0.50 0.45 \| 10 \| 400 \|$} $text] \
-        [regexp -line {^\| 75 \| 0.45 \| 1 \| not searched \|$} $text] \
+    list [regexp {records 31 grid corners at -40, 25, 75 and 125 C\. The grid of each temperature ends} $text] \
+        [regexp -line {^\| -40 \| 1.50 1.20 1.00 0.90 0.80 0.70 0.60 0.55 0.50 0.45 \| 10 \| 450 \|$} $text] \
+        [regexp -line {^\| 75 \| 0.45 \| 1 \| 450 \|$} $text] \
         [regexp -line {^\| 125 \| 1.50 .* 0.45 \| 10 \| 450 \|$} $text] \
         [regexp {adds the kit's\s+corners ss_1p08V_125C and ff_1p32V_m40C, which lie off the grid, so that the\s+configuration names 33 corners\.} $text]
+} -result {1 1 1 1 1}
+
+test gridreport-5.6a {the lowest supplies of each cell and of the list close the report} -body {
+    set text [omniarc::gridreport::report_text [collect_run [run_folder lowest]] "made-up run" "omniarc-scan gridreport"]
+    list [regexp -line {^## 6 Lowest supply of each cell$} $text] \
+        [regexp -line {^\| cell \| -40 C \| 25 C \| 75 C \| 125 C \|$} $text] \
+        [regexp -line {^\| sg13g2_inv_1 \| 400 \| 400 \| 400 \| 400 \|$} $text] \
+        [regexp -line {^\| the list \| 450 \| 450 \| 450 \| 450 \|$} $text] \
+        [regexp -line {^- 75 C, 440 mV: transient: sg13g2_nand2_1 A.Y.v0: made-up reason$} $text] \
+        [string match "*<!-- End of the lowest supplies. -->\n" $text]
 } -result {1 1 1 1 1 1}
+
+test gridreport-5.6b {the lowest supplies replace their section, end a text without one, and need both markers} -body {
+    set begin $omniarc::vmin::section_begin
+    set end   $omniarc::vmin::section_end
+    set lines [list $begin new $end]
+    list [omniarc::vmin::with_section "head\n$begin\nold\n$end\ntail\n" $lines] \
+         [omniarc::vmin::with_section "head\n\n" $lines] \
+         [catch {omniarc::vmin::with_section "head\n$begin\nold\n" $lines} message] $message \
+         [catch {omniarc::vmin::with_section "$end\nhead\n$begin\n" $lines} message] $message
+} -result [list "head\n$omniarc::vmin::section_begin\nnew\n$omniarc::vmin::section_end\ntail\n" \
+                "head\n\n$omniarc::vmin::section_begin\nnew\n$omniarc::vmin::section_end\n" \
+                1 {OMNIARC-1317 the lowest supplies of reports/grid.md lack a marker} \
+                1 {OMNIARC-1317 the lowest supplies of reports/grid.md lack a marker}]
 
 test gridreport-5.7 {the corner tables give the hand counts in the defined order} -body {
     set text [omniarc::gridreport::report_text [collect_run [run_folder corners]] "made-up run" "omniarc-scan gridreport"]

@@ -260,7 +260,9 @@ test vmin-3.3 {a value that is not a plain number fails} -body {
         catch {read_lines [lreplace [good_lines] 1 1 "omniarc point sg13g2_inv_1.v0 $value"]} message
         set message
     }
-} -result {{OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (nan)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: OMNIARC-705 point sg13g2_inv_1.v0: Y is not a number (1.0x)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (inf)} {OMNIARC-1302 levels of sg13g2_inv_1.v0: Y is not a number (0x1A)}}
+} -result [lmap value {nan 1.0x inf 0x1A} {
+    string cat "OMNIARC-1302 levels of sg13g2_inv_1.v0: OMNIARC-705 point sg13g2_inv_1.v0: Y is not a number ($value)"
+}]
 
 test vmin-3.4 {one value more or one fewer than the pins fails} -body {
     list \
@@ -398,23 +400,36 @@ test vmin-5.4 {the other temperatures have the whole grid} -body {
 
 set config_dir [file join $scratch config]
 
-# made-up grid, bottom 220 mV
+# made-up grid, bottoms 220 mV at -40 C, 200 mV at 25 C, 250 mV at 75 C and
+# 210 mV at 125 C
 proc config_good {} {
     set figure    {figure 0.5 cell sg13g2_inv_1 pin Y related_pin A timing_type combinational edge rise}
     set reference [dict create cells {sg13g2_inv_1 sg13g2_nand2_1} \
                        slowest [dict replace $figure figure 0.25]]
-    set searches  {{temp -40 bottom 220} {temp 25 bottom 200} {temp 125 bottom 210}}
-    set factors   [dict create]
-    foreach temp [omniarc::vmin::grid_temperatures] {
+    set searches  {}
+    foreach {temp bottom} {-40 220 25 200 75 250 125 210} {
+        lappend searches [dict create temp $temp bottom $bottom first_fail [expr {$bottom - 10}] \
+                              reason "transient: sg13g2_nand2_1 A.Y.v0: late {at} $temp C"]
+    }
+    set cell_searches [dict create]
+    foreach {cell offset} {sg13g2_inv_1 -40 sg13g2_nand2_1 0} {
+        foreach search $searches {
+            dict set cell_searches $cell [dict get $search temp] \
+                [dict create bottom [expr {[dict get $search bottom] + $offset}]]
+        }
+    }
+    set factors [dict create]
+    foreach search $searches {
+        set temp  [dict get $search temp]
         set above 1
-        foreach millivolts [omniarc::vmin::grid_supplies 220 $temp] {
+        foreach millivolts [omniarc::vmin::grid_supplies [dict get $search bottom] $temp] {
             set name [omniarc::corner::name tt [expr {$millivolts / 1000.0}] $temp]
             set k    [expr {$millivolts > 600 ? 1 : 2.0}]
             dict set factors $name [dict create k $k above $above slowest $figure]
             set above $k
         }
     }
-    return [omniarc::vmin::config_text $searches $factors $reference "omniarc-scan vmin" 0123abcd]
+    return [omniarc::vmin::config_text $searches $cell_searches $factors $reference "omniarc-scan vmin" 0123abcd]
 }
 
 proc config_file {name text} {
@@ -441,10 +456,13 @@ proc without_row {pattern} {
 
 test vmin-6.1 {a good grid reads back} -body {
     set grid [omniarc::vmin::read_config [config_file good [config_good]]]
-    list [dict get $grid bottom] [list {*}[dict get $grid bottoms]] [dict size [dict get $grid factors]] \
+    list [list {*}[dict get $grid bottoms]] [dict size [dict get $grid factors]] \
         [dict get $grid factors tt_0p22V_m40C k] [dict get $grid factors tt_0p60V_m40C above] \
-        [dict get $grid factors tt_1p20V_25C k] [dict get $grid reference figure]
-} -result {220 {-40 220 25 200 125 210} 51 2.0 1.0 1.0 0.25}
+        [dict get $grid factors tt_1p20V_25C k] [dict get $grid reference figure] \
+        [dict get $grid limits 75] [dict get $grid cell_bottoms sg13g2_inv_1]
+} -result {{-40 220 25 200 75 250 125 210} 50 2.0 1.0 1.0 0.25\
+           {millivolts 240 reason {transient: sg13g2_nand2_1 A.Y.v0: late (at) 75 C}}\
+           {-40 180 25 160 75 210 125 170}}
 
 test vmin-6.2 {a missing grid fails} -body {
     omniarc::vmin::read_config [file join $config_dir missing.tcl]
@@ -456,11 +474,14 @@ test vmin-6.3 {a grid cut short fails when sourced} -body {
     string match "OMNIARC-1311 $path: missing close-brace*" $message
 } -result 1
 
-test vmin-6.4 {a grid without its bottom fails when sourced} -body {
-    set path [config_file no_bottom [without_row {^set bottom }]]
-    catch {omniarc::vmin::read_config $path} message
-    expr {$message eq "OMNIARC-1311 $path: can't read \"bottom\": no such variable"}
-} -result 1
+test vmin-6.4 {a grid without its limits or its cells' supplies fails when sourced} -body {
+    set no_limits [config_file no_limits [string map {"set limits \{" "set other \{"} [config_good]]]
+    set no_cells  [config_file no_cells [string map {"set cell_bottoms \{" "set other \{"} [config_good]]]
+    catch {omniarc::vmin::read_config $no_limits} first
+    catch {omniarc::vmin::read_config $no_cells} second
+    list [expr {$first eq "OMNIARC-1311 $no_limits: can't read \"limits\": no such variable"}] \
+         [expr {$second eq "OMNIARC-1311 $no_cells: can't read \"cell_bottoms\": no such variable"}]
+} -result {1 1}
 
 test vmin-6.5 {a factor of 1 reads, a factor just below 1 fails} -body {
     set path_one   [config_file one [with_value tt_0p22V_m40C 1 1]]
@@ -503,22 +524,52 @@ test vmin-6.9 {a grid corner without its factor fails} -body {
 } -result {1 1 1}
 
 test vmin-6.10 {a temperature without its lowest supply fails as garbled bottoms} -body {
-    set path [config_file odd_bottoms [string map [list "    125   210\n" "    125\n"] [config_good]]]
-    omniarc::vmin::read_config $path
-} -returnCodes error -result "OMNIARC-1311 [file join $config_dir odd_bottoms.tcl]: garbled bottoms"
-
-test vmin-6.11 {a lowest supply that is not a number fails as garbled bottoms} -body {
-    set path [config_file letter_bottoms [string map [list "    25    200" "    25    2x0"] [config_good]]]
-    omniarc::vmin::read_config $path
-} -returnCodes error -result "OMNIARC-1311 [file join $config_dir letter_bottoms.tcl]: garbled bottoms"
-
-test vmin-6.12 {a grid bottom above or below the highest lowest supply fails as garbled bottoms} -body {
-    lmap bottom {230 210} {
-        set path [config_file bottom_$bottom [string map [list "set bottom 220" "set bottom $bottom"] [config_good]]]
+    lmap {row} {"    125   210\n" "    75    250\n"} {
+        set path [config_file odd_bottoms [string map [list $row ""] [config_good]]]
         catch {omniarc::vmin::read_config $path} message
-        string range $message 0 [expr {[string first : $message] - 1}]
+        expr {$message eq "OMNIARC-1311 $path: garbled bottoms"}
     }
-} -result [list "OMNIARC-1311 [file join $config_dir bottom_230.tcl]" "OMNIARC-1311 [file join $config_dir bottom_210.tcl]"]
+} -result {1 1}
+
+test vmin-6.11 {a lowest supply that is not a number or off the 10 mV grid fails as garbled bottoms} -body {
+    lmap value {2x0 205 0} {
+        set path [config_file letter_bottoms [string map [list "    25    200" "    25    $value"] [config_good]]]
+        catch {omniarc::vmin::read_config $path} message
+        expr {$message eq "OMNIARC-1311 $path: garbled bottoms"}
+    }
+} -result {1 1 1}
+
+test vmin-6.12 {a limit at or above its bottom, of no temperature or without its failure fails} -body {
+    lmap {from to} {
+        "    125   200 " "    125   210 "
+        "    -40   210 " "    -30   210 "
+        "    25    190 {transient: sg13g2_nand2_1 A.Y.v0: late (at) 25 C}" "    25    190 {}"
+    } {
+        set path [config_file limit [string map [list $from $to] [config_good]]]
+        catch {omniarc::vmin::read_config $path} message
+        string match "OMNIARC-1311 $path: garbled limit*" $message
+    }
+} -result {1 1 1}
+
+test vmin-6.13 {a limit just under its bottom reads, and a temperature without a limit fails} -body {
+    set grid [omniarc::vmin::read_config [config_file limit_under [config_good]]]
+    set path [config_file limit_missing [regsub -line {^    75\s+240 .*$\n} [config_good] ""]]
+    catch {omniarc::vmin::read_config $path} message
+    list [dict get $grid limits 125 millivolts] [expr {$message eq "OMNIARC-1311 $path: garbled limits"}]
+} -result {200 1}
+
+test vmin-6.14 {a cell's supplies short, garbled, repeated or of a cell off the list fail} -body {
+    lmap {from to} {
+        "sg13g2_inv_1      180  160  210  170" "sg13g2_inv_1      180  160  210"
+        "sg13g2_inv_1      180  160  210  170" "sg13g2_inv_1      180  16x  210  170"
+        "sg13g2_inv_1      180  160  210  170" "sg13g2_nand2_1    180  160  210  170"
+        "sg13g2_inv_1      180  160  210  170" "sg13g2_buf_8      180  160  210  170"
+    } {
+        set path [config_file cells [string map [list $from $to] [config_good]]]
+        catch {omniarc::vmin::read_config $path} message
+        string match "OMNIARC-1311 $path: *" $message
+    }
+} -result {1 1 1 1}
 
 # ------------------------------------------------------------------------------
 # Degraded input levels

@@ -994,14 +994,14 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
 proc omniarc::axes::corners_of_grid {grid} {
     variable study_corner
     variable low_corner
-    if {[catch {dict get $grid bottom} bottom]} {
-        error "OMNIARC-248 the supply grid records no bottom"
-    }
-    if {![regexp {^[1-9][0-9]*0$} $bottom]} {
-        error "OMNIARC-248 the supply grid's bottom '$bottom' is not a supply in steps of 10 mV"
-    }
     set corners [list $study_corner $low_corner]
     foreach temp $omniarc::vmin::temperatures {
+        if {[catch {dict get $grid bottoms $temp} bottom]} {
+            error "OMNIARC-248 the supply grid records no bottom at $temp C"
+        }
+        if {![regexp {^[1-9][0-9]*0$} $bottom]} {
+            error "OMNIARC-248 the supply grid's bottom '$bottom' at $temp C is not a supply in steps of 10 mV"
+        }
         set name [omniarc::corner::name tt [expr {$bottom / 1000.0}] $temp]
         if {$name ni $corners} {
             lappend corners $name

@@ -25,6 +25,7 @@ proc omniarc::confirm::deck {name cell corner axes} {
         lappend blocks [omniarc::deck::unit_block $unit [dict get $unit key] $corner $slew $load \
                             [unit_settle $unit] $tries]
     }
+    lappend blocks {*}[omniarc::deck::drift_blocks $cell $corner $axes]
     return [omniarc::deck::deck [omniarc::deck::cell_circuit confirm $name $cell $corner $axes] $blocks]
 }
 
@@ -87,9 +88,35 @@ proc omniarc::confirm::pair_window {point} {
     return [expr {4.0 * max($first, $second)}]
 }
 
+# A disable arc switches only where the pull holds the driven output near
+# its rail and the off driver leaks at most 1 / ratio of the pull's current
+# at the transition's far threshold, 20 % of the swing from the pull's rail.
+# The currents are read before the point's settling, because a point that
+# fails them is not timed.
+proc omniarc::confirm::pull_check {key points vdd} {
+    set names [lreplace $omniarc::measure::disable_fields 1 1 timed]
+    set point [omniarc::measure::point $key $points $names]
+    set drive [dict get $point drive]
+    set leak  [dict get $point leak]
+    if {!($drive > 0.0)} {
+        error "OMNIARC-825 point $key: the driver holds the output no nearer than\
+               [format %.3g [expr {100.0 * $omniarc::deck::pull_near}]] % of the swing\
+               from its rail (on current [format %.4g $drive] A)"
+    }
+    set far   [expr {0.2 * $vdd / [dict get $point pull]}]
+    set ratio $omniarc::deck::pull_ratio
+    if {$leak * $ratio > $far} {
+        error [format "OMNIARC-826 point %s: off current %.4g A against %.4g A of the pull at the\
+                       far threshold, more than 1/%g of it (on current %.4g A)" \
+                   $key $leak $far $ratio $drive]
+    }
+    return $point
+}
+
 proc omniarc::confirm::driven_point {key points unit corner} {
-    set point [omniarc::measure::point $key $points $omniarc::measure::disable_fields]
     set vdd   [dict get $corner vdd]
+    pull_check $key $points $vdd
+    set point [omniarc::measure::point $key $points $omniarc::measure::disable_fields]
     set rail  [expr {[dict get $unit edge] eq "rise" ? 0.0 : $vdd}]
     if {abs([dict get $point level_start] - $rail) > 0.01 * $vdd} {
         error "OMNIARC-812 point $key: driven output at [format %.4g [dict get $point level_start]] V\
@@ -125,6 +152,59 @@ proc omniarc::confirm::run {prepared corner axes_of results} {
         }
     }
     return [list $windows $failures]
+}
+
+# ------------------------------------------------------------------------------
+# Enable range
+# ------------------------------------------------------------------------------
+
+# Each enable unit keeps the leading slews of its axis at which the floating
+# output of every data value holds its rail, and the enable axes of its
+# output end there. A cell whose first slew already fails has no usable
+# high-impedance state at the corner and is dropped whole. The result is the
+# axes, the failures and a line for each range.
+proc omniarc::confirm::enable_ranges {prepared corner axes_of results {session confirm}} {
+    set limit    $omniarc::measure::drift_limit
+    set vdd      [dict get $corner vdd]
+    set failures {}
+    set lines    {}
+    dict for {name cell} $prepared {
+        foreach unit [omniarc::deck::units $cell] {
+            if {[dict get $unit kind] ne "enable"} {
+                continue
+            }
+            set output [dict get $unit output]
+            set slews  [omniarc::axes::unit_slews [dict get $axes_of $name] $unit]
+            set id     $name/$session
+            set found  [catch {
+                set points [omniarc::build::session_points [dict get $results $id] $id]
+                set lists  [dict create]
+                foreach data {1 0} rail [list 0.0 $vdd] {
+                    dict set lists $data [omniarc::measure::drifts [dict get $unit key].drift$data \
+                                              $points $rail $vdd [llength $slews]]
+                }
+                omniarc::measure::enable_range [dict values $lists] $limit
+            } count]
+            if {$found} {
+                lappend failures [list $name "" $count]
+                continue
+            }
+            set first [tcl::mathfunc::max [lindex [dict get $lists 1] 0] [lindex [dict get $lists 0] 0]]
+            if {$count == 0} {
+                lappend failures [list $name "" [format "OMNIARC-824 no usable high-impedance state:\
+                    %s floats %.3g mV, %.2f %% of the supply, from its rail within 1.5 ramps of\
+                    the first enable slew %.4g ns, against %.0f %%" $output \
+                    [expr {1e3 * $first * $vdd}] [expr {100.0 * $first}] [lindex $slews 0] \
+                    [expr {100.0 * $limit}]]]
+                continue
+            }
+            set kept [lrange $slews 0 [expr {$count - 1}]]
+            dict set axes_of $name $output enable_slews $kept
+            lappend lines [format "Enable range of %s %s to %s: %d of %d slews, to %.4g ns" \
+                $name [dict get $unit input] $output $count [llength $slews] [lindex $kept end]]
+        }
+    }
+    return [list $axes_of $failures $lines]
 }
 
 proc omniarc::confirm::dropped_key {corner_name failure} {

@@ -5,6 +5,9 @@
 namespace eval omniarc::deck {
     variable table_tries  7
     variable table_settle 0.02
+    variable drift_ramps  1.5
+    variable pull_near    0.008
+    variable pull_ratio   20
     variable template_dir [file join [file dirname [file dirname [file dirname \
         [file normalize [info script]]]]] templates]
 }
@@ -256,19 +259,27 @@ proc omniarc::deck::enable_point {key corner enable_pin active output rise_side 
 
 # The disable point times the output from the enable's edge until it has
 # moved 10 % of the swing towards the pull's rail. edge is the Liberty edge:
-# rise for 0 to Z, timed with the data that drives 0 and a pull to VDD.
+# rise for 0 to Z, timed with the data that drives 0 and a pull to VDD. The
+# source of the pull counts current into its positive node, so SIGN turns
+# the driver's current against the pull positive at both rails.
 proc omniarc::deck::disable_point {key corner enable_pin active output side edge slew load settle tries} {
+    variable pull_near
+    variable pull_ratio
     set vdd [dict get $corner vdd]
     if {$edge eq "rise"} {
         set rail  $vdd
+        set near  [expr {$pull_near * $vdd}]
         set moved [expr {0.1 * $vdd}]
         set from  [expr {0.2 * $vdd}]
         set to    [expr {0.8 * $vdd}]
+        set sign  -1
     } else {
         set rail  0.0
+        set near  [expr {(1.0 - $pull_near) * $vdd}]
         set moved [expr {0.9 * $vdd}]
         set from  [expr {0.8 * $vdd}]
         set to    [expr {0.2 * $vdd}]
+        set sign  1
     }
     set values [point_values $key $corner $output $slew $load $settle $tries \
                     [held_sides $corner $side]]
@@ -276,10 +287,67 @@ proc omniarc::deck::disable_point {key corner enable_pin active output side edge
         [dict create \
             ENABLE    $enable_pin \
             PULL_RAIL [number $rail] \
+            NEAR      [number $near] \
+            FAR       [number $to] \
+            SIGN      $sign \
+            RATIO     [number $pull_ratio] \
             MOVED     [number $moved] \
             FROM      [number $from] \
             TO        [number $to] \
             EDGE      $edge]]]
+}
+
+# The drift point floats a three-state output from RAIL with the driver off
+# and prints, for every slew of the enable axis, the highest and the lowest
+# level of the output within one and a half ramps of that slew. That is the
+# longest float of either bench ahead of an enable edge's 50 % point: half a
+# ramp before the ramp and the ramp itself.
+proc omniarc::deck::drift_point {key corner enable_pin active output side rail slews load} {
+    variable drift_ramps
+    set ramps [lmap slew $slews {expr {$slew / 0.6}}]
+    set open  [expr {1e-3 * [lindex $ramps 0]}]
+    set measures {}
+    set values   {}
+    set i 0
+    foreach ramp $ramps {
+        set until [number [expr {$open + $drift_ramps * $ramp}]]
+        lappend measures "meas tran top_$i    max v($output) from=[number $open] to=$until"
+        lappend measures "meas tran bottom_$i min v($output) from=[number $open] to=$until"
+        lappend values "\$&top_$i \$&bottom_$i"
+        incr i
+    }
+    return [fill [template drift.sp] [dict merge [levels $corner $enable_pin $active] [dict create \
+        KEY      $key \
+        OUTPUT   $output \
+        ENABLE   $enable_pin \
+        LOAD     [number $load] \
+        SIDES    [held_sides $corner $side] \
+        RAIL     [number $rail] \
+        OPEN     [number $open] \
+        STOP     [number [expr {$open + $drift_ramps * [lindex $ramps end]}]] \
+        TMAX     [number [expr {$drift_ramps * [lindex $ramps 0] / 100.0}]] \
+        MEASURES [join $measures \n] \
+        VALUES   [join $values]]]]
+}
+
+# Two drift points of every enable unit at the first load of the enable
+# axes: the data that drives 1 with the output floating from 0 V, and the
+# data that drives 0 with the output floating from the supply.
+proc omniarc::deck::drift_blocks {cell corner axes} {
+    set blocks {}
+    foreach unit [units $cell] {
+        if {[dict get $unit kind] ne "enable"} {
+            continue
+        }
+        set slews [lmap slew [omniarc::axes::unit_slews $axes $unit] {expr {$slew * 1e-9}}]
+        set load  [expr {[lindex [omniarc::axes::unit_loads $axes $unit] 0] * 1e-12}]
+        foreach data {1 0} edge {rise fall} rail [list 0.0 [dict get $corner vdd]] {
+            lappend blocks [drift_point [dict get $unit key].drift$data $corner \
+                [dict get $unit input] [dict get $unit active] [dict get $unit output] \
+                [lindex [dict get $unit $edge] 2] $rail $slews $load]
+        }
+    }
+    return $blocks
 }
 
 # The output is driven straight from a source with the enable holding the

@@ -372,17 +372,9 @@ proc omniarc::gridreport::report_text {data run command} {
     # grid
     set supplies [supplies $grid]
     set bottoms  [dict get $grid bottoms]
-    set bottom   [dict get $grid bottom]
-    set reached  [lmap temp [dict keys $supplies] {
-        expr {[lindex [dict get $supplies $temp] end] == $bottom ? [continue] : $temp}
-    }]
     set text "[dict get $data grid_path] records [dict size [dict get $grid factors]] grid corners\
-        at [series [dict keys $supplies]] C. The grid's bottom is $bottom mV, the highest of\
-        the lowest working supplies that the search found"
-    if {[llength $reached] == 0} {
-        append text ", and every temperature of the grid ends there"
-    }
-    append text .
+        at [series [dict keys $supplies]] C. The grid of each temperature ends at the lowest\
+        supply at which every cell of the list works there, as the search found it."
     lappend lines "" "## 2 Grid" "" $text "" \
         "The following table gives the supplies of the grid at each temperature, with the\
          lowest working supply where the search ran." "" \
@@ -486,6 +478,7 @@ proc omniarc::gridreport::report_text {data run command} {
             lappend lines [row $entry]
         }
     }
+    lappend lines "" {*}[omniarc::vmin::bottoms_lines $grid]
     return [join $lines \n]\n
 }
 

@@ -217,6 +217,9 @@ proc omniarc::liberty_write::Pin {linesVar pin templates cell} {
             lappend lines "      $key : [quoted [dict get $pin $key] "$what $key"];"
         }
     }
+    if {[dict exists $pin max_transition]} {
+        lappend lines "      max_transition : [number [dict get $pin max_transition] "$what max_transition"];"
+    }
     if {[dict exists $pin max_capacitance]} {
         lappend lines "      max_capacitance : [number [dict get $pin max_capacitance] "$what max_capacitance"];"
     }

@@ -19,11 +19,12 @@ namespace eval omniarc::measure {
         t3_second tstop_second
     }
     variable disable_fields {
-        tries settled window level_start level_end delay slew pull
+        tries settled window level_start level_end delay slew pull drive leak
     }
     variable zcap_fields {
         charge_first charge_second
     }
+    variable drift_limit 0.01
     variable passive_fields {
         level_start level_first level_end supply_first supply_second t1 t3 tstop
     }
@@ -57,7 +58,7 @@ proc omniarc::measure::point {key points {names ""}} {
     }
     set result [dict create]
     foreach name $names value $values {
-        if {![string is double -strict $value]} {
+        if {![regexp $omniarc::decimal_re $value]} {
             error "OMNIARC-705 point $key: $name is not a number ($value)"
         }
         dict set result $name $value
@@ -267,6 +268,59 @@ proc omniarc::measure::mean {values} {
 }
 
 # ------------------------------------------------------------------------------
+# Enable range
+# ------------------------------------------------------------------------------
+
+# Drift of a floating output from RAIL within one and a half ramps of each
+# of COUNT slews, as a share of the supply: the larger of the excursions
+# above and below the rail.
+proc omniarc::measure::drifts {key points rail vdd count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "OMNIARC-724 point $key: slew count '$count'"
+    }
+    set names {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend names top_$i bottom_$i
+    }
+    set point [point $key $points $names]
+    set drifts {}
+    for {set i 0} {$i < $count} {incr i} {
+        set top    [expr {abs([dict get $point top_$i] - $rail)}]
+        set bottom [expr {abs([dict get $point bottom_$i] - $rail)}]
+        lappend drifts [expr {max($top, $bottom) / $vdd}]
+    }
+    return $drifts
+}
+
+# Number of leading slews at which the drift of every data value stays
+# within LIMIT. A drift only grows with the time it is taken over, so the
+# first slew that fails ends the range.
+proc omniarc::measure::enable_range {drift_lists limit} {
+    if {[llength $drift_lists] == 0} {
+        error "OMNIARC-725 enable range without drifts"
+    }
+    set count [llength [lindex $drift_lists 0]]
+    foreach drifts $drift_lists {
+        if {[llength $drifts] != $count || $count == 0} {
+            error "OMNIARC-725 enable range: drift lists of unequal or no length"
+        }
+        foreach drift $drifts {
+            if {![string is double -strict $drift] || $drift < 0.0} {
+                error "OMNIARC-725 enable range: drift '$drift' is not a share of the supply"
+            }
+        }
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        foreach drifts $drift_lists {
+            if {[lindex $drifts $i] > $limit} {
+                return $i
+            }
+        }
+    }
+    return $count
+}
+
+# ------------------------------------------------------------------------------
 # Tables and pins of a cell
 # ------------------------------------------------------------------------------
 
@@ -421,6 +475,14 @@ proc omniarc::measure::liberty_cell {name cell points corner axes area} {
                                           [pin_samples $units $pin $inputs $sources] $vdd]]
         if {[dict exists $power passive $pin]} {
             dict set entry internal_power [list [dict get $power passive $pin]]
+        }
+
+        # An enable pin's slews end where the floating output still holds
+        # its rail, and STA checks that range as the pin's max_transition.
+        foreach unit $units {
+            if {[dict get $unit kind] eq "enable" && [dict get $unit input] eq $pin} {
+                dict set entry max_transition [lindex [omniarc::axes::unit_slews $axes $unit] end]
+            }
         }
         lappend pins $entry
     }

@@ -104,7 +104,6 @@ proc omniarc::vmin::levels_deck {corner prepared high low} {
 # Output levels of every instance, by key and pin. A missing, garbled or
 # failed point fails the whole reading.
 proc omniarc::vmin::levels_read {points records} {
-    upvar #0 omniarc::decimal_re decimal_re
     set levels [dict create]
     foreach record $records {
         set key  [dict get $record key]
@@ -113,9 +112,6 @@ proc omniarc::vmin::levels_read {points records} {
             error "OMNIARC-1302 levels of $key: $values"
         }
         dict for {pin value} $values {
-            if {![regexp $decimal_re $value]} {
-                error "OMNIARC-1302 levels of $key: $pin is not a number ($value)"
-            }
             dict set levels $key $pin [expr {double($value)}]
         }
     }
@@ -362,22 +358,16 @@ proc omniarc::vmin::factor {corner prepared kinds rated reference above windows 
 # Transients at the largest slew and load
 # ------------------------------------------------------------------------------
 
-# Data units only. A three-state arc starts or ends at the Z level, which at
-# a low supply and 125 C drifts within one input ramp as the off driver
-# leaks. The build confirms those arcs at every corner and drops and lists
-# the ones that fail there.
-proc omniarc::vmin::data_units {cell} {
-    lmap unit [omniarc::deck::units $cell] {
-        expr {[dict get $unit kind] eq "data" ? $unit : [continue]}
-    }
-}
-
+# Every unit takes part, at the largest slew and load of its axes. An enable
+# unit's slews are cut to the first, which is the least that a usable
+# high-impedance state must serve, and the session adds the drift points of
+# that slew. A disable unit is judged on the currents of its pull.
 proc omniarc::vmin::transient_deck {name cell corner axes windows} {
     variable band
     variable doublings
     variable first_tries
     set blocks {}
-    foreach unit [data_units $cell] {
+    foreach unit [omniarc::deck::units $cell] {
         set key  [dict get $unit key]
         set slew [expr {[lindex [omniarc::axes::unit_slews $axes $unit] end] * 1e-9}]
         set load [expr {[lindex [omniarc::axes::unit_loads $axes $unit] end] * 1e-12}]
@@ -385,18 +375,31 @@ proc omniarc::vmin::transient_deck {name cell corner axes windows} {
         lappend blocks [omniarc::deck::first_window [grown $windows $name $key [expr {10.0 * $slew / 0.6}]]]
         lappend blocks [omniarc::deck::unit_block $unit $key $corner $slew $load $band $tries]
     }
+    lappend blocks {*}[omniarc::deck::drift_blocks $cell $corner $axes]
     return [omniarc::deck::deck [omniarc::deck::cell_circuit transient $name $cell $corner $axes] $blocks]
 }
 
+# Axes of the transients: those of the slew factor, with every enable axis
+# cut to its first slew.
+proc omniarc::vmin::transient_axes {kinds k rated name cell} {
+    set axes [dict create]
+    foreach pin [dict get $cell info outputs] {
+        set output_axes [omniarc::axes::output_axes $kinds $k $rated $name $pin]
+        dict set output_axes enable_slews [lrange [dict get $output_axes enable_slews] 0 0]
+        dict set axes $pin $output_axes
+    }
+    return $axes
+}
+
 # Each confirmation vector at the largest slew and load must settle within
-# the band. Returns the failures and the windows for the next supply.
+# the band, and every three-state output must hold its rail for one and a
+# half ramps of the first enable slew. Returns the failures, by cell, and the
+# windows for the next supply.
 proc omniarc::vmin::transients {corner prepared kinds rated k windows run_root cache workers} {
     set jobs {}
     set axes_of [dict create]
     dict for {name cell} $prepared {
-        foreach pin [dict get $cell info outputs] {
-            dict set axes_of $name $pin [omniarc::axes::output_axes $kinds $k $rated $name $pin]
-        }
+        dict set axes_of $name [transient_axes $kinds $k $rated $name $cell]
         lappend jobs [omniarc::build::job $name/transient [file join $run_root $name transient] \
             [transient_deck $name $cell $corner [dict get $axes_of $name] $windows] \
             [dict get $cell netlist] [dict get $corner name]]
@@ -409,7 +412,7 @@ proc omniarc::vmin::transients {corner prepared kinds rated k windows run_root c
     dict for {name cell} $prepared {
         set id $name/transient
         set points [omniarc::build::session_points [dict get $results $id] $id]
-        foreach unit [data_units $cell] {
+        foreach unit [omniarc::deck::units $cell] {
             if {[catch {omniarc::confirm::unit $points $unit $corner} window]} {
                 limit_check $window
                 lappend failures "$name [dict get $unit key]: $window"
@@ -417,6 +420,11 @@ proc omniarc::vmin::transients {corner prepared kinds rated k windows run_root c
             }
             dict set next $name [dict get $unit key] $window
         }
+    }
+    lassign [omniarc::confirm::enable_ranges $prepared $corner $axes_of $results transient] \
+        - range_failures
+    foreach failure $range_failures {
+        lappend failures [omniarc::confirm::failure_text $failure]
     }
     return [dict create failures $failures windows $next]
 }
@@ -436,7 +444,7 @@ proc omniarc::vmin::try_supply {setup millivolts temp windows} {
     dict with setup {}
     set corner [supply_corner $millivolts $temp]
     set name   [dict get $corner name]
-    set run_root [file join $build_dir runs vmin $name]
+    set run_root [file join $build_dir runs {*}$runs $name]
     set prepared [omniarc::build::prepare_cells $corner $cells $build_dir]
     set result [dict create millivolts $millivolts corner $name]
 
@@ -477,7 +485,14 @@ proc omniarc::vmin::setup {cells build_dir workers} {
     set build_dir [file normalize $build_dir]
     set reference_path [omniarc::factor::reference_library $build_dir]
     set typical [omniarc::corner::kit_file typical]
-    return [dict create cells $cells build_dir $build_dir workers $workers \
+
+    # A search of a list other than the configured one keeps its run folders
+    # apart, because its levels sessions share their names with the list's.
+    set runs vmin
+    if {$cells ne [omniarc::axes::config_cells]} {
+        set runs [list vmin_cells [join $cells +]]
+    }
+    return [dict create cells $cells build_dir $build_dir workers $workers runs $runs \
         cache     [file join $build_dir cache] \
         kinds     [omniarc::axes::studied [file join $omniarc::top_dir config axes.tcl] \
                        [omniarc::axes::config_cells]] \
@@ -507,7 +522,8 @@ proc omniarc::vmin::search {temp try} {
         set result [{*}$try $millivolts $temp $windows]
         lappend tried $result
         if {![dict get $result pass]} {
-            set fail $millivolts
+            set fail   $millivolts
+            set reason [dict get $result reason]
             break
         }
         set pass    $millivolts
@@ -539,10 +555,12 @@ proc omniarc::vmin::search {temp try} {
             set pass    $middle
             set windows [dict get $result windows]
         } else {
-            set fail $middle
+            set fail   $middle
+            set reason [dict get $result reason]
         }
     }
-    return [dict create temp $temp bottom $pass first_fail $fail tried $tried bisections $count]
+    return [dict create temp $temp bottom $pass first_fail $fail reason $reason tried $tried \
+                bisections $count]
 }
 
 # ------------------------------------------------------------------------------
@@ -605,23 +623,25 @@ proc omniarc::vmin::sweep {temp supplies setup} {
 # config/grid.tcl
 # ------------------------------------------------------------------------------
 
-proc omniarc::vmin::config_text {searches factors reference command digest} {
+# SEARCHES are the searches of the configured list, one a temperature, and
+# CELL_SEARCHES those of each cell alone, by cell and temperature.
+proc omniarc::vmin::config_text {searches cell_searches factors reference command digest} {
     variable temperatures
     variable cool
     variable cool_from
-    set bottom [tcl::mathfunc::max {*}[lmap search $searches {dict get $search bottom}]]
     set lines {
         "# ------------------------------------------------------------------------------"
         "# grid.tcl  Supply grid, lowest supplies and slew factors"
         "# ------------------------------------------------------------------------------"
         ""
         "# Generated by `omniarc-scan vmin` from ngspice runs; do not edit. Supplies"
-        "# are in mV. Each factor is the slowest transition at the first slew and"
-        "# largest load over the cells below, against the same figure of"
-        "# tt_1p20V_25C, and 1 where it is not slower. Its rows give the corner,"
-        "# the factor, the factor of the supply above, by which the first slew was"
-        "# scaled, and the slowest transition in ns with its cell, pin, related"
-        "# pin, timing type and edge."
+        "# are in mV. The grid of each temperature ends at the lowest supply of the"
+        "# cells below, searched together, and limits gives the failure just under"
+        "# it. Each factor is the slowest transition at the first slew and largest"
+        "# load over the cells, against the same figure of tt_1p20V_25C, and 1"
+        "# where it is not slower. Its rows give the corner, the factor, the factor"
+        "# of the supply above, by which the first slew was scaled, and the slowest"
+        "# transition in ns with its cell, pin, related pin, timing type and edge."
     }
     lappend lines "# Command: $command" ""
     lappend lines "set digest $digest" ""
@@ -633,8 +653,25 @@ proc omniarc::vmin::config_text {searches factors reference command digest} {
     foreach search $searches {
         lappend lines [format "    %-4s %4d" [dict get $search temp] [dict get $search bottom]]
     }
-    lappend lines "}"
-    lappend lines "set bottom $bottom" ""
+    lappend lines "}" ""
+    lappend lines "# failure under the lowest supply of each temperature"
+    lappend lines "set limits {"
+    foreach search $searches {
+        lappend lines [format "    %-4s %4d {%s}" [dict get $search temp] [dict get $search first_fail] \
+                           [string map {\{ ( \} )} [dict get $search reason]]]
+    }
+    lappend lines "}" ""
+    set temps [lmap search $searches {dict get $search temp}]
+    lappend lines "# lowest supply of each cell searched alone, at [join $temps {, }] C"
+    lappend lines "set cell_bottoms {"
+    dict for {cell by_temp} $cell_searches {
+        set row [format "    %-16s" $cell]
+        foreach temp $temps {
+            append row [format " %4d" [dict get $by_temp $temp bottom]]
+        }
+        lappend lines $row
+    }
+    lappend lines "}" ""
     lappend lines "set cells {[join [dict get $reference cells]]}" ""
     lappend lines "# reference figure at tt_1p20V_25C"
     lappend lines "set reference {[FactorFields [dict get $reference slowest]]}" ""
@@ -665,13 +702,14 @@ proc omniarc::vmin::read_config {path} {
     }
     if {[catch {apply {{path} {
         source $path
-        list $digest $temperatures $cool $cool_from $bottoms $bottom $cells $reference $factors
+        list $digest $temperatures $cool $cool_from $bottoms $limits $cell_bottoms $cells \
+             $reference $factors
     }} $path} loaded]} {
         error "OMNIARC-1311 $path: $loaded"
     }
-    lassign $loaded digest temperatures cool cool_from bottoms bottom cells reference factors
+    lassign $loaded digest temperatures cool cool_from bottoms limits cell_bottoms cells reference factors
     set grid [dict create digest $digest temperatures $temperatures cool $cool cool_from $cool_from \
-                  bottoms $bottoms bottom $bottom cells $cells factors [dict create]]
+                  bottoms $bottoms cells $cells factors [dict create]]
     set fields {figure cell pin related_pin timing_type edge}
     if {[llength $reference] != [llength $fields]} {
         error "OMNIARC-1311 $path: garbled reference '$reference'"
@@ -689,13 +727,53 @@ proc omniarc::vmin::read_config {path} {
         dict set grid factors $name [dict create k [expr {double($k)}] above [expr {double($above)}] \
                                          slowest $slowest]
     }
-    if {[catch {dict size $bottoms} count] || $count != [llength $temperatures]
-            || [lsearch -not -regexp [dict values $bottoms] {^[0-9]+$}] >= 0
-            || ![regexp {^[0-9]+$} $bottom] || $bottom != [tcl::mathfunc::max {*}[dict values $bottoms]]} {
+
+    # bottoms and limits of every temperature of the grid
+    set temps [lsort -integer [concat $temperatures $cool]]
+    if {[catch {dict size $bottoms} count] || $count != [llength $temps]
+            || [lsort -integer [dict keys $bottoms]] ne $temps
+            || [lsearch -not -regexp [dict values $bottoms] {^[1-9][0-9]*0$}] >= 0} {
         error "OMNIARC-1311 $path: garbled bottoms"
     }
-    foreach temp [concat $temperatures $cool] {
-        foreach millivolts [grid_supplies $bottom $temp] {
+    if {[llength $limits] % 3 != 0} {
+        error "OMNIARC-1311 $path: limits are not rows of temperature, supply and failure"
+    }
+    set failures [dict create]
+    foreach {temp millivolts reason} $limits {
+        if {![dict exists $bottoms $temp] || ![regexp {^[0-9]+$} $millivolts]
+                || $millivolts >= [dict get $bottoms $temp] || [string trim $reason] eq ""} {
+            error "OMNIARC-1311 $path: garbled limit at '$temp'"
+        }
+        dict set failures $temp [dict create millivolts $millivolts reason $reason]
+    }
+    if {[lsort -integer [dict keys $failures]] ne $temps} {
+        error "OMNIARC-1311 $path: garbled limits"
+    }
+    dict set grid limits $failures
+
+    # each cell's lowest supplies, in the order of the temperatures
+    if {[llength $cell_bottoms] % ([llength $temps] + 1) != 0} {
+        error "OMNIARC-1311 $path: cell_bottoms are not rows of a cell and [llength $temps] supplies"
+    }
+    set by_cell [dict create]
+    for {set i 0} {$i < [llength $cell_bottoms]} {incr i [expr {[llength $temps] + 1}]} {
+        set cell [lindex $cell_bottoms $i]
+        set row  [lrange $cell_bottoms [expr {$i + 1}] [expr {$i + [llength $temps]}]]
+        if {$cell ni $cells || [dict exists $by_cell $cell]
+                || [lsearch -not -regexp $row {^[1-9][0-9]*0$}] >= 0} {
+            error "OMNIARC-1311 $path: garbled lowest supplies of '$cell'"
+        }
+        foreach temp $temps millivolts $row {
+            dict set by_cell $cell $temp $millivolts
+        }
+    }
+    if {[lsort [dict keys $by_cell]] ne [lsort $cells]} {
+        error "OMNIARC-1311 $path: cell_bottoms do not hold every cell of the list"
+    }
+    dict set grid cell_bottoms $by_cell
+
+    foreach temp $temps {
+        foreach millivolts [grid_supplies [dict get $bottoms $temp] $temp] {
             set name [omniarc::corner::name tt [expr {$millivolts / 1000.0}] $temp]
             if {![dict exists $grid factors $name]} {
                 error "OMNIARC-1312 $path: grid corner $name has no slew factor"
@@ -758,4 +836,57 @@ proc omniarc::vmin::grid_toml_text {grid locked cells command {left_out {}}} {
     }
     lappend lines "\]"
     return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------------------
+# Lowest supplies in reports/grid.md
+# ------------------------------------------------------------------------------
+
+namespace eval omniarc::vmin {
+    variable section_begin "<!-- Lowest supplies: generated by omniarc-scan vmin from config/grid.tcl; do not edit. -->"
+    variable section_end   "<!-- End of the lowest supplies. -->"
+}
+
+proc omniarc::vmin::bottoms_lines {grid} {
+    variable section_begin
+    variable section_end
+    set temps [lsort -integer [dict keys [dict get $grid bottoms]]]
+    set lines [list $section_begin "## 6 Lowest supply of each cell" "" \
+        "The following table gives the lowest supply in mV at which each cell works with\
+         every arc that confirmation checks, searched alone with its own levels and slew\
+         factor, and in its last row that of the configured list searched together, at\
+         which the grid of each temperature ends. config/grid.tcl records these figures\
+         with the command that measured them, and this section is generated from it by\
+         `omniarc-scan vmin`." ""]
+    lappend lines "| cell | [join [lmap temp $temps {string cat "$temp C"}] { | }] |"
+    lappend lines "|---[string repeat {|---:} [llength $temps]]|"
+    dict for {cell by_temp} [dict get $grid cell_bottoms] {
+        lappend lines "| $cell | [join [lmap temp $temps {dict get $by_temp $temp}] { | }] |"
+    }
+    lappend lines "| the list | [join [lmap temp $temps {dict get $grid bottoms $temp}] { | }] |"
+    lappend lines "" "The search of the list failed just under its lowest supply as follows, which\
+        names the cell and arc that end the grid of each temperature." ""
+    foreach temp $temps {
+        set limit [dict get $grid limits $temp]
+        lappend lines "- $temp C, [dict get $limit millivolts] mV: [dict get $limit reason]"
+    }
+    lappend lines $section_end
+    return $lines
+}
+
+# The section replaces its earlier text in TEXT, or ends it.
+proc omniarc::vmin::with_section {text lines} {
+    variable section_begin
+    variable section_end
+    set first [string first $section_begin $text]
+    set last  [string first $section_end $text]
+    if {($first < 0) != ($last < 0) || $last < $first} {
+        error "OMNIARC-1317 the lowest supplies of reports/grid.md lack a marker"
+    }
+    set section [join $lines \n]
+    if {$first < 0} {
+        return "[string trimright $text \n]\n\n$section\n"
+    }
+    set tail [string range $text [expr {$last + [string length $section_end]}] end]
+    return "[string range $text 0 [expr {$first - 1}]]$section$tail"
 }
