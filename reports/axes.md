@@ -2,12 +2,12 @@
 
 ## 1 Run
 
-This report and config/axes.tcl are written by `omniarc-scan axes --corners tt_1p20V_25C,tt_1p50V_25C --build /work/main/build -j 7` at commit cb62b0c. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_1p20V_25C and tt_1p50V_25C, in ngspice sessions that took 3166 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
+This report and config/axes.tcl are written by `omniarc-scan axes --corners tt_1p20V_25C,tt_1p50V_25C --build /work/main/build -j 5` at commit a78af7d with uncommitted changes. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_1p20V_25C and tt_1p50V_25C, in ngspice sessions that took 6774 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
 
 | corner | slew factor | sessions (s) | dropped vectors |
 |---|---|---|---|
-| tt_1p20V_25C | 1 | 0 | 0 |
-| tt_1p50V_25C | 1 | 3166 | 0 |
+| tt_1p20V_25C | 1 | 3389 | 0 |
+| tt_1p50V_25C | 1 | 3385 | 0 |
 
 ## 2 Method
 
@@ -114,7 +114,7 @@ The following table gives the worst ratio of each timing group at each studied c
 | tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational when A0&!A1 | 0.228 | cell_rise at slew 0.9519 ns, load fraction 0.003333 |
 | tt_1p20V_25C | combinational | sg13g2_mux2_1 S->X combinational | 0.241 | cell_rise at slew 0.9519 ns, load fraction 0.05933 |
 | tt_1p20V_25C | combinational | sg13g2_ebufn_2 A->Z combinational | 0.464 | cell_fall at slew 0.0186 ns, load fraction 0.54 |
-| tt_1p20V_25C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 0.316 | cell_fall at slew 1.107 ns, load fraction 0.003333 |
+| tt_1p20V_25C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 0.530 | cell_fall at slew 0.4073 ns, load fraction 0.003333 |
 | tt_1p20V_25C | enable | sg13g2_ebufn_2 TE_B->Z three_state_enable | 0.550 | cell_rise at slew 2.507 ns, load fraction 0.015 |
 | tt_1p50V_25C | combinational | sg13g2_a21oi_1 A1->Y combinational | 0.416 | cell_fall at slew 0.9519 ns, load fraction 0.288 |
 | tt_1p50V_25C | combinational | sg13g2_a21oi_1 A2->Y combinational | 0.375 | cell_fall at slew 0.9519 ns, load fraction 0.104 |
@@ -145,7 +145,7 @@ The following table gives the worst ratio of each timing group at each studied c
 | tt_1p50V_25C | combinational | sg13g2_mux2_1 S->X combinational when A0&!A1 | 0.209 | cell_rise at slew 0.9519 ns, load fraction 0.003333 |
 | tt_1p50V_25C | combinational | sg13g2_mux2_1 S->X combinational | 0.241 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
 | tt_1p50V_25C | combinational | sg13g2_ebufn_2 A->Z combinational | 0.280 | cell_fall at slew 0.9519 ns, load fraction 0.03133 |
-| tt_1p50V_25C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 0.251 | cell_fall at slew 0.7964 ns, load fraction 0.003333 |
+| tt_1p50V_25C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 0.281 | cell_fall at slew 0.4851 ns, load fraction 0.003333 |
 | tt_1p50V_25C | enable | sg13g2_ebufn_2 TE_B->Z three_state_enable | 0.793 | cell_rise at slew 2.507 ns, load fraction 0.05233 |
 
 ## 7 Dropped vectors
