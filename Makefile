@@ -4,12 +4,12 @@
 
 # JOBS is the number of ngspice sessions side by side; left empty, the
 # tool runs one a core. tt_1p20V_25C comes first, because the lowest-supply
-# search measures its slew factors against that library. tt_0p22V_m40C is
+# search measures its slew factors against that library. tt_0p26V_m40C is
 # the grid's bottom at -40 C, as config/grid.tcl records it.
 TCLSH   ?= tclsh
 JOBS    ?=
 CORNERS := tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C \
-           tt_0p22V_m40C
+           tt_0p26V_m40C
 
 .PHONY: libs grid release axes vmin dropped mapping chain histograms test unit signoff pending clean
 

@@ -21,23 +21,8 @@ set corners {
     {tt_0p50V_m40C {2 of 305 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 slew/TE_B-Z~neg/rise at -5.8 %}}
     {tt_0p45V_m40C {1 of 305 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_buf_8 slew/A-X/rise/between at +5.8 %}}
     {tt_0p30V_m40C {2 of 306 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 slew/TE_B-Z~neg/rise/between at -7.0 %}}
-    {tt_0p25V_m40C {10 of 318 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z~neg/rise/bend3 at -269.3 %}}
-    {tt_0p22V_m40C {14 of 321 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z~neg/rise/bend2 at -139.0 %}}
     {tt_0p45V_25C {1 of 304 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_mux2_1 slew/A0-X@!A1&!S/rise/between at +5.0 %}}
     {tt_0p40V_25C {1 of 311 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_buf_8 slew/A-X/rise/between at +5.6 %}}
     {tt_0p35V_25C {5 of 305 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 slew/TE_B-Z~neg/rise at -7.1 %}}
-    {tt_0p30V_25C {13 of 316 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z~neg/rise/bend3 at -191.2 %}}
-    {tt_0p25V_25C {8 of 323 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z/rise/bend2 at -114.1 %}}
-    {tt_0p22V_25C {9 of 317 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z/rise/bend2 at -125.0 %}}
-    {tt_0p35V_75C {9 of 309 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z~neg/rise/bend3 at +1437.8 %}}
-    {tt_0p30V_75C {9 of 322 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_a21oi_1 delay/A1-Y/rise/between at -254.9 %}}
-    {tt_0p25V_75C {14 of 321 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z/rise/bend2 at -117.9 %}}
-    {tt_0p22V_75C {14 of 316 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z/rise at -127.5 %}}
     {tt_0p50V_125C {1 of 310 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 slew/TE_B-Z~neg/rise at -7.1 %}}
-    {tt_0p45V_125C {4 of 304 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z~neg/rise/between at +9.9 %}}
-    {tt_0p40V_125C {10 of 310 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z~neg/rise/bend3 at -136.8 %}}
-    {tt_0p35V_125C {10 of 322 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z/rise/bend2 at +1068.9 %}}
-    {tt_0p30V_125C {10 of 317 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z/rise/bend2 at -125.1 %}}
-    {tt_0p25V_125C {10 of 317 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_ebufn_2 delay/TE_B-Z/rise/bend2 at -120.2 %}}
-    {tt_0p22V_125C {16 of 323 arcs items fail in the signoff run of signoff/omniarc-grid.toml on the libraries of commit cb62b0c; the worst is sg13g2_mux2_1 delay/A0-X@A1&!S/fall/between at -566.8 %}}
 }

@@ -165,3 +165,33 @@ The second round of the design review, after the first release, gave six finding
      - The project's own probes compared tables with direct runs between grid points, which `signoff` arcs judges.
      - The probes and `omniarc-scan between` are gone, and the axis study places the points.
      - reports/axes.md, `signoff` arcs in signoff/omniarc.toml
+
+5 Findings of the third round
+-----------------------------
+
+The third round of the design review, after the whole grid was built and judged at commit cb62b0c, gave five findings, R21 to R25. The table gives the three that the three-state repair answers, R21, R22 and R25, each with what was built and the test, run or pending key that covers it. R23 and R24 belong to the ranges and jointly studied points of the corners below 0.60 V, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test, run or pending key
+   * - R21
+     - high
+     - 151 of the 179 failed grid items are enable items of sg13g2_ebufn_2, where a floating Z leaves its rail by leakage before the enable's 50 % point, so both benches time leakage at long slews.
+     - An enable entry is defined only where the floating output stays within 1 % of its rail for one and a half ramps of its slew, for both data values. The enable axis of each corner ends at the last such slew, which the library writes as max_transition on the enable pin, and a cell whose first slew fails is dropped at that corner and listed with its drift (the omniarc-scan method, section 9).
+     - tests/three_state_range.test (the limit just within and past 1 %, the smaller range of two data values in both orders, garbled drifts), tests/drift.test (the drift against a separate deck), `signoff` arcs at the corners of signoff/omniarc.toml
+   * - R22
+     - high
+     - The disable pull of 100 times the supply over the short-circuit current needs an on-to-off current ratio of about a thousand, and the lowest-supply search left the three-state arcs out.
+     - The pull is sized from the driver's on current 0.8 % of the swing from its rail, and the arc switches only where the off current at the far threshold is at most a twentieth of the pull's current there. The lowest-supply search confirms every arc with these rules, gives the lowest supply of each cell alone, and ends the grid of each temperature at that of the configured list (the omniarc-scan method, sections 9 and 16).
+     - tests/three_state_range.test (the currents just inside and past the limit, both data values in both orders), tests/disable_bottom.test (a disable entry at the grid's bottom at -40 C against the pull and the load by hand), tests/vmin.test (the list without sg13g2_ebufn_2 reaches lower), reports/grid.md section 6
+   * - R25
+     - medium
+     - The energy of sg13g2_ebufn_2 A missed `signoff`'s factor of 1.35 at tt_0p50V_m40C and tt_0p35V_125C, and the only own energy check was one point of sg13g2_inv_1.
+     - The failing item is the passive energy of A with Z floating. Its step was a twentieth of a window of a thousand ramps or more, and it is now a two-hundredth (the omniarc-scan method, section 10).
+     - tests/energy_three_state.test (both corners against a deck that takes each state's static current from its own operating point); the miss of 2.5 % at tt_0p50V_m40C stands as test:energy_three_state-2.3

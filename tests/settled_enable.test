@@ -54,6 +54,32 @@ proc enable_table {corner_name kind} {
     error "$path: no three_state_enable group of $::cell_name"
 }
 
+# max_transition of TE_B, where the enable range of the corner ends.
+proc enable_range {corner_name} {
+    set path [file join $::top_dir build lib $corner_name omniarc_sg13g2_$corner_name.lib]
+    if {![file isfile $path]} {
+        error "library missing: $path; run make libs first"
+    }
+    set library [omniarc::liberty_read::library $path max_transition]
+    foreach cell [omniarc::liberty_read::groups $library cell] {
+        if {[lindex $cell 2 0] ne $::cell_name} {
+            continue
+        }
+        foreach pin [omniarc::liberty_read::groups $cell pin] {
+            if {[lindex $pin 2 0] ne "TE_B"} {
+                continue
+            }
+            set attributes [omniarc::liberty_read::attributes $pin]
+            if {![dict exists $attributes max_transition]
+                    || ![regexp $omniarc::decimal_re [dict get $attributes max_transition]]} {
+                error "$path: no max_transition of TE_B"
+            }
+            return [dict get $attributes max_transition]
+        }
+    }
+    error "$path: no pin TE_B of $::cell_name"
+}
+
 # Both enable edges from .ic at the settled operating point, in ns.
 proc settled {corner_name slew load} {
     global results scratch cell_name
@@ -131,6 +157,12 @@ test settled_enable-1.2 {tt_1p50V_25C: cell_rise between points at slew 0.7575 n
     set table [omniarc::axes::bilinear $index_1 $index_2 $values 0.7575 0.0027]
     within_bound $table [dict get [settled tt_1p50V_25C 0.7575 0.0027] rise]
 } -result ok
+
+# An enable entry is defined only up to the slew at which the floating Z
+# still holds its rail, which the library writes on TE_B.
+test settled_enable-1.2a {both points lie within the enable range that TE_B's max_transition gives} -body {
+    list [expr {1.5741 <= [enable_range ff_1p32V_m40C]}] [expr {0.7575 <= [enable_range tt_1p50V_25C]}]
+} -result {1 1}
 
 test settled_enable-1.3 {a library without the enable group fails} -body {
     set cell_name sg13g2_inv_1

@@ -724,5 +724,47 @@ test vmin-8.3 {the separate deck puts Y within 10 % of 0 V at 0.22 V and outside
     }
 } -result {1 0}
 
+# ------------------------------------------------------------------------------
+# A list without the three-state cell
+# ------------------------------------------------------------------------------
+
+# The grid of a temperature ends where every cell of the list works. At
+# -40 C sg13g2_ebufn_2 fails first, so the list without it reaches lower:
+# its cells searched alone all lie below the list's bottom, and a try of the
+# list without it passes 10 mV under that bottom, where the recorded search
+# of the whole list failed on sg13g2_ebufn_2.
+set recorded [omniarc::vmin::read_config [file join $top_dir config grid.tcl]]
+
+test vmin-9.1 {the list's bottom at each temperature is at least that of each cell searched alone} -body {
+    set below {}
+    dict for {temp bottom} [dict get $recorded bottoms] {
+        dict for {cell by_temp} [dict get $recorded cell_bottoms] {
+            if {[dict get $by_temp $temp] > $bottom} {
+                lappend below "$cell at $temp C"
+            }
+        }
+    }
+    set below
+} -result {}
+
+test vmin-9.2 {at -40 C sg13g2_ebufn_2 ends the grid, and every other cell alone reaches lower} -body {
+    set bottom [dict get $recorded bottoms -40]
+    set others [lmap {cell by_temp} [dict get $recorded cell_bottoms] {
+        expr {$cell eq "sg13g2_ebufn_2" ? [continue] : [dict get $by_temp -40]}
+    }]
+    list [string match "*sg13g2_ebufn_2*" [dict get $recorded limits -40 reason]] \
+         [expr {[tcl::mathfunc::max {*}$others] < $bottom}]
+} -result {1 1}
+
+test vmin-9.3 {the list without sg13g2_ebufn_2 passes 10 mV under the list's bottom at -40 C} -body {
+    set cells [lsearch -all -inline -not -exact [omniarc::axes::config_cells] sg13g2_ebufn_2]
+    set setup [omniarc::vmin::setup $cells [file join $top_dir build] $workers]
+    set millivolts [expr {[dict get $recorded bottoms -40] - 10}]
+    set result [omniarc::vmin::try_supply $setup $millivolts -40 {}]
+    puts "    [llength $cells] cells at $millivolts mV and -40 C:\
+          [expr {[dict get $result pass] ? "pass" : "fail, [dict get $result reason]"}]"
+    list [dict get $recorded limits -40 millivolts] [dict get $result pass]
+} -result [list [expr {[dict get $recorded bottoms -40] - 10}] 1]
+
 file delete -force $scratch
 cleanupTests

@@ -41,7 +41,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `compare --report FILE` | compares the discovered functions and arcs with the shipped typical library |
 | `dropped --corner CORNER` | fails when the corner's dropped arcs differ from signoff/pending |
 | `axes [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C, tt_0p40V_m40C and the grid's bottom at each temperature, and writes config/axes.tcl and reports/axes.md |
-| `vmin [--temp T [--check]] [--build DIR] [-j N]` | searches the lowest supply at -40, 25 and 125 C, measures the slew factor of every grid corner and writes config/grid.tcl; with `--temp` it searches one temperature, and with `--check` it fails when the bottom differs from config/grid.tcl |
+| `vmin [--temp T [--check \| --cells CELL,...]] [--build DIR] [-j N]` | searches the lowest supply of the default cells together and of each cell alone at -40, 25, 75 and 125 C, measures the slew factor of every grid corner, writes config/grid.tcl and the lowest supplies of reports/grid.md; with `--temp` it searches one temperature, with `--cells` the cells listed, and with `--check` it fails when the bottom differs from config/grid.tcl |
 | `grid [--toml FILE]` | writes signoff/omniarc-grid.toml from config/grid.tcl |
 | `gridreport --run TEXT [--signoff DIR] [--build DIR] [--out FILE]` | writes reports/grid.md from the files of a `signoff` run of signoff/omniarc-grid.toml, which TEXT names, and the dropped arcs of each grid library |
 | `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC and proves it equal to the RTL |
@@ -49,11 +49,11 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `spef [--out FILE]` | writes designs/chain6.spef from the kit's LEF and the routes of config/chain.tcl |
 | `histograms --run TEXT [--signoff DIR] [--out FILE]` | writes reports/kit-histograms.md from the files of a `signoff` run, which TEXT names |
 
-`read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. The header comment of a written library records the command line, the cells, the slew factor and the disable pulls. One build at a time holds a build folder, by the file lock in it that names its process.
+`read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. The header comment of a written library records the command line, the cells, the slew factor, the range of each enable arc and the disable pulls. One build at a time holds a build folder, by the file lock in it that names its process.
 
 `lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 20 core-minutes, as reports/axes.md gives for the run that made the committed axes. It is not part of `make test`.
 
-The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C, and the 51 grid corners of config/grid.tcl. `make libs` builds the six and the grid's bottom at -40 C, tt_0p22V_m40C, tt_1p20V_25C first. `lib` refuses any other corner before it writes anything. The slew axis of every corner off the kit is scaled by the slew factor that config/grid.tcl records, and `lib` refuses a corner without one, or a config/grid.tcl measured on other axes or decks, before it writes anything. `omniarc-scan vmin` measures the factors against the library of tt_1p20V_25C in the same build folder, so that library must be built first.
+The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C, and the 40 grid corners of config/grid.tcl. `make libs` builds the six and the grid's bottom at -40 C, tt_0p26V_m40C, tt_1p20V_25C first. `lib` refuses any other corner before it writes anything. The slew axis of every corner off the kit is scaled by the slew factor that config/grid.tcl records, and `lib` refuses a corner without one, or a config/grid.tcl measured on other axes or decks, before it writes anything. `omniarc-scan vmin` measures the factors against the library of tt_1p20V_25C in the same build folder, so that library must be built first.
 
 build/cache keeps the printed lines of each ngspice session whose every point parsed, beside the SHA-256 digest of the entry. An entry that does not match its digest is named on stderr and simulated again.
 

@@ -12,7 +12,7 @@ omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from th
 | ff_1p32V_m40C | ff | 1.32 V | -40 C | fast |
 | tt_1p20V_m40C | tt | 1.20 V | -40 C | none shipped |
 | tt_1p20V_125C | tt | 1.20 V | 125 C | none shipped |
-| tt_0p22V_m40C | tt | 0.22 V | -40 C | none shipped |
+| tt_0p26V_m40C | tt | 0.26 V | -40 C | none shipped |
 
 ## 2 Netlist reader
 
@@ -89,7 +89,9 @@ The charge of every sample of an input pin, data or enable, is taken less the DC
 
 A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. At tt_0p22V_m40C, `signoff` lets Z float under a pull of some tens of pS before the edge, so Z starts 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gives 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. tests/settled_enable_bottom.test holds those entries and cell_fall at slew 346.4 us and load 600 fF within 1 % of runs from `.ic` at the settled state, which read 26.932 us, 23.823 us and 691.46 us, and the TE_B fall capacitance within 2 % of the settled charge.
 
-The disable point starts with the output driven and a pull to the opposite rail. The pull is sized at each corner and data value as 100 times the supply over the driver's current into a short at that rail, found by an operating point in the same deck. The driven output must lie within 1 % of its rail before the edge, or the point fails. A second operating point with the driver off gives the released level, where the pull meets the leakage of the off driver, and the window doubles until the output lies within the tables' band of that level. At tt_0p22V_m40C the released output of sg13g2_ebufn_2 settles 12 mV short of the 0.22 V rail, and at the bottom at 125 C the off driver leaks almost half the on current. Where the released level lies short of the transition's far threshold, the slew measure fails, and at a corner off the kit the arc is dropped and listed. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant.
+An enable entry is defined only where the floating output holds its rail. The confirmation session of a three-state cell also floats each such output from its rail with the driver off, once with the data that drives 1 from 0 V and once with the data that drives 0 from the supply, at the first load of the enable axes. The operating point holds the output through the precharge switch, which opens a thousandth of the first ramp after the start, and the session reads the highest and the lowest level of the output within one and a half ramps of every slew of the enable axis. One and a half ramps is the longest float of either bench ahead of the enable's 50 % point, half a ramp before the ramp starts and the ramp itself. The enable axis of the output ends at the last slew at which the drift of both data values stays within 1 % of the supply, and the library writes that slew as max_transition on the enable pin, which STA checks. Where even the first slew fails, the cell has no usable high-impedance state at the corner, and the whole cell is dropped and listed with its measured drift. The time step of the drift point is bounded at a hundredth of one and a half first ramps, because a twentieth read the drift of sg13g2_ebufn_2 at tt_0p30V_m40C 3 % low at a slew of 2 us. tests/drift.test holds the drift of Z with A=1 at tt_0p30V_m40C and 2 fF to a separate deck, which holds Z by a conductance that vanishes at the release, within 3 % at slews of 2 us and 8 us, where the two read 0.846 mV against 0.848 mV and 3.333 mV against 3.333 mV. tests/three_state_range.test holds the rule of the range. The library's header comment gives the range of each enable arc.
+
+The disable point starts with the output driven and a pull to the opposite rail, sized at each corner and data value from two operating points in the same deck. With the driver on and the output held by the pull's source 0.8 % of the swing from its rail, the source's current is the driver's on current, and the pull is the other 99.2 % of the supply over that current, so that the driven output rests 0.8 % from its rail, inside the 1 % that the point demands before the edge. With the driver off and the output held at the transition's far threshold, 80 % of the swing towards the pull's rail, the source's current is the driver's off current. The arc switches only where the off current is at most a twentieth of the pull's current at the far threshold, which is 20 % of the supply over the pull. Otherwise the point is not timed, and the arc fails confirmation with both currents and is dropped and listed. The released output then settles beyond the far threshold with room, where the pull meets the leakage of the off driver, and the window doubles until the output lies within the tables' band of that level. The rule needs an on current near the rail about a hundred times the off current. The pull of 100 times the supply over the driver's current into a short, used before, needed a ratio of about a thousand, and it dropped the arc at ten corner and data pairs at 0.35 V and below at 75 and 125 C in the grid run at commit cb62b0c. At tt_1p20V_25C the pull is 120.8 kOhm for the rise (0 to Z) and 213.7 kOhm for the fall (1 to Z), against 390.7 kOhm and 545.2 kOhm under the earlier rule. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail, and the transition is the output's 20 % to 80 % time under the pull and the load. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant, and tests/three_state_range.test holds the rule of the currents.
 
 The capacitance of a three-state output is taken with the output driven straight from a ramp source at the first slew and the enable holding the driver off, in every data state, as charge over swing. Each edge has its own transient from the operating point at its starting rail, and the charge is taken from the start of the ramp to 20 ramps after its end. It is written on the output pin. tests/three_state.test compares each data state and edge with a constant-current charge that starts from `.ic` at the same settled state, at 2 %. Two of the four cases miss and stand in signoff/pending as listed test misses. In each, an inner node of the off driver is joined to the output through a device that is on, and it keeps drawing charge after the output has reached its rail. The window of 20 ramps counts that charge, and the constant-current run, which stops at the rail, does not.
 
@@ -107,7 +109,7 @@ The load's charge is integrated from the load capacitor's current on the same ti
 
 The energies are written as rise_power and fall_power of an internal_power group on the output, one group for each related pin, on the timing axes of that pin's groups. rise_power is the energy of a rising output. A related pin with several vectors gets their mean, entry by entry. Each distinct pair of axes gets a power_lut_template named from the shipped POWER_7x7ds1.
 
-The energy of an input edge that moves no output is written on the input pin, in an internal_power group without related pin, under a template of one variable named from the shipped passive_POWER_7x1ds1. For a data input it is measured in the power session, at every slew of the combinational axis and the first load, in every side state in which the input moves no output, and the states are averaged. The window after each edge is the largest confirmation window of the cell. The split point is the input's own 50 % point, and an output that holds a level must stay within the 2 % band of its rail or the point fails. For the enable pin of sg13g2_ebufn_2 it is the disabling edge that ends each enable transient, with the output left on its load alone, averaged over the two transients at the first load, so TE_B has a rise_power and no fall_power. The disable points, whose pull on its own source keeps moving the output, give no energy, so no pull energy is charged to TE_B (design review R18).
+The energy of an input edge that moves no output is written on the input pin, in an internal_power group without related pin, under a template of one variable named from the shipped passive_POWER_7x1ds1. For a data input it is measured in the power session, at every slew of the combinational axis and the first load, in every side state in which the input moves no output, and the states are averaged. The window after each edge is the largest confirmation window of the cell, and the time step is bounded at a two-hundredth of the ramp and the window. At a low supply the window is a thousand ramps or more, and a twentieth of it left the energy of sg13g2_ebufn_2 A with Z floating 12 % low at tt_0p35V_125C, where the static current over the window carries 25 times the charge of the edge. tests/energy_three_state.test holds the rise plus fall energy of that pin at tt_0p50V_m40C and tt_0p35V_125C, at the first slew and 2 fF, to a deck that takes each state's static current from its own operating point and waits for Z to settle. At tt_0p35V_125C the two agree within 0.1 %. At tt_0p50V_m40C the project reads 1.2143 fJ against 1.1846 fJ, 2.5 % high, because Z still relaxes at the end of the cell's window of 2.83 us from the step that each edge of A couples onto it, and the case stands as a listed miss. The split point is the input's own 50 % point, and an output that holds a level must stay within the 2 % band of its rail or the point fails. For the enable pin of sg13g2_ebufn_2 it is the disabling edge that ends each enable transient, with the output left on its load alone, averaged over the two transients at the first load, so TE_B has a rise_power and no fall_power. The disable points, whose pull on its own source keeps moving the output, give no energy, so no pull energy is charged to TE_B (design review R18).
 
 Negative entries occur only on rising input edges. In the library of tt_1p20V_25C from run B of reports/performance.md, they are every passive rise_power entry of sg13g2_a21oi_1, sg13g2_nand2_1, sg13g2_nand3b_1 B and C and sg13g2_mux2_1 A0 and A1, 6 of the 9 of sg13g2_mux2_1 S, 9 of the 12 disabling entries of sg13g2_ebufn_2 TE_B, and between 12 and 73 of the 90 fall_power entries of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1, at small slews. A rising input pushes charge through the gate capacitance of the PMOS devices, whose sources sit on VDD, back into the supply, and at a small slew that charge is larger than the short-circuit charge that the edge draws. The falling edge of the same input draws that charge again. The rise and fall energies of every output arc therefore sum to at least 0.0028 pJ, and the two edges of an input that moves no output sum to almost nothing, at worst 0.000005 pJ below zero.
 
@@ -119,16 +121,17 @@ The slew axis of a corner is the studied axis times the corner's slew factor k. 
 
 k is the slowest output transition of the cells at the first slew and largest load, over every data and enable vector, against the same figure of the library of tt_1p20V_25C read from its tables, and 1 where the corner is at least as fast. It is rounded to four significant digits and printed in the library's header comment with the two transitions that set it. The search measures it in one short session of each cell, walking down each temperature's supplies, and each supply's window grows from the windows of the supply above. The first slew is scaled by the k of the supply above. An unscaled ramp of 31 ps before a window of milliseconds stopped ngspice with a timestep too small at 0.20 V and -40 C, and the transition at the largest load hardly depends on a ramp that is short against it.
 
-The slew factors of the run that wrote config/grid.tcl are given for two temperatures in the following table. config/grid.tcl holds all 51.
+The slew factors of the run that wrote config/grid.tcl are given for two temperatures in the following table, down to the bottom of each. config/grid.tcl holds all 40.
 
 | supply | k at -40 C | k at 125 C |
 |---|---|---|
-| 1.20 V | 1 | 1.112 |
-| 0.60 V | 22.43 | 8.826 |
-| 0.40 V | 2168 | 81.53 |
-| 0.22 V | 591800 | 3183 |
+| 1.20 V | 1 | 1.099 |
+| 0.60 V | 22.26 | 8.737 |
+| 0.48 V | | 27.06 |
+| 0.40 V | 2131 | |
+| 0.26 V | 160100 | |
 
-tests/factor.test holds the printed k of tt_1p20V_125C, tt_1p20V_m40C and tt_0p22V_m40C to a hand calculation from the libraries' tables within 1 % (design review R2).
+tests/factor.test holds the printed k of tt_1p20V_125C, tt_1p20V_m40C and the grid's bottom at -40 C, tt_0p26V_m40C, to a hand calculation from the libraries' tables within 1 % (design review R2).
 
 In the same run, `signoff` measured the median error of delays and transitions against the kit's tables given in the following table, against its bound of 25 % for plain netlists. The kit ships no tables at tt_1p20V_m40C and tt_1p20V_125C.
 
@@ -217,26 +220,33 @@ Each via is one resistor. Each metal run is split into two pi sections. A sectio
 
 ## 16 Lowest supply and supply grid
 
-`omniarc-scan vmin` searches the lowest working supply at -40, 25 and 125 C. A supply passes when two tests pass.
+`omniarc-scan vmin` searches the lowest working supply at -40, 25, 75 and 125 C, of the configured cells together and of each cell alone. A supply passes when three tests pass.
 
 - The DC test drives every input vector of every cell in one deck, each input tied to one of two nets, at the worst high and the worst low output level found across the cells at that supply. The first round drives the rails. Each round takes its levels from the round before, until neither level moves by more than 0.1 mV, and every driven output must lie within 10 % of the supply of its rail. A Z output floats and is not judged. Ideal levels can pass a supply at which connected cells fail (second review, case 2).
-- Every data vector is confirmed at the largest slew and the largest load, on the supply's own slew factor, and must settle within 10 % of its rail. Three-state enable and disable vectors are left out of the search, because they start or end at the Z level, which at a low supply and 125 C moves within one input ramp as the off driver leaks. The build confirms them at every corner and drops and lists those that fail.
+- Every vector that confirmation checks is replayed at the largest slew and the largest load of its axes, on the supply's own slew factor, and must settle within 10 % of its rail. That includes the enable and disable vectors of a three-state cell, because the specification asks for the supply at which every confirmed arc still switches. The enable vectors run at the first slew of the enable axis, and a disable vector must pass the rule of its pull's currents (section 9).
+- Every three-state output must hold its rail within 1 % for one and a half ramps of the first enable slew, for both data values, or the cell has no usable high-impedance state.
 
-The search steps down from 0.60 V by 50 mV to the first failing supply and then bisects on the 10 mV grid between the last pass and that failure. Each window of a supply grows five times from the windows of the last passing supply. The limits are counts, 12 steps, 4 bisections, 12 rounds of the levels and 8 window doublings after the first supply, and a search that reaches one fails and names it. A failed run, an unparsed or missing level or a failed measure fails the search, and is never taken as a failing supply.
+The search steps down from 0.60 V by 50 mV to the first failing supply and then bisects on the 10 mV grid between the last pass and that failure. Each window of a supply grows five times from the windows of the last passing supply. The limits are counts, 12 steps, 4 bisections, 12 rounds of the levels and 8 window doublings after the first supply, and a search that reaches one fails and names it. A failed run, an unparsed or missing level or a failed measure fails the search, and is never taken as a failing supply. The search of each cell alone runs the same tests on that cell with its own levels and its own slew factor, as a child run of the command at one core, so that the cells and temperatures search side by side. The grid of each temperature ends at the lowest supply of the configured cells searched together, which can lie above the highest of the cells alone, because degraded levels of one cell drive the inputs of the others.
 
-The search that wrote config/grid.tcl found the lowest supplies given in the following table. sg13g2_nand3b_1 Y with A_N=0, B=1 and C=1 sets each of them, its low output rising above 10 % of the supply at the first failing supply.
+The search that wrote config/grid.tcl, `omniarc-scan vmin -j 8` at commit a78af7d with the axes of commit 3b9b274, found the lowest supplies in mV given in the following table. reports/grid.md gives the same table, generated from config/grid.tcl.
 
-| temperature | lowest supply | first failing supply | Y at the failing supply |
-|---|---|---|---|
-| -40 C | 0.15 V | 0.14 V | 15.0 mV |
-| 25 C | 0.17 V | 0.16 V | 21.7 mV |
-| 125 C | 0.22 V | 0.21 V | 25.7 mV |
+| cell | -40 C | 25 C | 75 C | 125 C |
+|---|---:|---:|---:|---:|
+| sg13g2_ebufn_2 | 260 | 310 | 370 | 480 |
+| sg13g2_nand3b_1 | 150 | 170 | 200 | 220 |
+| sg13g2_nand2_1 | 130 | 150 | 170 | 190 |
+| sg13g2_xnor2_1 | 130 | 150 | 170 | 190 |
+| sg13g2_a21oi_1 | 120 | 140 | 160 | 180 |
+| sg13g2_mux2_1 | 100 | 110 | 130 | 150 |
+| sg13g2_inv_1 | 90 | 100 | 120 | 130 |
+| sg13g2_buf_8 | 90 | 100 | 120 | 130 |
+| the eight cells together | 260 | 310 | 370 | 480 |
 
-The grid's bottom is the highest of the three, 0.22 V. `make test` runs the search again at -40 C and fails when it finds another bottom than config/grid.tcl records. tests/vmin.test holds the Y level of sg13g2_nand3b_1 at 0.22 V and 0.21 V and 125 C, with the search's input levels, to a separate deck within 0.2 mV. The same file shows the case of the second review in the kit. At 0.217 V and 125 C sg13g2_a21oi_1 and sg13g2_nand3b_1 pass with ideal levels, and with the degraded levels of the second round nand3b_1 Y reads 22.1 mV against a band of 21.7 mV.
+sg13g2_ebufn_2 sets the bottom of every temperature through its disable arc with A=1 (1 to Z). At the first failing supply the off pull-up leaks more than a twentieth of the pull's current at the far threshold, 0.61 pA against 10.9 pA at 0.25 V and -40 C and 2.91 nA against 53.3 nA at 0.47 V and 125 C. Every other cell fails through a DC level, sg13g2_nand3b_1 Y with A_N=0, B=1 and C=1 at the highest supplies of the rest. A list without sg13g2_ebufn_2 therefore reaches lower, to about the column of sg13g2_nand3b_1. tests/vmin.test holds the table's order at -40 C and tries the seven other cells together 10 mV under the bottom at -40 C, where they pass. `make test` runs the search of the eight cells again at -40 C and fails when it finds another bottom than config/grid.tcl records. tests/vmin.test holds the Y level of sg13g2_nand3b_1 at 0.22 V and 0.21 V and 125 C, with the search's input levels, to a separate deck within 0.2 mV, and shows the case of the second review in the kit. At 0.217 V and 125 C sg13g2_a21oi_1 and sg13g2_nand3b_1 pass with ideal levels, and with the degraded levels of the second round nand3b_1 Y reads 22.1 mV against a band of 21.7 mV.
 
-The grid holds 1.50, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60 V and 50 mV steps down to the bottom, at -40, 25 and 125 C, and 75 C at 0.45 V and below, 51 corners, all at process tt. Corner names follow the kit, for example tt_0p45V_m40C. config/grid.tcl records the bottoms and the slew factor of every grid corner with the run's command, and `omniarc-scan grid` writes signoff/omniarc-grid.toml from it.
+The grid holds 1.50, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60 V and 50 mV steps down to the bottom of each temperature, and the bottom itself, at -40, 25 and 125 C, and 75 C at 0.45 V and below, 40 corners, all at process tt. Corner names follow the kit, for example tt_0p45V_m40C. config/grid.tcl records the bottoms, the failure just under each, each cell's lowest supplies and the slew factor of every grid corner with the run's command, and `omniarc-scan grid` writes signoff/omniarc-grid.toml from it.
 
-The whole grid was built from its job list on eight cores at commit f0f6880, in 2578 s of jobs and 331 s of writing the 51 libraries, and `signoff run signoff/omniarc-grid.toml` judged it with the kit's corners on the libraries of commit cb62b0c. Its verdict was SIGNOFF FAIL. The lock, liberty (1484 items), reference (4) and logic (424) checks passed, and arcs passed 16175 of its 16354 items. The misses lie at the corners below 0.6 V at 75 and 125 C, at 0.35 V and below at 25 C and at 0.30 V and below at -40 C, mostly between points of the axes studied at tt_1p20V_25C (design review R15), and in the enable arc of sg13g2_ebufn_2 at several corners. reports/grid.md lists every miss and every dropped arc. The 25 grid corners with a miss are left out of signoff/omniarc-grid.toml through config/omitted.tcl, each with its count of misses and its worst in signoff/pending. The disable arc of sg13g2_ebufn_2 is dropped at ten corners at 0.35 V and below, where its released output ends short of the transition's far threshold.
+Before the three-state repair every temperature ended at 0.22 V, and that grid of 51 corners was built from its job list on eight cores at commit f0f6880, in 2578 s of jobs and 331 s of writing the 51 libraries, and `signoff run signoff/omniarc-grid.toml` judged it with the kit's corners on the libraries of commit cb62b0c. Its verdict was SIGNOFF FAIL. The lock, liberty (1484 items), reference (4) and logic (424) checks passed, and arcs passed 16175 of its 16354 items. The misses lie at the corners below 0.6 V at 75 and 125 C, at 0.35 V and below at 25 C and at 0.30 V and below at -40 C, mostly between points of the axes studied at tt_1p20V_25C (design review R15), and in the enable arc of sg13g2_ebufn_2 at several corners. reports/grid.md lists every miss and every dropped arc. The 25 grid corners with a miss were left out of signoff/omniarc-grid.toml through config/omitted.tcl, each with its count of misses and its worst in signoff/pending. The disable arc of sg13g2_ebufn_2 was dropped at ten corners at 0.35 V and below, where its released output ends short of the transition's far threshold. Of its corners with a miss, the ten that the present grid still holds stay left out of signoff/omniarc-grid.toml with the misses of that run. The present grid is not built or judged yet, and signoff/pending says so under spec:grid:rebuilt.
 
 ## 17 Job lists
 
