@@ -141,12 +141,16 @@ test corner-3.5 {the two locked temperatures take the slew factor that config/gr
     }
 } -result {1 1}
 
+# grid's bottom at -40 C
+set grid          [omniarc::vmin::read_config [file join $top_dir config grid.tcl]]
+set bottom_corner [omniarc::corner::name tt [expr {[dict get $grid bottoms -40] / 1000.0}] -40]
+
 test corner-3.6 {without config/grid.tcl a corner off the kit is undefined and has no slew factor} -setup {
     set saved [list $omniarc::corner::grid_path $omniarc::corner::grid]
     set omniarc::corner::grid_path [file join /tmp omniarc_corner_nogrid_[pid] grid.tcl]
     set omniarc::corner::grid ""
 } -body {
-    list [expr {"tt_0p22V_m40C" in [omniarc::corner::defined]}] \
+    list [expr {$bottom_corner in [omniarc::corner::defined]}] \
          [catch {omniarc::corner::slew_factor [omniarc::corner::parse tt_1p20V_125C]} message] \
          [lindex $message 0]
 } -cleanup {

@@ -1,23 +1,27 @@
 # ------------------------------------------------------------------------------
-# energy_bottom.test  Edge energy at 0.22 V and 125 C
+# energy_bottom.test  Edge energy at the grid's bottom at 125 C
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# sg13g2_nand2_1 B has the widest pair of static states among the arcs of one
-# vector (test energy_bottom-2.2). Y falls from state A&!B, 0.378 nA or
-# 83.2 pW, into state A&B, 2.68 nA or 590 pW, a factor of 7.1. The next are
-# nand2_1 A and nand3b_1 C at 6.5 and inv_1 A at 3.2. The falling edge takes
-# no load charge, so its figure is the supply's charge less the static
-# currents.
+# At the grid's bottom at 125 C, which config/grid.tcl records, sg13g2_nand2_1
+# B has the widest pair of static states among the arcs of one vector (test
+# energy_bottom-2.2). Y falls from state A&!B, 0.546 nA or 262 pW, into
+# state A&B, 3.37 nA or 1617 pW, a factor of 6.2. The next are nand3b_1 C
+# at 5.7, nand3b_1 B at 5.6 and nand2_1 A at 5.5, and inv_1 A at 2.7. The
+# falling edge takes no load charge, so its figure is the supply's charge
+# less the static currents.
 set cell_name    sg13g2_nand2_1
 set pin_name     B
 set edge         fall
 set state_before A&!B
 set state_after  A&B
-set vdd          0.22
+set grid         [omniarc::vmin::read_config [file join $top_dir config grid.tcl]]
+set bottom       [dict get $grid bottoms 125]
+set vdd          [expr {$bottom / 1000.0}]
+set corner       [omniarc::corner::name tt $vdd 125]
 set scratch_build [file join /tmp omniarc_energy_bottom_build_[pid]]
-set library_path  [file join $scratch_build lib tt_0p22V_125C omniarc_sg13g2_tt_0p22V_125C.lib]
+set library_path  [file join $scratch_build lib $corner omniarc_sg13g2_$corner.lib]
 set spiceinit    [file join $kit_root libs.tech ngspice .spiceinit]
 set scratch      [file join /tmp omniarc_energy_bottom_[pid]]
 set window_span  4
@@ -102,9 +106,8 @@ proc edge_energy {run edge vdd load start finish before after} {
     set energy [expr {$vdd * ($charge - $before * ($half - $start) - $after * ($finish - $half))}]
 
     # On a rise the supply puts C VDD times the output's swing into the load.
-    # That is C VDD^2 only for a full swing. At 0.22 V, 125 C the low level of
-    # sg13g2_nand2_1 sits 3.5 % of VDD above ground, and C VDD^2 took 20 %
-    # off the rise energy of B at the middle point.
+    # That is C VDD^2 only for a full swing, and at a low supply the low level
+    # of an output can sit off ground.
     if {$edge eq "rise"} {
         set energy [expr {$energy - $load * $vdd * $swing}]
     }
@@ -409,6 +412,8 @@ proc bottom_run {point} {
 
     set deck [omniarc::deck::fill [case_text energy_bottom.sp] [dict create \
         NETLIST      $::kit_spice \
+        VDD_VALUE    [omniarc::deck::number $::vdd] \
+        HALF         [omniarc::deck::number [expr {$::vdd / 2.0}]] \
         LOAD         [omniarc::deck::number $load] \
         LEVEL_BEFORE [omniarc::deck::number $level_before] \
         LEVEL_AFTER  [omniarc::deck::number $level_after] \
@@ -620,20 +625,20 @@ test energy_bottom-1.16 {an entry off the axes or an unclosed group fails} -body
 # Library
 # ------------------------------------------------------------------------------
 
-# CI builds no library at 0.22 V and 125 C, so the test writes its own of
-# sg13g2_nand2_1 alone. The grid records the corner's slew factor, so the
-# one cell's tables are those of the full library.
+# CI builds no library at the grid's bottom at 125 C, so the test writes its
+# own of sg13g2_nand2_1 alone. The grid records the corner's slew factor, so
+# the one cell's tables are those of the full library.
 file delete -force $scratch_build
-catch {exec tclsh [file join $top_dir bin omniarc-scan] lib --corner tt_0p22V_125C \
+catch {exec tclsh [file join $top_dir bin omniarc-scan] lib --corner $corner \
            --cells sg13g2_nand2_1 --build $scratch_build -j 2 2>@1} build_output
 
-test energy_bottom-2.1 {the library of tt_0p22V_125C exists} -body {
+test energy_bottom-2.1 "the library of $corner exists" -body {
     file isfile $library_path
 } -result 1
 
-# The whole library of the grid run at commit cb62b0c gave the ratios of the
-# comment at the head of this file. The test's own library holds nand2_1
-# alone, so its two arcs are compared here.
+# A library of the five cells with arcs of one vector, built apart at this
+# corner, gave the ratios of the comment at the head of this file. The
+# test's own library holds nand2_1 alone, so its two arcs are compared here.
 test energy_bottom-2.2 {library: nand2_1 B has the wider pair of states of the arcs of nand2_1} -body {
     set pairs [state_pairs [library_text $library_path] \
                    [lrange $single_arcs [lsearch $single_arcs sg13g2_nand2_1] \

@@ -288,7 +288,11 @@ proc printed_factor {path} {
 
 set hand_reference [file join $top_dir build lib tt_1p20V_25C omniarc_sg13g2_tt_1p20V_25C.lib]
 
-foreach {number corner_name} {1 tt_1p20V_125C 2 tt_1p20V_m40C 3 tt_0p22V_m40C} {
+# grid's bottom at -40 C
+set grid          [omniarc::vmin::read_config [file join $top_dir config grid.tcl]]
+set bottom_corner [omniarc::corner::name tt [expr {[dict get $grid bottoms -40] / 1000.0}] -40]
+
+foreach {number corner_name} [list 1 tt_1p20V_125C 2 tt_1p20V_m40C 3 $bottom_corner] {
     test factor-hand-1.$number "printed slew factor of $corner_name within 1 % of the hand ratio" -body {
         set path    [file join $top_dir build lib $corner_name omniarc_sg13g2_$corner_name.lib]
         set ratio   [expr {[hand_figure $path] / [hand_figure $hand_reference]}]

@@ -1,21 +1,26 @@
 # ------------------------------------------------------------------------------
-# settled_enable_bottom.test  Enable arc of sg13g2_ebufn_2 at 0.22 V, -40 C
+# settled_enable_bottom.test  Enable arc of sg13g2_ebufn_2 at the bottom, -40 C
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# signoff arcs finds the enable entries of sg13g2_ebufn_2 at tt_0p22V_m40C far
-# from its own runs, while every data arc passes. Its decks hold Z through a
-# pull of tens of picosiemens, which the leakage of the off driver moves off
-# the rail, and let Z float before the edge, so Z starts the edge tens of
-# millivolts from its rail. These tests hold the built library to runs of
-# tests/cases/settled_enable_bottom.sp, which solves the settled state with
-# each Z held by a source and starts the transient from .ic on every node of
-# the cell at that state.
+# At the grid's bottom at -40 C, which config/grid.tcl records, an enable
+# entry of sg13g2_ebufn_2 is defined only up to the slew at which the
+# floating Z holds its rail within 1 % for one and a half ramps, and the
+# library's enable axes end there. signoff times the enable arc from an
+# operating point in which Z floats, so the inner nodes of the off driver
+# have not settled at the edge. These tests hold the built library instead
+# to runs of tests/cases/settled_enable_bottom.sp, which solves the settled
+# state with each Z held by a source and starts the transient from .ic on
+# every node of the cell at that state. The rise and fall points lie at the
+# last slew of the enable range, and the charge point at the first slew and
+# load.
 
 set cell_name     sg13g2_ebufn_2
-set vdd           0.22
-set library_path  [file join $top_dir build lib tt_0p22V_m40C omniarc_sg13g2_tt_0p22V_m40C.lib]
+set grid          [omniarc::vmin::read_config [file join $top_dir config grid.tcl]]
+set vdd           [expr {[dict get $grid bottoms -40] / 1000.0}]
+set corner        [omniarc::corner::name tt $vdd -40]
+set library_path  [file join $top_dir build lib $corner omniarc_sg13g2_$corner.lib]
 set spiceinit     [file join $kit_root libs.tech ngspice .spiceinit]
 set ngspice       ngspice
 set scratch       [file join /tmp omniarc_settled_bottom_[pid]]
@@ -24,9 +29,9 @@ set results       [dict create]
 file delete -force $scratch
 
 # slew in ns and load in pF
-set rise_point    {94047 0.0048}
-set fall_point    {346352 0.6}
-set charge_point  {10053.3 0.002}
+set rise_point    {6099.81 0.0048}
+set fall_point    {6099.81 0.6}
+set charge_point  {2977.86 0.002}
 
 # nodes of the four cells of the deck
 set node_names {}
@@ -155,6 +160,38 @@ proc library_figures {path} {
         }
     }
     return $figures
+}
+
+# The header's enable range of the cell as count, total and last slew in
+# ns, and the max_transition of TE_B. Comments are not parsed, so the range
+# is read from the text.
+proc enable_range {path} {
+    if {![file isfile $path]} {
+        error "library missing: $path; run make libs first"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set pattern [format {Enable range of %s TE_B to Z: (\S+) of (\S+) slews, to (\S+) ns} $::cell_name]
+    if {![regexp $pattern $text -> count total last]} {
+        error "[file tail $path]: no enable range of $::cell_name"
+    }
+    numbers "enable range" [list $count $total $last]
+    set library [omniarc::liberty_read::library $path]
+    foreach cell [omniarc::liberty_read::groups $library cell] {
+        if {[lindex $cell 2 0] ne $::cell_name} {
+            continue
+        }
+        foreach pin [omniarc::liberty_read::groups $cell pin] {
+            set attributes [omniarc::liberty_read::attributes $pin]
+            if {[lindex $pin 2 0] eq "TE_B" && [dict exists $attributes max_transition]} {
+                set max_transition [dict get $attributes max_transition]
+                numbers "TE_B max_transition" [list $max_transition]
+                return [dict create count $count total $total last $last max_transition $max_transition]
+            }
+        }
+    }
+    error "[file tail $path]: no max_transition on TE_B of $::cell_name"
 }
 
 proc table_of {group what} {
@@ -303,20 +340,39 @@ proc case_text {name} {
     return $text
 }
 
+# Length of an edge's run in s: ten ramps, or the ramp and four times the
+# library's delay plus transition where that is longer. At the bottom Z of
+# the enable fall at the largest load crosses its 50 % point some twenty
+# ramps after TE_B does.
+proc run_stop {point delay_kind transition_kind} {
+    lassign $point slew load
+    set figures    [library_figures $::library_path]
+    set delay      [entry_at [dict get $figures $delay_kind] $slew $load]
+    set transition [entry_at [dict get $figures $transition_kind] $slew $load]
+    set ramp       [expr {$slew / 0.6}]
+    return [expr {max(10.0 * $ramp, $ramp + 4.0 * (max($delay, 0.0) + $transition)) * 1e-9}]
+}
+
 proc deck_text {stage divisions hold initial} {
     lassign $::rise_point   rise_slew   rise_load
     lassign $::fall_point   fall_slew   fall_load
     lassign $::charge_point charge_slew charge_load
     return [omniarc::deck::fill [case_text settled_enable_bottom.sp] [dict create \
         NETLIST     $::kit_spice \
+        VDD_VALUE   [omniarc::deck::number $::vdd] \
+        HALF        [omniarc::deck::number [expr {0.5 * $::vdd}]] \
+        LOW         [omniarc::deck::number [expr {0.2 * $::vdd}]] \
+        HIGH        [omniarc::deck::number [expr {0.8 * $::vdd}]] \
         STAGE       $stage \
         DIVISIONS   $divisions \
         HOLD        $hold \
         INITIAL     $initial \
         RISE_RAMP   [omniarc::deck::number [expr {$rise_slew * 1e-9 / 0.6}]] \
         RISE_LOAD   [omniarc::deck::number [expr {$rise_load * 1e-12}]] \
+        RISE_STOP   [omniarc::deck::number [run_stop $::rise_point cell_rise rise_transition]] \
         FALL_RAMP   [omniarc::deck::number [expr {$fall_slew * 1e-9 / 0.6}]] \
         FALL_LOAD   [omniarc::deck::number [expr {$fall_load * 1e-12}]] \
+        FALL_STOP   [omniarc::deck::number [run_stop $::fall_point cell_fall fall_transition]] \
         CHARGE_RAMP [omniarc::deck::number [expr {$charge_slew * 1e-9 / 0.6}]] \
         CHARGE_LOAD [omniarc::deck::number [expr {$charge_load * 1e-12}]]]]
 }
@@ -334,15 +390,15 @@ proc edge_run {divisions} {
 
 # TE_B fall capacitance in pF: the mean over A of the charge that its source
 # takes in, which ngspice counts positive on a falling edge, over the swing.
-proc pin_capacitance {figures span} {
+proc pin_capacitance {figures span vdd} {
     set charge [expr {([dict get $figures high_$span] + [dict get $figures low_$span]) / 2.0}]
-    return [expr {$charge / $::vdd * 1e12}]
+    return [expr {$charge / $vdd * 1e12}]
 }
 
 # The same over the ramp and the window, less the static current of the
 # state before the edge up to the input's 50 % point and of the state after
 # it over the rest, as the project defines pin capacitance.
-proc dynamic_capacitance {figures ramp} {
+proc dynamic_capacitance {figures ramp vdd} {
     set half   [expr {$ramp / 2.0}]
     set finish [expr {$ramp + [dict get $figures window]}]
     set charges {}
@@ -351,7 +407,7 @@ proc dynamic_capacitance {figures ramp} {
                                - [dict get $figures ${side}_before] * $half
                                - [dict get $figures ${side}_after] * ($finish - $half)}]
     }
-    return [expr {([lindex $charges 0] + [lindex $charges 1]) / 2.0 / $::vdd * 1e12}]
+    return [expr {([lindex $charges 0] + [lindex $charges 1]) / 2.0 / $vdd * 1e12}]
 }
 
 # ------------------------------------------------------------------------------
@@ -395,9 +451,13 @@ test settled_enable_bottom-1.6 {an entry on the axes is read, between them inter
 
 # made-up library of the cell
 set made_up_library {
+/*
+  Enable range of sg13g2_ebufn_2 TE_B to Z: 2 of 19 slews, to 2 ns
+*/
 library (made_up) {
   cell (sg13g2_ebufn_2) {
     pin (TE_B) {
+      max_transition : 2;
       fall_capacitance : 0.007;
     }
     pin (Z) {
@@ -483,7 +543,8 @@ set made_up_lines {
 test settled_enable_bottom-1.10 {transient lines give the figures, and the capacitance their mean charge over VDD} -body {
     set figures [edge_figures [dict create status ok lines $made_up_lines]]
     list [dict get $figures rise_transition] [dict get $figures window] [dict get $figures final_low] \
-         [format %.6f [pin_capacitance $figures window]] [format %.6f [pin_capacitance $figures ramp]]
+         [format %.6f [pin_capacitance $figures window 0.22]] \
+         [format %.6f [pin_capacitance $figures ramp 0.22]]
 } -result {2.38E-05 9.38E-05 0.0002 0.005568 0.005227}
 
 # ramp 10 us, window 93.8 us: high 1.31 fC - 0.1 pA x 5 us - 0.3 pA x 98.8 us
@@ -494,7 +555,8 @@ test settled_enable_bottom-1.12 {the static currents come off on their own sides
     set figures [edge_figures [dict create status ok lines $made_up_lines]]
     set swapped [dict merge $figures [dict create high_before 3E-13 high_after 1E-13 \
                                           low_before 4E-13 low_after 2E-13]]
-    list [format %.6f [dynamic_capacitance $figures 1e-5]] [format %.6f [dynamic_capacitance $swapped 1e-5]]
+    list [format %.6f [dynamic_capacitance $figures 1e-5 0.22]] \
+         [format %.6f [dynamic_capacitance $swapped 1e-5 0.22]]
 } -result {0.005408 0.005493}
 
 test settled_enable_bottom-1.11 {a garbled, short, repeated, missing or unknown transient line fails} -body {
@@ -513,13 +575,27 @@ test settled_enable_bottom-1.11 {a garbled, short, repeated, missing or unknown 
            {transients printed: omniarc final 0.2199 0.0002 0.2199 0.0002} {transients: no line final}\
            {transients printed: omniarc error: window of 1e-3 s runs past the transient}}
 
-test settled_enable_bottom-1.12 {a session without ngspice fails} -body {
+test settled_enable_bottom-1.13 {a session without ngspice fails} -body {
     set ngspice ngspice_missing
     catch {session missing "* nothing\n.end\n"} message
     set message
 } -cleanup {
     set ngspice ngspice
 } -result {session missing: ngspice_missing not found}
+
+test settled_enable_bottom-1.14 {the header gives the enable range, and a missing line or max_transition fails} -body {
+    set messages [list [enable_range [made_up range $made_up_library]]]
+    foreach {name from to} {
+        no_line      {Enable range} {Range}
+        garbled_line {2 of 19}      {2 of l9}
+        no_limit     {max_transition : 2;} {}
+    } {
+        catch {enable_range [made_up $name [string map [list $from $to] $made_up_library]]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{count 2 total 19 last 2 max_transition 2} {no_line.lib: no enable range of sg13g2_ebufn_2}\
+           {enable range: 'l9' is not a number} {no_limit.lib: no max_transition on TE_B of sg13g2_ebufn_2}}
 
 # ------------------------------------------------------------------------------
 # Library
@@ -532,7 +608,20 @@ test settled_enable_bottom-2.1 {the points lie on the enable axes, and the charg
          [lsearch -real $index_1 [lindex $fall_point 0]] [lsearch -real $index_2 [lindex $fall_point 1]] \
          [lsearch -real $index_1 [lindex $charge_point 0]] [lsearch -real $index_2 [lindex $charge_point 1]] \
          [expr {[lindex $fall_point 1] == [lindex $index_2 end]}]
-} -result {3 3 6 19 0 0 1}
+} -result {1 3 1 19 0 0 1}
+
+test settled_enable_bottom-2.2 {the enable axis ends at the range of the header and at max_transition of TE_B} -body {
+    set range [enable_range $library_path]
+    lassign [dict get [library_figures $library_path] cell_rise] index_1
+    puts [format "    %s: enable range %s of %s slews, to %s ns; max_transition %s ns" $corner \
+              [dict get $range count] [dict get $range total] [dict get $range last] \
+              [dict get $range max_transition]]
+    list [expr {[llength $index_1] == [dict get $range count]}] \
+         [expr {[lindex $index_1 end] == [dict get $range max_transition]}] \
+         [expr {abs([dict get $range last] / [lindex $index_1 end] - 1.0) < 5e-4}] \
+         [expr {[lindex $rise_point 0] == [lindex $index_1 end]}] \
+         [expr {[lindex $fall_point 0] == [lindex $index_1 end]}]
+} -result {1 1 1 1 1}
 
 # ------------------------------------------------------------------------------
 # Settled runs
@@ -544,8 +633,8 @@ test settled_enable_bottom-3.1 {each Z starts at its held rail, the inner nodes 
     puts "    settled state: [join [lmap {name level} $levels {string cat $name=$level}] {, }]"
     list [settled "Z rise at 0 s" [dict get $figures rise_start] 0.0 $vdd] \
          [settled "Z fall at 0 s" [dict get $figures fall_start] $vdd $vdd] \
-         [dict get $levels z_rise] [dict get $levels z_fall]
-} -result {ok ok 0 0.22}
+         [expr {[dict get $levels z_rise] == 0.0}] [expr {[dict get $levels z_fall] == $vdd}]
+} -result {ok ok 1 1}
 
 test settled_enable_bottom-3.2 {halving the time step moves every figure by less than 0.5 %} -body {
     set coarse [edge_run $divisions]
@@ -589,19 +678,19 @@ proc timing_check {kind point figure} {
     agrees $kind $library $reference 0.01
 }
 
-test settled_enable_bottom-4.1 {cell_rise at slew 94064.4 ns and load 0.0048 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.1 {cell_rise at slew 6099.81 ns and load 0.0048 pF within 1 % of the settled run} -body {
     timing_check cell_rise $rise_point rise_delay
 } -result ok
 
-test settled_enable_bottom-4.2 {rise_transition at slew 94064.4 ns and load 0.0048 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.2 {rise_transition at slew 6099.81 ns and load 0.0048 pF within 1 % of the settled run} -body {
     timing_check rise_transition $rise_point rise_transition
 } -result ok
 
-test settled_enable_bottom-4.3 {cell_fall at slew 346416 ns and load 0.6 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.3 {cell_fall at slew 6099.81 ns and load 0.6 pF within 1 % of the settled run} -body {
     timing_check cell_fall $fall_point fall_delay
 } -result ok
 
-test settled_enable_bottom-4.4 {fall_transition at slew 346416 ns and load 0.6 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.4 {fall_transition at slew 6099.81 ns and load 0.6 pF within 1 % of the settled run} -body {
     timing_check fall_transition $fall_point fall_transition
 } -result ok
 
@@ -612,13 +701,14 @@ test settled_enable_bottom-4.4 {fall_transition at slew 346416 ns and load 0.6 p
 test settled_enable_bottom-4.5 {TE_B fall_capacitance within 2 % of the charge over the ramp and the window, less the static current} -body {
     set figures [edge_run $divisions]
     set library [dict get [library_figures $library_path] fall_capacitance]
+    set dynamic [dynamic_capacitance $figures [expr {[lindex $::charge_point 0] * 1e-9 / 0.6}] $vdd]
     puts [format "    library %.6g pF; charge over swing, ramp and window of %.4g ns: %.6g pF\
-                  (A=1 %.6g, A=0 %.6g), ramp alone: %.6g pF" \
-              $library [expr {[dict get $figures window] * 1e9}] [pin_capacitance $figures window] \
+                  (A=1 %.6g, A=0 %.6g), ramp alone: %.6g pF, less the static current: %.6g pF" \
+              $library [expr {[dict get $figures window] * 1e9}] [pin_capacitance $figures window $vdd] \
               [expr {[dict get $figures high_window] / $vdd * 1e12}] \
-              [expr {[dict get $figures low_window] / $vdd * 1e12}] [pin_capacitance $figures ramp]]
-    agrees fall_capacitance $library \
-        [dynamic_capacitance $figures [expr {[lindex $::charge_point 0] * 1e-9 / 0.6}]] 0.02
+              [expr {[dict get $figures low_window] / $vdd * 1e12}] [pin_capacitance $figures ramp $vdd] \
+              $dynamic]
+    agrees fall_capacitance $library $dynamic 0.02
 } -result ok
 
 file delete -force $scratch

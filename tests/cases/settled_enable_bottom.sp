@@ -6,16 +6,16 @@
 .temp    -40
 .option  seed=1
 
-vvdd       VDD        0  0.22
+vvdd       VDD        0  VDD_VALUE
 vvss       VSS        0  0
-vhigh      data_high  0  0.22
+vhigh      data_high  0  VDD_VALUE
 vlow       data_low   0  0
 
 * enable ramps, each from t = 0
-vte_rise   te_rise    0  pwl(0 0.22 RISE_RAMP 0)
-vte_fall   te_fall    0  pwl(0 0.22 FALL_RAMP 0)
-vte_high   te_high    0  pwl(0 0.22 CHARGE_RAMP 0)
-vte_low    te_low     0  pwl(0 0.22 CHARGE_RAMP 0)
+vte_rise   te_rise    0  pwl(0 VDD_VALUE RISE_RAMP 0)
+vte_fall   te_fall    0  pwl(0 VDD_VALUE FALL_RAMP 0)
+vte_high   te_high    0  pwl(0 VDD_VALUE CHARGE_RAMP 0)
+vte_low    te_low     0  pwl(0 VDD_VALUE CHARGE_RAMP 0)
 
 * delay and transition, Z rising with A=1 and falling with A=0
 xrise      z_rise     data_high  te_rise  VDD VSS  sg13g2_ebufn_2
@@ -31,9 +31,9 @@ clow       z_low      0          CHARGE_LOAD
 
 * Z holds, for the operating point only
 HOLD vhold_rise  z_rise  0  0
-HOLD vhold_fall  z_fall  0  0.22
+HOLD vhold_fall  z_fall  0  VDD_VALUE
 HOLD vhold_high  z_high  0  0
-HOLD vhold_low   z_low   0  0.22
+HOLD vhold_low   z_low   0  VDD_VALUE
 
 * settled state of the transient
 INITIAL
@@ -57,12 +57,12 @@ if stage eq 1
 
   * rise at its point
   let ramp = RISE_RAMP
-  let tstop = 10 * ramp
+  let tstop = RISE_STOP
   let tmax = ramp / DIVISIONS
   let late = 0.999 * tstop
   tran $&tmax $&tstop 0 $&tmax
-  meas tran rise_delay      trig v(te_rise) val=0.11 fall=1 targ v(z_rise) val=0.11 rise=1
-  meas tran rise_transition trig v(z_rise) val=0.044 rise=1 targ v(z_rise) val=0.176 rise=1
+  meas tran rise_delay      trig v(te_rise) val=HALF fall=1 targ v(z_rise) val=HALF rise=1
+  meas tran rise_transition trig v(z_rise) val=LOW rise=1 targ v(z_rise) val=HIGH rise=1
   meas tran rise_start      find v(z_rise) at=0
   meas tran rise_end        find v(z_rise) at=$&late
   echo omniarc rise $&rise_delay $&rise_transition $&rise_start $&rise_end
@@ -70,12 +70,12 @@ if stage eq 1
 
   * fall at its point
   let ramp = FALL_RAMP
-  let tstop = 10 * ramp
+  let tstop = FALL_STOP
   let tmax = ramp / DIVISIONS
   let late = 0.999 * tstop
   tran $&tmax $&tstop 0 $&tmax
-  meas tran fall_delay      trig v(te_fall) val=0.11 fall=1 targ v(z_fall) val=0.11 fall=1
-  meas tran fall_transition trig v(z_fall) val=0.176 fall=1 targ v(z_fall) val=0.044 fall=1
+  meas tran fall_delay      trig v(te_fall) val=HALF fall=1 targ v(z_fall) val=HALF fall=1
+  meas tran fall_transition trig v(z_fall) val=HIGH fall=1 targ v(z_fall) val=LOW fall=1
   meas tran fall_start      find v(z_fall) at=0
   meas tran fall_end        find v(z_fall) at=$&late
   echo omniarc fall $&fall_delay $&fall_transition $&fall_start $&fall_end
@@ -86,10 +86,10 @@ if stage eq 1
   let tstop = 20 * ramp
   let tmax = ramp / DIVISIONS
   tran $&tmax $&tstop 0 $&tmax
-  meas tran high_delay      trig v(te_high) val=0.11 fall=1 targ v(z_high) val=0.11 rise=1
-  meas tran high_transition trig v(z_high) val=0.044 rise=1 targ v(z_high) val=0.176 rise=1
-  meas tran low_delay       trig v(te_low) val=0.11 fall=1 targ v(z_low) val=0.11 fall=1
-  meas tran low_transition  trig v(z_low) val=0.176 fall=1 targ v(z_low) val=0.044 fall=1
+  meas tran high_delay      trig v(te_high) val=HALF fall=1 targ v(z_high) val=HALF rise=1
+  meas tran high_transition trig v(z_high) val=LOW rise=1 targ v(z_high) val=HIGH rise=1
+  meas tran low_delay       trig v(te_low) val=HALF fall=1 targ v(z_low) val=HALF fall=1
+  meas tran low_transition  trig v(z_low) val=HIGH fall=1 targ v(z_low) val=LOW fall=1
 
   * The window is four times the greater delay plus transition of the two
   * edges, a negative delay counting as zero, as the project defines it.
