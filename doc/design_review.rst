@@ -28,8 +28,8 @@ The first review listed fourteen findings, R1 to R14. The table gives the failin
    * - R2
      - high
      - One slew axis for every corner would need about 26 points to cover 850 us transitions at 0.22 V.
-     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. At other corners `omniarc-scan vmin` measures it against the library of tt_1p20V_25C and records it in config/grid.tcl (the omniarc-scan method, section 11). The grid's bottom at -40 C, tt_0p22V_m40C, is built in CI. Its library is left out of signoff/omniarc.toml, because one data arc misses the bound between points (spec:review:R15).
-     - tests/factor.test (factor and hand calculation at tt_1p20V_m40C, tt_1p20V_125C and tt_0p22V_m40C), tests/corner.test, spec:step:slew-factor-test
+     - Each corner's slew axis is the template times a slew factor, 1 at the kit's corners. At other corners `omniarc-scan vmin` measures it against the library of tt_1p20V_25C and records it in config/grid.tcl (the omniarc-scan method, section 11). The grid's bottom at -40 C, tt_0p26V_m40C since the three-state repair, is built in CI and judged by `signoff` through signoff/omniarc.toml on its scaled slew axis.
+     - tests/factor.test (factor and hand calculation at tt_1p20V_m40C, tt_1p20V_125C and tt_0p26V_m40C), tests/corner.test, `signoff` arcs at tt_0p26V_m40C in signoff/omniarc.toml
    * - R3
      - high
      - Logarithmic interpolation met negative delays, and a stop time was taken from a negative delay.
@@ -158,7 +158,7 @@ The second round of the design review, after the first release, gave six finding
    * - R19
      - medium
      - At 0.22 V and 125 C the two static states around an edge leak very differently, so one leakage figure over the window can exceed the internal energy.
-     - The static currents of the states before and after the edge are subtracted each on its own side of the output's 50 % crossing (the omniarc-scan method, section 10). They are the DC currents of the two states, because the current at the end of a window still carries the edge's tail. At tt_0p22V_125C the fall_power of sg13g2_nand2_1 from B, whose two states leak 0.378 nA and 2.680 nA, lies within 0.1 % of a separate deck, and either current over the whole window, or the two swapped, moves it by more than 200 %.
+     - The static currents of the states before and after the edge are subtracted each on its own side of the output's 50 % crossing (the omniarc-scan method, section 10). They are the DC currents of the two states, because the current at the end of a window still carries the edge's tail. At tt_0p22V_125C, in the grid before the three-state repair, the fall_power of sg13g2_nand2_1 from B, whose two states leak 0.378 nA and 2.680 nA, lay within 0.1 % of a separate deck. At the present bottom at 125 C, tt_0p48V_125C, the two states leak 0.546 nA and 3.37 nA, and the figure, now negative, lies within 0.6 % of the separate deck, while either current over the whole window, or the two swapped, moves it by 55 % or more.
      - tests/energy.test (unequal static currents in both orders), tests/power.test, tests/energy_bottom.test
    * - R20
      - medium

@@ -266,8 +266,9 @@ test build-4.7 {nand2_1: a simulated vector judged with the sense flipped fails}
 # ------------------------------------------------------------------------------
 
 # Disable fields: tries settled window level_start level_end delay slew pull
+# drive leak
 proc disable_point_at {level} {
-    points_of d [list 0 1 1E-07 $level 1.19 4.8E-09 5.9E-08 390700]
+    points_of d [list 0 1 1E-07 $level 1.19 4.8E-09 5.9E-08 390700 3.05E-06 1E-12]
 }
 
 test build-6.1 {a driven level just inside 1 % of its rail passes the disable point} -body {

@@ -141,7 +141,7 @@ test command-3.4 {a second build is served by the cache and says so} -body {
 test command-4.1 {a negative temperature is a value, and one off the search is refused} -body {
     lassign [scan vmin --temp -41] status output
     list $status [string trim $output]
-} -result {1 {omniarc-scan: OMNIARC-1315 --temp -41: the search runs at -40, 25, 125 C}}
+} -result {1 {omniarc-scan: OMNIARC-1315 --temp -41: the search runs at -40, 25, 75, 125 C}}
 
 test command-4.2 {an option followed by another option has no value} -body {
     scan vmin --temp --check

@@ -343,21 +343,22 @@ test study-5.6 {a template kind without groups at any corner fails} -body {
 # Studied corners
 # ------------------------------------------------------------------------------
 
-test study-6.1 {a grid with its bottom at 220 mV gives five corners} -body {
-    omniarc::axes::corners_of_grid [dict create bottom 220 temperatures {-40 25 125}]
-} -result {tt_1p20V_25C tt_0p40V_m40C tt_0p22V_m40C tt_0p22V_25C tt_0p22V_125C}
+test study-6.1 {a grid with bottoms of its own at each temperature gives five corners} -body {
+    omniarc::axes::corners_of_grid [dict create bottoms {-40 260 25 310 75 370 125 480}]
+} -result {tt_1p20V_25C tt_0p40V_m40C tt_0p26V_m40C tt_0p31V_25C tt_0p48V_125C}
 
 test study-6.2 {a bottom at 400 mV names tt_0p40V_m40C once} -body {
-    omniarc::axes::corners_of_grid [dict create bottom 400]
+    omniarc::axes::corners_of_grid [dict create bottoms {-40 400 25 400 125 400}]
 } -result {tt_1p20V_25C tt_0p40V_m40C tt_0p40V_25C tt_0p40V_125C}
 
-test study-6.3 {a grid without a bottom fails} -body {
-    omniarc::axes::corners_of_grid [dict create bottoms {-40 220 25 210 125 220}]
-} -returnCodes error -result {OMNIARC-248 the supply grid records no bottom}
+test study-6.3 {a grid without the bottom of a temperature fails} -body {
+    list [catch {omniarc::axes::corners_of_grid [dict create bottoms {-40 220 125 220}]} message] $message \
+         [catch {omniarc::axes::corners_of_grid [dict create bottom 220]} message] $message
+} -result {1 {OMNIARC-248 the supply grid records no bottom at 25 C} 1 {OMNIARC-248 the supply grid records no bottom at -40 C}}
 
 test study-6.4 {a bottom off the 10 mV steps or garbled fails} -body {
     lmap bottom {225 0.22 0220 -220 0 {} x} {
-        catch {omniarc::axes::corners_of_grid [dict create bottom $bottom]} message
+        catch {omniarc::axes::corners_of_grid [dict create bottoms [list -40 $bottom 25 220 125 220]]} message
         lindex $message 0
     }
 } -result {OMNIARC-248 OMNIARC-248 OMNIARC-248 OMNIARC-248 OMNIARC-248 OMNIARC-248 OMNIARC-248}

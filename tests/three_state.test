@@ -425,7 +425,7 @@ test three_state-4.3 {disable blocks: rise pulls Z to VDD with A low, fall to 0 
     lmap edge {rise fall} {
         set block [omniarc::deck::unit_block [unit_of disable $edge] k $corner 1e-10 1e-14 0.02 7]
         regexp {alter @vin_A\[pwl\][^\n]*} $block data
-        regexp {alter @vpull_Z\[pwl\][^\n]*} $block pull
+        set pull [lindex [regexp -all -inline {alter @vpull_Z\[pwl\][^\n]*} $block] end]
         list $data $pull
     }
 } -result {{{alter @vin_A[pwl] = [ 0 0 1 0 ]} {alter @vpull_Z[pwl] = [ 0 1.2 1 1.2 ]}}\

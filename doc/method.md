@@ -2,7 +2,7 @@
 
 ## 1 Scope
 
-omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes libraries for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 at the six corners that the sign-off locks and at the grid's bottom at -40 C, given in the following table. CI builds all seven. `signoff` judges the six, and the library of the grid's bottom is left out of signoff/omniarc.toml, because one of its data arcs misses the bound between points (section 7). The whole supply grid of section 16 is built for a release by `make grid`. Every part of the specification that is not built yet stands in signoff/pending.
+omniarc-scan characterises cells of the ihp-sg13g2 standard-cell library from the kit's transistor netlists. This release writes libraries for sg13g2_a21oi_1, sg13g2_nand3b_1, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_ebufn_2 at the six corners that the sign-off locks and at the grid's bottom at -40 C, given in the following table. CI builds all seven, and `signoff` judges all seven through signoff/omniarc.toml, the grid's bottom on its scaled slew axis (design review R2). The whole supply grid of section 16 is built for a release by `make grid`. Every part of the specification that is not built yet stands in signoff/pending.
 
 | corner | process | supply | temperature | held to the kit's tables |
 |---|---|---|---|---|
@@ -147,6 +147,8 @@ reports/kit-histograms.md, written by `omniarc-scan histograms` from the files o
 ## 12 Liberty
 
 The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, cell_leakage_power and the leakage_power groups, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition, and each internal_power group rise_power and fall_power. Loads of every corner are fractions of the rated max_capacitance of the shipped typical library.
+
+The enable pin of a three-state cell carries max_transition, the last slew of the corner's enable range (section 9). A three-state output carries its capacitance measured with the driver off, as the specification asks, and its tables hold that capacitance inside the cell, with the index load as an external capacitor on the output, which is also how `signoff` arcs applies the index. OpenSTA adds the capacitance written on such an output to the load of the net that it drives, as it does for every pin of a net. report_dcalc of one sg13g2_ebufn_2 at tt_1p20V_25C with set_load 20 fF looks the A to Z rise up at 25.72 fF, the load and Z's rise_capacitance_range maximum, and the stage reads 8 to 17 % slow against ngspice at 5 fF and 20 fF. Tables whose load index was raised by Z's capacitance timed the stage within 2 ps in OpenSTA, and failed 9 of the 36 arcs items of sg13g2_ebufn_2 in a `signoff` run, because its bench then puts the raised load on Z. No table serves both, so the tables stay at the external load, and the case stands in signoff/pending as spec:sta:three-state-pin with a reason that starts with 'tool:'. tests/three_state_sta.test shows the lookup in report_dcalc, times the stage at both loads against ngspice, where the library as written misses and stands as a listed miss, and times it again with Z's capacitance set to zero in a copy of the library, which agrees within 0.6 ps and shows that the tables are right at the external load.
 
 ## 13 Mapping
 
