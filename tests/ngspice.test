@@ -148,6 +148,16 @@ test ngspice-3.6 {an added input file misses the cache} -body {
     expr {$first ne $second}
 } -result 1
 
+test ngspice-3.6a {the same deck and inputs in another folder give the same key, other content another} -body {
+    lassign [key_files here] init netlist
+    lassign [key_files there] other_init other_netlist
+    set first  [omniarc::ngspice::cache_key ".include $netlist\n$deck_text" [list $netlist] $init]
+    set second [omniarc::ngspice::cache_key ".include $other_netlist\n$deck_text" [list $other_netlist] $other_init]
+    append_line $other_netlist "* one more comment line"
+    set third  [omniarc::ngspice::cache_key ".include $other_netlist\n$deck_text" [list $other_netlist] $other_init]
+    list [expr {$first eq $second}] [expr {$first ne $third}]
+} -result {1 1}
+
 test ngspice-3.7 {a missing input file fails} -body {
     lassign [key_files missing] init
     omniarc::ngspice::cache_key $deck_text [list [file join $scratch missing absent.sp]] $init

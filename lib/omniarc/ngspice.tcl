@@ -82,9 +82,16 @@ proc omniarc::ngspice::osdi_files {spiceinit} {
 }
 
 # The key covers the deck and everything that it reads, so a changed model,
-# netlist, .spiceinit, OSDI binary or simulator misses the cache.
+# netlist, .spiceinit, OSDI binary or simulator misses the cache. Each input's
+# path in the deck text is taken by its file name, whose content the key
+# holds, so that a copy of the project in another folder, such as a fault's
+# build, finds the entries of the same decks.
 proc omniarc::ngspice::cache_key {deck_text inputs spiceinit} {
-    set parts [list [text_hash $deck_text] [version]]
+    set names {}
+    foreach path $inputs {
+        lappend names $path [file tail $path]
+    }
+    set parts [list [text_hash [string map $names $deck_text]] [version]]
     set paths [concat $inputs [list $spiceinit] [osdi_files $spiceinit]]
     foreach path $paths hash [file_hashes $paths] {
         lappend parts [file tail $path] $hash

@@ -55,7 +55,7 @@ A point fails when it prints an error or a failed measure inside its block, leav
 
 ## 5 Cache
 
-Session results are kept in build/cache/ under the SHA-256 of the deck text, the ngspice version line, the written netlist, every model file that cornerMOSlv.lib reads, the .spiceinit and the OSDI binaries that it loads. Only the printed result and error lines are kept. A change of any of these inputs misses the cache. A session is cached only when ngspice exited without an error and every point block parsed, with its result line of numbers and its end line, and no error line stood in the output. Each entry has the SHA-256 digest of its content beside it. An entry that does not match its digest, or has none, is named on standard error and simulated again, never used.
+Session results are kept in build/cache/ under the SHA-256 of the deck text, the ngspice version line, the written netlist, every model file that cornerMOSlv.lib reads, the .spiceinit and the OSDI binaries that it loads. Only the printed result and error lines are kept. A change of any of these inputs misses the cache. The deck text names each input by its full path, and the key takes each such path by its file name, since the file's content is in the key already. A copy of the project in another folder, such as the build of a fault in `signoff`'s own copy, then finds the entries of every deck that its patch leaves alone. A session is cached only when ngspice exited without an error and every point block parsed, with its result line of numbers and its end line, and no error line stood in the output. Each entry has the SHA-256 digest of its content beside it. An entry that does not match its digest, or has none, is named on standard error and simulated again, never used.
 
 ## 6 Confirmation
 
