@@ -193,5 +193,5 @@ The third round of the design review, after the whole grid was built and judged 
    * - R25
      - medium
      - The energy of sg13g2_ebufn_2 A missed `signoff`'s factor of 1.35 at tt_0p50V_m40C and tt_0p35V_125C, and the only own energy check was one point of sg13g2_inv_1.
-     - The failing item is the passive energy of A with Z floating. Its step was a twentieth of a window of a thousand ramps or more, and it is now a two-hundredth (the omniarc-scan method, section 10).
-     - tests/energy_three_state.test (both corners against a deck that takes each state's static current from its own operating point); the miss of 2.5 % at tt_0p50V_m40C stands as test:energy_three_state-2.3
+     - The failing item is the passive energy of A with Z floating. Its step was a twentieth of a window of a thousand ramps or more, and it is now bounded at five ramps as well (the omniarc-scan method, section 10).
+     - tests/energy_three_state.test (both corners within 2 % of a deck that takes each state's static current from its own operating point)

@@ -15,11 +15,11 @@ file delete -force $scratch
 # With TE_B=1 the driver is off and Z floats on its load, so the edges of A
 # move no output and the power session writes their energy as a passive
 # group of A. The test builds that session itself at each corner from the
-# fixed figures below, since tt_0p35V_125C leaves the supply grid and
-# config/axes.tcl is regenerated, so neither it nor config/grid.tcl can give
-# them. The slew and load are the first of the combinational axes of Z. The window is the cell's largest confirmation window, that of
-# the disable arc from TE_B with A=0, as the power deck of a library build
-# of sg13g2_ebufn_2 at the corner held it.
+# fixed figures below, because tt_0p35V_125C lies below the supply grid and
+# config/grid.tcl holds no slew factor of it. The slew and load are the
+# first of the combinational axes of Z. The window is the cell's largest
+# confirmation window, that of the disable arc from TE_B with A=0, as the
+# power deck of a library build of sg13g2_ebufn_2 at the corner held it.
 #
 # The second deck's window is long enough for Z to settle at the operating
 # point of the state after each edge. A window four times longer moved the
