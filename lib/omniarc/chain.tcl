@@ -245,9 +245,20 @@ proc omniarc::chain::deck {corner cells instances spef config window} {
     # stage measures
     set measures {}
     set echo {}
+    set half [omniarc::deck::number [expr {0.5 * $vdd}]]
     foreach stage $stages {
-        lappend measures "meas tran rise_$stage when v($stage)=[omniarc::deck::number [expr {0.5 * $vdd}]] cross=1 td=\$&t1"
-        lappend measures "meas tran fall_$stage when v($stage)=[omniarc::deck::number [expr {0.5 * $vdd}]] cross=1 td=\$&t3"
+
+        # The input has one edge of each sense and is timed by sense. Its
+        # crossing after td=t3 read inf at tt_0p26V_m40C, where the step
+        # bound of a window of 230 us met the breakpoints of a 0.17 ns ramp.
+        set rise "cross=1 td=\$&t1"
+        set fall "cross=1 td=\$&t3"
+        if {$stage eq "in"} {
+            set rise rise=1
+            set fall fall=1
+        }
+        lappend measures "meas tran rise_$stage when v($stage)=$half $rise" \
+                         "meas tran fall_$stage when v($stage)=$half $fall"
         lappend echo "echo omniarc begin stage.$stage" \
                      "echo omniarc point stage.$stage \$&rise_$stage \$&fall_$stage" \
                      "echo omniarc end stage.$stage"
