@@ -60,10 +60,10 @@ test three_state_range-2.2 {range: the data value with the smaller range wins, i
 } -result {1 1}
 
 test three_state_range-2.3 {range: garbled, negative, unequal or missing drifts fail} -body {
-    lmap lists {{{0.001 x}} {{0.001 -0.002}} {{0.001 0.002} {0.001}} {} {{}}} {
+    lmap lists {{{0.001 x}} {{0.001 nan}} {{0.001 -0.002}} {{0.001 0.002} {0.001}} {} {{}}} {
         list [catch {omniarc::measure::enable_range $lists 0.01} message] [string range $message 0 10]
     }
-} -result {{1 OMNIARC-725} {1 OMNIARC-725} {1 OMNIARC-725} {1 OMNIARC-725} {1 OMNIARC-725}}
+} -result {{1 OMNIARC-725} {1 OMNIARC-725} {1 OMNIARC-725} {1 OMNIARC-725} {1 OMNIARC-725} {1 OMNIARC-725}}
 
 # ------------------------------------------------------------------------------
 # Disable pull

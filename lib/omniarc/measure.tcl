@@ -305,7 +305,7 @@ proc omniarc::measure::enable_range {drift_lists limit} {
             error "OMNIARC-725 enable range: drift lists of unequal or no length"
         }
         foreach drift $drifts {
-            if {![string is double -strict $drift] || $drift < 0.0} {
+            if {![regexp $omniarc::decimal_re $drift] || $drift < 0.0} {
                 error "OMNIARC-725 enable range: drift '$drift' is not a share of the supply"
             }
         }
