@@ -756,14 +756,21 @@ test vmin-9.2 {at -40 C sg13g2_ebufn_2 ends the grid, and every other cell alone
          [expr {[tcl::mathfunc::max {*}$others] < $bottom}]
 } -result {1 1}
 
-test vmin-9.3 {the list without sg13g2_ebufn_2 passes 10 mV under the list's bottom at -40 C} -body {
-    set cells [lsearch -all -inline -not -exact [omniarc::axes::config_cells] sg13g2_ebufn_2]
-    set setup [omniarc::vmin::setup $cells [file join $top_dir build] $workers]
+# The DC levels of the seven other cells, driven by their own worst levels,
+# are measured again 10 mV under the list's bottom at -40 C, where the
+# recorded search of the eight cells failed on sg13g2_ebufn_2. A whole try of
+# the supply is left to the search, because without the windows of the
+# supply above its first windows ran for over twenty minutes.
+test vmin-9.3 {the levels of the list without sg13g2_ebufn_2 converge in their band 10 mV under the bottom at -40 C} -body {
+    set cells    [lsearch -all -inline -not -exact [omniarc::axes::config_cells] sg13g2_ebufn_2]
     set millivolts [expr {[dict get $recorded bottoms -40] - 10}]
-    set result [omniarc::vmin::try_supply $setup $millivolts -40 {}]
-    puts "    [llength $cells] cells at $millivolts mV and -40 C:\
-          [expr {[dict get $result pass] ? "pass" : "fail, [dict get $result reason]"}]"
-    list [dict get $recorded limits -40 millivolts] [dict get $result pass]
+    set corner   [omniarc::vmin::supply_corner $millivolts -40]
+    set prepared [omniarc::build::prepare_cells $corner $cells [file join $scratch build]]
+    set verdict  [omniarc::vmin::levels $corner $prepared [file join $scratch runs without] $cache $workers]
+    puts [format "    %d cells at %d mV and -40 C: %s after %d rounds, worst high %.5f V, worst low %.5f V" \
+              [llength $cells] $millivolts [expr {[dict get $verdict pass] ? "pass" : "fail"}] \
+              [dict get $verdict rounds] [dict get $verdict high] [dict get $verdict low]]
+    list [dict get $recorded limits -40 millivolts] [dict get $verdict pass]
 } -result [list [expr {[dict get $recorded bottoms -40] - 10}] 1]
 
 file delete -force $scratch

@@ -244,7 +244,7 @@ The search that wrote config/grid.tcl, `omniarc-scan vmin -j 8` on the code of c
 | sg13g2_buf_8 | 90 | 100 | 120 | 130 |
 | the eight cells together | 260 | 310 | 370 | 480 |
 
-sg13g2_ebufn_2 sets the bottom of every temperature through its disable arc with A=1 (1 to Z). At the first failing supply the off pull-up leaks more than a twentieth of the pull's current at the far threshold, 0.61 pA against 10.9 pA at 0.25 V and -40 C and 2.91 nA against 53.3 nA at 0.47 V and 125 C. Every other cell fails through a DC level, sg13g2_nand3b_1 Y with A_N=0, B=1 and C=1 at the highest supplies of the rest. A list without sg13g2_ebufn_2 therefore reaches lower, to about the column of sg13g2_nand3b_1. tests/vmin.test holds the table's order at -40 C and tries the seven other cells together 10 mV under the bottom at -40 C, where they pass. `make test` runs the search of the eight cells again at -40 C and fails when it finds another bottom than config/grid.tcl records. tests/vmin.test holds the Y level of sg13g2_nand3b_1 at 0.22 V and 0.21 V and 125 C, with the search's input levels, to a separate deck within 0.2 mV, and shows the case of the second review in the kit. At 0.217 V and 125 C sg13g2_a21oi_1 and sg13g2_nand3b_1 pass with ideal levels, and with the degraded levels of the second round nand3b_1 Y reads 22.1 mV against a band of 21.7 mV.
+sg13g2_ebufn_2 sets the bottom of every temperature through its disable arc with A=1 (1 to Z). At the first failing supply the off pull-up leaks more than a twentieth of the pull's current at the far threshold, 0.61 pA against 10.9 pA at 0.25 V and -40 C and 2.91 nA against 53.3 nA at 0.47 V and 125 C. Every other cell fails through a DC level, sg13g2_nand3b_1 Y with A_N=0, B=1 and C=1 at the highest supplies of the rest. A list without sg13g2_ebufn_2 therefore reaches lower, to about the column of sg13g2_nand3b_1. tests/vmin.test checks the recorded table at -40 C, and measures the DC levels of the seven other cells together 10 mV under the bottom at -40 C, where they converge within their band. The recorded searches of each cell alone give their transients there. `make test` runs the search of the eight cells again at -40 C and fails when it finds another bottom than config/grid.tcl records. tests/vmin.test holds the Y level of sg13g2_nand3b_1 at 0.22 V and 0.21 V and 125 C, with the search's input levels, to a separate deck within 0.2 mV, and shows the case of the second review in the kit. At 0.217 V and 125 C sg13g2_a21oi_1 and sg13g2_nand3b_1 pass with ideal levels, and with the degraded levels of the second round nand3b_1 Y reads 22.1 mV against a band of 21.7 mV.
 
 The grid holds 1.50, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60 V and 50 mV steps down to the bottom of each temperature, and the bottom itself, at -40, 25 and 125 C, and 75 C at 0.45 V and below, 40 corners, all at process tt. Corner names follow the kit, for example tt_0p45V_m40C. config/grid.tcl records the bottoms, the failure just under each, each cell's lowest supplies and the slew factor of every grid corner with the run's command, and `omniarc-scan grid` writes signoff/omniarc-grid.toml from it.
 
