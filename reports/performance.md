@@ -13,6 +13,8 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | E | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build /tmp/perfE -j 1`, at commit cb62b0c, on the decks of the grid and the axes studied at tt_1p20V_25C alone | 1 |
 | G | the whole grid from its job list, `make -j 8 -f mk/jobs.mk` and `lib` at each grid corner, at commit f0f6880 | 8 |
 | H | `bash .ci/run` as run B, at commit bad23c1, with the grid's bottom at -40 C and the lowest-supply search, beside another CI run on the other six cores | 2 |
+| I | `bash .ci/run` as run B, at commit 8221bc6, with the enable range, the sized disable pull, every arc in the lowest-supply search and the grid's bottom at -40 C at tt_0p26V_m40C, beside run J for its first 32 minutes | 2 |
+| J | `bash .ci/run` as run B, at commit 8221bc6, on cores 2 to 7 | 6 |
 
 ## 2 Time of one library
 
@@ -84,4 +86,8 @@ Run G built the 51 grid libraries. `make -j 8` ran the 408 jobs of the list in 2
 ## 8 Continuous integration with the grid's bottom
 
 Run H passed every step of `make test` up to the unit tests in 2495 s, or 41.6 minutes, on two cores, against the budget of 60 minutes. Its seven libraries took 1418 s by their totals, between 151 s and 251 s each, and its search at -40 C found 150 mV as config/grid.tcl records. Two unit tests failed in it, settled_enable-1.1 and settled_enable_bottom-2.1, because their points no longer lay on the enable axes of that commit. Commit 48a4f01 changed only those two test files, so the run's time stands for the present commit. The six-core run beside it took some of the machine's memory bandwidth, so run H is slower than a quiet machine would be.
+
+## 9 Continuous integration after the three-state repair
+
+Run I passed `make test` in 2913 s, or 48.6 minutes, on two cores, against the budget of 60 minutes, with '985 passed, 0 failed' and SIGNOFF PASS. Its seven libraries took 2225 s by their totals, between 235 s at tt_1p20V_25C and 380 s at tt_1p50V_25C, and their ngspice sessions 4236 s, 450.7 s of them at tt_1p20V_25C. Its search at -40 C found 260 mV as config/grid.tcl records, in 197.3 s of sessions. `signoff` took 120 s for arcs and 115 s for the four faults, whose builds now find the copied cache. Run J passed the same on six cores in 1938 s. The libraries cost more than in run H, and one library at tt_1p20V_25C, 7.5 core-minutes of sessions in run I, is still over its budget of 4 core-minutes (spec:budget:library).
 
