@@ -2,6 +2,8 @@
 * disable.sp  Disable arc of a three-state output under a sized pull
 * ------------------------------------------------------------------------------
 echo omniarc begin KEY
+let steps  = 0
+let reruns = 0
 alter cload_OUTPUT = LOAD
 SIDES
 
@@ -45,9 +47,10 @@ if usable
     let t2    = t1 + RAMP
     let tstop = t2 + window
     let tend  = tstop - 0.001 * window
-    let tmax  = min((RAMP + window) / 20, edge / 6)
+    let tmax  = STEP_LIMIT
     alter @vin_ENABLE[pwl] = [ 0 ACTIVE $&t1 ACTIVE $&t2 INACTIVE ]
     tran $&tmax $&tstop 0 $&tmax
+    let steps = steps + length(time)
     meas tran level_start find v(OUTPUT) at=$&t1
     meas tran level_end   find v(OUTPUT) at=$&tend
     let settled = (abs(level_end - released) lt SETTLE)
@@ -66,5 +69,6 @@ if usable
   let edge   = slew
 end
 alter rpull_OUTPUT = 1e15
+echo omniarc steps KEY $&steps $&reruns
 destroy all
 echo omniarc end KEY

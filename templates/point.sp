@@ -4,13 +4,17 @@
 echo omniarc begin KEY
 SIDES
 alter cload_OUTPUT = LOAD
+let steps  = 0
+let reruns = 0
 
-* The step is also held to a sixth of the previous point's faster output
-* transition, and a point whose own faster transition is under four steps
-* runs once more at a sixth of it. At a low supply the output edge under a
-* slow ramp is a gentle curve that the step control crossed in one or two
-* steps, and the measures interpolate linearly between steps: at 0.22 V and
-* -40 C that read transitions up to 42 % long.
+* At the kit's supplies the step is left to the truncation error of the
+* load, since the transistor models leave it to the linear capacitors, and
+* the load resolves an output edge that moves charge fast. Below them the
+* output follows a slow ramp nearly at rest, the load then allows long steps
+* across its edge, and the step is also held to a twentieth of the previous
+* point's faster transition, or to a two-hundredth of the ramp where that is
+* longer. A point whose own transition sets a step less than two thirds of
+* the one it ran with runs once more with its own.
 let tries   = 0
 let settled = 0
 let refined = 0
@@ -21,9 +25,10 @@ while tries lt TRIES
   let t4    = t3 + RAMP
   let tstop = t4 + window
   let tend  = tstop - 0.001 * window
-  let tmax  = min((RAMP + window) / 20, edge / 6)
+  let tmax  = STEP_LIMIT
   alter @vin_INPUT[pwl] = [ 0 0 $&t1 0 $&t2 VDD_VALUE $&t3 VDD_VALUE $&t4 0 ]
   tran $&tmax $&tstop 0 $&tmax
+  let steps = steps + length(time)
   meas tran level_start find v(OUTPUT) at=$&t1
   meas tran level_first find v(OUTPUT) at=$&t3
   meas tran level_end   find v(OUTPUT) at=$&tend
@@ -32,11 +37,12 @@ while tries lt TRIES
     meas tran slew_first  trig v(OUTPUT) val=FIRST_FROM FIRST_EDGE=1 targ v(OUTPUT) val=FIRST_TO FIRST_EDGE=1
     meas tran slew_second trig v(OUTPUT) val=SECOND_FROM SECOND_EDGE=1 targ v(OUTPUT) val=SECOND_TO SECOND_EDGE=1
     let faster = slew_first * (slew_first le slew_second) + slew_second * (slew_second lt slew_first)
-    if (tmax le faster / 4) or (refined gt 0)
+    let edge = faster
+    if (tmax le 1.5 * STEP_LIMIT) or (refined gt 0)
       break
     end
-    let edge    = faster
     let refined = 1
+    let reruns  = reruns + 1
   else
     let window = 2 * window
     let tries  = tries + 1
@@ -59,5 +65,6 @@ let first  = delay_first  * (delay_first  gt 0) + slew_first
 let second = delay_second * (delay_second gt 0) + slew_second
 let window = 4 * (first * (first ge second) + second * (second gt first))
 let edge   = slew_first * (slew_first le slew_second) + slew_second * (slew_second lt slew_first)
+echo omniarc steps KEY $&steps $&reruns
 destroy all
 echo omniarc end KEY

@@ -4,10 +4,11 @@
 .temp    TEMP
 .option  seed=1
 
-* The PSP devices leave the step to the charge of the linear capacitors, and
-* a 1 fF load holds less than the default chgtol of 1e-14 C. These values put
-* the step under truncation-error control at every load.
-.option  chgtol=1e-20 trtol=1
+* The transistor models leave the step to the linear capacitors, and a 1 fF
+* load holds less than the default chgtol of 1e-14 C, so chgtol is lowered.
+* reltol and abstol are tightened until the tables agree with a fine-step
+* reference within 1 %.
+.option  INTEGRATION
 
 vvdd  VDD  0  VDD_VALUE
 vvss  VSS  0  0
@@ -36,6 +37,8 @@ let t4 = 0
 let tstop = 0
 let tend = 0
 let tmax = 0
+let steps = 0
+let reruns = 0
 let drive = 0
 let pull = 0
 let leak = 0

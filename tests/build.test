@@ -306,5 +306,40 @@ test build-6.6 {an enable unit pairs the rising and falling data vectors} -body 
         [lindex [dict get $unit fall] 2] [dict get $unit active]
 } -result {enable TE_B.Z.enable {A 1} {A 0} 0}
 
+test build-6.7 {slews run up at the first load and down at the next} -body {
+    set deck [omniarc::deck::table_deck sg13g2_inv_1 $inverter $corner $loop_axes {A.Y.v0 1e-9}]
+    lmap {- key} [regexp -all -inline -line {^echo omniarc begin A\.Y\.v0\.(s\d\.l\d)$} $deck] {set key}
+} -result {s0.l0 s1.l0 s2.l0 s2.l1 s1.l1 s0.l1}
+
+# ------------------------------------------------------------------------------
+# Profile of the sessions
+# ------------------------------------------------------------------------------
+
+proc session {seconds lines {status ok}} {
+    dict create lines $lines cached 0 status $status seconds $seconds
+}
+
+test build-7.1 {the profile sums seconds, points, time steps and points run again} -body {
+    set omniarc::build::profile [dict create]
+    omniarc::build::profile_add data [dict create \
+        a/tables/x [session 2.5 {{omniarc begin p1} {omniarc point p1 1} {omniarc steps p1 100 0}
+                                 {omniarc end p1} {omniarc begin p2} {omniarc point p2 1}
+                                 {omniarc steps p2 300 1} {omniarc end p2}}] \
+        b/tables/y [session 1.5 {{omniarc begin p3} {omniarc point p3 1} {omniarc end p3}}]]
+    omniarc::build::profile_lines
+} -result {{data             2 sessions      4.0 s      3 points   200.0 steps a point  50.0 % run again}}
+
+test build-7.2 {a failed session counts its seconds and no point} -body {
+    set omniarc::build::profile [dict create]
+    omniarc::build::profile_add power [dict create a/power [session 3.0 {} {ngspice exited 1}]]
+    omniarc::build::profile_lines
+} -result {{power            1 sessions      3.0 s      0 points}}
+
+test build-7.3 {a garbled count of time steps fails} -body {
+    set omniarc::build::profile [dict create]
+    omniarc::build::profile_add data [dict create a/tables/x \
+        [session 1.0 {{omniarc begin p1} {omniarc point p1 1} {omniarc steps p1 x 0} {omniarc end p1}}]]
+} -returnCodes error -match glob -result {OMNIARC-510 *}
+
 file delete -force $scratch
 cleanupTests

@@ -131,9 +131,9 @@ set circuit [omniarc::deck::circuit tables sg13g2_nand2_1 $corner /tmp/sg13g2_na
                  $nand2 {Y 1e-15}]
 set whole   [omniarc::deck::deck $circuit [list "let window = 1e-09" $block]]
 
-test deck-3.1 {deck has no placeholder left, only the rails and a comment word} -body {
+test deck-3.1 {deck has no placeholder left, only the rails} -body {
     placeholders $whole
-} -result {PSP VDD VSS}
+} -result {VDD VSS}
 
 test deck-3.2 {deck reads the corner section, the written netlist and the temperature} -body {
     concat [lines_with $whole ".lib*"] [lines_with $whole ".include*"] [lines_with $whole ".temp*"] \
@@ -157,5 +157,57 @@ test deck-3.4 {points sit inside the control block after one thread is set and t
 test deck-3.5 {circuit without a load for an output fails} -body {
     omniarc::deck::circuit tables sg13g2_nand2_1 $corner /tmp/n.sp $nand2 {}
 } -returnCodes error -match glob -result {key "Y" not known in dictionary}
+
+# ------------------------------------------------------------------------------
+# Step control
+# ------------------------------------------------------------------------------
+
+proc step_line {vdd} {
+    set corner [dict create name test vdd $vdd temp 25 process tt]
+    set block [omniarc::deck::point k $corner A Y {} negative_unate 0.3e-9 5e-15 0.02 7]
+    lindex [lines_with $block "*let tmax  = *"] 0
+}
+
+test deck-4.1 {at the kit's lowest supply the step is left to the truncation error} -body {
+    step_line 1.08
+} -result {let tmax  = (5e-10 + window) / 20}
+
+test deck-4.2 {just below it the step is also held to the transition or the ramp} -body {
+    step_line 1.07
+} -result {let tmax  = min((5e-10 + window) / 20, max(edge / 20, 5e-10 / 200))}
+
+test deck-4.3 {abstol is lowered only below the kit's lowest supply} -body {
+    list [omniarc::deck::integration [dict create vdd 1.08]] \
+         [omniarc::deck::integration [dict create vdd 1.07]]
+} -result {{chgtol=1e-20 trtol=1 reltol=1e-4} {chgtol=1e-20 trtol=1 reltol=1e-4 abstol=1e-15}}
+
+test deck-4.4 {a step cap takes the place of the second bound at every supply} -body {
+    set omniarc::deck::step_cap 2e-12
+    try {
+        list [step_line 1.2] [step_line 0.3]
+    } finally {
+        set omniarc::deck::step_cap ""
+    }
+} -result {{let tmax  = min((5e-10 + window) / 20, 2e-12)} {let tmax  = min((5e-10 + window) / 20, 2e-12)}}
+
+test deck-4.5 {a point runs again only when its own step is less than two thirds of the one it ran with} -body {
+    lines_with $block "*if (tmax le 1.5 *"
+} -result {{if (tmax le 1.5 * (5e-10 + window) / 20) or (refined gt 0)}}
+
+# ------------------------------------------------------------------------------
+# Enable tail
+# ------------------------------------------------------------------------------
+
+proc enable_block {tail} {
+    omniarc::deck::enable_point k $::corner TE_B 0 Z {A 1} {A 0} 0.3e-9 5e-15 0.02 7 {} $tail
+}
+
+test deck-5.1 {an enable point at the first load runs the disabling edge} -body {
+    list [llength [lines_with [enable_block 1] "*if 1"]] [llength [lines_with [enable_block 1] "*if 0"]]
+} -result {5 0}
+
+test deck-5.2 {an enable point at another load stops after the enable window} -body {
+    list [llength [lines_with [enable_block 0] "*if 1"]] [llength [lines_with [enable_block 0] "*if 0"]]
+} -result {0 5}
 
 cleanupTests

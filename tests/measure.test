@@ -351,6 +351,30 @@ test measure-7.4 {a data unit takes the currents of its own side state} -body {
     lmap sample [omniarc::measure::pin_samples [list $unit] A {A TE_B} $currents] {lindex $sample 4}
 } -result {{t1 t3 1e-9 3e-9} {t3 tstop 3e-9 1e-9}}
 
+# An enable point away from the first load prints no field of the disabling
+# edge, and its energies hold the enabling edges alone.
+proc head_point {} {
+    set names $omniarc::measure::enable_head_fields
+    set values [lrepeat [llength $names] 1e-9]
+    lset values [lsearch -exact $names settled] 1
+    points_of TE_B.Z.enable.s0.l1 $values
+}
+
+test measure-7.7 {an enable point without the disabling edge reads its own fields} -body {
+    set point [omniarc::measure::point TE_B.Z.enable.s0.l1 [head_point] $omniarc::measure::enable_fields]
+    list [dict exists $point delay_first] [dict exists $point off_first] [dict exists $point tstop_first]
+} -result {1 0 0}
+
+test measure-7.8 {its energies hold the enabling edges and no disabling edge} -body {
+    set point [omniarc::measure::point TE_B.Z.enable.s0.l1 [head_point] $omniarc::measure::enable_fields]
+    lsort [dict keys [omniarc::measure::enable_energies $point 1.2 5e-10 1e-9 1e-9]]
+} -result {fall rise}
+
+test measure-7.9 {a point of neither length fails} -body {
+    set points [points_of TE_B.Z.enable.s0.l1 [lrepeat 7 1]]
+    omniarc::measure::point TE_B.Z.enable.s0.l1 $points $omniarc::measure::enable_fields
+} -returnCodes error -match glob -result {OMNIARC-704 *}
+
 test measure-7.5 {a missing, short, old or garbled leakage point fails} -body {
     set messages {}
     foreach {key values} {leakage.v3 {} leakage.v3 {-4e-11 4e-9} leakage.v3 {-4e-11} leakage.v3 {-4e-11 4e-9 -2e-7x}} {

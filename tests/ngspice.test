@@ -326,6 +326,21 @@ test ngspice-6.9 {lines outside every block are returned as orphans} -body {
 } -result {{k1 {values {} failures {} ended 1}}\
            {{Error: cornerMOSlv.lib: no such file} {Error: no such vector v(y)}}}
 
+test ngspice-6.10 {a point keeps its time steps and reruns} -body {
+    lassign [omniarc::ngspice::points {
+        {omniarc begin k1} {omniarc point k1 1 2} {omniarc steps k1 612 1} {omniarc end k1}
+    }] points
+    list [dict get $points k1 steps] [dict get $points k1 reruns] [dict get $points k1 failures]
+} -result {612 1 {}}
+
+test ngspice-6.11 {time steps outside their block fail} -body {
+    omniarc::ngspice::points {{omniarc begin k1} {omniarc end k1} {omniarc steps k1 612 0}}
+} -returnCodes error -result {OMNIARC-510 time steps of point k1 outside its block}
+
+test ngspice-6.12 {time steps that are not numbers fail} -body {
+    omniarc::ngspice::points {{omniarc begin k1} {omniarc steps k1 612 nan} {omniarc end k1}}
+} -returnCodes error -result {OMNIARC-510 point k1: time steps '612' and reruns 'nan' are not numbers}
+
 # ------------------------------------------------------------------------------
 # Complete sessions
 # ------------------------------------------------------------------------------

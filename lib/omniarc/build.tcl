@@ -4,6 +4,7 @@
 
 namespace eval omniarc::build {
     variable timings [dict create]
+    variable profile [dict create]
 
     # Template of each group kind, named from the shipped one it refines
     variable group_templates {
@@ -86,6 +87,52 @@ proc omniarc::build::session_points {result id} {
 # Sessions of a corner
 # ------------------------------------------------------------------------------
 
+# Seconds, points, time steps and reruns of the sessions of one kind. A
+# point counts its steps only where its deck prints them, and a point run
+# again once or more for a coarse step counts once among the reruns.
+proc omniarc::build::profile_add {kind results} {
+    variable profile
+    if {![dict exists $profile $kind]} {
+        dict set profile $kind [dict create sessions 0 seconds 0.0 points 0 counted 0 steps 0 reruns 0]
+    }
+    dict for {id result} $results {
+        dict with profile $kind {
+            incr sessions
+            set seconds [expr {$seconds + [dict get $result seconds]}]
+        }
+        if {[dict get $result status] ne "ok"} {
+            continue
+        }
+        lassign [omniarc::ngspice::points [dict get $result lines]] printed
+        dict for {key point} $printed {
+            dict with profile $kind {
+                incr points
+                if {[dict exists $point steps]} {
+                    incr counted
+                    incr steps [expr {round([dict get $point steps])}]
+                    incr reruns [expr {[dict get $point reruns] > 0}]
+                }
+            }
+        }
+    }
+}
+
+proc omniarc::build::profile_lines {} {
+    variable profile
+    set lines {}
+    dict for {kind figures} $profile {
+        dict with figures {
+            set line [format "%-14s %3d sessions %8.1f s %6d points" $kind $sessions $seconds $points]
+            if {$counted > 0} {
+                append line [format " %7.1f steps a point %5.1f %% run again" \
+                                 [expr {double($steps) / $counted}] [expr {100.0 * $reruns / $counted}]]
+            }
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
 proc omniarc::build::session_seconds {results} {
     set total 0.0
     dict for {id result} $results {
@@ -113,7 +160,9 @@ proc omniarc::build::settings {corner_name} {
 # whichever cells run beside it.
 proc omniarc::build::run_sessions {settings cells build_dir workers} {
     variable timings
+    variable profile
     set timings [dict create sessions 0.0]
+    set profile [dict create]
     set corner      [dict get $settings corner]
     set corner_name [dict get $corner name]
     set factor      [dict get $settings factor]
@@ -149,6 +198,7 @@ proc omniarc::build::run_sessions {settings cells build_dir workers} {
     set results [omniarc::jobs::run $jobs $cache $workers]
     dict set timings confirm [expr {[clock milliseconds] - $confirm_started}]
     dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
+    profile_add confirmation $results
     lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
     set prepared [omniarc::confirm::drop_failed $prepared $failures]
     lassign [omniarc::confirm::enable_ranges $prepared $corner $axes_of $results] \
@@ -174,10 +224,12 @@ proc omniarc::build::run_sessions {settings cells build_dir workers} {
     set jobs {}
     set later {}
     set sessions [dict create]
+    set kind_of  [dict create]
     dict for {name cell} $prepared {
         foreach unit [omniarc::deck::units $cell] {
             set key [dict get $unit key]
             dict lappend sessions $name $name/tables/$key
+            dict set kind_of $name/tables/$key [dict get $unit kind]
             set session [job $name/tables/$key [file join $run_root $name tables_$key] \
                 [omniarc::deck::table_deck $name $cell $corner [dict get $axes_of $name] \
                      [dict get $windows $name] $key] \
@@ -190,11 +242,13 @@ proc omniarc::build::run_sessions {settings cells build_dir workers} {
         }
         set window [tcl::mathfunc::max {*}[dict values [dict get $windows $name]]]
         dict lappend sessions $name $name/power
+        dict set kind_of $name/power power
         lappend later [job $name/power [file join $run_root $name power] \
             [omniarc::deck::power_deck $name $cell $corner [dict get $axes_of $name] $window] \
             [dict get $cell netlist] $corner_name]
         if {[llength [omniarc::deck::zcap_samples $cell]] > 0} {
             dict lappend sessions $name $name/zcap
+            dict set kind_of $name/zcap "Z capacitance"
             lappend later [job $name/zcap [file join $run_root $name zcap] \
                 [omniarc::deck::zcap_deck $name $cell $corner [dict get $axes_of $name]] [dict get $cell netlist] \
                 $corner_name]
@@ -205,6 +259,14 @@ proc omniarc::build::run_sessions {settings cells build_dir workers} {
     set results [omniarc::jobs::run $jobs $cache $workers]
     dict set timings tables [expr {[clock milliseconds] - $tables_started}]
     dict set timings sessions [expr {[dict get $timings sessions] + [session_seconds $results]}]
+    foreach kind {data enable disable power "Z capacitance"} {
+        set selected [dict filter $results script {id result} {
+            expr {[dict get $kind_of $id] eq $kind}
+        }]
+        if {[dict size $selected] > 0} {
+            profile_add $kind $selected
+        }
+    }
 
     # points of each cell
     set points_of [dict create]

@@ -8,6 +8,12 @@ namespace eval omniarc::deck {
     variable drift_ramps  1.5
     variable pull_near    0.008
     variable pull_ratio   20
+    variable tolerances   {chgtol=1e-20 trtol=1 reltol=1e-4}
+    variable bound_below  1.08
+    variable low_abstol   1e-15
+    variable edge_steps   20
+    variable ramp_steps   200
+    variable step_cap     ""
     variable template_dir [file join [file dirname [file dirname [file dirname \
         [file normalize [info script]]]]] templates]
 }
@@ -78,6 +84,21 @@ proc omniarc::deck::first_window {window} {
 # Circuit around the cell
 # ------------------------------------------------------------------------------
 
+# Below the kit's supplies the currents fall by orders of magnitude, and
+# ngspice's default abstol of 1 pA would then stand above the load's current,
+# so it is lowered. At the kit's supplies it stays, because 1 fA there
+# stopped the enable points at the precharge switch's release with a time
+# step too small.
+proc omniarc::deck::integration {corner} {
+    variable tolerances
+    variable bound_below
+    variable low_abstol
+    if {[dict get $corner vdd] < $bound_below} {
+        return "$tolerances abstol=[number $low_abstol]"
+    }
+    return $tolerances
+}
+
 proc omniarc::deck::circuit {title cell_name corner netlist info loads {extra {}}} {
     set sources {}
     foreach pin [dict get $info inputs] {
@@ -88,18 +109,19 @@ proc omniarc::deck::circuit {title cell_name corner netlist info loads {extra {}
         lappend load_lines [format "cload_%-4s %-6s 0  %s" $pin $pin [number [dict get $loads $pin]]]
     }
     return [dict create \
-        TITLE     $title \
-        CELL      $cell_name \
-        CORNER    [dict get $corner name] \
-        PROCESS   [dict get $corner process] \
-        NETLIST   $netlist \
-        TEMP      [number [dict get $corner temp]] \
-        VDD_VALUE [number [dict get $corner vdd]] \
-        SOURCES   [join $sources \n] \
-        PORTS     [join [dict get $info ports] " "] \
-        LOADS     [join $load_lines \n] \
-        EXTRA     [join $extra \n] \
-        SAVES     [saves $info]]
+        TITLE       $title \
+        CELL        $cell_name \
+        CORNER      [dict get $corner name] \
+        PROCESS     [dict get $corner process] \
+        NETLIST     $netlist \
+        TEMP        [number [dict get $corner temp]] \
+        INTEGRATION [integration $corner] \
+        VDD_VALUE   [number [dict get $corner vdd]] \
+        SOURCES     [join $sources \n] \
+        PORTS       [join [dict get $info ports] " "] \
+        LOADS       [join $load_lines \n] \
+        EXTRA       [join $extra \n] \
+        SAVES       [saves $info]]
 }
 
 # Only the vectors that the measures read are kept, which saves time and
@@ -156,21 +178,38 @@ proc omniarc::deck::held_sides {corner side} {
     return [join $sides \n]
 }
 
-# Placeholders that every timed point shares.
+# Placeholders that every timed point shares. The step is bounded at a
+# twentieth of the ramp and window. Below the kit's lowest supply it is also
+# bounded at a share of the previous point's faster transition, edge, or of
+# the ramp, whichever is longer. A step_cap, which the precision reference
+# sets, takes the place of the second bound at every supply. The ramp starts
+# a tenth of a ramp after the operating point, because two ramps of rest
+# under the second bound cost a quarter of the steps of a slow point.
 proc omniarc::deck::point_values {key corner output slew load settle tries sides} {
+    variable bound_below
+    variable edge_steps
+    variable ramp_steps
+    variable step_cap
     set vdd  [dict get $corner vdd]
-    set ramp [expr {$slew / 0.6}]
+    set ramp [number [expr {$slew / 0.6}]]
+    set limit "($ramp + window) / 20"
+    if {$step_cap ne ""} {
+        set limit "min($limit, [number $step_cap])"
+    } elseif {$vdd < $bound_below} {
+        set limit "min($limit, max(edge / [number $edge_steps], $ramp / [number $ramp_steps]))"
+    }
     return [dict create \
-        KEY       $key \
-        SIDES     $sides \
-        OUTPUT    $output \
-        LOAD      [number $load] \
-        TRIES     $tries \
-        START     [number [expr {2.0 * $ramp}]] \
-        RAMP      [number $ramp] \
-        VDD_VALUE [number $vdd] \
-        HALF      [number [expr {0.5 * $vdd}]] \
-        SETTLE    [number [expr {$settle * $vdd}]]]
+        KEY          $key \
+        SIDES        $sides \
+        OUTPUT       $output \
+        LOAD         [number $load] \
+        TRIES        $tries \
+        START        [number [expr {0.1 * $ramp}]] \
+        RAMP         $ramp \
+        VDD_VALUE    [number $vdd] \
+        HALF         [number [expr {0.5 * $vdd}]] \
+        SETTLE       [number [expr {$settle * $vdd}]] \
+        STEP_LIMIT   $limit]
 }
 
 # An output settles towards its DC level, which at a low supply and 125 C
@@ -238,7 +277,7 @@ proc omniarc::deck::levels {corner enable_pin active} {
 # 0 with the output precharged to the supply. Each disables again after its
 # window with no pull on the output, so that the enable pin's charge over both
 # of its edges is its own.
-proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries {targets {}}} {
+proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries {targets {}} {tail 1}} {
     set vdd [dict get $corner vdd]
     set levels [dict create 1 "" 0 ""]
     if {[dict size $targets] > 0} {
@@ -251,6 +290,7 @@ proc omniarc::deck::enable_point {key corner enable_pin active output rise_side 
             HIGH_TARGET  [settle_target $vdd [dict get $levels 1] $vdd] \
             LOW_TARGET   [settle_target 0.0 [dict get $levels 0] $vdd] \
             ENABLE       $enable_pin \
+            TAIL         [expr {$tail ? 1 : 0}] \
             FIRST_SIDES  [held_sides $corner $rise_side] \
             SECOND_SIDES [held_sides $corner $fall_side] \
             LOW          [number [expr {0.2 * $vdd}]] \
@@ -597,7 +637,7 @@ proc omniarc::deck::data_targets {cell input output side} {
     return $targets
 }
 
-proc omniarc::deck::unit_block {unit key corner slew load settle tries} {
+proc omniarc::deck::unit_block {unit key corner slew load settle tries {tail 1}} {
     set input  [dict get $unit input]
     set output [dict get $unit output]
     switch -- [dict get $unit kind] {
@@ -611,7 +651,7 @@ proc omniarc::deck::unit_block {unit key corner slew load settle tries} {
             set targets [expr {[dict exists $unit targets] ? [dict get $unit targets] : {}}]
             return [enable_point $key $corner $input [dict get $unit active] \
                         $output [lindex [dict get $unit rise] 2] [lindex [dict get $unit fall] 2] \
-                        $slew $load $settle $tries $targets]
+                        $slew $load $settle $tries $targets $tail]
         }
         disable {
             return [disable_point $key $corner $input [dict get $unit active] \
@@ -679,13 +719,25 @@ proc omniarc::deck::table_deck {name cell corner axes windows {only ""}} {
         set output [dict get $unit output]
         set prefix [dict get $unit key]
         lappend blocks [first_window [dict get $windows $prefix]]
+
+        # Each point takes its window from the point before it, so the
+        # slews run up at one load and down at the next, and every point
+        # follows a neighbour. Running them up at every load put the first
+        # slew after the last, with the window of the slowest point.
+        set slews [omniarc::axes::unit_slews $axes $unit]
         set j 0
         foreach load [omniarc::axes::unit_loads $axes $unit] {
-            set i 0
-            foreach slew [omniarc::axes::unit_slews $axes $unit] {
+            set order {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                lappend order $i
+            }
+            if {$j % 2 == 1} {
+                set order [lreverse $order]
+            }
+            foreach i $order {
                 lappend blocks [unit_block $unit $prefix.s$i.l$j $corner \
-                    [expr {$slew * 1e-9}] [expr {$load * 1e-12}] $table_settle $table_tries]
-                incr i
+                    [expr {[lindex $slews $i] * 1e-9}] [expr {$load * 1e-12}] $table_settle $table_tries \
+                    [expr {$j == 0}]]
             }
             incr j
         }

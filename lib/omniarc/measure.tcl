@@ -18,6 +18,13 @@ namespace eval omniarc::measure {
         supply_on_second supply_off_second load_on_second static_second held_second cross_second
         t3_second tstop_second
     }
+    variable enable_head_fields {
+        tries settled window rise_start rise_level fall_start fall_level
+        delay_first delay_second slew_first slew_second
+        on_first on_second t1
+        supply_on_first load_on_first static_first cross_first t3_first
+        supply_on_second load_on_second static_second cross_second t3_second
+    }
     variable disable_fields {
         tries settled window level_start level_end delay slew pull drive leak
     }
@@ -39,6 +46,8 @@ namespace eval omniarc::measure {
 # names the point, so that no point is ever given a default.
 proc omniarc::measure::point {key points {names ""}} {
     variable fields
+    variable enable_fields
+    variable enable_head_fields
     if {$names eq ""} {
         set names $fields
     }
@@ -53,6 +62,12 @@ proc omniarc::measure::point {key points {names ""}} {
         error "OMNIARC-703 point $key: block did not end"
     }
     set values [dict get $point values]
+
+    # An enable point away from the first load stops before the disabling
+    # edge and prints no field of it.
+    if {$names eq $enable_fields && [llength $values] == [llength $enable_head_fields]} {
+        set names $enable_head_fields
+    }
     if {[llength $values] != [llength $names]} {
         error "OMNIARC-704 point $key: [llength $values] values printed, [llength $names] expected"
     }
@@ -655,21 +670,24 @@ proc omniarc::measure::data_energies {point sense vdd before_first after_first} 
 
 # Energies of an enable point: the enabling edge of each transient, the
 # output rising in the first and falling in the second, and the disabling
-# edge that follows each, which moves no output. The static current before
-# an enabling edge is the transient's own at its start, with the output held
-# at the opposite rail, and after it the DC current of the driven state.
+# edge that follows each, which moves no output, where the point runs it.
+# The static current before an enabling edge is the transient's own at its
+# start, with the output held at the opposite rail, and after it the DC
+# current of the driven state.
 proc omniarc::measure::enable_energies {point vdd ramp driven_rise driven_fall} {
     set t1 [dict get $point t1]
     set result [dict create]
     foreach which {first second} edge {rise fall} driven [list $driven_rise $driven_fall] {
         set t3    [dict get $point t3_$which]
-        set tstop [dict get $point tstop_$which]
         set load  [expr {$edge eq "rise" ? [dict get $point load_on_$which] : 0.0}]
         dict set result $edge [edge_energy $vdd [dict get $point supply_on_$which] $t1 \
             [dict get $point cross_$which] $t3 [expr {-[dict get $point static_$which]}] $driven \
             $load]
-        dict set result off_$which [edge_energy $vdd [dict get $point supply_off_$which] $t3 \
-            [expr {$t3 + $ramp / 2.0}] $tstop $driven [expr {-[dict get $point held_$which]}]]
+        if {[dict exists $point supply_off_$which]} {
+            dict set result off_$which [edge_energy $vdd [dict get $point supply_off_$which] $t3 \
+                [expr {$t3 + $ramp / 2.0}] [dict get $point tstop_$which] $driven \
+                [expr {-[dict get $point held_$which]}]]
+        }
     }
     return $result
 }

@@ -204,8 +204,9 @@ proc omniarc::ngspice::relevant {output} {
     return $kept
 }
 
-# Split the kept lines into points. A point holds its result line and every
-# failure line printed between its begin and end lines.
+# Split the kept lines into points. A point holds its result line, its time
+# steps and reruns where the deck prints them, and every failure line printed
+# between its begin and end lines.
 proc omniarc::ngspice::points {lines} {
     set points  [dict create]
     set current ""
@@ -222,6 +223,17 @@ proc omniarc::ngspice::points {lines} {
             }
             dict set points $key ended 1
             set current ""
+            continue
+        }
+        if {[regexp {^omniarc steps (\S+) (\S+) (\S+)$} $line -> key steps reruns]} {
+            if {$key ne $current} {
+                error "OMNIARC-510 time steps of point $key outside its block"
+            }
+            if {![regexp $omniarc::decimal_re $steps] || ![regexp $omniarc::decimal_re $reruns]} {
+                error "OMNIARC-510 point $key: time steps '$steps' and reruns '$reruns' are not numbers"
+            }
+            dict set points $key steps  $steps
+            dict set points $key reruns $reruns
             continue
         }
         if {[regexp {^omniarc point (\S+) (.*)$} $line -> key rest]} {

@@ -227,6 +227,7 @@ proc omniarc::vmin::with_levels {corner prepared run_root cache workers} {
     }
     set results [omniarc::jobs::run $jobs $cache $workers]
     account $results
+    omniarc::build::profile_add "DC levels" $results
     dict for {name cell} $prepared {
         set id      $name/levels
         set records [instances [dict create $name $cell]]
