@@ -289,7 +289,7 @@ proc omniarc::precision::run {points build_dir {workers 0}} {
             }
             set step [expr {min([tcl::mathfunc::min {*}$faster] * 1e-9 / $share, $floor_step * $factor)}]
 
-            set id "$corner_name/$name/precision/[dict get $unit key].$i.$j.[llength $jobs]"
+            set id "$name/precision/[dict get $unit key].s$i.l$j.[llength $jobs]"
             set deck [reference_deck $name $cell $corner [single_axes $axes [dict get $unit output] $slew $load] \
                           $unit $slew $load [dict get $near window] $step]
             lappend jobs [omniarc::build::job $id [file join $build_dir runs precision [llength $jobs]] \

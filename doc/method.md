@@ -49,7 +49,7 @@ An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so th
 
 The window after each input ramp is four times the previous point's delay plus transition, taking a negative delay as zero. The first window of a vector comes from its confirmation transient. A point whose output is not within 2 % of the supply of its settled level at the end of each window is run again with the window doubled, at most six times. The settled level is the rail, or the output's DC level in that input state where it lies more than 0.5 % of the supply from the rail. At 0.25 V and 125 C the low output of sg13g2_nand3b_1 settles 9.9 mV, 4 % of the supply, above 0 V, and a band around the rail would never be met. Each cell's DC levels come from one operating-point session of its own at the start of every build, from templates/levels.sp, so that its decks do not depend on the other cells of the build. Above about 0.6 V every level lies within 0.5 % of its rail and the decks are those of the rails.
 
-The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so the step grows across a fast output edge. The decks therefore set `.option chgtol=1e-20 trtol=1` and a maximum step of one twentieth of the ramp plus window, and of a sixth of the previous point's faster output transition. A point whose own faster transition then spans fewer than four steps runs once more with the step at a sixth of it. At a low supply the output edge under a slow ramp is a gentle curve that the step control crosses in one or two steps, and the measures interpolate linearly between steps. The tables session of sg13g2_a21oi_1 A1 to Y at tt_0p22V_m40C was run with both bounds but without the second run, with the second run, and with a step of a thousandth of the window. Against the last, the first read transitions up to 38 % long and delays up to 15 % off, mostly at the first slew of each load, which follows the largest slew of the load before. The second lay within 2.1 %, except one delay of -6.9 us, 0.5 us off, at the largest slew. tests/step.test compares one point of sg13g2_nand3b_1 B to Y with a run at a 0.2 ps maximum step and holds delay and transition within 1 %.
+The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so every deck sets `.option chgtol=1e-20 trtol=1 reltol=1e-4`. At the kit's supplies, 1.08 V and above, the load's truncation error alone sets the step across an output edge, and the only other bound is a twentieth of the ramp plus window. Below 1.08 V the output follows a slow ramp nearly at rest, and the load's error then allows long steps across its edge. There the decks also set abstol=1e-15, since the default of 1 pA lies above the currents of the load, and bound the step at a twentieth of the previous point's faster output transition, or at a two-hundredth of the ramp where that is longer. A point whose own transition gives a bound below two thirds of the step it ran with runs once more with its own. abstol stays at 1 pA at the kit's supplies, because 1 fA there stopped the enable points at tt_1p20V_25C with a time step too small at the release of the precharge switch. The ramp starts a tenth of a ramp after the operating point, which below 1.08 V saves the steps that two ramps of rest cost under the bound. The points of a table run up the slews at one load and down at the next, so that each point inherits its window from a neighbour. Section 19 gives the reference that these settings are held to, and the runs that chose them.
 
 A point fails when it prints an error or a failed measure inside its block, leaves out a field, prints a value that is not a number, or does not settle. A failed point stops the build with its key, and is never given a default. A build prints one line to standard error as each session ends, with the corner, cell, unit, sessions done of all, points and seconds.
 
@@ -259,3 +259,24 @@ Every (cell, corner) pair is an independent job. `omniarc-scan char --corner C -
 One case of the second review concerns a part that is not built yet, and its rule is fixed here so that the part starts from it. It stands in signoff/pending until it is built.
 
 Scaling to a point off the grid simulates directly every entry whose interpolated delay is small against the input ramp, and interpolates the others. The bound of 5 % or 2 ps stays as it is for every entry.
+
+## 19 Measurement precision
+
+The axis study of section 7 keeps 0.2 of its bound for simulation noise, so a table entry must agree with a finer simulation of the same point within 1 % or 0.4 ps, whichever is larger. The reference runs the same bench, from the same templates, with `.option chgtol=1e-20 trtol=1 reltol=1e-5`, the abstol of the corner, one point to a session, and the step held to a fiftieth of the point's faster output transition as the library gives it, and to 1 ps times the corner's slew factor. It opens with the window of the table's point. A reference run at a hundredth of the point's own transition, reltol 1e-6 and a quarter of the 1 ps floor agreed with it within 0.01 % on the first six points of sg13g2_mux2_1 A0 to X with A1=1 and S=0 at tt_0p26V_m40C.
+
+The step settings of section 4 were chosen on whole tables. Eight tables of the eight cells at tt_1p20V_25C and tt_0p26V_m40C, sg13g2_mux2_1 A0 to X with A1=1 and S=0, sg13g2_a21oi_1 B1 to Y with A1=0 and A2=0, sg13g2_nand3b_1 A_N to Y, sg13g2_inv_1, sg13g2_xnor2_1 A to Y with B=0, sg13g2_buf_8, sg13g2_ebufn_2 A to Z and its disable to Z rising, were run with each setting from the decks of the release before this one, and every delay and transition was held to a reference run of the whole table. The following table gives the entries outside 1 % or 0.4 ps, the worst ratio to that bound, and the time steps of a transient.
+
+| settings | corner | entries | outside | worst ratio | steps a transient |
+|---|---|---|---|---|---|
+| release before, reltol 1e-3, a sixth of the previous transition | tt_1p20V_25C | 3282 | 6 | 1.22 | 493 |
+| reltol 1e-4, truncation error alone | tt_1p20V_25C | 3282 | 0 | 0.78 | 490 |
+| reltol 1e-3, truncation error alone | tt_1p20V_25C | 2640 | 716 | 3.42 | 265 |
+| reltol 1e-4, trtol 5, truncation error alone | tt_1p20V_25C | 1760 | 305 | 2.06 | 296 |
+| reltol 1e-4, a twentieth of the previous transition | tt_1p20V_25C | 3282 | 0 | 0.47 | 1409 |
+| release before | tt_0p26V_m40C | 2892 | 116 | 43.38 | 606 |
+| reltol 1e-4, truncation error alone | tt_0p26V_m40C | 3300 | 2436 | 286.36 | 88 |
+| reltol 1e-4, abstol 1e-15, truncation error alone | tt_0p26V_m40C | 3300 | 78 | 12.68 | 255 |
+| reltol 1e-4, abstol 1e-15, a tenth of the previous transition | tt_0p26V_m40C | 3300 | 1 | 1.44 | 1207 |
+| reltol 1e-4, abstol 1e-15, a twentieth of the transition or a two-hundredth of the ramp, serpentine order | tt_0p26V_m40C | 3080 | 0 | 0.91 | 1478 |
+
+At tt_1p20V_25C the decks of the release before missed by up to 1.22 times the bound, and reltol 1e-4 with the load's truncation error alone brought every entry inside at the same number of steps, while a bound from the transition only added steps. At tt_0p26V_m40C the release before left the disable table of sg13g2_ebufn_2 up to 43 % off, a delay of 370 us against 258 us at the largest slew, and the delays near zero at the two largest slews and the first loads were the hardest entries. The truncation error alone missed them by up to 12.7 %, and only the bound of section 4 brought them inside. The last row ran without sg13g2_ebufn_2's disable table, which the row before held within 0.24 of the bound.
