@@ -330,6 +330,38 @@ test axes-3.13 {a load axis that reaches its cap fails and names the group} -bod
 } -returnCodes error -match glob \
   -result {OMNIARC-230 combinational: the load axis reached its cap of 20 points, worst ratio * left in group A->Y saw fall_transition at slew * load *}
 
+# Along the slews the entries rise by one a slew up to slew 3 and by five
+# after it, so a point at slew 2 adds nothing once slew 3 is chosen. The
+# axes are whole numbers, which also holds the interpolation weights to real
+# division.
+set kinked [list [group "A->Y kink" cell_rise {{0 0} {1 1} {2 2} {3 3} {8 8}}]]
+
+test axes-3.14 {a point that later points made redundant is taken out} -body {
+    lassign [omniarc::axes::prune {0 1 2 3 4} {0 1} {0 2 3 4} {0 1} {0 4} {0 1} $kinked] slews loads removed
+    list $slews $loads [llength $removed] [dict get [lindex $removed 0] axis] \
+        [dict get [lindex $removed 0] value] [expr {[dict get [lindex $removed 0] worst] == 0.0}]
+} -result {{0 3 4} {0 1} 1 slew 2 1}
+
+test axes-3.15 {a start point stays, and a needed point stays} -body {
+    lrange [omniarc::axes::prune {0 1 2 3 4} {0 1} {0 2 3 4} {0 1} {0 2 4} {0 1} $kinked] 0 2
+} -result {{0 2 3 4} {0 1} {}}
+
+test axes-3.16 {an axis of exactly the cap passes, and one point more fails} -body {
+    set matrix [lmap value $saw {list $value $value}]
+    set saved $omniarc::axes::cap
+    try {
+        set omniarc::axes::cap 30
+        set at_cap [llength [dict get [omniarc::axes::choose enable $saw_axis {0 1} {0.1 1.5 3.0} {0 1} \
+                                           [list [group "EN->Z saw" cell_rise $matrix]]] slews]]
+        set omniarc::axes::cap 29
+        set past [catch {omniarc::axes::choose enable $saw_axis {0 1} {0.1 1.5 3.0} {0 1} \
+                             [list [group "EN->Z saw" cell_rise $matrix]]} message]
+    } finally {
+        set omniarc::axes::cap $saved
+    }
+    list $at_cap $past [string range $message 0 61]
+} -result {30 1 {OMNIARC-230 enable: the slew axis reached its cap of 29 points}}
+
 # ------------------------------------------------------------------------------
 # Garbled input
 # ------------------------------------------------------------------------------
@@ -351,7 +383,7 @@ test axes-4.2 {nan, inf, hex, octal, padded and overflowing entries fail} -body 
 test axes-4.3 {plain decimal numbers of every form pass} -body {
     set row {1 -0.5 +.5 2. 1e-3}
     dict keys [choose [list [group fine cell_rise [lreplace $good 2 2 $row]]]]
-} -result {slews loads worst at steps}
+} -result {slews loads worst at steps removed}
 
 test axes-4.4 {a matrix with a row too few fails} -body {
     choose [list [group short cell_fall [lrange $good 0 3]]]

@@ -320,7 +320,7 @@ proc omniarc::axes::weights {dense chosen} {
         for {set k $a} {$k < $b} {incr k} {
             lappend low $a
             lappend high $b
-            lappend weight [expr {$k == $a ? 0.0 : ([lindex $dense $k] - $base) / $span}]
+            lappend weight [expr {$k == $a ? 0.0 : double([lindex $dense $k] - $base) / $span}]
         }
     }
     set last [lindex $chosen end]
@@ -664,7 +664,9 @@ proc omniarc::axes::add_point {state axis index dense_slews dense_loads} {
 # Greedy choice of the slew and load axes of one template kind; see better
 # for the order of candidates. Candidates are tried in the order of the
 # greatest ratio outside the rows (or columns) they change, and the search
-# stops at the first whose outside alone is worse than the best found.
+# stops at the first whose outside alone is worse than the best found. Once
+# the target is met, prune takes out the points that later ones made
+# redundant, and an axis still above the cap then fails.
 proc omniarc::axes::choose {kind dense_slews dense_loads start_slews start_loads groups} {
     variable target
     variable cap
@@ -678,6 +680,9 @@ proc omniarc::axes::choose {kind dense_slews dense_loads start_slews start_loads
     lassign [aggregate $state] row_max row_excess column_max column_excess table_max
     set worst [greatest $row_max]
     set steps {}
+    set over  ""
+    set first_slews [lmap i [dict get $state cs] {lindex $dense_slews $i}]
+    set first_loads [lmap i [dict get $state cl] {lindex $dense_loads $i}]
     while {$worst > $target} {
         # candidates {OUTSIDE AXIS INDEX}
         set candidates {}
@@ -721,11 +726,12 @@ proc omniarc::axes::choose {kind dense_slews dense_loads start_slews start_loads
             }
         }
 
-        # cap
+        # An axis may pass its cap while the search goes on, since a later
+        # point can make an earlier one redundant. The first axis to pass it
+        # is kept with the worst ratio left then, for the error below.
         lassign $best - - axis k
-        if {[llength [dict get $state [expr {$axis eq "slew" ? "cs" : "cl"}]]] >= $cap} {
-            error "OMNIARC-230 $kind: the $axis axis reached its cap of $cap points,\
-                   [worst_text [worst_place $state $dense_slews $dense_loads]]"
+        if {$over eq "" && [llength [dict get $state [expr {$axis eq "slew" ? "cs" : "cl"}]]] >= $cap} {
+            set over [list $axis [worst_text [worst_place $state $dense_slews $dense_loads]]]
         }
         set state [add_point $state $axis $k $dense_slews $dense_loads]
         lassign [aggregate $state] row_max row_excess column_max column_excess table_max
@@ -733,11 +739,64 @@ proc omniarc::axes::choose {kind dense_slews dense_loads start_slews start_loads
         set dense [expr {$axis eq "slew" ? $dense_slews : $dense_loads}]
         lappend steps [dict create axis $axis value [lindex $dense $k] worst $worst]
     }
-    set found [worst_place $state $dense_slews $dense_loads]
-    return [dict create \
-        slews [lmap i [dict get $state cs] {lindex $dense_slews $i}] \
-        loads [lmap i [dict get $state cl] {lindex $dense_loads $i}] \
-        worst [dict get $found worst] at [dict get $found at] steps $steps]
+
+    lassign [prune $dense_slews $dense_loads \
+                 [lmap i [dict get $state cs] {lindex $dense_slews $i}] \
+                 [lmap i [dict get $state cl] {lindex $dense_loads $i}] \
+                 $first_slews $first_loads $groups] slews loads removed
+    if {[llength $slews] > $cap || [llength $loads] > $cap} {
+        lassign $over axis text
+        error "OMNIARC-230 $kind: the $axis axis reached its cap of $cap points, $text"
+    }
+    set found [worst $dense_slews $dense_loads $slews $loads $groups]
+    return [dict create slews $slews loads $loads \
+        worst [dict get $found worst] at [dict get $found at] steps $steps removed $removed]
+}
+
+# Points that the points added after them made redundant are taken out, one
+# at a time, the one whose removal leaves the least worst ratio first, for as
+# long as the worst ratio stays within the target. The ends of each axis and
+# the start points stay. The result is {SLEWS LOADS REMOVED}, where REMOVED
+# holds {axis A value V worst W} in the order of removal.
+proc omniarc::axes::prune {dense_slews dense_loads slews loads start_slews start_loads groups} {
+    variable target
+    set removed {}
+    while {1} {
+        set best {}
+        foreach axis {slew load} {
+            set chosen [expr {$axis eq "slew" ? $slews : $loads}]
+            set start  [expr {$axis eq "slew" ? $start_slews : $start_loads}]
+            for {set i 1} {$i < [llength $chosen] - 1} {incr i} {
+                set value [lindex $chosen $i]
+                if {[lsearch -exact -real $start $value] >= 0} {
+                    continue
+                }
+                set trial [lreplace $chosen $i $i]
+                if {$axis eq "slew"} {
+                    set found [worst $dense_slews $dense_loads $trial $loads $groups]
+                } else {
+                    set found [worst $dense_slews $dense_loads $slews $trial $groups]
+                }
+                set ratio [dict get $found worst]
+                if {[above $ratio $target]} {
+                    continue
+                }
+                if {[llength $best] == 0 || [above [lindex $best 0] $ratio]} {
+                    set best [list $ratio $axis $i $value]
+                }
+            }
+        }
+        if {[llength $best] == 0} {
+            return [list $slews $loads $removed]
+        }
+        lassign $best ratio axis i value
+        if {$axis eq "slew"} {
+            set slews [lreplace $slews $i $i]
+        } else {
+            set loads [lreplace $loads $i $i]
+        }
+        lappend removed [dict create axis $axis value $value worst $ratio]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -1260,6 +1319,19 @@ proc omniarc::axes::report_text {study cells command commit} {
             lappend lines [format "| %s | %d | %s | %.6g | %.3f |" $kind $number \
                 [dict get $step axis] [dict get $step value] [dict get $step worst]]
             incr number
+        }
+    }
+    set removed [concat {*}[lmap kind {combinational enable} {
+        lmap step [dict get $study chosen $kind removed] {dict set step kind $kind}
+    }]]
+    if {[llength $removed] > 0} {
+        lappend lines "" "The following table gives the points that the study took out again once the\
+            target was met, because the points added after them had made them redundant, with the worst\
+            ratio left after each." ""
+        lappend lines "| kind | axis | point | worst ratio after |" "|---|---|---|---|"
+        foreach step $removed {
+            lappend lines [format "| %s | %s | %.6g | %.3f |" [dict get $step kind] \
+                [dict get $step axis] [dict get $step value] [dict get $step worst]]
         }
     }
     lappend lines "" "## 6 Groups" ""

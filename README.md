@@ -48,8 +48,9 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `chain --corner CORNER [--build DIR] [-j N]` | times designs/chain6.v with its SPEF in OpenSTA and in ngspice, fails beyond 10 %, and writes and reads back its SDF |
 | `spef [--out FILE]` | writes designs/chain6.spef from the kit's LEF and the routes of config/chain.tcl |
 | `histograms --run TEXT [--signoff DIR] [--out FILE]` | writes reports/kit-histograms.md from the files of a `signoff` run, which TEXT names |
+| `precision [--list FILE] [--build DIR] [-j N]` | runs the fine-step reference of every point of config/precision.tcl, or of the list given, prints each table entry beside it, and fails when any lies outside 1 % or 0.4 ps |
 
-`read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. The header comment of a written library records the command line, the cells, the slew factor, the range of each enable arc and the disable pulls. One build at a time holds a build folder, by the file lock in it that names its process.
+`read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. At the end it prints, for each kind of session, the sessions, seconds and points, and where the decks count them, the time steps a point and the share of points run again for a coarse step. The header comment of a written library records the command line, the cells, the slew factor, the range of each enable arc and the disable pulls. One build at a time holds a build folder, by the file lock in it that names its process.
 
 `lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 20 core-minutes, as reports/axes.md gives for the run that made the committed axes. It is not part of `make test`.
 
