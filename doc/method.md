@@ -69,7 +69,7 @@ A timing group whose tables miss `signoff`'s bound at a corner is left out of th
 
 Each template kind has one slew axis and one load axis, chosen by the axis study `omniarc-scan axes` and committed in config/axes.tcl. The kinds are the combinational kind, which serves combinational and three_state_disable groups, and the enable kind, which serves three_state_enable groups. The slew axis of a corner is the studied axis times the corner's slew factor of section 11. The load axis of an output is the studied fractions times the rated max_capacitance of that pin in the shipped typical library. Each distinct pair of axes gets its own template, named from the shipped TIMING_DELAY_7x7ds1 that it refines.
 
-The study simulates every timing group of the eight cells on a dense grid at each of its corners, tt_1p20V_25C and tt_1p50V_25C in the present axes, each at its own slew factor. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. Once the target is met, it takes out again, one at a time, each added point whose removal leaves the worst ratio within the target, the one that leaves the least ratio first, because a point added early can become redundant once later points close the gaps around it. An axis holds at most 20 points after that, and a study that needs more fails and names the group and corner. An axis may pass 20 points while the search goes on. On the decks of this release the enable load axis reached 21 points, with 0.801 of the bound left, before its first point, at load fraction 0.0115, was taken out again. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 10 slews and 11 loads with a worst ratio of 0.793, and the enable axes 19 slews and 20 loads with a worst ratio of 0.793. The study gained tt_1p50V_25C because the grid run of section 16 found sg13g2_a21oi_1 B1 to Y cell_fall there 2.01 ps off between points on the axes of tt_1p20V_25C alone, and the enable tables at that corner took the enable axes from 12 x 15 to 19 x 20 points. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.274 of it.
+The study simulates every timing group of the eight cells on a dense grid at each of its corners, tt_1p20V_25C and tt_1p50V_25C in the present axes, each at its own slew factor. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. Once the target is met, it takes out again, one at a time, each added point whose removal leaves the worst ratio within the target, the one that leaves the least ratio first, because a point added early can become redundant once later points close the gaps around it. An axis holds at most 20 points after that, and a study that needs more fails and names the group and corner. An axis may pass 20 points while the search goes on. On the decks of this release the search filled the enable load axis with 21 points, and the study then took out load fraction 0.0115, the third point it had added, which left 20 loads at a worst ratio of 0.788. It took out load fraction 0.0407 of the combinational axis in the same way. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 9 slews and 10 loads with a worst ratio of 0.791, and the enable axes 18 slews and 20 loads with a worst ratio of 0.788. The study gained tt_1p50V_25C because the grid run of section 16 found sg13g2_a21oi_1 B1 to Y cell_fall there 2.01 ps off between points on the axes of tt_1p20V_25C alone, and the enable tables at that corner took the enable axes from 12 x 15 to 19 x 20 points. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.274 of it.
 
 The study at the low corners of design review R15, tt_0p40V_m40C and the grid's bottom at -40, 25 and 125 C beside tt_1p20V_25C, fails. `omniarc-scan axes` over all five corners, at commit aaf0f0c, reached the cap of 20 points on the combinational load axis with 52.8 times the bound left in sg13g2_a21oi_1 A2 to Y cell_rise at tt_0p22V_125C, at slew 0.6408 and load fraction 0.091 of the normalised axes, where the delay passes close to zero. Without tt_0p22V_125C, at commit e26cd7a, the combinational slew axis reached its cap with 1.856 times the bound left in the three_state_disable cell_rise of sg13g2_ebufn_2 at tt_0p22V_m40C. Such a corner is to get slew points of its own, and that is not built, so every library keeps the axes studied at the corners above 1 V and the finding stands in signoff/pending as spec:review:R15. On the axes of tt_1p20V_25C alone, `signoff` found the library of tt_0p22V_m40C at commit bde262f within the bound at every grid point that it judged, apart from the enable arc of section 9, and outside it between points in sg13g2_nand3b_1 B to Y cell_rise (-5.4 %) and sg13g2_inv_1 A to Y rise_transition (+5.5 %). On the present axes, at commit 8baa9b6, only the second remains, at +5.3 %. That corner therefore stands in signoff/pending, and its library is left out of signoff/omniarc.toml until it passes.
 
