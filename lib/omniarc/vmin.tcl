@@ -665,7 +665,12 @@ proc omniarc::vmin::config_text {searches cell_searches factors reference comman
     set temps [lmap search $searches {dict get $search temp}]
     lappend lines "# lowest supply of each cell searched alone, at [join $temps {, }] C"
     lappend lines "set cell_bottoms {"
-    dict for {cell by_temp} $cell_searches {
+    # rows in the order of the cell list, whatever order the searches ended in
+    foreach cell [dict get $reference cells] {
+        if {![dict exists $cell_searches $cell]} {
+            error "OMNIARC-1320 no search of $cell alone to write into config/grid.tcl"
+        }
+        set by_temp [dict get $cell_searches $cell]
         set row [format "    %-16s" $cell]
         foreach temp $temps {
             append row [format " %4d" [dict get $by_temp $temp bottom]]

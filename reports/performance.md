@@ -15,6 +15,9 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | H | `bash .ci/run` as run B, at commit bad23c1, with the grid's bottom at -40 C and the lowest-supply search, beside another CI run on the other six cores | 2 |
 | I | `bash .ci/run` as run B, at commit 8221bc6, with the enable range, the sized disable pull, every arc in the lowest-supply search and the grid's bottom at -40 C at tt_0p26V_m40C, beside run J for its first 32 minutes | 2 |
 | J | `bash .ci/run` as run B, at commit 8221bc6, on cores 2 to 7 | 6 |
+| K | `tclsh bin/omniarc-scan lib --corner CORNER --build DIR -j 1` at commit 3986322, the decks before the precision check, at tt_1p20V_25C and tt_0p26V_m40C side by side on cores 1 and 2 | 1 each |
+| L | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit fba3516, three times from an empty cache, two side by side on cores 6 and 7 and the third on core 6, while the lowest-supply search ran on cores 0 to 5 | 1 each |
+| N | `tclsh bin/omniarc-scan axes --corners tt_1p20V_25C,tt_1p50V_25C -j 7` at commit 7e55736, whose sessions the run at commit c7ff2e4 that chose the committed axes read from its cache | 7 |
 
 ## 2 Time of one library
 
@@ -60,7 +63,7 @@ Run D added the timed chain at every corner, the reading of its files and the ki
 
 ## 5 Axis study
 
-The axis study is not part of CI. Its run at commit 7d9f72e took 1588 s of ngspice sessions, or about 26 core-minutes, as reports/axes.md gives. Its run at commit ed3f45e, on the decks before power, took 1194 s and chose the same axes.
+The axis study is not part of CI. Its run at commit 7d9f72e took 1588 s of ngspice sessions, or about 26 core-minutes, as reports/axes.md gives. Its run at commit ed3f45e, on the decks before power, took 1194 s and chose the same axes. Run N, on the decks of the precision check, took 5690 s of sessions, or 95 core-minutes, over 254 sessions and its two corners. The committed reports/axes.md gives 0 s, because the run that chose the axes, after the study learnt to take out redundant points, read every session from run N's cache.
 
 ## 6 One library on the decks of the grid
 
@@ -90,4 +93,43 @@ Run H passed every step of `make test` up to the unit tests in 2495 s, or 41.6 m
 ## 9 Continuous integration after the three-state repair
 
 Run I passed `make test` in 2913 s, or 48.6 minutes, on two cores, against the budget of 60 minutes, with '985 passed, 0 failed' and SIGNOFF PASS. Its seven libraries took 2225 s by their totals, between 235 s at tt_1p20V_25C and 380 s at tt_1p50V_25C, and their ngspice sessions 4236 s, 450.7 s of them at tt_1p20V_25C. Its search at -40 C found 260 mV as config/grid.tcl records, in 197.3 s of sessions. `signoff` took 120 s for arcs and 115 s for the four faults, whose builds now find the copied cache. Run J passed the same on six cores in 1938 s. The libraries cost more than in run H, and one library at tt_1p20V_25C, 7.5 core-minutes of sessions in run I, is still over its budget of 4 core-minutes (spec:budget:library).
+
+## 10 Where the time goes
+
+Run K built one library at tt_1p20V_25C and one at the grid's bottom at -40 C, tt_0p26V_m40C, each on one core from an empty cache, on the decks before the precision check of doc/method.md section 19. The same decks were then run again from the run folders with a print of the time points after each transient, which gives the steps and the points run a second time for a coarse step. The following table gives the sessions of run K by kind, with those figures. The DC levels are operating points and print no steps.
+
+| corner | kind | sessions | seconds | points | time steps a point | points run again |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | DC levels | 8 | 2.4 | 40 | | |
+| tt_1p20V_25C | confirmation | 8 | 10.6 | 28 | 1998 | 85.7 % |
+| tt_1p20V_25C | tables | 23 | 296.4 | 2530 | 568 | 6.0 % |
+| tt_1p20V_25C | enable | 1 | 171.5 | 380 | 1999 | 1.8 % |
+| tt_1p20V_25C | disable | 2 | 11.5 | 220 | 185 | 0 |
+| tt_1p20V_25C | power | 8 | 14.5 | 290 | 206 | 0 |
+| tt_1p20V_25C | Z capacitance | 1 | 0.4 | 2 | 1032 | 0 |
+| tt_0p26V_m40C | DC levels | 8 | 2.3 | 40 | | |
+| tt_0p26V_m40C | confirmation | 8 | 10.0 | 28 | 1777 | 85.7 % |
+| tt_0p26V_m40C | tables | 23 | 398.7 | 2530 | 847 | 8.2 % |
+| tt_0p26V_m40C | enable | 1 | 6.8 | 40 | 852 | 2.5 % |
+| tt_0p26V_m40C | disable | 2 | 6.2 | 220 | 88 | 0 |
+| tt_0p26V_m40C | power | 8 | 6.7 | 290 | 66 | 0 |
+| tt_0p26V_m40C | Z capacitance | 1 | 0.4 | 2 | 953 | 0 |
+
+The sessions took 507.3 s at tt_1p20V_25C, or 8.5 core-minutes, and 431.1 s at tt_0p26V_m40C. The three largest costs at tt_1p20V_25C were the data tables, 296.4 s or 58 %, the one enable session of sg13g2_ebufn_2, 171.5 s or 34 %, with its 380 points of two transients each, and the power sessions, 14.5 s or 3 %. At tt_0p26V_m40C the data tables took 398.7 s, 92 %, ahead of the confirmation, 10.0 s, and the enable session, 6.8 s. A transient step of the tables cost about 0.2 ms. `perf` on one tables deck of sg13g2_mux2_1 put 53 % of ngspice's time in the PSP model's evaluation and 18 % more in the power, logarithm and exponential functions that it calls. A step bound of a sixth of the previous transition held a point under a slow ramp at that step over its whole length. The rerun for a coarse step cost 6 to 8 % of the data points.
+
+## 12 One library on the new decks
+
+Run L built the library of tt_1p20V_25C three times on the decks and axes of this release. Its sessions took 382.2 s, 375.2 s and 372.2 s, whole builds of 389.7 s, 383.3 s and 381.0 s, so the median library costs 6.3 core-minutes of sessions, 97.9 % of its build, against the budget of 4 core-minutes, which it still misses (spec:budget:library). The following table gives the median run by kind, as the build prints it.
+
+| kind | sessions | seconds | points | time steps a point | points run again |
+|---|---|---|---|---|---|
+| DC levels | 8 | 1.8 | 40 | | |
+| confirmation | 8 | 8.5 | 28 | 624 | 0 |
+| tables | 23 | 261.9 | 2070 | 526 | 0 |
+| enable | 1 | 69.7 | 360 | 809 | 0 |
+| disable | 2 | 12.7 | 180 | 302 | 0 |
+| power | 8 | 20.2 | 265 | | |
+| Z capacitance | 1 | 0.4 | 2 | | |
+
+Against run K the enable session fell from 171.5 s to 69.7 s, because the points away from the first load stop after the enable window and the step is left to the truncation error, and the tables have 2070 points where they had 2530, because the study took out points that later points had made redundant. The time steps a data point stayed near 530, since reltol 1e-4 refines the steps across each edge as much as the old bound refined the steps of the whole transient, so the tables remain the largest cost, 70 % of the sessions. The power sessions took 20.2 s against 14.5 s.
 
