@@ -10,9 +10,9 @@
 # where it is not slower. Its rows give the corner, the factor, the factor
 # of the supply above, by which the first slew was scaled, and the slowest
 # transition in ns with its cell, pin, related pin, timing type and edge.
-# Command: omniarc-scan vmin -j 8
+# Command: omniarc-scan vmin -j 6
 
-set digest 59ff0fa6576f43a6ce55c4e5564eb00baf1bd45f4c7bdb254e059a8dfd531529
+set digest e8f910be9412166c0353abd7ab854ce85fc062a4e97239bc1712261a5c603b52
 
 set temperatures {-40 25 125}
 set cool         75
@@ -36,61 +36,61 @@ set limits {
 
 # lowest supply of each cell searched alone, at -40, 25, 75, 125 C
 set cell_bottoms {
-    sg13g2_ebufn_2    260  310  370  480
+    sg13g2_a21oi_1    120  140  160  180
     sg13g2_nand3b_1   150  170  200  220
+    sg13g2_buf_8       90  100  120  130
+    sg13g2_inv_1       90  100  120  130
     sg13g2_nand2_1    130  150  170  190
     sg13g2_xnor2_1    130  150  170  190
-    sg13g2_a21oi_1    120  140  160  180
-    sg13g2_inv_1       90  100  120  130
-    sg13g2_buf_8       90  100  120  130
     sg13g2_mux2_1     100  110  130  150
+    sg13g2_ebufn_2    260  310  370  480
 }
 
 set cells {sg13g2_a21oi_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_ebufn_2}
 
 # reference figure at tt_1p20V_25C
-set reference {2.43983 sg13g2_xnor2_1 Y B combinational rise}
+set reference {2.438 sg13g2_xnor2_1 Y A combinational rise}
 
 # slew factor of every grid corner
 set factors {
-    tt_1p50V_m40C  1.0      1.0      {1.61574 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p50V_m40C  1.0      1.0      {1.61578 sg13g2_xnor2_1 Y A combinational rise}
     tt_1p20V_m40C  1.0      1.0      {2.33668 sg13g2_nand3b_1 Y B combinational fall}
-    tt_1p00V_m40C  1.606    1.0      {3.91796 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p90V_m40C  2.337    1.606    {5.70076 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p80V_m40C  3.856    2.337    {9.40912 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p70V_m40C  7.766    3.856    {18.9476 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p60V_m40C  22.26    7.766    {54.3017 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p55V_m40C  47.58    22.26    {116.086 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_m40C  130.5    47.58    {318.32 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p45V_m40C  478.1    130.5    {1166.51 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p40V_m40C  2131.0   478.1    {5198.15 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p35V_m40C  10050.0  2131.0   {24511.9 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p30V_m40C  47130.0  10050.0  {114984 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p26V_m40C  160100.0 47130.0  {390506 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p50V_25C   1.0      1.0      {1.75315 sg13g2_xnor2_1 Y A combinational rise}
-    tt_1p20V_25C   1.0      1.0      {2.43913 sg13g2_xnor2_1 Y B combinational rise}
-    tt_1p00V_25C   1.547    1.0      {3.77345 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p90V_25C   2.148    1.547    {5.24076 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p80V_25C   3.321    2.148    {8.10154 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p70V_25C   6.043    3.321    {14.7449 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p60V_25C   14.4     6.043    {35.1398 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p55V_25C   26.14    14.4     {63.7856 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p50V_25C   55.64    26.14    {135.744 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_25C   143.5    55.64    {350.193 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p40V_25C   440.2    143.5    {1074.01 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p35V_25C   1481.0   440.2    {3613.38 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p31V_25C   3985.0   1481.0   {9723.59 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p45V_75C   70.05    1.0      {170.899 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p40V_75C   171.8    70.05    {419.192 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p37V_75C   311.1    171.8    {758.981 sg13g2_nand3b_1 Y C combinational fall}
-    tt_1p50V_125C  1.0      1.0      {1.89676 sg13g2_xnor2_1 Y B combinational rise}
-    tt_1p20V_125C  1.099    1.0      {2.68153 sg13g2_nand3b_1 Y C combinational fall}
-    tt_1p00V_125C  1.606    1.099    {3.91733 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p90V_125C  2.095    1.606    {5.11093 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p80V_125C  2.953    2.095    {7.20438 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p70V_125C  4.659    2.953    {11.3674 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p60V_125C  8.737    4.659    {21.3161 sg13g2_nand3b_1 Y C combinational fall}
-    tt_0p55V_125C  13.15    8.737    {32.0865 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p50V_125C  21.57    13.15    {52.6364 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p48V_125C  27.06    21.57    {66.0167 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p00V_m40C  1.605    1.0      {3.91345 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p90V_m40C  2.336    1.605    {5.69569 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p80V_m40C  3.857    2.336    {9.40308 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p70V_m40C  7.769    3.857    {18.9405 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p60V_m40C  22.27    7.769    {54.2931 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p55V_m40C  47.61    22.27    {116.076 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p50V_m40C  130.6    47.61    {318.319 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_m40C  478.5    130.6    {1166.55 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_m40C  2132.0   478.5    {5198.39 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p35V_m40C  10050.0  2132.0   {24512.8 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p30V_m40C  47170.0  10050.0  {114990 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p26V_m40C  160200.0 47170.0  {390529 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p50V_25C   1.0      1.0      {1.74934 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p20V_25C   1.0      1.0      {2.43828 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p00V_25C   1.546    1.0      {3.76823 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p90V_25C   2.147    1.546    {5.23501 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p80V_25C   3.32     2.147    {8.09466 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p70V_25C   6.045    3.32     {14.7369 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p60V_25C   14.41    6.045    {35.1297 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p55V_25C   26.16    14.41    {63.7742 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p50V_25C   55.67    26.16    {135.731 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_25C   143.6    55.67    {350.185 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_25C   440.5    143.6    {1074.06 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_25C   1482.0   440.5    {3613.64 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p31V_25C   3989.0   1482.0   {9724.3 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_75C   70.1     1.0      {170.896 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_75C   171.9    70.1     {419.173 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p37V_75C   311.3    171.9    {758.97 sg13g2_nand3b_1 Y C combinational fall}
+    tt_1p50V_125C  1.0      1.0      {1.8963 sg13g2_xnor2_1 Y B combinational rise}
+    tt_1p20V_125C  1.101    1.0      {2.68382 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p00V_125C  1.606    1.101    {3.91512 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p90V_125C  2.095    1.606    {5.10648 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p80V_125C  2.952    2.095    {7.19786 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p70V_125C  4.66     2.952    {11.36 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p60V_125C  8.74     4.66     {21.3074 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p55V_125C  13.16    8.74     {32.0763 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p50V_125C  21.58    13.16    {52.6229 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p48V_125C  27.07    21.58    {66.0036 sg13g2_nand3b_1 Y C combinational fall}
 }

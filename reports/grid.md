@@ -377,14 +377,14 @@ The following table gives the lowest supply in mV at which each cell works with 
 
 | cell | -40 C | 25 C | 75 C | 125 C |
 |---|---:|---:|---:|---:|
-| sg13g2_ebufn_2 | 260 | 310 | 370 | 480 |
+| sg13g2_a21oi_1 | 120 | 140 | 160 | 180 |
 | sg13g2_nand3b_1 | 150 | 170 | 200 | 220 |
+| sg13g2_buf_8 | 90 | 100 | 120 | 130 |
+| sg13g2_inv_1 | 90 | 100 | 120 | 130 |
 | sg13g2_nand2_1 | 130 | 150 | 170 | 190 |
 | sg13g2_xnor2_1 | 130 | 150 | 170 | 190 |
-| sg13g2_a21oi_1 | 120 | 140 | 160 | 180 |
-| sg13g2_inv_1 | 90 | 100 | 120 | 130 |
-| sg13g2_buf_8 | 90 | 100 | 120 | 130 |
 | sg13g2_mux2_1 | 100 | 110 | 130 | 150 |
+| sg13g2_ebufn_2 | 260 | 310 | 370 | 480 |
 | the list | 260 | 310 | 370 | 480 |
 
 The search of the list failed just under its lowest supply as follows, which names the cell and arc that end the grid of each temperature.
