@@ -112,6 +112,11 @@ test command-3.1 {the header records the command line as given and the cells} -b
 
 # The tables and power sessions run side by side, so their lines come in
 # either order.
+# points of one combinational table on the studied axes
+set kinds [omniarc::axes::studied [file join $top_dir config axes.tcl] [omniarc::axes::config_cells]]
+set table_points [expr {[llength [dict get $kinds combinational slews]] *
+                        [llength [dict get $kinds combinational loads]]}]
+
 test command-3.2 {each session prints its progress line} -body {
     set sessions {}
     set done {}
@@ -123,7 +128,7 @@ test command-3.2 {each session prints its progress line} -body {
         }
     }
     list [lsort $sessions] [lsort $done]
-} -result {{{A.Y.v0 2 110} {confirm 1 1} {power 2 2}} {1 1 2}}
+} -result [list [list [list A.Y.v0 2 $table_points] {confirm 1 1} {power 2 2}] {1 1 2}]
 
 test command-3.3 {the build leaves no lock and no temporary file} -body {
     list [glob -nocomplain -tails -directory $scratch *] [lsort [glob -nocomplain -tails -directory $lib_dir *]]

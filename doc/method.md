@@ -109,7 +109,7 @@ The load's charge is integrated from the load capacitor's current on the same ti
 
 The energies are written as rise_power and fall_power of an internal_power group on the output, one group for each related pin, on the timing axes of that pin's groups. rise_power is the energy of a rising output. A related pin with several vectors gets their mean, entry by entry. Each distinct pair of axes gets a power_lut_template named from the shipped POWER_7x7ds1.
 
-The energy of an input edge that moves no output is written on the input pin, in an internal_power group without related pin, under a template of one variable named from the shipped passive_POWER_7x1ds1. For a data input it is measured in the power session, at every slew of the combinational axis and the first load, in every side state in which the input moves no output, and the states are averaged. The window after each edge is the largest confirmation window of the cell, and the time step is bounded at a twentieth of the ramp and the window and at five ramps. At a low supply the window is a thousand ramps or more, and the first bound alone left the energy of sg13g2_ebufn_2 A with Z floating 12 % low at tt_0p35V_125C, where the static current over the window carries 25 times the charge of the edge. tests/energy_three_state.test holds the rise plus fall energy of that pin at tt_0p50V_m40C and tt_0p35V_125C, at the first slew and 2 fF, within 2 % of a deck that takes each state's static current from its own operating point and waits for Z to settle. In its run the project read 1.20147 fJ against 1.18455 fJ at tt_0p50V_m40C, 1.4 % high, because Z still relaxes at the end of the cell's window of 2.83 us from the step that each edge of A couples onto it, and 0.73915 fJ against 0.73601 fJ at tt_0p35V_125C. The split point is the input's own 50 % point, and an output that holds a level must stay within the 2 % band of its rail or the point fails. For the enable pin of sg13g2_ebufn_2 it is the disabling edge that ends each enable transient, with the output left on its load alone, averaged over the two transients at the first load, so TE_B has a rise_power and no fall_power. The disable points, whose pull on its own source keeps moving the output, give no energy, so no pull energy is charged to TE_B (design review R18).
+The energy of an input edge that moves no output is written on the input pin, in an internal_power group without related pin, under a template of one variable named from the shipped passive_POWER_7x1ds1. For a data input it is measured in the power session, at every slew of the combinational axis and the first load, in every side state in which the input moves no output, and the states are averaged. The window after each edge is the largest confirmation window of the cell, and the time step is bounded at a twentieth of the ramp and the window and at five ramps. At a low supply the window is a thousand ramps or more, and the first bound alone left the energy of sg13g2_ebufn_2 A with Z floating 12 % low at tt_0p35V_125C, where the static current over the window carries 25 times the charge of the edge. tests/energy_three_state.test holds the rise plus fall energy of that pin at tt_0p50V_m40C and tt_0p35V_125C, at the first slew and 2 fF, within 2 % of a deck that takes each state's static current from its own operating point and waits for Z to settle. On the decks before the precision check of section 19 the project read 1.20147 fJ against 1.18455 fJ at tt_0p50V_m40C, 1.4 % high, because Z still relaxes at the end of the cell's window of 2.83 us from the step that each edge of A couples onto it, and 0.73915 fJ against 0.73601 fJ at tt_0p35V_125C. With the tolerances of section 4 it reads 1.21502 fJ at tt_0p50V_m40C, 2.6 % high, and 0.73831 fJ at tt_0p35V_125C. The second deck's figures did not move, so the tighter step shows more of the charge that the short window leaves out, and the case at tt_0p50V_m40C stands in signoff/pending as a listed miss until the window waits for Z to settle. The split point is the input's own 50 % point, and an output that holds a level must stay within the 2 % band of its rail or the point fails. For the enable pin of sg13g2_ebufn_2 it is the disabling edge that ends each enable transient, with the output left on its load alone, averaged over the two transients at the first load, so TE_B has a rise_power and no fall_power. The disable points, whose pull on its own source keeps moving the output, give no energy, so no pull energy is charged to TE_B (design review R18).
 
 Negative entries occur only on rising input edges. In the library of tt_1p20V_25C from run B of reports/performance.md, they are every passive rise_power entry of sg13g2_a21oi_1, sg13g2_nand2_1, sg13g2_nand3b_1 B and C and sg13g2_mux2_1 A0 and A1, 6 of the 9 of sg13g2_mux2_1 S, 9 of the 12 disabling entries of sg13g2_ebufn_2 TE_B, and between 12 and 73 of the 90 fall_power entries of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1, at small slews. A rising input pushes charge through the gate capacitance of the PMOS devices, whose sources sit on VDD, back into the supply, and at a small slew that charge is larger than the short-circuit charge that the edge draws. The falling edge of the same input draws that charge again. The rise and fall energies of every output arc therefore sum to at least 0.0028 pJ, and the two edges of an input that moves no output sum to almost nothing, at worst 0.000005 pJ below zero.
 
