@@ -16,7 +16,7 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | I | `bash .ci/run` as run B, at commit 8221bc6, with the enable range, the sized disable pull, every arc in the lowest-supply search and the grid's bottom at -40 C at tt_0p26V_m40C, beside run J for its first 32 minutes | 2 |
 | J | `bash .ci/run` as run B, at commit 8221bc6, on cores 2 to 7 | 6 |
 | K | `tclsh bin/omniarc-scan lib --corner CORNER --build DIR -j 1` at commit 3986322, the decks before the precision check, at tt_1p20V_25C and tt_0p26V_m40C side by side on cores 1 and 2 | 1 each |
-| L | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit fba3516, three times from an empty cache, two side by side on cores 6 and 7 and the third on core 6, while the lowest-supply search ran on cores 0 to 5 | 1 each |
+| L | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit fba3516, three times from an empty cache, two side by side on cores 6 and 7 and the third on core 6, while the lowest-supply search ran on cores 0 to 5, and `lib --corner tt_0p26V_m40C` at commit 38ba0c3 three times side by side on cores 0 to 2, beside library builds on two other cores | 1 each |
 | N | `tclsh bin/omniarc-scan axes --corners tt_1p20V_25C,tt_1p50V_25C -j 7` at commit 7e55736, whose sessions the run at commit c7ff2e4 that chose the committed axes read from its cache | 7 |
 
 ## 2 Time of one library
@@ -132,4 +132,16 @@ Run L built the library of tt_1p20V_25C three times on the decks and axes of thi
 | Z capacitance | 1 | 0.4 | 2 | | |
 
 Against run K the enable session fell from 171.5 s to 69.7 s, because the points away from the first load stop after the enable window and the step is left to the truncation error, and the tables have 2070 points where they had 2530, because the study took out points that later points had made redundant. The time steps a data point stayed near 530, since reltol 1e-4 refines the steps across each edge as much as the old bound refined the steps of the whole transient, so the tables remain the largest cost, 70 % of the sessions. The power sessions took 20.2 s against 14.5 s.
+
+At the grid's bottom at -40 C, tt_0p26V_m40C, the three builds of run L took 510.9 s, 517.0 s and 501.7 s of sessions, so the median library costs 8.5 core-minutes against 7.2 in run K. There the decks bound the step by the transition and the ramp, as doc/method.md section 4 gives, and a data point took 1483 time steps against 847 before, with 9.8 % of the points run again. The following table gives the median run by kind.
+
+| kind | sessions | seconds | points | time steps a point | points run again |
+|---|---|---|---|---|---|
+| DC levels | 8 | 2.5 | 40 | | |
+| confirmation | 8 | 17.1 | 28 | 3433 | 92.3 % |
+| tables | 23 | 461.2 | 2070 | 1483 | 9.8 % |
+| enable | 1 | 10.9 | 40 | 1803 | 2.5 % |
+| disable | 2 | 10.1 | 180 | 295 | 0 |
+| power | 8 | 8.6 | 265 | | |
+| Z capacitance | 1 | 0.4 | 2 | | |
 
