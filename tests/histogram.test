@@ -283,6 +283,19 @@ test histogram-4.10 {a table value that is not a number fails} -body {
 } -returnCodes error \
   -result {OMNIARC-1010 arcs item sg13g2_inv_1/tt_1p20V_25C/slew/A-Y/rise: table_ps is missing or not a number}
 
+test histogram-4.11 {an item at a sharp bend counts with the others} -body {
+    set direct [omniarc::histogram::direct_errors [dict create checks [dict create arcs [dict create items \
+        [list [dict create name sg13g2_inv_1/tt_1p20V_25C/slew/A-Y/rise/bend1 table_ps 33 \
+                   ngspice_ps {30}]]]]]]
+    rounded [dict get $direct {tt_1p20V_25C slew} first]
+} -result 10.0000
+
+test histogram-4.12 {an item with another sixth part fails} -body {
+    omniarc::histogram::direct_errors [dict create checks [dict create arcs [dict create items \
+        [list [dict create name sg13g2_inv_1/tt_1p20V_25C/slew/A-Y/rise/bent table_ps 33 \
+                   ngspice_ps {30}]]]]]
+} -returnCodes error -match glob -result {OMNIARC-1010 arcs item sg13g2_inv_1/tt_1p20V_25C/slew/A-Y/rise/bent: not *}
+
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------

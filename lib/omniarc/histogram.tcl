@@ -274,8 +274,8 @@ proc omniarc::histogram::direct_errors {report} {
             continue
         }
         if {[llength $parts] ni {5 6} || "" in $parts
-                || ([llength $parts] == 6 && [lindex $parts 5] ne "between")} {
-            error "OMNIARC-1010 arcs item $name: not CELL/CORNER/$kind/ARC/EDGE\[/between\]"
+                || ([llength $parts] == 6 && ![regexp {^(between|bend[0-9]+)$} [lindex $parts 5]])} {
+            error "OMNIARC-1010 arcs item $name: not CELL/CORNER/$kind/ARC/EDGE\[/between|/bendN\]"
         }
         if {[catch {dict get $item table_ps} table] || ![regexp $number_re $table]} {
             error "OMNIARC-1010 arcs item $name: table_ps is missing or not a number"
