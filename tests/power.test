@@ -559,11 +559,16 @@ test power-2.10 {an unclosed group fails} -body {
     arc_table [string range $made_up_cell 0 end-6] small_inv Y A cell_rise
 } -returnCodes error -match glob -result {group at character * has no closing brace}
 
+# points of the combinational axes that config/axes.tcl records
+set kinds [omniarc::axes::studied [file join $top_dir config axes.tcl] [omniarc::axes::config_cells]]
+set slew_count [llength [dict get $kinds combinational slews]]
+set load_count [llength [dict get $kinds combinational loads]]
+
 test power-2.11 {the sample library's cell_rise of inv_1 reads across its continued lines} -body {
     set table [arc_table [library_text $library_path] $cell_name Y A cell_rise]
     list [llength [dict get $table index_1]] [llength [dict get $table index_2]] \
          [llength [dict get $table values]] [llength [lindex [dict get $table values] end]]
-} -result {10 11 10 11}
+} -result [list $slew_count $load_count $slew_count $load_count]
 
 # ------------------------------------------------------------------------------
 # Leakage against the second deck

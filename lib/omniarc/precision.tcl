@@ -8,6 +8,7 @@
 # 1 % of the reference or 0.4 ps, whichever is larger.
 namespace eval omniarc::precision {
     variable tolerances  {chgtol=1e-20 trtol=1 reltol=1e-5}
+    variable kit_abstol  1e-9
     variable share       50
     variable floor_step  1e-12
     variable relative    0.01
@@ -169,11 +170,19 @@ proc omniarc::precision::worst {rows} {
 # The deck holds the unit's one point at SLEW ns and LOAD pF, opening with the
 # table point's window. The deck's settings are those of the reference for
 # as long as the deck is written.
+# At the kit's supplies reltol 1e-5 with the default abstol of 1 pA stopped
+# every enable point at the release of the precharge switch with a time step
+# too small, so the reference takes abstol 1 nA there, where the cells draw
+# microamperes. Below them it keeps the decks' 1 fA.
 proc omniarc::precision::reference_deck {name cell corner axes unit slew load window step} {
     variable tolerances
+    variable kit_abstol
     set saved [list $omniarc::deck::tolerances $omniarc::deck::step_cap]
     set omniarc::deck::tolerances $tolerances
-    set omniarc::deck::step_cap    $step
+    if {[dict get $corner vdd] >= $omniarc::deck::bound_below} {
+        append omniarc::deck::tolerances " abstol=[omniarc::deck::number $kit_abstol]"
+    }
+    set omniarc::deck::step_cap $step
     try {
         set blocks [list [omniarc::deck::first_window $window] \
             [omniarc::deck::unit_block $unit [dict get $unit key].s0.l0 $corner \
