@@ -160,7 +160,7 @@ set between {}
 foreach corner_name {tt_1p20V_25C ss_1p08V_125C} {
     lappend between [list $corner_name sg13g2_mux2_1 data A0 X {A1 0 S 0} 0.8406 0.002032]
 }
-set points [omniarc::precision::load_points [list_file [join $between \n]]]
+set points [omniarc::precision::load_points [list_file [join [lmap point $between {list $point}] \n]]]
 set report [omniarc::precision::run $points $build_dir]
 set index 0
 foreach entry $report {
@@ -184,8 +184,21 @@ foreach entry $report {
         set misses
     } -result {}
 }
-foreach line [omniarc::precision::lines $report] {
-    puts "precision: $line"
+foreach entry $report {
+    set point [dict get $entry point]
+    set table {}
+    set reference {}
+    foreach row [dict get $entry rows] {
+        dict set table     [dict get $row edge] [dict get $row kind] [dict get $row table]
+        dict set reference [dict get $row edge] [dict get $row kind] [dict get $row reference]
+    }
+    foreach row [omniarc::precision::compare $table $reference 0.05 0.002] {
+        puts [format "between: %-14s %-5s %-10s %10.6g %10.6g %+7.2f %% %.2f of 5 %% or 2 ps" \
+                  [dict get $point corner] [dict get $row edge] [dict get $row kind] \
+                  [dict get $row table] [dict get $row reference] \
+                  [omniarc::precision::percent [dict get $row table] [dict get $row reference]] \
+                  [dict get $row ratio]]
+    }
 }
 
 file delete -force $scratch

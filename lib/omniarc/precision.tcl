@@ -169,11 +169,11 @@ proc omniarc::precision::worst {rows} {
 
 # The deck holds the unit's one point at SLEW ns and LOAD pF, opening with the
 # table point's window. The deck's settings are those of the reference for
-# as long as the deck is written.
-# At the kit's supplies reltol 1e-5 with the default abstol of 1 pA stopped
-# every enable point at the release of the precharge switch with a time step
-# too small, so the reference takes abstol 1 nA there, where the cells draw
-# microamperes. Below them it keeps the decks' 1 fA.
+# as long as the deck is written. At the kit's supplies reltol 1e-5 with the
+# default abstol of 1 pA stopped every enable point at the release of the
+# precharge switch with a time step too small, so the reference takes abstol
+# 1 nA there, where the cells draw microamperes. Below them it keeps the
+# decks' 1 fA.
 proc omniarc::precision::reference_deck {name cell corner axes unit slew load window step} {
     variable tolerances
     variable kit_abstol
