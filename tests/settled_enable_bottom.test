@@ -29,9 +29,9 @@ set results       [dict create]
 file delete -force $scratch
 
 # slew in ns and load in pF
-set rise_point    {6099.81 0.0048}
-set fall_point    {6099.81 0.6}
-set charge_point  {2977.86 0.002}
+set rise_point    {6103.62 0.0055}
+set fall_point    {6103.62 0.6}
+set charge_point  {2979.72 0.002}
 
 # nodes of the four cells of the deck
 set node_names {}
@@ -678,19 +678,19 @@ proc timing_check {kind point figure} {
     agrees $kind $library $reference 0.01
 }
 
-test settled_enable_bottom-4.1 {cell_rise at slew 6099.81 ns and load 0.0048 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.1 {cell_rise at slew 6103.62 ns and load 0.0055 pF within 1 % of the settled run} -body {
     timing_check cell_rise $rise_point rise_delay
 } -result ok
 
-test settled_enable_bottom-4.2 {rise_transition at slew 6099.81 ns and load 0.0048 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.2 {rise_transition at slew 6103.62 ns and load 0.0055 pF within 1 % of the settled run} -body {
     timing_check rise_transition $rise_point rise_transition
 } -result ok
 
-test settled_enable_bottom-4.3 {cell_fall at slew 6099.81 ns and load 0.6 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.3 {cell_fall at slew 6103.62 ns and load 0.6 pF within 1 % of the settled run} -body {
     timing_check cell_fall $fall_point fall_delay
 } -result ok
 
-test settled_enable_bottom-4.4 {fall_transition at slew 6099.81 ns and load 0.6 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.4 {fall_transition at slew 6103.62 ns and load 0.6 pF within 1 % of the settled run} -body {
     timing_check fall_transition $fall_point fall_transition
 } -result ok
 

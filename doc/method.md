@@ -87,7 +87,7 @@ The charge of every sample of an input pin, data or enable, is taken less the DC
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. Each transient disables the driver again one window after the enable edge. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. At tt_0p22V_m40C, below the present grid, `signoff` let Z float under a pull of some tens of pS before the edge, so Z started 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gave 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. At the grid's present bottom at -40 C, tt_0p26V_m40C, the enable range holds 2 of the 19 slews, up to 6.1 us. tests/settled_enable_bottom.test takes that corner from config/grid.tcl and holds the enable entries at the last slew of the range, at 4.8 fF and at the last load, 600 fF, within 1 % of runs from `.ic` at the settled state, and the TE_B fall capacitance at the first slew and load within 2 % of the settled charge. In its run cell_rise read 5085.81 ns against 5085.61 ns, rise_transition 1640.47 ns against 1635.48 ns, cell_fall 196474 ns against 196793 ns and fall_transition 250853 ns against 250844 ns.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. At the first load each transient disables the driver again one window after the enable edge, which gives the energy of the disabling edge, and at the other loads it ends with the enable window, since nothing else reads the time after it. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. At tt_0p22V_m40C, below the present grid, `signoff` let Z float under a pull of some tens of pS before the edge, so Z started 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gave 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. At the grid's present bottom at -40 C, tt_0p26V_m40C, the enable range holds 2 of the 18 slews, up to 6.1 us. tests/settled_enable_bottom.test takes that corner from config/grid.tcl and holds the enable entries at the last slew of the range, at 5.5 fF and at the last load, 600 fF, within 1 % of runs from `.ic` at the settled state, and the TE_B fall capacitance at the first slew and load within 2 % of the settled charge. In its run at commit 2538237, with the test's points moved onto the present axes, cell_rise read 5178.09 ns against 5178.01 ns, rise_transition 1725.03 ns against 1724.23 ns, cell_fall 196795 ns against 196795 ns and fall_transition 250849 ns against 250844 ns.
 
 An enable entry is defined only where the floating output holds its rail. The confirmation session of a three-state cell also floats each such output from its rail with the driver off, once with the data that drives 1 from 0 V and once with the data that drives 0 from the supply, at the first load of the enable axes. The operating point holds the output through the precharge switch, which opens a thousandth of the first ramp after the start, and the session reads the highest and the lowest level of the output within one and a half ramps of every slew of the enable axis. One and a half ramps is the longest float of either bench ahead of the enable's 50 % point, half a ramp before the ramp starts and the ramp itself. The enable axis of the output ends at the last slew at which the drift of both data values stays within 1 % of the supply, and the library writes that slew as max_transition on the enable pin, which STA checks. Where even the first slew fails, the cell has no usable high-impedance state at the corner, and the whole cell is dropped and listed with its measured drift. The time step of the drift point is bounded at a hundredth of one and a half first ramps, because a twentieth read the drift of sg13g2_ebufn_2 at tt_0p30V_m40C 3 % low at a slew of 2 us. tests/drift.test holds the drift of Z with A=1 at tt_0p30V_m40C and 2 fF to a separate deck, which holds Z by a conductance that vanishes at the release, within 3 % at slews of 2 us and 8 us, where the two read 0.846 mV against 0.848 mV and 3.333 mV against 3.333 mV. tests/three_state_range.test holds the rule of the range. The library's header comment gives the range of each enable arc.
 
@@ -262,7 +262,7 @@ Scaling to a point off the grid simulates directly every entry whose interpolate
 
 ## 19 Measurement precision
 
-The axis study of section 7 keeps 0.2 of its bound for simulation noise, so a table entry must agree with a finer simulation of the same point within 1 % or 0.4 ps, whichever is larger. The reference runs the same bench, from the same templates, with `.option chgtol=1e-20 trtol=1 reltol=1e-5`, the abstol of the corner, one point to a session, and the step held to a fiftieth of the point's faster output transition as the library gives it, and to 1 ps times the corner's slew factor. It opens with the window of the table's point. A reference run at a hundredth of the point's own transition, reltol 1e-6 and a quarter of the 1 ps floor agreed with it within 0.01 % on the first six points of sg13g2_mux2_1 A0 to X with A1=1 and S=0 at tt_0p26V_m40C.
+The axis study of section 7 keeps 0.2 of its bound for simulation noise, so a table entry must agree with a finer simulation of the same point within 1 % or 0.4 ps, whichever is larger. The reference runs the same bench, from the same templates, with `.option chgtol=1e-20 trtol=1 reltol=1e-5`, one point to a session, and the step held to a fiftieth of the point's faster output transition as the library gives it, and to 1 ps times the corner's slew factor. It opens with the window of the table's point. Below 1.08 V it keeps the decks' abstol of 1 fA, and at the kit's supplies it takes 1 nA, because reltol 1e-5 with the default 1 pA stopped every enable point at the release of the precharge switch with a time step too small, whether the ramp started a tenth of a ramp or two ramps after the operating point. A reference run at a hundredth of the point's own transition, reltol 1e-6 and a quarter of the 1 ps floor agreed with it within 0.01 % on the first six points of sg13g2_mux2_1 A0 to X with A1=1 and S=0 at tt_0p26V_m40C.
 
 The step settings of section 4 were chosen on whole tables. Eight tables of the eight cells at tt_1p20V_25C and tt_0p26V_m40C, sg13g2_mux2_1 A0 to X with A1=1 and S=0, sg13g2_a21oi_1 B1 to Y with A1=0 and A2=0, sg13g2_nand3b_1 A_N to Y, sg13g2_inv_1, sg13g2_xnor2_1 A to Y with B=0, sg13g2_buf_8, sg13g2_ebufn_2 A to Z and its disable to Z rising, were run with each setting from the decks of the release before this one, and every delay and transition was held to a reference run of the whole table. The following table gives the entries outside 1 % or 0.4 ps, the worst ratio to that bound, and the time steps of a transient.
 
@@ -280,3 +280,8 @@ The step settings of section 4 were chosen on whole tables. Eight tables of the 
 | reltol 1e-4, abstol 1e-15, a twentieth of the transition or a two-hundredth of the ramp, serpentine order | tt_0p26V_m40C | 3080 | 0 | 0.91 | 1478 |
 
 At tt_1p20V_25C the decks of the release before missed by up to 1.22 times the bound, and reltol 1e-4 with the load's truncation error alone brought every entry inside at the same number of steps, while a bound from the transition only added steps. At tt_0p26V_m40C the release before left the disable table of sg13g2_ebufn_2 up to 43 % off, a delay of 370 us against 258 us at the largest slew, and the delays near zero at the two largest slews and the first loads were the hardest entries. The truncation error alone missed them by up to 12.7 %, and only the bound of section 4 brought them inside. The last row ran without sg13g2_ebufn_2's disable table, which the row before held within 0.24 of the bound.
+
+With the settings of section 4, on the axes before the last study, the same eight tables lay within 0.78 of the bound at tt_1p20V_25C, and at tt_0p26V_m40C every entry but one within it. The one is the falling transition of sg13g2_xnor2_1 A to Y with B=0 at the fifth slew and second load, 1.02 % short of its reference.
+
+config/precision.tcl fixes 21 points of the CI libraries: every cell, the combinational, enable and disable tables, the seven corners of CI, the two points of sg13g2_mux2_1 A0 to X with A1=0 and S=0 at which the architecture found the decks of the grid short, and the enable arc of sg13g2_ebufn_2 at slew 0.174 ns and 2 fF, whose grid point `signoff` judged 6.5 % off at tt_1p50V_m40C in the grid run of reports/grid.md, at ff_1p32V_m40C, the CI corner nearest it. A point names its corner, or bottom:-40 for the grid's lowest supply at -40 C, its cell and vector, and a slew and load index of the corner's axes. `omniarc-scan precision` runs the reference of every point beside the library's table, prints both and fails when an entry lies outside 1 % or 0.4 ps, and tests/precision.test holds each point as one case on the libraries that CI builds. In the run that reports/performance.md section 11 gives, all 78 entries lay within the bound, the worst at 0.72 of it. The same test holds sg13g2_mux2_1 A0 to X at slew 0.8406 ns and load 0.002032 pF, between the grid's points, to the reference within `signoff`'s bound of 5 % or 2 ps at tt_1p20V_25C and ss_1p08V_125C. There the interpolated entries lie within 2 % of it, where the decks of the grid read fall_transition 5.1 % and 5.2 % short.
+
