@@ -97,7 +97,7 @@ proc omniarc::precision::find_unit {cell point} {
 }
 
 # An index names the grid's point. A value between two points takes the
-# nearer point's window, and its table entry is interpolated.
+# nearer point's window and transitions.
 proc omniarc::precision::position {value axis} {
     if {[regexp {^[ij]([0-9]+)$} $value -> index]} {
         if {$index >= [llength $axis]} {
@@ -168,21 +168,24 @@ proc omniarc::precision::worst {rows} {
 # ------------------------------------------------------------------------------
 
 # The deck holds the unit's one point at SLEW ns and LOAD pF, opening with the
-# table point's window. The deck's settings are those of the reference for
-# as long as the deck is written. At the kit's supplies reltol 1e-5 with the
-# default abstol of 1 pA stopped every enable point at the release of the
-# precharge switch with a time step too small, so the reference takes abstol
-# 1 nA there, where the cells draw microamperes. Below them it keeps the
-# decks' 1 fA.
-proc omniarc::precision::reference_deck {name cell corner axes unit slew load window step} {
+# table point's window. With a STEP it is the reference, and its settings
+# are the reference's for as long as the deck is written; without one it is
+# the library's own deck at that point. At the kit's supplies reltol 1e-5
+# with the default abstol of 1 pA stopped every enable point at the release
+# of the precharge switch with a time step too small, so the reference takes
+# abstol 1 nA there, where the cells draw microamperes. Below them it keeps
+# the decks' 1 fA.
+proc omniarc::precision::point_deck {name cell corner axes unit slew load window {step ""}} {
     variable tolerances
     variable kit_abstol
     set saved [list $omniarc::deck::tolerances $omniarc::deck::step_cap]
-    set omniarc::deck::tolerances $tolerances
-    if {[dict get $corner vdd] >= $omniarc::deck::bound_below} {
-        append omniarc::deck::tolerances " abstol=[omniarc::deck::number $kit_abstol]"
+    if {$step ne ""} {
+        set omniarc::deck::tolerances $tolerances
+        if {[dict get $corner vdd] >= $omniarc::deck::bound_below} {
+            append omniarc::deck::tolerances " abstol=[omniarc::deck::number $kit_abstol]"
+        }
+        set omniarc::deck::step_cap $step
     }
-    set omniarc::deck::step_cap $step
     try {
         set blocks [list [omniarc::deck::first_window $window] \
             [omniarc::deck::unit_block $unit [dict get $unit key].s0.l0 $corner \
@@ -227,22 +230,16 @@ proc omniarc::precision::entries {tables unit i j} {
     return $result
 }
 
-proc omniarc::precision::interpolated {tables slews loads slew load} {
-    set result [dict create]
-    dict for {record edges} $tables {
-        dict for {edge kinds} $edges {
-            foreach kind {delay transition} {
-                dict set result $edge $kind [omniarc::axes::bilinear $slews $loads \
-                    [dict get $kinds $kind] $slew $load]
-            }
-        }
-    }
-    return $result
-}
-
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
+
+proc omniarc::precision::session_entries {results id item} {
+    set points [omniarc::build::session_points [dict get $results $id] $id]
+    set tables [omniarc::measure::unit_tables [dict get $item unit] $points \
+                    [dict get $item corner] [dict get $item axes]]
+    return [entries $tables [dict get $item unit] 0 0]
+}
 
 # Every point's corner is built for the point's cells, from the cache where
 # the library was built before, and the reference runs beside it. The
@@ -284,39 +281,46 @@ proc omniarc::precision::run {points build_dir {workers 0}} {
             lassign [position [dict get $point load] $loads] j load on_load
             set points_of [dict get $built points $name]
             set tables [omniarc::measure::unit_tables $unit $points_of $corner $axes]
-            if {$on_slew && $on_load} {
-                set table [entries $tables $unit $i $j]
-            } else {
-                set table [interpolated $tables $slews $loads $slew $load]
-            }
+            set nearest [entries $tables $unit $i $j]
             set near [omniarc::measure::point [dict get $unit key].s$i.l$j $points_of [fields $unit]]
+            set single [single_axes $axes [dict get $unit output] $slew $load]
 
-            # step of the reference
+            # step of the reference, from the nearest table point
             set faster {}
-            dict for {edge kinds} $table {
+            dict for {edge kinds} $nearest {
                 lappend faster [dict get $kinds transition]
             }
             set step [expr {min([tcl::mathfunc::min {*}$faster] * 1e-9 / $share, $floor_step * $factor)}]
 
+            # A point between the grid's points is held to the library's own
+            # deck run there, since judging the interpolated table is signoff's.
+            set item [dict create point $point unit $unit corner $corner cell $cell axes $single \
+                          slew $slew load $load step $step]
+            if {$on_slew && $on_load} {
+                dict set item table $nearest
+            } else {
+                set id "$name/precision/[dict get $unit key].direct.[llength $jobs]"
+                lappend jobs [omniarc::build::job $id [file join $build_dir runs precision [llength $jobs]] \
+                    [point_deck $name $cell $corner $single $unit $slew $load [dict get $near window]] \
+                    [dict get $cell netlist] $corner_name]
+                dict set item direct $id
+            }
             set id "$name/precision/[dict get $unit key].s$i.l$j.[llength $jobs]"
-            set deck [reference_deck $name $cell $corner [single_axes $axes [dict get $unit output] $slew $load] \
-                          $unit $slew $load [dict get $near window] $step]
             lappend jobs [omniarc::build::job $id [file join $build_dir runs precision [llength $jobs]] \
-                              $deck [dict get $cell netlist] $corner_name]
-            lappend pending [dict create id $id point $point unit $unit corner $corner cell $cell \
-                axes [single_axes $axes [dict get $unit output] $slew $load] \
-                slew $slew load $load table $table step $step]
+                [point_deck $name $cell $corner $single $unit $slew $load [dict get $near window] $step] \
+                [dict get $cell netlist] $corner_name]
+            dict set item id $id
+            lappend pending $item
         }
     }
 
     set results [omniarc::jobs::run $jobs $cache $workers]
     set report {}
     foreach item $pending {
-        set id [dict get $item id]
-        set reference_points [omniarc::build::session_points [dict get $results $id] $id]
-        set tables [omniarc::measure::unit_tables [dict get $item unit] $reference_points \
-                        [dict get $item corner] [dict get $item axes]]
-        set reference [entries $tables [dict get $item unit] 0 0]
+        set reference [session_entries $results [dict get $item id] $item]
+        if {[dict exists $item direct]} {
+            dict set item table [session_entries $results [dict get $item direct] $item]
+        }
         lappend report [dict create point [dict get $item point] key [dict get $item unit key] \
             slew [dict get $item slew] load [dict get $item load] step [dict get $item step] \
             rows [compare [dict get $item table] $reference]]

@@ -204,7 +204,7 @@ The tables are held to the fine-step reference of doc/method.md section 19 at th
 
 Every entry lies within its bound. The worst is sg13g2_a21oi_1 B1 to Y rise delay at tt_0p26V_m40C, -3112.82 ns against -3090.64 ns, -0.72 % or 0.72 of the bound, at the largest slew and the first load, where the delay is a small difference of two late crossings. At the kit's corners the worst is sg13g2_inv_1 A to Y rise transition at tt_1p20V_25C, +0.64 %. The two points of sg13g2_mux2_1 A0 to X with A1=0 and S=0 at which the omniarc-scan architecture, section 8, gives fall_transition -2.7 % and -1.9 % off such a run on decks with trtol 1 and the default reltol, now read fall transition 0.0486797 ns against 0.0486082 ns, +0.147 %, at slew 0.6408 ns and load 0.001 pF, and 0.0767936 ns against 0.076707 ns, +0.113 %, at slew 1.263 ns and load 0.0038 pF.
 
-Between the grid's points, at slew 0.8406 ns and load 0.002032 pF, the same run read the interpolated fall_transition of sg13g2_mux2_1 A0 to X with A1=0 and S=0 -1.92 % off its reference at tt_1p20V_25C and -1.97 % off at ss_1p08V_125C, where the release before read -5.1 % and -5.2 % against a direct run. Every delay and transition there lies within 2 %, against signoff's bound of 5 % or 2 ps.
+Between the grid's points, at slew 0.8406 ns and load 0.002032 pF, where the decks before this release read fall_transition of sg13g2_mux2_1 A0 to X with A1=0 and S=0 5.1 % and 5.2 % below a direct run at tt_1p20V_25C and ss_1p08V_125C, the library's own deck run at that point lay within 0.49 % of the reference in every delay and transition, in the run of tests/precision.test in run P. Its fall_transition read 0.05917 ns against 0.0590885 ns at tt_1p20V_25C and 0.0807736 ns against 0.080678 ns at ss_1p08V_125C. Whether the interpolated table serves there is judged by `signoff` arcs, which passed every item at both corners in run P.
 
 ## 12 One library on the new decks
 
