@@ -283,5 +283,5 @@ At tt_1p20V_25C the decks of the release before missed by up to 1.22 times the b
 
 With the settings of section 4, on the axes before the last study, the same eight tables lay within 0.78 of the bound at tt_1p20V_25C, and at tt_0p26V_m40C every entry but one within it. The one is the falling transition of sg13g2_xnor2_1 A to Y with B=0 at the fifth slew and second load, 1.02 % short of its reference.
 
-config/precision.tcl fixes 21 points of the CI libraries: every cell, the combinational, enable and disable tables, the seven corners of CI, the two points of sg13g2_mux2_1 A0 to X with A1=0 and S=0 at which the architecture found the decks of the grid short, and the enable arc of sg13g2_ebufn_2 at slew 0.174 ns and 2 fF, whose grid point `signoff` judged 6.5 % off at tt_1p50V_m40C in the grid run of reports/grid.md, at ff_1p32V_m40C, the CI corner nearest it. A point names its corner, or bottom:-40 for the grid's lowest supply at -40 C, its cell and vector, and a slew and load index of the corner's axes. `omniarc-scan precision` runs the reference of every point beside the library's table, prints both and fails when an entry lies outside 1 % or 0.4 ps, and tests/precision.test holds each point as one case on the libraries that CI builds. In the run that reports/performance.md section 11 gives, all 78 entries lay within the bound, the worst at 0.72 of it. The same test runs the library's own deck of sg13g2_mux2_1 A0 to X at slew 0.8406 ns and load 0.002032 pF, between the grid's points, where the decks of the grid read fall_transition 5.1 % and 5.2 % short of a direct run, and holds it to the reference within 1 % or 0.4 ps at tt_1p20V_25C and ss_1p08V_125C. Whether the interpolated table serves between the points is `signoff`'s check, so the project judges only its decks there.
+config/precision.tcl fixes 21 points of the CI libraries: every cell, the combinational, enable and disable tables, the seven corners of CI, the two points of sg13g2_mux2_1 A0 to X with A1=0 and S=0 at which the architecture found the decks of the grid short, and the enable arc of sg13g2_ebufn_2 at slew 0.174 ns and 2 fF, whose grid point `signoff` judged 6.5 % off at tt_1p50V_m40C in the grid run of reports/grid.md, at ff_1p32V_m40C, the CI corner nearest it. A point names its corner, or bottom:-40 for the grid's lowest supply at -40 C, its cell and vector, and a slew and load index of the corner's axes. `omniarc-scan precision` runs the reference of every point beside the library's table, prints both and fails when an entry lies outside 1 % or 0.4 ps, and tests/precision.test holds each point as one case on the libraries that CI builds. In run P of reports/performance.md, whose section 11 gives every entry, all 78 lay within the bound, the worst at 0.72 of it. The same test runs the library's own deck of sg13g2_mux2_1 A0 to X at slew 0.8406 ns and load 0.002032 pF, between the grid's points, where the decks of the grid read fall_transition 5.1 % and 5.2 % short of a direct run, and holds it to the reference within 1 % or 0.4 ps at tt_1p20V_25C and ss_1p08V_125C. Whether the interpolated table serves between the points is `signoff`'s check, so the project judges only its decks there.
 

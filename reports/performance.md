@@ -17,7 +17,9 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | J | `bash .ci/run` as run B, at commit 8221bc6, on cores 2 to 7 | 6 |
 | K | `tclsh bin/omniarc-scan lib --corner CORNER --build DIR -j 1` at commit 3986322, the decks before the precision check, at tt_1p20V_25C and tt_0p26V_m40C side by side on cores 1 and 2 | 1 each |
 | L | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit fba3516, three times from an empty cache, two side by side on cores 6 and 7 and the third on core 6, while the lowest-supply search ran on cores 0 to 5, and `lib --corner tt_0p26V_m40C` at commit 38ba0c3 three times side by side on cores 0 to 2, beside library builds on two other cores | 1 each |
+| M | `bash .ci/run` as run B, at commit 2538237, on cores 0 and 1, beside run P for its first 36 minutes | 2 |
 | N | `tclsh bin/omniarc-scan axes --corners tt_1p20V_25C,tt_1p50V_25C -j 7` at commit 7e55736, whose sessions the run at commit c7ff2e4 that chose the committed axes read from its cache | 7 |
+| P | `bash .ci/run` as run B, at commit 41feefb, on cores 2 to 7 | 6 |
 
 ## 2 Time of one library
 
@@ -119,7 +121,7 @@ The sessions took 507.3 s at tt_1p20V_25C, or 8.5 core-minutes, and 431.1 s at t
 
 ## 11 Precision of the tables
 
-The tables are held to the fine-step reference of doc/method.md section 19 at the 21 points of config/precision.tcl, which cover the eight cells, the combinational, enable and disable tables and the seven corners of CI. The following table gives every entry of the list beside its reference, from the run of tests/precision.test at commit 2538237 on the libraries of that commit's code, built into one folder by `lib` at each corner and read from its cache. Slews are in ns and loads in pF at the corner, and the table and reference values in ns.
+The tables are held to the fine-step reference of doc/method.md section 19 at the 21 points of config/precision.tcl, which cover the eight cells, the combinational, enable and disable tables and the seven corners of CI. The following table gives every entry of the list beside its reference, from the run of tests/precision.test in run P. A run of the same test at commit 2538237, on libraries built one corner at a time, printed the same figures. Slews are in ns and loads in pF at the corner, and the table and reference values in ns.
 
 | corner | cell | arc | vector | slew | load | entry | table | reference | difference |
 |---|---|---|---|---|---|---|---|---|---|
@@ -233,4 +235,8 @@ At the grid's bottom at -40 C, tt_0p26V_m40C, the three builds of run L took 510
 | disable | 2 | 10.1 | 180 | 295 | 0 |
 | power | 8 | 8.6 | 265 | | |
 | Z capacitance | 1 | 0.4 | 2 | | |
+
+## 13 Continuous integration on the new decks
+
+Run M passed every step of `make test` up to the unit tests in 2516 s, or 41.9 minutes, on two cores, with SIGNOFF PASS and 2124 of 2124 arcs items. Two unit tests failed in it, settled_enable_bottom-2.1 and 2.2, because their points no longer lay on the enable axes of that commit, and commit df76477 changed only that test file and the documents, so the run's time stands for the present code. Its seven libraries took 1730 s by their totals, between 228 s and 245 s at the six corners above 1 V and 320 s at tt_0p26V_m40C, against 2225 s in run I, and their sessions 3240 s. Its search at -40 C found 260 mV in 339 s of sessions, and `signoff` took 106 s for arcs and 97 s for the four faults. Against run I the run is 6.6 minutes shorter, and it misses the 35 minutes that would leave room for the scaling check and the iso library within the budget of 60 (spec:budget:ci). Run P passed the whole of `make test` on six cores in 1368 s, with '1044 passed, 0 failed' and SIGNOFF PASS, at the commit whose precision check is described in doc/method.md section 19.
 
