@@ -264,7 +264,7 @@ Scaling to a point off the grid simulates directly every entry whose interpolate
 
 The axis study of section 7 keeps 0.2 of its bound for simulation noise, so a table entry must agree with a finer simulation of the same point within 1 % or 0.4 ps, whichever is larger. The reference runs the same bench, from the same templates, with `.option chgtol=1e-20 trtol=1 reltol=1e-5`, one point to a session, and the step held to a fiftieth of the point's faster output transition as the library gives it, and to 1 ps times the corner's slew factor. It opens with the window of the table's point. Below 1.08 V it keeps the decks' abstol of 1 fA, and at the kit's supplies it takes 1 nA, because reltol 1e-5 with the default 1 pA stopped every enable point at the release of the precharge switch with a time step too small, whether the ramp started a tenth of a ramp or two ramps after the operating point. A reference run at a hundredth of the point's own transition, reltol 1e-6 and a quarter of the 1 ps floor agreed with it within 0.01 % on the first six points of sg13g2_mux2_1 A0 to X with A1=1 and S=0 at tt_0p26V_m40C.
 
-The step settings of section 4 were chosen on whole tables. Eight tables of the eight cells at tt_1p20V_25C and tt_0p26V_m40C, sg13g2_mux2_1 A0 to X with A1=1 and S=0, sg13g2_a21oi_1 B1 to Y with A1=0 and A2=0, sg13g2_nand3b_1 A_N to Y, sg13g2_inv_1, sg13g2_xnor2_1 A to Y with B=0, sg13g2_buf_8, sg13g2_ebufn_2 A to Z and its disable to Z rising, were run with each setting from the decks of the release before this one, and every delay and transition was held to a reference run of the whole table. The following table gives the entries outside 1 % or 0.4 ps, the worst ratio to that bound, and the time steps of a transient.
+The step settings of section 4 were chosen on whole tables. Eight tables of the eight cells at tt_1p20V_25C and tt_0p26V_m40C, sg13g2_mux2_1 A0 to X with A1=1 and S=0, sg13g2_a21oi_1 B1 to Y with A1=0 and A2=0, sg13g2_nand3b_1 A_N to Y, sg13g2_inv_1, sg13g2_xnor2_1 A to Y with B=0, sg13g2_buf_8, sg13g2_ebufn_2 A to Z and its disable to Z rising, were run again from the run folders of run K of reports/performance.md, the decks of commit 3986322, with each setting edited into the deck, and every delay and transition was held to a reference run of the whole table in the same way. The following table gives the entries outside 1 % or 0.4 ps, the worst ratio to that bound, and the time steps of a transient.
 
 | settings | corner | entries | outside | worst ratio | steps a transient |
 |---|---|---|---|---|---|
