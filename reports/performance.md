@@ -222,7 +222,7 @@ Run L built the library of tt_1p20V_25C three times on the decks and axes of thi
 | power | 8 | 20.2 | 265 | | |
 | Z capacitance | 1 | 0.4 | 2 | | |
 
-Against run K the enable session fell from 171.5 s to 69.7 s, because the points away from the first load stop after the enable window and the step is left to the truncation error, and the tables have 2070 points where they had 2530, because the study took out points that later points had made redundant. The time steps a data point stayed near 530, since reltol 1e-4 refines the steps across each edge as much as the old bound refined the steps of the whole transient, so the tables remain the largest cost, 70 % of the sessions. The power sessions took 20.2 s against 14.5 s.
+Against run K the enable session fell from 171.5 s to 69.7 s, because the points away from the first load stop after the enable window and the step is left to the truncation error, and the tables have 2070 points where they had 2530, because the study on the new decks chose 9 x 10 combinational points where it had chosen 10 x 11. The time steps a data point stayed near 530, since reltol 1e-4 refines the steps across each edge as much as the old bound refined the steps of the whole transient, so the tables remain the largest cost, 70 % of the sessions. The power sessions took 20.2 s against 14.5 s.
 
 At the grid's bottom at -40 C, tt_0p26V_m40C, the three builds of run L took 510.9 s, 517.0 s and 501.7 s of sessions, so the median library costs 8.5 core-minutes against 7.2 in run K. There the decks bound the step by the transition and the ramp, as doc/method.md section 4 gives, and a data point took 1483 time steps against 847 before, with 9.8 % of the points run again. The following table gives the median run by kind.
 
