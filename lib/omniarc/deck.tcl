@@ -274,9 +274,9 @@ proc omniarc::deck::levels {corner enable_pin active} {
 
 # The enable point times each enable edge in its own transient: the data
 # that drives 1 with the output precharged to 0 V, then the data that drives
-# 0 with the output precharged to the supply. Each disables again after its
-# window with no pull on the output, so that the enable pin's charge over both
-# of its edges is its own.
+# 0 with the output precharged to the supply. With TAIL, which a table gives
+# its first load, each disables again after its window with no pull on the
+# output, so that the enable pin's charge over both of its edges is its own.
 proc omniarc::deck::enable_point {key corner enable_pin active output rise_side fall_side slew load settle tries {targets {}} {tail 1}} {
     set vdd [dict get $corner vdd]
     set levels [dict create 1 "" 0 ""]

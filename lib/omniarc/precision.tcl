@@ -218,7 +218,7 @@ proc omniarc::precision::fields {unit} {
 }
 
 # Table entries of one unit at slew index i and load index j, in ns.
-proc omniarc::precision::entries {tables unit i j} {
+proc omniarc::precision::entries {tables i j} {
     set result [dict create]
     dict for {record edges} $tables {
         dict for {edge kinds} $edges {
@@ -238,7 +238,7 @@ proc omniarc::precision::session_entries {results id item} {
     set points [omniarc::build::session_points [dict get $results $id] $id]
     set tables [omniarc::measure::unit_tables [dict get $item unit] $points \
                     [dict get $item corner] [dict get $item axes]]
-    return [entries $tables [dict get $item unit] 0 0]
+    return [entries $tables 0 0]
 }
 
 # Every point's corner is built for the point's cells, from the cache where
@@ -281,7 +281,7 @@ proc omniarc::precision::run {points build_dir {workers 0}} {
             lassign [position [dict get $point load] $loads] j load on_load
             set points_of [dict get $built points $name]
             set tables [omniarc::measure::unit_tables $unit $points_of $corner $axes]
-            set nearest [entries $tables $unit $i $j]
+            set nearest [entries $tables $i $j]
             set near [omniarc::measure::point [dict get $unit key].s$i.l$j $points_of [fields $unit]]
             set single [single_axes $axes [dict get $unit output] $slew $load]
 
