@@ -49,7 +49,7 @@ An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so th
 
 The window after each input ramp is four times the previous point's delay plus transition, taking a negative delay as zero. The first window of a vector comes from its confirmation transient. A point whose output is not within 2 % of the supply of its settled level at the end of each window is run again with the window doubled, at most six times. The settled level is the rail, or the output's DC level in that input state where it lies more than 0.5 % of the supply from the rail. At 0.25 V and 125 C the low output of sg13g2_nand3b_1 settles 9.9 mV, 4 % of the supply, above 0 V, and a band around the rail would never be met. Each cell's DC levels come from one operating-point session of its own at the start of every build, from templates/levels.sp, so that its decks do not depend on the other cells of the build. Above about 0.6 V every level lies within 0.5 % of its rail and the decks are those of the rails.
 
-The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so every deck sets `.option chgtol=1e-20 trtol=1 reltol=1e-4`. At the kit's supplies, 1.08 V and above, the load's truncation error alone sets the step across an output edge, and the only other bound is a twentieth of the ramp plus window. Below 1.08 V the output follows a slow ramp nearly at rest, and the load's error then allows long steps across its edge. There the decks also set abstol=1e-15, since the default of 1 pA lies above the currents of the load, and bound the step at a twentieth of the previous point's faster output transition, or at a two-hundredth of the ramp where that is longer. A point whose own transition gives a bound below two thirds of the step it ran with runs once more with its own. abstol stays at 1 pA at the kit's supplies, because 1 fA there stopped the enable points at tt_1p20V_25C with a time step too small at the release of the precharge switch. The ramp starts a tenth of a ramp after the operating point, which below 1.08 V saves the steps that two ramps of rest cost under the bound. The points of a table run up the slews at one load and down at the next, so that each point inherits its window from a neighbour. Section 19 gives the reference that these settings are held to, and the runs that chose them.
+The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so every deck sets `.option chgtol=1e-20 trtol=1 reltol=1e-4`. At the kit's supplies, 1.08 V and above, the load's truncation error alone sets the step across an output edge, and the only other bound is a twentieth of the ramp plus window. Below 1.08 V the output follows a slow ramp nearly at rest, and the load's error then allows long steps across its edge. There the decks also set abstol=1e-15, since the default of 1 pA lies above the currents of the load, and bound the step at a twentieth of the previous point's faster output transition, or at a two-hundredth of the ramp where that is longer. A point whose own transition gives a bound below two thirds of the step it ran with runs once more with its own. abstol stays at 1 pA at the kit's supplies, because 1 fA there stopped the enable points at tt_1p20V_25C with a time step too small at the release of the precharge switch, in a build of that library on these decks beside the runs of section 19. The ramp starts a tenth of a ramp after the operating point, which below 1.08 V saves the steps that two ramps of rest cost under the bound. The points of a table run up the slews at one load and down at the next, so that each point inherits its window from a neighbour. Section 19 gives the reference that these settings are held to, and the runs that chose them.
 
 A point fails when it prints an error or a failed measure inside its block, leaves out a field, prints a value that is not a number, or does not settle. A failed point stops the build with its key, and is never given a default. A build prints one line to standard error as each session ends, with the corner, cell, unit, sessions done of all, points and seconds.
 
@@ -69,7 +69,7 @@ A timing group whose tables miss `signoff`'s bound at a corner is left out of th
 
 Each template kind has one slew axis and one load axis, chosen by the axis study `omniarc-scan axes` and committed in config/axes.tcl. The kinds are the combinational kind, which serves combinational and three_state_disable groups, and the enable kind, which serves three_state_enable groups. The slew axis of a corner is the studied axis times the corner's slew factor of section 11. The load axis of an output is the studied fractions times the rated max_capacitance of that pin in the shipped typical library. Each distinct pair of axes gets its own template, named from the shipped TIMING_DELAY_7x7ds1 that it refines.
 
-The study simulates every timing group of the eight cells on a dense grid at each of its corners, tt_1p20V_25C and tt_1p50V_25C in the present axes, each at its own slew factor. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. Once the target is met, it takes out again, one at a time, each added point whose removal leaves the worst ratio within the target, the one that leaves the least ratio first, because a point added early can become redundant once later points close the gaps around it. An axis holds at most 20 points after that, and a study that needs more fails and names the group and corner. An axis may pass 20 points while the search goes on. On the decks of this release the search filled the enable load axis with 21 points, and the study then took out load fraction 0.0115, the third point it had added, which left 20 loads at a worst ratio of 0.788. It took out load fraction 0.0407 of the combinational axis in the same way. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 9 slews and 10 loads with a worst ratio of 0.791, and the enable axes 18 slews and 20 loads with a worst ratio of 0.788. The study gained tt_1p50V_25C because the grid run of section 16 found sg13g2_a21oi_1 B1 to Y cell_fall there 2.01 ps off between points on the axes of tt_1p20V_25C alone, and the enable tables at that corner took the enable axes from 12 x 15 to 19 x 20 points. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.274 of it.
+The study simulates every timing group of the eight cells on a dense grid at each of its corners, tt_1p20V_25C and tt_1p50V_25C in the present axes, each at its own slew factor. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. Once the target is met, it takes out again, one at a time, each added point whose removal leaves the worst ratio within the target, the one that leaves the least ratio first, because a point added early can become redundant once later points close the gaps around it. An axis holds at most 20 points after that, and a study that needs more fails and names the group and corner. An axis may pass 20 points while the search goes on. In the study that wrote the committed axes, at commit c7ff2e4 from the sessions of run N of reports/performance.md, the search filled the enable load axis with 21 points, and the study then took out load fraction 0.0115, the third point it had added, which left 20 loads at a worst ratio of 0.788. It took out load fraction 0.0407 of the combinational axis in the same way. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 9 slews and 10 loads with a worst ratio of 0.791, and the enable axes 18 slews and 20 loads with a worst ratio of 0.788. The study gained tt_1p50V_25C because the grid run of section 16 found sg13g2_a21oi_1 B1 to Y cell_fall there 2.01 ps off between points on the axes of tt_1p20V_25C alone, and the enable tables at that corner took the enable axes from 12 x 15 to 19 x 20 points. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.274 of it.
 
 The study at the low corners of design review R15, tt_0p40V_m40C and the grid's bottom at -40, 25 and 125 C beside tt_1p20V_25C, fails. `omniarc-scan axes` over all five corners, at commit aaf0f0c, reached the cap of 20 points on the combinational load axis with 52.8 times the bound left in sg13g2_a21oi_1 A2 to Y cell_rise at tt_0p22V_125C, at slew 0.6408 and load fraction 0.091 of the normalised axes, where the delay passes close to zero. Without tt_0p22V_125C, at commit e26cd7a, the combinational slew axis reached its cap with 1.856 times the bound left in the three_state_disable cell_rise of sg13g2_ebufn_2 at tt_0p22V_m40C. Such a corner is to get slew points of its own, and that is not built, so every library keeps the axes studied at the corners above 1 V and the finding stands in signoff/pending as spec:review:R15. On the axes of tt_1p20V_25C alone, `signoff` found the library of tt_0p22V_m40C at commit bde262f within the bound at every grid point that it judged, apart from the enable arc of section 9, and outside it between points in sg13g2_nand3b_1 B to Y cell_rise (-5.4 %) and sg13g2_inv_1 A to Y rise_transition (+5.5 %). On the present axes, at commit 8baa9b6, only the second remains, at +5.3 %. That corner therefore stands in signoff/pending, and its library is left out of signoff/omniarc.toml until it passes.
 
@@ -109,7 +109,7 @@ The load's charge is integrated from the load capacitor's current on the same ti
 
 The energies are written as rise_power and fall_power of an internal_power group on the output, one group for each related pin, on the timing axes of that pin's groups. rise_power is the energy of a rising output. A related pin with several vectors gets their mean, entry by entry. Each distinct pair of axes gets a power_lut_template named from the shipped POWER_7x7ds1.
 
-The energy of an input edge that moves no output is written on the input pin, in an internal_power group without related pin, under a template of one variable named from the shipped passive_POWER_7x1ds1. For a data input it is measured in the power session, at every slew of the combinational axis and the first load, in every side state in which the input moves no output, and the states are averaged. The window after each edge is the largest confirmation window of the cell, and the time step is bounded at a twentieth of the ramp and the window and at five ramps. At a low supply the window is a thousand ramps or more, and the first bound alone left the energy of sg13g2_ebufn_2 A with Z floating 12 % low at tt_0p35V_125C, where the static current over the window carries 25 times the charge of the edge. tests/energy_three_state.test holds the rise plus fall energy of that pin at tt_0p50V_m40C and tt_0p35V_125C, at the first slew and 2 fF, within 2 % of a deck that takes each state's static current from its own operating point and waits for Z to settle. On the decks before the precision check of section 19 the project read 1.20147 fJ against 1.18455 fJ at tt_0p50V_m40C, 1.4 % high, because Z still relaxes at the end of the cell's window of 2.83 us from the step that each edge of A couples onto it, and 0.73915 fJ against 0.73601 fJ at tt_0p35V_125C. With the tolerances of section 4 it reads 1.21502 fJ at tt_0p50V_m40C, 2.6 % high, and 0.73831 fJ at tt_0p35V_125C. The second deck's figures did not move, so the tighter step shows more of the charge that the short window leaves out, and the case at tt_0p50V_m40C stands in signoff/pending as a listed miss until the window waits for Z to settle. The split point is the input's own 50 % point, and an output that holds a level must stay within the 2 % band of its rail or the point fails. For the enable pin of sg13g2_ebufn_2 it is the disabling edge that ends each enable transient, with the output left on its load alone, averaged over the two transients at the first load, so TE_B has a rise_power and no fall_power. The disable points, whose pull on its own source keeps moving the output, give no energy, so no pull energy is charged to TE_B (design review R18).
+The energy of an input edge that moves no output is written on the input pin, in an internal_power group without related pin, under a template of one variable named from the shipped passive_POWER_7x1ds1. For a data input it is measured in the power session, at every slew of the combinational axis and the first load, in every side state in which the input moves no output, and the states are averaged. The window after each edge is the largest confirmation window of the cell, and the time step is bounded at a twentieth of the ramp and the window and at five ramps. At a low supply the window is a thousand ramps or more, and the first bound alone left the energy of sg13g2_ebufn_2 A with Z floating 12 % low at tt_0p35V_125C, where the static current over the window carries 25 times the charge of the edge. tests/energy_three_state.test holds the rise plus fall energy of that pin at tt_0p50V_m40C and tt_0p35V_125C, at the first slew and 2 fF, within 2 % of a deck that takes each state's static current from its own operating point and waits for Z to settle. On the decks before the precision check of section 19 the project read 1.20147 fJ against 1.18455 fJ at tt_0p50V_m40C, 1.4 % high, because Z still relaxes at the end of the cell's window of 2.83 us from the step that each edge of A couples onto it, and 0.73915 fJ against 0.73601 fJ at tt_0p35V_125C. With the tolerances of section 4, in run P of reports/performance.md, it reads 1.21502 fJ at tt_0p50V_m40C, 2.6 % high, and 0.73831 fJ at tt_0p35V_125C. The second deck's figures did not move, so the tighter step shows more of the charge that the short window leaves out, and the case at tt_0p50V_m40C stands in signoff/pending as a listed miss until the window waits for Z to settle. The split point is the input's own 50 % point, and an output that holds a level must stay within the 2 % band of its rail or the point fails. For the enable pin of sg13g2_ebufn_2 it is the disabling edge that ends each enable transient, with the output left on its load alone, averaged over the two transients at the first load, so TE_B has a rise_power and no fall_power. The disable points, whose pull on its own source keeps moving the output, give no energy, so no pull energy is charged to TE_B (design review R18).
 
 Negative entries occur only on rising input edges. In the library of tt_1p20V_25C from run B of reports/performance.md, they are every passive rise_power entry of sg13g2_a21oi_1, sg13g2_nand2_1, sg13g2_nand3b_1 B and C and sg13g2_mux2_1 A0 and A1, 6 of the 9 of sg13g2_mux2_1 S, 9 of the 12 disabling entries of sg13g2_ebufn_2 TE_B, and between 12 and 73 of the 90 fall_power entries of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1, at small slews. A rising input pushes charge through the gate capacitance of the PMOS devices, whose sources sit on VDD, back into the supply, and at a small slew that charge is larger than the short-circuit charge that the edge draws. The falling edge of the same input draws that charge again. The rise and fall energies of every output arc therefore sum to at least 0.0028 pJ, and the two edges of an input that moves no output sum to almost nothing, at worst 0.000005 pJ below zero.
 
