@@ -60,8 +60,19 @@ if usable
     let window = 2 * window
     let tries  = tries + 1
   end
-  meas tran delay  trig v(ENABLE) val=HALF INACTIVE_EDGE=1 targ v(OUTPUT) val=MOVED EDGE=1
-  meas tran slew   trig v(OUTPUT) val=FROM EDGE=1 targ v(OUTPUT) val=TO EDGE=1
+
+  * output crossings
+  let wave  = v(OUTPUT)
+  let slope = @cload_OUTPUT[i] / LOAD
+  meas tran disable_at when v(ENABLE)=HALF INACTIVE_EDGE=1
+  meas tran moved_at   when v(OUTPUT)=MOVED EDGE=1
+  meas tran from_at    when v(OUTPUT)=FROM EDGE=1
+  meas tran to_at      when v(OUTPUT)=TO EDGE=1
+  let moved_at = crossing(moved_at, MOVED, time, wave, slope)
+  let from_at  = crossing(from_at, FROM, time, wave, slope)
+  let to_at    = crossing(to_at, TO, time, wave, slope)
+  let delay    = moved_at - disable_at
+  let slew     = to_at - from_at
 end
 echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_end $&delay $&slew $&pull $&drive $&leak
 if usable

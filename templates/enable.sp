@@ -54,8 +54,19 @@ while tries lt TRIES
     let tries  = tries + 1
   end
 end
-meas tran delay_first trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF rise=1
-meas tran slew_first  trig v(OUTPUT) val=LOW rise=1 targ v(OUTPUT) val=HIGH rise=1
+
+* output crossings
+let wave  = v(OUTPUT)
+let slope = @cload_OUTPUT[i] / LOAD
+meas tran enable_first when v(ENABLE)=HALF ACTIVE_EDGE=1
+meas tran half_first   when v(OUTPUT)=HALF rise=1
+meas tran from_first   when v(OUTPUT)=LOW rise=1
+meas tran to_first     when v(OUTPUT)=HIGH rise=1
+let half_first  = crossing(half_first, HALF, time, wave, slope)
+let from_first  = crossing(from_first, LOW, time, wave, slope)
+let to_first    = crossing(to_first, HIGH, time, wave, slope)
+let delay_first = half_first - enable_first
+let slew_first  = to_first - from_first
 meas tran on_first    integ i(vin_ENABLE) from=$&t1 to=$&t3
 meas tran supply_on_first  integ i(vvdd) from=$&t1 to=$&t3
 meas tran load_on_first    integ @cload_OUTPUT[i] from=$&t1 to=$&t3
@@ -122,8 +133,19 @@ while tries lt TRIES
   end
 end
 alter @vswitch_OUTPUT[pwl] = [ 0 0 1 0 ]
-meas tran delay_second trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF fall=1
-meas tran slew_second  trig v(OUTPUT) val=HIGH fall=1 targ v(OUTPUT) val=LOW fall=1
+
+* output crossings
+let wave  = v(OUTPUT)
+let slope = @cload_OUTPUT[i] / LOAD
+meas tran enable_second when v(ENABLE)=HALF ACTIVE_EDGE=1
+meas tran half_second   when v(OUTPUT)=HALF fall=1
+meas tran from_second   when v(OUTPUT)=HIGH fall=1
+meas tran to_second     when v(OUTPUT)=LOW fall=1
+let half_second  = crossing(half_second, HALF, time, wave, slope)
+let from_second  = crossing(from_second, HIGH, time, wave, slope)
+let to_second    = crossing(to_second, LOW, time, wave, slope)
+let delay_second = half_second - enable_second
+let slew_second  = to_second - from_second
 meas tran on_second    integ i(vin_ENABLE) from=$&t1 to=$&t3
 meas tran supply_on_second  integ i(vvdd) from=$&t1 to=$&t3
 meas tran load_on_second    integ @cload_OUTPUT[i] from=$&t1 to=$&t3

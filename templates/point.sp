@@ -48,10 +48,28 @@ while tries lt TRIES
     let tries  = tries + 1
   end
 end
-meas tran delay_first  trig v(INPUT) val=HALF rise=1 targ v(OUTPUT) val=HALF FIRST_EDGE=1
-meas tran delay_second trig v(INPUT) val=HALF fall=1 targ v(OUTPUT) val=HALF SECOND_EDGE=1
-meas tran slew_first   trig v(OUTPUT) val=FIRST_FROM FIRST_EDGE=1 targ v(OUTPUT) val=FIRST_TO FIRST_EDGE=1
-meas tran slew_second  trig v(OUTPUT) val=SECOND_FROM SECOND_EDGE=1 targ v(OUTPUT) val=SECOND_TO SECOND_EDGE=1
+
+* output crossings
+let wave  = v(OUTPUT)
+let slope = @cload_OUTPUT[i] / LOAD
+meas tran input_first  when v(INPUT)=HALF rise=1
+meas tran input_second when v(INPUT)=HALF fall=1
+meas tran half_first   when v(OUTPUT)=HALF FIRST_EDGE=1
+meas tran half_second  when v(OUTPUT)=HALF SECOND_EDGE=1
+meas tran from_first   when v(OUTPUT)=FIRST_FROM FIRST_EDGE=1
+meas tran to_first     when v(OUTPUT)=FIRST_TO FIRST_EDGE=1
+meas tran from_second  when v(OUTPUT)=SECOND_FROM SECOND_EDGE=1
+meas tran to_second    when v(OUTPUT)=SECOND_TO SECOND_EDGE=1
+let half_first   = crossing(half_first, HALF, time, wave, slope)
+let half_second  = crossing(half_second, HALF, time, wave, slope)
+let from_first   = crossing(from_first, FIRST_FROM, time, wave, slope)
+let to_first     = crossing(to_first, FIRST_TO, time, wave, slope)
+let from_second  = crossing(from_second, SECOND_FROM, time, wave, slope)
+let to_second    = crossing(to_second, SECOND_TO, time, wave, slope)
+let delay_first  = half_first - input_first
+let delay_second = half_second - input_second
+let slew_first   = to_first - from_first
+let slew_second  = to_second - from_second
 meas tran charge_first  integ i(vin_INPUT) from=$&t1 to=$&t3
 meas tran charge_second integ i(vin_INPUT) from=$&t3 to=$&tstop
 meas tran supply_first  integ i(vvdd) from=$&t1 to=$&t3
