@@ -68,9 +68,22 @@ if usable
   meas tran moved_at   when v(OUTPUT)=MOVED EDGE=1
   meas tran from_at    when v(OUTPUT)=FROM EDGE=1
   meas tran to_at      when v(OUTPUT)=TO EDGE=1
-  let moved_at = crossing(moved_at, MOVED, time, wave, slope)
-  let from_at  = crossing(from_at, FROM, time, wave, slope)
-  let to_at    = crossing(to_at, TO, time, wave, slope)
+
+  let at       = knot(moved_at, time)
+  let width    = time[at] - time[at - 1]
+  let fraction = (moved_at - time[at - 1]) / width
+  let moved_at = moved_at + width * (newton(fraction, MOVED, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+  let at       = knot(from_at, time)
+  let width    = time[at] - time[at - 1]
+  let fraction = (from_at - time[at - 1]) / width
+  let from_at = from_at + width * (newton(fraction, FROM, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+  let at       = knot(to_at, time)
+  let width    = time[at] - time[at - 1]
+  let fraction = (to_at - time[at - 1]) / width
+  let to_at = to_at + width * (newton(fraction, TO, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
   let delay    = moved_at - disable_at
   let slew     = to_at - from_at
 end

@@ -62,9 +62,22 @@ meas tran enable_first when v(ENABLE)=HALF ACTIVE_EDGE=1
 meas tran half_first   when v(OUTPUT)=HALF rise=1
 meas tran from_first   when v(OUTPUT)=LOW rise=1
 meas tran to_first     when v(OUTPUT)=HIGH rise=1
-let half_first  = crossing(half_first, HALF, time, wave, slope)
-let from_first  = crossing(from_first, LOW, time, wave, slope)
-let to_first    = crossing(to_first, HIGH, time, wave, slope)
+
+let at       = knot(half_first, time)
+let width    = time[at] - time[at - 1]
+let fraction = (half_first - time[at - 1]) / width
+let half_first = half_first + width * (newton(fraction, HALF, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(from_first, time)
+let width    = time[at] - time[at - 1]
+let fraction = (from_first - time[at - 1]) / width
+let from_first = from_first + width * (newton(fraction, LOW, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(to_first, time)
+let width    = time[at] - time[at - 1]
+let fraction = (to_first - time[at - 1]) / width
+let to_first = to_first + width * (newton(fraction, HIGH, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
 let delay_first = half_first - enable_first
 let slew_first  = to_first - from_first
 meas tran on_first    integ i(vin_ENABLE) from=$&t1 to=$&t3
@@ -141,9 +154,22 @@ meas tran enable_second when v(ENABLE)=HALF ACTIVE_EDGE=1
 meas tran half_second   when v(OUTPUT)=HALF fall=1
 meas tran from_second   when v(OUTPUT)=HIGH fall=1
 meas tran to_second     when v(OUTPUT)=LOW fall=1
-let half_second  = crossing(half_second, HALF, time, wave, slope)
-let from_second  = crossing(from_second, HIGH, time, wave, slope)
-let to_second    = crossing(to_second, LOW, time, wave, slope)
+
+let at       = knot(half_second, time)
+let width    = time[at] - time[at - 1]
+let fraction = (half_second - time[at - 1]) / width
+let half_second = half_second + width * (newton(fraction, HALF, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(from_second, time)
+let width    = time[at] - time[at - 1]
+let fraction = (from_second - time[at - 1]) / width
+let from_second = from_second + width * (newton(fraction, HIGH, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(to_second, time)
+let width    = time[at] - time[at - 1]
+let fraction = (to_second - time[at - 1]) / width
+let to_second = to_second + width * (newton(fraction, LOW, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
 let delay_second = half_second - enable_second
 let slew_second  = to_second - from_second
 meas tran on_second    integ i(vin_ENABLE) from=$&t1 to=$&t3

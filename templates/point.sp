@@ -60,12 +60,37 @@ meas tran from_first   when v(OUTPUT)=FIRST_FROM FIRST_EDGE=1
 meas tran to_first     when v(OUTPUT)=FIRST_TO FIRST_EDGE=1
 meas tran from_second  when v(OUTPUT)=SECOND_FROM SECOND_EDGE=1
 meas tran to_second    when v(OUTPUT)=SECOND_TO SECOND_EDGE=1
-let half_first   = crossing(half_first, HALF, time, wave, slope)
-let half_second  = crossing(half_second, HALF, time, wave, slope)
-let from_first   = crossing(from_first, FIRST_FROM, time, wave, slope)
-let to_first     = crossing(to_first, FIRST_TO, time, wave, slope)
-let from_second  = crossing(from_second, SECOND_FROM, time, wave, slope)
-let to_second    = crossing(to_second, SECOND_TO, time, wave, slope)
+
+let at       = knot(half_first, time)
+let width    = time[at] - time[at - 1]
+let fraction = (half_first - time[at - 1]) / width
+let half_first = half_first + width * (newton(fraction, HALF, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(half_second, time)
+let width    = time[at] - time[at - 1]
+let fraction = (half_second - time[at - 1]) / width
+let half_second = half_second + width * (newton(fraction, HALF, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(from_first, time)
+let width    = time[at] - time[at - 1]
+let fraction = (from_first - time[at - 1]) / width
+let from_first = from_first + width * (newton(fraction, FIRST_FROM, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(to_first, time)
+let width    = time[at] - time[at - 1]
+let fraction = (to_first - time[at - 1]) / width
+let to_first = to_first + width * (newton(fraction, FIRST_TO, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(from_second, time)
+let width    = time[at] - time[at - 1]
+let fraction = (from_second - time[at - 1]) / width
+let from_second = from_second + width * (newton(fraction, SECOND_FROM, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
+let at       = knot(to_second, time)
+let width    = time[at] - time[at - 1]
+let fraction = (to_second - time[at - 1]) / width
+let to_second = to_second + width * (newton(fraction, SECOND_TO, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
+
 let delay_first  = half_first - input_first
 let delay_second = half_second - input_second
 let slew_first   = to_first - from_first
