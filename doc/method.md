@@ -232,7 +232,7 @@ Each via is one resistor. Each metal run is split into two pi sections. A sectio
 
 The search steps down from 0.60 V by 50 mV to the first failing supply and then bisects on the 10 mV grid between the last pass and that failure. Each window of a supply grows five times from the windows of the last passing supply. The limits are counts, 12 steps, 4 bisections, 12 rounds of the levels and 8 window doublings after the first supply, and a search that reaches one fails and names it. A failed run, an unparsed or missing level or a failed measure fails the search, and is never taken as a failing supply. The search of each cell alone runs the same tests on that cell with its own levels and its own slew factor, as a child run of the command at one core, so that the cells and temperatures search side by side. The grid of each temperature ends at the lowest supply of the configured cells searched together, which can lie above the highest of the cells alone, because degraded levels of one cell drive the inputs of the others.
 
-The search that wrote config/grid.tcl, `omniarc-scan vmin -j 8` on the code of commit a78af7d with the axes committed in 3b9b274, found the lowest supplies in mV given in the following table. reports/grid.md gives the same table, generated from config/grid.tcl.
+The search that wrote config/grid.tcl, `omniarc-scan vmin --build DIR -j 7` at commit 6df6c8d, on the decks that read crossings on the cubic, found the lowest supplies in mV given in the following table. They are those that the search on the decks before had found. reports/grid.md gives the same table, generated from config/grid.tcl.
 
 | cell | -40 C | 25 C | 75 C | 125 C |
 |---|---:|---:|---:|---:|
