@@ -10,9 +10,9 @@
 # where it is not slower. Its rows give the corner, the factor, the factor
 # of the supply above, by which the first slew was scaled, and the slowest
 # transition in ns with its cell, pin, related pin, timing type and edge.
-# Command: omniarc-scan vmin --build /work/scratch/exp2/vm -j 7
+# Command: omniarc-scan vmin -j 6
 
-set digest e45eceb487408af128015d96c49cfb8d5c695f0c3a843992567d7378c34c1e36
+set digest e8f910be9412166c0353abd7ab854ce85fc062a4e97239bc1712261a5c603b52
 
 set temperatures {-40 25 125}
 set cool         75
@@ -49,48 +49,48 @@ set cell_bottoms {
 set cells {sg13g2_a21oi_1 sg13g2_nand3b_1 sg13g2_buf_8 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_mux2_1 sg13g2_ebufn_2}
 
 # reference figure at tt_1p20V_25C
-set reference {2.44528 sg13g2_xnor2_1 Y A combinational rise}
+set reference {2.438 sg13g2_xnor2_1 Y A combinational rise}
 
 # slew factor of every grid corner
 set factors {
-    tt_1p50V_m40C  1.0      1.0      {1.61835 sg13g2_xnor2_1 Y A combinational rise}
-    tt_1p20V_m40C  1.0      1.0      {2.33877 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p00V_m40C  1.6      1.0      {3.91315 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p90V_m40C  2.329    1.6      {5.69538 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p80V_m40C  3.845    2.329    {9.40273 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p70V_m40C  7.746    3.845    {18.94 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p60V_m40C  22.2     7.746    {54.2927 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p55V_m40C  47.47    22.2     {116.075 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_m40C  130.2    47.47    {318.318 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_m40C  477.1    130.2    {1166.55 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p40V_m40C  2126.0   477.1    {5198.37 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p35V_m40C  10020.0  2126.0   {24512.8 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p30V_m40C  47030.0  10020.0  {114990 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p26V_m40C  159700.0 47030.0  {390532 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p50V_25C   1.0      1.0      {1.75325 sg13g2_xnor2_1 Y B combinational rise}
-    tt_1p20V_25C   1.0      1.0      {2.44618 sg13g2_xnor2_1 Y B combinational rise}
-    tt_1p00V_25C   1.541    1.0      {3.76792 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p90V_25C   2.141    1.541    {5.23464 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p80V_25C   3.31     2.141    {8.09426 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p70V_25C   6.026    3.31     {14.7364 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p60V_25C   14.37    6.026    {35.129 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p55V_25C   26.08    14.37    {63.7739 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_25C   55.51    26.08    {135.731 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_25C   143.2    55.51    {350.184 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p40V_25C   439.2    143.2    {1074.06 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p35V_25C   1478.0   439.2    {3613.63 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p31V_25C   3977.0   1478.0   {9724.26 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p45V_75C   69.89    1.0      {170.896 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p40V_75C   171.4    69.89    {419.171 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p37V_75C   310.4    171.4    {758.968 sg13g2_nand3b_1 Y B combinational fall}
-    tt_1p50V_125C  1.0      1.0      {1.89782 sg13g2_xnor2_1 Y B combinational rise}
-    tt_1p20V_125C  1.097    1.0      {2.68169 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_1p00V_125C  1.601    1.097    {3.91481 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p90V_125C  2.088    1.601    {5.10617 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p80V_125C  2.943    2.088    {7.19745 sg13g2_nand3b_1 Y B combinational fall}
-    tt_0p70V_125C  4.646    2.943    {11.3596 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p60V_125C  8.714    4.646    {21.307 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p55V_125C  13.12    8.714    {32.0757 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p50V_125C  21.52    13.12    {52.6222 sg13g2_nand3b_1 Y A_N combinational fall}
-    tt_0p48V_125C  26.99    21.52    {66.0028 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p50V_m40C  1.0      1.0      {1.61578 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p20V_m40C  1.0      1.0      {2.33668 sg13g2_nand3b_1 Y B combinational fall}
+    tt_1p00V_m40C  1.605    1.0      {3.91345 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p90V_m40C  2.336    1.605    {5.69569 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p80V_m40C  3.857    2.336    {9.40308 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p70V_m40C  7.769    3.857    {18.9405 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p60V_m40C  22.27    7.769    {54.2931 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p55V_m40C  47.61    22.27    {116.076 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p50V_m40C  130.6    47.61    {318.319 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_m40C  478.5    130.6    {1166.55 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_m40C  2132.0   478.5    {5198.39 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p35V_m40C  10050.0  2132.0   {24512.8 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p30V_m40C  47170.0  10050.0  {114990 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p26V_m40C  160200.0 47170.0  {390529 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p50V_25C   1.0      1.0      {1.74934 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p20V_25C   1.0      1.0      {2.43828 sg13g2_xnor2_1 Y A combinational rise}
+    tt_1p00V_25C   1.546    1.0      {3.76823 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p90V_25C   2.147    1.546    {5.23501 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p80V_25C   3.32     2.147    {8.09466 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p70V_25C   6.045    3.32     {14.7369 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p60V_25C   14.41    6.045    {35.1297 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p55V_25C   26.16    14.41    {63.7742 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p50V_25C   55.67    26.16    {135.731 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_25C   143.6    55.67    {350.185 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_25C   440.5    143.6    {1074.06 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p35V_25C   1482.0   440.5    {3613.64 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p31V_25C   3989.0   1482.0   {9724.3 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p45V_75C   70.1     1.0      {170.896 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p40V_75C   171.9    70.1     {419.173 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p37V_75C   311.3    171.9    {758.97 sg13g2_nand3b_1 Y C combinational fall}
+    tt_1p50V_125C  1.0      1.0      {1.8963 sg13g2_xnor2_1 Y B combinational rise}
+    tt_1p20V_125C  1.101    1.0      {2.68382 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_1p00V_125C  1.606    1.101    {3.91512 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p90V_125C  2.095    1.606    {5.10648 sg13g2_nand3b_1 Y C combinational fall}
+    tt_0p80V_125C  2.952    2.095    {7.19786 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p70V_125C  4.66     2.952    {11.36 sg13g2_nand3b_1 Y A_N combinational fall}
+    tt_0p60V_125C  8.74     4.66     {21.3074 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p55V_125C  13.16    8.74     {32.0763 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p50V_125C  21.58    13.16    {52.6229 sg13g2_nand3b_1 Y B combinational fall}
+    tt_0p48V_125C  27.07    21.58    {66.0036 sg13g2_nand3b_1 Y C combinational fall}
 }

@@ -60,32 +60,8 @@ if usable
     let window = 2 * window
     let tries  = tries + 1
   end
-
-  * output crossings
-  let wave  = v(OUTPUT)
-  let slope = @cload_OUTPUT[i] / LOAD
-  meas tran disable_at when v(ENABLE)=HALF INACTIVE_EDGE=1
-  meas tran moved_at   when v(OUTPUT)=MOVED EDGE=1
-  meas tran from_at    when v(OUTPUT)=FROM EDGE=1
-  meas tran to_at      when v(OUTPUT)=TO EDGE=1
-
-  let at       = knot(moved_at, time)
-  let width    = time[at] - time[at - 1]
-  let fraction = (moved_at - time[at - 1]) / width
-  let moved_at = moved_at + width * (newton(fraction, MOVED, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-  let at       = knot(from_at, time)
-  let width    = time[at] - time[at - 1]
-  let fraction = (from_at - time[at - 1]) / width
-  let from_at = from_at + width * (newton(fraction, FROM, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-  let at       = knot(to_at, time)
-  let width    = time[at] - time[at - 1]
-  let fraction = (to_at - time[at - 1]) / width
-  let to_at = to_at + width * (newton(fraction, TO, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-  let delay    = moved_at - disable_at
-  let slew     = to_at - from_at
+  meas tran delay  trig v(ENABLE) val=HALF INACTIVE_EDGE=1 targ v(OUTPUT) val=MOVED EDGE=1
+  meas tran slew   trig v(OUTPUT) val=FROM EDGE=1 targ v(OUTPUT) val=TO EDGE=1
 end
 echo omniarc point KEY $&tries $&settled $&window $&level_start $&level_end $&delay $&slew $&pull $&drive $&leak
 if usable

@@ -54,32 +54,8 @@ while tries lt TRIES
     let tries  = tries + 1
   end
 end
-
-* output crossings
-let wave  = v(OUTPUT)
-let slope = @cload_OUTPUT[i] / LOAD
-meas tran enable_first when v(ENABLE)=HALF ACTIVE_EDGE=1
-meas tran half_first   when v(OUTPUT)=HALF rise=1
-meas tran from_first   when v(OUTPUT)=LOW rise=1
-meas tran to_first     when v(OUTPUT)=HIGH rise=1
-
-let at       = knot(half_first, time)
-let width    = time[at] - time[at - 1]
-let fraction = (half_first - time[at - 1]) / width
-let half_first = half_first + width * (newton(fraction, HALF, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(from_first, time)
-let width    = time[at] - time[at - 1]
-let fraction = (from_first - time[at - 1]) / width
-let from_first = from_first + width * (newton(fraction, LOW, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(to_first, time)
-let width    = time[at] - time[at - 1]
-let fraction = (to_first - time[at - 1]) / width
-let to_first = to_first + width * (newton(fraction, HIGH, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let delay_first = half_first - enable_first
-let slew_first  = to_first - from_first
+meas tran delay_first trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF rise=1
+meas tran slew_first  trig v(OUTPUT) val=LOW rise=1 targ v(OUTPUT) val=HIGH rise=1
 meas tran on_first    integ i(vin_ENABLE) from=$&t1 to=$&t3
 meas tran supply_on_first  integ i(vvdd) from=$&t1 to=$&t3
 meas tran load_on_first    integ @cload_OUTPUT[i] from=$&t1 to=$&t3
@@ -146,32 +122,8 @@ while tries lt TRIES
   end
 end
 alter @vswitch_OUTPUT[pwl] = [ 0 0 1 0 ]
-
-* output crossings
-let wave  = v(OUTPUT)
-let slope = @cload_OUTPUT[i] / LOAD
-meas tran enable_second when v(ENABLE)=HALF ACTIVE_EDGE=1
-meas tran half_second   when v(OUTPUT)=HALF fall=1
-meas tran from_second   when v(OUTPUT)=HIGH fall=1
-meas tran to_second     when v(OUTPUT)=LOW fall=1
-
-let at       = knot(half_second, time)
-let width    = time[at] - time[at - 1]
-let fraction = (half_second - time[at - 1]) / width
-let half_second = half_second + width * (newton(fraction, HALF, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(from_second, time)
-let width    = time[at] - time[at - 1]
-let fraction = (from_second - time[at - 1]) / width
-let from_second = from_second + width * (newton(fraction, HIGH, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(to_second, time)
-let width    = time[at] - time[at - 1]
-let fraction = (to_second - time[at - 1]) / width
-let to_second = to_second + width * (newton(fraction, LOW, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let delay_second = half_second - enable_second
-let slew_second  = to_second - from_second
+meas tran delay_second trig v(ENABLE) val=HALF ACTIVE_EDGE=1 targ v(OUTPUT) val=HALF fall=1
+meas tran slew_second  trig v(OUTPUT) val=HIGH fall=1 targ v(OUTPUT) val=LOW fall=1
 meas tran on_second    integ i(vin_ENABLE) from=$&t1 to=$&t3
 meas tran supply_on_second  integ i(vvdd) from=$&t1 to=$&t3
 meas tran load_on_second    integ @cload_OUTPUT[i] from=$&t1 to=$&t3

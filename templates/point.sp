@@ -48,53 +48,10 @@ while tries lt TRIES
     let tries  = tries + 1
   end
 end
-
-* output crossings
-let wave  = v(OUTPUT)
-let slope = @cload_OUTPUT[i] / LOAD
-meas tran input_first  when v(INPUT)=HALF rise=1
-meas tran input_second when v(INPUT)=HALF fall=1
-meas tran half_first   when v(OUTPUT)=HALF FIRST_EDGE=1
-meas tran half_second  when v(OUTPUT)=HALF SECOND_EDGE=1
-meas tran from_first   when v(OUTPUT)=FIRST_FROM FIRST_EDGE=1
-meas tran to_first     when v(OUTPUT)=FIRST_TO FIRST_EDGE=1
-meas tran from_second  when v(OUTPUT)=SECOND_FROM SECOND_EDGE=1
-meas tran to_second    when v(OUTPUT)=SECOND_TO SECOND_EDGE=1
-
-let at       = knot(half_first, time)
-let width    = time[at] - time[at - 1]
-let fraction = (half_first - time[at - 1]) / width
-let half_first = half_first + width * (newton(fraction, HALF, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(half_second, time)
-let width    = time[at] - time[at - 1]
-let fraction = (half_second - time[at - 1]) / width
-let half_second = half_second + width * (newton(fraction, HALF, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(from_first, time)
-let width    = time[at] - time[at - 1]
-let fraction = (from_first - time[at - 1]) / width
-let from_first = from_first + width * (newton(fraction, FIRST_FROM, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(to_first, time)
-let width    = time[at] - time[at - 1]
-let fraction = (to_first - time[at - 1]) / width
-let to_first = to_first + width * (newton(fraction, FIRST_TO, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(from_second, time)
-let width    = time[at] - time[at - 1]
-let fraction = (from_second - time[at - 1]) / width
-let from_second = from_second + width * (newton(fraction, SECOND_FROM, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let at       = knot(to_second, time)
-let width    = time[at] - time[at - 1]
-let fraction = (to_second - time[at - 1]) / width
-let to_second = to_second + width * (newton(fraction, SECOND_TO, wave[at - 1], wave[at], width * slope[at - 1], width * slope[at]) - fraction)
-
-let delay_first  = half_first - input_first
-let delay_second = half_second - input_second
-let slew_first   = to_first - from_first
-let slew_second  = to_second - from_second
+meas tran delay_first  trig v(INPUT) val=HALF rise=1 targ v(OUTPUT) val=HALF FIRST_EDGE=1
+meas tran delay_second trig v(INPUT) val=HALF fall=1 targ v(OUTPUT) val=HALF SECOND_EDGE=1
+meas tran slew_first   trig v(OUTPUT) val=FIRST_FROM FIRST_EDGE=1 targ v(OUTPUT) val=FIRST_TO FIRST_EDGE=1
+meas tran slew_second  trig v(OUTPUT) val=SECOND_FROM SECOND_EDGE=1 targ v(OUTPUT) val=SECOND_TO SECOND_EDGE=1
 meas tran charge_first  integ i(vin_INPUT) from=$&t1 to=$&t3
 meas tran charge_second integ i(vin_INPUT) from=$&t3 to=$&tstop
 meas tran supply_first  integ i(vvdd) from=$&t1 to=$&t3

@@ -31,10 +31,48 @@ if {[llength $argv] > 0} {
     set files [lmap name $argv {file join $test_dir [file rootname $name].test}]
 }
 
-# one interpreter a file
+# One interpreter a file, as many side by side as there are cores. The
+# files only read build/, and each writes in a folder named by its process.
+set jobs    [exec nproc]
+set waiting $files
+set running 0
+array set outputs {}
+
+proc start_next {} {
+    if {[llength $::waiting] == 0} {
+        return
+    }
+    set path [lindex $::waiting 0]
+    set ::waiting [lrange $::waiting 1 end]
+    set channel [open |[list [info nameofexecutable] $path 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel $path]
+    set ::outputs($path) ""
+    incr ::running
+}
+
+proc collect {channel path} {
+    append ::outputs($path) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    incr ::running -1
+    start_next
+}
+
+while {$running < $jobs && [llength $waiting] > 0} {
+    start_next
+}
+while {$running > 0} {
+    vwait running
+}
+
+# results in file order
 foreach path $files {
     set name [file tail $path]
-    set code [catch {exec [info nameofexecutable] $path 2>@1} output]
+    set output [string trimright $outputs($path) \n]
     puts $output
 
     # A file that dies before tcltest prints its totals counts as one failure,

@@ -111,15 +111,6 @@ test study-1.7 {the written axes file reads back and names the studied corners} 
 # Chunks of a dense session
 # ------------------------------------------------------------------------------
 
-test study-1.8 {a changed integration setting changes the digest} -body {
-    set before [omniarc::axes::digest $cells]
-    set saved $omniarc::deck::kit_abstol
-    set omniarc::deck::kit_abstol 1e-10
-    set after [omniarc::axes::digest $cells]
-    set omniarc::deck::kit_abstol $saved
-    list [expr {$before ne $after}] [expr {[omniarc::axes::digest $cells] eq $before}]
-} -result {1 1}
-
 test study-2.1 {29 loads go in chunks of 8, 8, 8 and 5 and join back} -body {
     set loads [lmap index [lsearch -all [lrepeat 29 x] x] {expr {0.001 * ($index + 1)}}]
     set axes  [dict create Y [dict create slews {0.1 0.2} loads $loads]]

@@ -835,7 +835,6 @@ proc omniarc::axes::digest {cells} {
     foreach name $decks {
         lappend parts $name [omniarc::ngspice::text_hash [omniarc::deck::template $name]]
     }
-    lappend parts [omniarc::deck::settings]
     return [omniarc::ngspice::text_hash [join $parts \n]]
 }
 

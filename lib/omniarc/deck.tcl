@@ -10,7 +10,6 @@ namespace eval omniarc::deck {
     variable pull_ratio   20
     variable tolerances   {chgtol=1e-20 trtol=1 reltol=1e-4}
     variable bound_below  1.08
-    variable kit_abstol   1e-9
     variable low_abstol   1e-15
     variable edge_steps   20
     variable ramp_steps   200
@@ -85,31 +84,19 @@ proc omniarc::deck::first_window {window} {
 # Circuit around the cell
 # ------------------------------------------------------------------------------
 
-# At the kit's supplies abstol is raised to 1 nA, where the cells draw tens
-# of microamperes. Against the default 1 pA this halves the steps of a
-# point, and the crossings, read on the cubic of the decks, stay within 1 %
-# of the reference. Below the kit's supplies the currents fall by orders of
-# magnitude, and abstol is lowered to 1 fA so that it stays under the load's
-# current.
+# Below the kit's supplies the currents fall by orders of magnitude, and
+# ngspice's default abstol of 1 pA would then stand above the load's current,
+# so it is lowered. At the kit's supplies it stays, because 1 fA there
+# stopped the enable points at the precharge switch's release with a time
+# step too small.
 proc omniarc::deck::integration {corner} {
     variable tolerances
     variable bound_below
-    variable kit_abstol
     variable low_abstol
     if {[dict get $corner vdd] < $bound_below} {
         return "$tolerances abstol=[number $low_abstol]"
     }
-    return "$tolerances abstol=[number $kit_abstol]"
-}
-
-# Settings that change a measured number, for the digest of the studied axes
-proc omniarc::deck::settings {} {
-    set values {}
-    foreach name {tolerances bound_below kit_abstol low_abstol edge_steps ramp_steps
-                  table_tries table_settle} {
-        lappend values $name [set [namespace current]::$name]
-    }
-    return $values
+    return $tolerances
 }
 
 proc omniarc::deck::circuit {title cell_name corner netlist info loads {extra {}}} {

@@ -178,11 +178,13 @@ proc omniarc::precision::worst {rows} {
 proc omniarc::precision::point_deck {name cell corner axes unit slew load window {step ""}} {
     variable tolerances
     variable kit_abstol
-    set saved [list $omniarc::deck::tolerances $omniarc::deck::kit_abstol $omniarc::deck::step_cap]
+    set saved [list $omniarc::deck::tolerances $omniarc::deck::step_cap]
     if {$step ne ""} {
         set omniarc::deck::tolerances $tolerances
-        set omniarc::deck::kit_abstol $kit_abstol
-        set omniarc::deck::step_cap   $step
+        if {[dict get $corner vdd] >= $omniarc::deck::bound_below} {
+            append omniarc::deck::tolerances " abstol=[omniarc::deck::number $kit_abstol]"
+        }
+        set omniarc::deck::step_cap $step
     }
     try {
         set blocks [list [omniarc::deck::first_window $window] \
@@ -192,7 +194,7 @@ proc omniarc::precision::point_deck {name cell corner axes unit slew load window
         return [omniarc::deck::deck [omniarc::deck::cell_circuit precision $name $cell $corner $axes] \
                     $blocks]
     } finally {
-        lassign $saved omniarc::deck::tolerances omniarc::deck::kit_abstol omniarc::deck::step_cap
+        lassign $saved omniarc::deck::tolerances omniarc::deck::step_cap
     }
 }
 

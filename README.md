@@ -52,7 +52,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 
 `read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. At the end it prints, for each kind of session, the sessions, seconds and points, and where the decks count them, the time steps a point and the share of points run again for a coarse step. The header comment of a written library records the command line, the cells, the slew factor, the range of each enable arc and the disable pulls. One build at a time holds a build folder, by the file lock in it that names its process.
 
-`lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 68 core-minutes of ngspice sessions on the present decks, as reports/performance.md gives for the run that simulated the committed axes. It is not part of `make test`.
+`lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 95 core-minutes of ngspice sessions on the present decks, as reports/performance.md gives for the run that simulated the committed axes. It is not part of `make test`.
 
 The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C, and the 40 grid corners of config/grid.tcl. `make libs` builds the six and the grid's bottom at -40 C, tt_0p26V_m40C, tt_1p20V_25C first. `lib` refuses any other corner before it writes anything. The slew axis of every corner off the kit is scaled by the slew factor that config/grid.tcl records, and `lib` refuses a corner without one, or a config/grid.tcl measured on other axes or decks, before it writes anything. `omniarc-scan vmin` measures the factors against the library of tt_1p20V_25C in the same build folder, so that library must be built first.
 

@@ -47,11 +47,9 @@ A deck saves only the vectors that its measures read, which are the supply curre
 
 An input slew s is driven as a straight ramp whose 20 % to 80 % time is s, so the full swing takes s / 0.6. Each point drives the related input up and then down, with the side inputs held, and measures both output edges. Delay runs from 50 % of the input to 50 % of the output, and transition from 20 % to 80 % of the output, as the shipped header gives with a slew derate of 1.
 
-`meas` finds each crossing on a straight line between the two time points around it. The decks then read every output crossing again on the cubic through those two points that matches their levels and slopes, the slope being the current of the load capacitor over its capacitance, with one Newton step from the straight-line time that stays inside the interval. The input ramp is straight, and its crossings stand as `meas` gives them. On heavy loads, where the steps across an edge are long, the straight line reads the transitions too long, and section 19 gives by how much. The functions are defined once in templates/tables.sp, and a crossing that `meas` does not find leaves the field empty, so the point fails as before.
-
 The window after each input ramp is four times the previous point's delay plus transition, taking a negative delay as zero. The first window of a vector comes from its confirmation transient. A point whose output is not within 2 % of the supply of its settled level at the end of each window is run again with the window doubled, at most six times. The settled level is the rail, or the output's DC level in that input state where it lies more than 0.5 % of the supply from the rail. At 0.25 V and 125 C the low output of sg13g2_nand3b_1 settles 9.9 mV, 4 % of the supply, above 0 V, and a band around the rail would never be met. Each cell's DC levels come from one operating-point session of its own at the start of every build, from templates/levels.sp, so that its decks do not depend on the other cells of the build. Above about 0.6 V every level lies within 0.5 % of its rail and the decks are those of the rails.
 
-The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so every deck sets `.option chgtol=1e-20 trtol=1 reltol=1e-4`. At the kit's supplies, 1.08 V and above, the load's truncation error alone sets the step across an output edge, and the only other bound is a twentieth of the ramp plus window. Below 1.08 V the output follows a slow ramp nearly at rest, and the load's error then allows long steps across its edge. There the decks also set abstol=1e-15, since the default of 1 pA lies above the currents of the load, and bound the step at a twentieth of the previous point's faster output transition, or at a two-hundredth of the ramp where that is longer. A point whose own transition gives a bound below two thirds of the step it ran with runs once more with its own. At the kit's supplies the decks set abstol=1e-9, where the cells draw tens of microamperes. Against the default of 1 pA it halves the time steps of a point, and with the crossings read on the cubic the tables stay within the bound of section 19. An abstol of 1 fA there stopped the enable points at tt_1p20V_25C with a time step too small at the release of the precharge switch. The ramp starts a tenth of a ramp after the operating point, which below 1.08 V saves the steps that two ramps of rest cost under the bound. The points of a table run up the slews at one load and down at the next, so that each point inherits its window from a neighbour. Section 19 gives the reference that these settings are held to, and the runs that chose them.
+The PSP devices leave the time step to the truncation error of the linear capacitors, and the charge of a 1 fF load lies below ngspice's default chgtol of 1e-14 C, so every deck sets `.option chgtol=1e-20 trtol=1 reltol=1e-4`. At the kit's supplies, 1.08 V and above, the load's truncation error alone sets the step across an output edge, and the only other bound is a twentieth of the ramp plus window. Below 1.08 V the output follows a slow ramp nearly at rest, and the load's error then allows long steps across its edge. There the decks also set abstol=1e-15, since the default of 1 pA lies above the currents of the load, and bound the step at a twentieth of the previous point's faster output transition, or at a two-hundredth of the ramp where that is longer. A point whose own transition gives a bound below two thirds of the step it ran with runs once more with its own. abstol stays at 1 pA at the kit's supplies, because 1 fA there stopped the enable points at tt_1p20V_25C with a time step too small at the release of the precharge switch, in a build of that library on these decks beside the runs of section 19. The ramp starts a tenth of a ramp after the operating point, which below 1.08 V saves the steps that two ramps of rest cost under the bound. The points of a table run up the slews at one load and down at the next, so that each point inherits its window from a neighbour. Section 19 gives the reference that these settings are held to, and the runs that chose them.
 
 A point fails when it prints an error or a failed measure inside its block, leaves out a field, prints a value that is not a number, or does not settle. A failed point stops the build with its key, and is never given a default. A build prints one line to standard error as each session ends, with the corner, cell, unit, sessions done of all, points and seconds.
 
@@ -232,7 +230,7 @@ Each via is one resistor. Each metal run is split into two pi sections. A sectio
 
 The search steps down from 0.60 V by 50 mV to the first failing supply and then bisects on the 10 mV grid between the last pass and that failure. Each window of a supply grows five times from the windows of the last passing supply. The limits are counts, 12 steps, 4 bisections, 12 rounds of the levels and 8 window doublings after the first supply, and a search that reaches one fails and names it. A failed run, an unparsed or missing level or a failed measure fails the search, and is never taken as a failing supply. The search of each cell alone runs the same tests on that cell with its own levels and its own slew factor, as a child run of the command at one core, so that the cells and temperatures search side by side. The grid of each temperature ends at the lowest supply of the configured cells searched together, which can lie above the highest of the cells alone, because degraded levels of one cell drive the inputs of the others.
 
-The search that wrote config/grid.tcl, `omniarc-scan vmin --build DIR -j 7` at commit 6df6c8d, on the decks that read crossings on the cubic, found the lowest supplies in mV given in the following table. They are those that the search on the decks before had found. reports/grid.md gives the same table, generated from config/grid.tcl.
+The search that wrote config/grid.tcl, `omniarc-scan vmin -j 8` on the code of commit a78af7d with the axes committed in 3b9b274, found the lowest supplies in mV given in the following table. reports/grid.md gives the same table, generated from config/grid.tcl.
 
 | cell | -40 C | 25 C | 75 C | 125 C |
 |---|---:|---:|---:|---:|
@@ -283,24 +281,7 @@ The step settings of section 4 were chosen on whole tables. Eight tables of the 
 
 At tt_1p20V_25C the decks of the release before missed by up to 1.22 times the bound, and reltol 1e-4 with the load's truncation error alone brought every entry inside at the same number of steps, while a bound from the transition only added steps. At tt_0p26V_m40C the release before left the disable table of sg13g2_ebufn_2 up to 43 % off, a delay of 370 us against 258 us at the largest slew, and the delays near zero at the two largest slews and the first loads were the hardest entries. The truncation error alone missed them by up to 12.7 %, and only the bound of section 4 brought them inside. The last row ran without sg13g2_ebufn_2's disable table, which the row before held within 0.24 of the bound.
 
-With the settings that the rows above chose, on the axes before the last study, the same eight tables lay within 0.78 of the bound at tt_1p20V_25C, and at tt_0p26V_m40C every entry but one within it. The one is the falling transition of sg13g2_xnor2_1 A to Y with B=0 at the fifth slew and second load, 1.02 % short of its reference.
-
-The crossings of section 4 and abstol at the kit's supplies were chosen afterwards on four of those tables, sg13g2_inv_1 A to Y, sg13g2_a21oi_1 B1 to Y with A1=0 and A2=0, sg13g2_mux2_1 A0 to X with A1=1 and S=0 and sg13g2_buf_8 A to X. They ran at tt_1p20V_25C and ss_1p08V_125C from the run folders of a build of commit a7a7bdb, with abstol edited into each deck and every point's output voltage and load current written out, and every crossing was read once on the straight line and once on the cubic. The tables of tt_1p20V_25C were held to the reference runs above, and those of ss_1p08V_125C to reference runs of the same kind, at reltol 1e-5 with gear integration and the step held to 1 ps and to a fiftieth of the previous point's transition. The following table gives, over the 1440 entries of each corner, the entries outside the bound and the worst ratio on the straight line and on the cubic, and the time steps a point.
-
-| abstol | corner | outside, straight | worst, straight | outside, cubic | worst, cubic | steps a point |
-|---|---|---|---|---|---|---|
-| 1 pA | tt_1p20V_25C | 0 | 0.78 | 0 | 0.21 | 483 |
-| 100 pA | tt_1p20V_25C | 0 | 0.94 | 0 | 0.42 | 344 |
-| 300 pA | tt_1p20V_25C | 15 | 1.56 | 0 | 0.59 | 299 |
-| 1 nA | tt_1p20V_25C | 66 | 1.72 | 0 | 0.56 | 248 |
-| 3 nA | tt_1p20V_25C | 129 | 3.56 | 2 | 1.18 | 206 |
-| 1 pA | ss_1p08V_125C | 0 | 0.83 | 0 | 0.20 | 460 |
-| 100 pA | ss_1p08V_125C | 2 | 1.16 | 0 | 0.52 | 327 |
-| 300 pA | ss_1p08V_125C | 14 | 1.60 | 0 | 0.65 | 282 |
-| 1 nA | ss_1p08V_125C | 75 | 1.81 | 0 | 0.75 | 233 |
-| 3 nA | ss_1p08V_125C | 145 | 4.99 | 9 | 2.02 | 193 |
-
-Every entry outside the bound was a transition read long on a heavy or middle load. The cubic took most of that error away, and 1 nA is the largest abstol tried that kept every entry inside with it, at about half the steps of 1 pA. The decks of this release, with the cubic in the decks themselves and abstol 1 nA, were then built at both corners and held to the same references, sg13g2_nand3b_1 A_N to Y, sg13g2_xnor2_1 A to Y with B=0, sg13g2_ebufn_2 A to Z and its disable to Z rising included. The 2684 entries of eight tables at tt_1p20V_25C lay within 0.58 of the bound, and the 1908 entries of six tables at ss_1p08V_125C within 0.75. The enable table was left out of this comparison, because its reference run of run K ended after 20 of its points, and the reference list below holds enable points at four corners instead.
+With the settings of section 4, on the axes before the last study, the same eight tables lay within 0.78 of the bound at tt_1p20V_25C, and at tt_0p26V_m40C every entry but one within it. The one is the falling transition of sg13g2_xnor2_1 A to Y with B=0 at the fifth slew and second load, 1.02 % short of its reference.
 
 config/precision.tcl fixes 21 points of the CI libraries: every cell, the combinational, enable and disable tables, the seven corners of CI, the two points of sg13g2_mux2_1 A0 to X with A1=0 and S=0 at which the architecture found the decks of the grid short, and the enable arc of sg13g2_ebufn_2 at slew 0.174 ns and 2 fF, whose grid point `signoff` judged 6.5 % off at tt_1p50V_m40C in the grid run of reports/grid.md, at ff_1p32V_m40C, the CI corner nearest it. A point names its corner, or bottom:-40 for the grid's lowest supply at -40 C, its cell and vector, and a slew and load index of the corner's axes. `omniarc-scan precision` runs the reference of every point beside the library's table, prints both and fails when an entry lies outside 1 % or 0.4 ps, and tests/precision.test holds each point as one case on the libraries that CI builds. In run P of reports/performance.md, whose section 11 gives every entry, all 78 lay within the bound, the worst at 0.72 of it. The same test runs the library's own deck of sg13g2_mux2_1 A0 to X at slew 0.8406 ns and load 0.002032 pF, between the grid's points, where the decks of the grid read fall_transition 5.1 % and 5.2 % short of a direct run, and holds it to the reference within 1 % or 0.4 ps at tt_1p20V_25C and ss_1p08V_125C. Whether the interpolated table serves between the points is `signoff`'s check, so the project judges only its decks there.
 

@@ -65,7 +65,7 @@ Run D added the timed chain at every corner, the reading of its files and the ki
 
 ## 5 Axis study
 
-The axis study is not part of CI. Its run at commit 7d9f72e took 1588 s of ngspice sessions, or about 26 core-minutes, as reports/axes.md gives. Its run at commit ed3f45e, on the decks before power, took 1194 s and chose the same axes. Run N, on the decks of the precision check, took 5690 s of sessions, or 95 core-minutes, over 254 sessions and its two corners. The committed reports/axes.md of that release gave 0 s, because the run that chose the axes, after the study learnt to take out redundant points, read every session from run N's cache. Run Q, on the decks that read crossings on the cubic and set abstol 1 nA at the kit's supplies, took 4065 s of sessions, or 68 core-minutes, 2049 s at tt_1p20V_25C and 2016 s at tt_1p50V_25C, and chose 9 x 11 combinational and 19 x 18 enable points, worst 0.784 and 0.789 of the bound. The committed reports/axes.md gives 0 s again, because its run at commit df459eb read every session from run Q's cache.
+The axis study is not part of CI. Its run at commit 7d9f72e took 1588 s of ngspice sessions, or about 26 core-minutes, as reports/axes.md gives. Its run at commit ed3f45e, on the decks before power, took 1194 s and chose the same axes. Run N, on the decks of the precision check, took 5690 s of sessions, or 95 core-minutes, over 254 sessions and its two corners. The committed reports/axes.md gives 0 s, because the run that chose the axes, after the study learnt to take out redundant points, read every session from run N's cache.
 
 ## 6 One library on the decks of the grid
 
