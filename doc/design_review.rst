@@ -148,7 +148,7 @@ The second round of the design review, after the first release, gave six finding
    * - R17
      - wrong
      - The reviewer costed studied axes at 0.73 of the first release's points.
-     - No change. The studied axes hold 9 x 10 combinational and 12 x 14 enable points against 13 x 15 and 17 x 43, and the cost of one library is measured.
+     - No change. The studied axes hold 9 x 10 combinational and 18 x 20 enable points against 13 x 15 and 17 x 43, and the cost of one library is measured.
      - reports/axes.md, reports/performance.md
    * - R18
      - medium

@@ -20,6 +20,10 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | M | `bash .ci/run` as run B, at commit 2538237, on cores 0 and 1, beside run P for its first 36 minutes | 2 |
 | N | `tclsh bin/omniarc-scan axes --corners tt_1p20V_25C,tt_1p50V_25C -j 7` at commit 7e55736, whose sessions the run at commit c7ff2e4 that chose the committed axes read from its cache | 7 |
 | P | `bash .ci/run` as run B, at commit 41feefb, on cores 2 to 7 | 6 |
+| Q | `tclsh bin/omniarc-scan axes --corners tt_1p20V_25C,tt_1p50V_25C --build DIR -j 7` at commit df459eb of branch cubic-crossings, from an empty cache | 7 |
+| R | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit 0ee31d9 of branch cubic-crossings, three times from an empty cache, side by side on cores 5 to 7 with nothing else running | 1 each |
+| U | `bash .ci/run` as run B, at commit 8a2e9aa, whose unit tests run one file a core, on cores 0 and 1 | 2 |
+| V | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit 8a2e9aa, three times from an empty cache, side by side on cores 5 to 7, beside run U and an axis study on cores 2 to 4 | 1 each |
 
 ## 2 Time of one library
 
@@ -239,4 +243,14 @@ At the grid's bottom at -40 C, tt_0p26V_m40C, the three builds of run L took 510
 ## 13 Continuous integration on the new decks
 
 Run M passed every step of `make test` up to the unit tests in 2516 s, or 41.9 minutes, on two cores, with SIGNOFF PASS and 2124 of 2124 arcs items. Two unit tests failed in it, settled_enable_bottom-2.1 and 2.2, because their points no longer lay on the enable axes of that commit, and commit df76477 changed only that test file and the documents, so the run's time stands for the present code. Its seven libraries took 1730 s by their totals, between 228 s and 245 s at the six corners above 1 V and 320 s at tt_0p26V_m40C, against 2225 s in run I, and their sessions 3240 s. Its search at -40 C found 260 mV in 339 s of sessions, and `signoff` took 106 s for arcs and 97 s for the four faults. Against run I the run is 6.6 minutes shorter, and it misses the 35 minutes that would leave room for the scaling check and the iso library within the budget of 60 (spec:budget:ci). Run P passed the whole of `make test` on six cores in 1368 s, with '1044 passed, 0 failed' and SIGNOFF PASS, at the commit whose precision check is described in doc/method.md section 19.
+
+## 14 Decks that read crossings on the cubic
+
+Branch cubic-crossings holds decks that read every output crossing on the cubic of its two time points and set abstol 1 nA at the kit's supplies, which doc/method.md section 19 describes and which this release does not use. Against the decks of this release a time point costs the same and a point takes half the time steps. The tables deck of sg13g2_mux2_1 A0 to X with A1=1 and S=0 took 20.14 s for the 90 points of this release's axes and 12.02 s for the 99 points of the branch's axes, when both ran side by side, and 16.21 s and 10.05 s in a second such run, so a point cost 0.55 of what it does here. Both decks took 2.7 Newton iterations a time point. Looser Newton tolerances at the same truncation tolerance, reltol 1e-3 with trtol 0.1, and gear integration each took more iterations and time points on the branch's deck.
+
+Run Q studied the axes on the branch's decks in 4065 s of sessions, or 68 core-minutes, 2049 s at tt_1p20V_25C and 2016 s at tt_1p50V_25C, and chose 9 x 11 combinational and 19 x 18 enable points. Run R built the branch's library of tt_1p20V_25C three times, in 300.5 s, 305.3 s and 296.1 s of sessions, so its median library cost 5.0 core-minutes, against the budget of 4. Its data tables took 221.9 s for 2277 points, the enable session 42.3 s and the power sessions 12.1 s. A fourth build beside the lowest-supply search on seven cores took 259.9 s, and two beside `make libs` on six cores took 291.8 s and 287.4 s, so the machine's speed varied by about 15 % over the hour of these runs. Run V built this release's library the same evening, in 443.4 s, 441.5 s and 461.9 s of sessions, so its median library cost 7.4 core-minutes that evening against the 6.3 of run L on another day, and the branch's library cost 0.68 of it.
+
+## 15 Continuous integration with the unit tests side by side
+
+tests/all.tcl now runs one test file a core and prints each file's output in file order. Run U passed the whole of `make test` on two cores in 2323 s, or 38.7 minutes, with SIGNOFF PASS and '1044 passed, 0 failed'. Its seven libraries took 1769 s, the search at -40 C 169 s, the mapping and the chain 19 s, `signoff` 164 s and the unit tests 200 s. Against run M the libraries took 39 s longer, on a machine that ran the same library 18 % slower that evening (runs L and V), and the rest took 232 s less. The run misses the 35 minutes that leave room for the scaling check and the iso library (spec:budget:ci).
 
