@@ -246,7 +246,7 @@ Run M passed every step of `make test` up to the unit tests in 2516 s, or 41.9 m
 
 ## 14 Decks that read crossings on the cubic
 
-Branch cubic-crossings holds decks that read every output crossing on the cubic of its two time points and set abstol 1 nA at the kit's supplies, which doc/method.md section 19 describes and which this release does not use. Against the decks of this release a time point costs the same and a point takes half the time steps. The tables deck of sg13g2_mux2_1 A0 to X with A1=1 and S=0 took 20.14 s for the 90 points of this release's axes and 12.02 s for the 99 points of the branch's axes, when both ran side by side, and 16.21 s and 10.05 s in a second such run, so a point cost 0.55 of what it does here. Both decks took 2.7 Newton iterations a time point. Looser Newton tolerances at the same truncation tolerance, reltol 1e-3 with trtol 0.1, and gear integration each took more iterations and time points on the branch's deck.
+Branch cubic-crossings holds decks that read every output crossing on the cubic of its two time points and set abstol 1 nA at the kit's supplies, which doc/method.md section 19 describes and which this release does not use. Against the decks of this release a time point costs the same and a point takes half the time steps. The tables deck of sg13g2_mux2_1 A0 to X with A1=1 and S=0, taken from the run folders of a build of commit a7a7bdb and of the first build of run R and run again by ngspice alone on two cores side by side, took 20.14 s for the 90 points of this release's axes and 12.02 s for the 99 points of the branch's axes, and 16.21 s and 10.05 s when run so a second time, so a point cost 0.55 of what it does here. ngspice's rusage of the first pair gave both decks 2.7 Newton iterations a time point. Looser Newton tolerances at the same truncation tolerance, reltol 1e-3 with trtol 0.1, and gear integration each took more iterations and time points on the branch's deck.
 
 Run Q studied the axes on the branch's decks in 4065 s of sessions, or 68 core-minutes, 2049 s at tt_1p20V_25C and 2016 s at tt_1p50V_25C, and chose 9 x 11 combinational and 19 x 18 enable points. Run R built the branch's library of tt_1p20V_25C three times, in 300.5 s, 305.3 s and 296.1 s of sessions, so its median library cost 5.0 core-minutes, against the budget of 4. Its data tables took 221.9 s for 2277 points, the enable session 42.3 s and the power sessions 12.1 s. A fourth build beside the lowest-supply search on seven cores took 259.9 s, and two beside `make libs` on six cores took 291.8 s and 287.4 s, so the machine's speed varied by about 15 % over the hour of these runs. Run V built this release's library the same evening, in 443.4 s, 441.5 s and 461.9 s of sessions, so its median library cost 7.4 core-minutes that evening against the 6.3 of run L on another day, and the branch's library cost 0.68 of it.
 
