@@ -298,7 +298,7 @@ Decks that read each output crossing on the cubic through the two time points ar
 | 1 nA | ss_1p08V_125C | 75 | 1.81 | 0 | 0.75 | 233 |
 | 3 nA | ss_1p08V_125C | 145 | 4.99 | 9 | 2.02 | 193 |
 
-Every entry outside the bound was a transition read long on a heavy or middle load, and the cubic took most of that error away. With the cubic in the decks and abstol 1 nA, in builds of commit e5e5b44 of the branch, the 2684 entries of eight tables at tt_1p20V_25C, sg13g2_nand3b_1 A_N to Y, sg13g2_xnor2_1 A to Y with B=0, sg13g2_ebufn_2 A to Z and its disable to Z rising added, lay within 0.58 of the bound, and the 1908 entries of six tables at ss_1p08V_125C within 0.75. A point then took half the time steps at the same cost a step. The axis study on those decks chose 9 x 11 combinational and 19 x 18 enable points, and its combinational slews no longer held 0.0576 ns. `signoff` then found two groups of tt_0p26V_m40C outside the bound between 0.0381 ns and 0.0966 ns at that corner's slew factor, sg13g2_a21oi_1 B1 to Y with A1=0 and A2=0 rise_transition and sg13g2_inv_1 A to Y fall_transition, both 5.2 % off against 5 %. The first of them times the first stage of the chain of section 14 at that corner, so it could not be left out. A study at commit 0324490 that added tt_0p26V_m40C to its corners stopped at the cap of the enable load axis, with 2.881 times the bound left in sg13g2_ebufn_2 TE_B to Z cell_rise at slew 1.03 ns, a slew beyond that corner's enable range of section 9, which the study does not apply. With that range applied, at commit 02acdd6 of the branch, the study over the three corners passed, but with 19 x 17 combinational points, 3.3 times the data points of this release. The decks of this release therefore stay those of section 4 until the low corners get axes of their own (design review R15).
+Every entry outside the bound was a transition read long on a heavy or middle load, and the cubic took most of that error away. With the cubic in the decks and abstol 1 nA, in builds of the code that became commit e5e5b44 of the branch, whose decks differed from it in one comment, the 2684 entries of eight tables at tt_1p20V_25C, sg13g2_nand3b_1 A_N to Y, sg13g2_xnor2_1 A to Y with B=0, sg13g2_ebufn_2 A to Z and its disable to Z rising added, lay within 0.58 of the bound, and the 1908 entries of six tables at ss_1p08V_125C within 0.75. A point then took half the time steps at the same cost a step. The axis study on those decks chose 9 x 11 combinational and 19 x 18 enable points, and its combinational slews no longer held 0.0576 ns. `signoff` then found two groups of tt_0p26V_m40C outside the bound between 0.0381 ns and 0.0966 ns at that corner's slew factor, sg13g2_a21oi_1 B1 to Y with A1=0 and A2=0 rise_transition and sg13g2_inv_1 A to Y fall_transition, both 5.2 % off against 5 %. The first of them times the first stage of the chain of section 14 at that corner, so it could not be left out. A study at commit 0324490 that added tt_0p26V_m40C to its corners stopped at the cap of the enable load axis, with 2.881 times the bound left in sg13g2_ebufn_2 TE_B to Z cell_rise at slew 1.03 ns, a slew beyond that corner's enable range of section 9, which the study does not apply. With that range applied, at commit 02acdd6 of the branch, the study over the three corners passed, but with 19 x 17 combinational points, 3.3 times the data points of this release. The decks of this release therefore stay those of section 4 until the low corners get axes of their own (design review R15).
 
 config/precision.tcl fixes 21 points of the CI libraries: every cell, the combinational, enable and disable tables, the seven corners of CI, the two points of sg13g2_mux2_1 A0 to X with A1=0 and S=0 at which the architecture found the decks of the grid short, and the enable arc of sg13g2_ebufn_2 at slew 0.174 ns and 2 fF, whose grid point `signoff` judged 6.5 % off at tt_1p50V_m40C in the grid run of reports/grid.md, at ff_1p32V_m40C, the CI corner nearest it. A point names its corner, or bottom:-40 for the grid's lowest supply at -40 C, its cell and vector, and a slew and load index of the corner's axes. `omniarc-scan precision` runs the reference of every point beside the library's table, prints both and fails when an entry lies outside 1 % or 0.4 ps, and tests/precision.test holds each point as one case on the libraries that CI builds. In run P of reports/performance.md, whose section 11 gives every entry, all 78 lay within the bound, the worst at 0.72 of it. The same test runs the library's own deck of sg13g2_mux2_1 A0 to X at slew 0.8406 ns and load 0.002032 pF, between the grid's points, where the decks of the grid read fall_transition 5.1 % and 5.2 % short of a direct run, and holds it to the reference within 1 % or 0.4 ps at tt_1p20V_25C and ss_1p08V_125C. Whether the interpolated table serves between the points is `signoff`'s check, so the project judges only its decks there.
 
