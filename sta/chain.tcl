@@ -2,10 +2,12 @@
 # chain.tcl  OpenSTA timing of the six-cell chain
 # ------------------------------------------------------------------------------
 
-# The caller sets OMNIARC_LIBERTY, OMNIARC_NETLIST, OMNIARC_SPEF, OMNIARC_SDF,
-# OMNIARC_SIDES (port value pairs), OMNIARC_SLEW in ns, OMNIARC_LOAD in pF
-# and OMNIARC_ARCS (the from and to pins of each stage).
-foreach name {LIBERTY NETLIST SPEF SDF SIDES SLEW LOAD ARCS} {
+# The caller sets OMNIARC_LIBERTY, OMNIARC_NETLIST, OMNIARC_SPEF, OMNIARC_SDF
+# (empty for none), OMNIARC_SIDES (port value pairs), OMNIARC_TIMED (side
+# ports driven like port in), OMNIARC_CUT (1 to cut the arcs of held pins),
+# OMNIARC_SLEW in ns, OMNIARC_LOAD in pF and OMNIARC_ARCS (the from and to
+# pins of each stage).
+foreach name {LIBERTY NETLIST SPEF SDF SIDES TIMED CUT SLEW LOAD ARCS} {
     if {![info exists ::env(OMNIARC_$name)]} {
         puts "Error: OMNIARC_$name is not set"
         exit 1
@@ -18,28 +20,35 @@ read_verilog $::env(OMNIARC_NETLIST)
 link_design chain6
 read_spef $::env(OMNIARC_SPEF)
 
-# Side inputs are constants, and a group with a when is used only where the
-# constants make its condition true.
+# Held side inputs are constants, and a group with a when is used only where
+# the constants make its condition true.
 set sta_cond_default_arcs_enabled 0
+set held {}
 foreach {port value} $::env(OMNIARC_SIDES) {
-    set_case_analysis $value [get_ports $port]
+    if {$port ni $::env(OMNIARC_TIMED)} {
+        set_case_analysis $value [get_ports $port]
+        lappend held $port
+    }
 }
 
 # OpenSTA still merges the slew of a three_state_disable arc into its
 # output pin when the enable is a constant, and the disable transition is
 # that of the pull, tens of times slower than the driven edge. The enable is
 # held on here, so its arcs are cut as well.
-foreach pin [get_pins -of_objects [get_cells *] -filter "direction == input"] {
-    set port [get_property $pin lib_pin_name]
-    set net  [get_nets -of_objects $pin]
-    if {[lsearch -exact $::env(OMNIARC_SIDES) [get_name $net]] >= 0} {
-        set_disable_timing [get_pins $pin]
+if {$::env(OMNIARC_CUT)} {
+    foreach pin [get_pins -of_objects [get_cells *] -filter "direction == input"] {
+        set net [get_nets -of_objects $pin]
+        if {[get_name $net] in $held} {
+            set_disable_timing [get_pins $pin]
+        }
     }
 }
 
 # drive and load
-set_input_delay 0 [get_ports in]
-set_input_transition $::env(OMNIARC_SLEW) [get_ports in]
+foreach port [concat in $::env(OMNIARC_TIMED)] {
+    set_input_delay 0 [get_ports $port]
+    set_input_transition $::env(OMNIARC_SLEW) [get_ports $port]
+}
 set_load $::env(OMNIARC_LOAD) [get_ports out]
 
 # both edges
@@ -56,4 +65,6 @@ foreach {from to} $::env(OMNIARC_ARCS) {
     puts "omniarc dcalc end $from $to"
 }
 
-write_sdf -no_timestamp -no_version -digits 6 $::env(OMNIARC_SDF)
+if {$::env(OMNIARC_SDF) ne ""} {
+    write_sdf -no_timestamp -no_version -digits 6 $::env(OMNIARC_SDF)
+}

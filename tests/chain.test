@@ -143,6 +143,39 @@ test chain-4.3 {every side input is held, and sensitises its stage} -body {
          [dict get $sides nand_c] [dict get $sides ebuf_te_b]
 } -result {8 0 0 1 0}
 
+test chain-4.4 {the set-ups time the path with the enable held and timed} -body {
+    dict map {name setup} [dict get [omniarc::chain::config] setups] {dict get $setup timed}
+} -result {cut {} held {} enable ebuf_te_b}
+
+proc config_with {setups} {
+    set path [file join /tmp omniarc_chain_config_[pid].tcl]
+    set handle [open [file join $::top_dir config chain.tcl]]
+    set text [read $handle]
+    close $handle
+    regsub {set setups \{.*?\n\}\n} $text "set setups {$setups}\n" text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test chain-4.5 {a set-up that times no side input, or lacks cut, fails} -body {
+    set results {}
+    foreach setups {
+        {held {timed {} cut 0} odd {timed {absent} cut 0}}
+        {held {timed {}}}
+        {held {timed {} cut maybe}}
+        {held}
+        {}
+    } {
+        catch {omniarc::chain::config [config_with $setups]} message
+        lappend results [lindex $message 0]
+    }
+    set results
+} -cleanup {
+    file delete -force [file join /tmp omniarc_chain_config_[pid].tcl]
+} -result {OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105}
+
 # ------------------------------------------------------------------------------
 # Stages and file reading
 # ------------------------------------------------------------------------------

@@ -5,9 +5,11 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # `omniarc-scan chain --corner tt_1p20V_25C`, which `make test` runs before
-# these tests, leaves the SDF and OpenSTA's report in build/chain.
+# these tests, leaves the SDF and OpenSTA's report of each set-up in
+# build/chain. The first set-up writes the SDF.
 set corner_name tt_1p20V_25C
 set chain_dir   [file join $top_dir build chain $corner_name]
+set setup       [lindex [dict keys [dict get [omniarc::chain::config] setups]] 0]
 set liberty     [file join $top_dir build lib $corner_name omniarc_sg13g2_$corner_name.lib]
 
 proc text_of {path} {
@@ -90,7 +92,7 @@ proc by_hand {index_1 index_2 values x y} {
 # sg13g2_buf_8 A to X rising, at the slew on u6/A and the effective load that
 # OpenSTA took for the net out. The SDF prints six decimals.
 test sdf-1.1 {u6 IOPATH A X rise equals its cell_rise entry at the stage's slew and load} -body {
-    lassign [dcalc [text_of [file join $chain_dir sta.txt]] u6/A u6/X] slew load delay
+    lassign [dcalc [text_of [file join $chain_dir sta_$::setup.txt]] u6/A u6/X] slew load delay
     set written [iopath_rise [text_of [file join $chain_dir chain6.sdf]] u6 A X]
     lassign [cell_rise $liberty sg13g2_buf_8 X A] index_1 index_2 values
     set hand [by_hand $index_1 $index_2 $values $slew $load]
@@ -98,7 +100,7 @@ test sdf-1.1 {u6 IOPATH A X rise equals its cell_rise entry at the stage's slew 
 } -result ok
 
 test sdf-1.2 {the stage's slew and load lie inside the table and off its points} -body {
-    lassign [dcalc [text_of [file join $chain_dir sta.txt]] u6/A u6/X] slew load delay
+    lassign [dcalc [text_of [file join $chain_dir sta_$::setup.txt]] u6/A u6/X] slew load delay
     lassign [cell_rise $liberty sg13g2_buf_8 X A] index_1 index_2 values
     list [expr {[lsearch -real $index_1 $slew] < 0 && $slew > [lindex $index_1 0]}] \
          [expr {[lsearch -real $index_2 $load] < 0 && $load > [lindex $index_2 0]}]

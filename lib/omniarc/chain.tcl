@@ -20,10 +20,27 @@ proc omniarc::chain::config {{path ""}} {
     if {![file isfile $path]} {
         error "OMNIARC-1101 chain configuration missing: $path"
     }
-    return [apply {{path} {
+    set config [apply {{path} {
         source $path
-        dict create sides $sides routes $routes input_slew $input_slew output_load $output_load
+        dict create sides $sides routes $routes input_slew $input_slew output_load $output_load \
+            setups $setups
     }} $path]
+    set setups [dict get $config setups]
+    if {[llength $setups] == 0 || [llength $setups] % 2} {
+        error "OMNIARC-1105 $path: setups is no list of names and set-ups"
+    }
+    dict for {name setup} $setups {
+        if {![dict exists $setup timed] || ![dict exists $setup cut]
+                || ![string is boolean -strict [dict get $setup cut]]} {
+            error "OMNIARC-1105 $path: set-up $name needs timed and cut"
+        }
+        foreach port [dict get $setup timed] {
+            if {![dict exists [dict get $config sides] $port]} {
+                error "OMNIARC-1105 $path: set-up $name times $port, which is no side input"
+            }
+        }
+    }
+    return $config
 }
 
 # Instances of a structural Verilog module, in their order, each
@@ -155,9 +172,10 @@ proc omniarc::chain::sta_script {name values} {
     return [list $code $output]
 }
 
-proc omniarc::chain::run_sta {liberty netlist spef sdf sides slew load arcs} {
+proc omniarc::chain::run_sta {liberty netlist spef sdf sides setup slew load arcs} {
     lassign [sta_script chain.tcl [dict create LIBERTY $liberty NETLIST $netlist SPEF $spef \
-        SDF $sdf SIDES $sides SLEW $slew LOAD $load ARCS $arcs]] code output
+        SDF $sdf SIDES $sides TIMED [dict get $setup timed] CUT [dict get $setup cut] \
+        SLEW $slew LOAD $load ARCS $arcs]] code output
     if {$code} {
         error "OMNIARC-1114 OpenSTA failed: [string range $output 0 400]"
     }
@@ -397,24 +415,30 @@ proc omniarc::chain::run {corner_name build_dir {workers 0}} {
     }
     file mkdir $out_dir
 
-    # OpenSTA, whose report is kept for its delay calculation of each stage
+    # OpenSTA, once a set-up, whose report is kept for its delay calculation
+    # of each stage. The first set-up writes the SDF.
     set parasitics [omniarc::spef::read $spef]
-    set output [run_sta $liberty $netlist $spef $sdf [dict get $config sides] \
-                    [dict get $config input_slew] [dict get $config output_load] \
-                    [stage_arcs $parasitics]]
-    omniarc::write_file [file join $out_dir sta.txt] $output
-    set found [complaints $output]
-    if {[llength $found] > 0} {
-        error "OMNIARC-1116 OpenSTA timing the chain: [lindex $found 0]"
+    set sta [dict create]
+    dict for {name setup} [dict get $config setups] {
+        set written [expr {[dict size $sta] == 0 ? $sdf : ""}]
+        set output [run_sta $liberty $netlist $spef $written [dict get $config sides] $setup \
+                        [dict get $config input_slew] [dict get $config output_load] \
+                        [stage_arcs $parasitics]]
+        omniarc::write_file [file join $out_dir sta_$name.txt] $output
+        set found [complaints $output]
+        if {[llength $found] > 0} {
+            error "OMNIARC-1116 OpenSTA timing the chain ($name): [lindex $found 0]"
+        }
+        dict set sta $name [sta_paths $output]
     }
-    set sta [sta_paths $output]
     read_files $liberty $netlist $spef $sdf
 
     # ngspice
     set instances [instances $netlist]
     set cells [omniarc::build::prepare_cells $corner \
                    [lsort -unique [lmap instance $instances {lindex $instance 1}]] $build_dir]
-    set window [expr {4e-9 * max([dict get $sta rise delay], [dict get $sta fall delay])}]
+    set first  [lindex [dict values $sta] 0]
+    set window [expr {4e-9 * max([dict get $first rise delay], [dict get $first fall delay])}]
     lassign [deck $corner $cells $instances $parasitics $config $window] text stages
     set id $design/$corner_name
     set job [omniarc::build::job $id [file join $build_dir runs $corner_name $design] $text \
@@ -425,5 +449,6 @@ proc omniarc::chain::run {corner_name build_dir {workers 0}} {
     set ramp  [expr {[dict get $config input_slew] * 1e-9 / 0.6}]
     set spice [spice_paths [omniarc::build::session_points $result $id] $stages $ramp]
 
-    return [dict create sta $sta spice $spice verdicts [judge $sta $spice] sdf $sdf]
+    set verdicts [dict map {name paths} $sta {judge $paths $spice}]
+    return [dict create sta $sta spice $spice verdicts $verdicts sdf $sdf]
 }
