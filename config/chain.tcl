@@ -22,12 +22,10 @@ set sides {
 # Every side input is held by set_case_analysis alone, except those that a
 # set-up times: these are driven like port in, with the same ramp, so that
 # OpenSTA takes the slews of their arcs as a design that uses them would.
-# ngspice holds every side input at its value in either set-up. The cut
-# set-up also cuts the arcs of every held pin with set_disable_timing.
+# ngspice holds every side input at its value in either set-up.
 set setups {
-    cut     {timed {}          cut 1}
-    held    {timed {}          cut 0}
-    enable  {timed {ebuf_te_b} cut 0}
+    held    {}
+    enable  {ebuf_te_b}
 }
 
 # Route of each net of the path: lengths in um on Metal2 and Metal3 at the

@@ -4,10 +4,9 @@
 
 # The caller sets OMNIARC_LIBERTY, OMNIARC_NETLIST, OMNIARC_SPEF, OMNIARC_SDF
 # (empty for none), OMNIARC_SIDES (port value pairs), OMNIARC_TIMED (side
-# ports driven like port in), OMNIARC_CUT (1 to cut the arcs of held pins),
-# OMNIARC_SLEW in ns, OMNIARC_LOAD in pF and OMNIARC_ARCS (the from and to
-# pins of each stage).
-foreach name {LIBERTY NETLIST SPEF SDF SIDES TIMED CUT SLEW LOAD ARCS} {
+# ports driven like port in), OMNIARC_SLEW in ns, OMNIARC_LOAD in pF and
+# OMNIARC_ARCS (the from and to pins of each stage).
+foreach name {LIBERTY NETLIST SPEF SDF SIDES TIMED SLEW LOAD ARCS} {
     if {![info exists ::env(OMNIARC_$name)]} {
         puts "Error: OMNIARC_$name is not set"
         exit 1
@@ -23,24 +22,9 @@ read_spef $::env(OMNIARC_SPEF)
 # Held side inputs are constants, and a group with a when is used only where
 # the constants make its condition true.
 set sta_cond_default_arcs_enabled 0
-set held {}
 foreach {port value} $::env(OMNIARC_SIDES) {
     if {$port ni $::env(OMNIARC_TIMED)} {
         set_case_analysis $value [get_ports $port]
-        lappend held $port
-    }
-}
-
-# OpenSTA still merges the slew of a three_state_disable arc into its
-# output pin when the enable is a constant, and the disable transition is
-# that of the pull, tens of times slower than the driven edge. The enable is
-# held on here, so its arcs are cut as well.
-if {$::env(OMNIARC_CUT)} {
-    foreach pin [get_pins -of_objects [get_cells *] -filter "direction == input"] {
-        set net [get_nets -of_objects $pin]
-        if {[get_name $net] in $held} {
-            set_disable_timing [get_pins $pin]
-        }
     }
 }
 

@@ -144,8 +144,8 @@ test chain-4.3 {every side input is held, and sensitises its stage} -body {
 } -result {8 0 0 1 0}
 
 test chain-4.4 {the set-ups time the path with the enable held and timed} -body {
-    dict map {name setup} [dict get [omniarc::chain::config] setups] {dict get $setup timed}
-} -result {cut {} held {} enable ebuf_te_b}
+    dict get [omniarc::chain::config] setups
+} -result {held {} enable ebuf_te_b}
 
 proc config_with {setups} {
     set path [file join /tmp omniarc_chain_config_[pid].tcl]
@@ -159,22 +159,20 @@ proc config_with {setups} {
     return $path
 }
 
-test chain-4.5 {a set-up that times no side input, or lacks cut, fails} -body {
+test chain-4.5 {a set-up that times no side input, or no list of set-ups, fails} -body {
     set results {}
     foreach setups {
-        {held {timed {} cut 0} odd {timed {absent} cut 0}}
-        {held {timed {}}}
-        {held {timed {} cut maybe}}
-        {held}
+        {held {} odd {absent}}
+        {held {a21_a1} odd}
         {}
     } {
         catch {omniarc::chain::config [config_with $setups]} message
         lappend results [lindex $message 0]
     }
-    set results
+    lappend results [dict get [omniarc::chain::config [config_with {odd {a21_a1 xnor_b}}]] setups]
 } -cleanup {
     file delete -force [file join /tmp omniarc_chain_config_[pid].tcl]
-} -result {OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105}
+} -result {OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 {odd {a21_a1 xnor_b}}}
 
 # ------------------------------------------------------------------------------
 # Stages and file reading

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# disable_bottom.test  Disable transition at the grid's bottom by hand
+# disable_bottom.test  Disable point's pull at the grid's bottom by hand
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -10,8 +10,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # R C ln 4, with C the load and Z's own capacitance with the driver off. The
 # off driver may leak up to a twentieth of the pull's current at the far
 # threshold, which moves the charge's end by 1 % of the supply and its time
-# by about 3 %, so the table must lie within 10 % of the hand figure. That
-# catches a pull of the other edge, which differs by more than 40 %.
+# by about 3 %, so the point's transition must lie within 10 % of the hand
+# figure. That catches a pull of the other edge, which differs by more than
+# 40 %. The library writes no disable transition, so the figure comes from
+# the disable point of the build's sessions, which the cache serves after
+# make libs.
+
 set cell_name sg13g2_ebufn_2
 set grid      [omniarc::vmin::read_config [file join $top_dir config grid.tcl]]
 set bottom    [dict get $grid bottoms -40]
@@ -60,10 +64,9 @@ proc library_text {path} {
     return $text
 }
 
-# first slew, last load and the entry there of one table of the disable
-# group, and Z's capacitance of the edge, in ns and pF
-proc disable_entry {path kind capacitance} {
-    set library [omniarc::liberty_read::library $path [list values index_1 index_2 $capacitance]]
+# Z's capacitance of the edge from the library, in pF
+proc z_capacitance {path capacitance} {
+    set library [omniarc::liberty_read::library $path [list $capacitance]]
     foreach cell [omniarc::liberty_read::groups $library cell] {
         if {[lindex $cell 2 0] ne $::cell_name} {
             continue
@@ -76,29 +79,36 @@ proc disable_entry {path kind capacitance} {
             if {![dict exists $attributes $capacitance]} {
                 error "no $capacitance of Z"
             }
-            set zcap [dict get $attributes $capacitance]
-            foreach timing [omniarc::liberty_read::groups $pin timing] {
-                set timing_attributes [omniarc::liberty_read::attributes $timing]
-                if {![dict exists $timing_attributes timing_type]
-                        || [dict get $timing_attributes timing_type] ne "three_state_disable"} {
-                    continue
-                }
-                set tables [omniarc::liberty_read::groups $timing $kind]
-                if {[llength $tables] != 1} {
-                    error "[llength $tables] tables $kind in the disable group"
-                }
-                set table [omniarc::liberty_read::attributes [lindex $tables 0]]
-                set slews [omniarc::liberty_read::numbers [lindex [dict get $table index_1] 0]]
-                set loads [omniarc::liberty_read::numbers [lindex [dict get $table index_2] 0]]
-                set first [omniarc::liberty_read::numbers [lindex [dict get $table values] 0] values]
-                numbers "Z $capacitance" [list $zcap]
-                return [dict create slew [lindex $slews 0] load [lindex $loads end] \
-                            entry [lindex $first end] zcap $zcap]
-            }
-            error "no disable group of Z"
+            numbers "Z $capacitance" [list [dict get $attributes $capacitance]]
+            return [dict get $attributes $capacitance]
         }
+        error "no pin Z"
     }
     error "no cell $::cell_name"
+}
+
+# first slew and last load of the disable unit of the edge, and the point's
+# transition there, in ns and pF
+proc disable_point {edge} {
+    set built [omniarc::build::run_sessions [omniarc::build::settings $::corner] \
+                   [list $::cell_name] [file join $::top_dir build] 1]
+    if {![dict exists $built prepared $::cell_name]} {
+        error "$::cell_name was dropped at $::corner"
+    }
+    set axes [dict get $built axes_of $::cell_name]
+    foreach unit [omniarc::deck::units [dict get $built prepared $::cell_name]] {
+        if {[dict get $unit kind] ne "disable" || [dict get $unit edge] ne $edge} {
+            continue
+        }
+        set slews  [omniarc::axes::unit_slews $axes $unit]
+        set loads  [omniarc::axes::unit_loads $axes $unit]
+        set j      [expr {[llength $loads] - 1}]
+        set point  [omniarc::measure::point [dict get $unit key].s0.l$j \
+                        [dict get $built points $::cell_name] $omniarc::measure::disable_fields]
+        return [dict create slew [lindex $slews 0] load [lindex $loads end] \
+                    entry [expr {[dict get $point slew] * 1e9}]]
+    }
+    error "no disable unit of the $edge edge"
 }
 
 test disable_bottom-1.1 {hand check at 10 %: just inside passes and just past fails, above and below} -body {
@@ -117,15 +127,16 @@ test disable_bottom-1.2 {a garbled figure, a hand figure that is not positive or
            1 {no disable pull of the fall edge in the library's comment} 1 {pull: '1x' is not a number} 12500.0}
 
 foreach {number edge capacitance} {1 rise rise_capacitance 2 fall fall_capacitance} {
-    test disable_bottom-2.$number "$edge\_transition of the disable arc at the grid's bottom at -40 C within 10 % of R C ln 4" -body {
+    test disable_bottom-2.$number "$edge transition of the disable point at the grid's bottom at -40 C within 10 % of R C ln 4" -body {
         set pull  [pull_of [library_text $library_path] $edge]
-        set entry [disable_entry $library_path ${edge}_transition $capacitance]
-        set total [expr {([dict get $entry load] + [dict get $entry zcap]) * 1e-12}]
+        set zcap  [z_capacitance $library_path $capacitance]
+        set entry [disable_point $edge]
+        set total [expr {([dict get $entry load] + $zcap) * 1e-12}]
         set hand  [expr {$pull * $total * log(4.0) * 1e9}]
-        puts [format "    %s at %s: R %.4g kOhm, C %.4g fF + %.4g fF, R C ln 4 %.5g ns, table %.5g ns at slew %s ns" \
+        puts [format "    %s at %s: R %.4g kOhm, C %.4g fF + %.4g fF, R C ln 4 %.5g ns, point %.5g ns at slew %s ns" \
                   $edge $corner [expr {$pull / 1e3}] [expr {[dict get $entry load] * 1e3}] \
-                  [expr {[dict get $entry zcap] * 1e3}] $hand [dict get $entry entry] [dict get $entry slew]]
-        hand_check "$edge\_transition" [dict get $entry entry] $hand $bound
+                  [expr {$zcap * 1e3}] $hand [dict get $entry entry] [dict get $entry slew]]
+        hand_check "$edge transition" [dict get $entry entry] $hand $bound
     } -result ok
 }
 

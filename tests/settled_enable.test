@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # signoff arcs times the enable arc of sg13g2_ebufn_2 after holding Z at its
 # starting rail for some tens of nanoseconds, so the inner nodes of the off
-# driver have not settled, and at two points it disagrees with the tables,
+# driver have not settled, and at some points it disagrees with the tables,
 # which start from the settled state. These tests stand in for those items:
 # the built library's entry against a run from .ic at the settled state.
 
@@ -111,11 +111,15 @@ proc settled {corner_name slew load} {
         }
         set line [lindex [dict get $ran lines] 0]
         if {[llength [dict get $ran lines]] != 1
-                || ![regexp {^omniarc settled (\S+) (\S+) (\S+) (\S+)$} $line -> rise fall]
-                || ![string is double -strict $rise] || ![string is double -strict $fall]} {
+                || ![regexp {^omniarc settled (\S+) (\S+) (\S+) (\S+)$} $line -> \
+                         rise fall rise_slew fall_slew]
+                || ![regexp $omniarc::decimal_re $rise] || ![regexp $omniarc::decimal_re $fall]
+                || ![regexp $omniarc::decimal_re $rise_slew]
+                || ![regexp $omniarc::decimal_re $fall_slew]} {
             error "settled run $key printed: [join [dict get $ran lines] { | }]"
         }
-        dict set results $key [dict create rise [expr {$rise * 1e9}] fall [expr {$fall * 1e9}]]
+        dict set results $key [dict create rise [expr {$rise * 1e9}] fall [expr {$fall * 1e9}] \
+            rise_transition [expr {$rise_slew * 1e9}] fall_transition [expr {$fall_slew * 1e9}]]
     }
     return [dict get $results $key]
 }
@@ -158,11 +162,32 @@ test settled_enable-1.2 {tt_1p50V_25C: cell_rise between points at slew 0.7575 n
     within_bound $table [dict get [settled tt_1p50V_25C 0.7575 0.0027] rise]
 } -result ok
 
+# The points between the grid's points at which signoff arcs, holding Z for
+# about 2 ns before the edge, read rise delay and transition outside the
+# bound: signoff/pending gives its readings as 'tool:' rows.
+foreach {number corner_name kind slew load} {
+    5 tt_1p20V_25C cell_rise       0.6797 0.00655
+    6 tt_1p20V_25C rise_transition 0.6797 0.00655
+    7 tt_1p50V_25C cell_rise       1.496  0.00235
+    8 tt_1p50V_25C rise_transition 1.496  0.00235
+} {
+    test settled_enable-1.$number "$corner_name: $kind between points at slew $slew ns and load $load pF within the bound of the settled run" -body {
+        lassign [enable_table $corner_name $kind] index_1 index_2 values
+        set table [omniarc::axes::bilinear $index_1 $index_2 $values $slew $load]
+        set reference [dict get [settled $corner_name $slew $load] \
+                           [expr {$kind eq "cell_rise" ? "rise" : $kind}]]
+        puts [format "    %s %s at %s ns and %s pF: table %.5g ns, settled run %.5g ns" \
+                  $corner_name $kind $slew $load $table $reference]
+        within_bound $table $reference
+    } -result ok
+}
+
 # An enable entry is defined only up to the slew at which the floating Z
 # still holds its rail, which the library writes on TE_B.
-test settled_enable-1.2a {both points lie within the enable range that TE_B's max_transition gives} -body {
-    list [expr {1.5741 <= [enable_range ff_1p32V_m40C]}] [expr {0.7575 <= [enable_range tt_1p50V_25C]}]
-} -result {1 1}
+test settled_enable-1.2a {every point lies within the enable range that TE_B's max_transition gives} -body {
+    list [expr {1.5741 <= [enable_range ff_1p32V_m40C]}] [expr {0.7575 <= [enable_range tt_1p50V_25C]}] \
+         [expr {0.6797 <= [enable_range tt_1p20V_25C]}] [expr {1.496 <= [enable_range tt_1p50V_25C]}]
+} -result {1 1 1 1}
 
 test settled_enable-1.3 {a library without the enable group fails} -body {
     set cell_name sg13g2_inv_1

@@ -132,8 +132,8 @@ proc table_points {} {
     return [omniarc::build::session_points [session tables $deck] tables]
 }
 
-# Delay and transition in ns as the Liberty tables take them, and the pull
-# in Ohm that the point sized.
+# Delay and transition in ns as the disable point measures them, and the
+# pull in Ohm that it sized.
 proc project_disable {edge} {
     set unit   [unit_of disable $edge]
     set points [table_points]
@@ -552,7 +552,7 @@ test three_state-8.2 {enable point: Z rises from 0 V with A=1 and falls from VDD
 
 # The header stands in for the shipped one; it names the base template with
 # the test's own axes, so that no shipped table is read.
-test three_state-8.3 {timing groups: disable cell_rise from A=0 and cell_fall from A=1, enable the reverse} -body {
+test three_state-8.3 {timing groups: disable cell_rise from A=0 and cell_fall from A=1, enable the reverse; only the enable group has transition tables} -body {
     set header [dict create templates [dict create TIMING_DELAY_7x7ds1 \
                     [dict create index_1 [list $slew] index_2 [list $load]]]]
     set points [table_points]
@@ -578,12 +578,14 @@ test three_state-8.3 {timing groups: disable cell_rise from A=0 and cell_fall fr
         set timing [omniarc::measure::timing_group $group $cell_tables $axes]
         set type   [dict get $group timing_type]
         lassign [dict get $expected $type] rise fall
+        set zero [expr {[dict exists $timing scalar_zero] ? [dict get $timing scalar_zero] : {}}]
         lappend result $type \
             [expr {abs([lindex [dict get $timing cell_rise] 0 0] - $rise) < 1e-9}] \
-            [expr {abs([lindex [dict get $timing cell_fall] 0 0] - $fall) < 1e-9}]
+            [expr {abs([lindex [dict get $timing cell_fall] 0 0] - $fall) < 1e-9}] \
+            [dict exists $timing rise_transition] [dict exists $timing fall_transition] $zero
     }
     set result
-} -result {three_state_enable 1 1 three_state_disable 1 1}
+} -result {three_state_enable 1 1 1 1 {} three_state_disable 1 1 0 0 {rise_transition fall_transition}}
 
 file delete -force $scratch
 cleanupTests

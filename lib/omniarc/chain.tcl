@@ -26,15 +26,13 @@ proc omniarc::chain::config {{path ""}} {
             setups $setups
     }} $path]
     set setups [dict get $config setups]
-    if {[llength $setups] == 0 || [llength $setups] % 2} {
-        error "OMNIARC-1105 $path: setups is no list of names and set-ups"
+    if {[catch {llength $setups} count] || $count == 0 || $count % 2} {
+        error "OMNIARC-1105 $path: setups is no list of names and timed side inputs"
     }
-    dict for {name setup} $setups {
-        if {![dict exists $setup timed] || ![dict exists $setup cut]
-                || ![string is boolean -strict [dict get $setup cut]]} {
-            error "OMNIARC-1105 $path: set-up $name needs timed and cut"
-        }
-        foreach port [dict get $setup timed] {
+    set setups [dict create {*}$setups]
+    dict set config setups $setups
+    dict for {name timed} $setups {
+        foreach port $timed {
             if {![dict exists [dict get $config sides] $port]} {
                 error "OMNIARC-1105 $path: set-up $name times $port, which is no side input"
             }
@@ -172,10 +170,9 @@ proc omniarc::chain::sta_script {name values} {
     return [list $code $output]
 }
 
-proc omniarc::chain::run_sta {liberty netlist spef sdf sides setup slew load arcs} {
+proc omniarc::chain::run_sta {liberty netlist spef sdf sides timed slew load arcs} {
     lassign [sta_script chain.tcl [dict create LIBERTY $liberty NETLIST $netlist SPEF $spef \
-        SDF $sdf SIDES $sides TIMED [dict get $setup timed] CUT [dict get $setup cut] \
-        SLEW $slew LOAD $load ARCS $arcs]] code output
+        SDF $sdf SIDES $sides TIMED $timed SLEW $slew LOAD $load ARCS $arcs]] code output
     if {$code} {
         error "OMNIARC-1114 OpenSTA failed: [string range $output 0 400]"
     }
@@ -419,9 +416,9 @@ proc omniarc::chain::run {corner_name build_dir {workers 0}} {
     # of each stage. The first set-up writes the SDF.
     set parasitics [omniarc::spef::read $spef]
     set sta [dict create]
-    dict for {name setup} [dict get $config setups] {
+    dict for {name timed} [dict get $config setups] {
         set written [expr {[dict size $sta] == 0 ? $sdf : ""}]
-        set output [run_sta $liberty $netlist $spef $written [dict get $config sides] $setup \
+        set output [run_sta $liberty $netlist $spef $written [dict get $config sides] $timed \
                         [dict get $config input_slew] [dict get $config output_load] \
                         [stage_arcs $parasitics]]
         omniarc::write_file [file join $out_dir sta_$name.txt] $output

@@ -172,8 +172,13 @@ proc omniarc::liberty_write::Arc {linesVar group kinds templates what} {
         }
     }
     foreach kind $kinds {
+        if {[dict exists $group $kind] && $kind in [get $group scalar_zero]} {
+            error "OMNIARC-370 $what $kind: both a table and a scalar zero"
+        }
         if {[dict exists $group $kind]} {
             Table lines "$indent  " $kind $group $templates $what
+        } elseif {$kind in [get $group scalar_zero]} {
+            lappend lines "$indent  $kind (scalar) \{" "$indent    values (\"0\");" "$indent  \}"
         }
     }
 }

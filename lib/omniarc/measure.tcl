@@ -365,7 +365,16 @@ proc omniarc::measure::timing_group {group cell_tables axes} {
         }
         set table [slowest $candidates]
         dict set timing cell_$edge [dict get $table delay]
-        dict set timing ${edge}_transition [dict get $table transition]
+
+        # A released output drives no edge into the next gate, and STA takes
+        # the largest slew of all arcs into a pin, so the disable group
+        # writes no slew of its own. The pull's transition sets only the
+        # windows of the disable points.
+        if {[dict get $group timing_type] eq "three_state_disable"} {
+            dict lappend timing scalar_zero ${edge}_transition
+        } else {
+            dict set timing ${edge}_transition [dict get $table transition]
+        }
     }
     return $timing
 }

@@ -71,7 +71,8 @@ set wide_name  [omniarc::liberty_write::template_name TIMING_DELAY_7x7ds1 \
 set ebuf_enable  [sample_arc TE_B negative_unate three_state_enable "" "" \
     TIMING_DELAY_7x7ds1 $sample_slews $sample_loads]
 set ebuf_disable [sample_arc TE_B positive_unate three_state_disable "" "" \
-    TIMING_DELAY_7x7ds1 $sample_slews $sample_loads]
+    TIMING_DELAY_7x7ds1 $sample_slews $sample_loads {cell_rise cell_fall}]
+dict set ebuf_disable scalar_zero {rise_transition fall_transition}
 
 # inverter internal power, with a negative entry as the kit tables have
 set inv_power [sample_arc A "" "" "" "" POWER_7x7ds1 $sample_slews $sample_loads {rise_power fall_power}]
