@@ -4,7 +4,7 @@ Design review table
 1 Purpose
 ---------
 
-This table follows each finding of the design review of the architecture, each case of the second review of the plan, and each finding of the second round of the design review, to the part of omniarc-scan that answers it. A finding whose part is not built yet says so, and its case stands in signoff/pending under the key given in the last column.
+This table follows each finding of the design review of the architecture, each case of the second review of the plan, each finding of the second round of the design review and each finding of the project's benches, to the part of omniarc-scan that answers it. A finding whose part is not built yet says so, and its case stands in signoff/pending under the key given in the last column.
 
 2 Findings of the design review
 -------------------------------
@@ -189,9 +189,29 @@ The third round of the design review, after the whole grid was built and judged 
      - high
      - The disable pull of 100 times the supply over the short-circuit current needs an on-to-off current ratio of about a thousand, and the lowest-supply search left the three-state arcs out.
      - The pull is sized from the driver's on current 0.8 % of the swing from its rail, and the arc switches only where the off current at the far threshold is at most a twentieth of the pull's current there. The lowest-supply search confirms every arc with these rules, gives the lowest supply of each cell alone, and ends the grid of each temperature at that of the configured list (the omniarc-scan method, sections 9 and 16).
-     - tests/three_state_range.test (the currents just inside and past the limit, both data values in both orders), tests/disable_bottom.test (a disable entry at the grid's bottom at -40 C against the pull and the load by hand), tests/vmin.test (the list without sg13g2_ebufn_2 reaches lower), reports/grid.md section 6
+     - tests/three_state_range.test (the currents just inside and past the limit, both data values in both orders), tests/disable_bottom.test (the disable point's transition at the grid's bottom at -40 C against the pull and the load by hand), tests/vmin.test (the list without sg13g2_ebufn_2 reaches lower), reports/grid.md section 6
    * - R25
      - medium
      - The energy of sg13g2_ebufn_2 A missed `signoff`'s factor of 1.35 at tt_0p50V_m40C and tt_0p35V_125C, and the only own energy check was one point of sg13g2_inv_1.
      - The failing item is the passive energy of A with Z floating. Its step was a twentieth of a window of a thousand ramps or more, and it is now bounded at five ramps as well (the omniarc-scan method, section 10).
      - tests/energy_three_state.test (both corners within 2 % of a deck that takes each state's static current from its own operating point)
+
+6 Findings of the project's benches
+-----------------------------------
+
+The project's own benches found the fault in the following table after the third round. It gives what was built and the test or command that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test, run or pending key
+   * - P1
+     - high
+     - OpenSTA took the disable pull's transition as the slew of Z, and the chain missed 10 % by up to +210 %.
+     - The disable group writes scalar zero transitions.
+     - `omniarc-scan chain`, held and enable set-ups, tests/three_state.test

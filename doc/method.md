@@ -87,7 +87,7 @@ The charge of every sample of an input pin, data or enable, is taken less the DC
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. At the first load each transient disables the driver again one window after the enable edge, which gives the energy of the disabling edge, and at the other loads it ends with the enable window, since nothing else reads the time after it. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. `signoff` takes the time for which it holds Z before the edge from the library's entries, and since the disable group writes no slew of its own, that hold is about 2 ns at tt_1p20V_25C and tt_1p50V_25C. There it reads three enable items between points outside the bound, rise delay and transition at slew 0.6797 ns and 6.55 fF at tt_1p20V_25C and rise transition at 1.496 ns and 2.35 fF at tt_1p50V_25C. A copy of its deck that saves the inner nodes finds net2 of the off driver 0.20 V and 0.18 V above its settled level at the edge, and signoff/pending gives each item as a 'tool:' row with these figures. tests/settled_enable.test holds the interpolated table at the three points to runs from `.ic` at the settled state, within 0.4 % in the run at the commit that wrote the disable transitions as zero. At tt_0p22V_m40C, below the present grid, `signoff` let Z float under a pull of some tens of pS before the edge, so Z started 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gave 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. At the grid's present bottom at -40 C, tt_0p26V_m40C, the enable range holds 2 of the 18 slews, up to 6.1 us. tests/settled_enable_bottom.test takes that corner from config/grid.tcl and holds the enable entries at the last slew of the range, at 5.5 fF and at the last load, 600 fF, within 1 % of runs from `.ic` at the settled state, and the TE_B fall capacitance at the first slew and load within 2 % of the settled charge. In its run at commit 2538237, with the test's points moved onto the present axes, cell_rise read 5178.09 ns against 5178.01 ns, rise_transition 1725.03 ns against 1724.23 ns, cell_fall 196795 ns against 196795 ns and fall_transition 250849 ns against 250844 ns.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. At the first load each transient disables the driver again one window after the enable edge, which gives the energy of the disabling edge, and at the other loads it ends with the enable window, since nothing else reads the time after it. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. `signoff` takes the time for which it holds Z before the edge from the library's entries, and since the disable group writes no slew of its own, that hold is about 2 ns at tt_1p20V_25C and tt_1p50V_25C. There it reads three enable items between points outside the bound, rise delay and transition at slew 0.6797 ns and 6.55 fF at tt_1p20V_25C and rise transition at 1.496 ns and 2.35 fF at tt_1p50V_25C. A copy of its deck that saves the inner nodes finds net2 of the off driver 0.20 V and 0.18 V above its settled level at the edge, and signoff/pending gives each item as a 'tool:' row with these figures. tests/settled_enable.test holds the interpolated table at the three points to runs from `.ic` at the settled state, within 0.4 % in the unit tests at commit 07b1463. At tt_0p22V_m40C, below the present grid, `signoff` let Z float under a pull of some tens of pS before the edge, so Z started 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gave 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. At the grid's present bottom at -40 C, tt_0p26V_m40C, the enable range holds 2 of the 18 slews, up to 6.1 us. tests/settled_enable_bottom.test takes that corner from config/grid.tcl and holds the enable entries at the last slew of the range, at 5.5 fF and at the last load, 600 fF, within 1 % of runs from `.ic` at the settled state, and the TE_B fall capacitance at the first slew and load within 2 % of the settled charge. In its run at commit 2538237, with the test's points moved onto the present axes, cell_rise read 5178.09 ns against 5178.01 ns, rise_transition 1725.03 ns against 1724.23 ns, cell_fall 196795 ns against 196795 ns and fall_transition 250849 ns against 250844 ns.
 
 An enable entry is defined only where the floating output holds its rail. The confirmation session of a three-state cell also floats each such output from its rail with the driver off, once with the data that drives 1 from 0 V and once with the data that drives 0 from the supply, at the first load of the enable axes. The operating point holds the output through the precharge switch, which opens a thousandth of the first ramp after the start, and the session reads the highest and the lowest level of the output within one and a half ramps of every slew of the enable axis. One and a half ramps is the longest float of either bench ahead of the enable's 50 % point, half a ramp before the ramp starts and the ramp itself. The enable axis of the output ends at the last slew at which the drift of both data values stays within 1 % of the supply, and the library writes that slew as max_transition on the enable pin, which STA checks. Where even the first slew fails, the cell has no usable high-impedance state at the corner, and the whole cell is dropped and listed with its measured drift. The time step of the drift point is bounded at a hundredth of one and a half first ramps, because a twentieth read the drift of sg13g2_ebufn_2 at tt_0p30V_m40C 3 % low at a slew of 2 us. tests/drift.test holds the drift of Z with A=1 at tt_0p30V_m40C and 2 fF to a separate deck, which holds Z by a conductance that vanishes at the release, within 3 % at slews of 2 us and 8 us, where the two read 0.846 mV against 0.848 mV and 3.333 mV against 3.333 mV. tests/three_state_range.test holds the rule of the range. The library's header comment gives the range of each enable arc.
 
@@ -146,7 +146,7 @@ reports/kit-histograms.md, written by `omniarc-scan histograms` from the files o
 
 ## 12 Liberty
 
-The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, cell_leakage_power and the leakage_power groups, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition, and each internal_power group rise_power and fall_power. Loads of every corner are fractions of the rated max_capacitance of the shipped typical library.
+The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, cell_leakage_power and the leakage_power groups, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition, the transitions of a three_state_disable group as scalar tables of 0 ns (section 9), and each internal_power group rise_power and fall_power. Loads of every corner are fractions of the rated max_capacitance of the shipped typical library.
 
 The enable pin of a three-state cell carries max_transition, the last slew of the corner's enable range (section 9). A three-state output carries its capacitance measured with the driver off, as the specification asks, and its tables hold that capacitance inside the cell, with the index load as an external capacitor on the output, which is also how `signoff` arcs applies the index. OpenSTA adds the capacitance written on such an output to the load of the net that it drives, as it does for every pin of a net. report_dcalc of one sg13g2_ebufn_2 at tt_1p20V_25C with set_load 20 fF looks the A to Z rise up at 25.72 fF, the load and Z's rise_capacitance_range maximum, and the stage reads 8 to 17 % slow against ngspice at 5 fF and 20 fF. Tables whose load index was raised by Z's capacitance timed the stage within 2 ps in OpenSTA, and failed 9 of the 36 arcs items of sg13g2_ebufn_2 in a `signoff` run, because its bench then puts the raised load on Z. No table serves both, so the tables stay at the external load, and the case stands in signoff/pending as spec:sta:three-state-pin with a reason that starts with 'tool:'. tests/three_state_sta.test shows the lookup in report_dcalc, times the stage at both loads against ngspice, where the library as written misses and stands as a listed miss, and times it again with Z's capacitance set to zero in a copy of the library, which agrees within 0.6 ps and shows that the tables are right at the external load.
 
@@ -171,16 +171,17 @@ designs/chain6.v passes one edge through sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_x
 
 ngspice times the same chain in one run for each corner, on the written netlists of the library, with the resistors and capacitors of the SPEF, the same ramp and the same load. Both edges run in one transient. The window after each edge starts at four times OpenSTA's delay and doubles, at most seven times, until the output settles within 2 % of its rail. The maximum time step is one two-hundredth of the ramp plus the window. Delay runs from 50 % of the input to 50 % of the output. The command prints OpenSTA's arrival and slew at each pin of the path beside the ngspice 50 % crossing of the same node, so that a miss shows the stage where the two part.
 
-The delays of the `make test` run at commit 9cb82dc, on eight cores, are given in the following table. OpenSTA is slower than ngspice at every corner and on both edges. The stage lines show where. At tt_1p20V_25C the sg13g2_ebufn_2 stage, A to Z, takes 10 ps more in OpenSTA than in ngspice on the rising input edge and 17 ps more on the falling one, of path differences of 15 ps and 28 ps.
+The delays of the run of `make chain` at commit 07b1463, on eight cores, are given in the following table, in ns with the error against ngspice. OpenSTA is slower than ngspice at every corner, in both set-ups and on both edges, and the two set-ups differ by at most 1.7 ps above 1 V. At tt_1p20V_25C in the held set-up, the sg13g2_ebufn_2 stage, A to Z, takes 10 ps more in OpenSTA than in ngspice on the rising input edge and 18 ps more on the falling one, of path differences of 15 ps and 29 ps, mostly because OpenSTA adds Z's capacitance to its load (section 12).
 
-| corner | rising input: OpenSTA | ngspice | error | falling input: OpenSTA | ngspice | error |
+| corner | ngspice rising | held rising | enable rising | ngspice falling | held falling | enable falling |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.6321 ns | 0.6171 ns | +2.4 % | 0.5670 ns | 0.5390 ns | +5.2 % |
-| tt_1p50V_25C | 0.4239 ns | 0.4094 ns | +3.5 % | 0.3893 ns | 0.3670 ns | +6.1 % |
-| ss_1p08V_125C | 0.9848 ns | 0.9632 ns | +2.2 % | 0.8724 ns | 0.8334 ns | +4.7 % |
-| ff_1p32V_m40C | 0.4286 ns | 0.4154 ns | +3.2 % | 0.3853 ns | 0.3658 ns | +5.3 % |
-| tt_1p20V_m40C | 0.6263 ns | 0.6137 ns | +2.0 % | 0.5573 ns | 0.5322 ns | +4.7 % |
-| tt_1p20V_125C | 0.6492 ns | 0.6275 ns | +3.5 % | 0.5802 ns | 0.5513 ns | +5.2 % |
+| tt_1p20V_25C | 0.6171 | 0.6318, +2.4 % | 0.6318, +2.4 % | 0.5389 | 0.5683, +5.4 % | 0.5688, +5.5 % |
+| tt_1p50V_25C | 0.4094 | 0.4237, +3.5 % | 0.4238, +3.5 % | 0.3670 | 0.3896, +6.2 % | 0.3910, +6.5 % |
+| ss_1p08V_125C | 0.9632 | 0.9841, +2.2 % | 0.9841, +2.2 % | 0.8335 | 0.8749, +5.0 % | 0.8749, +5.0 % |
+| ff_1p32V_m40C | 0.4154 | 0.4281, +3.1 % | 0.4282, +3.1 % | 0.3658 | 0.3854, +5.4 % | 0.3871, +5.8 % |
+| tt_1p20V_m40C | 0.6137 | 0.6259, +2.0 % | 0.6259, +2.0 % | 0.5322 | 0.5586, +5.0 % | 0.5591, +5.1 % |
+| tt_1p20V_125C | 0.6275 | 0.6485, +3.4 % | 0.6485, +3.4 % | 0.5513 | 0.5814, +5.5 % | 0.5821, +5.6 % |
+| tt_0p26V_m40C | 55820 | 57570, +3.1 % | 57570, +3.1 % | 42626 | 43570, +2.2 % | 43570, +2.2 % |
 
 After timing, OpenSTA reads the corner's Liberty file, the SPEF and the SDF again with sta/read.tcl, and any warning or error fails the command. OpenSTA's and Yosys's reading of the Liberty files on their own is the liberty check of `signoff`. tests/sdf.test holds the rising IOPATH of u6 in the SDF of tt_1p20V_25C to the cell_rise table of sg13g2_buf_8, interpolated by hand at the slew and the effective load of OpenSTA's delay calculation, within the six decimals of the SDF. tests/chain.test holds the 10 % judgement just inside and just past the bound in both directions, and a missing or garbled report of either tool, a SPEF pin that the netlist lacks and a garbled SDF, each of which fails.
 
@@ -298,5 +299,5 @@ Decks that read each output crossing on the cubic through the two time points ar
 
 Every entry outside the bound was a transition read long on a heavy or middle load, and the cubic took most of that error away. With the cubic in the decks and abstol 1 nA, in builds of the code that became commit e5e5b44 of the branch, whose decks differed from it in one comment, the 2684 entries of eight tables at tt_1p20V_25C, sg13g2_nand3b_1 A_N to Y, sg13g2_xnor2_1 A to Y with B=0, sg13g2_ebufn_2 A to Z and its disable to Z rising added, lay within 0.58 of the bound, and the 1908 entries of six tables at ss_1p08V_125C within 0.75. A point then took half the time steps at the same cost a step. The axis study on those decks chose 9 x 11 combinational and 19 x 18 enable points, and its combinational slews no longer held 0.0576 ns. `signoff` then found two groups of tt_0p26V_m40C outside the bound between 0.0381 ns and 0.0966 ns at that corner's slew factor, sg13g2_a21oi_1 B1 to Y with A1=0 and A2=0 rise_transition and sg13g2_inv_1 A to Y fall_transition, both 5.2 % off against 5 %. The first of them times the first stage of the chain of section 14 at that corner, so it could not be left out. A study at commit 0324490 that added tt_0p26V_m40C to its corners stopped at the cap of the enable load axis, with 2.881 times the bound left in sg13g2_ebufn_2 TE_B to Z cell_rise at slew 1.03 ns, a slew beyond that corner's enable range of section 9, which the study does not apply. With that range applied, at commit 02acdd6 of the branch, the study over the three corners passed, but with 19 x 17 combinational points, 3.3 times the data points of this release. The decks of this release therefore stay those of section 4 until the low corners get axes of their own (design review R15).
 
-config/precision.tcl fixes 21 points of the CI libraries: every cell, the combinational, enable and disable tables, the seven corners of CI, the two points of sg13g2_mux2_1 A0 to X with A1=0 and S=0 at which the architecture found the decks of the grid short, and the enable arc of sg13g2_ebufn_2 at slew 0.174 ns and 2 fF, whose grid point `signoff` judged 6.5 % off at tt_1p50V_m40C in the grid run of reports/grid.md, at ff_1p32V_m40C, the CI corner nearest it. A point names its corner, or bottom:-40 for the grid's lowest supply at -40 C, its cell and vector, and a slew and load index of the corner's axes. `omniarc-scan precision` runs the reference of every point beside the library's table, prints both and fails when an entry lies outside 1 % or 0.4 ps, and tests/precision.test holds each point as one case on the libraries that CI builds. In run P of reports/performance.md, whose section 11 gives every entry, all 78 lay within the bound, the worst at 0.72 of it. The same test runs the library's own deck of sg13g2_mux2_1 A0 to X at slew 0.8406 ns and load 0.002032 pF, between the grid's points, where the decks of the grid read fall_transition 5.1 % and 5.2 % short of a direct run, and holds it to the reference within 1 % or 0.4 ps at tt_1p20V_25C and ss_1p08V_125C. Whether the interpolated table serves between the points is `signoff`'s check, so the project judges only its decks there.
+config/precision.tcl fixes 21 points of the CI libraries: every cell, the combinational, enable and disable tables, the seven corners of CI, the two points of sg13g2_mux2_1 A0 to X with A1=0 and S=0 at which the architecture found the decks of the grid short, and the enable arc of sg13g2_ebufn_2 at slew 0.174 ns and 2 fF, whose grid point `signoff` judged 6.5 % off at tt_1p50V_m40C in the grid run of reports/grid.md, at ff_1p32V_m40C, the CI corner nearest it. A point names its corner, or bottom:-40 for the grid's lowest supply at -40 C, its cell and vector, and a slew and load index of the corner's axes. The transition of a disable point is the pull's 20 % to 80 % time, which the deck measures for the window of its next point and the library does not write. `omniarc-scan precision` runs the reference of every point beside the library's table, prints both and fails when an entry lies outside 1 % or 0.4 ps, and tests/precision.test holds each point as one case on the libraries that CI builds. In run P of reports/performance.md, whose section 11 gives every entry, all 78 lay within the bound, the worst at 0.72 of it. The same test runs the library's own deck of sg13g2_mux2_1 A0 to X at slew 0.8406 ns and load 0.002032 pF, between the grid's points, where the decks of the grid read fall_transition 5.1 % and 5.2 % short of a direct run, and holds it to the reference within 1 % or 0.4 ps at tt_1p20V_25C and ss_1p08V_125C. Whether the interpolated table serves between the points is `signoff`'s check, so the project judges only its decks there.
 
