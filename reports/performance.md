@@ -24,6 +24,7 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | R | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit 0ee31d9 of branch cubic-crossings, three times from an empty cache, side by side on cores 5 to 7 with nothing else running | 1 each |
 | U | `bash .ci/run` as run B, at commit 8a2e9aa, whose unit tests run one file a core, on cores 0 and 1 | 2 |
 | V | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit 8a2e9aa, three times from an empty cache, side by side on cores 5 to 7, beside run U and an axis study on cores 2 to 4 | 1 each |
+| W | `bash .ci/run` as run B, at commit a7ffcee, with the chain timed in two set-ups, on cores 0 and 1, beside an axis study of tt_0p26V_m40C on cores 2 to 7 for its first 20 minutes | 2 |
 
 ## 2 Time of one library
 
@@ -254,3 +255,6 @@ Run Q studied the axes on the branch's decks in 4065 s of sessions, or 68 core-m
 
 tests/all.tcl now runs one test file a core and prints each file's output in file order. Run U passed the whole of `make test` on two cores in 2323 s, or 38.7 minutes, with SIGNOFF PASS and '1044 passed, 0 failed'. Its seven libraries took 1769 s, the search at -40 C 169 s, the mapping and the chain 19 s, `signoff` 164 s and the unit tests 200 s. Against run M the libraries took 39 s longer, on a machine that ran the same library 18 % slower that evening (runs L and V), and the rest took 232 s less. The run misses the 35 minutes that leave room for the scaling check and the iso library (spec:budget:ci).
 
+## 16 Continuous integration with the chain in two set-ups
+
+The chain is now timed by OpenSTA with the side inputs held and with the enable timed, and tests/settled_enable.test runs two more settled decks. Run W passed the whole of `make test` on two cores in 2369 s, or 39.5 minutes, with SIGNOFF OPEN, the three enable items of signoff/pending open, and '1052 passed, 0 failed'. Against run U it took 46 s longer, beside an axis study on the other six cores for its first 20 minutes. It misses the 35 minutes that leave room for the scaling check and the iso library (spec:budget:ci).
