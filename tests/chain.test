@@ -159,11 +159,12 @@ proc config_with {setups} {
     return $path
 }
 
-test chain-4.5 {a set-up that times no side input, or no list of set-ups, fails} -body {
+test chain-4.5 {a set-up that times no side input, a name given twice or no list of set-ups fails} -body {
     set results {}
     foreach setups {
         {held {} odd {absent}}
         {held {a21_a1} odd}
+        {held {} held {ebuf_te_b}}
         {}
     } {
         catch {omniarc::chain::config [config_with $setups]} message
@@ -172,7 +173,7 @@ test chain-4.5 {a set-up that times no side input, or no list of set-ups, fails}
     lappend results [dict get [omniarc::chain::config [config_with {odd {a21_a1 xnor_b}}]] setups]
 } -cleanup {
     file delete -force [file join /tmp omniarc_chain_config_[pid].tcl]
-} -result {OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 {odd {a21_a1 xnor_b}}}
+} -result {OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 {odd {a21_a1 xnor_b}}}
 
 # ------------------------------------------------------------------------------
 # Stages and file reading

@@ -90,8 +90,11 @@ proc z_capacitance {path capacitance} {
 # first slew and last load of the disable unit of the edge, and the point's
 # transition there, in ns and pF
 proc disable_point {edge} {
-    set built [omniarc::build::run_sessions [omniarc::build::settings $::corner] \
-                   [list $::cell_name] [file join $::top_dir build] 1]
+    if {![info exists ::built]} {
+        set ::built [omniarc::build::run_sessions [omniarc::build::settings $::corner] \
+                         [list $::cell_name] [file join $::top_dir build] 1]
+    }
+    set built $::built
     if {![dict exists $built prepared $::cell_name]} {
         error "$::cell_name was dropped at $::corner"
     }

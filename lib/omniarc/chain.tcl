@@ -30,6 +30,9 @@ proc omniarc::chain::config {{path ""}} {
         error "OMNIARC-1105 $path: setups is no list of names and timed side inputs"
     }
     set setups [dict create {*}$setups]
+    if {2 * [dict size $setups] != $count} {
+        error "OMNIARC-1105 $path: a set-up is named twice"
+    }
     dict set config setups $setups
     dict for {name timed} $setups {
         foreach port $timed {

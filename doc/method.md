@@ -87,11 +87,11 @@ The charge of every sample of an input pin, data or enable, is taken less the DC
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. At the first load each transient disables the driver again one window after the enable edge, which gives the energy of the disabling edge, and at the other loads it ends with the enable window, since nothing else reads the time after it. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. `signoff` takes the time for which it holds Z before the edge from the library's entries, and since the disable group writes no slew of its own, that hold is about 2 ns at tt_1p20V_25C and tt_1p50V_25C. There it reads three enable items between points outside the bound, rise delay and transition at slew 0.6797 ns and 6.55 fF at tt_1p20V_25C and rise transition at 1.496 ns and 2.35 fF at tt_1p50V_25C. A copy of its deck that saves the inner nodes finds net2 of the off driver 0.20 V and 0.18 V above its settled level at the edge, and signoff/pending gives each item as a 'tool:' row with these figures. tests/settled_enable.test holds the interpolated table at the three points to runs from `.ic` at the settled state, within 0.4 % in the unit tests at commit 07b1463. At tt_0p22V_m40C, below the present grid, `signoff` let Z float under a pull of some tens of pS before the edge, so Z started 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gave 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. At the grid's present bottom at -40 C, tt_0p26V_m40C, the enable range holds 2 of the 18 slews, up to 6.1 us. tests/settled_enable_bottom.test takes that corner from config/grid.tcl and holds the enable entries at the last slew of the range, at 5.5 fF and at the last load, 600 fF, within 1 % of runs from `.ic` at the settled state, and the TE_B fall capacitance at the first slew and load within 2 % of the settled charge. In its run at commit 2538237, with the test's points moved onto the present axes, cell_rise read 5178.09 ns against 5178.01 ns, rise_transition 1725.03 ns against 1724.23 ns, cell_fall 196795 ns against 196795 ns and fall_transition 250849 ns against 250844 ns.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. At the first load each transient disables the driver again one window after the enable edge, which gives the energy of the disabling edge, and at the other loads it ends with the enable window, since nothing else reads the time after it. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. `signoff` takes the time for which it holds Z before the edge from the library's entries, and since the disable group writes no slew of its own, that hold is about 2 ns at tt_1p20V_25C and tt_1p50V_25C. In its runs on the libraries of commit 07b1463 it reads three enable items between points outside the bound, rise delay and transition at slew 0.6797 ns and 6.55 fF at tt_1p20V_25C and rise transition at 1.496 ns and 2.35 fF at tt_1p50V_25C. A copy of its deck that saves the inner nodes finds net2 of the off driver 0.20 V and 0.18 V above its settled level at the edge, and signoff/pending gives each item as a 'tool:' row with these figures. tests/settled_enable.test holds the interpolated table at the three points to runs from `.ic` at the settled state, within 0.4 % in the unit tests at commit 07b1463. At tt_0p22V_m40C, below the present grid, `signoff` let Z float under a pull of some tens of pS before the edge, so Z started 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gave 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. At the grid's present bottom at -40 C, tt_0p26V_m40C, the enable range holds 2 of the 18 slews, up to 6.1 us. tests/settled_enable_bottom.test takes that corner from config/grid.tcl and holds the enable entries at the last slew of the range, at 5.5 fF and at the last load, 600 fF, within 1 % of runs from `.ic` at the settled state, and the TE_B fall capacitance at the first slew and load within 2 % of the settled charge. In its run at commit 2538237, with the test's points moved onto the present axes, cell_rise read 5178.09 ns against 5178.01 ns, rise_transition 1725.03 ns against 1724.23 ns, cell_fall 196795 ns against 196795 ns and fall_transition 250849 ns against 250844 ns.
 
 An enable entry is defined only where the floating output holds its rail. The confirmation session of a three-state cell also floats each such output from its rail with the driver off, once with the data that drives 1 from 0 V and once with the data that drives 0 from the supply, at the first load of the enable axes. The operating point holds the output through the precharge switch, which opens a thousandth of the first ramp after the start, and the session reads the highest and the lowest level of the output within one and a half ramps of every slew of the enable axis. One and a half ramps is the longest float of either bench ahead of the enable's 50 % point, half a ramp before the ramp starts and the ramp itself. The enable axis of the output ends at the last slew at which the drift of both data values stays within 1 % of the supply, and the library writes that slew as max_transition on the enable pin, which STA checks. Where even the first slew fails, the cell has no usable high-impedance state at the corner, and the whole cell is dropped and listed with its measured drift. The time step of the drift point is bounded at a hundredth of one and a half first ramps, because a twentieth read the drift of sg13g2_ebufn_2 at tt_0p30V_m40C 3 % low at a slew of 2 us. tests/drift.test holds the drift of Z with A=1 at tt_0p30V_m40C and 2 fF to a separate deck, which holds Z by a conductance that vanishes at the release, within 3 % at slews of 2 us and 8 us, where the two read 0.846 mV against 0.848 mV and 3.333 mV against 3.333 mV. tests/three_state_range.test holds the rule of the range. The library's header comment gives the range of each enable arc.
 
-The disable point starts with the output driven and a pull to the opposite rail, sized at each corner and data value from two operating points in the same deck. With the driver on and the output held by the pull's source 0.8 % of the swing from its rail, the source's current is the driver's on current, and the pull is the other 99.2 % of the supply over that current, so that the driven output rests 0.8 % from its rail, inside the 1 % that the point demands before the edge. With the driver off and the output held at the transition's far threshold, 80 % of the swing towards the pull's rail, the source's current is the driver's off current. The arc switches only where the off current is at most a twentieth of the pull's current at the far threshold, which is 20 % of the supply over the pull. Otherwise the point is not timed, and the arc fails confirmation with both currents and is dropped and listed. The released output then settles beyond the far threshold with room, where the pull meets the leakage of the off driver, and the window doubles until the output lies within the tables' band of that level. The rule needs an on current near the rail about a hundred times the off current. The pull of 100 times the supply over the driver's current into a short, used before, needed a ratio of about a thousand, and it dropped the arc at ten corner and data pairs at 0.35 V and below at 75 and 125 C in the grid run at commit cb62b0c. At tt_1p20V_25C the pull is 120.8 kOhm for the rise (0 to Z) and 213.7 kOhm for the fall (1 to Z), against 390.7 kOhm and 545.2 kOhm under the earlier rule. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail. The point also measures the output's 20 % to 80 % time under the pull and the load, which sets the window of the next point and is not written. A released output drives no edge into the next gate, while STA takes the largest slew of all arcs into a pin. The pull's time would therefore become the slew of Z, and it gave u5/Z of the chain of section 14 a slew of 6.815 ns rising and 3.804 ns falling at tt_1p20V_25C, where the data arc gives 0.060 ns and 0.087 ns. The disable group therefore writes rise_transition and fall_transition as scalar tables of 0 ns, as the sky130_fd_sc_hd libraries on this machine do for this arc, and OpenSTA takes the slew of Z from the arcs that drive it. The axis study of section 7 judges only the tables that the library writes, and the disable delay tables among them. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant and holds both transitions of the group at zero, tests/disable_bottom.test holds the point's transition at the grid's bottom at -40 C to the pull and the load by hand, and tests/three_state_range.test holds the rule of the currents.
+The disable point starts with the output driven and a pull to the opposite rail, sized at each corner and data value from two operating points in the same deck. With the driver on and the output held by the pull's source 0.8 % of the swing from its rail, the source's current is the driver's on current, and the pull is the other 99.2 % of the supply over that current, so that the driven output rests 0.8 % from its rail, inside the 1 % that the point demands before the edge. With the driver off and the output held at the transition's far threshold, 80 % of the swing towards the pull's rail, the source's current is the driver's off current. The arc switches only where the off current is at most a twentieth of the pull's current at the far threshold, which is 20 % of the supply over the pull. Otherwise the point is not timed, and the arc fails confirmation with both currents and is dropped and listed. The released output then settles beyond the far threshold with room, where the pull meets the leakage of the off driver, and the window doubles until the output lies within the tables' band of that level. The rule needs an on current near the rail about a hundred times the off current. The pull of 100 times the supply over the driver's current into a short, used before, needed a ratio of about a thousand, and it dropped the arc at ten corner and data pairs at 0.35 V and below at 75 and 125 C in the grid run at commit cb62b0c. At tt_1p20V_25C the pull is 120.8 kOhm for the rise (0 to Z) and 213.7 kOhm for the fall (1 to Z), against 390.7 kOhm and 545.2 kOhm under the earlier rule. The delay runs from 50 % of the enable to the moment the output has moved 10 % of the swing towards the pull's rail. The point also measures the output's 20 % to 80 % time under the pull and the load, which sets the window of the next point and is not written. A released output drives no edge into the next gate, while STA takes the largest slew of all arcs into a pin, so a written pull time would become the slew of Z. The disable group therefore writes rise_transition and fall_transition as scalar tables of 0 ns, as the sky130_fd_sc_hd libraries on this machine do for this arc, and OpenSTA takes the slew of Z from the arcs that drive it. In the held set-up of the chain of section 14 at tt_1p20V_25C, `omniarc-scan chain` gave u5/Z a slew of 6.815 ns rising and 3.804 ns falling with the pull's times written, at commit 8474d73, and 0.060 ns and 0.087 ns from the data arc with the zeros, at commit 07b1463. The axis study of section 7 judges only the tables that the library writes, and the disable delay tables among them. The pulls are written into the header comment of each library. `signoff` does not simulate three_state_disable entries, so tests/three_state.test compares one disable point with an independent deck and with the pull's own time constant and holds both transitions of the group at zero, tests/disable_bottom.test holds the point's transition at the grid's bottom at -40 C to the pull and the load by hand, and tests/three_state_range.test holds the rule of the currents.
 
 The capacitance of a three-state output is taken with the output driven straight from a ramp source at the first slew and the enable holding the driver off, in every data state, as charge over swing. Each edge has its own transient from the operating point at its starting rail, and the charge is taken from the start of the ramp to 20 ramps after its end. It is written on the output pin. tests/three_state.test compares each data state and edge with a constant-current charge that starts from `.ic` at the same settled state, at 2 %. Two of the four cases miss and stand in signoff/pending as listed test misses. In each, an inner node of the off driver is joined to the output through a device that is on, and it keeps drawing charge after the output has reached its rail. The window of 20 ramps counts that charge, and the constant-current run, which stops at the rail, does not.
 
