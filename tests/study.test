@@ -343,9 +343,11 @@ test study-5.6 {a template kind without groups at any corner fails} -body {
 # Studied corners
 # ------------------------------------------------------------------------------
 
-test study-6.1 {a grid with bottoms of its own at each temperature gives five corners} -body {
-    omniarc::axes::corners_of_grid [dict create bottoms {-40 260 25 310 75 370 125 480}]
-} -result {tt_1p20V_25C tt_0p40V_m40C tt_0p26V_m40C tt_0p31V_25C tt_0p48V_125C}
+test study-6.1 {a grid with bottoms of its own at each temperature gives its corners, less tt_0p26V_m40C with axes of its own} -body {
+    list [omniarc::axes::corners_of_grid [dict create bottoms {-40 260 25 310 75 370 125 480}]] \
+         [omniarc::axes::corners_of_grid [dict create bottoms {-40 270 25 310 75 370 125 480}]]
+} -result {{tt_1p20V_25C tt_0p40V_m40C tt_0p31V_25C tt_0p48V_125C}\
+           {tt_1p20V_25C tt_0p40V_m40C tt_0p27V_m40C tt_0p31V_25C tt_0p48V_125C}}
 
 test study-6.2 {a bottom at 400 mV names tt_0p40V_m40C once} -body {
     omniarc::axes::corners_of_grid [dict create bottoms {-40 400 25 400 125 400}]

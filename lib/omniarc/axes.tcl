@@ -8,8 +8,17 @@ namespace eval omniarc::axes {
     variable low_corner     tt_0p40V_m40C
     variable chunk_loads    8
     variable decks          {tables.sp point.sp enable.sp disable.sp}
+
+    # At tt_0p26V_m40C the delay under the slowest ramps changes sign inside
+    # the first load interval of the shared axes, and the transitions curve
+    # in the first slew interval, so that corner is studied on its own.
+    variable own_corners {tt_0p26V_m40C}
+
+    # Places where earlier axes missed the bound, each {corner cell related
+    # pin type when table slew load} with the slew and load in ns and pF.
     variable watched {
-        {sg13g2_inv_1 A Y combinational "" cell_rise 0.407 0.0038}
+        {tt_1p20V_25C  sg13g2_inv_1 A Y combinational "" cell_rise 0.407  0.0038}
+        {tt_0p26V_m40C sg13g2_inv_1 A Y combinational "" cell_rise 326928 0.0024}
     }
 }
 
@@ -838,11 +847,12 @@ proc omniarc::axes::digest {cells} {
     return [omniarc::ngspice::text_hash [join $parts \n]]
 }
 
-# The studied axes of config/axes.tcl, refused when they were made with other
-# decks or another cell list than the present ones.
-proc omniarc::axes::studied {path cells} {
+# The studied axes of config/axes.tcl, or of a corner's own file, refused
+# when they were made with other decks or another cell list than the
+# present ones.
+proc omniarc::axes::studied {path cells {command "omniarc-scan axes"}} {
     if {![file isfile $path]} {
-        error "OMNIARC-241 studied axes missing: $path; run omniarc-scan axes"
+        error "OMNIARC-241 studied axes missing: $path; run $command"
     }
     if {[catch {apply {{path} {source $path; list $digest $kinds}} $path} loaded]} {
         error "OMNIARC-242 $path: $loaded"
@@ -851,7 +861,7 @@ proc omniarc::axes::studied {path cells} {
     set present [digest $cells]
     if {$recorded ne $present} {
         error "OMNIARC-243 $path was made with other decks or cells (digest $recorded,\
-               present $present); run omniarc-scan axes again"
+               present $present); run $command again"
     }
     foreach kind {combinational enable} {
         foreach key {slews loads} {
@@ -869,6 +879,25 @@ proc omniarc::axes::studied {path cells} {
         }
     }
     return $kinds
+}
+
+# A corner of own_corners takes config/axes_CORNER.tcl, every other corner
+# the shared config/axes.tcl.
+proc omniarc::axes::config_path {corner_name} {
+    variable own_corners
+    if {$corner_name in $own_corners} {
+        return [file join $omniarc::top_dir config axes_$corner_name.tcl]
+    }
+    return [file join $omniarc::top_dir config axes.tcl]
+}
+
+proc omniarc::axes::corner_kinds {corner_name} {
+    variable own_corners
+    set command "omniarc-scan axes"
+    if {$corner_name in $own_corners} {
+        append command " --own $corner_name"
+    }
+    return [studied [config_path $corner_name] [config_cells] $command]
 }
 
 # ------------------------------------------------------------------------------
@@ -1018,6 +1047,21 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
     lassign [omniarc::confirm::run $prepared $corner $axes_of $results] windows failures
     lassign [drop_unconfirmed $corner_name $prepared $failures] prepared dropped
 
+    # enable range
+    lassign [omniarc::confirm::enable_ranges $prepared $corner $axes_of $results] \
+        axes_of range_failures
+    lassign [drop_unconfirmed $corner_name $prepared $range_failures] prepared range_dropped
+    lappend dropped {*}$range_dropped
+    set enable_count [llength [dict get $dense enable slews]]
+    dict for {name cell} $prepared {
+        foreach unit [omniarc::deck::units $cell] {
+            if {[dict get $unit kind] eq "enable"} {
+                set count [llength [unit_slews [dict get $axes_of $name] $unit]]
+                set enable_count [expr {min($enable_count, $count)}]
+            }
+        }
+    }
+
     # dense sessions
     set jobs {}
     set sessions [dict create]
@@ -1040,7 +1084,45 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
 
     set groups [group_tables $prepared $sessions $results $corner $axes_of]
     return [dict create corner $corner_name factor $factor dense $dense groups $groups rated $rated \
-                dropped $dropped seconds $seconds]
+                dropped $dropped seconds $seconds enable_count $enable_count]
+}
+
+# The enable kind of a dense grid cut to its first COUNT slews, the least
+# enable range of the studied corners, because the build cuts the enable
+# tables there too. The start slews keep those inside and gain the last.
+proc omniarc::axes::enable_in_range {dense count} {
+    set slews [dict get $dense enable slews]
+    if {![string is integer -strict $count] || $count < 2 || $count > [llength $slews]} {
+        error "OMNIARC-234 an enable range of '$count' dense slews, where 2 to [llength $slews] are needed"
+    }
+    set kept [lrange $slews 0 [expr {$count - 1}]]
+    set last [lindex $kept end]
+    set start {}
+    foreach value [dict get $dense enable start_slews] {
+        if {$value < $last} {
+            lappend start $value
+        }
+    }
+    lappend start $last
+    dict set dense enable slews $kept
+    dict set dense enable start_slews $start
+    return $dense
+}
+
+# Enable groups with their tables cut to the first COUNT slews.
+proc omniarc::axes::groups_in_range {groups count} {
+    set kept {}
+    foreach entry [dict get $groups enable] {
+        dict set entry tables [dict map {table matrix} [dict get $entry tables] {
+            if {[llength $matrix] < $count} {
+                error "OMNIARC-234 [label $entry] $table: [llength $matrix] rows for an enable range of $count"
+            }
+            lrange $matrix 0 [expr {$count - 1}]
+        }]
+        lappend kept $entry
+    }
+    dict set groups enable $kept
+    return $groups
 }
 
 # ------------------------------------------------------------------------------
@@ -1053,6 +1135,7 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
 proc omniarc::axes::corners_of_grid {grid} {
     variable study_corner
     variable low_corner
+    variable own_corners
     set corners [list $study_corner $low_corner]
     foreach temp $omniarc::vmin::temperatures {
         if {[catch {dict get $grid bottoms $temp} bottom]} {
@@ -1062,7 +1145,7 @@ proc omniarc::axes::corners_of_grid {grid} {
             error "OMNIARC-248 the supply grid's bottom '$bottom' at $temp C is not a supply in steps of 10 mV"
         }
         set name [omniarc::corner::name tt [expr {$bottom / 1000.0}] $temp]
-        if {$name ni $corners} {
+        if {$name ni $corners && $name ni $own_corners} {
             lappend corners $name
         }
     }
@@ -1082,6 +1165,7 @@ proc omniarc::axes::studied_corners {} {
 # that a late corner cannot fail after the runs of the corners before it.
 proc omniarc::axes::check_corners {corners} {
     variable study_corner
+    variable own_corners
     if {[catch {llength $corners} count] || $count == 0} {
         error "OMNIARC-232 no corner to study"
     }
@@ -1092,8 +1176,19 @@ proc omniarc::axes::check_corners {corners} {
         error "OMNIARC-232 a corner is named twice in $corners"
     }
     foreach name $corners {
+        if {$name in $own_corners} {
+            error "OMNIARC-232 $name has axes of its own; study it with --own $name"
+        }
         omniarc::corner::slew_factor [omniarc::corner::lookup $name]
     }
+}
+
+proc omniarc::axes::check_own {corner_name} {
+    variable own_corners
+    if {$corner_name ni $own_corners} {
+        error "OMNIARC-233 $corner_name has no axes of its own; those are [series $own_corners]"
+    }
+    omniarc::corner::slew_factor [omniarc::corner::lookup $corner_name]
 }
 
 # ------------------------------------------------------------------------------
@@ -1104,19 +1199,36 @@ proc omniarc::axes::check_corners {corners} {
 # the group and corner that an axis cannot serve within its cap.
 proc omniarc::axes::study {corners cells build_dir workers} {
     check_corners $corners
+    return [study_of $corners $cells $build_dir $workers]
+}
+
+# The study of one corner of own_corners alone, for its own file.
+proc omniarc::axes::own_study {corner_name cells build_dir workers} {
+    check_own $corner_name
+    return [dict set [study_of [list $corner_name] $cells $build_dir $workers] own $corner_name]
+}
+
+proc omniarc::axes::study_of {corners cells build_dir workers} {
     set runs   [dict create]
     set groups [dict create combinational {} enable {}]
+    set count  ""
     foreach corner_name $corners {
         set simulated [simulate $corner_name $cells $build_dir $workers]
         dict set runs $corner_name [dict create factor [dict get $simulated factor] \
-            seconds [dict get $simulated seconds] dropped [dict get $simulated dropped]]
+            seconds [dict get $simulated seconds] dropped [dict get $simulated dropped] \
+            enable_count [dict get $simulated enable_count]]
         foreach kind {combinational enable} {
             dict lappend groups $kind {*}[dict get $simulated groups $kind]
         }
+        set corner_count [dict get $simulated enable_count]
+        set count [expr {$count eq "" ? $corner_count : min($count, $corner_count)}]
     }
-    return [dict create corners $corners dense [dict get $simulated dense] \
+    set full   [llength [dict get $simulated dense enable slews]]
+    set dense  [enable_in_range [dict get $simulated dense] $count]
+    set groups [groups_in_range $groups $count]
+    return [dict create corners $corners dense $dense enable_cut [expr {$count < $full}] \
                 rated [dict get $simulated rated] runs $runs groups $groups \
-                chosen [choose_all [dict get $simulated dense] $groups]]
+                chosen [choose_all $dense $groups]]
 }
 
 # A group as choose names it, with its corner.
@@ -1202,14 +1314,33 @@ proc omniarc::axes::series {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
+# Names of a study's files: {CONFIG REPORT} under the top folder.
+proc omniarc::axes::file_names {study} {
+    if {[dict exists $study own]} {
+        set corner [dict get $study own]
+        return [list config/axes_$corner.tcl reports/axes_$corner.md]
+    }
+    return {config/axes.tcl reports/axes.md}
+}
+
 proc omniarc::axes::config_text {study cells command} {
+    lassign [file_names $study] config report
     set rule "# [string repeat - 78]"
-    set lines [list $rule "# axes.tcl  Studied slew and load axes of each template kind" $rule ""]
-    lappend lines "# Generated by `$command` from ngspice runs; reports/axes.md gives" \
-        "# the study. Slews are in ns at a slew factor of 1, loads are fractions of" \
-        "# each pin's rated maximum load. Do not edit."
-    lappend lines {*}[comment_lines "The axes serve the studied corners\
-        [series [dict get $study corners]], each at its own slew factor."] ""
+    if {[dict exists $study own]} {
+        set corner [dict get $study own]
+        set lines [list $rule "# [file tail $config]  Own slew and load axes of $corner" $rule ""]
+        lappend lines {*}[comment_lines "Generated by `$command` from ngspice runs; $report gives\
+            the study. Slews are in ns at a slew factor of 1, loads are fractions of each pin's\
+            rated maximum load. Do not edit."]
+        lappend lines {*}[comment_lines "The axes serve $corner alone, at its slew factor."] ""
+    } else {
+        set lines [list $rule "# axes.tcl  Studied slew and load axes of each template kind" $rule ""]
+        lappend lines "# Generated by `$command` from ngspice runs; reports/axes.md gives" \
+            "# the study. Slews are in ns at a slew factor of 1, loads are fractions of" \
+            "# each pin's rated maximum load. Do not edit."
+        lappend lines {*}[comment_lines "The axes serve the studied corners\
+            [series [dict get $study corners]], each at its own slew factor."] ""
+    }
     lappend lines "set digest [digest $cells]" "" "set kinds \{"
     foreach kind {combinational enable} {
         set chosen [dict get $study chosen $kind]
@@ -1245,8 +1376,11 @@ proc omniarc::axes::report_text {study cells command commit} {
     dict for {corner run} $runs {
         set total [expr {$total + [dict get $run seconds]}]
     }
-    set lines [list "# Axis study" "" "## 1 Run" ""]
-    lappend lines "This report and config/axes.tcl are written by `$command` at commit $commit.\
+    lassign [file_names $study] config
+    set own [dict exists $study own]
+    set title [expr {$own ? "# Axis study of $first" : "# Axis study"}]
+    set lines [list $title "" "## 1 Run" ""]
+    lappend lines "This report and $config are written by `$command` at commit $commit.\
         The run simulated every timing group of the [llength $cells] cells of config/cells.tcl\
         on a dense grid at [series $corners], in ngspice sessions that took\
         [format %.0f $total] s summed over the sessions, not counting sessions served by the cache.\
@@ -1265,13 +1399,25 @@ proc omniarc::axes::report_text {study cells command commit} {
         slews are multiplied by the corner's slew factor, and each output settles towards its\
         DC level at that corner. Slews in this report are given at a slew factor of 1, as\
         config/axes.tcl holds them." ""
+    if {$own} {
+        set reach "of every group at $first lies within 0.8 of the bound at every dense point.\
+            The axes serve that corner alone."
+    } else {
+        set reach "of every group at every studied corner lies within 0.8 of the bound at every\
+            dense point. One pair of axes thus serves every corner alike."
+    }
     lappend lines "Starting from the shipped 7 points, the study adds the dense point that most lowers\
-        the worst error until bilinear interpolation of every table of every group at every\
-        studied corner lies within 0.8 of the bound at every dense point. One pair of axes thus\
-        serves every corner alike. The bound is 5 % of the simulated value or 2 ps, whichever is\
-        larger. Where delays are large against 2 ps, as at the low supplies, every entry must\
-        meet 5 % of its own value. An axis may hold at most 20 points, and a study that needs\
-        more fails and names the group and corner." ""
+        the worst error until bilinear interpolation of every table $reach The bound is 5 % of\
+        the simulated value or 2 ps, whichever is larger. Where delays are large against 2 ps, as\
+        at the low supplies, every entry must meet 5 % of its own value. An axis may hold at most\
+        20 points, and a study that needs more fails and names the group and corner." ""
+    set enable_slews [dict get $study dense enable slews]
+    if {[dict exists $study enable_cut] && [dict get $study enable_cut]} {
+        lappend lines "The enable kind is studied over the first [llength $enable_slews] dense slews,\
+            to [format %.6g [lindex $enable_slews end]] ns, the least enable range that the\
+            confirmation found at the studied corners, because the build cuts the enable tables\
+            at that range." ""
+    }
     lappend lines "A vector that fails confirmation at a corner outside the kit's is left out of the\
         study at that corner together with its groups, and section 7 lists it. At a kit corner\
         such a failure stops the study." ""
@@ -1369,13 +1515,24 @@ proc omniarc::axes::report_text {study cells command commit} {
         }
     }
     lappend lines "" "## 8 Watched places" ""
-    lappend lines "At $first the first release's uniform axes were found 1.07 times the bound off at the\
-        place below. The table gives its ratio on the chosen axes, at the dense point nearest to it." ""
-    lappend lines "| group | table | slew (ns) | load (pF) | dense slew (ns) | dense load (pF) | ratio |" \
-        "|---|---|---|---|---|---|---|"
-    foreach place $watched {
-        lassign $place cell related pin type when table slew load
-        lappend lines [watched_line $study $cell $related $pin $type $when $table $slew $load]
+    set places [lsearch -all -inline -exact -index 0 $watched $first]
+    if {$own} {
+        set shared [studied [file join $omniarc::top_dir config axes.tcl] $cells]
+        lappend lines "At $first the shared axes of config/axes.tcl leave the place below off the\
+            bound. The table gives its ratio on the chosen axes and on the shared axes, at the\
+            dense point nearest to it." ""
+        lappend lines "| group | table | slew (ns) | load (pF) | dense slew (ns) | dense load (pF) | ratio |\
+                       ratio on shared axes |" "|---|---|---|---|---|---|---|---|"
+    } else {
+        set shared ""
+        lappend lines "At $first the first release's uniform axes were found 1.07 times the bound off at the\
+            place below. The table gives its ratio on the chosen axes, at the dense point nearest to it." ""
+        lappend lines "| group | table | slew (ns) | load (pF) | dense slew (ns) | dense load (pF) | ratio |" \
+            "|---|---|---|---|---|---|---|"
+    }
+    foreach place $places {
+        lassign $place corner cell related pin type when table slew load
+        lappend lines [watched_line $study $cell $related $pin $type $when $table $slew $load $shared]
     }
     return [join $lines \n]\n
 }
@@ -1390,10 +1547,12 @@ proc omniarc::axes::nearest {axis value} {
     return $best
 }
 
-# A watched place lies at the first studied corner.
-proc omniarc::axes::watched_line {study cell related pin type when table slew load} {
+# A watched place lies at the first studied corner. Given SHARED kinds, the
+# line also gives the ratio on those axes.
+proc omniarc::axes::watched_line {study cell related pin type when table slew load {shared ""}} {
     set kind   [expr {$type eq "three_state_enable" ? "enable" : "combinational"}]
     set corner [lindex [dict get $study corners] 0]
+    set factor [dict get $study runs $corner factor]
     set found  ""
     foreach entry [dict get $study groups $kind] {
         set group [dict get $entry group]
@@ -1410,7 +1569,7 @@ proc omniarc::axes::watched_line {study cell related pin type when table slew lo
     set dense  [dict get $study dense $kind]
     set chosen [dict get $study chosen $kind]
     set rated  [dict get $study rated $cell $pin]
-    set i [nearest [dict get $dense slews] $slew]
+    set i [nearest [dict get $dense slews] [expr {$slew / $factor}]]
     set j [nearest [dict get $dense loads] [expr {$load / $rated}]]
     set dense_slew [lindex [dict get $dense slews] $i]
     set dense_load [lindex [dict get $dense loads] $j]
@@ -1418,8 +1577,16 @@ proc omniarc::axes::watched_line {study cell related pin type when table slew lo
                     tables [dict create $table [dict get $found tables $table]]]
     set ratio [point_ratio [dict get $dense slews] [dict get $dense loads] \
                    [dict get $chosen slews] [dict get $chosen loads] $single $table $i $j]
-    return [format "| %s %s->%s | %s | %.4g | %.4g | %.5g | %.5g | %.3f |" $cell $related $pin \
-                $table $slew $load $dense_slew [expr {$dense_load * $rated}] $ratio]
+    set line [format "| %s %s->%s | %s | %.6g | %.4g | %.6g | %.5g | %.3f |" $cell $related $pin \
+                  $table $slew $load [expr {$dense_slew * $factor}] [expr {$dense_load * $rated}] $ratio]
+    if {$shared ne ""} {
+        foreach name {slews loads} {
+            positions $kind $name [dict get $dense $name] [dict get $shared $kind $name]
+        }
+        append line [format " %.3f |" [point_ratio [dict get $dense slews] [dict get $dense loads] \
+            [dict get $shared $kind slews] [dict get $shared $kind loads] $single $table $i $j]]
+    }
+    return $line
 }
 
 # Ratio of one table at one dense point on the chosen axes.

@@ -150,8 +150,7 @@ proc omniarc::build::settings {corner_name} {
         corner      $corner \
         factor      $factor \
         factor_line [omniarc::corner::factor_line $corner] \
-        kinds       [omniarc::axes::studied [file join $omniarc::top_dir config axes.tcl] \
-                         [omniarc::axes::config_cells]]]
+        kinds       [omniarc::axes::corner_kinds $corner_name]]
 }
 
 # The result holds what the writer needs: the cells left after
