@@ -387,6 +387,77 @@ test study-6.7 {an empty, misordered or repeated corner list fails, and so does 
     }
 } -result {OMNIARC-232 OMNIARC-232 OMNIARC-232 OMNIARC-408}
 
+test study-6.8 {a corner with axes of its own is refused by the shared study and passes its own check} -body {
+    list [catch {omniarc::axes::check_corners {tt_1p20V_25C tt_0p26V_m40C}} message] $message \
+         [omniarc::axes::check_own tt_0p26V_m40C] \
+         [catch {omniarc::axes::check_own tt_1p50V_25C} message] $message \
+         [catch {omniarc::axes::check_own nokit} message] [lindex $message 0]
+} -result {1 {OMNIARC-232 tt_0p26V_m40C has axes of its own; study it with --own tt_0p26V_m40C} {}\
+           1 {OMNIARC-233 tt_1p50V_25C has no axes of its own; those are tt_0p26V_m40C} 1 OMNIARC-233}
+
+# ------------------------------------------------------------------------------
+# Axes of their own
+# ------------------------------------------------------------------------------
+
+test study-6.9 {an own corner takes its own file, every other corner the shared one} -body {
+    lmap corner {tt_0p26V_m40C tt_1p20V_25C tt_0p27V_m40C} {
+        file tail [omniarc::axes::config_path $corner]
+    }
+} -result {axes_tt_0p26V_m40C.tcl axes.tcl axes.tcl}
+
+test study-6.10 {an own corner without its file fails and names the command} -body {
+    set saved $omniarc::axes::own_corners
+    set omniarc::axes::own_corners {tt_1p50V_25C}
+    catch {omniarc::axes::corner_kinds tt_1p50V_25C} message
+    set omniarc::axes::own_corners $saved
+    set message
+} -match glob -result {OMNIARC-241 studied axes missing: */config/axes_tt_1p50V_25C.tcl; run omniarc-scan axes --own tt_1p50V_25C}
+
+test study-6.11 {the enable range cuts the dense slews and keeps the start points inside and the last} -body {
+    set dense [dict create combinational $few enable $few]
+    lmap count {2 3 5} {
+        set cut [omniarc::axes::enable_in_range $dense $count]
+        list [dict get $cut enable slews] [dict get $cut enable start_slews] \
+             [expr {[dict get $cut combinational] eq $few}]
+    }
+} -result {{{0.1 0.2} {0.1 0.2} 1} {{0.1 0.2 0.3} {0.1 0.3} 1} {{0.1 0.2 0.3 0.4 0.5} {0.1 0.3 0.5} 1}}
+
+test study-6.12 {an enable range of one slew, past the dense grid or garbled fails} -body {
+    set dense [dict create combinational $few enable $few]
+    lmap count {1 6 x {}} {
+        catch {omniarc::axes::enable_in_range $dense $count} message
+        set message
+    }
+} -result {{OMNIARC-234 an enable range of '1' dense slews, where 2 to 5 are needed}\
+           {OMNIARC-234 an enable range of '6' dense slews, where 2 to 5 are needed}\
+           {OMNIARC-234 an enable range of 'x' dense slews, where 2 to 5 are needed}\
+           {OMNIARC-234 an enable range of '' dense slews, where 2 to 5 are needed}}
+
+test study-6.13 {enable tables are cut to the range, combinational ones are not, and a short table fails} -body {
+    set groups [dict create \
+        combinational [list [entry tt_0p26V_m40C sg13g2_inv_1 A Y combinational cell_rise {$s + $l}]] \
+        enable [list [entry tt_0p26V_m40C sg13g2_ebufn_2 TE_B Z three_state_enable cell_rise {$s + $l}]]]
+    set cut [omniarc::axes::groups_in_range $groups 2]
+    set short [dict create enable [list [dict create name e corner c tables {cell_rise {{1 2}}}]]]
+    list [llength [dict get [lindex [dict get $cut enable] 0] tables cell_rise]] \
+         [llength [dict get [lindex [dict get $cut combinational] 0] tables cell_rise]] \
+         [catch {omniarc::axes::groups_in_range $short 2} message] $message
+} -result {2 5 1 {OMNIARC-234 e at c cell_rise: 1 rows for an enable range of 2}}
+
+test study-6.14 {an own study's file names its corner and reads back} -body {
+    set study [dict create own tt_0p26V_m40C corners {tt_0p26V_m40C} \
+        chosen [dict create \
+            combinational [dict create slews {0.0186 2.5074} loads {0.00333 0.008 1}] \
+            enable        [dict create slews {0.0186 0.0381} loads {0.00333 1}]]]
+    set text [omniarc::axes::config_text $study $cells "omniarc-scan axes --own tt_0p26V_m40C"]
+    set read [omniarc::axes::studied [write_case own.tcl $text] $cells]
+    list [omniarc::axes::file_names $study] [lindex [split $text \n] 1] \
+         [dict get $read combinational loads] [dict get $read enable slews] \
+         [string match "*The axes serve tt_0p26V_m40C alone, at its slew factor.*" $text]
+} -result {{config/axes_tt_0p26V_m40C.tcl reports/axes_tt_0p26V_m40C.md}\
+           {# axes_tt_0p26V_m40C.tcl  Own slew and load axes of tt_0p26V_m40C}\
+           {0.00333 0.008 1} {0.0186 0.0381} 1}
+
 # ------------------------------------------------------------------------------
 # Vectors that fail confirmation
 # ------------------------------------------------------------------------------

@@ -1189,6 +1189,7 @@ proc omniarc::axes::check_own {corner_name} {
         error "OMNIARC-233 $corner_name has no axes of its own; those are [series $own_corners]"
     }
     omniarc::corner::slew_factor [omniarc::corner::lookup $corner_name]
+    return
 }
 
 # ------------------------------------------------------------------------------
@@ -1205,7 +1206,9 @@ proc omniarc::axes::study {corners cells build_dir workers} {
 # The study of one corner of own_corners alone, for its own file.
 proc omniarc::axes::own_study {corner_name cells build_dir workers} {
     check_own $corner_name
-    return [dict set [study_of [list $corner_name] $cells $build_dir $workers] own $corner_name]
+    set study [study_of [list $corner_name] $cells $build_dir $workers]
+    dict set study own $corner_name
+    return $study
 }
 
 proc omniarc::axes::study_of {corners cells build_dir workers} {
