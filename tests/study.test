@@ -540,5 +540,30 @@ test study-8.2 {the report names its run, and says so when no vector was dropped
          [string match "*No vector failed confirmation at any studied corner*" $text]
 } -result {1 1}
 
+test study-8.3 {a watched place of an own study gives its ratio on the chosen and on the shared axes, whose points lie within 1e-5 of the dense ones} -body {
+    set groups [dict create combinational \
+        [list [entry tt_0p26V_m40C sg13g2_inv_1 A Y combinational cell_rise [bend 1.5 2000.0]]]]
+    set study [dict create own tt_0p26V_m40C corners {tt_0p26V_m40C} \
+        runs [dict create tt_0p26V_m40C [dict create factor 1000.0]] \
+        dense [dict create combinational $few] groups $groups \
+        rated [dict create sg13g2_inv_1 [dict create Y 0.01]] \
+        chosen [dict create combinational [dict create slews {0.1 0.2 0.5} loads {0 1}]]]
+    set shared [dict create combinational [dict create slews {0.1 0.5} loads {0 1}]]
+    set near   [dict create combinational [dict create slews {0.1 0.500004} loads {0 1}]]
+    set past   [dict create combinational [dict create slews {0.1 0.500006} loads {0 1}]]
+    set off    [dict create combinational [dict create slews {0.1 0.45 0.5} loads {0 1}]]
+    list [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0 $shared] \
+         [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0] \
+         [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0 $near] \
+         [catch {omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0 $past} message] \
+         $message \
+         [catch {omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0 $off} message] \
+         $message
+} -result {{| sg13g2_inv_1 A->Y | cell_rise | 300 | 0 | 300 | 0 | 0.000 | 1.500 |}\
+           {| sg13g2_inv_1 A->Y | cell_rise | 300 | 0 | 300 | 0 | 0.000 |}\
+           {| sg13g2_inv_1 A->Y | cell_rise | 300 | 0 | 300 | 0 | 0.000 | 1.500 |}\
+           1 {OMNIARC-223 combinational: slews point 0.500006 is not on the dense axis}\
+           1 {OMNIARC-223 combinational: slews point 0.45 is not on the dense axis}}
+
 file delete -force $scratch
 cleanupTests

@@ -1583,13 +1583,25 @@ proc omniarc::axes::watched_line {study cell related pin type when table slew lo
     set line [format "| %s %s->%s | %s | %.6g | %.4g | %.6g | %.5g | %.3f |" $cell $related $pin \
                   $table $slew $load [expr {$dense_slew * $factor}] [expr {$dense_load * $rated}] $ratio]
     if {$shared ne ""} {
-        foreach name {slews loads} {
-            positions $kind $name [dict get $dense $name] [dict get $shared $kind $name]
-        }
+        set on_dense [lmap name {slews loads} {
+            on_dense $kind $name [dict get $dense $name] [dict get $shared $kind $name]
+        }]
         append line [format " %.3f |" [point_ratio [dict get $dense slews] [dict get $dense loads] \
-            [dict get $shared $kind slews] [dict get $shared $kind loads] $single $table $i $j]]
+            {*}$on_dense $single $table $i $j]]
     }
     return $line
+}
+
+# Points of a written axis on the dense axis. config/axes.tcl keeps six
+# digits, so a point counts as on the dense axis within 1e-5 of it.
+proc omniarc::axes::on_dense {kind name dense axis} {
+    lmap value $axis {
+        set point [lindex $dense [nearest $dense $value]]
+        if {abs($value - $point) > 1e-5 * max(abs($point), 1e-12)} {
+            error "OMNIARC-223 $kind: $name point $value is not on the dense axis"
+        }
+        set point
+    }
 }
 
 # Ratio of one table at one dense point on the chosen axes.
