@@ -253,6 +253,16 @@ proc grid {formula} {
     return [lmap s [dict get $::few slews] {lmap l [dict get $::few loads] {expr $formula}}]
 }
 
+# A group whose table is FORMULA of s and l on the KIND grid of GRID.
+proc entry_on {grid kind corner cell related pin type table formula} {
+    set matrix [lmap s [dict get $grid $kind slews] {
+        lmap l [dict get $grid $kind loads] {expr $formula}
+    }]
+    return [dict create name "$cell $related->$pin $type" corner $corner cell $cell \
+                group [dict create related_pin $related pin $pin timing_type $type when ""] \
+                tables [dict create $table $matrix]]
+}
+
 proc entry {corner cell related pin type table formula} {
     return [dict create name "$cell $related->$pin $type" corner $corner cell $cell \
                 group [dict create related_pin $related pin $pin timing_type $type when ""] \
@@ -506,12 +516,21 @@ proc made_study {dropped} {
         enable [list \
             [entry $high_corner sg13g2_ebufn_2 TE_B Z three_state_enable cell_rise [bend 0.5 1.0]] \
             [entry $low_corner sg13g2_ebufn_2 TE_B Z three_state_enable cell_rise [bend 0.6 3000.0]]]]
-    set dense [dict create combinational $few enable $few]
+    set dense  [dict create combinational $few enable $few]
+    set chosen [omniarc::axes::choose_all $dense $groups]
+    set grid   [omniarc::axes::between_grid $chosen]
+    set between_groups [dict create \
+        combinational [list [entry_on $grid combinational $low_corner sg13g2_inv_1 A Y combinational \
+                                 cell_rise {2000.0 * (1.0 + 0.5 * $l) + 2000.0 * 30.0 * $s * (0.5 - $s)}]] \
+        enable [list [entry_on $grid enable $high_corner sg13g2_ebufn_2 TE_B Z three_state_enable \
+                          cell_rise {0.5 + $s}]]]
+    set between [omniarc::axes::between_worst $grid $chosen $between_groups]
+    dict set between seconds 7.0
     return [dict create corners [list $high_corner $low_corner] dense $dense \
         rated [dict create sg13g2_inv_1 [dict create Y 0.01]] groups $groups \
         runs [dict create $high_corner [dict create factor 1.0 seconds 12.0 dropped {}] \
                           $low_corner  [dict create factor 2150.0 seconds 30.0 dropped $dropped]] \
-        chosen [omniarc::axes::choose_all $dense $groups]]
+        chosen $chosen between $between]
 }
 
 proc has {text lines} {
@@ -540,30 +559,82 @@ test study-8.2 {the report names its run, and says so when no vector was dropped
          [string match "*No vector failed confirmation at any studied corner*" $text]
 } -result {1 1}
 
-test study-8.3 {a watched place of an own study gives its ratio on the chosen and on the shared axes, whose points lie within 1e-5 of the dense ones} -body {
+test study-8.4 {the report gives the worst ratio between the chosen points and each group beyond 0.8} -body {
+    set text [omniarc::axes::report_text [made_study {}] {sg13g2_inv_1 sg13g2_ebufn_2} "omniarc-scan axes" abc1234]
+    has $text [list "## 9 Between the chosen points" \
+        "| combinational | 7 x 5 | 2.727 | sg13g2_inv_1 A->Y combinational at tt_0p22V_125C cell_rise at slew 0.4 ns, load fraction 0 |" \
+        "| tt_0p22V_125C | combinational | sg13g2_inv_1 A->Y combinational | 2.727 | cell_rise at slew 0.4 ns, load fraction 0 |"]
+} -result {1 1 1}
+
+test study-8.3 {a watched place of an own study takes the nearest point of the between grid} -body {
+    set chosen [dict create combinational [dict create slews {0.1 0.3 0.5} loads {0 1}] \
+                            enable        [dict create slews {0.1 0.5} loads {0 1}]]
+    set grid   [omniarc::axes::between_grid $chosen]
+    set formula {2000.0 * (1.0 + 0.5 * $l + 30.0 * ($s - 0.3) * ($s - 0.3))}
+    set between_groups [dict create combinational \
+        [list [entry_on $grid combinational tt_0p26V_m40C sg13g2_inv_1 A Y combinational cell_rise $formula]] \
+        enable {}]
     set groups [dict create combinational \
-        [list [entry tt_0p26V_m40C sg13g2_inv_1 A Y combinational cell_rise [bend 1.5 2000.0]]]]
+        [list [entry tt_0p26V_m40C sg13g2_inv_1 A Y combinational cell_rise $formula]] enable {}]
     set study [dict create own tt_0p26V_m40C corners {tt_0p26V_m40C} \
         runs [dict create tt_0p26V_m40C [dict create factor 1000.0]] \
         dense [dict create combinational $few] groups $groups \
-        rated [dict create sg13g2_inv_1 [dict create Y 0.01]] \
-        chosen [dict create combinational [dict create slews {0.1 0.2 0.5} loads {0 1}]]]
-    set shared [dict create combinational [dict create slews {0.1 0.5} loads {0 1}]]
-    set near   [dict create combinational [dict create slews {0.1 0.500004} loads {0 1}]]
-    set past   [dict create combinational [dict create slews {0.1 0.500006} loads {0 1}]]
-    set off    [dict create combinational [dict create slews {0.1 0.45 0.5} loads {0 1}]]
-    list [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0 $shared] \
-         [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0] \
-         [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0 $near] \
-         [catch {omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0 $past} message] \
-         $message \
-         [catch {omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 300.0 0.0 $off} message] \
-         $message
-} -result {{| sg13g2_inv_1 A->Y | cell_rise | 300 | 0 | 300 | 0 | 0.000 | 1.500 |}\
-           {| sg13g2_inv_1 A->Y | cell_rise | 300 | 0 | 300 | 0 | 0.000 |}\
-           {| sg13g2_inv_1 A->Y | cell_rise | 300 | 0 | 300 | 0 | 0.000 | 1.500 |}\
-           1 {OMNIARC-223 combinational: slews point 0.500006 is not on the dense axis}\
-           1 {OMNIARC-223 combinational: slews point 0.45 is not on the dense axis}}
+        rated [dict create sg13g2_inv_1 [dict create Y 0.01]] chosen $chosen \
+        between [omniarc::axes::between_worst $grid $chosen $between_groups]]
+    list [dict get $grid combinational slews] [dict get $grid combinational loads] \
+         [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 210.0 0.0068 between] \
+         [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 210.0 0.0068]
+} -result {{0.1 0.2 0.3 0.4 0.5} {0 0.5 1} {| sg13g2_inv_1 A->Y | cell_rise | 210 | 0.0068 | 200 | 0.005 | 3.871 |}\
+           {| sg13g2_inv_1 A->Y | cell_rise | 210 | 0.0068 | 200 | 0.0075 | 3.582 |}}
+
+# ------------------------------------------------------------------------------
+# Between the chosen points
+# ------------------------------------------------------------------------------
+
+test study-9.1 {the between grid adds the midpoint of every chosen interval of each kind} -body {
+    set grid [omniarc::axes::between_grid [dict create \
+        combinational [dict create slews {0.1 0.2 0.6} loads {0 1}] \
+        enable        [dict create slews {0.1 0.3} loads {0 0.5 1}]]]
+    list [dict get $grid combinational slews] [dict get $grid combinational loads] \
+         [dict get $grid enable slews] [dict get $grid enable loads]
+} -result {{0.1 0.15000000000000002 0.2 0.4 0.6} {0 0.5 1} {0.1 0.2 0.3} {0 0.25 0.5 0.75 1}}
+
+# On the grid {0.1 0.2 0.3} x {0 0.5 1} the chosen points are the corners. A
+# table that bends in the slew is 2000 * 30 * 0.01 = 600 above the line at
+# the middle slew, where it reads 2600 at l = 0, so the ratio there is 600
+# over 130, 4.615. A flat table leaves nothing.
+test study-9.2 {between the chosen points: the worst group and place, in both orders, and a ratio by hand} -body {
+    set chosen [dict create combinational [dict create slews {0.1 0.3} loads {0 1}] \
+                            enable        [dict create slews {0.1 0.3} loads {0 1}]]
+    set grid   [omniarc::axes::between_grid $chosen]
+    set bent   [entry_on $grid combinational tt_0p26V_m40C sg13g2_inv_1 A Y combinational cell_rise \
+                    {2000.0 * (1.0 + 0.5 * $l) + 2000.0 * 30.0 * ($s - 0.1) * (0.3 - $s)}]
+    set flat   [entry_on $grid combinational tt_0p26V_m40C sg13g2_nand2_1 A Y combinational cell_fall \
+                    {2000.0 * (1.0 + 0.5 * $l)}]
+    lmap order [list [list $bent $flat] [list $flat $bent]] {
+        set found [dict get [omniarc::axes::between_worst $grid $chosen \
+                                 [dict create combinational $order enable {}]] combinational]
+        list [format %.3f [dict get $found worst]] [dict get $found at group] [dict get $found at slew] \
+             [dict get $found at load] [lmap row [dict get $found groups] {format %.3f [dict get $row worst]}] \
+             [dict get [omniarc::axes::between_worst $grid $chosen [dict create combinational $order enable {}]] \
+                  enable groups]
+    }
+} -result {{4.615 {sg13g2_inv_1 A->Y combinational at tt_0p26V_m40C} 0.2 0 {4.615 0.000} {}}\
+           {4.615 {sg13g2_inv_1 A->Y combinational at tt_0p26V_m40C} 0.2 0 {0.000 4.615} {}}}
+
+test study-9.3 {an enable range that ends inside the chosen enable slews fails the study} -body {
+    rename omniarc::axes::simulate saved_simulate
+    proc omniarc::axes::simulate {corner_name cells build_dir workers {grid ""} {tag study}} {
+        return [dict create enable_count 2 groups {combinational {} enable {}} seconds 1.0]
+    }
+    set study [dict create corners {tt_0p26V_m40C} chosen [dict create \
+        combinational [dict create slews {0.1 0.3} loads {0 1}] \
+        enable        [dict create slews {0.1 0.3} loads {0 1}]]]
+    set outcome [catch {omniarc::axes::between $study $cells $scratch 1} message]
+    rename omniarc::axes::simulate {}
+    rename saved_simulate omniarc::axes::simulate
+    list $outcome $message
+} -result {1 {OMNIARC-235 tt_0p26V_m40C: the enable range ends after 2 of the 3 slews between the chosen enable points}}
 
 file delete -force $scratch
 cleanupTests

@@ -1006,15 +1006,15 @@ proc omniarc::axes::drop_unconfirmed {corner_name prepared failures} {
 
 # Dense tables of every timing group of every cell at one corner, by
 # template kind, as choose takes them, with the vectors dropped there.
-proc omniarc::axes::simulate {corner_name cells build_dir workers} {
+proc omniarc::axes::simulate {corner_name cells build_dir workers {grid ""} {tag study}} {
     set build_dir [file normalize $build_dir]
     set corner    [omniarc::corner::lookup $corner_name]
     set factor    [omniarc::corner::slew_factor $corner]
     set typical   [omniarc::corner::kit_file typical]
     set header    [omniarc::liberty_read::header $typical]
     set rated     [omniarc::liberty_read::max_capacitance $typical]
-    set dense     [dense $header]
-    set scratch   [file join $build_dir study $corner_name]
+    set dense     [expr {$grid eq "" ? [dense $header] : $grid}]
+    set scratch   [file join $build_dir $tag $corner_name]
     set run_root  [file join $scratch runs]
     set cache     [file join $build_dir cache]
 
@@ -1070,9 +1070,9 @@ proc omniarc::axes::simulate {corner_name cells build_dir workers} {
             set key [dict get $unit key]
             set index 0
             foreach chunk [chunks [dict get $axes_of $name] $unit] {
-                set id $name/study/$key.c$index
+                set id $name/$tag/$key.c$index
                 dict lappend sessions $name [list $id $unit $chunk]
-                lappend jobs [omniarc::build::job $id [file join $run_root $name study_${key}_c$index] \
+                lappend jobs [omniarc::build::job $id [file join $run_root $name ${tag}_${key}_c$index] \
                     [omniarc::deck::table_deck $name $cell $corner $chunk [dict get $windows $name] $key] \
                     [dict get $cell netlist] $corner_name]
                 incr index
@@ -1229,9 +1229,70 @@ proc omniarc::axes::study_of {corners cells build_dir workers} {
     set full   [llength [dict get $simulated dense enable slews]]
     set dense  [enable_in_range [dict get $simulated dense] $count]
     set groups [groups_in_range $groups $count]
-    return [dict create corners $corners dense $dense enable_cut [expr {$count < $full}] \
-                rated [dict get $simulated rated] runs $runs groups $groups \
-                chosen [choose_all $dense $groups]]
+    set study  [dict create corners $corners dense $dense enable_cut [expr {$count < $full}] \
+                    rated [dict get $simulated rated] runs $runs groups $groups \
+                    chosen [choose_all $dense $groups]]
+    dict set study between [between $study $cells $build_dir $workers]
+    return $study
+}
+
+# The grid of the chosen axes with the midpoint of every interval added, for
+# each template kind.
+proc omniarc::axes::between_grid {chosen} {
+    set grid [dict create]
+    foreach kind {combinational enable} {
+        dict set grid $kind [dict create slews [refine [dict get $chosen $kind slews]] \
+                                         loads [refine [dict get $chosen $kind loads]]]
+    }
+    return $grid
+}
+
+# Worst ratio of each kind at the midpoints of the chosen intervals, from
+# groups simulated on the between grid, as {kind {slews L loads L worst W
+# at PLACE groups ROWS entries GROUPS}}. The chosen points are the even
+# points of that grid.
+proc omniarc::axes::between_worst {grid chosen groups} {
+    set result [dict create]
+    foreach kind {combinational enable} {
+        set entries [expr {[dict exists $groups $kind] ? [dict get $groups $kind] : {}}]
+        set axes    [dict get $chosen $kind]
+        set kind_grid [dict get $grid $kind]
+        set named [lmap entry $entries {dict create name [label $entry] tables [dict get $entry tables]}]
+        if {[llength $named] == 0} {
+            dict set result $kind [dict merge $kind_grid [dict create worst 0.0 at {} groups {} entries {}]]
+            continue
+        }
+        set found [worst [dict get $kind_grid slews] [dict get $kind_grid loads] \
+                       [dict get $axes slews] [dict get $axes loads] $named]
+        dict set result $kind [dict merge $kind_grid [dict create worst [dict get $found worst] \
+            at [dict get $found at] groups [group_worst $kind_grid $entries $axes] entries $entries]]
+    }
+    return $result
+}
+
+# The midpoints of the chosen intervals are points that the choice never
+# saw. They are simulated at every studied corner, and the enable range
+# there must hold every chosen enable slew.
+proc omniarc::axes::between {study cells build_dir workers} {
+    set chosen  [dict get $study chosen]
+    set grid    [between_grid $chosen]
+    set groups  [dict create combinational {} enable {}]
+    set seconds 0.0
+    foreach corner_name [dict get $study corners] {
+        set simulated [simulate $corner_name $cells $build_dir $workers $grid between]
+        set needed [llength [dict get $grid enable slews]]
+        if {[dict get $simulated enable_count] < $needed} {
+            error "OMNIARC-235 $corner_name: the enable range ends after\
+                   [dict get $simulated enable_count] of the $needed slews between the chosen enable points"
+        }
+        foreach kind {combinational enable} {
+            dict lappend groups $kind {*}[dict get $simulated groups $kind]
+        }
+        set seconds [expr {$seconds + [dict get $simulated seconds]}]
+    }
+    set result [between_worst $grid $chosen $groups]
+    dict set result seconds $seconds
+    return $result
 }
 
 # A group as choose names it, with its corner.
@@ -1520,22 +1581,54 @@ proc omniarc::axes::report_text {study cells command commit} {
     lappend lines "" "## 8 Watched places" ""
     set places [lsearch -all -inline -exact -index 0 $watched $first]
     if {$own} {
-        set shared [studied [file join $omniarc::top_dir config axes.tcl] $cells]
-        lappend lines "At $first the shared axes of config/axes.tcl leave the place below off the\
-            bound. The table gives its ratio on the chosen axes and on the shared axes, at the\
-            dense point nearest to it." ""
-        lappend lines "| group | table | slew (ns) | load (pF) | dense slew (ns) | dense load (pF) | ratio |\
-                       ratio on shared axes |" "|---|---|---|---|---|---|---|---|"
+        set grid between
+        lappend lines "The table gives each watched place at $first with its ratio on the chosen axes,\
+            at the nearest point of the grid of section 9." ""
     } else {
-        set shared ""
+        set grid dense
         lappend lines "At $first the first release's uniform axes were found 1.07 times the bound off at the\
             place below. The table gives its ratio on the chosen axes, at the dense point nearest to it." ""
-        lappend lines "| group | table | slew (ns) | load (pF) | dense slew (ns) | dense load (pF) | ratio |" \
-            "|---|---|---|---|---|---|---|"
     }
+    lappend lines "| group | table | slew (ns) | load (pF) | $grid slew (ns) | $grid load (pF) | ratio |" \
+        "|---|---|---|---|---|---|---|"
     foreach place $places {
         lassign $place corner cell related pin type when table slew load
-        lappend lines [watched_line $study $cell $related $pin $type $when $table $slew $load $shared]
+        lappend lines [watched_line $study $cell $related $pin $type $when $table $slew $load $grid]
+    }
+    lappend lines "" "## 9 Between the chosen points" ""
+    set between [dict get $study between]
+    lappend lines "The study then simulated the midpoint of every interval of the chosen axes, on both\
+        axes and at every studied corner, in sessions that took [format %.0f [dict get $between seconds]] s\
+        summed over the sessions, not counting sessions served by the cache. The choice never saw\
+        these points. The following table gives the worst ratio of each kind there, interpolated\
+        from the chosen points of the same sessions." ""
+    lappend lines "| kind | grid | worst ratio | place |" "|---|---|---|---|"
+    set over {}
+    foreach kind {combinational enable} {
+        set found [dict get $between $kind]
+        if {[llength [dict get $found groups]] == 0} {
+            lappend lines "| $kind | | no group | |"
+            continue
+        }
+        lappend lines [format "| %s | %d x %d | %.3f | %s |" $kind [llength [dict get $found slews]] \
+            [llength [dict get $found loads]] [dict get $found worst] \
+            [cell_text [place_text [dict get $found at]]]]
+        foreach row [dict get $found groups] {
+            if {[dict get $row worst] > $omniarc::axes::target} {
+                lappend over [dict set row kind $kind]
+            }
+        }
+    }
+    lappend lines ""
+    if {[llength $over] == 0} {
+        lappend lines "Every group lies within 0.8 of the bound there."
+    } else {
+        lappend lines "The following table gives the groups that lie beyond 0.8 of the bound there." ""
+        lappend lines "| corner | kind | group | worst ratio | place |" "|---|---|---|---|---|"
+        foreach row $over {
+            lappend lines [format "| %s | %s | %s | %.3f | %s |" [dict get $row corner] [dict get $row kind] \
+                [cell_text [dict get $row name]] [dict get $row worst] [place_text [dict get $row at] 0]]
+        }
     }
     return [join $lines \n]\n
 }
@@ -1550,14 +1643,21 @@ proc omniarc::axes::nearest {axis value} {
     return $best
 }
 
-# A watched place lies at the first studied corner. Given SHARED kinds, the
-# line also gives the ratio on those axes.
-proc omniarc::axes::watched_line {study cell related pin type when table slew load {shared ""}} {
+# A watched place lies at the first studied corner. GRID names the points
+# of the ratio, the dense grid or the between grid of the chosen axes.
+proc omniarc::axes::watched_line {study cell related pin type when table slew load {grid dense}} {
     set kind   [expr {$type eq "three_state_enable" ? "enable" : "combinational"}]
     set corner [lindex [dict get $study corners] 0]
     set factor [dict get $study runs $corner factor]
+    if {$grid eq "between"} {
+        set points  [dict get $study between $kind]
+        set entries [dict get $points entries]
+    } else {
+        set points  [dict get $study dense $kind]
+        set entries [dict get $study groups $kind]
+    }
     set found  ""
-    foreach entry [dict get $study groups $kind] {
+    foreach entry $entries {
         set group [dict get $entry group]
         if {[dict get $entry corner] eq $corner && [dict get $entry cell] eq $cell
                 && [dict get $group related_pin] eq $related
@@ -1569,39 +1669,18 @@ proc omniarc::axes::watched_line {study cell related pin type when table slew lo
     if {$found eq ""} {
         error "OMNIARC-245 watched group $cell $related->$pin $type is not in the study at $corner"
     }
-    set dense  [dict get $study dense $kind]
     set chosen [dict get $study chosen $kind]
     set rated  [dict get $study rated $cell $pin]
-    set i [nearest [dict get $dense slews] [expr {$slew / $factor}]]
-    set j [nearest [dict get $dense loads] [expr {$load / $rated}]]
-    set dense_slew [lindex [dict get $dense slews] $i]
-    set dense_load [lindex [dict get $dense loads] $j]
+    set i [nearest [dict get $points slews] [expr {$slew / $factor}]]
+    set j [nearest [dict get $points loads] [expr {$load / $rated}]]
+    set point_slew [lindex [dict get $points slews] $i]
+    set point_load [lindex [dict get $points loads] $j]
     set single [dict create name [dict get $found name] \
                     tables [dict create $table [dict get $found tables $table]]]
-    set ratio [point_ratio [dict get $dense slews] [dict get $dense loads] \
+    set ratio [point_ratio [dict get $points slews] [dict get $points loads] \
                    [dict get $chosen slews] [dict get $chosen loads] $single $table $i $j]
-    set line [format "| %s %s->%s | %s | %.6g | %.4g | %.6g | %.5g | %.3f |" $cell $related $pin \
-                  $table $slew $load [expr {$dense_slew * $factor}] [expr {$dense_load * $rated}] $ratio]
-    if {$shared ne ""} {
-        set on_dense [lmap name {slews loads} {
-            on_dense $kind $name [dict get $dense $name] [dict get $shared $kind $name]
-        }]
-        append line [format " %.3f |" [point_ratio [dict get $dense slews] [dict get $dense loads] \
-            {*}$on_dense $single $table $i $j]]
-    }
-    return $line
-}
-
-# Points of a written axis on the dense axis. config/axes.tcl keeps six
-# digits, so a point counts as on the dense axis within 1e-5 of it.
-proc omniarc::axes::on_dense {kind name dense axis} {
-    lmap value $axis {
-        set point [lindex $dense [nearest $dense $value]]
-        if {abs($value - $point) > 1e-5 * max(abs($point), 1e-12)} {
-            error "OMNIARC-223 $kind: $name point $value is not on the dense axis"
-        }
-        set point
-    }
+    return [format "| %s %s->%s | %s | %.6g | %.4g | %.6g | %.5g | %.3f |" $cell $related $pin \
+                $table $slew $load [expr {$point_slew * $factor}] [expr {$point_load * $rated}] $ratio]
 }
 
 # Ratio of one table at one dense point on the chosen axes.
