@@ -40,7 +40,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `lib --corner CORNER [--cells CELL,...] [--build DIR] [-j N]` | characterises the default cells, or the cells listed, and writes build/lib/CORNER/omniarc_sg13g2_CORNER.lib |
 | `compare --report FILE` | compares the discovered functions and arcs with the shipped typical library |
 | `dropped --corner CORNER` | fails when the corner's dropped arcs differ from signoff/pending |
-| `axes [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C, tt_0p40V_m40C and the grid's bottom at each temperature, and writes config/axes.tcl and reports/axes.md |
+| `axes [--corners CORNER,... \| --own CORNER] [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C, tt_0p40V_m40C and the grid's bottom at each temperature that has no axes of its own, or at the corners listed, and writes config/axes.tcl and reports/axes.md; with `--own` it studies one corner with axes of its own and writes config/axes_CORNER.tcl and reports/axes_CORNER.md; it fails after writing when a group misses the bound between the chosen points |
 | `vmin [--temp T [--check \| --cells CELL,...]] [--build DIR] [-j N]` | searches the lowest supply of the default cells together and of each cell alone at -40, 25, 75 and 125 C, measures the slew factor of every grid corner, writes config/grid.tcl and the lowest supplies of reports/grid.md; with `--temp` it searches one temperature, with `--cells` the cells listed, and with `--check` it fails when the bottom differs from config/grid.tcl |
 | `grid [--toml FILE]` | writes signoff/omniarc-grid.toml from config/grid.tcl |
 | `gridreport --run TEXT [--signoff DIR] [--build DIR] [--out FILE]` | writes reports/grid.md from the files of a `signoff` run of signoff/omniarc-grid.toml, which TEXT names, and the dropped arcs of each grid library |
