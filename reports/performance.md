@@ -25,6 +25,7 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | U | `bash .ci/run` as run B, at commit 8a2e9aa, whose unit tests run one file a core, on cores 0 and 1 | 2 |
 | V | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit 8a2e9aa, three times from an empty cache, side by side on cores 5 to 7, beside run U and an axis study on cores 2 to 4 | 1 each |
 | W | `bash .ci/run` as run B, at commit a7ffcee, with the chain timed in two set-ups, on cores 0 and 1, beside an axis study of tt_0p26V_m40C on cores 2 to 7 for its first 20 minutes | 2 |
+| X | `bash .ci/run` as run B, at commit 2bb7394, with tt_0p26V_m40C on the axes of its own study, on cores 0 and 1, beside a second fresh-clone run on cores 2 to 7 for its first 24 minutes | 2 |
 
 ## 2 Time of one library
 
@@ -258,3 +259,7 @@ tests/all.tcl now runs one test file a core and prints each file's output in fil
 ## 16 Continuous integration with the chain in two set-ups
 
 The chain is now timed by OpenSTA with the side inputs held and with the enable timed, and tests/settled_enable.test runs two more settled decks. Run W passed the whole of `make test` on two cores in 2369 s, or 39.5 minutes, with SIGNOFF OPEN, the three enable items of signoff/pending open, and '1052 passed, 0 failed'. Against run U it took 46 s longer, beside an axis study on the other six cores for its first 20 minutes. It misses the 35 minutes that leave room for the scaling check and the iso library (spec:budget:ci).
+
+## 17 Continuous integration with the own axes of tt_0p26V_m40C
+
+tt_0p26V_m40C now builds on the 20 slews by 19 loads of its own study, against the 9 by 10 of the shared axes. Run X passed the whole of `make test` on two cores in 3334 s, or 55.6 minutes, with SIGNOFF OPEN, the three enable items of signoff/pending open, and '1069 passed, 0 failed'. Its seven libraries took 2743 s by their totals, of which tt_0p26V_m40C took 1258 s with 2440 s of ngspice sessions, and `signoff` arcs took 106 s. The run keeps within the budget of 60 minutes by 4.4 minutes and misses the 35 minutes that leave room for the scaling check and the iso library (spec:budget:ci).
