@@ -9,6 +9,16 @@
 set arcs {
     {tt_1p50V_25C sg13g2_a21oi_1 B1 Y combinational !A1&A2
         {signoff arcs between points at commit 632ce54: cell_fall -5.9 %, 37.71 ps against 40.08 ps at slew 2.041 ns and load 2.4 fF, against 2 ps}}
+    {tt_0p26V_m40C sg13g2_inv_1 A Y combinational ""
+        {axis study of tt_0p26V_m40C: cell_rise 14.8 times the bound between points at slew 401.7 us and 2.4 fF, 299.5 ns against 1146 ns, where the delay changes sign}}
+    {tt_0p26V_m40C sg13g2_nand2_1 A Y combinational ""
+        {axis study of tt_0p26V_m40C: cell_rise 2.45 times the bound between points at slew 401.7 us and 2.4 fF, 4604 ns against 5250 ns, where the delay changes sign}}
+    {tt_0p26V_m40C sg13g2_a21oi_1 B1 Y combinational !A1&!A2
+        {axis study of tt_0p26V_m40C: cell_rise 2.00 times the bound between points at slew 401.7 us and 2.4 fF, 6097 ns against 6774 ns, where the delay changes sign}}
+    {tt_0p26V_m40C sg13g2_a21oi_1 B1 Y combinational !A1&A2
+        {axis study of tt_0p26V_m40C: cell_rise 1.90 times the bound between points at slew 401.7 us and 2.4 fF, 6549 ns against 7240 ns, where the delay changes sign}}
+    {tt_0p26V_m40C sg13g2_ebufn_2 TE_B Z three_state_disable ""
+        {axis study of tt_0p26V_m40C: cell_fall 9.24 times the bound between points at slew 30.99 us and 16 fF, where the delay of -39.87 ns changes sign}}
 }
 
 # Each row gives a grid corner whose model misses and the miss that

@@ -566,6 +566,22 @@ test study-8.4 {the report gives the worst ratio between the chosen points and e
         "| tt_0p22V_125C | combinational | sg13g2_inv_1 A->Y combinational | 2.727 | cell_rise at slew 0.4 ns, load fraction 0 |"]
 } -result {1 1 1}
 
+test study-8.5 {the report gives each round and the left-out groups between the chosen points} -body {
+    set study [made_study {}]
+    set rows  [lindex [dict get $study between combinational groups] 0]
+    dict set study between combinational left_out \
+        [list [dict set rows name "sg13g2_a21oi_1 B1->Y combinational when !A1&!A2"]]
+    dict set study rounds [list \
+        [omniarc::axes::round_row 1 $study [dict get $study between] \
+             [omniarc::axes::places_beyond [dict get $study between]]] \
+        [omniarc::axes::round_row 2 $study [dict get $study between] {}]]
+    set text [omniarc::axes::report_text $study {sg13g2_inv_1 sg13g2_ebufn_2} "omniarc-scan axes" abc1234]
+    has $text [list "## 10 Rounds" \
+        "| 1 | combinational | 5 x 5 | 4 x 3 | 0.000 | 2.727 | 0.4 ns, 0 |" \
+        "| 2 | enable | 5 x 5 | 3 x 3 | 0.600 | 0.000 | none |" \
+        "| tt_0p22V_125C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&!A2 | 2.727 | cell_rise at slew 0.4 ns, load fraction 0 |"]
+} -result {1 1 1 1}
+
 test study-8.3 {a watched place of an own study takes the nearest point of the between grid} -body {
     set chosen [dict create combinational [dict create slews {0.1 0.3 0.5} loads {0 1}] \
                             enable        [dict create slews {0.1 0.5} loads {0 1}]]
@@ -635,6 +651,111 @@ test study-9.3 {an enable range that ends inside the chosen enable slews fails t
     rename saved_simulate omniarc::axes::simulate
     list $outcome $message
 } -result {1 {OMNIARC-235 tt_0p26V_m40C: the enable range ends after 2 of the 3 slews between the chosen enable points}}
+
+# ------------------------------------------------------------------------------
+# Rounds and left-out groups
+# ------------------------------------------------------------------------------
+
+set round_grid [dict create \
+    combinational [dict create start_slews {0.1 0.5} start_loads {0 1} slews {0.1 0.2 0.5} loads {0 0.5 1}] \
+    enable        [dict create start_slews {0.1 0.5} start_loads {0 1} slews {0.1 0.5} loads {0 1}]]
+
+test study-10.1 {a place joins its kind's dense axes in order, and a held point is not added again} -body {
+    set grid [omniarc::axes::with_points $round_grid [list \
+        [dict create kind combinational slew 0.3 load 0.25] \
+        [dict create kind combinational slew 0.2000000000001 load 1.0]]]
+    list [dict get $grid combinational slews] [dict get $grid combinational loads] \
+         [dict get $grid combinational start_slews] [dict get $grid enable slews]
+} -result {{0.1 0.2 0.3 0.5} {0 0.25 0.5 1} {0.1 0.5} {0.1 0.5}}
+
+test study-10.2 {a place of another kind or with a garbled point fails} -body {
+    list [catch {omniarc::axes::with_points $round_grid [list [dict create kind drive slew 0.3 load 0]]} message] \
+         [lindex $message 0] \
+         [catch {omniarc::axes::with_points $round_grid [list [dict create kind enable slew 0.3 load x]]} message] \
+         [lindex $message 0]
+} -result {1 OMNIARC-250 1 OMNIARC-250}
+
+proc between_row {worst slew} {
+    dict create corner tt_0p26V_m40C name "sg13g2_inv_1 A->Y combinational" worst $worst \
+        at [dict create group g table cell_rise slew $slew load 0.5]
+}
+
+test study-10.3 {a group just past 0.8 between the points gives its place, one at 0.8 none, in both orders} -body {
+    set past [between_row 0.8000001 0.2]
+    set at   [between_row 0.8 0.4]
+    lmap rows [list [list $past $at] [list $at $past]] {
+        omniarc::axes::places_beyond [dict create combinational [dict create groups $rows] \
+                                          enable [dict create groups {}]]
+    }
+} -result {{{kind combinational slew 0.2 load 0.5}} {{kind combinational slew 0.2 load 0.5}}}
+
+proc when_entry {cell related when} {
+    dict create name "$cell $related->Y combinational" corner tt_0p26V_m40C cell $cell \
+        group [dict create related_pin $related pin Y timing_type combinational when $when] tables {}
+}
+
+test study-10.4 {a row of config/omitted.tcl takes out its group alone, told apart by its when} -body {
+    set groups [dict create combinational [list [when_entry sg13g2_inv_1 A ""] \
+        [when_entry sg13g2_a21oi_1 B1 !A1&!A2] [when_entry sg13g2_a21oi_1 B1 ""]] enable {}]
+    lassign [omniarc::axes::split_omitted $groups \
+                 {{tt_0p26V_m40C sg13g2_a21oi_1 B1 Y combinational !A1&!A2 reason}}] kept omitted
+    list [lmap entry [dict get $kept combinational] {dict get $entry group when}] \
+         [lmap entry [dict get $omitted combinational] {dict get $entry group when}] \
+         [dict get $kept enable] [dict get $omitted enable]
+} -result {{{} {}} !A1&!A2 {} {}}
+
+test study-10.5 {a row that matches no group of the study fails} -body {
+    omniarc::axes::split_omitted [dict create combinational [list [when_entry sg13g2_inv_1 A ""]] enable {}] \
+        {{tt_0p26V_m40C sg13g2_inv_1 A Y combinational !B reason}}
+} -returnCodes error -match glob -result {OMNIARC-249 config/omitted.tcl: sg13g2_inv_1 has no combinational group from A to Y*}
+
+test study-10.6 {the rows of config/omitted.tcl at the studied corners alone} -body {
+    list [lmap row [omniarc::axes::omitted_rows {tt_1p20V_25C tt_1p50V_25C}] {lrange $row 0 5}] \
+         [omniarc::axes::omitted_rows {tt_1p20V_25C}]
+} -result {{{tt_1p50V_25C sg13g2_a21oi_1 B1 Y combinational !A1&A2}} {}}
+
+# A stand-in for the sessions: every table is 2000 except at slew 0.3, where
+# it is 3000. The first dense grid misses 0.3, so the first choice keeps the
+# start slews 0.1 and 0.5, and the midpoint 0.3 reads 1000 over a bound of
+# 150, 6.667. The second round's dense grid holds 0.3 and its choice takes
+# 0.3 and 0.2, whose midpoints 0.25 and 0.4 read 500 over 100, 5.000. The
+# rounding of 0.3 puts the ratio at 0.4 ahead, so the third round adds 0.4.
+proc round_sessions {formula corner_name cells build_dir workers {grid ""} {tag study}} {
+    if {$grid eq ""} {
+        set grid $::round_grid
+    }
+    lappend ::round_log [list $tag [lmap value [dict get $grid combinational slews] {format %.6g $value}]]
+    set groups [dict create \
+        combinational [list [entry_on $grid combinational $corner_name sg13g2_inv_1 A Y combinational \
+                                 cell_rise $formula]] \
+        enable [list [entry_on $grid enable $corner_name sg13g2_ebufn_2 TE_B Z three_state_enable \
+                          cell_rise {1000.0}]]]
+    return [dict create corner $corner_name factor 1.0 dense $grid groups $groups rated {} dropped {} \
+                seconds 1.0 enable_count [llength [dict get $grid enable slews]]]
+}
+
+test study-10.7 {a place beyond 0.8 between the points joins the next dense grid, and the rounds stop at three} -body {
+    rename omniarc::axes::simulate saved_simulate
+    lmap formula {{2000.0 * (abs($s - 0.3) < 1e-9 ? 1.5 : 1.0)} {2000.0}} {
+        set ::round_log {}
+        interp alias {} omniarc::axes::simulate {} round_sessions $formula
+        set study [omniarc::axes::study_of {tt_1p20V_25C} $cells $scratch 1]
+        interp alias {} omniarc::axes::simulate {}
+        list [llength [dict get $study rounds]] [dict get $study runs tt_1p20V_25C seconds] \
+             [lmap row [dict get $study rounds] {
+                 list [format %.3f [dict get $row combinational between]] [lmap place [dict get $row added] {
+                     format "%s %.6g %.6g" [dict get $place kind] [dict get $place slew] [dict get $place load]
+                 }]
+             }] $::round_log
+    }
+} -cleanup {
+    catch {interp alias {} omniarc::axes::simulate {}}
+    rename saved_simulate omniarc::axes::simulate
+} -result {{3 3.0 {{6.667 {{combinational 0.3 0}}} {5.000 {{combinational 0.4 0}}} {5.000 {{combinational 0.35 0}}}}\
+               {{study {0.1 0.2 0.5}} {between {0.1 0.3 0.5}} {study {0.1 0.2 0.3 0.5}}\
+                {between {0.1 0.15 0.2 0.25 0.3 0.4 0.5}} {study {0.1 0.2 0.3 0.4 0.5}}\
+                {between {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}}}}\
+           {1 1.0 {{0.000 {}}} {{study {0.1 0.2 0.5}} {between {0.1 0.3 0.5}}}}}
 
 file delete -force $scratch
 cleanupTests

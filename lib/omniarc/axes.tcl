@@ -14,6 +14,11 @@ namespace eval omniarc::axes {
     # in the first slew interval, so that corner is studied on its own.
     variable own_corners {tt_0p26V_m40C}
 
+    # Rounds of choice and simulation between the chosen points. Each round
+    # after the first adds to the dense grid the worst place between the
+    # chosen points of every group beyond the target.
+    variable rounds 3
+
     # Places where earlier axes missed the bound, each {corner cell related
     # pin type when table slew load} with the slew and load in ns and pF.
     variable watched {
@@ -1212,28 +1217,161 @@ proc omniarc::axes::own_study {corner_name cells build_dir workers} {
 }
 
 proc omniarc::axes::study_of {corners cells build_dir workers} {
-    set runs   [dict create]
-    set groups [dict create combinational {} enable {}]
-    set count  ""
-    foreach corner_name $corners {
-        set simulated [simulate $corner_name $cells $build_dir $workers]
-        dict set runs $corner_name [dict create factor [dict get $simulated factor] \
-            seconds [dict get $simulated seconds] dropped [dict get $simulated dropped] \
-            enable_count [dict get $simulated enable_count]]
-        foreach kind {combinational enable} {
-            dict lappend groups $kind {*}[dict get $simulated groups $kind]
+    variable rounds
+    set rows    [omitted_rows $corners]
+    set grid    ""
+    set runs    [dict create]
+    set history {}
+    set seconds 0.0
+    for {set round 1} {$round <= $rounds} {incr round} {
+        # dense sessions of every corner
+        set groups [dict create combinational {} enable {}]
+        set count  ""
+        foreach corner_name $corners {
+            set simulated [simulate $corner_name $cells $build_dir $workers $grid]
+            set before [expr {[dict exists $runs $corner_name] ? [dict get $runs $corner_name seconds] : 0.0}]
+            dict set runs $corner_name [dict create factor [dict get $simulated factor] \
+                seconds [expr {$before + [dict get $simulated seconds]}] \
+                dropped [dict get $simulated dropped] enable_count [dict get $simulated enable_count]]
+            foreach kind {combinational enable} {
+                dict lappend groups $kind {*}[dict get $simulated groups $kind]
+            }
+            set corner_count [dict get $simulated enable_count]
+            set count [expr {$count eq "" ? $corner_count : min($count, $corner_count)}]
         }
-        set corner_count [dict get $simulated enable_count]
-        set count [expr {$count eq "" ? $corner_count : min($count, $corner_count)}]
+        set full   [dict get $simulated dense]
+        set dense  [enable_in_range $full $count]
+        set groups [groups_in_range $groups $count]
+        lassign [split_omitted $groups $rows] kept omitted
+
+        # choice and the points between
+        set study [dict create corners $corners dense $dense \
+                       enable_cut [expr {$count < [llength [dict get $full enable slews]]}] \
+                       rated [dict get $simulated rated] runs $runs groups $kept omitted $omitted \
+                       chosen [choose_all $dense $kept]]
+        set between [between $study $cells $build_dir $workers $rows]
+        set seconds [expr {$seconds + [dict get $between seconds]}]
+        set places  [places_beyond $between]
+        lappend history [round_row $round $study $between $places]
+        if {[llength $places] == 0 || $round == $rounds} {
+            break
+        }
+        set grid [with_points $full $places]
     }
-    set full   [llength [dict get $simulated dense enable slews]]
-    set dense  [enable_in_range [dict get $simulated dense] $count]
-    set groups [groups_in_range $groups $count]
-    set study  [dict create corners $corners dense $dense enable_cut [expr {$count < $full}] \
-                    rated [dict get $simulated rated] runs $runs groups $groups \
-                    chosen [choose_all $dense $groups]]
-    dict set study between [between $study $cells $build_dir $workers]
+    dict set between seconds $seconds
+    dict set study between $between
+    dict set study rounds $history
     return $study
+}
+
+# ------------------------------------------------------------------------------
+# Rounds and left-out groups
+# ------------------------------------------------------------------------------
+
+# Arc rows of config/omitted.tcl at the studied corners.
+proc omniarc::axes::omitted_rows {corners} {
+    set rows [omniarc::build::omitted_arcs [file join $omniarc::top_dir config omitted.tcl]]
+    return [lsearch -all -inline -regexp -index 0 $rows "^([join $corners |])\$"]
+}
+
+proc omniarc::axes::matches {entry row} {
+    lassign $row corner cell related pin type when
+    set group [dict get $entry group]
+    return [expr {[dict get $entry corner] eq $corner && [dict get $entry cell] eq $cell
+                  && [dict get $group related_pin] eq $related && [dict get $group pin] eq $pin
+                  && [dict get $group timing_type] eq $type && [dict get $group when] eq $when}]
+}
+
+# Groups split into those the libraries keep and those that arc rows of
+# config/omitted.tcl leave out, {KEPT OMITTED} by kind. Left-out groups do
+# not steer the choice. A row that matches no group fails, so that a stale
+# row cannot hide a group from the study.
+proc omniarc::axes::split_omitted {groups rows} {
+    set kept    [dict create]
+    set omitted [dict create]
+    set used    {}
+    foreach kind [dict keys $groups] {
+        dict set kept $kind {}
+        dict set omitted $kind {}
+        foreach entry [dict get $groups $kind] {
+            set index [lsearch -exact [lmap row $rows {matches $entry $row}] 1]
+            if {$index < 0} {
+                dict lappend kept $kind $entry
+            } else {
+                dict lappend omitted $kind $entry
+                lappend used $index
+            }
+        }
+    }
+    set index 0
+    foreach row $rows {
+        if {$index ni $used} {
+            lassign $row corner cell related pin type when
+            error "OMNIARC-249 config/omitted.tcl: $cell has no $type group from $related to $pin\
+                   when '$when' in the study at $corner"
+        }
+        incr index
+    }
+    return [list $kept $omitted]
+}
+
+# The worst place between the chosen points of every kept group beyond the
+# target, each {kind K slew S load L}.
+proc omniarc::axes::places_beyond {between} {
+    variable target
+    set places {}
+    foreach kind {combinational enable} {
+        foreach row [dict get $between $kind groups] {
+            if {[above [dict get $row worst] $target]} {
+                lappend places [dict create kind $kind slew [dict get $row at slew] \
+                                    load [dict get $row at load]]
+            }
+        }
+    }
+    return $places
+}
+
+# A dense grid with the slew and load of every place added to its kind,
+# where the axis does not hold them yet.
+proc omniarc::axes::with_points {grid places} {
+    variable tolerance
+    foreach place $places {
+        set kind [dict get $place kind]
+        if {![dict exists $grid $kind]} {
+            error "OMNIARC-250 no dense grid of kind '$kind'"
+        }
+        foreach axis {slews loads} key {slew load} {
+            set value [dict get $place $key]
+            if {![string is double -strict $value]} {
+                error "OMNIARC-250 $kind: $key '$value' of a place is not a number"
+            }
+            set points [dict get $grid $kind $axis]
+            set held 0
+            foreach point $points {
+                if {abs($point - $value) <= $tolerance * max(abs($point), abs($value))} {
+                    set held 1
+                }
+            }
+            if {!$held} {
+                dict set grid $kind $axis [lsort -real [lappend points $value]]
+            }
+        }
+    }
+    return $grid
+}
+
+# One row of the report's table of rounds.
+proc omniarc::axes::round_row {round study between places} {
+    set row [dict create round $round added $places]
+    foreach kind {combinational enable} {
+        set dense  [dict get $study dense $kind]
+        set chosen [dict get $study chosen $kind]
+        dict set row $kind [dict create \
+            dense  [list [llength [dict get $dense slews]] [llength [dict get $dense loads]]] \
+            chosen [list [llength [dict get $chosen slews]] [llength [dict get $chosen loads]]] \
+            worst [dict get $chosen worst] between [dict get $between $kind worst]]
+    }
+    return $row
 }
 
 # The grid of the chosen axes with the midpoint of every interval added, for
@@ -1273,7 +1411,7 @@ proc omniarc::axes::between_worst {grid chosen groups} {
 # The midpoints of the chosen intervals are points that the choice never
 # saw. They are simulated at every studied corner, and the enable range
 # there must hold every chosen enable slew.
-proc omniarc::axes::between {study cells build_dir workers} {
+proc omniarc::axes::between {study cells build_dir workers {rows {}}} {
     set chosen  [dict get $study chosen]
     set grid    [between_grid $chosen]
     set groups  [dict create combinational {} enable {}]
@@ -1290,7 +1428,12 @@ proc omniarc::axes::between {study cells build_dir workers} {
         }
         set seconds [expr {$seconds + [dict get $simulated seconds]}]
     }
-    set result [between_worst $grid $chosen $groups]
+    lassign [split_omitted $groups $rows] kept omitted
+    set result [between_worst $grid $chosen $kept]
+    foreach kind {combinational enable} {
+        dict set result $kind left_out [group_worst [dict get $grid $kind] [dict get $omitted $kind] \
+                                            [dict get $chosen $kind]]
+    }
     dict set result seconds $seconds
     return $result
 }
@@ -1485,6 +1628,12 @@ proc omniarc::axes::report_text {study cells command commit} {
     lappend lines "A vector that fails confirmation at a corner outside the kit's is left out of the\
         study at that corner together with its groups, and section 7 lists it. At a kit corner\
         such a failure stops the study." ""
+    lappend lines "The study then simulates the midpoint of every interval of the chosen axes. Where a\
+        group lies beyond 0.8 of the bound there, the slew and load of its worst midpoint join the\
+        dense grid, which is simulated again, and the study chooses anew from the shipped 7 points.\
+        It does so at most [expr {$omniarc::axes::rounds - 1}] times, and section 10 gives each\
+        round. A group that config/omitted.tcl leaves out of the library at a studied corner does\
+        not steer the choice or the rounds, and section 9 gives its ratio between the chosen points." ""
     lappend lines "## 3 Chosen axes" ""
     lappend lines "The following table gives the points of each template kind and the worst ratio\
         of error to bound that the chosen axes leave on the dense grid over all studied corners." ""
@@ -1597,10 +1746,10 @@ proc omniarc::axes::report_text {study cells command commit} {
     }
     lappend lines "" "## 9 Between the chosen points" ""
     set between [dict get $study between]
-    lappend lines "The study then simulated the midpoint of every interval of the chosen axes, on both\
+    lappend lines "The study simulated the midpoint of every interval of the chosen axes, on both\
         axes and at every studied corner, in sessions that took [format %.0f [dict get $between seconds]] s\
-        summed over the sessions, not counting sessions served by the cache. The choice never saw\
-        these points. The following table gives the worst ratio of each kind there, interpolated\
+        over all rounds, summed over the sessions, not counting sessions served by the cache.\
+        [seen_text $study] The following table gives the worst ratio of each kind there, interpolated\
         from the chosen points of the same sessions." ""
     lappend lines "| kind | grid | worst ratio | place |" "|---|---|---|---|"
     set over {}
@@ -1630,7 +1779,77 @@ proc omniarc::axes::report_text {study cells command commit} {
                 [cell_text [dict get $row name]] [dict get $row worst] [place_text [dict get $row at] 0]]
         }
     }
+    set left_out [concat {*}[lmap kind {combinational enable} {
+        if {![dict exists $between $kind left_out]} {
+            continue
+        }
+        lmap row [dict get $between $kind left_out] {dict set row kind $kind}
+    }]]
+    if {[llength $left_out] > 0} {
+        lappend lines "" "The following table gives the groups that config/omitted.tcl leaves out of the\
+            library, with their worst ratio between the chosen points." ""
+        lappend lines "| corner | kind | group | worst ratio | place |" "|---|---|---|---|---|"
+        foreach row $left_out {
+            lappend lines [format "| %s | %s | %s | %.3f | %s |" [dict get $row corner] [dict get $row kind] \
+                [cell_text [dict get $row name]] [dict get $row worst] [place_text [dict get $row at] 0]]
+        }
+    }
+    if {[dict exists $study rounds]} {
+        lappend lines "" "## 10 Rounds" ""
+        lappend lines "The following table gives the size of the dense grid, the chosen axes and the worst\
+            ratio on the dense grid and between the chosen points in each round, with the places that\
+            the next round added." ""
+        lappend lines "| round | kind | dense grid | chosen | worst ratio | between | added places |" \
+            "|---|---|---|---|---|---|---|"
+        foreach row [dict get $study rounds] {
+            foreach kind {combinational enable} {
+                set figures [dict get $row $kind]
+                set added [lmap place [dict get $row added] {
+                    if {[dict get $place kind] ne $kind} {
+                        continue
+                    }
+                    format "%.6g ns, %.6g" [dict get $place slew] [dict get $place load]
+                }]
+                lappend lines [format "| %d | %s | %d x %d | %d x %d | %.3f | %.3f | %s |" \
+                    [dict get $row round] $kind {*}[dict get $figures dense] {*}[dict get $figures chosen] \
+                    [dict get $figures worst] [dict get $figures between] \
+                    [expr {[llength $added] > 0 ? [join $added "; "] : "none"}]]
+            }
+        }
+    }
     return [join $lines \n]\n
+}
+
+# Midpoints of the chosen intervals that lie on the dense grid of the last
+# choice were seen by it. An earlier round adds such points.
+proc omniarc::axes::seen_text {study} {
+    variable tolerance
+    set seen  0
+    set total 0
+    set grid  [between_grid [dict get $study chosen]]
+    foreach kind {combinational enable} {
+        foreach axis {slews loads} {
+            set chosen [dict get $study chosen $kind $axis]
+            set dense  [dict get $study dense $kind $axis]
+            foreach value [dict get $grid $kind $axis] {
+                if {[lsearch -exact -real $chosen $value] >= 0} {
+                    continue
+                }
+                incr total
+                foreach point $dense {
+                    if {abs($point - $value) <= $tolerance * max(abs($point), abs($value))} {
+                        incr seen
+                        break
+                    }
+                }
+            }
+        }
+    }
+    if {$seen == 0} {
+        return "The choice never saw these points."
+    }
+    return "Of the $total midpoints of the two kinds, taken axis by axis, $seen lie on the dense\
+        grid that the last choice saw, and the choice never saw the others."
 }
 
 proc omniarc::axes::nearest {axis value} {
