@@ -4,11 +4,11 @@
 
 # Side inputs of designs/chain6.v. Each value sensitises its stage, and
 # a21oi, mux2 and xnor2 are timed through a group with a when:
-#   u1 B1 to Y    when "!A1&!A2"
+#   u1 B1 to Y    when "A1&!A2"
 #   u2 A0 to X    when "!A1&!S"
 #   u3 A to Y     when "!B"
 set sides {
-    a21_a1    0
+    a21_a1    1
     a21_a2    0
     mux_a1    0
     mux_s     0

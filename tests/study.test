@@ -603,6 +603,23 @@ test study-8.3 {a watched place of an own study takes the nearest point of the b
 } -result {{0.1 0.2 0.3 0.4 0.5} {0 0.5 1} {| sg13g2_inv_1 A->Y | cell_rise | 210 | 0.0068 | 200 | 0.005 | 3.871 |}\
            {| sg13g2_inv_1 A->Y | cell_rise | 210 | 0.0068 | 200 | 0.0075 | 3.582 |}}
 
+test study-8.6 {a watched place of a left-out group is found among the left-out groups and marked} -body {
+    set chosen [dict create combinational [dict create slews {0.1 0.3 0.5} loads {0 1}] \
+                            enable        [dict create slews {0.1 0.5} loads {0 1}]]
+    set grid    [omniarc::axes::between_grid $chosen]
+    set formula {2000.0 * (1.0 + 0.5 * $l + 30.0 * ($s - 0.3) * ($s - 0.3))}
+    set between [omniarc::axes::between_worst $grid $chosen [dict create combinational {} enable {}]]
+    dict set between combinational omitted \
+        [list [entry_on $grid combinational tt_0p26V_m40C sg13g2_inv_1 A Y combinational cell_rise $formula]]
+    set study [dict create own tt_0p26V_m40C corners {tt_0p26V_m40C} \
+        runs [dict create tt_0p26V_m40C [dict create factor 1000.0]] \
+        dense [dict create combinational $few] groups {combinational {} enable {}} \
+        rated [dict create sg13g2_inv_1 [dict create Y 0.01]] chosen $chosen between $between]
+    list [omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 210.0 0.0068 between] \
+         [catch {omniarc::axes::watched_line $study sg13g2_inv_1 A Y combinational "" cell_rise 210.0 0.0068} message] \
+         [lindex $message 0]
+} -result {{| sg13g2_inv_1 A->Y (left out) | cell_rise | 210 | 0.0068 | 200 | 0.005 | 3.871 |} 1 OMNIARC-245}
+
 # ------------------------------------------------------------------------------
 # Between the chosen points
 # ------------------------------------------------------------------------------

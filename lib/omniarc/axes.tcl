@@ -1433,6 +1433,7 @@ proc omniarc::axes::between {study cells build_dir workers {rows {}}} {
     foreach kind {combinational enable} {
         dict set result $kind left_out [group_worst [dict get $grid $kind] [dict get $omitted $kind] \
                                             [dict get $chosen $kind]]
+        dict set result $kind omitted [dict get $omitted $kind]
     }
     dict set result seconds $seconds
     return $result
@@ -1871,18 +1872,24 @@ proc omniarc::axes::watched_line {study cell related pin type when table slew lo
     if {$grid eq "between"} {
         set points  [dict get $study between $kind]
         set entries [dict get $points entries]
+        set omitted [expr {[dict exists $points omitted] ? [dict get $points omitted] : {}}]
     } else {
         set points  [dict get $study dense $kind]
         set entries [dict get $study groups $kind]
+        set omitted [expr {[dict exists $study omitted $kind] ? [dict get $study omitted $kind] : {}}]
     }
     set found  ""
-    foreach entry $entries {
+    set note   ""
+    foreach entry [concat $entries $omitted] {
         set group [dict get $entry group]
         if {[dict get $entry corner] eq $corner && [dict get $entry cell] eq $cell
                 && [dict get $group related_pin] eq $related
                 && [dict get $group pin] eq $pin && [dict get $group timing_type] eq $type
                 && [dict get $group when] eq $when} {
             set found $entry
+            if {$entry in $omitted} {
+                set note " (left out)"
+            }
         }
     }
     if {$found eq ""} {
@@ -1898,7 +1905,7 @@ proc omniarc::axes::watched_line {study cell related pin type when table slew lo
                     tables [dict create $table [dict get $found tables $table]]]
     set ratio [point_ratio [dict get $points slews] [dict get $points loads] \
                    [dict get $chosen slews] [dict get $chosen loads] $single $table $i $j]
-    return [format "| %s %s->%s | %s | %.6g | %.4g | %.6g | %.5g | %.3f |" $cell $related $pin \
+    return [format "| %s %s->%s%s | %s | %.6g | %.4g | %.6g | %.5g | %.3f |" $cell $related $pin $note \
                 $table $slew $load [expr {$point_slew * $factor}] [expr {$point_load * $rated}] $ratio]
 }
 

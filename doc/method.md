@@ -160,7 +160,7 @@ designs/chain6.v passes one edge through sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_x
 
 | stage | arc | side inputs | group |
 |---|---|---|---|
-| u1 sg13g2_a21oi_1 | B1 to Y | A1=0, A2=0 | when "!A1&!A2" |
+| u1 sg13g2_a21oi_1 | B1 to Y | A1=1, A2=0 | when "A1&!A2" |
 | u2 sg13g2_mux2_1 | A0 to X | A1=0, S=0 | when "!A1&!S" |
 | u3 sg13g2_xnor2_1 | A to Y | B=0 | when "!B", negative_unate |
 | u4 sg13g2_nand3b_1 | B to Y | A_N=0, C=1 | without when |
