@@ -697,10 +697,10 @@ proc between_row {worst slew} {
         at [dict create group g table cell_rise slew $slew load 0.5]
 }
 
-test study-10.3 {a group just past 0.8 between the points gives its place, one at 0.8 none, in both orders} -body {
+test study-10.3 {a group just past 0.8 between the points gives its place once, one at 0.8 none, in both orders} -body {
     set past [between_row 0.8000001 0.2]
     set at   [between_row 0.8 0.4]
-    lmap rows [list [list $past $at] [list $at $past]] {
+    lmap rows [list [list $past $at $past] [list $at $past]] {
         omniarc::axes::places_beyond [dict create combinational [dict create groups $rows] \
                                           enable [dict create groups {}]]
     }

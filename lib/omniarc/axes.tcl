@@ -1316,15 +1316,15 @@ proc omniarc::axes::split_omitted {groups rows} {
 }
 
 # The worst place between the chosen points of every kept group beyond the
-# target, each {kind K slew S load L}.
+# target, each {kind K slew S load L}, once.
 proc omniarc::axes::places_beyond {between} {
     variable target
     set places {}
     foreach kind {combinational enable} {
         foreach row [dict get $between $kind groups] {
-            if {[above [dict get $row worst] $target]} {
-                lappend places [dict create kind $kind slew [dict get $row at slew] \
-                                    load [dict get $row at load]]
+            set place [dict create kind $kind slew [dict get $row at slew] load [dict get $row at load]]
+            if {[above [dict get $row worst] $target] && $place ni $places} {
+                lappend places $place
             }
         }
     }
