@@ -22,10 +22,10 @@ set points {
     {ff_1p32V_m40C  sg13g2_ebufn_2   enable  TE_B  Z  {}                 i3  j0}
     {tt_1p20V_m40C  sg13g2_nand3b_1  data    A_N   Y  {B 1 C 1}          i5  j2}
     {tt_1p20V_125C  sg13g2_xnor2_1   data    A     Y  {B 0}              i8  j4}
-    {bottom:-40     sg13g2_a21oi_1   data    B1    Y  {A1 0 A2 0}        i19 j0}
-    {bottom:-40     sg13g2_inv_1     data    A     Y  {}                 i16 j0}
-    {bottom:-40     sg13g2_mux2_1    data    A0    X  {A1 0 S 0}         i0  j2}
-    {bottom:-40     sg13g2_xnor2_1   data    A     Y  {B 0}              i16 j6}
-    {bottom:-40     sg13g2_ebufn_2   enable  TE_B  Z  {}                 i1  j2}
-    {bottom:-40     sg13g2_ebufn_2   disable TE_B  Z  rise               i4  j4}
+    {bottom:-40     sg13g2_a21oi_1   data    B1    Y  {A1 0 A2 0}        i16 j0}
+    {bottom:-40     sg13g2_inv_1     data    A     Y  {}                 i15 j0}
+    {bottom:-40     sg13g2_mux2_1    data    A0    X  {A1 0 S 0}         i0  j3}
+    {bottom:-40     sg13g2_xnor2_1   data    A     Y  {B 0}              i15 j5}
+    {bottom:-40     sg13g2_ebufn_2   enable  TE_B  Z  {}                 i2  j2}
+    {bottom:-40     sg13g2_ebufn_2   disable TE_B  Z  rise               i6  j4}
 }

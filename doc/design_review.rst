@@ -138,7 +138,7 @@ The second round of the design review, after the first release, gave six finding
    * - R15
      - high
      - Axes studied at tt_1p20V_25C alone can miss at the grid's bottom, where the 2 ps floor vanishes and delays cross zero inside a slew interval, and points added at every corner alike had no limit.
-     - The study takes any list of corners, each on its own slew factor, with the cap of 20 points an axis, and a study that needs more fails and names the group and corner. Over tt_0p40V_m40C and the bottoms it fails, at tt_0p22V_125C and, without that corner, at tt_0p22V_m40C (the omniarc-scan method, section 7). Own slew points for such corners are not built, and the libraries keep the axes studied at tt_1p20V_25C.
+     - The study takes any list of corners, each on its own slew factor, with the cap of 20 points an axis, and a study that needs more fails and names the group and corner. Over tt_0p40V_m40C and the bottoms it fails, at tt_0p22V_125C and, without that corner, at tt_0p22V_m40C (the omniarc-scan method, section 7). tt_0p26V_m40C has axes of its own (P2), and every other library keeps the axes studied at tt_1p20V_25C and tt_1p50V_25C.
      - tests/axes.test and tests/study.test (the cap on either axis, the choice over corners), reports/axes.md, spec:review:R15
    * - R16
      - high
@@ -199,7 +199,7 @@ The third round of the design review, after the whole grid was built and judged 
 6 Findings of the project's benches
 -----------------------------------
 
-The project's own benches found the fault in the following table after the third round. It gives what was built and the test or command that covers it.
+The project's own benches found the faults in the following table after the third round. It gives what was built and the test, command or report that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +215,8 @@ The project's own benches found the fault in the following table after the third
      - OpenSTA took the disable pull's transition as the slew of Z, and the chain missed 10 % by up to +210 %.
      - The disable group writes scalar zero transitions.
      - `omniarc-scan chain`, held and enable set-ups, tests/three_state.test
+   * - P2
+     - high
+     - tt_0p26V_m40C missed 5 % or 2 ps between grid points, by up to 3.7 times.
+     - Axes of its own, studied with rounds between points. Five groups whose delay changes sign are left out.
+     - tests/study_bottom.test, reports/axes_tt_0p26V_m40C.md

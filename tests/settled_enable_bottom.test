@@ -29,7 +29,7 @@ set results       [dict create]
 file delete -force $scratch
 
 # slew in ns and load in pF
-set rise_point    {6103.62 0.0104}
+set rise_point    {6103.62 0.0055}
 set fall_point    {6103.62 0.6}
 set charge_point  {2979.72 0.002}
 
@@ -608,7 +608,7 @@ test settled_enable_bottom-2.1 {the points lie on the enable axes, and the charg
          [lsearch -real $index_1 [lindex $fall_point 0]] [lsearch -real $index_2 [lindex $fall_point 1]] \
          [lsearch -real $index_1 [lindex $charge_point 0]] [lsearch -real $index_2 [lindex $charge_point 1]] \
          [expr {[lindex $fall_point 1] == [lindex $index_2 end]}]
-} -result {1 1 1 7 0 0 1}
+} -result {2 1 2 7 0 0 1}
 
 test settled_enable_bottom-2.2 {the enable axis ends at the range of the header and at max_transition of TE_B} -body {
     set range [enable_range $library_path]
@@ -678,11 +678,11 @@ proc timing_check {kind point figure} {
     agrees $kind $library $reference 0.01
 }
 
-test settled_enable_bottom-4.1 {cell_rise at slew 6103.62 ns and load 0.0104 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.1 {cell_rise at slew 6103.62 ns and load 0.0055 pF within 1 % of the settled run} -body {
     timing_check cell_rise $rise_point rise_delay
 } -result ok
 
-test settled_enable_bottom-4.2 {rise_transition at slew 6103.62 ns and load 0.0104 pF within 1 % of the settled run} -body {
+test settled_enable_bottom-4.2 {rise_transition at slew 6103.62 ns and load 0.0055 pF within 1 % of the settled run} -body {
     timing_check rise_transition $rise_point rise_transition
 } -result ok
 

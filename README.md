@@ -40,7 +40,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `lib --corner CORNER [--cells CELL,...] [--build DIR] [-j N]` | characterises the default cells, or the cells listed, and writes build/lib/CORNER/omniarc_sg13g2_CORNER.lib |
 | `compare --report FILE` | compares the discovered functions and arcs with the shipped typical library |
 | `dropped --corner CORNER` | fails when the corner's dropped arcs differ from signoff/pending |
-| `axes [--corners CORNER,... \| --own CORNER] [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C, tt_0p40V_m40C and the grid's bottom at each temperature that has no axes of its own, or at the corners listed, and writes config/axes.tcl and reports/axes.md; with `--own` it studies one corner with axes of its own and writes config/axes_CORNER.tcl and reports/axes_CORNER.md; it fails after writing when a group misses the bound between the chosen points |
+| `axes [--corners CORNER,... \| --own CORNER] [--build DIR] [-j N]` | runs the axis study at tt_1p20V_25C, tt_0p40V_m40C and the grid's bottom at each temperature that has no axes of its own, or at the corners listed, and writes config/axes.tcl and reports/axes.md; with `--own` it studies one corner with axes of its own and writes config/axes_CORNER.tcl and reports/axes_CORNER.md; it chooses again, at most twice, when a group lies beyond 0.8 of the bound between the chosen points, and fails after writing when a group that the library keeps misses the bound there |
 | `vmin [--temp T [--check \| --cells CELL,...]] [--build DIR] [-j N]` | searches the lowest supply of the default cells together and of each cell alone at -40, 25, 75 and 125 C, measures the slew factor of every grid corner, writes config/grid.tcl and the lowest supplies of reports/grid.md; with `--temp` it searches one temperature, with `--cells` the cells listed, and with `--check` it fails when the bottom differs from config/grid.tcl |
 | `grid [--toml FILE]` | writes signoff/omniarc-grid.toml from config/grid.tcl |
 | `gridreport --run TEXT [--signoff DIR] [--build DIR] [--out FILE]` | writes reports/grid.md from the files of a `signoff` run of signoff/omniarc-grid.toml, which TEXT names, and the dropped arcs of each grid library |
@@ -52,7 +52,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 
 `read` and `arcs` need at least one cell. `-j N` takes a positive whole number of ngspice sessions; without it `lib` runs one session a core. `lib` prints one line on stderr as each session ends, with its corner, cell, unit, the sessions done of all, its points and seconds, or `cached` for a session that build/cache served. At the end it prints, for each kind of session, the sessions, seconds and points, and where the decks count them, the time steps a point and the share of points run again for a coarse step. The header comment of a written library records the command line, the cells, the slew factor, the range of each enable arc and the disable pulls. One build at a time holds a build folder, by the file lock in it that names its process.
 
-`lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 95 core-minutes of ngspice sessions on the present decks, as reports/performance.md gives for the run that simulated the committed axes. It is not part of `make test`.
+`lib` takes its table axes from config/axes.tcl, which records a digest of the deck templates and the default cell list, and refuses axes made with other decks or cells. The study behind them runs again with `omniarc-scan axes` when the kit, the cell list or the decks change, in about 95 core-minutes of ngspice sessions on the present decks, as reports/performance.md gives for the run that simulated the committed axes. tt_0p26V_m40C takes axes of its own from config/axes_tt_0p26V_m40C.tcl, which `omniarc-scan axes --own tt_0p26V_m40C` writes in the same way from a study at that corner alone, in about 147 core-minutes of sessions (doc/method.md section 7). Neither study is part of `make test`.
 
 The defined corners are the kit's four, tt_1p20V_25C, tt_1p50V_25C, ss_1p08V_125C and ff_1p32V_m40C, the two that signoff/omniarc.limits.toml adds, tt_1p20V_m40C and tt_1p20V_125C, and the 40 grid corners of config/grid.tcl. `make libs` builds the six and the grid's bottom at -40 C, tt_0p26V_m40C, tt_1p20V_25C first. `lib` refuses any other corner before it writes anything. The slew axis of every corner off the kit is scaled by the slew factor that config/grid.tcl records, and `lib` refuses a corner without one, or a config/grid.tcl measured on other axes or decks, before it writes anything. `omniarc-scan vmin` measures the factors against the library of tt_1p20V_25C in the same build folder, so that library must be built first.
 
