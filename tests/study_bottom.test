@@ -8,10 +8,11 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # sign inside the first load interval, so that corner is where the axes are
 # weakest. The place below is the middle of the last slew interval and the
 # first load interval of the axes that the other six corners share. The
-# four grid points of the library's interval around it and the place itself
-# run in one session of the library's own decks, as the axis study's dense
-# points do, and bilinear interpolation from the four must lie within the
-# bound at the place.
+# grid points of the library's interval around it and the place itself run
+# in one session of the library's own decks, as the axis study's dense
+# points do, and bilinear interpolation from them must lie within the bound
+# at the place. On the own axes of tt_0p26V_m40C the place lies on a load
+# point, so only the two slews around it enter.
 
 set corner_name tt_0p26V_m40C
 set cell_name   sg13g2_inv_1

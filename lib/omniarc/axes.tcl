@@ -1670,7 +1670,7 @@ proc omniarc::axes::report_text {study cells command commit} {
         }
     }
     lappend lines "" "## 5 Steps" ""
-    lappend lines "The following table gives the points in the order that the study added them,\
+    lappend lines "The following table gives the points in the order that the last choice added them,\
         with the worst ratio over all studied corners left after each." ""
     lappend lines "| kind | step | axis | point | worst ratio after |" "|---|---|---|---|---|"
     foreach kind {combinational enable} {

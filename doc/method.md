@@ -63,15 +63,31 @@ Each vector is replayed once at the middle point of its table before any table i
 
 At a corner that is not the kit's, a vector that fails confirmation drops every group that holds it, and build/lib/CORNER/dropped.txt lists it under a key dropped:CORNER:CELL:PIN-OUTPUT@SIDE. The tool never edits signoff/pending. `omniarc-scan dropped --corner CORNER`, run by `make test`, fails when the dropped list of a corner differs from the rows of signoff/pending that start with that corner's key.
 
-A timing group whose tables miss `signoff`'s bound at a corner is left out of that corner's library. config/omitted.tcl lists it by corner, cell, related pin, pin, timing type and when, with the measured miss, and the writer leaves it out and adds a line dropped:CORNER:CELL:PIN-OUTPUT@WHEN~TYPE to the dropped list, so that it stands in signoff/pending as well. A row that matches no group fails the build. On the present axes this leaves out sg13g2_a21oi_1 B1 to Y when !A1&A2 at tt_1p50V_25C, 2.37 ps off between points. A grid corner whose model misses is listed there too, and `omniarc-scan grid` leaves it out of signoff/omniarc-grid.toml.
+A timing group whose tables miss the bound at a corner, in `signoff` or between the points of the axis study of section 7, is left out of that corner's library. config/omitted.tcl lists it by corner, cell, related pin, pin, timing type and when, with the measured miss, and the writer leaves it out and adds a line dropped:CORNER:CELL:PIN-OUTPUT@WHEN~TYPE to the dropped list, so that it stands in signoff/pending as well. A row that matches no group fails the build. On the present axes this leaves out sg13g2_a21oi_1 B1 to Y when !A1&A2 at tt_1p50V_25C, 2.37 ps off between points, and the five groups of tt_0p26V_m40C that section 7 gives. A grid corner whose model misses is listed there too, and `omniarc-scan grid` leaves it out of signoff/omniarc-grid.toml.
 
 ## 7 Table axes
 
-Each template kind has one slew axis and one load axis, chosen by the axis study `omniarc-scan axes` and committed in config/axes.tcl. The kinds are the combinational kind, which serves combinational and three_state_disable groups, and the enable kind, which serves three_state_enable groups. The slew axis of a corner is the studied axis times the corner's slew factor of section 11. The load axis of an output is the studied fractions times the rated max_capacitance of that pin in the shipped typical library. Each distinct pair of axes gets its own template, named from the shipped TIMING_DELAY_7x7ds1 that it refines.
+Each template kind has one slew axis and one load axis, chosen by the axis study `omniarc-scan axes` and committed in config/axes.tcl, or for tt_0p26V_m40C in config/axes_tt_0p26V_m40C.tcl. The kinds are the combinational kind, which serves combinational and three_state_disable groups, and the enable kind, which serves three_state_enable groups. The slew axis of a corner is the studied axis times the corner's slew factor of section 11. The load axis of an output is the studied fractions times the rated max_capacitance of that pin in the shipped typical library. Each distinct pair of axes gets its own template, named from the shipped TIMING_DELAY_7x7ds1 that it refines.
 
 The study simulates every timing group of the eight cells on a dense grid at each of its corners, tt_1p20V_25C and tt_1p50V_25C in the present axes, each at its own slew factor. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. Once the target is met, it takes out again, one at a time, each added point whose removal leaves the worst ratio within the target, the one that leaves the least ratio first, because a point added early can become redundant once later points close the gaps around it. An axis holds at most 20 points after that, and a study that needs more fails and names the group and corner. An axis may pass 20 points while the search goes on. In the study that wrote the committed axes, at commit c7ff2e4 from the sessions of run N of reports/performance.md, the search filled the enable load axis with 21 points, and the study then took out load fraction 0.0115, the third point it had added, which left 20 loads at a worst ratio of 0.788. It took out load fraction 0.0407 of the combinational axis in the same way. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 9 slews and 10 loads with a worst ratio of 0.791, and the enable axes 18 slews and 20 loads with a worst ratio of 0.788. The study gained tt_1p50V_25C because the grid run of section 16 found sg13g2_a21oi_1 B1 to Y cell_fall there 2.01 ps off between points on the axes of tt_1p20V_25C alone, and the enable tables at that corner took the enable axes from 12 x 15 to 19 x 20 points. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.274 of it.
 
-The study at the low corners of design review R15, tt_0p40V_m40C and the grid's bottom at -40, 25 and 125 C beside tt_1p20V_25C, fails. `omniarc-scan axes` over all five corners, at commit aaf0f0c, reached the cap of 20 points on the combinational load axis with 52.8 times the bound left in sg13g2_a21oi_1 A2 to Y cell_rise at tt_0p22V_125C, at slew 0.6408 and load fraction 0.091 of the normalised axes, where the delay passes close to zero. Without tt_0p22V_125C, at commit e26cd7a, the combinational slew axis reached its cap with 1.856 times the bound left in the three_state_disable cell_rise of sg13g2_ebufn_2 at tt_0p22V_m40C. Such a corner is to get slew points of its own, and that is not built, so every library keeps the axes studied at the corners above 1 V and the finding stands in signoff/pending as spec:review:R15. On the axes of tt_1p20V_25C alone, `signoff` found the library of tt_0p22V_m40C at commit bde262f within the bound at every grid point that it judged, apart from the enable arc of section 9, and outside it between points in sg13g2_nand3b_1 B to Y cell_rise (-5.4 %) and sg13g2_inv_1 A to Y rise_transition (+5.5 %). On the present axes, at commit 8baa9b6, only the second remains, at +5.3 %. That corner therefore stands in signoff/pending, and its library is left out of signoff/omniarc.toml until it passes.
+The study then simulates the midpoint of every interval of the chosen axes, on both axes, and interpolates each table there from the chosen points of the same sessions. Where a group lies beyond 0.8 of the bound at such a midpoint, the slew and the load of its worst midpoint join the dense grid, the grid is simulated again, and the study chooses anew from the shipped 7 points. It makes at most three choices. `omniarc-scan axes` writes its files after the last and fails when a group that the library keeps still misses the bound between its points. A group that config/omitted.tcl leaves out of the library at a studied corner does not steer the choice or the added points, and the report gives its ratio between the points. The shared axes of config/axes.tcl were chosen before the study checked between its points, and no study of them has run since.
+
+The study at the low corners of design review R15, tt_0p40V_m40C and the grid's bottom at -40, 25 and 125 C beside tt_1p20V_25C, fails. `omniarc-scan axes` over all five corners, at commit aaf0f0c, reached the cap of 20 points on the combinational load axis with 52.8 times the bound left in sg13g2_a21oi_1 A2 to Y cell_rise at tt_0p22V_125C, at slew 0.6408 and load fraction 0.091 of the normalised axes, where the delay passes close to zero. Without tt_0p22V_125C, at commit e26cd7a, the combinational slew axis reached its cap with 1.856 times the bound left in the three_state_disable cell_rise of sg13g2_ebufn_2 at tt_0p22V_m40C. Such a corner is to get slew points of its own. Of the libraries that `make libs` writes, only that of tt_0p26V_m40C lies below 1 V, and it has them, as the next paragraphs give. Every other library keeps the axes studied at the corners above 1 V, and the finding stands in signoff/pending as spec:review:R15. On the axes of tt_1p20V_25C alone, `signoff` found the library of tt_0p22V_m40C at commit bde262f within the bound at every grid point that it judged, apart from the enable arc of section 9, and outside it between points in sg13g2_nand3b_1 B to Y cell_rise (-5.4 %) and sg13g2_inv_1 A to Y rise_transition (+5.5 %). On the present axes, at commit 8baa9b6, only the second remains, at +5.3 %. That corner therefore stands in signoff/pending, and its library is left out of signoff/omniarc.toml until it passes.
+
+tt_0p26V_m40C takes its axes from config/axes_tt_0p26V_m40C.tcl, which `omniarc-scan axes --own tt_0p26V_m40C` writes from a study of that corner alone, with the same dense grid, target, cap and rounds. On the shared axes its library missed the bound between grid points by up to 3.7 times, in sg13g2_inv_1 A to Y cell_rise at 326.93 us and 2.4 fF, because the delay under the slowest ramps changes sign inside the first load interval and the transitions curve in the first slew interval. In the study at commit a4b53c7, which reports/axes_tt_0p26V_m40C.md gives, the first choice of 15 slews and 11 loads left 1.383 times the bound between its points, in the rise_transition of sg13g2_a21oi_1 B1 to Y at the midpoint of the first slew interval. The second round added the slews 0.02835, 0.04785, 0.06735 and 2.1963 ns and the load fraction 0.008 to the dense grid, which then held 28 x 30 points, and chose 17 slews and 12 loads. These hold every kept group within 0.751 of the bound on the dense grid and 0.752 between the points, and the enable axes of 3 slews and 8 loads hold 0.701 and 0.271. The sessions of the two runs that filled the study's cache took 8830 s, or 147 core-minutes. tests/study_bottom.test runs the place of the fault again on the library's decks. It now lies on the load axis, and in the run of the unit tests at commit aa42159 its interpolation along the slew axis read 6177.33 ns against 6284.68 ns in the direct run, 1.7 % low.
+
+In five groups of that corner the delay changes sign between two neighbouring points of the chosen axes, and no interpolation between them can hold 5 % of a value near zero. The library leaves these groups out, and each stands in signoff/pending with its worst ratio between the chosen points. The following table gives that place in each, with the interpolated and the direct figure of the study.
+
+| group | table | slew (us) | load (fF) | interpolated (ns) | direct (ns) | ratio |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_1 A to Y | cell_rise | 351.8 | 1.7 | -567.1 | -188.1 | 40.3 |
+| sg13g2_nand2_1 A to Y | cell_rise | 401.7 | 1.7 | 391.9 | 585.3 | 6.61 |
+| sg13g2_a21oi_1 B1 to Y when "!A1&!A2" | cell_rise | 351.8 | 1.0 | 504.4 | 623.2 | 3.81 |
+| sg13g2_a21oi_1 B1 to Y when "!A1&A2" | cell_rise | 351.8 | 1.0 | 879.9 | 1005.3 | 2.50 |
+| sg13g2_ebufn_2 TE_B to Z three_state_disable | cell_fall | 13.13 | 2.0 | 15.07 | -4.00 | 95.3 |
+
+sg13g2_inv_1 therefore has no timing arc at that corner, and sg13g2_nand2_1 is timed from B alone. The chain of section 14 holds A1 of sg13g2_a21oi_1 at 1, so that it is timed through the group when "A1&!A2", which every library keeps. Without a delay of sg13g2_inv_1 in the library, `signoff` ends its logic deck of that cell after 6 ns and its capacitance deck after 9.93 us, where those of sg13g2_nand2_1 at the same corner run 442 us and 48.0 us. Y has then not switched, and the slow charge of A is not counted, so both items fail and stand in signoff/pending with reasons that start with 'tool:'. Confirmation (section 6) replays the vector of sg13g2_inv_1 at that corner and requires Y at each rail after each edge, and tests/pincap.test holds the measurement of section 8 to a constant-current charge at tt_1p20V_25C.
 
 config/axes.tcl records the SHA-256 digest of the deck templates and the default cell list that the study used. `lib` refuses axes whose digest differs from the present one, so a change of the decks or the cells calls for a new study. The study replaces the fixed list of probes between grid points of the first release, because judging entries between points against direct runs is what `signoff` arcs does. tests/study.test holds the ratio that the study computes at one dense point of sg13g2_inv_1 to a hand calculation from the four simulated corners around it.
 
@@ -87,7 +103,7 @@ The charge of every sample of an input pin, data or enable, is taken less the DC
 
 ## 9 Three-state outputs
 
-A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. At the first load each transient disables the driver again one window after the enable edge, which gives the energy of the disabling edge, and at the other loads it ends with the enable window, since nothing else reads the time after it. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. `signoff` takes the time for which it holds Z before the edge from the library's entries, and since the disable group writes no slew of its own, that hold is about 2 ns at tt_1p20V_25C and tt_1p50V_25C. In its runs on the libraries of commit 07b1463 it reads three enable items between points outside the bound, rise delay and transition at slew 0.6797 ns and 6.55 fF at tt_1p20V_25C and rise transition at 1.496 ns and 2.35 fF at tt_1p50V_25C. A copy of its deck that saves the inner nodes finds net2 of the off driver 0.20 V and 0.18 V above its settled level at the edge, and signoff/pending gives each item as a 'tool:' row with these figures. tests/settled_enable.test holds the interpolated table at the three points to runs from `.ic` at the settled state, within 0.4 % in the unit tests at commit 07b1463. At tt_0p22V_m40C, below the present grid, `signoff` let Z float under a pull of some tens of pS before the edge, so Z started 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gave 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. At the grid's present bottom at -40 C, tt_0p26V_m40C, the enable range holds 2 of the 18 slews, up to 6.1 us. tests/settled_enable_bottom.test takes that corner from config/grid.tcl and holds the enable entries at the last slew of the range, at 5.5 fF and at the last load, 600 fF, within 1 % of runs from `.ic` at the settled state, and the TE_B fall capacitance at the first slew and load within 2 % of the settled charge. In its run at commit 2538237, with the test's points moved onto the present axes, cell_rise read 5178.09 ns against 5178.01 ns, rise_transition 1725.03 ns against 1724.23 ns, cell_fall 196795 ns against 196795 ns and fall_transition 250849 ns against 250844 ns.
+A session that times a three-state output holds a pull resistor and a precharge switch on it, both off until a point uses them. The enable point times each enable edge in its own transient. The operating point of the transient is solved with the switch closed, which holds the output at the rail opposite to its final value, and with the driver off, so that every inner node of the driver starts settled. The switch opens just before the ramp starts, a thousandth of a ramp ahead of it, and the output is then held only by its load. Opened a whole ramp before the edge, as in the releases before the grid, it let the floating output of sg13g2_ebufn_2 drift by 6 mV, 2.7 % of the supply, at tt_0p22V_m40C, and a fiftieth of a ramp ahead still let it drift out of the band at tt_0p22V_25C. The enabled output must settle within the tables' band of its DC level. The first transient enables with the data that drives 1 from 0 V, the second with the data that drives 0 from the supply. At the first load each transient disables the driver again one window after the enable edge, which gives the energy of the disabling edge, and at the other loads it ends with the enable window, since nothing else reads the time after it. No resistive pull is on during an enable point. The switch has an on resistance of 1 Ohm and an off resistance of 1e15 Ohm. tests/three_state.test compares both enable delays and transitions of sg13g2_ebufn_2 at slew 0.174 ns and load 0.05 pF with a run that starts from `.ic` at the settled operating point, and holds all four within 1 %. `signoff` times the enable arc after holding the output at its rail for some tens of nanoseconds, from an operating point in which the output floats, so the inner nodes of the off driver have not settled when the edge comes. At -40 C and at 1.50 V this moved its reading outside the bound at one point each in the release before the grid, sg13g2_ebufn_2 cell_rise at ff_1p32V_m40C (5.7 % fast) and between points at tt_1p50V_25C (2.9 ps fast), and a run held in the same way reproduced the first within 0.2 ps. tests/settled_enable.test holds the two entries to runs from `.ic` at the settled state. In the grid run the item at ff_1p32V_m40C passed, and on the present axes the one at tt_1p50V_25C passes as well. `signoff` takes the time for which it holds Z before the edge from the library's entries, and since the disable group writes no slew of its own, that hold is about 2 ns at tt_1p20V_25C and tt_1p50V_25C. In its runs on the libraries of commit 07b1463 it reads three enable items between points outside the bound, rise delay and transition at slew 0.6797 ns and 6.55 fF at tt_1p20V_25C and rise transition at 1.496 ns and 2.35 fF at tt_1p50V_25C. A copy of its deck that saves the inner nodes finds net2 of the off driver 0.20 V and 0.18 V above its settled level at the edge, and signoff/pending gives each item as a 'tool:' row with these figures. tests/settled_enable.test holds the interpolated table at the three points to runs from `.ic` at the settled state, within 0.4 % in the unit tests at commit 07b1463. At tt_0p22V_m40C, below the present grid, `signoff` let Z float under a pull of some tens of pS before the edge, so Z started 19 to 54 mV off 0 V on the rising case, and it read cell_rise 17.13 us and rise_transition 172.6 us where the table gave 26.93 us and 23.83 us, at slew 94.06 us and load 4.8 fF. At the grid's present bottom at -40 C, tt_0p26V_m40C, the enable range ends at 6.1 us, and the enable axis of that corner's own axes (section 7) holds 3 slews up to there. tests/settled_enable_bottom.test takes that corner from config/grid.tcl and holds the enable entries at the last slew of the range, at 5.5 fF and at the last load, 600 fF, within 1 % of runs from `.ic` at the settled state, and the TE_B fall capacitance at the first slew and load within 2 % of the settled charge. In the run of the unit tests at commit aa42159, cell_rise read 5178.13 ns against 5178.01 ns, rise_transition 1724.81 ns against 1724.23 ns, cell_fall 196795 ns against 196795 ns and fall_transition 250849 ns against 250844 ns.
 
 An enable entry is defined only where the floating output holds its rail. The confirmation session of a three-state cell also floats each such output from its rail with the driver off, once with the data that drives 1 from 0 V and once with the data that drives 0 from the supply, at the first load of the enable axes. The operating point holds the output through the precharge switch, which opens a thousandth of the first ramp after the start, and the session reads the highest and the lowest level of the output within one and a half ramps of every slew of the enable axis. One and a half ramps is the longest float of either bench ahead of the enable's 50 % point, half a ramp before the ramp starts and the ramp itself. The enable axis of the output ends at the last slew at which the drift of both data values stays within 1 % of the supply, and the library writes that slew as max_transition on the enable pin, which STA checks. Where even the first slew fails, the cell has no usable high-impedance state at the corner, and the whole cell is dropped and listed with its measured drift. The time step of the drift point is bounded at a hundredth of one and a half first ramps, because a twentieth read the drift of sg13g2_ebufn_2 at tt_0p30V_m40C 3 % low at a slew of 2 us. tests/drift.test holds the drift of Z with A=1 at tt_0p30V_m40C and 2 fF to a separate deck, which holds Z by a conductance that vanishes at the release, within 3 % at slews of 2 us and 8 us, where the two read 0.846 mV against 0.848 mV and 3.333 mV against 3.333 mV. tests/three_state_range.test holds the rule of the range. The library's header comment gives the range of each enable arc.
 
@@ -171,17 +187,17 @@ designs/chain6.v passes one edge through sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_x
 
 ngspice times the same chain in one run for each corner, on the written netlists of the library, with the resistors and capacitors of the SPEF, the same ramp and the same load. Both edges run in one transient. The window after each edge starts at four times OpenSTA's delay and doubles, at most seven times, until the output settles within 2 % of its rail. The maximum time step is one two-hundredth of the ramp plus the window. Delay runs from 50 % of the input to 50 % of the output. The command prints OpenSTA's arrival and slew at each pin of the path beside the ngspice 50 % crossing of the same node, so that a miss shows the stage where the two part.
 
-The delays of the run of `make chain` at commit 07b1463, on eight cores, are given in the following table, in ns with the error against ngspice. OpenSTA is slower than ngspice at every corner, in both set-ups and on both edges, and the two set-ups differ by at most 1.7 ps above 1 V. At tt_1p20V_25C in the held set-up, the sg13g2_ebufn_2 stage, A to Z, takes 10 ps more in OpenSTA than in ngspice on the rising input edge and 18 ps more on the falling one, of path differences of 15 ps and 29 ps, mostly because OpenSTA adds Z's capacitance to its load (section 12).
+The delays of `make chain` in the continuous integration run at commit aa42159, on six cores, are given in the following table, in ns with the error against ngspice. OpenSTA is slower than ngspice at every corner, in both set-ups and on both edges, and the two set-ups differ by at most 1.7 ps above 1 V. At tt_1p20V_25C in the held set-up, the sg13g2_ebufn_2 stage, A to Z, takes 10 ps more in OpenSTA than in ngspice on the rising input edge and 18 ps more on the falling one, of path differences of 11 ps and 21 ps, mostly because OpenSTA adds Z's capacitance to its load (section 12).
 
 | corner | ngspice rising | held rising | enable rising | ngspice falling | held falling | enable falling |
 |---|---|---|---|---|---|---|
-| tt_1p20V_25C | 0.6171 | 0.6318, +2.4 % | 0.6318, +2.4 % | 0.5389 | 0.5683, +5.4 % | 0.5688, +5.5 % |
-| tt_1p50V_25C | 0.4094 | 0.4237, +3.5 % | 0.4238, +3.5 % | 0.3670 | 0.3896, +6.2 % | 0.3910, +6.5 % |
-| ss_1p08V_125C | 0.9632 | 0.9841, +2.2 % | 0.9841, +2.2 % | 0.8335 | 0.8749, +5.0 % | 0.8749, +5.0 % |
-| ff_1p32V_m40C | 0.4154 | 0.4281, +3.1 % | 0.4282, +3.1 % | 0.3658 | 0.3854, +5.4 % | 0.3871, +5.8 % |
-| tt_1p20V_m40C | 0.6137 | 0.6259, +2.0 % | 0.6259, +2.0 % | 0.5322 | 0.5586, +5.0 % | 0.5591, +5.1 % |
-| tt_1p20V_125C | 0.6275 | 0.6485, +3.4 % | 0.6485, +3.4 % | 0.5513 | 0.5814, +5.5 % | 0.5821, +5.6 % |
-| tt_0p26V_m40C | 55820 | 57570, +3.1 % | 57570, +3.1 % | 42626 | 43570, +2.2 % | 43570, +2.2 % |
+| tt_1p20V_25C | 0.6219 | 0.6325, +1.7 % | 0.6325, +1.7 % | 0.5695 | 0.5902, +3.6 % | 0.5907, +3.7 % |
+| tt_1p50V_25C | 0.4139 | 0.4246, +2.6 % | 0.4247, +2.6 % | 0.3890 | 0.4075, +4.8 % | 0.4089, +5.1 % |
+| ss_1p08V_125C | 0.9704 | 0.9848, +1.5 % | 0.9848, +1.5 % | 0.8821 | 0.9091, +3.1 % | 0.9091, +3.1 % |
+| ff_1p32V_m40C | 0.4197 | 0.4289, +2.2 % | 0.4289, +2.2 % | 0.3862 | 0.4018, +4.0 % | 0.4035, +4.5 % |
+| tt_1p20V_m40C | 0.6183 | 0.6265, +1.3 % | 0.6265, +1.3 % | 0.5617 | 0.5795, +3.2 % | 0.5799, +3.2 % |
+| tt_1p20V_125C | 0.6328 | 0.6494, +2.6 % | 0.6494, +2.6 % | 0.5823 | 0.6041, +3.7 % | 0.6048, +3.9 % |
+| tt_0p26V_m40C | 56376 | 57700, +2.3 % | 57700, +2.3 % | 43770 | 44500, +1.7 % | 44500, +1.7 % |
 
 After timing, OpenSTA reads the corner's Liberty file, the SPEF and the SDF again with sta/read.tcl, and any warning or error fails the command. OpenSTA's and Yosys's reading of the Liberty files on their own is the liberty check of `signoff`. tests/sdf.test holds the rising IOPATH of u6 in the SDF of tt_1p20V_25C to the cell_rise table of sg13g2_buf_8, interpolated by hand at the slew and the effective load of OpenSTA's delay calculation, within the six decimals of the SDF. tests/chain.test holds the 10 % judgement just inside and just past the bound in both directions, and a missing or garbled report of either tool, a SPEF pin that the netlist lacks and a garbled SDF, each of which fails.
 
