@@ -10,15 +10,15 @@ set arcs {
     {tt_1p50V_25C sg13g2_a21oi_1 B1 Y combinational !A1&A2
         {signoff arcs between points at commit 632ce54: cell_fall -5.9 %, 37.71 ps against 40.08 ps at slew 2.041 ns and load 2.4 fF, against 2 ps}}
     {tt_0p26V_m40C sg13g2_inv_1 A Y combinational ""
-        {axis study of tt_0p26V_m40C at commit a4b53c7: cell_rise between points at slew 351.8 us and 1.7 fF interpolates -567.1 ns against -188.1 ns in the direct run, 40.3 times the bound of 5 % or 2 ps, where the delay changes sign}}
+        {axis study of tt_0p26V_m40C at commit d3a2e7f: cell_rise between points at slew 351.8 us and 1.7 fF interpolates -567.1 ns against -188.1 ns in the direct run, 40.3 times the bound of 5 % or 2 ps, where the delay changes sign}}
     {tt_0p26V_m40C sg13g2_nand2_1 A Y combinational ""
-        {axis study of tt_0p26V_m40C at commit a4b53c7: cell_rise between points at slew 401.7 us and 1.7 fF interpolates 391.9 ns against 585.3 ns in the direct run (-33.0 %), 6.61 times the bound of 5 % or 2 ps, where the delay changes sign}}
+        {axis study of tt_0p26V_m40C at commit d3a2e7f: cell_rise between points at slew 401.7 us and 1.7 fF interpolates 391.9 ns against 585.3 ns in the direct run (-33.0 %), 6.61 times the bound of 5 % or 2 ps, where the delay changes sign}}
     {tt_0p26V_m40C sg13g2_a21oi_1 B1 Y combinational !A1&!A2
-        {axis study of tt_0p26V_m40C at commit a4b53c7: cell_rise between points at slew 351.8 us and 1.0 fF interpolates 504.4 ns against 623.2 ns in the direct run (-19.1 %), 3.81 times the bound of 5 % or 2 ps, where the delay changes sign}}
+        {axis study of tt_0p26V_m40C at commit d3a2e7f: cell_rise between points at slew 351.8 us and 1.0 fF interpolates 504.4 ns against 623.2 ns in the direct run (-19.1 %), 3.81 times the bound of 5 % or 2 ps, where the delay changes sign}}
     {tt_0p26V_m40C sg13g2_a21oi_1 B1 Y combinational !A1&A2
-        {axis study of tt_0p26V_m40C at commit a4b53c7: cell_rise between points at slew 351.8 us and 1.0 fF interpolates 879.9 ns against 1005.3 ns in the direct run (-12.5 %), 2.50 times the bound of 5 % or 2 ps, where the delay changes sign}}
+        {axis study of tt_0p26V_m40C at commit d3a2e7f: cell_rise between points at slew 351.8 us and 1.0 fF interpolates 879.9 ns against 1005.3 ns in the direct run (-12.5 %), 2.50 times the bound of 5 % or 2 ps, where the delay changes sign}}
     {tt_0p26V_m40C sg13g2_ebufn_2 TE_B Z three_state_disable ""
-        {axis study of tt_0p26V_m40C at commit a4b53c7: cell_fall between points at slew 13.13 us and 2.0 fF interpolates 15.07 ns against -4.00 ns in the direct run, 95.3 times the bound of 5 % or 2 ps, where the delay changes sign}}
+        {axis study of tt_0p26V_m40C at commit d3a2e7f: cell_fall between points at slew 13.13 us and 2.0 fF interpolates 15.07 ns against -4.00 ns in the direct run, 95.3 times the bound of 5 % or 2 ps, where the delay changes sign}}
 }
 
 # Each row gives a grid corner whose model misses and the miss that

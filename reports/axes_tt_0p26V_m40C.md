@@ -2,7 +2,7 @@
 
 ## 1 Run
 
-This report and config/axes_tt_0p26V_m40C.tcl are written by `omniarc-scan axes --own tt_0p26V_m40C --build /work/scratch/own/build -j 2` at commit a4b53c7. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_0p26V_m40C, in ngspice sessions that took 0 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
+This report and config/axes_tt_0p26V_m40C.tcl are written by `omniarc-scan axes --own tt_0p26V_m40C --build /work/scratch/own/build -j 4` at commit d3a2e7f. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_0p26V_m40C, in ngspice sessions that took 0 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
 
 | corner | slew factor | sessions (s) | dropped vectors |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The following table gives the worst ratio of each template kind at each studied 
 
 ## 5 Steps
 
-The following table gives the points in the order that the study added them, with the worst ratio over all studied corners left after each.
+The following table gives the points in the order that the last choice added them, with the worst ratio over all studied corners left after each.
 
 | kind | step | axis | point | worst ratio after |
 |---|---|---|---|---|
