@@ -774,5 +774,33 @@ test study-10.7 {a place beyond 0.8 between the points joins the next dense grid
                 {between {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}}}}\
            {1 1.0 {{0.000 {}}} {{study {0.1 0.2 0.5}} {between {0.1 0.3 0.5}}}}}
 
+# The same stand-in with a second group, sg13g2_nand2_1, bent at 0.3 too,
+# which a row leaves out: it is judged apart and does not count as a miss.
+proc left_out_sessions {corner_name cells build_dir workers {grid ""} {tag study}} {
+    set simulated [round_sessions {2000.0} $corner_name $cells $build_dir $workers $grid $tag]
+    set bent [entry_on $grid combinational $corner_name sg13g2_nand2_1 A Y combinational cell_rise \
+                  {2000.0 * (abs($s - 0.3) < 1e-9 ? 1.5 : 1.0)}]
+    dict set simulated groups combinational [concat [dict get $simulated groups combinational] [list $bent]]
+    return $simulated
+}
+
+test study-10.8 {between the chosen points a left-out group is judged apart, and a kept one as before} -body {
+    rename omniarc::axes::simulate saved_simulate
+    rename left_out_sessions omniarc::axes::simulate
+    set study [dict create corners {tt_1p20V_25C} chosen [dict create \
+        combinational [dict create slews {0.1 0.5} loads {0 1}] \
+        enable        [dict create slews {0.1 0.5} loads {0 1}]]]
+    set found [omniarc::axes::between $study $cells $scratch 1 \
+                   {{tt_1p20V_25C sg13g2_nand2_1 A Y combinational "" reason}}]
+    list [format %.3f [dict get $found combinational worst]] \
+         [lmap row [dict get $found combinational groups] {dict get $row name}] \
+         [lmap row [dict get $found combinational left_out] {
+             list [dict get $row name] [format %.3f [dict get $row worst]]
+         }]
+} -cleanup {
+    rename omniarc::axes::simulate left_out_sessions
+    rename saved_simulate omniarc::axes::simulate
+} -result {0.000 {{sg13g2_inv_1 A->Y combinational}} {{{sg13g2_nand2_1 A->Y combinational} 6.667}}}
+
 file delete -force $scratch
 cleanupTests

@@ -1408,9 +1408,9 @@ proc omniarc::axes::between_worst {grid chosen groups} {
     return $result
 }
 
-# The midpoints of the chosen intervals are points that the choice never
-# saw. They are simulated at every studied corner, and the enable range
-# there must hold every chosen enable slew.
+# The midpoints of the chosen intervals, simulated at every studied corner.
+# The enable range there must hold every chosen enable slew. Groups that
+# ROWS leave out are judged apart, as left_out.
 proc omniarc::axes::between {study cells build_dir workers {rows {}}} {
     set chosen  [dict get $study chosen]
     set grid    [between_grid $chosen]
