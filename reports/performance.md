@@ -26,6 +26,8 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | V | `tclsh bin/omniarc-scan lib --corner tt_1p20V_25C --build DIR -j 1` at commit 8a2e9aa, three times from an empty cache, side by side on cores 5 to 7, beside run U and an axis study on cores 2 to 4 | 1 each |
 | W | `bash .ci/run` as run B, at commit a7ffcee, with the chain timed in two set-ups, on cores 0 and 1, beside an axis study of tt_0p26V_m40C on cores 2 to 7 for its first 20 minutes | 2 |
 | X | `bash .ci/run` as run B, at commit 2bb7394, with tt_0p26V_m40C on the axes of its own study, on cores 0 and 1, beside a second fresh-clone run on cores 2 to 7 for its first 24 minutes | 2 |
+| Y | `tclsh bin/omniarc-scan axes --own tt_0p26V_m40C --build DIR -j 7` at commit 8c24276 and again at commit 132e97b in the same folder, whose sessions the study at commit d3a2e7f read from its cache | 7 |
+| Z | `bash .ci/run` as run B, at commit 2c0bcfd, with tt_0p26V_m40C on the 17 x 12 axes of its own study, on cores 0 and 1, beside a second fresh-clone run on cores 2 to 7 for its first 10 minutes | 2 |
 
 ## 2 Time of one library
 
@@ -262,4 +264,8 @@ The chain is now timed by OpenSTA with the side inputs held and with the enable 
 
 ## 17 Continuous integration with the own axes of tt_0p26V_m40C
 
-tt_0p26V_m40C now builds on the 20 slews by 19 loads of its own study, against the 9 by 10 of the shared axes. Run X passed the whole of `make test` on two cores in 3334 s, or 55.6 minutes, with SIGNOFF OPEN, the three enable items of signoff/pending open, and '1069 passed, 0 failed'. Its seven libraries took 2743 s by their totals, of which tt_0p26V_m40C took 1258 s with 2440 s of ngspice sessions, and `signoff` arcs took 106 s. The run keeps within the budget of 60 minutes by 4.4 minutes and misses the 35 minutes that leave room for the scaling check and the iso library (spec:budget:ci).
+tt_0p26V_m40C builds on the 17 slews by 12 loads of its own study, against the 9 by 10 of the shared axes. Run Z passed the whole of `make test` on two cores in 1297 s, or 21.6 minutes, with SIGNOFF OPEN, the three enable items and the two items of sg13g2_inv_1 at tt_0p26V_m40C of signoff/pending open, and '1079 passed, 0 failed'. Its seven libraries took 1008 s by their totals, of which tt_0p26V_m40C took 304 s with 591 s of ngspice sessions, and `signoff` arcs took 48 s. Run X, on the 20 slews by 19 loads of the study before its rounds, took 3334 s, of which the library of tt_0p26V_m40C took 1258 s with 2440 s of sessions. The machine ran faster on the day of run Z, where the library of tt_1p20V_25C took 213.2 s of sessions on two workers, against 443.4 s for one build on one core in run V. Run Z keeps within the 35 minutes that leave room for the off-grid scaling check and the iso library within the budget of 60.
+
+## 18 Own axis study of tt_0p26V_m40C
+
+The study of doc/method.md section 7 at commit d3a2e7f read every session from the cache of run Y. Run Y simulated the first dense grid of 25 x 29 points in 2096 s at commit 8c24276, and at commit 132e97b the second dense grid of 28 x 30 points in 2479 s and the midpoints of the axes of both rounds in 4256 s, 8831 s or 147 core-minutes of sessions in all. Its run at commit 8c24276 also simulated the midpoints of the axes of the study before the rounds, in 4031 s, which the present study does not use.
