@@ -217,6 +217,6 @@ The project's own benches found the faults in the following table after the thir
      - `omniarc-scan chain`, held and enable set-ups, tests/three_state.test
    * - P2
      - high
-     - tt_0p26V_m40C missed 5 % or 2 ps between grid points, by up to 3.7 times.
+     - tt_0p26V_m40C missed 5 % or 2 ps between grid points, by 3.63 times at commit 3f28df3.
      - Axes of its own, studied with rounds between points. Five groups whose delay changes sign are left out.
      - tests/study_bottom.test, reports/axes_tt_0p26V_m40C.md
