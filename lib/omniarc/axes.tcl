@@ -1275,11 +1275,20 @@ proc omniarc::axes::omitted_rows {corners} {
 }
 
 proc omniarc::axes::matches {entry row} {
-    lassign $row corner cell related pin type when
-    set group [dict get $entry group]
+    lassign $row corner cell
     return [expr {[dict get $entry corner] eq $corner && [dict get $entry cell] eq $cell
-                  && [dict get $group related_pin] eq $related && [dict get $group pin] eq $pin
-                  && [dict get $group timing_type] eq $type && [dict get $group when] eq $when}]
+                  && [omniarc::build::names_group $row [dict get $entry group]]}]
+}
+
+# True where the axis holds the value within the tolerance of a tie.
+proc omniarc::axes::holds {axis value} {
+    variable tolerance
+    foreach point $axis {
+        if {abs($point - $value) <= $tolerance * max(abs($point), abs($value))} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Groups split into those the libraries keep and those that arc rows of
@@ -1334,7 +1343,6 @@ proc omniarc::axes::places_beyond {between} {
 # A dense grid with the slew and load of every place added to its kind,
 # where the axis does not hold them yet.
 proc omniarc::axes::with_points {grid places} {
-    variable tolerance
     foreach place $places {
         set kind [dict get $place kind]
         if {![dict exists $grid $kind]} {
@@ -1346,13 +1354,7 @@ proc omniarc::axes::with_points {grid places} {
                 error "OMNIARC-250 $kind: $key '$value' of a place is not a number"
             }
             set points [dict get $grid $kind $axis]
-            set held 0
-            foreach point $points {
-                if {abs($point - $value) <= $tolerance * max(abs($point), abs($value))} {
-                    set held 1
-                }
-            }
-            if {!$held} {
+            if {![holds $points $value]} {
                 dict set grid $kind $axis [lsort -real [lappend points $value]]
             }
         }
@@ -1824,7 +1826,6 @@ proc omniarc::axes::report_text {study cells command commit} {
 # Midpoints of the chosen intervals that lie on the dense grid of the last
 # choice were seen by it. An earlier round adds such points.
 proc omniarc::axes::seen_text {study} {
-    variable tolerance
     set seen  0
     set total 0
     set grid  [between_grid [dict get $study chosen]]
@@ -1837,12 +1838,7 @@ proc omniarc::axes::seen_text {study} {
                     continue
                 }
                 incr total
-                foreach point $dense {
-                    if {abs($point - $value) <= $tolerance * max(abs($point), abs($value))} {
-                        incr seen
-                        break
-                    }
-                }
+                incr seen [holds $dense $value]
             }
         }
     }

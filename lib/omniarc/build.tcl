@@ -413,8 +413,7 @@ proc omniarc::build::omit {prepared corner_name rows} {
         set kept  {}
         set found 0
         foreach group [dict get $prepared $name groups] {
-            if {[dict get $group related_pin] eq $related && [dict get $group pin] eq $pin
-                    && [dict get $group timing_type] eq $type && [dict get $group when] eq $when} {
+            if {[names_group $row $group]} {
                 set found 1
                 continue
             }
@@ -428,6 +427,14 @@ proc omniarc::build::omit {prepared corner_name rows} {
         lappend lines "dropped:$corner_name:$name:$related-$pin@[string map {{ } {}} $when]~$type  left out: $reason"
     }
     return [list $prepared $lines]
+}
+
+# True where an arc row names the group by its related pin, pin, timing
+# type and when.
+proc omniarc::build::names_group {row group} {
+    lassign $row - - related pin type when
+    return [expr {[dict get $group related_pin] eq $related && [dict get $group pin] eq $pin
+                  && [dict get $group timing_type] eq $type && [dict get $group when] eq $when}]
 }
 
 # Grid corners left out of signoff/omniarc-grid.toml, each {corner reason}.
