@@ -75,9 +75,9 @@ The study then simulates the midpoint of every interval of the chosen axes, on b
 
 The study at the low corners of design review R15, tt_0p40V_m40C and the grid's bottom at -40, 25 and 125 C beside tt_1p20V_25C, fails. `omniarc-scan axes` over all five corners, at commit aaf0f0c, reached the cap of 20 points on the combinational load axis with 52.8 times the bound left in sg13g2_a21oi_1 A2 to Y cell_rise at tt_0p22V_125C, at slew 0.6408 and load fraction 0.091 of the normalised axes, where the delay passes close to zero. Without tt_0p22V_125C, at commit e26cd7a, the combinational slew axis reached its cap with 1.856 times the bound left in the three_state_disable cell_rise of sg13g2_ebufn_2 at tt_0p22V_m40C. Such a corner is to get slew points of its own. Of the libraries that `make libs` writes, only that of tt_0p26V_m40C lies below 1 V, and it has them, as the next paragraphs give. Every other library keeps the axes studied at the corners above 1 V, and the finding stands in signoff/pending as spec:review:R15. On the axes of tt_1p20V_25C alone, `signoff` found the library of tt_0p22V_m40C at commit bde262f within the bound at every grid point that it judged, apart from the enable arc of section 9, and outside it between points in sg13g2_nand3b_1 B to Y cell_rise (-5.4 %) and sg13g2_inv_1 A to Y rise_transition (+5.5 %). On the present axes, at commit 8baa9b6, only the second remains, at +5.3 %. That corner therefore stands in signoff/pending, and its library is left out of signoff/omniarc.toml until it passes.
 
-tt_0p26V_m40C takes its axes from config/axes_tt_0p26V_m40C.tcl, which `omniarc-scan axes --own tt_0p26V_m40C` writes from a study of that corner alone, with the same dense grid, target, cap and rounds. On the shared axes its library misses the bound between grid points, by 3.63 times in sg13g2_inv_1 A to Y cell_rise at 326.93 us and 2.4 fF in the run of tests/study_bottom.test at commit 3f28df3, because the delay under the slowest ramps changes sign inside the first load interval and the transitions curve in the first slew interval. In the study at commit d3a2e7f, which reports/axes_tt_0p26V_m40C.md gives, the first choice of 15 slews and 11 loads left 1.383 times the bound between its points, in the rise_transition of sg13g2_a21oi_1 B1 to Y at the midpoint of the first slew interval. The second round added the slews 0.02835, 0.04785, 0.06735 and 2.1963 ns and the load fraction 0.008 to the dense grid, which then held 28 x 30 points, and chose 17 slews and 12 loads. These hold every kept group within 0.751 of the bound on the dense grid and 0.752 between the points, and the enable axes of 3 slews and 8 loads hold 0.701 and 0.271. The sessions of the two runs that filled the study's cache took 8830 s, or 147 core-minutes. tests/study_bottom.test runs the place of the fault again on the library's decks. It now lies on the load axis, and in the run of the unit tests at commit aa42159 its interpolation along the slew axis read 6177.33 ns against 6284.68 ns in the direct run, 1.7 % low.
+tt_0p26V_m40C takes its axes from config/axes_tt_0p26V_m40C.tcl, which `omniarc-scan axes --own tt_0p26V_m40C` writes from a study of that corner alone, with the same dense grid, target, cap and rounds. On the shared axes its library misses the bound between grid points, by 3.63 times in sg13g2_inv_1 A to Y cell_rise at 326.93 us and 2.4 fF in the run of tests/study_bottom.test at commit 3f28df3, because the delay under the slowest ramps changes sign inside the first load interval and the transitions curve in the first slew interval. In the study at commit d3a2e7f, which reports/axes_tt_0p26V_m40C.md gives, the first choice of 15 slews and 11 loads left 1.383 times the bound between its points, in the rise_transition of sg13g2_a21oi_1 B1 to Y at the midpoint of the first slew interval. The second round added the slews 0.02835, 0.04785, 0.06735 and 2.1963 ns and the load fraction 0.008 to the dense grid, which then held 28 x 30 points, and chose 17 slews and 12 loads. These hold every kept group within 0.751 of the bound on the dense grid and 0.752 between the points, and the enable axes of 3 slews and 8 loads hold 0.701 and 0.271. The sessions of run Y of reports/performance.md, which filled the study's cache, took 8831 s, or 147 core-minutes. tests/study_bottom.test runs the place of the fault again on the library's decks. It now lies on the load axis, and in the run of the unit tests at commit aa42159 its interpolation along the slew axis read 6177.33 ns against 6284.68 ns in the direct run, 1.7 % low.
 
-In five groups of that corner the delay changes sign between two neighbouring points of the chosen axes, and no interpolation between them can hold 5 % of a value near zero. The library leaves these groups out, and each stands in signoff/pending with its worst ratio between the chosen points. The following table gives that place in each, with the interpolated and the direct figure of the study.
+In five groups of that corner the delay changes sign between two neighbouring points of the chosen axes, and no interpolation between them can hold 5 % of a value near zero. The library leaves these groups out, and each stands in signoff/pending with its worst ratio between the chosen points. The following table gives that place in each, with the interpolated and the direct figure read from the sessions of the study at commit d3a2e7f.
 
 | group | table | slew (us) | load (fF) | interpolated (ns) | direct (ns) | ratio |
 |---|---|---|---|---|---|---|
