@@ -1876,12 +1876,9 @@ proc omniarc::axes::watched_line {study cell related pin type when table slew lo
     }
     set found  ""
     set note   ""
+    set row    [list $corner $cell $related $pin $type $when]
     foreach entry [concat $entries $omitted] {
-        set group [dict get $entry group]
-        if {[dict get $entry corner] eq $corner && [dict get $entry cell] eq $cell
-                && [dict get $group related_pin] eq $related
-                && [dict get $group pin] eq $pin && [dict get $group timing_type] eq $type
-                && [dict get $group when] eq $when} {
+        if {[matches $entry $row]} {
             set found $entry
             if {$entry in $omitted} {
                 set note " (left out)"
