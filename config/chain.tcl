@@ -4,7 +4,7 @@
 
 # Side inputs of designs/chain6.v. Each value sensitises its stage, and
 # a21oi, mux2 and xnor2 are timed through a group with a when:
-#   u1 B1 to Y    when "A1&!A2"
+#   u1 B1 to Y    when "A1&!A2", and when "!A1&!A2" in case a1_low
 #   u2 A0 to X    when "!A1&!S"
 #   u3 A to Y     when "!B"
 set sides {
@@ -16,6 +16,13 @@ set sides {
     nand_a_n  0
     nand_c    1
     ebuf_te_b 0
+}
+
+# Cases of the side inputs, each timed in its own ngspice run and in every
+# set-up. A case's values replace those of sides.
+set cases {
+    a1_high {}
+    a1_low  {a21_a1 0}
 }
 
 # OpenSTA set-ups of the path, each judged against the one ngspice run.

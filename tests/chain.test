@@ -46,6 +46,11 @@ test chain-1.4 {a point without a number fails} -body {
     omniarc::chain::sta_paths [string cat [report rise] [report fall {"nan"}]]
 } -returnCodes error -match glob -result {OMNIARC-1113 *}
 
+test chain-1.7 {a report that finds no path fails and names the edge} -body {
+    omniarc::chain::sta_paths [string cat [report rise] \
+        "omniarc sta begin fall\n{\"checks\": \[\n\]\n}\nomniarc sta end fall\n"]
+} -returnCodes error -result {OMNIARC-1117 OpenSTA finds no path from in to out for the fall input edge}
+
 test chain-1.5 {warnings and errors of OpenSTA are found} -body {
     omniarc::chain::complaints "OpenSTA 3.1.0\nWarning: chain6.spef line 3, unknown\nok\nError: x.sdf missing"
 } -result {{Warning: chain6.spef line 3, unknown} {Error: x.sdf missing}}
@@ -174,6 +179,41 @@ test chain-4.5 {a set-up that times no side input, a name given twice or no list
 } -cleanup {
     file delete -force [file join /tmp omniarc_chain_config_[pid].tcl]
 } -result {OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 {odd {a21_a1 xnor_b}}}
+
+test chain-4.6 {the cases time u1 with A1 at 1 and at 0} -body {
+    set config [omniarc::chain::config]
+    list [dict get $config cases] [dict get $config sides a21_a1] [dict get $config sides a21_a2]
+} -result {{a1_high {} a1_low {a21_a1 0}} 1 0}
+
+proc config_cases {cases} {
+    set path [file join /tmp omniarc_chain_config_[pid].tcl]
+    set handle [open [file join $::top_dir config chain.tcl]]
+    set text [read $handle]
+    close $handle
+    regsub {set cases \{.*?\n\}\n} $text "set cases {$cases}\n" text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test chain-4.7 {a case of an unknown port, a value past 1, a name given twice or no list of cases fails} -body {
+    set results {}
+    foreach cases {
+        {a1_high {} odd {absent 0}}
+        {a1_high {} odd {a21_a1 2}}
+        {a1_high {} odd}
+        {a1_high {} a1_high {a21_a1 0}}
+        {a1_high {a21_a1}}
+        {}
+    } {
+        catch {omniarc::chain::config [config_cases $cases]} message
+        lappend results [lindex $message 0]
+    }
+    lappend results [dict get [omniarc::chain::config [config_cases {both {a21_a1 0 a21_a2 1}}]] cases]
+} -cleanup {
+    file delete -force [file join /tmp omniarc_chain_config_[pid].tcl]
+} -result {OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 OMNIARC-1105 {both {a21_a1 0 a21_a2 1}}}
 
 # ------------------------------------------------------------------------------
 # Stages and file reading

@@ -86,6 +86,11 @@ test mapping-1.5 {a library without a cell fails} -body {
     omniarc::mapping::library_cells $path
 } -returnCodes error -result {OMNIARC-952 empty.lib: library holds no cell}
 
+test mapping-1.6 {inputs that a function or three-state condition uses without a timing group are listed} -body {
+    list [dict get [omniarc::mapping::library_cells $committed] untimed] \
+         [dict get [omniarc::mapping::library_cells [file join $cases_dir mapping_untimed.lib]] untimed]
+} -result {{} {sg13g2_inv_1 {{A to Y}} sg13g2_nand2_1 {{A to Y}} sg13g2_ebufn_2 {{TE_B to Z}}}}
+
 # ------------------------------------------------------------------------------
 # Judging the mapped netlist
 # ------------------------------------------------------------------------------
@@ -127,6 +132,12 @@ test mapping-2.8 {a netlist of another module fails} -body {
 test mapping-2.9 {a cell without a type fails} -body {
     omniarc::mapping::judge [string map {type kind} [netlist {sg13g2_inv_1}]] $small
 } -returnCodes error -result {OMNIARC-956 netlist: cell _1_ has no type}
+
+test mapping-2.10 {a library cell without a timing arc from an input that its function uses fails} -body {
+    set untimed [dict merge $small [dict create untimed [dict create sg13g2_nand2_1 {{A to Y}}]]]
+    list [catch {omniarc::mapping::judge [netlist {sg13g2_inv_1 sg13g2_nand2_1}] $untimed} message] $message \
+         [omniarc::mapping::judge [netlist {sg13g2_inv_1 sg13g2_inv_1}] $untimed]
+} -result {1 {OMNIARC-960 netlist: cell _2_ of type sg13g2_nand2_1 has no timing arc from A to Y in the library} {sg13g2_inv_1 2}}
 
 # ------------------------------------------------------------------------------
 # Reading the proof

@@ -6,10 +6,11 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # `omniarc-scan chain --corner tt_1p20V_25C`, which `make test` runs before
 # these tests, leaves the SDF and OpenSTA's report of each set-up in
-# build/chain. The first set-up writes the SDF.
+# build/chain. The first set-up of the first case writes the SDF.
 set corner_name tt_1p20V_25C
 set chain_dir   [file join $top_dir build chain $corner_name]
-set setup       [lindex [dict keys [dict get [omniarc::chain::config] setups]] 0]
+set setup       [lindex [dict keys [dict get [omniarc::chain::config] cases]] 0]_[lindex \
+                     [dict keys [dict get [omniarc::chain::config] setups]] 0]
 set liberty     [file join $top_dir build lib $corner_name omniarc_sg13g2_$corner_name.lib]
 
 proc text_of {path} {

@@ -23,8 +23,27 @@ proc omniarc::chain::config {{path ""}} {
     set config [apply {{path} {
         source $path
         dict create sides $sides routes $routes input_slew $input_slew output_load $output_load \
-            setups $setups
+            cases $cases setups $setups
     }} $path]
+    set cases [dict get $config cases]
+    if {[catch {llength $cases} count] || $count == 0 || $count % 2} {
+        error "OMNIARC-1105 $path: cases is no list of names and side values"
+    }
+    set cases [dict create {*}$cases]
+    if {2 * [dict size $cases] != $count} {
+        error "OMNIARC-1105 $path: a case is named twice"
+    }
+    dict for {name values} $cases {
+        if {[catch {dict size $values}]} {
+            error "OMNIARC-1105 $path: case $name is no list of side inputs and values"
+        }
+        dict for {port value} $values {
+            if {![dict exists [dict get $config sides] $port] || $value ni {0 1}} {
+                error "OMNIARC-1105 $path: case $name sets $port to '$value', which is no side input at 0 or 1"
+            }
+        }
+    }
+    dict set config cases $cases
     set setups [dict get $config setups]
     if {[catch {llength $setups} count] || $count == 0 || $count % 2} {
         error "OMNIARC-1105 $path: setups is no list of names and timed side inputs"
@@ -92,6 +111,9 @@ proc omniarc::chain::sta_paths {text} {
         }
         if {[catch {::json::json2dict $body} report]} {
             error "OMNIARC-1112 OpenSTA report of the $edge path is not JSON: [string range $body 0 80]"
+        }
+        if {[dict exists $report checks] && [llength [dict get $report checks]] == 0} {
+            error "OMNIARC-1117 OpenSTA finds no path from in to out for the $edge input edge"
         }
         if {![dict exists $report checks] || [llength [dict get $report checks]] != 1} {
             error "OMNIARC-1113 OpenSTA report of the $edge path holds no single path"
@@ -415,40 +437,67 @@ proc omniarc::chain::run {corner_name build_dir {workers 0}} {
     }
     file mkdir $out_dir
 
-    # OpenSTA, once a set-up, whose report is kept for its delay calculation
-    # of each stage. The first set-up writes the SDF.
+    # OpenSTA, once a case and set-up, whose report is kept for its delay
+    # calculation of each stage. The first writes the SDF. A case that
+    # OpenSTA cannot time is judged failed, and the others still run.
     set parasitics [omniarc::spef::read $spef]
-    set sta [dict create]
-    dict for {name timed} [dict get $config setups] {
-        set written [expr {[dict size $sta] == 0 ? $sdf : ""}]
-        set output [run_sta $liberty $netlist $spef $written [dict get $config sides] $timed \
-                        [dict get $config input_slew] [dict get $config output_load] \
-                        [stage_arcs $parasitics]]
-        omniarc::write_file [file join $out_dir sta_$name.txt] $output
-        set found [complaints $output]
-        if {[llength $found] > 0} {
-            error "OMNIARC-1116 OpenSTA timing the chain ($name): [lindex $found 0]"
+    set sta     [dict create]
+    set untimed [dict create]
+    set written $sdf
+    dict for {case values} [dict get $config cases] {
+        set sides [dict merge [dict get $config sides] $values]
+        dict for {name timed} [dict get $config setups] {
+            set output [run_sta $liberty $netlist $spef $written $sides $timed \
+                            [dict get $config input_slew] [dict get $config output_load] \
+                            [stage_arcs $parasitics]]
+            set written ""
+            omniarc::write_file [file join $out_dir sta_${case}_$name.txt] $output
+            set found [complaints $output]
+            if {[llength $found] > 0} {
+                error "OMNIARC-1116 OpenSTA timing the chain ($case, $name): [lindex $found 0]"
+            }
+            if {[catch {sta_paths $output} paths]} {
+                dict set untimed $case $name $paths
+                continue
+            }
+            dict set sta $case $name $paths
         }
-        dict set sta $name [sta_paths $output]
     }
     read_files $liberty $netlist $spef $sdf
 
-    # ngspice
+    # ngspice, one run a case
     set instances [instances $netlist]
     set cells [omniarc::build::prepare_cells $corner \
                    [lsort -unique [lmap instance $instances {lindex $instance 1}]] $build_dir]
-    set first  [lindex [dict values $sta] 0]
-    set window [expr {4e-9 * max([dict get $first rise delay], [dict get $first fall delay])}]
-    lassign [deck $corner $cells $instances $parasitics $config $window] text stages
-    set id $design/$corner_name
-    set job [omniarc::build::job $id [file join $build_dir runs $corner_name $design] $text \
-                 [dict get $cells [lindex $instances 0 1] netlist] $corner_name]
-    dict set job inputs [concat [dict get $job inputs] \
-                             [lmap cell [dict keys $cells] {dict get $cells $cell netlist}]]
-    set result [dict get [omniarc::jobs::run [list $job] [file join $build_dir cache] $workers] $id]
-    set ramp  [expr {[dict get $config input_slew] * 1e-9 / 0.6}]
-    set spice [spice_paths [omniarc::build::session_points $result $id] $stages $ramp]
-
-    set verdicts [dict map {name paths} $sta {judge $paths $spice}]
-    return [dict create sta $sta spice $spice verdicts $verdicts sdf $sdf]
+    set jobs   {}
+    set stages {}
+    dict for {case values} [dict get $config cases] {
+        if {![dict exists $sta $case]} {
+            continue
+        }
+        set first  [lindex [dict values [dict get $sta $case]] 0]
+        set window [expr {4e-9 * max([dict get $first rise delay], [dict get $first fall delay])}]
+        set case_config [dict merge $config [dict create sides [dict merge [dict get $config sides] $values]]]
+        lassign [deck $corner $cells $instances $parasitics $case_config $window] text case_stages
+        dict set stages $case $case_stages
+        set job [omniarc::build::job $design/$corner_name/$case \
+                     [file join $build_dir runs $corner_name $design $case] $text \
+                     [dict get $cells [lindex $instances 0 1] netlist] $corner_name]
+        dict set job inputs [concat [dict get $job inputs] \
+                                 [lmap cell [dict keys $cells] {dict get $cells $cell netlist}]]
+        lappend jobs $job
+    }
+    set results [omniarc::jobs::run $jobs [file join $build_dir cache] $workers]
+    set ramp    [expr {[dict get $config input_slew] * 1e-9 / 0.6}]
+    set spice    [dict create]
+    set verdicts [dict create]
+    dict for {case setups} $sta {
+        set id $design/$corner_name/$case
+        dict set spice $case [spice_paths [omniarc::build::session_points [dict get $results $id] $id] \
+                                  [dict get $stages $case] $ramp]
+        dict for {name paths} $setups {
+            dict set verdicts $case $name [judge $paths [dict get $spice $case]]
+        }
+    }
+    return [dict create sta $sta spice $spice verdicts $verdicts untimed $untimed sdf $sdf]
 }

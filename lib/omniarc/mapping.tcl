@@ -20,8 +20,11 @@ namespace eval omniarc::mapping {
 # Library cells
 # ------------------------------------------------------------------------------
 
-# Returns {cells NAMES three_state NAMES}. A three-state cell is listed in
-# both, so that the judge can refuse it by name.
+# Returns {cells NAMES three_state NAMES untimed {CELL ARCS}}. A
+# three-state cell is listed in both, so that the judge can refuse it by
+# name. untimed gives, for each cell that has them, the inputs that an
+# output's function or three-state condition uses without a timing group
+# from them, each as "INPUT to OUTPUT".
 proc omniarc::mapping::library_cells {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "OMNIARC-951 [file tail $path]: library not found or not readable"
@@ -29,20 +32,51 @@ proc omniarc::mapping::library_cells {path} {
     set group       [omniarc::liberty_read::library $path]
     set cells       {}
     set three_state {}
+    set untimed     [dict create]
     foreach cell [omniarc::liberty_read::groups $group cell] {
         set name [lindex $cell 2 0]
         lappend cells $name
-        foreach pin [omniarc::liberty_read::groups $cell pin] {
-            if {[dict exists [omniarc::liberty_read::attributes $pin] three_state]} {
+        set pins [omniarc::liberty_read::groups $cell pin]
+        set inputs {}
+        foreach pin $pins {
+            set attributes [omniarc::liberty_read::attributes $pin]
+            if {[dict exists $attributes direction] && [dict get $attributes direction] eq "input"} {
+                lappend inputs [lindex $pin 2 0]
+            }
+        }
+        foreach pin $pins {
+            set attributes [omniarc::liberty_read::attributes $pin]
+            if {[dict exists $attributes three_state] && $name ni $three_state} {
                 lappend three_state $name
-                break
+            }
+            set related {}
+            foreach timing [omniarc::liberty_read::groups $pin timing] {
+                set timing_attributes [omniarc::liberty_read::attributes $timing]
+                if {[dict exists $timing_attributes related_pin]} {
+                    lappend related {*}[dict get $timing_attributes related_pin]
+                }
+            }
+            set used {}
+            foreach key {function three_state} {
+                if {[dict exists $attributes $key]} {
+                    foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $attributes $key]] {
+                        if {$word in $inputs && $word ni $used} {
+                            lappend used $word
+                        }
+                    }
+                }
+            }
+            foreach input $used {
+                if {$input ni $related} {
+                    dict lappend untimed $name "$input to [lindex $pin 2 0]"
+                }
             }
         }
     }
     if {[llength $cells] == 0} {
         error "OMNIARC-952 [file tail $path]: library holds no cell"
     }
-    return [dict create cells $cells three_state $three_state]
+    return [dict create cells $cells three_state $three_state untimed $untimed]
 }
 
 # ------------------------------------------------------------------------------
@@ -103,7 +137,8 @@ proc omniarc::mapping::run {step library netlist log} {
 # ------------------------------------------------------------------------------
 
 # Counts the cell types of the top module of a JSON netlist. Every cell
-# must be a library cell that is not three-state, or a flip-flop.
+# must be a library cell that is not three-state and is timed from every
+# input that its function uses, or a flip-flop.
 proc omniarc::mapping::judge {text library} {
     variable top
     variable flip_flop_re
@@ -122,6 +157,12 @@ proc omniarc::mapping::judge {text library} {
         }
         if {$type ni [dict get $library cells] && ![regexp $flip_flop_re $type]} {
             error "OMNIARC-957 netlist: cell $name of type $type is neither a library cell nor a flip-flop"
+        }
+
+        # STA would time a path through such a cell from a constant.
+        if {[dict exists $library untimed $type]} {
+            error "OMNIARC-960 netlist: cell $name of type $type has no timing arc from\
+                   [join [dict get $library untimed $type] {, }] in the library"
         }
         dict incr counts $type
     }

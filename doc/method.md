@@ -168,24 +168,24 @@ The enable pin of a three-state cell carries max_transition, the last slew of th
 
 ## 13 Mapping
 
-`omniarc-scan map --lib FILE` maps designs/counter_cmp.v, a 4-bit counter with an equality comparator, onto a written library with Yosys and ABC. Flip-flops stay Yosys's own cells, every other cell of the result must be a library cell, and the mapped netlist is proved equal to the RTL with equiv_induct, with the cells read from the same Liberty file. `make test` runs it on every library in build/lib/.
+`omniarc-scan map --lib FILE` maps designs/counter_cmp.v, a 4-bit counter with an equality comparator, onto a written library with Yosys and ABC. Flip-flops stay Yosys's own cells, every other cell of the result must be a library cell, and the mapped netlist is proved equal to the RTL with equiv_induct, with the cells read from the same Liberty file. Every mapped library cell must also have a timing group from each input that its function or three-state condition uses, because OpenSTA links a cell without one silently and starts the paths behind it at 0 ns. `make test` runs it on every library in build/lib/.
 
 ## 14 Timed chain
 
-designs/chain6.v passes one edge through sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand3b_1, sg13g2_ebufn_2 and sg13g2_buf_8. Every other input is a port held at the value that config/chain.tcl gives. The stages and their side values are given in the following table. The path uses a when group of each of the three cells that have them.
+designs/chain6.v passes one edge through sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xnor2_1, sg13g2_nand3b_1, sg13g2_ebufn_2 and sg13g2_buf_8. Every other input is a port held at the value that config/chain.tcl gives. The stages and their side values are given in the following table. The path uses a when group of each of the three cells that have them. The chain is timed in two cases, a1_high with A1 of u1 at 1 and a1_low with A1 at 0, each with its own ngspice run.
 
 | stage | arc | side inputs | group |
 |---|---|---|---|
-| u1 sg13g2_a21oi_1 | B1 to Y | A1=1, A2=0 | when "A1&!A2" |
+| u1 sg13g2_a21oi_1 | B1 to Y | A1=1 (a1_high) or A1=0 (a1_low), A2=0 | when "A1&!A2" or when "!A1&!A2" |
 | u2 sg13g2_mux2_1 | A0 to X | A1=0, S=0 | when "!A1&!S" |
 | u3 sg13g2_xnor2_1 | A to Y | B=0 | when "!B", negative_unate |
 | u4 sg13g2_nand3b_1 | B to Y | A_N=0, C=1 | without when |
 | u5 sg13g2_ebufn_2 | A to Z | TE_B=0 | combinational, without when |
 | u6 sg13g2_buf_8 | A to X | none | without when |
 
-`omniarc-scan chain --corner CORNER` times the chain in OpenSTA with sta/chain.tcl and in ngspice with templates/chain.sp, and fails when OpenSTA's delay of either edge lies more than 10 % off the ngspice delay. `make test` runs it at every corner that has a library. OpenSTA reads the corner's library, the netlist and designs/chain6.spef, sets sta_cond_default_arcs_enabled to 0, drives port in with a straight ramp of 0.1 ns from 20 % to 80 %, and loads port out with 0.02 pF. It times the path in the two set-ups that config/chain.tcl gives. In the held set-up every side input is held by set_case_analysis alone. In the enable set-up ebuf_te_b is driven like port in, with the same ramp, and the others are held, as in a design that uses the enable. OpenSTA computes the slews of the arcs of a held pin as well and merges every slew into the output pin, so both set-ups also judge the slews that the disable group and the other arcs of held pins bring to the path. Both are judged against the one ngspice run, in which every side input is held. OpenSTA reports the path for a rising and a falling input edge in each set-up, and the held set-up writes build/chain/CORNER/chain6.sdf with write_sdf.
+`omniarc-scan chain --corner CORNER` times the chain in OpenSTA with sta/chain.tcl and in ngspice with templates/chain.sp, and fails when OpenSTA's delay of either edge lies more than 10 % off the ngspice delay in either case, or when OpenSTA finds no path. `make test` runs it at every corner that has a library. OpenSTA reads the corner's library, the netlist and designs/chain6.spef, sets sta_cond_default_arcs_enabled to 0, drives port in with a straight ramp of 0.1 ns from 20 % to 80 %, and loads port out with 0.02 pF. It times the path in the two set-ups that config/chain.tcl gives. In the held set-up every side input is held by set_case_analysis alone. In the enable set-up ebuf_te_b is driven like port in, with the same ramp, and the others are held, as in a design that uses the enable. OpenSTA computes the slews of the arcs of a held pin as well and merges every slew into the output pin, so both set-ups also judge the slews that the disable group and the other arcs of held pins bring to the path. Both are judged against the ngspice run of the case, in which every side input is held. OpenSTA reports the path for a rising and a falling input edge in each set-up, and the held set-up of case a1_high writes build/chain/CORNER/chain6.sdf with write_sdf.
 
-ngspice times the same chain in one run for each corner, on the written netlists of the library, with the resistors and capacitors of the SPEF, the same ramp and the same load. Both edges run in one transient. The window after each edge starts at four times OpenSTA's delay and doubles, at most seven times, until the output settles within 2 % of its rail. The maximum time step is one two-hundredth of the ramp plus the window. Delay runs from 50 % of the input to 50 % of the output. The command prints OpenSTA's arrival and slew at each pin of the path beside the ngspice 50 % crossing of the same node, so that a miss shows the stage where the two part.
+ngspice times the same chain in one run for each case and corner, on the written netlists of the library, with the resistors and capacitors of the SPEF, the same ramp and the same load. Both edges run in one transient. The window after each edge starts at four times OpenSTA's delay and doubles, at most seven times, until the output settles within 2 % of its rail. The maximum time step is one two-hundredth of the ramp plus the window. Delay runs from 50 % of the input to 50 % of the output. The command prints OpenSTA's arrival and slew at each pin of the path beside the ngspice 50 % crossing of the same node, so that a miss shows the stage where the two part.
 
 The delays of `make chain` in the continuous integration run at commit aa42159, on six cores, are given in the following table, in ns with the error against ngspice. OpenSTA is slower than ngspice at every corner, in both set-ups and on both edges, and the two set-ups differ by at most 1.7 ps above 1 V. At tt_1p20V_25C in the held set-up, the sg13g2_ebufn_2 stage, A to Z, takes 10 ps more in OpenSTA than in ngspice on the rising input edge and 18 ps more on the falling one, of path differences of 11 ps and 21 ps, mostly because OpenSTA adds Z's capacitance to its load (section 12).
 
