@@ -218,5 +218,10 @@ The project's own benches found the faults in the following table after the thir
    * - P2
      - high
      - tt_0p26V_m40C missed 5 % or 2 ps between grid points, by 3.63 times at commit 3f28df3.
-     - Axes of its own, studied with rounds between points. Five groups whose delay changes sign are left out.
+     - Axes of its own, studied with rounds between points.
      - tests/study_bottom.test, reports/axes_tt_0p26V_m40C.md
+   * - P3
+     - high
+     - At tt_0p26V_m40C sg13g2_inv_1 and sg13g2_nand2_1 A kept no arc, and a mapped counter went untimed through them.
+     - Slew ranges bound the five groups by max_transition. A cell untimed from a used input leaves the library.
+     - `omniarc-scan map`, chain case a1_low, tests/omitted.test

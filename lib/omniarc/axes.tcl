@@ -1219,6 +1219,7 @@ proc omniarc::axes::own_study {corner_name cells build_dir workers} {
 proc omniarc::axes::study_of {corners cells build_dir workers} {
     variable rounds
     set rows    [omitted_rows $corners]
+    set ranges  [range_rows $corners]
     set grid    ""
     set runs    [dict create]
     set history {}
@@ -1242,14 +1243,18 @@ proc omniarc::axes::study_of {corners cells build_dir workers} {
         set full   [dict get $simulated dense]
         set dense  [enable_in_range $full $count]
         set groups [groups_in_range $groups $count]
-        lassign [split_omitted $groups $rows] kept omitted
+        lassign [split_omitted $groups $rows $ranges] kept omitted
 
         # choice and the points between
         set study [dict create corners $corners dense $dense \
                        enable_cut [expr {$count < [llength [dict get $full enable slews]]}] \
                        rated [dict get $simulated rated] runs $runs groups $kept omitted $omitted \
                        chosen [choose_all $dense $kept]]
-        set between [between $study $cells $build_dir $workers $rows]
+        foreach kind {combinational enable} {
+            dict set study left_out $kind [left_out_rows [dict get $dense $kind] \
+                [dict get $omitted $kind] [dict get $study chosen $kind]]
+        }
+        set between [between $study $cells $build_dir $workers $rows $ranges]
         set seconds [expr {$seconds + [dict get $between seconds]}]
         set places  [places_beyond $between]
         lappend history [round_row $round $study $between $places]
@@ -1274,6 +1279,19 @@ proc omniarc::axes::omitted_rows {corners} {
     return [lsearch -all -inline -regexp -index 0 $rows "^([join $corners |])\$"]
 }
 
+# Range rows of config/omitted.tcl at the studied corners.
+proc omniarc::axes::range_rows {corners} {
+    set rows [omniarc::build::omitted_ranges [file join $omniarc::top_dir config omitted.tcl]]
+    return [lsearch -all -inline -regexp -index 0 $rows "^([join $corners |])\$"]
+}
+
+# True where a range row {corner cell pin slew reason} bounds the group.
+proc omniarc::axes::bounded_by {entry row} {
+    lassign $row corner cell pin
+    return [expr {[dict get $entry corner] eq $corner && [dict get $entry cell] eq $cell
+                  && [dict get $entry group related_pin] eq $pin}]
+}
+
 proc omniarc::axes::matches {entry row} {
     lassign $row corner cell
     return [expr {[dict get $entry corner] eq $corner && [dict get $entry cell] eq $cell
@@ -1291,24 +1309,35 @@ proc omniarc::axes::holds {axis value} {
     return 0
 }
 
-# Groups split into those the libraries keep and those that arc rows of
-# config/omitted.tcl leave out, {KEPT OMITTED} by kind. Left-out groups do
-# not steer the choice. A row that matches no group fails, so that a stale
-# row cannot hide a group from the study.
-proc omniarc::axes::split_omitted {groups rows} {
+# Groups split into those the libraries keep whole and those that arc rows
+# of config/omitted.tcl leave out or its range rows bound, {KEPT OMITTED} by
+# kind. A bounded group carries its range's slew as range. Neither steers
+# the choice. Ranges bound the combinational kind alone, because the enable
+# kind is studied only over the enable range. A row that matches no group fails, so that a stale row cannot
+# hide a group from the study.
+proc omniarc::axes::split_omitted {groups rows {ranges {}}} {
     set kept    [dict create]
     set omitted [dict create]
     set used    {}
+    set bounded {}
     foreach kind [dict keys $groups] {
         dict set kept $kind {}
         dict set omitted $kind {}
         foreach entry [dict get $groups $kind] {
             set index [lsearch -exact [lmap row $rows {matches $entry $row}] 1]
-            if {$index < 0} {
-                dict lappend kept $kind $entry
-            } else {
+            set range -1
+            if {$kind eq "combinational"} {
+                set range [lsearch -exact [lmap row $ranges {bounded_by $entry $row}] 1]
+            }
+            if {$index >= 0} {
                 dict lappend omitted $kind $entry
                 lappend used $index
+            } elseif {$range >= 0} {
+                dict set entry range [lindex $ranges $range 3]
+                dict lappend omitted $kind $entry
+                lappend bounded $range
+            } else {
+                dict lappend kept $kind $entry
             }
         }
     }
@@ -1321,7 +1350,71 @@ proc omniarc::axes::split_omitted {groups rows} {
         }
         incr index
     }
+    set index 0
+    foreach row $ranges {
+        if {$index ni $bounded} {
+            lassign $row corner cell pin
+            error "OMNIARC-249 config/omitted.tcl: $cell has no group from $pin to bound in the\
+                   study at $corner"
+        }
+        incr index
+    }
     return [list $kept $omitted]
+}
+
+# A grid, chosen axes and group cut at the last slew, which both axes must
+# hold.
+proc omniarc::axes::cut_at {grid chosen entry last} {
+    variable tolerance
+    set count 0
+    foreach slew [dict get $grid slews] {
+        if {$slew <= $last * (1.0 + $tolerance)} {
+            incr count
+        }
+    }
+    set kept [lmap slew [dict get $chosen slews] {
+        expr {$slew <= $last * (1.0 + $tolerance) ? $slew : [continue]}
+    }]
+    if {![holds [dict get $grid slews] $last] || ![holds $kept $last] || [llength $kept] < 2} {
+        error "OMNIARC-251 [label $entry]: the range $last ns is no chosen slew past the first"
+    }
+    dict set grid slews [lrange [dict get $grid slews] 0 [expr {$count - 1}]]
+    dict set chosen slews $kept
+    dict set entry tables [dict map {table matrix} [dict get $entry tables] {
+        lrange $matrix 0 [expr {$count - 1}]
+    }]
+    return [list $grid $chosen $entry]
+}
+
+# Each left-out or bounded group on the grid, as the rows of group_worst
+# with holds_to, the last chosen slew up to which the group keeps within
+# the target, empty where even the first interval misses, and for a
+# bounded group its range and its worst ratio up to it as within.
+proc omniarc::axes::left_out_rows {grid entries chosen} {
+    variable target
+    set rows {}
+    foreach entry $entries {
+        set row [lindex [group_worst $grid [list $entry] $chosen] 0]
+        set holds_to ""
+        foreach last [lreverse [lrange [dict get $chosen slews] 1 end]] {
+            lassign [cut_at $grid $chosen $entry $last] cut_grid cut_chosen cut_entry
+            set found [lindex [group_worst $cut_grid [list $cut_entry] $cut_chosen] 0]
+            if {![above [dict get $found worst] $target]} {
+                set holds_to $last
+                break
+            }
+        }
+        dict set row holds_to $holds_to
+        if {[dict exists $entry range]} {
+            lassign [cut_at $grid $chosen $entry [dict get $entry range]] cut_grid cut_chosen cut_entry
+            set found [lindex [group_worst $cut_grid [list $cut_entry] $cut_chosen] 0]
+            dict set row range  [dict get $entry range]
+            dict set row within [dict get $found worst]
+            dict set row within_at [dict get $found at]
+        }
+        lappend rows $row
+    }
+    return $rows
 }
 
 # The worst place between the chosen points of every kept group beyond the
@@ -1413,7 +1506,7 @@ proc omniarc::axes::between_worst {grid chosen groups} {
 # The midpoints of the chosen intervals, simulated at every studied corner.
 # The enable range there must hold every chosen enable slew. Groups that
 # ROWS leave out are judged apart, as left_out.
-proc omniarc::axes::between {study cells build_dir workers {rows {}}} {
+proc omniarc::axes::between {study cells build_dir workers {rows {}} {ranges {}}} {
     set chosen  [dict get $study chosen]
     set grid    [between_grid $chosen]
     set groups  [dict create combinational {} enable {}]
@@ -1430,10 +1523,10 @@ proc omniarc::axes::between {study cells build_dir workers {rows {}}} {
         }
         set seconds [expr {$seconds + [dict get $simulated seconds]}]
     }
-    lassign [split_omitted $groups $rows] kept omitted
+    lassign [split_omitted $groups $rows $ranges] kept omitted
     set result [between_worst $grid $chosen $kept]
     foreach kind {combinational enable} {
-        dict set result $kind left_out [group_worst [dict get $grid $kind] [dict get $omitted $kind] \
+        dict set result $kind left_out [left_out_rows [dict get $grid $kind] [dict get $omitted $kind] \
                                             [dict get $chosen $kind]]
         dict set result $kind omitted [dict get $omitted $kind]
     }
@@ -1635,8 +1728,9 @@ proc omniarc::axes::report_text {study cells command commit} {
         group lies beyond 0.8 of the bound there, the slew and load of its worst midpoint join the\
         dense grid, which is simulated again, and the study chooses anew from the shipped 7 points.\
         It does so at most [expr {$omniarc::axes::rounds - 1}] times, and section 10 gives each\
-        round. A group that config/omitted.tcl leaves out of the library at a studied corner does\
-        not steer the choice or the rounds, and section 9 gives its ratio between the chosen points." ""
+        round. A group that config/omitted.tcl leaves out of the library at a studied corner, or\
+        whose input it bounds by a slew range there, does not steer the choice or the rounds, and\
+        section 9 gives its ratio between the chosen points." ""
     lappend lines "## 3 Chosen axes" ""
     lappend lines "The following table gives the points of each template kind and the worst ratio\
         of error to bound that the chosen axes leave on the dense grid over all studied corners." ""
@@ -1790,11 +1884,24 @@ proc omniarc::axes::report_text {study cells command commit} {
     }]]
     if {[llength $left_out] > 0} {
         lappend lines "" "The following table gives the groups that config/omitted.tcl leaves out of the\
-            library, with their worst ratio between the chosen points." ""
-        lappend lines "| corner | kind | group | worst ratio | place |" "|---|---|---|---|---|"
+            library or bounds by a slew range, with their worst ratio between the chosen points over\
+            the whole slew axis. The next column gives the last chosen slew up to which the group\
+            keeps within 0.8 of the bound both on the dense grid and between the chosen points. A\
+            bounded group gives its range and its worst ratio on both up to the range." ""
+        lappend lines "| corner | kind | group | worst ratio | place | holds to (ns) | range (ns) |\
+            worst ratio within range |" "|---|---|---|---|---|---|---|---|"
         foreach row $left_out {
-            lappend lines [format "| %s | %s | %s | %.3f | %s |" [dict get $row corner] [dict get $row kind] \
-                [cell_text [dict get $row name]] [dict get $row worst] [place_text [dict get $row at] 0]]
+            set figures {}
+            foreach value [left_out_figures $study $row] empty {none "left out" ""} form {%.6g %.6g %.3f} {
+                if {$value eq ""} {
+                    lappend figures $empty
+                } else {
+                    lappend figures [format $form $value]
+                }
+            }
+            lappend lines [format "| %s | %s | %s | %.3f | %s | %s | %s | %s |" [dict get $row corner] \
+                [dict get $row kind] [cell_text [dict get $row name]] [dict get $row worst] \
+                [place_text [dict get $row at] 0] {*}$figures]
         }
     }
     if {[dict exists $study rounds]} {
@@ -1821,6 +1928,54 @@ proc omniarc::axes::report_text {study cells command commit} {
         }
     }
     return [join $lines \n]\n
+}
+
+# Holds-to slew, range and worst ratio within the range of a left-out row
+# between the chosen points, joined with the row of the same group on the
+# dense grid. The lesser holds-to slew and the greater ratio stand. Each is
+# empty where it does not apply.
+proc omniarc::axes::left_out_figures {study row} {
+    set dense ""
+    set kind  [dict get $row kind]
+    if {[dict exists $study left_out $kind]} {
+        foreach candidate [dict get $study left_out $kind] {
+            if {[dict get $candidate corner] eq [dict get $row corner]
+                    && [dict get $candidate name] eq [dict get $row name]} {
+                set dense $candidate
+            }
+        }
+    }
+    if {$dense eq ""} {
+        error "OMNIARC-252 [dict get $row name] at [dict get $row corner]: no row on the dense grid"
+    }
+    set slews [lmap found [list $dense $row] {dict get $found holds_to}]
+    set holds_to [expr {"" in $slews ? "" : [tcl::mathfunc::min {*}$slews]}]
+    if {![dict exists $row range]} {
+        return [list $holds_to "" ""]
+    }
+    set within [tcl::mathfunc::max [dict get $dense within] [dict get $row within]]
+    return [list $holds_to [dict get $row range] $within]
+}
+
+# Bounded groups that miss the bound up to their range, on the dense grid
+# or between the chosen points, each {name corner within}.
+proc omniarc::axes::bounded_misses {study} {
+    set misses {}
+    foreach kind {combinational enable} {
+        if {![dict exists $study between $kind left_out]} {
+            continue
+        }
+        foreach row [dict get $study between $kind left_out] {
+            if {![dict exists $row range]} {
+                continue
+            }
+            lassign [left_out_figures $study [dict set row kind $kind]] - - within
+            if {$within > 1.0} {
+                lappend misses [list [dict get $row name] [dict get $row corner] $within]
+            }
+        }
+    }
+    return $misses
 }
 
 # Midpoints of the chosen intervals that lie on the dense grid of the last
@@ -1881,7 +2036,7 @@ proc omniarc::axes::watched_line {study cell related pin type when table slew lo
         if {[matches $entry $row]} {
             set found $entry
             if {$entry in $omitted} {
-                set note " (left out)"
+                set note [expr {[dict exists $entry range] ? " (bounded)" : " (left out)"}]
             }
         }
     }

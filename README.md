@@ -44,8 +44,8 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `vmin [--temp T [--check \| --cells CELL,...]] [--build DIR] [-j N]` | searches the lowest supply of the default cells together and of each cell alone at -40, 25, 75 and 125 C, measures the slew factor of every grid corner, writes config/grid.tcl and the lowest supplies of reports/grid.md; with `--temp` it searches one temperature, with `--cells` the cells listed, and with `--check` it fails when the bottom differs from config/grid.tcl |
 | `grid [--toml FILE]` | writes signoff/omniarc-grid.toml from config/grid.tcl |
 | `gridreport --run TEXT [--signoff DIR] [--build DIR] [--out FILE]` | writes reports/grid.md from the files of a `signoff` run of signoff/omniarc-grid.toml, which TEXT names, and the dropped arcs of each grid library |
-| `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC and proves it equal to the RTL |
-| `chain --corner CORNER [--build DIR] [-j N]` | times designs/chain6.v with its SPEF in OpenSTA, with the side inputs held and with the enable timed, and in ngspice, fails beyond 10 %, and writes and reads back its SDF |
+| `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC, fails a mapped cell without a timing arc from an input that its function uses, and proves the result equal to the RTL |
+| `chain --corner CORNER [--build DIR] [-j N]` | times designs/chain6.v with its SPEF in OpenSTA, in two cases of the side inputs, with them held and with the enable timed, and in ngspice, fails beyond 10 %, and writes and reads back its SDF |
 | `spef [--out FILE]` | writes designs/chain6.spef from the kit's LEF and the routes of config/chain.tcl |
 | `histograms --run TEXT [--signoff DIR] [--out FILE]` | writes reports/kit-histograms.md from the files of a `signoff` run, which TEXT names |
 | `precision [--list FILE] [--build DIR] [-j N]` | runs the fine-step reference of every point of config/precision.tcl, or of the list given, prints each table entry beside it, and fails when any lies outside 1 % or 0.4 ps |
