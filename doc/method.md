@@ -63,7 +63,7 @@ Each vector is replayed once at the middle point of its table before any table i
 
 At a corner that is not the kit's, a vector that fails confirmation drops every group that holds it, and build/lib/CORNER/dropped.txt lists it under a key dropped:CORNER:CELL:PIN-OUTPUT@SIDE. The tool never edits signoff/pending. `omniarc-scan dropped --corner CORNER`, run by `make test`, fails when the dropped list of a corner differs from the rows of signoff/pending that start with that corner's key.
 
-A timing group whose tables miss the bound at a corner, in `signoff` or between the points of the axis study of section 7, is left out of that corner's library. config/omitted.tcl lists it by corner, cell, related pin, pin, timing type and when, with the measured miss, and the writer leaves it out and adds a line dropped:CORNER:CELL:PIN-OUTPUT@WHEN~TYPE to the dropped list, so that it stands in signoff/pending as well. A row that matches no group fails the build. On the present axes this leaves out sg13g2_a21oi_1 B1 to Y when !A1&A2 at tt_1p50V_25C, 2.37 ps off between points, and the five groups of tt_0p26V_m40C that section 7 gives. A grid corner whose model misses is listed there too, and `omniarc-scan grid` leaves it out of signoff/omniarc-grid.toml.
+A timing group whose tables miss the bound at a corner, in `signoff` or between the points of the axis study of section 7, is left out of that corner's library. config/omitted.tcl lists it by corner, cell, related pin, pin, timing type and when, with the measured miss, and the writer leaves it out and adds a line dropped:CORNER:CELL:PIN-OUTPUT@WHEN~TYPE to the dropped list, so that it stands in signoff/pending as well. A row that matches no group fails the build. On the present axes this leaves out sg13g2_a21oi_1 B1 to Y when !A1&A2 at tt_1p50V_25C, 2.37 ps off between points. A group that holds the bound only up to a slew is kept with its input's slew range bounded there instead, as section 7 gives for tt_0p26V_m40C. A grid corner whose model misses is listed there too, and `omniarc-scan grid` leaves it out of signoff/omniarc-grid.toml.
 
 ## 7 Table axes
 
@@ -71,13 +71,22 @@ Each template kind has one slew axis and one load axis, chosen by the axis study
 
 The study simulates every timing group of the eight cells on a dense grid at each of its corners, tt_1p20V_25C and tt_1p50V_25C in the present axes, each at its own slew factor. The dense grid of each kind holds the shipped 7 points, the refined points of the first release (13 x 15 combinational, 17 x 43 enable) and the midpoint of every interval between them, which gives 25 x 29 and 33 x 85 points. Starting from the shipped 7 points, it adds the dense point that most lowers the worst error until bilinear interpolation of every table of every group lies within 0.8 of the bound at every dense point, where the bound is 5 % of the simulated value or 2 ps, whichever is larger. The remaining 0.2 is a margin for simulation noise. Once the target is met, it takes out again, one at a time, each added point whose removal leaves the worst ratio within the target, the one that leaves the least ratio first, because a point added early can become redundant once later points close the gaps around it. An axis holds at most 20 points after that, and a study that needs more fails and names the group and corner. An axis may pass 20 points while the search goes on. In the study that wrote the committed axes, at commit c7ff2e4 from the sessions of run N of reports/performance.md, the search filled the enable load axis with 21 points, and the study then took out load fraction 0.0115, the third point it had added, which left 20 loads at a worst ratio of 0.788. It took out load fraction 0.0407 of the combinational axis in the same way. reports/axes.md gives the chosen points, the worst ratio left in every group and the run that made them. At that run the combinational axes hold 9 slews and 10 loads with a worst ratio of 0.791, and the enable axes 18 slews and 20 loads with a worst ratio of 0.788. The study gained tt_1p50V_25C because the grid run of section 16 found sg13g2_a21oi_1 B1 to Y cell_fall there 2.01 ps off between points on the axes of tt_1p20V_25C alone, and the enable tables at that corner took the enable axes from 12 x 15 to 19 x 20 points. At slew 0.407 ns and load 0.0038 pF, where the first release's uniform axes left sg13g2_inv_1 A to Y cell_rise 1.07 times the bound off, the studied axes leave 0.274 of it.
 
-The study then simulates the midpoint of every interval of the chosen axes, on both axes, and interpolates each table there from the chosen points of the same sessions. Where a group lies beyond 0.8 of the bound at such a midpoint, the slew and the load of its worst midpoint join the dense grid, the grid is simulated again, and the study chooses anew from the shipped 7 points. It makes at most three choices. `omniarc-scan axes` writes its files after the last and fails when a group that the library keeps still misses the bound between its points. A group that config/omitted.tcl leaves out of the library at a studied corner does not steer the choice or the added points, and the report gives its ratio between the points. The shared axes of config/axes.tcl were chosen before the study checked between its points, and no study of them has run since.
+The study then simulates the midpoint of every interval of the chosen axes, on both axes, and interpolates each table there from the chosen points of the same sessions. Where a group lies beyond 0.8 of the bound at such a midpoint, the slew and the load of its worst midpoint join the dense grid, the grid is simulated again, and the study chooses anew from the shipped 7 points. It makes at most three choices. `omniarc-scan axes` writes its files after the last and fails when a group that the library keeps whole still misses the bound between its points. A group that config/omitted.tcl leaves out of the library at a studied corner, or whose input it bounds there, does not steer the choice or the added points, and the report gives its ratio between the points. The shared axes of config/axes.tcl were chosen before the study checked between its points, and no study of them has run since.
 
 The study at the low corners of design review R15, tt_0p40V_m40C and the grid's bottom at -40, 25 and 125 C beside tt_1p20V_25C, fails. `omniarc-scan axes` over all five corners, at commit aaf0f0c, reached the cap of 20 points on the combinational load axis with 52.8 times the bound left in sg13g2_a21oi_1 A2 to Y cell_rise at tt_0p22V_125C, at slew 0.6408 and load fraction 0.091 of the normalised axes, where the delay passes close to zero. Without tt_0p22V_125C, at commit e26cd7a, the combinational slew axis reached its cap with 1.856 times the bound left in the three_state_disable cell_rise of sg13g2_ebufn_2 at tt_0p22V_m40C. Such a corner is to get slew points of its own. Of the libraries that `make libs` writes, only that of tt_0p26V_m40C lies below 1 V, and it has them, as the next paragraphs give. Every other library keeps the axes studied at the corners above 1 V, and the finding stands in signoff/pending as spec:review:R15. On the axes of tt_1p20V_25C alone, `signoff` found the library of tt_0p22V_m40C at commit bde262f within the bound at every grid point that it judged, apart from the enable arc of section 9, and outside it between points in sg13g2_nand3b_1 B to Y cell_rise (-5.4 %) and sg13g2_inv_1 A to Y rise_transition (+5.5 %). On the present axes, at commit 8baa9b6, only the second remains, at +5.3 %. That corner therefore stands in signoff/pending, and its library is left out of signoff/omniarc.toml until it passes.
 
-tt_0p26V_m40C takes its axes from config/axes_tt_0p26V_m40C.tcl, which `omniarc-scan axes --own tt_0p26V_m40C` writes from a study of that corner alone, with the same dense grid, target, cap and rounds. On the shared axes its library misses the bound between grid points, by 3.63 times in sg13g2_inv_1 A to Y cell_rise at 326.93 us and 2.4 fF in the run of tests/study_bottom.test at commit 3f28df3, because the delay under the slowest ramps changes sign inside the first load interval and the transitions curve in the first slew interval. In the study at commit d3a2e7f, which reports/axes_tt_0p26V_m40C.md gives, the first choice of 15 slews and 11 loads left 1.383 times the bound between its points, in the rise_transition of sg13g2_a21oi_1 B1 to Y at the midpoint of the first slew interval. The second round added the slews 0.02835, 0.04785, 0.06735 and 2.1963 ns and the load fraction 0.008 to the dense grid, which then held 28 x 30 points, and chose 17 slews and 12 loads. These hold every kept group within 0.751 of the bound on the dense grid and 0.752 between the points, and the enable axes of 3 slews and 8 loads hold 0.701 and 0.271. The sessions of run Y of reports/performance.md, which filled the study's cache, took 8831 s, or 147 core-minutes. tests/study_bottom.test runs the place of the fault again on the library's decks. It now lies on the load axis, and in the run of the unit tests at commit aa42159 its interpolation along the slew axis read 6177.33 ns against 6284.68 ns in the direct run, 1.7 % low.
+tt_0p26V_m40C takes its axes from config/axes_tt_0p26V_m40C.tcl, which `omniarc-scan axes --own tt_0p26V_m40C` writes from a study of that corner alone, with the same dense grid, target, cap and rounds. On the shared axes its library misses the bound between grid points, by 3.63 times in sg13g2_inv_1 A to Y cell_rise at 326.93 us and 2.4 fF in the run of tests/study_bottom.test at commit 3f28df3, because the delay under the slowest ramps changes sign inside the first load interval and the transitions curve in the first slew interval. In the study at commit f97b0c0, which reports/axes_tt_0p26V_m40C.md gives, the first choice of 15 slews and 11 loads left 1.330 times the bound between its points. The second round added the slews 0.02835, 0.04785, 0.06735 and 2.1963 ns and the load fraction 0.008 to the dense grid, which then held 28 x 30 points, and chose 17 slews and 12 loads. These hold every kept group within 0.751 of the bound on the dense grid and 0.752 between the points, and the enable axes of 3 slews and 8 loads hold 0.701 and 0.271. The sessions of run AA of reports/performance.md, which filled the study's cache, took 9407 s, or 157 core-minutes. tests/study_bottom.test runs the place of the fault again on the library's decks. It now lies on the load axis, and in the run of the unit tests at commit aa42159 its interpolation along the slew axis read 6177.33 ns against 6284.68 ns in the direct run, 1.7 % low.
 
-In five groups of that corner the delay changes sign between two neighbouring points of the chosen axes, and no interpolation between them can hold 5 % of a value near zero. The library leaves these groups out, and each stands in signoff/pending with its worst ratio between the chosen points. The following table gives that place in each, with the interpolated and the direct figure read from the sessions of the study at commit d3a2e7f.
+In five groups of that corner the delay changes sign under the slowest ramps, between two neighbouring points of the chosen axes, and no interpolation between them can hold 5 % of a value near zero. Each of these groups holds the bound at the slews below, so the library bounds the slew range of its input there instead of leaving the group out. A range row of config/omitted.tcl gives the corner, the cell, the input and the last slew, a point of the corner's axis, that the input's timing groups keep. The library cuts every timing group from that input at that slew, writes the slew as max_transition on the input pin, which STA checks as it checks the enable range of section 9, and names the range in its header comment. The power tables keep the whole axis. The study does not let a group from a bounded input steer the choice or the rounds. For each such group, and for each group that config/omitted.tcl leaves out, its report gives the last chosen slew up to which the group keeps within 0.8 of the bound both on the dense grid and between the points, and for a bounded group its worst ratio up to the range. A bounded group beyond the bound up to its range fails the study. The range of each input is the least such slew over its groups, and the range of TE_B is its enable range, which lies below the slew to which the disable group holds. The following table gives the ranges from the study at commit f97b0c0, with the worst ratio up to each range.
+
+| input | groups | range (ns at slew factor 1) | range (us) | worst ratio up to the range |
+|---|---|---|---|---|
+| sg13g2_inv_1 A | A to Y | 1.263 | 202.3 | 0.794 |
+| sg13g2_nand2_1 A | A to Y | 1.8852 | 302.0 | 0.774 |
+| sg13g2_a21oi_1 B1 | the four groups from B1 | 1.8852 | 302.0 | 0.740 |
+| sg13g2_ebufn_2 TE_B | three_state_disable | 0.0381 | 6.104 | 0.751 |
+
+The delay changes sign beyond each range. The following table gives the worst place there in each group that misses, with the interpolated and the direct figure read from the sessions of the study at commit d3a2e7f, on the same decks.
 
 | group | table | slew (us) | load (fF) | interpolated (ns) | direct (ns) | ratio |
 |---|---|---|---|---|---|---|
@@ -87,7 +96,7 @@ In five groups of that corner the delay changes sign between two neighbouring po
 | sg13g2_a21oi_1 B1 to Y when "!A1&A2" | cell_rise | 351.8 | 1.0 | 879.9 | 1005.3 | 2.50 |
 | sg13g2_ebufn_2 TE_B to Z three_state_disable | cell_fall | 13.13 | 2.0 | 15.07 | -4.00 | 95.3 |
 
-sg13g2_inv_1 therefore has no timing arc at that corner, and sg13g2_nand2_1 is timed from B alone. The chain of section 14 holds A1 of sg13g2_a21oi_1 at 1, so that it is timed through the group when "A1&!A2", which every library keeps. Without a delay of sg13g2_inv_1 in the library, `signoff` ends its logic deck of that cell after 6 ns and its capacitance deck after 9.93 us, where those of sg13g2_nand2_1 at the same corner run 442 us and 48.0 us. Y has then not switched, and the slow charge of A is not counted, so both items fail and stand in signoff/pending with reasons that start with 'tool:'. Confirmation (section 6) replays the vector of sg13g2_inv_1 at that corner and requires Y at each rail after each edge, and tests/pincap.test holds the measurement of section 8 to a constant-current charge at tt_1p20V_25C.
+A cell whose function or three-state condition uses an input that no kept group times leaves that corner's library, and the build lists it under dropped:CORNER:CELL with the reasons of the rows that left its groups out, because OpenSTA would time a mapped design through it from a constant (section 13). No cell leaves a library of `make libs` in this way. The chain of section 14 is timed at every corner with A1 of sg13g2_a21oi_1 at 1 and at 0, through the groups when "A1&!A2" and when "!A1&!A2". In the run of `omniarc-scan chain` on the libraries of commit f97b0c0, with A1 at 0 it read +3.3 % rising and +2.6 % falling at tt_0p26V_m40C in both set-ups.
 
 config/axes.tcl records the SHA-256 digest of the deck templates and the default cell list that the study used. `lib` refuses axes whose digest differs from the present one, so a change of the decks or the cells calls for a new study. The study replaces the fixed list of probes between grid points of the first release, because judging entries between points against direct runs is what `signoff` arcs does. tests/study.test holds the ratio that the study computes at one dense point of sg13g2_inv_1 to a hand calculation from the four simulated corners around it.
 
@@ -164,7 +173,7 @@ reports/kit-histograms.md, written by `omniarc-scan histograms` from the files o
 
 The writer copies units, thresholds and the slew derate from the shipped typical header by reading them. It writes nom_voltage and nom_temperature, one operating_conditions group, voltage_map for VDD and VSS, and for each cell the area from the kit LEF, cell_leakage_power and the leakage_power groups, pg_pin VDD and VSS, and every pin with related_power_pin and related_ground_pin, capacitances, function, three_state and max_capacitance. Each timing group holds cell_rise, cell_fall, rise_transition and fall_transition, the transitions of a three_state_disable group as scalar tables of 0 ns (section 9), and each internal_power group rise_power and fall_power. Loads of every corner are fractions of the rated max_capacitance of the shipped typical library.
 
-The enable pin of a three-state cell carries max_transition, the last slew of the corner's enable range (section 9). A three-state output carries its capacitance measured with the driver off, as the specification asks, and its tables hold that capacitance inside the cell, with the index load as an external capacitor on the output, which is also how `signoff` arcs applies the index. OpenSTA adds the capacitance written on such an output to the load of the net that it drives, as it does for every pin of a net. report_dcalc of one sg13g2_ebufn_2 at tt_1p20V_25C with set_load 20 fF looks the A to Z rise up at 25.72 fF, the load and Z's rise_capacitance_range maximum, and the stage reads 8 to 17 % slow against ngspice at 5 fF and 20 fF. Tables whose load index was raised by Z's capacitance timed the stage within 2 ps in OpenSTA, and failed 9 of the 36 arcs items of sg13g2_ebufn_2 in a `signoff` run, because its bench then puts the raised load on Z. No table serves both, so the tables stay at the external load, and the case stands in signoff/pending as spec:sta:three-state-pin with a reason that starts with 'tool:'. tests/three_state_sta.test shows the lookup in report_dcalc, times the stage at both loads against ngspice, where the library as written misses and stands as a listed miss, and times it again with Z's capacitance set to zero in a copy of the library, which agrees within 0.6 ps and shows that the tables are right at the external load.
+The enable pin of a three-state cell carries max_transition, the last slew of the corner's enable range (section 9), and an input whose slew range config/omitted.tcl bounds carries that range (section 7), the lesser where both apply. A three-state output carries its capacitance measured with the driver off, as the specification asks, and its tables hold that capacitance inside the cell, with the index load as an external capacitor on the output, which is also how `signoff` arcs applies the index. OpenSTA adds the capacitance written on such an output to the load of the net that it drives, as it does for every pin of a net. report_dcalc of one sg13g2_ebufn_2 at tt_1p20V_25C with set_load 20 fF looks the A to Z rise up at 25.72 fF, the load and Z's rise_capacitance_range maximum, and the stage reads 8 to 17 % slow against ngspice at 5 fF and 20 fF. Tables whose load index was raised by Z's capacitance timed the stage within 2 ps in OpenSTA, and failed 9 of the 36 arcs items of sg13g2_ebufn_2 in a `signoff` run, because its bench then puts the raised load on Z. No table serves both, so the tables stay at the external load, and the case stands in signoff/pending as spec:sta:three-state-pin with a reason that starts with 'tool:'. tests/three_state_sta.test shows the lookup in report_dcalc, times the stage at both loads against ngspice, where the library as written misses and stands as a listed miss, and times it again with Z's capacitance set to zero in a copy of the library, which agrees within 0.6 ps and shows that the tables are right at the external load.
 
 ## 13 Mapping
 

@@ -2,7 +2,7 @@
 
 ## 1 Run
 
-This report and config/axes_tt_0p26V_m40C.tcl are written by `omniarc-scan axes --own tt_0p26V_m40C --build /work/scratch/own/build -j 4` at commit d3a2e7f. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_0p26V_m40C, in ngspice sessions that took 0 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
+This report and config/axes_tt_0p26V_m40C.tcl are written by `omniarc-scan axes --own tt_0p26V_m40C --build /work/scratch/study/own/build -j 7` at commit f97b0c0. The run simulated every timing group of the 8 cells of config/cells.tcl on a dense grid at tt_0p26V_m40C, in ngspice sessions that took 0 s summed over the sessions, not counting sessions served by the cache. The following table gives each studied corner with its slew factor, the seconds of its sessions and the number of vectors that failed confirmation there.
 
 | corner | slew factor | sessions (s) | dropped vectors |
 |---|---|---|---|
@@ -18,7 +18,7 @@ The enable kind is studied over the first 3 dense slews, to 0.0381 ns, the least
 
 A vector that fails confirmation at a corner outside the kit's is left out of the study at that corner together with its groups, and section 7 lists it. At a kit corner such a failure stops the study.
 
-The study then simulates the midpoint of every interval of the chosen axes. Where a group lies beyond 0.8 of the bound there, the slew and load of its worst midpoint join the dense grid, which is simulated again, and the study chooses anew from the shipped 7 points. It does so at most 2 times, and section 10 gives each round. A group that config/omitted.tcl leaves out of the library at a studied corner does not steer the choice or the rounds, and section 9 gives its ratio between the chosen points.
+The study then simulates the midpoint of every interval of the chosen axes. Where a group lies beyond 0.8 of the bound there, the slew and load of its worst midpoint join the dense grid, which is simulated again, and the study chooses anew from the shipped 7 points. It does so at most 2 times, and section 10 gives each round. A group that config/omitted.tcl leaves out of the library at a studied corner, or whose input it bounds by a slew range there, does not steer the choice or the rounds, and section 9 gives its ratio between the chosen points.
 
 ## 3 Chosen axes
 
@@ -50,9 +50,9 @@ The following table gives the points in the order that the last choice added the
 | combinational | 1 | load | 0.022 | 6.123 |
 | combinational | 2 | slew | 0.04785 | 2.846 |
 | combinational | 3 | load | 0.0126667 | 2.740 |
-| combinational | 4 | slew | 0.06735 | 2.071 |
-| combinational | 5 | slew | 0.02835 | 1.964 |
-| combinational | 6 | slew | 1.8852 | 1.821 |
+| combinational | 4 | slew | 0.06735 | 1.964 |
+| combinational | 5 | slew | 1.8852 | 1.927 |
+| combinational | 6 | slew | 0.02835 | 1.821 |
 | combinational | 7 | slew | 0.1353 | 1.607 |
 | combinational | 8 | load | 0.0406667 | 1.435 |
 | combinational | 9 | slew | 0.21285 | 1.072 |
@@ -73,8 +73,6 @@ The following table gives the worst ratio of each timing group at each studied c
 |---|---|---|---|---|
 | tt_0p26V_m40C | combinational | sg13g2_a21oi_1 A1->Y combinational | 0.533 | cell_rise at slew 1.574 ns, load fraction 0.05933 |
 | tt_0p26V_m40C | combinational | sg13g2_a21oi_1 A2->Y combinational | 0.518 | rise_transition at slew 0.9519 ns, load fraction 0.48 |
-| tt_0p26V_m40C | combinational | sg13g2_a21oi_1 B1->Y combinational when A1&!A2 | 0.593 | fall_transition at slew 0.2517 ns, load fraction 0.05933 |
-| tt_0p26V_m40C | combinational | sg13g2_a21oi_1 B1->Y combinational | 0.593 | fall_transition at slew 0.2517 ns, load fraction 0.05933 |
 | tt_0p26V_m40C | combinational | sg13g2_nand3b_1 A_N->Y combinational | 0.553 | rise_transition at slew 0.1159 ns, load fraction 0.003333 |
 | tt_0p26V_m40C | combinational | sg13g2_nand3b_1 B->Y combinational | 0.671 | rise_transition at slew 0.9519 ns, load fraction 0.8 |
 | tt_0p26V_m40C | combinational | sg13g2_nand3b_1 C->Y combinational | 0.662 | rise_transition at slew 0.9519 ns, load fraction 0.8 |
@@ -108,7 +106,7 @@ The table gives each watched place at tt_0p26V_m40C with its ratio on the chosen
 
 | group | table | slew (ns) | load (pF) | between slew (ns) | between load (pF) | ratio |
 |---|---|---|---|---|---|---|
-| sg13g2_inv_1 A->Y (left out) | cell_rise | 326928 | 0.0024 | 302009 | 0.0024 | 0.000 |
+| sg13g2_inv_1 A->Y (bounded) | cell_rise | 326928 | 0.0024 | 302009 | 0.0024 | 0.000 |
 
 ## 9 Between the chosen points
 
@@ -121,15 +119,17 @@ The study simulated the midpoint of every interval of the chosen axes, on both a
 
 Every group lies within 0.8 of the bound there.
 
-The following table gives the groups that config/omitted.tcl leaves out of the library, with their worst ratio between the chosen points.
+The following table gives the groups that config/omitted.tcl leaves out of the library or bounds by a slew range, with their worst ratio between the chosen points over the whole slew axis. The next column gives the last chosen slew up to which the group keeps within 0.8 of the bound both on the dense grid and between the chosen points. A bounded group gives its range and its worst ratio on both up to the range.
 
-| corner | kind | group | worst ratio | place |
-|---|---|---|---|---|
-| tt_0p26V_m40C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&!A2 | 3.813 | cell_rise at slew 2.196 ns, load fraction 0.003333 |
-| tt_0p26V_m40C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&A2 | 2.495 | cell_rise at slew 2.196 ns, load fraction 0.003333 |
-| tt_0p26V_m40C | combinational | sg13g2_inv_1 A->Y combinational | 40.293 | cell_rise at slew 2.196 ns, load fraction 0.005667 |
-| tt_0p26V_m40C | combinational | sg13g2_nand2_1 A->Y combinational | 6.606 | cell_rise at slew 2.507 ns, load fraction 0.005667 |
-| tt_0p26V_m40C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 95.336 | cell_fall at slew 0.08198 ns, load fraction 0.003333 |
+| corner | kind | group | worst ratio | place | holds to (ns) | range (ns) | worst ratio within range |
+|---|---|---|---|---|---|---|---|
+| tt_0p26V_m40C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&!A2 | 3.813 | cell_rise at slew 2.196 ns, load fraction 0.003333 | 1.8852 | 1.8852 | 0.740 |
+| tt_0p26V_m40C | combinational | sg13g2_a21oi_1 B1->Y combinational when !A1&A2 | 2.495 | cell_rise at slew 2.196 ns, load fraction 0.003333 | 1.8852 | 1.8852 | 0.710 |
+| tt_0p26V_m40C | combinational | sg13g2_a21oi_1 B1->Y combinational when A1&!A2 | 0.553 | fall_transition at slew 0.2711 ns, load fraction 0.05933 | 2.5074 | 1.8852 | 0.593 |
+| tt_0p26V_m40C | combinational | sg13g2_a21oi_1 B1->Y combinational | 0.553 | fall_transition at slew 0.2711 ns, load fraction 0.05933 | 2.5074 | 1.8852 | 0.593 |
+| tt_0p26V_m40C | combinational | sg13g2_inv_1 A->Y combinational | 40.293 | cell_rise at slew 2.196 ns, load fraction 0.005667 | 1.263 | 1.263 | 0.794 |
+| tt_0p26V_m40C | combinational | sg13g2_nand2_1 A->Y combinational | 6.606 | cell_rise at slew 2.507 ns, load fraction 0.005667 | 1.8852 | 1.8852 | 0.774 |
+| tt_0p26V_m40C | combinational | sg13g2_ebufn_2 TE_B->Z three_state_disable | 95.336 | cell_fall at slew 0.08198 ns, load fraction 0.003333 | 0.06735 | 0.0381 | 0.751 |
 
 ## 10 Rounds
 
@@ -137,7 +137,7 @@ The following table gives the size of the dense grid, the chosen axes and the wo
 
 | round | kind | dense grid | chosen | worst ratio | between | added places |
 |---|---|---|---|---|---|---|
-| 1 | combinational | 25 x 29 | 15 x 11 | 0.752 | 1.383 | 2.1963 ns, 0.008; 0.02835 ns, 0.00333333; 0.02835 ns, 0.008; 0.06735 ns, 0.00333333; 0.04785 ns, 0.00333333 |
+| 1 | combinational | 25 x 29 | 15 x 11 | 0.752 | 1.330 | 2.1963 ns, 0.008; 0.02835 ns, 0.008; 0.06735 ns, 0.00333333; 0.02835 ns, 0.00333333; 0.04785 ns, 0.00333333 |
 | 1 | enable | 2 x 85 | 2 x 8 | 0.289 | 0.896 | 0.02835 ns, 0.00333333 |
 | 2 | combinational | 28 x 30 | 17 x 12 | 0.751 | 0.752 | none |
 | 2 | enable | 3 x 85 | 3 x 8 | 0.701 | 0.271 | none |

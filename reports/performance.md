@@ -28,6 +28,7 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | X | `bash .ci/run` as run B, at commit 2bb7394, with tt_0p26V_m40C on the axes of its own study, on cores 0 and 1, beside a second fresh-clone run on cores 2 to 7 for its first 24 minutes | 2 |
 | Y | `tclsh bin/omniarc-scan axes --own tt_0p26V_m40C --build DIR -j 7` at commit 8c24276 and again at commit 132e97b in the same folder, whose sessions the study at commit d3a2e7f read from its cache | 7 |
 | Z | `bash .ci/run` as run B, at commit 2c0bcfd, with tt_0p26V_m40C on the 17 x 12 axes of its own study, on cores 0 and 1, beside a second fresh-clone run on cores 2 to 7 for its first 10 minutes | 2 |
+| AA | `tclsh bin/omniarc-scan axes --own tt_0p26V_m40C --build DIR -j 5` at commit ccdc0c7 from an empty cache, on cores 0 to 4, whose sessions the study at commit f97b0c0 read from its cache | 5 |
 
 ## 2 Time of one library
 
@@ -268,4 +269,4 @@ tt_0p26V_m40C builds on the 17 slews by 12 loads of its own study, against the 9
 
 ## 18 Own axis study of tt_0p26V_m40C
 
-The study of doc/method.md section 7 at commit d3a2e7f read every session from the cache of run Y. Run Y simulated the first dense grid of 25 x 29 points in 2096 s at commit 8c24276, and at commit 132e97b the second dense grid of 28 x 30 points in 2479 s and the midpoints of the axes of both rounds in 4256 s, 8831 s or 147 core-minutes of sessions in all. Its run at commit 8c24276 also simulated the midpoints of the axes of the study before the rounds, in 4031 s, which the present study does not use.
+The study of doc/method.md section 7 at commit f97b0c0 read every session from the cache of run AA. Run AA simulated both dense grids, of 25 x 29 and 28 x 30 points, in 5151 s and the midpoints of the axes of both rounds in 4256 s, 9407 s or 157 core-minutes of sessions in all, on the decks that run Y simulated in 8831 s.
