@@ -96,7 +96,7 @@ The delay changes sign beyond each range. The following table gives the worst pl
 | sg13g2_a21oi_1 B1 to Y when "!A1&A2" | cell_rise | 351.8 | 1.0 | 879.9 | 1005.3 | 2.50 |
 | sg13g2_ebufn_2 TE_B to Z three_state_disable | cell_fall | 13.13 | 2.0 | 15.07 | -4.00 | 95.3 |
 
-A cell whose function or three-state condition uses an input that no kept group times leaves that corner's library, and the build lists it under dropped:CORNER:CELL with the reasons of the rows that left its groups out, because OpenSTA would time a mapped design through it from a constant (section 13). No cell leaves a library of `make libs` in this way. The chain of section 14 is timed at every corner with A1 of sg13g2_a21oi_1 at 1 and at 0, through the groups when "A1&!A2" and when "!A1&!A2". In the run of `omniarc-scan chain` on the libraries of commit f97b0c0, with A1 at 0 it read +3.3 % rising and +2.6 % falling at tt_0p26V_m40C in both set-ups.
+A cell whose function or three-state condition uses an input that no kept group times leaves that corner's library, and the build lists it under dropped:CORNER:CELL with the reasons of the rows that left its groups out, because OpenSTA would time a mapped design through it from a constant (section 13). No cell leaves a library of `make libs` in this way. The chain of section 14 is timed at every corner with A1 of sg13g2_a21oi_1 at 1 and at 0, through the groups when "A1&!A2" and when "!A1&!A2". With A1 at 0 it read +3.3 % rising and +2.6 % falling at tt_0p26V_m40C in both set-ups, in the run that section 14 gives.
 
 config/axes.tcl records the SHA-256 digest of the deck templates and the default cell list that the study used. `lib` refuses axes whose digest differs from the present one, so a change of the decks or the cells calls for a new study. The study replaces the fixed list of probes between grid points of the first release, because judging entries between points against direct runs is what `signoff` arcs does. tests/study.test holds the ratio that the study computes at one dense point of sg13g2_inv_1 to a hand calculation from the four simulated corners around it.
 
@@ -207,6 +207,18 @@ The delays of `make chain` in the continuous integration run at commit aa42159, 
 | tt_1p20V_m40C | 0.6183 | 0.6265, +1.3 % | 0.6265, +1.3 % | 0.5617 | 0.5795, +3.2 % | 0.5799, +3.2 % |
 | tt_1p20V_125C | 0.6328 | 0.6494, +2.6 % | 0.6494, +2.6 % | 0.5823 | 0.6041, +3.7 % | 0.6048, +3.9 % |
 | tt_0p26V_m40C | 56376 | 57700, +2.3 % | 57700, +2.3 % | 43770 | 44500, +1.7 % | 44500, +1.7 % |
+
+Case a1_low was timed in the fresh-clone run of `.ci/run` at commit fca674c on six cores, and its delays are given in the following table in the same form. Case a1_high read the figures of the table above in that run.
+
+| corner | ngspice rising | held rising | enable rising | ngspice falling | held falling | enable falling |
+|---|---|---|---|---|---|---|
+| tt_1p20V_25C | 0.6171 | 0.6318, +2.4 % | 0.6318, +2.4 % | 0.5389 | 0.5683, +5.4 % | 0.5688, +5.5 % |
+| tt_1p50V_25C | 0.4094 | 0.4237, +3.5 % | 0.4238, +3.5 % | 0.3670 | 0.3896, +6.2 % | 0.3910, +6.5 % |
+| ss_1p08V_125C | 0.9632 | 0.9841, +2.2 % | 0.9841, +2.2 % | 0.8335 | 0.8749, +5.0 % | 0.8749, +5.0 % |
+| ff_1p32V_m40C | 0.4154 | 0.4281, +3.1 % | 0.4282, +3.1 % | 0.3658 | 0.3854, +5.4 % | 0.3871, +5.8 % |
+| tt_1p20V_m40C | 0.6137 | 0.6259, +2.0 % | 0.6259, +2.0 % | 0.5322 | 0.5586, +5.0 % | 0.5591, +5.1 % |
+| tt_1p20V_125C | 0.6275 | 0.6485, +3.4 % | 0.6485, +3.4 % | 0.5513 | 0.5814, +5.5 % | 0.5821, +5.6 % |
+| tt_0p26V_m40C | 55821 | 57680, +3.3 % | 57680, +3.3 % | 42613 | 43730, +2.6 % | 43730, +2.6 % |
 
 After timing, OpenSTA reads the corner's Liberty file, the SPEF and the SDF again with sta/read.tcl, and any warning or error fails the command. OpenSTA's and Yosys's reading of the Liberty files on their own is the liberty check of `signoff`. tests/sdf.test holds the rising IOPATH of u6 in the SDF of tt_1p20V_25C to the cell_rise table of sg13g2_buf_8, interpolated by hand at the slew and the effective load of OpenSTA's delay calculation, within the six decimals of the SDF. tests/chain.test holds the 10 % judgement just inside and just past the bound in both directions, and a missing or garbled report of either tool, a SPEF pin that the netlist lacks and a garbled SDF, each of which fails.
 
