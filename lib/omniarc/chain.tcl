@@ -13,6 +13,18 @@ namespace eval omniarc::chain {
 # Configuration and netlist
 # ------------------------------------------------------------------------------
 
+# A list of names and values as a dict, each name once.
+proc omniarc::chain::named {path items list item values} {
+    if {[catch {llength $items} count] || $count == 0 || $count % 2} {
+        error "OMNIARC-1105 $path: $list is no list of names and $values"
+    }
+    set result [dict create {*}$items]
+    if {2 * [dict size $result] != $count} {
+        error "OMNIARC-1105 $path: a $item is named twice"
+    }
+    return $result
+}
+
 proc omniarc::chain::config {{path ""}} {
     if {$path eq ""} {
         set path [file join $omniarc::top_dir config chain.tcl]
@@ -25,14 +37,7 @@ proc omniarc::chain::config {{path ""}} {
         dict create sides $sides routes $routes input_slew $input_slew output_load $output_load \
             cases $cases setups $setups
     }} $path]
-    set cases [dict get $config cases]
-    if {[catch {llength $cases} count] || $count == 0 || $count % 2} {
-        error "OMNIARC-1105 $path: cases is no list of names and side values"
-    }
-    set cases [dict create {*}$cases]
-    if {2 * [dict size $cases] != $count} {
-        error "OMNIARC-1105 $path: a case is named twice"
-    }
+    set cases [named $path [dict get $config cases] cases case "side values"]
     dict for {name values} $cases {
         if {[catch {dict size $values}]} {
             error "OMNIARC-1105 $path: case $name is no list of side inputs and values"
@@ -44,14 +49,7 @@ proc omniarc::chain::config {{path ""}} {
         }
     }
     dict set config cases $cases
-    set setups [dict get $config setups]
-    if {[catch {llength $setups} count] || $count == 0 || $count % 2} {
-        error "OMNIARC-1105 $path: setups is no list of names and timed side inputs"
-    }
-    set setups [dict create {*}$setups]
-    if {2 * [dict size $setups] != $count} {
-        error "OMNIARC-1105 $path: a set-up is named twice"
-    }
+    set setups [named $path [dict get $config setups] setups set-up "timed side inputs"]
     dict set config setups $setups
     dict for {name timed} $setups {
         foreach port $timed {
