@@ -11,7 +11,7 @@ JOBS    ?=
 CORNERS := tt_1p20V_25C tt_1p50V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p20V_m40C tt_1p20V_125C \
            tt_0p26V_m40C
 
-.PHONY: libs grid release axes vmin dropped mapping chain histograms test unit signoff pending clean
+.PHONY: libs grid release axes vmin dropped mapping chain paths histograms test unit signoff pending clean
 
 # ------------------------------------------------------------------------------
 # Libraries
@@ -79,6 +79,21 @@ chain:
 	done; \
 	exit $$status
 
+# The short paths and the seven-stage path run at every corner that has a
+# library, and the target fails after the last one when any of them failed
+# or when there is none.
+paths:
+	@libraries="$(wildcard build/lib/*/omniarc_sg13g2_*.lib)"; \
+	if [ -z "$$libraries" ]; then \
+	    echo "paths: no library build/lib/*/omniarc_sg13g2_*.lib" >&2; exit 1; \
+	fi; \
+	status=0; \
+	for library in $$libraries; do \
+	    corner=$$(basename $$(dirname $$library)); \
+	    $(TCLSH) bin/omniarc-scan paths --corner $$corner $(if $(JOBS),-j $(JOBS)) || status=1; \
+	done; \
+	exit $$status
+
 # The committed reports/kit-histograms.md names the run that made it, so
 # CI writes its own copy into build/ to show that the generator runs.
 histograms:
@@ -101,6 +116,7 @@ test: libs
 	$(MAKE) dropped
 	$(MAKE) mapping
 	$(MAKE) chain
+	$(MAKE) paths
 	signoff run signoff/omniarc.toml
 	$(MAKE) histograms
 	$(TCLSH) tests/all.tcl

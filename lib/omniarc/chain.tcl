@@ -99,8 +99,8 @@ proc omniarc::chain::node {name} {
 
 # Both edges of the path from the JSON path reports that sta/chain.tcl
 # prints between its marker lines. Each edge gives its path delay and the
-# arrival and slew of every pin, in ns.
-proc omniarc::chain::sta_paths {text} {
+# arrival and slew of every pin, in ns. The path ends at port to.
+proc omniarc::chain::sta_paths {text {to out}} {
     package require json
     set result [dict create]
     foreach edge {rise fall} {
@@ -111,7 +111,7 @@ proc omniarc::chain::sta_paths {text} {
             error "OMNIARC-1112 OpenSTA report of the $edge path is not JSON: [string range $body 0 80]"
         }
         if {[dict exists $report checks] && [llength [dict get $report checks]] == 0} {
-            error "OMNIARC-1117 OpenSTA finds no path from in to out for the $edge input edge"
+            error "OMNIARC-1117 OpenSTA finds no path from in to $to for the $edge input edge"
         }
         if {![dict exists $report checks] || [llength [dict get $report checks]] != 1} {
             error "OMNIARC-1113 OpenSTA report of the $edge path holds no single path"
@@ -214,9 +214,12 @@ proc omniarc::chain::complaints {output} {
 # The chain deck of one corner: the written netlist of each cell, the side
 # inputs as DC sources, every net of the SPEF as its resistors and
 # capacitors, and both edges of the input in one transient. Returns the
-# deck and the stage nodes it measures, in path order.
+# deck and the stage nodes it measures, in path order. A config may also
+# name the design, the loaded output port and further port loads in pF.
 proc omniarc::chain::deck {corner cells instances spef config window} {
+    set config [dict merge [dict create design $omniarc::chain::design output out loads {}] $config]
     set vdd    [dict get $corner vdd]
+    set output [dict get $config output]
     set slew   [expr {[dict get $config input_slew] * 1e-9}]
     set ramp   [expr {$slew / 0.6}]
 
@@ -257,7 +260,7 @@ proc omniarc::chain::deck {corner cells instances spef config window} {
         }
         lappend lines "x$name [join $nodes] $cell_name"
     }
-    lappend stages out
+    lappend stages $output
 
     # side inputs
     set sides {}
@@ -278,6 +281,9 @@ proc omniarc::chain::deck {corner cells instances spef config window} {
             lassign $resistor from to ohm
             lappend parasitics "rpar[incr count] [node $from] [node $to] [omniarc::deck::number $ohm]"
         }
+    }
+    dict for {port load} [dict get $config loads] {
+        lappend parasitics "cload_$port $port 0 [omniarc::deck::number [expr {$load * 1e-12}]]"
     }
 
     # stage measures
@@ -307,14 +313,14 @@ proc omniarc::chain::deck {corner cells instances spef config window} {
         string cat ".include " [dict get $cells $cell_name netlist]
     }]
     set text [omniarc::deck::fill [omniarc::deck::template chain.sp] [dict create \
-        DESIGN     $omniarc::chain::design \
+        DESIGN     [dict get $config design] \
         CORNER     [dict get $corner name] \
         PROCESS    [dict get $corner process] \
         INCLUDES   [join $includes \n] \
         TEMP       [omniarc::deck::number [dict get $corner temp]] \
         VDD_VALUE  [omniarc::deck::number $vdd] \
         INPUT      in \
-        OUTPUT     out \
+        OUTPUT     $output \
         SIDES      [join $sides \n] \
         INSTANCES  [join $lines \n] \
         PARASITICS [join $parasitics \n] \

@@ -24,7 +24,8 @@ proc omniarc::write_file {path text} {
 
 foreach step {
     spice ccc switch boolean arcs corner factor axes deck ngspice jobs measure confirm
-    liberty_read liberty_write lef spef build compare mapping histogram gridreport chain vmin precision
+    liberty_read liberty_write lef spef build compare mapping histogram gridreport chain paths vmin
+    precision
 } {
     set path [file join $omniarc::library_dir $step.tcl]
     if {[file exists $path]} {

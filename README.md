@@ -23,13 +23,13 @@ On a fresh machine two commands serve.
 | command | what it does |
 |---|---|
 | `make libs` | writes the libraries of the seven default corners into build/lib/CORNER/ |
-| `make test` | builds the libraries, prints signoff/pending, runs the lowest-supply search again at -40 C, times the chain at every corner, runs `signoff run signoff/omniarc.toml` and the unit tests |
+| `make test` | builds the libraries, prints signoff/pending, runs the lowest-supply search again at -40 C, times the chain and the short and seven-stage paths at every corner, runs `signoff run signoff/omniarc.toml` and the unit tests |
 
 `make grid` writes the library of every grid corner of config/grid.tcl through the job list of section 3, and `make release` builds the default corners and the grid and runs `signoff run signoff/omniarc-grid.toml`. Neither is part of `make test`.
 
 `make libs JOBS=N` runs N ngspice sessions side by side. JOBS is empty by default, and then the tool takes every core that `nproc` counts.
 
-The unit tests alone run with `tclsh tests/all.tcl`, which prints 'N passed, N failed'. Some of them read what `make libs` and `make chain` leave in build/. `make test` also checks each corner's dropped arcs against signoff/pending, maps designs/counter_cmp.v onto every written library, times designs/chain6.v in OpenSTA against ngspice at every corner, and writes its own copy of the kit histograms into build/. A test that fails and stands in signoff/pending as a `test:NAME` row with its measured error is printed as a listed miss and does not fail the run, and such a row whose test passes fails it.
+The unit tests alone run with `tclsh tests/all.tcl`, which prints 'N passed, N failed'. Some of them read what `make libs` and `make chain` leave in build/. `make test` also checks each corner's dropped arcs against signoff/pending, maps designs/counter_cmp.v onto every written library, times designs/chain6.v and the paths of config/paths.tcl in OpenSTA against ngspice at every corner, and writes its own copy of the kit histograms into build/. A test that fails and stands in signoff/pending as a `test:NAME` row with its measured error is printed as a listed miss and does not fail the run, and such a row whose test passes fails it.
 
 The command line is bin/omniarc-scan. Its subcommands are given in the following table.
 
@@ -46,6 +46,7 @@ The command line is bin/omniarc-scan. Its subcommands are given in the following
 | `gridreport --run TEXT [--signoff DIR] [--build DIR] [--out FILE]` | writes reports/grid.md from the files of a `signoff` run of signoff/omniarc-grid.toml, which TEXT names, and the dropped arcs of each grid library |
 | `map --lib FILE` | maps designs/counter_cmp.v with Yosys and ABC, fails a mapped cell without a timing arc from an input that its function uses, and proves the result equal to the RTL |
 | `chain --corner CORNER [--build DIR] [-j N]` | times designs/chain6.v with its SPEF in OpenSTA, in two cases of the side inputs, with them held and with the enable timed, and in ngspice, fails beyond 10 %, and writes and reads back its SDF |
+| `paths --corner CORNER [--build DIR] [-j N]` | times the ten short paths and the seven-stage path of config/paths.tcl in OpenSTA and in ngspice, judges OpenSTA on a copy of the library without the timing groups that the held inputs rule out, prints its figure on the library as written beside it, passes over a path through a left-out group, and fails beyond 10 % on the seven-stage path and 15 % on a short path |
 | `spef [--out FILE]` | writes designs/chain6.spef from the kit's LEF and the routes of config/chain.tcl |
 | `histograms --run TEXT [--signoff DIR] [--out FILE]` | writes reports/kit-histograms.md from the files of a `signoff` run, which TEXT names |
 | `precision [--list FILE] [--build DIR] [-j N]` | runs the fine-step reference of every point of config/precision.tcl, or of the list given, prints each table entry beside it, and fails when any lies outside 1 % or 0.4 ps |
