@@ -225,3 +225,8 @@ The project's own benches found the faults in the following table after the thir
      - At tt_0p26V_m40C sg13g2_inv_1 and sg13g2_nand2_1 A kept no arc, and a mapped counter went untimed through them.
      - Slew ranges bound the five groups by max_transition. A cell untimed from a used input leaves the library.
      - `omniarc-scan map`, chain case a1_low, tests/omitted.test
+   * - P4
+     - medium
+     - Short paths that drive four gate inputs read +10.0 % to +12.5 % slow in OpenSTA, once the merged slews of disabled groups are set aside.
+     - A bench of short and seven-stage paths. The short paths take 15 %, with the measured reason.
+     - `omniarc-scan paths`, tests/paths.test
