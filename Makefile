@@ -65,34 +65,27 @@ mapping:
 	done; \
 	exit $$status
 
-# The timed chain runs at every corner that has a library, and the target
+# Runs one omniarc-scan command at every corner that has a library, and
 # fails after the last one when any of them failed or when there is none.
-chain:
+define each_corner
 	@libraries="$(wildcard build/lib/*/omniarc_sg13g2_*.lib)"; \
 	if [ -z "$$libraries" ]; then \
-	    echo "chain: no library build/lib/*/omniarc_sg13g2_*.lib" >&2; exit 1; \
+	    echo "$(1): no library build/lib/*/omniarc_sg13g2_*.lib" >&2; exit 1; \
 	fi; \
 	status=0; \
 	for library in $$libraries; do \
 	    corner=$$(basename $$(dirname $$library)); \
-	    $(TCLSH) bin/omniarc-scan chain --corner $$corner $(if $(JOBS),-j $(JOBS)) || status=1; \
+	    $(TCLSH) bin/omniarc-scan $(1) --corner $$corner $(if $(JOBS),-j $(JOBS)) || status=1; \
 	done; \
 	exit $$status
+endef
 
-# The short paths and the seven-stage path run at every corner that has a
-# library, and the target fails after the last one when any of them failed
-# or when there is none.
+# The timed chain, and the short paths and the seven-stage path.
+chain:
+	$(call each_corner,chain)
+
 paths:
-	@libraries="$(wildcard build/lib/*/omniarc_sg13g2_*.lib)"; \
-	if [ -z "$$libraries" ]; then \
-	    echo "paths: no library build/lib/*/omniarc_sg13g2_*.lib" >&2; exit 1; \
-	fi; \
-	status=0; \
-	for library in $$libraries; do \
-	    corner=$$(basename $$(dirname $$library)); \
-	    $(TCLSH) bin/omniarc-scan paths --corner $$corner $(if $(JOBS),-j $(JOBS)) || status=1; \
-	done; \
-	exit $$status
+	$(call each_corner,paths)
 
 # The committed reports/kit-histograms.md names the run that made it, so
 # CI writes its own copy into build/ to show that the generator runs.

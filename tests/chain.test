@@ -272,5 +272,22 @@ test chain-5.5 {an SDF of a pin that the cell lacks fails} -body {
     omniarc::chain::read_files $liberty $netlist $spef_path $sdf
 } -returnCodes error -match glob -result {OMNIARC-1115 *}
 
+# ------------------------------------------------------------------------------
+# The command
+# ------------------------------------------------------------------------------
+
+# `make chain` has run the sessions, so the command reads them from the cache.
+test chain-6.1 {the command prints a verdict for each case, set-up and edge and exits 0} -body {
+    set output [exec [info nameofexecutable] [file join $top_dir bin omniarc-scan] chain \
+                    --corner tt_1p20V_25C -j 1 2>@1]
+    lsort -unique [lmap line [split $output \n] {
+        if {![regexp {^omniarc-scan: tt_1p20V_25C (\S+)\s+(\S+)\s+input (rise|fall): .* (within|outside) 10 %$} \
+                  $line -> case setup edge verdict]} {
+            continue
+        }
+        string cat $case / $setup / $verdict
+    }]
+} -result {a1_high/enable/within a1_high/held/within a1_low/enable/within a1_low/held/within}
+
 file delete -force $scratch
 cleanupTests

@@ -395,5 +395,23 @@ test paths-5.3 {a path that OpenSTA does not find fails and names its port} -bod
         [omniarc::paths::port_loads $path] o0 [file join $scratch blocked.txt]
 } -returnCodes error -result {OMNIARC-1117 OpenSTA finds no path from in to o0 for the rise input edge}
 
+# ------------------------------------------------------------------------------
+# The command
+# ------------------------------------------------------------------------------
+
+# `make paths` has run the sessions, so the command reads them from the cache.
+test paths-6.1 {the command judges every path at tt_1p20V_25C against its own bound and exits 0} -body {
+    set output [exec [info nameofexecutable] [file join $top_dir bin omniarc-scan] paths \
+                    --corner tt_1p20V_25C -j 1 2>@1]
+    set verdicts {}
+    foreach line [split $output \n] {
+        if {[regexp {^omniarc-scan: tt_1p20V_25C (\S+)\s+input (rise|fall): .* (within|outside) (\d+) %$} \
+                 $line -> name edge verdict bound]} {
+            dict lappend verdicts $verdict/$bound $name
+        }
+    }
+    list [llength [dict get $verdicts within/15]] [llength [dict get $verdicts within/10]] [dict size $verdicts]
+} -result {20 2 2}
+
 file delete -force $scratch
 cleanupTests
