@@ -29,6 +29,8 @@ The figures below come from three runs on this project's 8-core virtual machine.
 | Y | `tclsh bin/omniarc-scan axes --own tt_0p26V_m40C --build DIR -j 7` at commit 8c24276 and again at commit 132e97b in the same folder, whose sessions the study at commit d3a2e7f read from its cache | 7 |
 | Z | `bash .ci/run` as run B, at commit 2c0bcfd, with tt_0p26V_m40C on the 17 x 12 axes of its own study, on cores 0 and 1, beside a second fresh-clone run on cores 2 to 7 for its first 10 minutes | 2 |
 | AA | `tclsh bin/omniarc-scan axes --own tt_0p26V_m40C --build DIR -j 5` at commit ccdc0c7 from an empty cache, on cores 0 to 4, whose sessions the study at commit f97b0c0 read from its cache | 5 |
+| AB | `bash .ci/run` as run B, at commit ac1e57d, with the chain in two cases and the paths bench, on cores 2 to 7, beside run AC | 6 |
+| AC | `bash .ci/run` as run B, at commit ac1e57d, on cores 0 and 1, beside run AB for its first 12 minutes | 2 |
 
 ## 2 Time of one library
 
@@ -270,3 +272,7 @@ tt_0p26V_m40C builds on the 17 slews by 12 loads of its own study, against the 9
 ## 18 Own axis study of tt_0p26V_m40C
 
 The study of doc/method.md section 7 at commit f97b0c0 read every session from the cache of run AA. Run AA simulated both dense grids, of 25 x 29 and 28 x 30 points, in 5151 s and the midpoints of the axes of both rounds in 4256 s, 9407 s or 157 core-minutes of sessions in all, on the decks that run Y simulated in 8831 s.
+
+## 19 Continuous integration with the paths bench
+
+`make test` now also times the chain with A1 of sg13g2_a21oi_1 at 0 and the eleven paths of config/paths.tcl at every corner. Run AC passed on two cores in 1476 s, or 24.6 minutes, with SIGNOFF OPEN, the three enable items of signoff/pending open, and '1129 passed, 0 failed'. Its seven libraries took 1081 s by their totals, of which tt_0p26V_m40C took 331 s with 642 s of ngspice sessions. Run AB passed the same on six cores in 702 s. Run AC keeps within the budget of 60 minutes.
