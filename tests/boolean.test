@@ -96,4 +96,9 @@ test boolean-3.8 {a name outside the variables fails} -body {
     truth_table {A&Q} {A B}
 } -returnCodes error -result {OMNIARC-132 expression 'A&Q': Q is not one of A, B}
 
+test boolean-9.1 {the names of an expression, once each in their order, and only those among the given} -body {
+    list [omniarc::boolean::names "!(A&B)|(A&!C1)"] [omniarc::boolean::names "!(A&B)|(A&!C1)" {C1 B TE_B}] \
+         [omniarc::boolean::names "" {A}]
+} -result {{A B C1} {B C1} {}}
+
 cleanupTests

@@ -305,6 +305,18 @@ proc omniarc::boolean::verilog {cubes vars} {
 # Reading expressions
 # ------------------------------------------------------------------------------
 
+# The names of an expression that are among the given ones, once each, in
+# the order they first appear.
+proc omniarc::boolean::names {text {among {}}} {
+    set found {}
+    foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text] {
+        if {$word ni $found && ([llength $among] == 0 || $word in $among)} {
+            lappend found $word
+        }
+    }
+    return $found
+}
+
 # The result is a Tcl expression over the array value(NAME). Precedence
 # follows OpenSTA's Liberty reader: ' and ! bind first, then ^, then & and *,
 # then | and +.

@@ -439,9 +439,15 @@ proc omniarc::build::omit {prepared corner_name rows} {
                    when '$when' at $corner_name"
         }
         dict set prepared $name groups $kept
-        lappend lines "dropped:$corner_name:$name:$related-$pin@[string map {{ } {}} $when]~$type  left out: $reason"
+        lappend lines "[arc_key $row]  left out: $reason"
     }
     return [list $prepared $lines]
+}
+
+# The dropped key of an arc row, under which signoff/pending lists it.
+proc omniarc::build::arc_key {row} {
+    lassign $row corner name related pin type when
+    return "dropped:$corner:$name:$related-$pin@[string map {{ } {}} $when]~$type"
 }
 
 # True where an arc row names the group by its related pin, pin, timing
@@ -462,16 +468,13 @@ proc omniarc::build::untimed {prepared corner_name rows} {
         set missing {}
         set info [dict get $cell info]
         dict for {output entry} [dict get $info functions] {
-            set used {}
+            set text {}
             foreach key {function three_state} {
                 if {[dict exists $entry $key]} {
-                    foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $entry $key]] {
-                        if {$word in [dict get $info inputs] && $word ni $used} {
-                            lappend used $word
-                        }
-                    }
+                    lappend text [dict get $entry $key]
                 }
             }
+            set used [omniarc::boolean::names [join $text] [dict get $info inputs]]
             foreach input $used {
                 set timed 0
                 foreach group [dict get $cell groups] {

@@ -56,16 +56,13 @@ proc omniarc::mapping::library_cells {path} {
                     lappend related {*}[dict get $timing_attributes related_pin]
                 }
             }
-            set used {}
+            set text {}
             foreach key {function three_state} {
                 if {[dict exists $attributes $key]} {
-                    foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $attributes $key]] {
-                        if {$word in $inputs && $word ni $used} {
-                            lappend used $word
-                        }
-                    }
+                    lappend text [dict get $attributes $key]
                 }
             }
+            set used [omniarc::boolean::names [join $text] $inputs]
             foreach input $used {
                 if {$input ni $related} {
                     dict lappend untimed $name "$input to [lindex $pin 2 0]"

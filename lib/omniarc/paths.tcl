@@ -321,7 +321,7 @@ proc omniarc::paths::attribute {text group name} {
 # 1 where the held values make the when true, 0 where false, and "" where
 # it names an input that is not held.
 proc omniarc::paths::when_value {when held} {
-    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $when] {
+    foreach name [omniarc::boolean::names $when] {
         if {![dict exists $held $name]} {
             return ""
         }
@@ -444,12 +444,12 @@ proc omniarc::paths::left_out {path corner_name rows} {
     foreach stage [dict get $path stages] {
         lassign $stage cell pin held
         foreach row $rows {
-            lassign $row corner row_cell related output type when
+            lassign $row corner row_cell related - - when
             if {$corner ne $corner_name || $row_cell ne $cell || $related ne $pin} {
                 continue
             }
             if {$when eq "" || [when_value $when $held] eq "1"} {
-                lappend keys "dropped:$corner_name:$cell:$related-$output@[string map {{ } {}} $when]~$type"
+                lappend keys [omniarc::build::arc_key $row]
             }
         }
     }
