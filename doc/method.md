@@ -359,7 +359,7 @@ The seven-stage path holds the specification's 10 %. The short paths are the cla
 
 sg13g2_nand2_1 A and B falling, sg13g2_a21oi_1 B1 rising and A1 falling, and at tt_0p26V_m40C sg13g2_nand3b_1 A_N rising, read between +10.0 % and +11.2 %. Every other short path lies within 10 %. OpenSTA loads a net with the sum of its pin capacitances, and the pin capacitance of section 8 is the whole charge of an input edge, which holds the Miller and inner-node charge that a gate input draws after its driver's edge has passed. A driver of four gate inputs is therefore timed slow. The seven-stage path needs that charge, because its receivers see gate-shaped edges that tables measured with straight ramps time fast.
 
-No measured pin capacitance serves both. A separate deck read the charge of the same input edges on the written netlists, with the output at 1 fF, over the ramp, between 20 % and 80 % of the swing, and up to 50 %, at slews of 0.0186, 0.0576 and 0.0966 ns times the slew factor, at all seven corners. A second deck found, for each timed input and edge, the capacitor that gives an sg13g2_inv_1 driven by the paths' input ramp the same delay as four such inputs do. Copies of the libraries with those figures on every timed input were judged on the same ngspice runs. The following table gives, for each definition, the worst short path and the worst seven-stage edge over the seven corners, and the corners at which both lie within 10 %.
+No measured pin capacitance serves both. In scratch runs at commit 47a30af, a separate deck read the charge of the same input edges on the written netlists, with the output at 1 fF, over the ramp, between 20 % and 80 % of the swing, and up to 50 %, at slews of 0.0186, 0.0576 and 0.0966 ns times the slew factor, at all seven corners. A second deck found, for each timed input and edge, the capacitor that gives an sg13g2_inv_1 driven by the paths' input ramp the same delay as four such inputs do. Copies of the libraries with those figures on every timed input were judged on the same ngspice runs. The following table gives, for each definition, the worst short path and the worst seven-stage edge over the seven corners, and the corners at which both lie within 10 %.
 
 | pin capacitance | slew (ns) | worst short path | worst seven-stage edge | corners within 10 % on both |
 |---|---|---|---|---|
